@@ -1,0 +1,1 @@
+"""Driver and interconnect timing models for the IHP SG13G2 sequential cells."""

@@ -1,0 +1,652 @@
+"""Grids, arcs, side states and measurement into tables.
+
+A cell's arcs are measured by transient decks of the whole transistor netlist, one ngspice
+run per grid point and side state. Side states are screened at the four corners of the grid
+and the whole grid is measured in each state that was slowest somewhere; the written value is
+the slowest. Each table is then refined at the interval midpoints where it bends most, for a
+fixed number of rounds, and every value written is a measured one.
+"""
+
+from __future__ import annotations
+
+import json
+import time
+import tomllib
+from dataclasses import dataclass, field
+from itertools import product
+from pathlib import Path
+
+import numpy as np
+
+from . import kit, spice
+from .corners import Corner, parse
+from .table import Table, midpoints, within_bound
+
+SETTINGS_KEYS = {
+    "cells": list,
+    "corners": list,
+    "extra_loads_pf": list,
+    "print_step_ps": (int, float),
+    "midpoints_per_table": int,
+    "refinement_rounds": int,
+    "capacitance_slew_ns": (int, float),
+    "settle_ns_per_pf": (int, float),
+}
+
+
+class CharacterizeError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Settings:
+    cells: tuple[str, ...]
+    corners: tuple[str, ...]
+    extra_loads_pf: tuple[float, ...]
+    print_step_ps: float
+    midpoints_per_table: int
+    refinement_rounds: int
+    capacitance_slew_ns: float
+    settle_ns_per_pf: float
+
+
+def load_settings(path: Path) -> Settings:
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except FileNotFoundError:
+        raise CharacterizeError(f"settings file {path} is missing") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CharacterizeError(f"{path}: {error}") from None
+    unknown = sorted(set(data) - set(SETTINGS_KEYS))
+    if unknown:
+        raise CharacterizeError(f"{path}: unknown keys {', '.join(unknown)}")
+    for key, kind in SETTINGS_KEYS.items():
+        if key not in data:
+            raise CharacterizeError(f"{path}: key {key} is missing")
+        if not isinstance(data[key], kind) or isinstance(data[key], bool):
+            raise CharacterizeError(f"{path}: key {key} has the wrong type")
+    for key, kind in (("cells", str), ("corners", str), ("extra_loads_pf", (int, float))):
+        for entry in data[key]:
+            if not isinstance(entry, kind) or isinstance(entry, bool):
+                raise CharacterizeError(f"{path}: key {key} holds {entry!r}, of the wrong type")
+    for name in data["corners"]:
+        parse(name)
+    if data["print_step_ps"] <= 0 or data["midpoints_per_table"] < 0 or data["refinement_rounds"] < 0:
+        raise CharacterizeError(f"{path}: print step, midpoints and rounds must not be negative")
+    return Settings(
+        cells=tuple(data["cells"]),
+        corners=tuple(data["corners"]),
+        extra_loads_pf=tuple(float(x) for x in data["extra_loads_pf"]),
+        print_step_ps=float(data["print_step_ps"]),
+        midpoints_per_table=data["midpoints_per_table"],
+        refinement_rounds=data["refinement_rounds"],
+        capacitance_slew_ns=float(data["capacitance_slew_ns"]),
+        settle_ns_per_pf=float(data["settle_ns_per_pf"]),
+    )
+
+
+# side states and the slowest pick
+
+def slowest(delays: dict) -> object:
+    """The side state with the largest delay; ties go to the state listed first."""
+    if not delays:
+        raise CharacterizeError("no side state to choose from")
+    for state, value in delays.items():
+        if not np.isfinite(value):
+            raise CharacterizeError(f"side state {state} has no finite delay: {value}")
+    best = None
+    for state, value in delays.items():
+        if best is None or value > delays[best]:
+            best = state
+    return best
+
+
+# stimulus
+
+class Waves:
+    """Piecewise-linear levels of the input pins, edge by edge."""
+
+    def __init__(self, vdd: float):
+        self.vdd = vdd
+        self.points: dict[str, list[tuple[float, float]]] = {}
+
+    def start(self, pin: str, level: int):
+        self.points[pin] = [(0.0, level * self.vdd)]
+
+    def level(self, pin: str) -> float:
+        return self.points[pin][-1][1]
+
+    def edge(self, pin: str, t: float, level: int, ramp: float):
+        last_t, last_v = self.points[pin][-1]
+        if t <= last_t:
+            raise CharacterizeError(f"edge on {pin} at {t} s does not follow the last one at {last_t} s")
+        if last_v == level * self.vdd:
+            raise CharacterizeError(f"edge on {pin} at {t} s does not change its level")
+        self.points[pin] += [(t, last_v), (t + ramp, level * self.vdd)]
+
+    def sources(self) -> str:
+        lines = []
+        for pin, points in self.points.items():
+            pwl = " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
+            lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({pwl})")
+        return "\n".join(lines)
+
+
+@dataclass
+class Edge:
+    """A measured input edge and the output edges it causes."""
+
+    name: str
+    pin: str
+    rise: bool
+    t: float
+    outputs: dict[str, bool]
+
+
+def edge_measures(edge: Edge, vdd: float, thresholds: dict) -> list[str]:
+    def level(key):
+        return thresholds[key] / 100.0 * vdd
+
+    lines = []
+    sense = "rise" if edge.rise else "fall"
+    trig_v = level("input_threshold_pct_rise" if edge.rise else "input_threshold_pct_fall")
+    for out, out_rise in edge.outputs.items():
+        node = out.lower()
+        tag = f"{edge.name}_{node}"
+        out_sense = "rise" if out_rise else "fall"
+        half = level("output_threshold_pct_rise" if out_rise else "output_threshold_pct_fall")
+        if out_rise:
+            low, high = level("slew_lower_threshold_pct_rise"), level("slew_upper_threshold_pct_rise")
+            first, second = low, high
+        else:
+            low, high = level("slew_lower_threshold_pct_fall"), level("slew_upper_threshold_pct_fall")
+            first, second = high, low
+        lines += [
+            f".meas tran {tag}_start find v({node}) at={edge.t:.6e}",
+            f".meas tran {tag}_delay trig v({edge.pin.lower()}) val={trig_v:.6g} td={edge.t:.6e} {sense}=1"
+            f" targ v({node}) val={half:.6g} td={edge.t:.6e} {out_sense}=1",
+            f".meas tran {tag}_slew trig v({node}) val={first:.6g} td={edge.t:.6e} {out_sense}=1"
+            f" targ v({node}) val={second:.6g} td={edge.t:.6e} {out_sense}=1",
+        ]
+    return lines
+
+
+def edge_results(edge: Edge, values: dict, vdd: float, folder) -> dict[str, tuple[float, float]]:
+    """(delay, slew) in ns per output; the output must sit at its old rail when the edge starts."""
+    found = {}
+    for out, out_rise in edge.outputs.items():
+        tag = f"{edge.name}_{out.lower()}"
+        start = values[f"{tag}_start"]
+        rail = 0.0 if out_rise else vdd
+        if abs(start - rail) > 0.02 * vdd:
+            raise spice.SpiceError(
+                f"{folder}: {out} is at {start:.4g} V, not settled at {rail:g} V when {edge.name} starts"
+            )
+        found[out] = (values[f"{tag}_delay"] * 1e9, values[f"{tag}_slew"] * 1e9)
+    return found
+
+
+def edge_measure_names(edge: Edge) -> list[str]:
+    names = []
+    for out in edge.outputs:
+        tag = f"{edge.name}_{out.lower()}"
+        names += [f"{tag}_start", f"{tag}_delay", f"{tag}_slew"]
+    return names
+
+
+# the cell and its bench
+
+@dataclass
+class CellView:
+    """What the kit says about one cell."""
+
+    name: str
+    ports: list[tuple[str, str]]
+    function: kit.CellFunction
+    area: float
+    subckt: str
+    stage_inputs: dict[str, str]
+
+    @property
+    def outputs(self) -> list[str]:
+        return [pin for pin, direction in self.ports if direction == "O"]
+
+    @property
+    def inputs(self) -> list[str]:
+        return [pin for pin, direction in self.ports if direction == "I"]
+
+    def nodes(self) -> str:
+        return " ".join(pin.lower() for pin, _ in self.ports)
+
+
+def cell_view(paths: kit.KitPaths, cdl: dict, sizes: dict, name: str) -> CellView:
+    ports = cdl[name]
+    _, devices = kit.read_subckt(paths.spice, name)
+    function = kit.read_verilog_function(paths.verilog, paths.udp, name)
+    outputs = [pin for pin, direction in ports if direction == "O"]
+    return CellView(
+        name=name,
+        ports=ports,
+        function=function,
+        area=kit.cell_area(sizes, name),
+        subckt=spice.subckt_text(paths.spice, name),
+        stage_inputs={out: kit.output_stage_input(devices, out) for out in outputs},
+    )
+
+
+@dataclass
+class Bench:
+    """Renders and runs the decks of one cell at one corner."""
+
+    cell: CellView
+    corner: Corner
+    header: kit.LibertyHeader
+    settings: Settings
+    paths: kit.KitPaths
+    run_root: Path
+    step_ps: float
+    counts: dict = field(default_factory=lambda: {"runs": 0, "edges": 0, "cpu_s": 0.0})
+
+    @property
+    def vdd(self) -> float:
+        return self.corner.vdd
+
+    def ramp(self, slew_ns: float) -> float:
+        """Full-swing ramp time in seconds for a 20 to 80 percent slew."""
+        low = self.header.thresholds["slew_lower_threshold_pct_rise"]
+        high = self.header.thresholds["slew_upper_threshold_pct_rise"]
+        return slew_ns * 1e-9 / ((high - low) / 100.0)
+
+    def settle(self, slew_ns: float, load_pf: float) -> float:
+        return self.ramp(slew_ns) + 1.0e-9 + self.settings.settle_ns_per_pf * 1e-9 * load_pf
+
+    def job(self, folder: str, waves: Waves, edges: list[Edge], load_pf: float, stop: float,
+            template: str = "arc.sp", extra: dict | None = None, measures: dict | None = None) -> spice.Job:
+        loads = "\n".join(f"cload_{out.lower()} {out.lower()} 0 {load_pf * 1e-12:.6e}" for out in self.cell.outputs)
+        lines = list((measures or {}).values())
+        names = list(measures or {})
+        for edge in edges:
+            lines += edge_measures(edge, self.vdd, self.header.thresholds)
+            names += edge_measure_names(edge)
+        deck = spice.render(
+            template,
+            title=f"{self.cell.name} {folder} at {self.corner.name}",
+            section=self.corner.section,
+            temp=self.corner.temp,
+            options="method=gear",
+            vdd=self.vdd,
+            sources=waves.sources(),
+            nodes=self.cell.nodes(),
+            cell=self.cell.name,
+            loads=loads,
+            step=f"{self.step_ps:g}p",
+            stop=f"{stop:.6e}",
+            measures="\n".join(lines),
+            **(extra or {}),
+        )
+        return spice.Job(self.run_root / self.corner.name / self.cell.name / folder, deck, tuple(names),
+                         files={"cell.sp": self.cell.subckt})
+
+    def run(self, jobs: list[spice.Job], edges_per_job: int) -> list[dict]:
+        spiceinit = spice.spiceinit_text(self.paths.spiceinit)
+        started = time.process_time()
+        children = _children_cpu()
+        results = spice.run_all(jobs, spiceinit, self.paths.root.parent)
+        self.counts["runs"] += len(jobs)
+        self.counts["edges"] += len(jobs) * edges_per_job
+        self.counts["cpu_s"] += (_children_cpu() - children) + (time.process_time() - started)
+        return results
+
+
+def _children_cpu() -> float:
+    import resource
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# flip-flop with asynchronous clear
+
+@dataclass
+class FlopPins:
+    clock: str
+    data: str
+    reset: str
+    true_outputs: list[str]
+    inverted_outputs: list[str]
+
+
+def flop_pins(cell: CellView) -> FlopPins:
+    function = cell.function
+    if function.kind != "ff" or function.preset is not None:
+        raise CharacterizeError(f"{cell.name}: only flip-flops with a clear are measured so far")
+    clear = function.clear or ""
+    if not (clear.startswith("!") and clear[1:] in cell.inputs):
+        raise CharacterizeError(f"{cell.name}: clear {clear!r} is not an active-low input pin")
+    for name, pin in (("clocked_on", function.clocked_on), ("next_state", function.next_state)):
+        if pin not in cell.inputs:
+            raise CharacterizeError(f"{cell.name}: {name} {pin!r} is not an input pin")
+    true_outputs = [p for p, f in function.outputs.items() if f == function.state[0]]
+    inverted = [p for p, f in function.outputs.items() if f == function.state[1]]
+    if sorted(true_outputs + inverted) != sorted(cell.outputs):
+        raise CharacterizeError(f"{cell.name}: outputs {function.outputs} are not the state or its inverse")
+    return FlopPins(function.clocked_on, function.next_state, clear[1:], true_outputs, inverted)
+
+
+def table_keys(out: str, related: str, timing_type: str, rise: bool) -> tuple[tuple, tuple]:
+    edge = "rise" if rise else "fall"
+    return (out, related, timing_type, f"cell_{edge}"), (out, related, timing_type, f"{edge}_transition")
+
+
+class ClockArc:
+    """CLK to every output: a rising output edge, then a falling one, in one run."""
+
+    edges_per_run = 2
+
+    def __init__(self, bench: Bench):
+        self.bench = bench
+        self.pins = flop_pins(bench.cell)
+        self.name = f"{self.pins.clock}-clk"
+
+    def deck(self, slew: float, load: float, tag: str) -> tuple[spice.Job, list[Edge]]:
+        b, p = self.bench, self.pins
+        fast = b.ramp(b.header.delay_index_1[0])
+        waves = Waves(b.vdd)
+        for pin in (p.reset, p.data, p.clock):
+            waves.start(pin, 0)
+        waves.edge(p.reset, 0.1e-9, 1, fast)
+        waves.edge(p.data, 0.4e-9, 1, fast)
+        t1 = 1.0e-9
+        waves.edge(p.clock, t1, 1, b.ramp(slew))
+        t = t1 + b.settle(slew, load)
+        waves.edge(p.clock, t, 0, fast)
+        waves.edge(p.data, t + 0.3e-9, 0, fast)
+        t2 = t + 0.8e-9
+        waves.edge(p.clock, t2, 1, b.ramp(slew))
+        stop = t2 + b.settle(slew, load)
+        rising = {out: True for out in p.true_outputs} | {out: False for out in p.inverted_outputs}
+        falling = {out: not rising[out] for out in rising}
+        edges = [Edge("e1", p.clock, True, t1, rising), Edge("e2", p.clock, True, t2, falling)]
+        return b.job(f"{self.name}/{tag}", waves, edges, load, stop), edges
+
+    def measure(self, points: list[tuple[float, float]]) -> list[dict]:
+        decks = [self.deck(s, l, point_tag(s, l)) for s, l in points]
+        results = self.bench.run([job for job, _ in decks], self.edges_per_run)
+        tables = []
+        for (job, edges), values in zip(decks, results):
+            row = {}
+            for edge in edges:
+                for out, (delay, slew) in edge_results(edge, values, self.bench.vdd, job.folder).items():
+                    delay_key, slew_key = table_keys(out, self.pins.clock, "rising_edge", edge.outputs[out])
+                    row[delay_key], row[slew_key] = delay, slew
+            tables.append(row)
+        return tables
+
+
+class ClearArc:
+    """RESET_B falling: clear on the true outputs, preset on the inverted ones, in the slowest side state."""
+
+    edges_per_run = 1
+
+    def __init__(self, bench: Bench):
+        self.bench = bench
+        self.pins = flop_pins(bench.cell)
+        self.name = f"{self.pins.reset}-clear"
+        self.states = [(c, d) for c in (0, 1) for d in (0, 1)]
+        self.chosen = list(self.states)
+
+    def state_label(self, state) -> str:
+        return f"{self.pins.clock}={state[0]} {self.pins.data}={state[1]}"
+
+    def deck(self, slew: float, load: float, state, tag: str) -> tuple[spice.Job, list[Edge]]:
+        b, p = self.bench, self.pins
+        fast = b.ramp(b.header.delay_index_1[0])
+        waves = Waves(b.vdd)
+        for pin in (p.reset, p.data, p.clock):
+            waves.start(pin, 0)
+        waves.edge(p.reset, 0.1e-9, 1, fast)
+        waves.edge(p.data, 0.4e-9, 1, fast)
+        waves.edge(p.clock, 1.0e-9, 1, fast)
+        t = 1.0e-9 + b.settle(b.header.delay_index_1[0], load)
+        clock_state, data_state = state
+        if clock_state == 0:
+            waves.edge(p.clock, t, 0, fast)
+            t += 0.3e-9
+        if data_state == 0:
+            waves.edge(p.data, t, 0, fast)
+            t += 0.3e-9
+        t3 = t + 0.2e-9
+        waves.edge(p.reset, t3, 0, b.ramp(slew))
+        stop = t3 + b.settle(slew, load)
+        outputs = {out: False for out in p.true_outputs} | {out: True for out in p.inverted_outputs}
+        edges = [Edge("e1", p.reset, False, t3, outputs)]
+        return b.job(f"{self.name}/c{clock_state}d{data_state}/{tag}", waves, edges, load, stop), edges
+
+    def measure_states(self, points, states) -> list[dict]:
+        """One dict per (point, state), in that order."""
+        decks = [self.deck(s, l, st, point_tag(s, l)) for (s, l), st in product(points, states)]
+        results = self.bench.run([job for job, _ in decks], self.edges_per_run)
+        rows = []
+        for (job, edges), values in zip(decks, results):
+            row = {}
+            for out, (delay, slew) in edge_results(edges[0], values, self.bench.vdd, job.folder).items():
+                rise = edges[0].outputs[out]
+                timing_type = "preset" if rise else "clear"
+                delay_key, slew_key = table_keys(out, self.pins.reset, timing_type, rise)
+                row[delay_key], row[slew_key] = delay, slew
+            rows.append(row)
+        return rows
+
+    def screen(self, corners: list[tuple[float, float]]) -> dict:
+        """Delays of every state at the grid corners; keeps the states slowest anywhere."""
+        rows = self.measure_states(corners, self.states)
+        report, chosen = {}, []
+        for n, point in enumerate(corners):
+            by_state = {st: rows[n * len(self.states) + k] for k, st in enumerate(self.states)}
+            delay_keys = [key for key in by_state[self.states[0]] if key[3].startswith("cell_")]
+            for key in delay_keys:
+                delays = {st: by_state[st][key] for st in self.states}
+                worst = slowest(delays)
+                if worst not in chosen:
+                    chosen.append(worst)
+                report[f"{key[0]} {key[2]} at {point_tag(*point)}"] = {
+                    self.state_label(st): round(v * 1e3, 2) for st, v in delays.items()
+                } | {"slowest": self.state_label(worst)}
+        self.chosen = [st for st in self.states if st in chosen]
+        return report
+
+    def measure(self, points: list[tuple[float, float]]) -> list[dict]:
+        rows = self.measure_states(points, self.chosen)
+        merged = []
+        for n in range(len(points)):
+            candidates = rows[n * len(self.chosen) : (n + 1) * len(self.chosen)]
+            merged.append(slowest_rows(candidates))
+        return merged
+
+
+def slowest_rows(rows: list[dict]) -> dict:
+    """Per table, the largest value over the side states.
+
+    Delay and transition are each the worst of their own, so the written transition does not
+    jump where two states trade places as the slowest.
+    """
+    keys = rows[0].keys()
+    for row in rows[1:]:
+        if row.keys() != keys:
+            raise CharacterizeError("side-state rows measured different tables")
+    return {key: rows[slowest({n: row[key] for n, row in enumerate(rows)})][key] for key in keys}
+
+
+def point_tag(slew: float, load: float) -> str:
+    return f"s{slew * 1e3:.2f}ps_l{load * 1e3:.2f}fF"
+
+
+# grids and refinement
+
+@dataclass
+class Grid:
+    """The measured tables of one arc on a shared index."""
+
+    index_1: list[float]
+    index_2: list[float]
+    values: dict[tuple[float, float], dict]
+
+    def tables(self) -> dict[tuple, Table]:
+        keys = next(iter(self.values.values())).keys()
+        return {
+            key: Table(tuple(self.index_1), tuple(self.index_2),
+                       np.array([[self.values[(s, l)][key] for l in self.index_2] for s in self.index_1]))
+            for key in keys
+        }
+
+
+def measure_grid(arc, index_1, index_2) -> Grid:
+    points = [(s, l) for s in index_1 for l in index_2]
+    rows = arc.measure(points)
+    return Grid(list(index_1), list(index_2), dict(zip(points, rows)))
+
+
+def refine(arc, grid: Grid, count: int, rounds: int) -> list[dict]:
+    """Check midpoints, add the index points that miss, and measure their rows; returns the log."""
+    log = []
+    for round_number in range(1, rounds + 1):
+        tables = grid.tables()
+        checks = {}
+        for key, table in tables.items():
+            for mid in midpoints(table, count):
+                checks.setdefault(mid.point(table), []).append((key, mid))
+        points = sorted(checks)
+        direct = dict(zip(points, arc.measure(points)))
+        new_1, new_2, misses = set(), set(), []
+        for point, entries in checks.items():
+            for key, mid in entries:
+                interpolated = tables[key].lookup(*point)
+                measured = direct[point][key]
+                if not within_bound(interpolated, measured):
+                    misses.append({"table": "/".join(key), "slew_ns": point[0], "load_pf": point[1],
+                                   "table_ns": interpolated, "ngspice_ns": measured})
+                    (new_1 if mid.axis == 1 else new_2).add(point[mid.axis - 1])
+        log.append({"round": round_number, "checked": len(points), "missed": misses})
+        if not misses:
+            return log
+        old_points = set(grid.values)
+        grid.index_1 = sorted(set(grid.index_1) | new_1)
+        grid.index_2 = sorted(set(grid.index_2) | new_2)
+        wanted = [(s, l) for s in grid.index_1 for l in grid.index_2 if (s, l) not in old_points]
+        reuse = {p: direct[p] for p in wanted if p in direct}
+        fresh = [p for p in wanted if p not in reuse]
+        grid.values.update(reuse)
+        grid.values.update(zip(fresh, arc.measure(fresh)))
+    tables = grid.tables()
+    last = []
+    for key, table in tables.items():
+        for mid in midpoints(table, count):
+            last.append((mid.point(table), key))
+    points = sorted({p for p, _ in last})
+    direct = dict(zip(points, arc.measure(points)))
+    misses = [
+        {"table": "/".join(key), "slew_ns": p[0], "load_pf": p[1],
+         "table_ns": tables[key].lookup(*p), "ngspice_ns": direct[p][key]}
+        for p, key in last if not within_bound(tables[key].lookup(*p), direct[p][key])
+    ]
+    log.append({"round": rounds + 1, "checked": len(points), "missed": misses, "final": True})
+    return log
+
+
+# pin capacitance
+
+def capacitance(bench: Bench, pin: str, slew_ns: float | None = None) -> dict[str, float]:
+    """Charge over swing of one input pin on a rising and a falling edge, in pF.
+
+    The other inputs hold the flip-flop cleared and its outputs still, so the charge is that of
+    the pin alone; the outputs are checked to be at their cleared levels at the end.
+    """
+    p = flop_pins(bench.cell)
+    slew_ns = bench.settings.capacitance_slew_ns if slew_ns is None else slew_ns
+    ramp, fast = bench.ramp(slew_ns), bench.ramp(bench.header.delay_index_1[0])
+    waves = Waves(bench.vdd)
+    for other in (p.reset, p.data, p.clock):
+        waves.start(other, 0)
+    if pin != p.reset:
+        waves.edge(p.reset, 0.1e-9, 1, fast)
+    t1 = 1.0e-9
+    t2 = t1 + ramp + 1.0e-9
+    stop = t2 + ramp + 1.0e-9
+    waves.edge(pin, t1, 1, ramp)
+    waves.edge(pin, t2, 0, ramp)
+    extra = {"pin": pin.lower(), "rise_from": f"{t1 - 0.05e-9:.6e}", "rise_to": f"{t2 - 0.01e-9:.6e}",
+             "fall_from": f"{t2 - 0.01e-9:.6e}", "fall_to": f"{stop:.6e}"}
+    levels = {out: 0.0 for out in p.true_outputs} | {out: bench.vdd for out in p.inverted_outputs}
+    measures = {f"{out.lower()}_end": f".meas tran {out.lower()}_end find v({out.lower()}) at={stop:.6e}"
+                for out in levels}
+    job = bench.job(f"cap/{pin}_s{slew_ns * 1e3:.2f}ps", waves, [], bench.header.delay_index_2[0], stop,
+                    template="pin_cap.sp", extra=extra, measures=measures)
+    job.measures = ("charge_rise", "charge_fall") + job.measures
+    values = bench.run([job], 2)[0]
+    for out, level in levels.items():
+        if abs(values[f"{out.lower()}_end"] - level) > 0.02 * bench.vdd:
+            raise CharacterizeError(f"{job.folder}: {out} moved while {pin} was measured")
+    rise = -values["charge_rise"] / bench.vdd * 1e12
+    fall = values["charge_fall"] / bench.vdd * 1e12
+    if rise <= 0 or fall <= 0:
+        raise CharacterizeError(f"{job.folder}: charge over swing of {pin} is not positive ({rise}, {fall} pF)")
+    return {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": 0.5 * (rise + fall)}
+
+
+# print step by halving
+
+def halving_check(arc_factory, bench: Bench, limit_pct: float = 0.2) -> dict:
+    """Delays at the fastest point with the print step and with half of it."""
+    fastest = (bench.header.delay_index_1[0], bench.header.delay_index_2[0])
+    results = {}
+    for step in (bench.step_ps, bench.step_ps / 2):
+        trial = Bench(bench.cell, bench.corner, bench.header, bench.settings, bench.paths,
+                      bench.run_root / f"halving_{step:g}ps", step, bench.counts)
+        results[step] = arc_factory(trial).measure([fastest])[0]
+    full, half = results[bench.step_ps], results[bench.step_ps / 2]
+    moves = {"/".join(k): abs(full[k] - half[k]) / abs(half[k]) * 100 for k in full if k[3].startswith("cell_")}
+    worst = max(moves.values())
+    return {"step_ps": bench.step_ps, "worst_move_pct": worst, "limit_pct": limit_pct, "moves_pct": moves,
+            "passed": worst <= limit_pct}
+
+
+# one cell at one corner
+
+@dataclass
+class CellResult:
+    cell: CellView
+    corner: Corner
+    tables: dict[tuple, Table]
+    capacitance: dict[str, dict[str, float]]
+    report: dict
+
+
+def characterize_cell(cell: CellView, corner: Corner, header, settings: Settings, paths, run_root: Path,
+                      step_ps: float) -> CellResult:
+    bench = Bench(cell, corner, header, settings, paths, run_root, step_ps)
+    index_1 = list(header.delay_index_1)
+    index_2 = sorted(set(header.delay_index_2) | set(settings.extra_loads_pf))
+    grid_corners = [(s, l) for s in (index_1[0], index_1[-1]) for l in (index_2[0], index_2[-1])]
+    report = {"cell": cell.name, "corner": corner.name, "print_step_ps": step_ps, "arcs": {}}
+    tables = {}
+
+    clear = ClearArc(bench)
+    report["arcs"][clear.name] = {"screening": clear.screen(grid_corners),
+                                  "states": [clear.state_label(st) for st in clear.chosen]}
+    for arc in (ClockArc(bench), clear):
+        grid = measure_grid(arc, index_1, index_2)
+        log = refine(arc, grid, settings.midpoints_per_table, settings.refinement_rounds)
+        report["arcs"].setdefault(arc.name, {})["refinement"] = log
+        report["arcs"][arc.name]["index_1"] = grid.index_1
+        report["arcs"][arc.name]["index_2"] = grid.index_2
+        tables.update(grid.tables())
+
+    caps = {pin: capacitance(bench, pin) for pin in cell.inputs}
+    report["counts"] = dict(bench.counts)
+    return CellResult(cell, corner, tables, caps, report)
+
+
+def write_report(result: CellResult, path: Path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(result.report, indent=1, default=str) + "\n")

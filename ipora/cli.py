@@ -1,0 +1,103 @@
+"""The ipora command."""
+
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+import time
+from pathlib import Path
+
+from . import characterize, kit, liberty, pending
+from .corners import parse
+
+
+def run(args) -> int:
+    settings = characterize.load_settings(Path(args.config))
+    paths = kit.kit_paths()
+    cdl = kit.read_cdl(paths.cdl)
+    present, missing = kit.check_drivers(cdl, settings.cells)
+    rows = pending.read(Path(args.pending))
+    for name in missing:
+        print(f"ipora: {name} is not in the kit's CDL and is dropped")
+        if not pending.covers(rows, f"plan:cell:{name}"):
+            print(f"ipora: {name} is dropped but signoff/pending has no row plan:cell:{name}", file=sys.stderr)
+            return 1
+    sizes = kit.read_lef_sizes(paths.lef)
+    header = kit.read_liberty_header(paths.typical_lib)
+    run_root = Path(args.build) / "runs"
+    summary = {"config": args.config, "corners": {}}
+    started = time.time()
+    for corner_name in settings.corners:
+        corner = parse(corner_name)
+        results, corner_summary = [], {}
+        for name in present:
+            cell = characterize.cell_view(paths, cdl, sizes, name)
+            bench = characterize.Bench(cell, corner, header, settings, paths, run_root, settings.print_step_ps)
+            halving = {arc.__name__: characterize.halving_check(arc, bench)
+                       for arc in (characterize.ClockArc, characterize.ClearArc)}
+            for arc_name, check in halving.items():
+                if not check["passed"]:
+                    print(f"ipora: {name} {arc_name} at {corner.name}: halving the print step moves a delay by "
+                          f"{check['worst_move_pct']:.3f} percent, over {check['limit_pct']}", file=sys.stderr)
+                    return 1
+            cell_started = time.time()
+            result = characterize.characterize_cell(cell, corner, header, settings, paths, run_root,
+                                                    settings.print_step_ps)
+            result.report["halving"] = halving
+            result.report["halving_counts"] = dict(bench.counts)
+            result.report["wall_s"] = time.time() - cell_started
+            characterize.write_report(result, Path(args.build) / "reports" / corner.name / f"{name}.json")
+            results.append(result)
+            corner_summary[name] = result.report["counts"] | {"wall_s": result.report["wall_s"],
+                                                             "halving": bench.counts}
+            print(f"ipora: {name} at {corner.name}: {result.report['counts']['edges']} edges, "
+                  f"{result.report['counts']['cpu_s']:.0f} core-seconds")
+        out = Path(args.build) / "lib" / corner.name / f"{liberty.library_name(corner)}.lib"
+        liberty.write_library(out, corner, header, results, "ipora run --config " + args.config)
+        print(f"ipora: wrote {out}")
+        summary["corners"][corner.name] = corner_summary
+    summary["wall_s"] = time.time() - started
+    summary_path = Path(args.build) / "reports" / "summary.json"
+    summary_path.parent.mkdir(parents=True, exist_ok=True)
+    summary_path.write_text(json.dumps(summary, indent=1) + "\n")
+    return 0
+
+
+def pending_command(args) -> int:
+    rows = pending.read(Path(args.file))
+    for row in rows:
+        print(f"{row.key}  {row.reason}")
+    gates = pending.accuracy_rows(rows)
+    for row in gates:
+        print(f"ipora: accuracy gate on the pending list: {row.key}", file=sys.stderr)
+    print(f"ipora: {len(rows)} pending rows, {len(gates)} accuracy gates")
+    return 1 if gates else 0
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="ipora")
+    commands = parser.add_subparsers(dest="command", required=True)
+    run_parser = commands.add_parser("run", help="characterise a sample and write Liberty")
+    run_parser.add_argument("--config", default="config/ci.toml")
+    run_parser.add_argument("--build", default="build")
+    run_parser.add_argument("--pending", default="signoff/pending")
+    run_parser.set_defaults(handler=run)
+    pending_parser = commands.add_parser("pending", help="print the pending list; fail on an accuracy gate")
+    pending_parser.add_argument("file", nargs="?", default="signoff/pending")
+    pending_parser.set_defaults(handler=pending_command)
+    args = parser.parse_args(argv)
+    try:
+        return args.handler(args)
+    except (kit.KitError, characterize.CharacterizeError, pending.PendingError) as error:
+        print(f"ipora: {error}", file=sys.stderr)
+        return 1
+    except Exception as error:
+        if error.__class__.__name__ in ("SpiceError", "TableError", "LibertyError", "CornerError"):
+            print(f"ipora: {error}", file=sys.stderr)
+            return 1
+        raise
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,74 @@
+# Measurements that run ngspice on the kit netlists
+import pytest
+
+from ipora import characterize, spice
+
+
+@pytest.mark.parametrize("arc", [characterize.ClockArc, characterize.ClearArc])
+@pytest.mark.parametrize("cell", ["sg13g2_dfrbpq_1", "sg13g2_dfrbp_2"])
+def test_print_step_halving_at_fastest_point(make_bench, arc, cell):
+    check = characterize.halving_check(arc, make_bench(cell))
+    assert check["passed"], check
+
+
+def test_capacitance_print_step_halving(make_bench):
+    bench = make_bench()
+    fine = make_bench(step_ps=bench.step_ps / 2)
+    slew = bench.header.delay_index_1[0]
+    full = characterize.capacitance(bench, "CLK", slew)["capacitance"]
+    half = characterize.capacitance(fine, "CLK", slew)["capacitance"]
+    assert abs(full - half) / half < 0.002
+
+
+@pytest.mark.parametrize("pin", ["CLK", "D", "RESET_B"])
+def test_capacitance_against_another_edge_rate(make_bench, pin):
+    bench = make_bench()
+    usual = characterize.capacitance(bench, pin)
+    slow = characterize.capacitance(bench, pin, slew_ns=0.6408)
+    assert usual["capacitance"] == pytest.approx(slow["capacitance"], rel=0.15)
+    assert 0.5e-3 < usual["capacitance"] < 10e-3
+
+
+def test_capacitance_sees_a_known_capacitor(make_bench):
+    bench = make_bench()
+    plain = characterize.capacitance(bench, "D")
+    bench.cell.subckt = bench.cell.subckt.replace(".ends", "cextra D VSS 2f\n.ends", 1)
+    loaded = characterize.capacitance(bench, "D")
+    for key in ("rise_capacitance", "fall_capacitance"):
+        assert loaded[key] - plain[key] == pytest.approx(2e-3, rel=0.01)
+
+
+def test_clock_edges_rise_then_fall(make_bench):
+    bench = make_bench("sg13g2_dfrbp_2")
+    row = characterize.ClockArc(bench).measure([(0.0966, 0.0234)])[0]
+    assert set(row) == {
+        ("Q", "CLK", "rising_edge", "cell_rise"), ("Q", "CLK", "rising_edge", "rise_transition"),
+        ("Q", "CLK", "rising_edge", "cell_fall"), ("Q", "CLK", "rising_edge", "fall_transition"),
+        ("Q_N", "CLK", "rising_edge", "cell_rise"), ("Q_N", "CLK", "rising_edge", "rise_transition"),
+        ("Q_N", "CLK", "rising_edge", "cell_fall"), ("Q_N", "CLK", "rising_edge", "fall_transition"),
+    }
+    assert all(0.005 < value < 1.0 for value in row.values())
+
+
+def test_reset_clears_q_and_presets_q_n(make_bench):
+    bench = make_bench("sg13g2_dfrbp_2")
+    row = characterize.ClearArc(bench).measure_states([(0.0966, 0.0234)], [(0, 0)])[0]
+    assert set(row) == {
+        ("Q", "RESET_B", "clear", "cell_fall"), ("Q", "RESET_B", "clear", "fall_transition"),
+        ("Q_N", "RESET_B", "preset", "cell_rise"), ("Q_N", "RESET_B", "preset", "rise_transition"),
+    }
+
+
+def test_unsettled_output_fails(make_bench):
+    bench = make_bench()
+    bench.settings = characterize.Settings(**{**bench.settings.__dict__, "settle_ns_per_pf": 0.0})
+    with pytest.raises(spice.SpiceError, match="not settled|failed"):
+        characterize.ClockArc(bench).measure([(2.5074, 1.5)])
+
+
+def test_ngspice_error_names_the_run_folder(make_bench):
+    bench = make_bench()
+    job, _ = characterize.ClockArc(bench).deck(0.0186, 0.001, "broken")
+    job.deck = job.deck.replace("sg13g2_dfrbpq_1\n", "nokit_cell\n")
+    with pytest.raises(spice.SpiceError, match=str(job.folder)):
+        bench.run([job], 2)
