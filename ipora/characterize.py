@@ -31,6 +31,7 @@ SETTINGS_KEYS = {
     "refinement_rounds": int,
     "capacitance_slew_ns": (int, float),
     "settle_ns_per_pf": (int, float),
+    "budget_edges": int,
 }
 
 
@@ -48,6 +49,7 @@ class Settings:
     refinement_rounds: int
     capacitance_slew_ns: float
     settle_ns_per_pf: float
+    budget_edges: int
 
 
 def load_settings(path: Path) -> Settings:
@@ -74,6 +76,8 @@ def load_settings(path: Path) -> Settings:
         parse(name)
     if data["print_step_ps"] <= 0 or data["midpoints_per_table"] < 0 or data["refinement_rounds"] < 0:
         raise CharacterizeError(f"{path}: print step, midpoints and rounds must not be negative")
+    if data["budget_edges"] < 1:
+        raise CharacterizeError(f"{path}: budget_edges must be at least 1")
     return Settings(
         cells=tuple(data["cells"]),
         corners=tuple(data["corners"]),
@@ -83,6 +87,7 @@ def load_settings(path: Path) -> Settings:
         refinement_rounds=data["refinement_rounds"],
         capacitance_slew_ns=float(data["capacitance_slew_ns"]),
         settle_ns_per_pf=float(data["settle_ns_per_pf"]),
+        budget_edges=data["budget_edges"],
     )
 
 
@@ -246,7 +251,8 @@ class Bench:
     paths: kit.KitPaths
     run_root: Path
     step_ps: float
-    counts: dict = field(default_factory=lambda: {"runs": 0, "edges": 0, "cpu_s": 0.0})
+    counts: dict = field(default_factory=lambda: new_ledger())
+    ledger: dict = field(default_factory=lambda: new_ledger())
 
     @property
     def vdd(self) -> float:
@@ -289,14 +295,26 @@ class Bench:
                          files={"cell.sp": self.cell.subckt})
 
     def run(self, jobs: list[spice.Job], edges_per_job: int) -> list[dict]:
+        edges = self.ledger["edges"] + len(jobs) * edges_per_job
+        if edges > self.settings.budget_edges:
+            raise CharacterizeError(
+                f"{self.cell.name} at {self.corner.name}: the run would reach {edges} edges, past the budget "
+                f"of {self.settings.budget_edges} in the settings"
+            )
         spiceinit = spice.spiceinit_text(self.paths.spiceinit)
         started = time.process_time()
         children = _children_cpu()
         results = spice.run_all(jobs, spiceinit, self.paths.root.parent)
-        self.counts["runs"] += len(jobs)
-        self.counts["edges"] += len(jobs) * edges_per_job
-        self.counts["cpu_s"] += (_children_cpu() - children) + (time.process_time() - started)
+        cpu = (_children_cpu() - children) + (time.process_time() - started)
+        for counts in (self.counts, self.ledger):
+            counts["runs"] += len(jobs)
+            counts["edges"] += len(jobs) * edges_per_job
+            counts["cpu_s"] += cpu
         return results
+
+
+def new_ledger() -> dict:
+    return {"runs": 0, "edges": 0, "cpu_s": 0.0}
 
 
 def _children_cpu() -> float:
@@ -602,7 +620,7 @@ def halving_check(arc_factory, bench: Bench, limit_pct: float = 0.2) -> dict:
     results = {}
     for step in (bench.step_ps, bench.step_ps / 2):
         trial = Bench(bench.cell, bench.corner, bench.header, bench.settings, bench.paths,
-                      bench.run_root / f"halving_{step:g}ps", step, bench.counts)
+                      bench.run_root / f"halving_{step:g}ps", step, bench.counts, bench.ledger)
         results[step] = arc_factory(trial).measure([fastest])[0]
     full, half = results[bench.step_ps], results[bench.step_ps / 2]
     moves = {"/".join(k): abs(full[k] - half[k]) / abs(half[k]) * 100 for k in full if k[3].startswith("cell_")}
@@ -623,8 +641,8 @@ class CellResult:
 
 
 def characterize_cell(cell: CellView, corner: Corner, header, settings: Settings, paths, run_root: Path,
-                      step_ps: float) -> CellResult:
-    bench = Bench(cell, corner, header, settings, paths, run_root, step_ps)
+                      step_ps: float, ledger: dict) -> CellResult:
+    bench = Bench(cell, corner, header, settings, paths, run_root, step_ps, ledger=ledger)
     index_1 = list(header.delay_index_1)
     index_2 = sorted(set(header.delay_index_2) | set(settings.extra_loads_pf))
     grid_corners = [(s, l) for s in (index_1[0], index_1[-1]) for l in (index_2[0], index_2[-1])]

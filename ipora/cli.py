@@ -26,14 +26,17 @@ def run(args) -> int:
     sizes = kit.read_lef_sizes(paths.lef)
     header = kit.read_liberty_header(paths.typical_lib)
     run_root = Path(args.build) / "runs"
-    summary = {"config": args.config, "corners": {}}
+    ledger = characterize.new_ledger()
+    summary = {"config": args.config, "budget_edges": settings.budget_edges, "cells": []}
     started = time.time()
     for corner_name in settings.corners:
         corner = parse(corner_name)
-        results, corner_summary = [], {}
+        results = []
         for name in present:
             cell = characterize.cell_view(paths, cdl, sizes, name)
-            bench = characterize.Bench(cell, corner, header, settings, paths, run_root, settings.print_step_ps)
+            cell_started = time.time()
+            bench = characterize.Bench(cell, corner, header, settings, paths, run_root, settings.print_step_ps,
+                                       ledger=ledger)
             halving = {arc.__name__: characterize.halving_check(arc, bench)
                        for arc in (characterize.ClockArc, characterize.ClearArc)}
             for arc_name, check in halving.items():
@@ -41,23 +44,23 @@ def run(args) -> int:
                     print(f"ipora: {name} {arc_name} at {corner.name}: halving the print step moves a delay by "
                           f"{check['worst_move_pct']:.3f} percent, over {check['limit_pct']}", file=sys.stderr)
                     return 1
-            cell_started = time.time()
             result = characterize.characterize_cell(cell, corner, header, settings, paths, run_root,
-                                                    settings.print_step_ps)
-            result.report["halving"] = halving
-            result.report["halving_counts"] = dict(bench.counts)
+                                                    settings.print_step_ps, ledger)
+            result.report["halving"] = halving | {"counts": bench.counts}
             result.report["wall_s"] = time.time() - cell_started
             characterize.write_report(result, Path(args.build) / "reports" / corner.name / f"{name}.json")
             results.append(result)
-            corner_summary[name] = result.report["counts"] | {"wall_s": result.report["wall_s"],
-                                                             "halving": bench.counts}
-            print(f"ipora: {name} at {corner.name}: {result.report['counts']['edges']} edges, "
-                  f"{result.report['counts']['cpu_s']:.0f} core-seconds")
+            counts = result.report["counts"]
+            summary["cells"].append({"cell": name, "corner": corner.name, "edges": counts["edges"],
+                                     "runs": counts["runs"], "cpu_s": counts["cpu_s"],
+                                     "halving_edges": bench.counts["edges"], "halving_cpu_s": bench.counts["cpu_s"],
+                                     "wall_s": result.report["wall_s"]})
+            print(f"ipora: {name} at {corner.name}: {counts['edges']} edges, {counts['cpu_s']:.0f} core-seconds, "
+                  f"and {bench.counts['edges']} edges in the print-step check")
         out = Path(args.build) / "lib" / corner.name / f"{liberty.library_name(corner)}.lib"
         liberty.write_library(out, corner, header, results, "ipora run --config " + args.config)
         print(f"ipora: wrote {out}")
-        summary["corners"][corner.name] = corner_summary
-    summary["wall_s"] = time.time() - started
+    summary["total"] = ledger | {"wall_s": time.time() - started}
     summary_path = Path(args.build) / "reports" / "summary.json"
     summary_path.parent.mkdir(parents=True, exist_ok=True)
     summary_path.write_text(json.dumps(summary, indent=1) + "\n")

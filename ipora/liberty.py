@@ -148,3 +148,152 @@ def write_library(path: Path, corner: Corner, header, results, generator: str) -
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+# reading
+
+class Group:
+    """A Liberty group: its type, arguments, simple attributes, complex attributes and subgroups."""
+
+    def __init__(self, kind: str, args: list[str], line: int):
+        self.kind, self.args, self.line = kind, args, line
+        self.attributes: dict[str, str] = {}
+        self.complex: dict[str, list[list[str]]] = {}
+        self.groups: list[Group] = []
+
+    def find(self, kind: str) -> list["Group"]:
+        return [group for group in self.groups if group.kind == kind]
+
+    def one(self, kind: str, name: str | None = None) -> "Group":
+        found = [g for g in self.find(kind) if name is None or (g.args and g.args[0] == name)]
+        if len(found) != 1:
+            raise LibertyError(f"line {self.line}: {self.kind} has {len(found)} {kind} groups named {name}, not one")
+        return found[0]
+
+
+def _tokens(text: str, path):
+    i, line, n = 0, 1, len(text)
+    while i < n:
+        c = text[i]
+        if c == "\n":
+            line += 1
+            i += 1
+        elif c in " \t\r" or (c == "\\" and text.startswith("\n", i + 1)):
+            i += 1
+        elif text.startswith("/*", i):
+            end = text.find("*/", i + 2)
+            if end < 0:
+                raise LibertyError(f"{path}:{line}: comment is not closed")
+            line += text.count("\n", i, end)
+            i = end + 2
+        elif c == '"':
+            end = text.find('"', i + 1)
+            if end < 0:
+                raise LibertyError(f"{path}:{line}: string is not closed")
+            yield ("string", text[i + 1 : end], line)
+            line += text.count("\n", i, end)
+            i = end + 1
+        elif c in "(){}:;,":
+            yield (c, c, line)
+            i += 1
+        else:
+            start = i
+            while i < n and text[i] not in ' \t\r\n(){}:;,"':
+                i += 1
+            if start == i:
+                raise LibertyError(f"{path}:{line}: unexpected character {c!r}")
+            yield ("word", text[start:i], line)
+
+
+def read_library(path: Path) -> Group:
+    """Parse a Liberty file into its library group; anything malformed raises with its line."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise LibertyError(f"Liberty file {path} is missing") from None
+    tokens = list(_tokens(text, path))
+    position = 0
+
+    def take(*kinds):
+        nonlocal position
+        if position >= len(tokens):
+            raise LibertyError(f"{path}: file ends inside a statement")
+        token = tokens[position]
+        if kinds and token[0] not in kinds:
+            raise LibertyError(f"{path}:{token[2]}: expected {' or '.join(kinds)}, found {token[1]!r}")
+        position += 1
+        return token
+
+    def arguments():
+        take("(")
+        values = []
+        while tokens[position][0] != ")":
+            values.append(take("word", "string")[1])
+            if tokens[position][0] == ",":
+                take(",")
+        take(")")
+        return values
+
+    def body(group):
+        take("{")
+        while position < len(tokens) and tokens[position][0] != "}":
+            kind, name, line = take("word")
+            if tokens[position][0] == ":":
+                take(":")
+                group.attributes[name] = take("word", "string")[1]
+                take(";")
+                continue
+            args = arguments()
+            if tokens[position][0] == "{":
+                child = Group(name, args, line)
+                body(child)
+                group.groups.append(child)
+            else:
+                if tokens[position][0] == ";":
+                    take(";")
+                group.complex.setdefault(name, []).append(args)
+        take("}")
+
+    kind, name, line = take("word")
+    if name != "library":
+        raise LibertyError(f"{path}:{line}: file does not begin with a library group")
+    library = Group(name, arguments(), line)
+    body(library)
+    if position != len(tokens):
+        raise LibertyError(f"{path}:{tokens[position][2]}: text after the library group")
+    return library
+
+
+def _numbers(values: list[str], path, group: Group) -> list[float]:
+    joined = ",".join(values)
+    try:
+        return [float(x) for x in joined.replace(" ", "").split(",") if x]
+    except ValueError:
+        raise LibertyError(f"{path}:{group.line}: {group.kind} holds a value that is not a number") from None
+
+
+def read_tables(path: Path) -> dict[str, dict[tuple, Table]]:
+    """Every delay and transition table of every cell, keyed like the characterisation."""
+    library = read_library(path)
+    cells = {}
+    for cell in library.find("cell"):
+        tables = {}
+        for pin in cell.find("pin"):
+            for timing in pin.find("timing"):
+                related = timing.attributes.get("related_pin")
+                timing_type = timing.attributes.get("timing_type", "combinational")
+                if related is None:
+                    raise LibertyError(f"{path}:{timing.line}: timing group without related_pin")
+                for quantity in TIMING_ORDER:
+                    for table in timing.find(quantity):
+                        index_1 = _numbers(table.complex.get("index_1", [[]])[0], path, table)
+                        index_2 = _numbers(table.complex.get("index_2", [[]])[0], path, table)
+                        flat = _numbers(table.complex.get("values", [[]])[0], path, table)
+                        if len(flat) != len(index_1) * len(index_2):
+                            raise LibertyError(f"{path}:{table.line}: {quantity} has {len(flat)} values for "
+                                               f"{len(index_1)} by {len(index_2)} index points")
+                        values = [flat[k * len(index_2) : (k + 1) * len(index_2)] for k in range(len(index_1))]
+                        tables[(pin.args[0], related, timing_type, quantity)] = Table(tuple(index_1), tuple(index_2),
+                                                                                     values)
+        cells[cell.args[0]] = tables
+    return cells

@@ -72,3 +72,14 @@ def test_ngspice_error_names_the_run_folder(make_bench):
     job.deck = job.deck.replace("sg13g2_dfrbpq_1\n", "nokit_cell\n")
     with pytest.raises(spice.SpiceError, match=str(job.folder)):
         bench.run([job], 2)
+
+
+def test_budget_is_counted_in_edges(make_bench):
+    bench = make_bench()
+    budget = bench.settings.budget_edges
+    bench.ledger["edges"] = budget - 2
+    job, _ = characterize.ClockArc(bench).deck(0.0186, 0.001, "budget")
+    with pytest.raises(characterize.CharacterizeError, match=f"reach {budget + 1} edges, past the budget"):
+        bench.run([job], 3)
+    bench.run([job], 2)
+    assert bench.ledger["edges"] == budget

@@ -1,0 +1,156 @@
+Design review findings
+======================
+
+This is the project's own table of the faults found in the plan before design work began. The
+first ten come from the design review of the plan. Cases R1 to R4 come from a second review of
+the plan and the specification, in which nothing was simulated. For each we give the failing
+case in short, how severe it is, the fix or the reason for none, and the test or run that covers
+it. Where the part is not built yet, the row names the pending row in ``signoff/pending`` that
+holds it open.
+
+Severity is *high* where the fault would make a signed-off figure wrong or stop CI, *medium*
+where it would distort a reported figure or hide a fault, and *low* where it costs resolution
+only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 6 30 34
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - test or run, and status
+   * - 1
+     - The slow library would have stated the typical corner's 1.2 V and 25 C, which signoff's
+       liberty check compares with the corner.
+     - high
+     - Units and thresholds come from the kit's typical header; ``nom_voltage``,
+       ``nom_temperature``, ``operating_conditions`` and ``default_operating_conditions`` are the
+       corner's own (``ipora/liberty.py``).
+     - ``tests/test_liberty.py::test_slow_header_states_its_own_corner`` writes the ss header and
+       reads back 1.08 V and 125 C. ``signoff run`` passes at ``tt_1p20V_25C``. The other two kit
+       corners are not characterised yet: ``plan:corner:ss_1p08V_125C``,
+       ``plan:corner:ff_1p32V_m40C``.
+   * - 2
+     - Characterisation and constraints did not fit the CI budget.
+     - high
+     - Side states are screened at the four grid corners, refinement checks a fixed number of
+       midpoints per table, and the run is bounded by ``budget_edges`` in ``config/ci.toml``,
+       counted in measured edges.
+     - ``reports/characterisation-cost.md`` gives edges and core-seconds per cell and corner from
+       the first run. ``tests/test_ngspice.py::test_budget_is_counted_in_edges`` holds the bound.
+       Constraints and the sweep are not built yet: ``plan:part:constraints``, ``plan:part:sweep``.
+   * - 3
+     - Resistive lines reach 1.46 pF, far past the kit's last load of 300 fF, so every Ceff lookup
+       would have extrapolated.
+     - high
+     - The load index gains 0.6, 1.0 and 1.5 pF, ``max_capacitance`` is the largest load, and
+       ``Table.lookup`` raises outside its index.
+     - ``tests/test_table.py`` asks past the last index point of each axis and fails.
+       ``tests/test_liberty.py::test_committed_sample_reaches_1p5_pf`` reads the committed sample.
+       The Ceff fault is not built yet: ``plan:fault:ceff_at_ctotal``.
+   * - 4
+     - Sink pin capacitance in the SPEF would be counted again by OpenSTA.
+     - medium
+     - The SPEF is to hold wire R and C only, and our engines add the pin capacitance.
+     - Not built yet: ``plan:part:nets``, ``plan:part:opensta-comparison``.
+   * - 5
+     - OpenSTA applies no temperature coefficient to SPEF resistance.
+     - medium
+     - A SPEF per corner with resistance scaled to the corner's temperature.
+     - Not built yet: ``plan:part:wire-temperature``.
+   * - 6
+     - The pi reduction divides zero by zero on a lumped net.
+     - medium
+     - Below a relative threshold on y2 the pi model is the lumped capacitance.
+     - Not built yet: ``plan:part:ceff-pi``.
+   * - 7
+     - Output and stage-input voltages overshoot the rails on fast edges, outside a table swept
+       from 0 to VDD.
+     - medium
+     - Both axes of the driver current table are to be swept from -0.2 V to VDD + 0.2 V.
+     - Not built yet: ``plan:part:driver-model``.
+   * - 8
+     - A TC1 reader with the wrong sign would also feed the reference deck, so the fault would
+       pass.
+     - medium
+     - The reference deck is to take ``tc1`` from a constant in the test, and the reader is held
+       to that constant separately.
+     - Not built yet: ``plan:part:wire-temperature``, ``plan:fault:wire_tc1_sign``.
+   * - 9
+     - A cell left out at one corner would break the studies and let the worst-corner report
+       pick a worst among the remaining corners.
+     - medium
+     - A cell, arc or corner that misses its bound is left out of the written library and listed
+       by name with its measured error. ``ipora pending`` fails CI if an accuracy gate is listed.
+     - ``tests/test_pending.py`` covers the gate rule. The studies and the reports are not built
+       yet: ``plan:part:worst-corner-report``.
+   * - 10
+     - The crossover was bisected to 0.13 mV while the definition supports about 2 mV.
+     - low
+     - Eight bisection steps per edge after a coarse scan that rejects a bracket with no sign
+       change or more than one.
+     - Not built yet: ``plan:part:crossover``.
+   * - R1
+     - Setup, hold and recovery found by capture alone converge where clock-to-Q has grown
+       steeply, so a path at zero slack starts the next stage late.
+     - high
+     - A trial is to pass only if the state is held and the clock-to-output delay stays within a
+       stated push-out of its relaxed value, with a test at the written limit.
+     - Not built yet. The rule stands in ``plan:part:constraints``.
+   * - R2
+     - The plan's arc table gave RESET_B to Q_N as ``clear``. Reset makes Q_N rise, so the arc is
+       a ``preset`` arc, negative unate. The case held for the plan.
+     - high
+     - Fixed in the writer: the reset arc to an inverted output is ``preset`` with
+       ``negative_unate`` and holds ``cell_rise`` and ``rise_transition`` only.
+     - ``tests/test_ngspice.py::test_reset_clears_q_and_presets_q_n`` shows Q falling and Q_N
+       rising in ngspice. ``tests/test_liberty.py::test_reset_arcs_name_the_output_edge`` reads the
+       groups back, and ``tests/test_liberty.py::test_opensta_reports_the_reset_edges`` has
+       OpenSTA report RESET_B falling to Q falling and to Q_N rising. SET_B to Q_N is to be
+       ``clear``, negative unate, when sg13g2_sdfbbp_1 is built: ``plan:cell:sg13g2_sdfbbp_1``.
+   * - R3
+     - The sink-delay bound applies to clock-to-Q plus net delay, so a solver that swaps two
+       sinks can pass.
+     - high
+     - A second row is to compare the net delay from driver output to each sink with ngspice at
+       5 percent or 2 ps of that net delay alone.
+     - Not built yet. The rule stands in ``plan:part:transient-solver``.
+   * - R4
+     - The moment engine's slew is that of a step at the root, zero on a lumped net, and is never
+       compared with ngspice.
+     - medium
+     - The sink slew is to combine the step estimate with the driver's output slew at the same
+       thresholds, and a row is to compare it with ngspice.
+     - Not built yet. The rule stands in ``plan:part:moments``.
+
+Found while building
+--------------------
+
+Two further faults came up in the first characterisation runs. Both are fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 6 30 34
+
+   * - failing case
+     - severity
+     - fix
+     - test or run
+   * - Near the slews where two reset side states of sg13g2_dfrbp_2 trade places as the slowest,
+       the RESET_B to Q_N transition of the slowest-delay state jumped between 68 and 85 ps.
+       Refinement could not settle it and still missed after three rounds and the final check.
+     - high
+     - Each table takes its own worst over the side states that screening kept, so the delay and
+       the transition are both the largest measured and both continuous.
+     - ``tests/test_settings.py`` (``slowest_rows``). The refinement log of the CI run shows no
+       miss left on that arc.
+   * - The other output's load moves the measured output's delay. On sg13g2_dfrbp_2 at
+       96.6 ps and 23.4 fF on Q, the Q rise delay is 293 ps with 1 fF on Q_N and 272 ps with
+       1.5 pF on Q_N.
+     - medium
+     - Both outputs carry the same load in one run, as the edge budget assumes. signoff's arcs
+       check simulates the other output at the same load, at 1 fF and open (its decks under
+       ``build/signoff/ipora/models`` hold the three runs).
+     - ``signoff run signoff/ipora.toml``, arcs items of sg13g2_dfrbp_2.

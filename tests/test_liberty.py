@@ -1,0 +1,162 @@
+# The Liberty writer and our own reader of what it writes
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from ipora import characterize, liberty
+from ipora.corners import parse
+from ipora.table import Table
+
+from conftest import ROOT
+
+LOADS = (0.001, 0.0234, 0.3, 0.6, 1.0, 1.5)
+SLEWS = (0.0186, 0.0966, 2.5074)
+
+
+def fake_result(kit_facts, cell, corner_name):
+    facts = kit_facts
+    view = characterize.cell_view(facts["paths"], facts["cdl"], facts["sizes"], cell)
+    corner = parse(corner_name)
+    pins = characterize.flop_pins(view)
+    tables = {}
+    base = np.add.outer(np.array(SLEWS), np.array(LOADS))
+    for n, out in enumerate(pins.true_outputs + pins.inverted_outputs):
+        inverted = out in pins.inverted_outputs
+        for quantity in liberty.TIMING_ORDER:
+            tables[(out, pins.clock, "rising_edge", quantity)] = Table(SLEWS, LOADS, base + n)
+        edge = "rise" if inverted else "fall"
+        kind = "preset" if inverted else "clear"
+        tables[(out, pins.reset, kind, f"cell_{edge}")] = Table(SLEWS, LOADS, base + 0.5)
+        tables[(out, pins.reset, kind, f"{edge}_transition")] = Table(SLEWS, LOADS, base + 0.25)
+    caps = {pin: {"capacitance": 0.002, "rise_capacitance": 0.0021, "fall_capacitance": 0.0019}
+            for pin in view.inputs}
+    return characterize.CellResult(view, corner, tables, caps, {})
+
+
+@pytest.fixture
+def written(kit_facts, tmp_path):
+    def write(corner_name="ss_1p08V_125C", cells=("sg13g2_dfrbp_2",)):
+        results = [fake_result(kit_facts, cell, corner_name) for cell in cells]
+        path = tmp_path / f"{corner_name}.lib"
+        liberty.write_library(path, parse(corner_name), kit_facts["header"], results, "pytest")
+        return path
+
+    return write
+
+
+def test_slow_header_states_its_own_corner(written):
+    library = liberty.read_library(written("ss_1p08V_125C"))
+    assert float(library.attributes["nom_voltage"]) == 1.08
+    assert float(library.attributes["nom_temperature"]) == 125
+    assert library.attributes["default_operating_conditions"] == "ss_1p08V_125C"
+    conditions = library.one("operating_conditions", "ss_1p08V_125C")
+    assert float(conditions.attributes["voltage"]) == 1.08
+    assert float(conditions.attributes["temperature"]) == 125
+
+
+def test_header_takes_units_and_thresholds_from_the_kit(written):
+    library = liberty.read_library(written("tt_1p20V_25C"))
+    assert library.attributes["time_unit"] == "1ns"
+    assert library.attributes["voltage_unit"] == "1V"
+    assert library.attributes["current_unit"] == "1uA"
+    assert library.attributes["leakage_power_unit"] == "1pW"
+    assert library.complex["capacitive_load_unit"] == [["1", "pf"]]
+    assert float(library.attributes["input_threshold_pct_rise"]) == 50
+    assert float(library.attributes["slew_lower_threshold_pct_fall"]) == 20
+    assert float(library.attributes["slew_upper_threshold_pct_rise"]) == 80
+
+
+def test_flip_flop_groups_read_back(written):
+    cell = liberty.read_library(written()).one("cell", "sg13g2_dfrbp_2")
+    ff = cell.one("ff")
+    assert ff.args == ["IQ", "IQN"]
+    assert ff.attributes == {"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"}
+    assert cell.one("pin", "Q").attributes["function"] == "IQ"
+    assert cell.one("pin", "Q_N").attributes["function"] == "IQN"
+    assert cell.one("pin", "CLK").attributes["clock"] == "true"
+    assert float(cell.attributes["area"]) == pytest.approx(54.432)
+
+
+def test_reset_arcs_name_the_output_edge(written):
+    cell = liberty.read_library(written()).one("cell", "sg13g2_dfrbp_2")
+    arcs = {}
+    for pin in ("Q", "Q_N"):
+        for timing in cell.one("pin", pin).find("timing"):
+            if timing.attributes["related_pin"] == "RESET_B":
+                arcs[pin] = timing
+    assert arcs["Q"].attributes["timing_type"] == "clear"
+    assert arcs["Q"].attributes["timing_sense"] == "positive_unate"
+    assert [g.kind for g in arcs["Q"].groups] == ["cell_fall", "fall_transition"]
+    assert arcs["Q_N"].attributes["timing_type"] == "preset"
+    assert arcs["Q_N"].attributes["timing_sense"] == "negative_unate"
+    assert [g.kind for g in arcs["Q_N"].groups] == ["cell_rise", "rise_transition"]
+
+
+def test_limits_cover_the_whole_index(written):
+    cell = liberty.read_library(written()).one("cell", "sg13g2_dfrbp_2")
+    assert float(cell.one("pin", "Q").attributes["max_capacitance"]) == 1.5
+    assert float(cell.one("pin", "D").attributes["max_transition"]) == 2.5074
+
+
+def test_tables_read_back_unchanged(kit_facts, written):
+    path = written()
+    result = fake_result(kit_facts, "sg13g2_dfrbp_2", "ss_1p08V_125C")
+    tables = liberty.read_tables(path)["sg13g2_dfrbp_2"]
+    assert set(tables) == set(result.tables)
+    for key, table in result.tables.items():
+        assert tables[key].index_2 == table.index_2
+        np.testing.assert_allclose(tables[key].values, table.values, rtol=1e-6)
+
+
+def test_missing_capacitance_fails(kit_facts, tmp_path):
+    result = fake_result(kit_facts, "sg13g2_dfrbpq_1", "tt_1p20V_25C")
+    del result.capacitance["D"]
+    with pytest.raises(liberty.LibertyError, match="D has no measured capacitance"):
+        liberty.write_library(tmp_path / "x.lib", parse("tt_1p20V_25C"), kit_facts["header"], [result], "pytest")
+
+
+def test_result_from_another_corner_fails(kit_facts, tmp_path):
+    result = fake_result(kit_facts, "sg13g2_dfrbpq_1", "tt_1p20V_25C")
+    with pytest.raises(liberty.LibertyError, match="not ss_1p08V_125C"):
+        liberty.write_library(tmp_path / "x.lib", parse("ss_1p08V_125C"), kit_facts["header"], [result], "pytest")
+
+
+def test_reader_missing_and_garbled(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="missing"):
+        liberty.read_library(tmp_path / "absent.lib")
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text("library (x) {\n  time_unit : \"1ns\"\n  cell (a) { }\n}\n")
+    with pytest.raises(liberty.LibertyError, match=r"garbled.lib:3"):
+        liberty.read_library(garbled)
+    short = tmp_path / "short.lib"
+    short.write_text("library (x) {\n  cell (a) {\n")
+    with pytest.raises(liberty.LibertyError, match="ends inside"):
+        liberty.read_library(short)
+
+
+def test_opensta_reports_the_reset_edges():
+    if shutil.which("sta") is None:
+        pytest.fail("OpenSTA (sta) is not on PATH")
+    script = ROOT / "sta" / "reset_edges.tcl"
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=120,
+                          env={"PATH": __import__("os").environ["PATH"],
+                               "IPORA_LIB": str(ROOT / "liberty" / "ipora_sg13g2_tt_1p20V_25C.lib")})
+    assert done.returncode == 0, done.stdout + done.stderr
+    lines = done.stdout.splitlines()
+    assert "RESET_B -> Q Reg Set/Clr" in lines
+    assert lines[lines.index("RESET_B -> Q Reg Set/Clr") + 1].split()[:3] == ["v", "->", "v"]
+    assert "RESET_B -> Q_N Reg Set/Clr" in lines
+    assert lines[lines.index("RESET_B -> Q_N Reg Set/Clr") + 1].split()[:3] == ["v", "->", "^"]
+
+
+def test_committed_sample_reaches_1p5_pf():
+    cells = liberty.read_tables(ROOT / "liberty" / "ipora_sg13g2_tt_1p20V_25C.lib")
+    assert set(cells) == {"sg13g2_dfrbpq_1", "sg13g2_dfrbp_2"}
+    for tables in cells.values():
+        for table in tables.values():
+            assert table.index_2[0] == 0.001 and table.index_2[-1] == 1.5
+            assert {0.6, 1.0}.issubset(table.index_2)
+            assert table.index_1[0] == 0.0186 and table.index_1[-1] == 2.5074

@@ -1,0 +1,56 @@
+# IPORA
+
+IPORA characterises sequential cells of the IHP SG13G2 standard-cell library as drivers of RC
+interconnect. It runs ngspice on the kit's transistor netlists and writes Liberty that OpenSTA
+and Yosys read. Every number in a written library comes from our own ngspice runs.
+
+This version characterises sg13g2_dfrbpq_1 and sg13g2_dfrbp_2 at `tt_1p20V_25C`: clock to
+output, asynchronous clear and preset, and input pin capacitance. What is not built yet is listed
+in `signoff/pending`.
+
+## Tools the project needs
+
+- ngspice 45, OpenSTA (`sta`) and Yosys on `PATH`
+- the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`
+- Python 3.11
+- `signoff`, the sign-off command installed on the machine. Only a last line of `SIGNOFF PASS`
+  is signed off. `SIGNOFF OPEN` means that all that failed is on the pending list.
+
+## Set-up
+
+On a fresh machine, as root:
+
+```
+apt-get update && apt-get install -y poppler-utils make
+python3.11 -m venv build/venv && build/venv/bin/python -m pip install -e '.[test]'
+```
+
+The Makefile uses `build/venv/bin/python` unless `PYTHON` is given.
+
+## Running
+
+```
+make run      # characterise the CI sample (config/ci.toml) and write build/lib/<corner>/*.lib
+make test     # pending list, unit tests, make run, then signoff run signoff/ipora.toml
+```
+
+`make test` is what CI runs (`.ci/run`). It prints `signoff/pending` and fails if that list holds
+an accuracy gate. It also fails when signoff's last line is neither `SIGNOFF PASS` nor
+`SIGNOFF OPEN`. `make unit` runs the unit tests alone, and `make signoff` the sign-off alone.
+
+A run writes one folder per ngspice run under `build/runs/`, a JSON report per cell and corner
+under `build/reports/`, and the libraries under `build/lib/`. `IPORA_JOBS` sets the number of
+parallel ngspice processes, which defaults to one per core.
+
+## Layout
+
+| path | contents |
+|---|---|
+| `ipora/` | the package: kit readers, ngspice runner, deck templates, characterisation, tables, Liberty |
+| `config/ci.toml` | the CI sample: cells, corners, extra loads, print step, refinement and edge budget |
+| `signoff/` | `ipora.toml`, the locked limits, and `pending` |
+| `liberty/` | the committed Liberty sample, written by `make run` and compared with the rebuilt one by signoff |
+| `sta/` | OpenSTA Tcl |
+| `tests/` | pytest |
+| `doc/` | design notes and the project's table of design-review findings |
+| `reports/` | short committed reports, each naming the run that made it |
