@@ -646,7 +646,8 @@ def characterize_cell(cell: CellView, corner: Corner, header, settings: Settings
     index_1 = list(header.delay_index_1)
     index_2 = sorted(set(header.delay_index_2) | set(settings.extra_loads_pf))
     grid_corners = [(s, l) for s in (index_1[0], index_1[-1]) for l in (index_2[0], index_2[-1])]
-    report = {"cell": cell.name, "corner": corner.name, "print_step_ps": step_ps, "arcs": {}}
+    report = {"cell": cell.name, "corner": corner.name, "print_step_ps": step_ps,
+              "output_stage_inputs": cell.stage_inputs, "arcs": {}}
     tables = {}
 
     clear = ClearArc(bench)

@@ -12,17 +12,24 @@ from . import characterize, kit, liberty, pending
 from .corners import parse
 
 
+def drivers_in_kit(cdl: dict, rows, cells) -> list[str]:
+    """The sample's cells that the kit's CDL holds; every driver it lacks must stand in pending."""
+    unknown = [name for name in cells if name not in kit.DRIVERS]
+    if unknown:
+        raise kit.KitError(f"{', '.join(unknown)} is not one of the drivers {', '.join(kit.DRIVERS)}")
+    _, missing = kit.check_drivers(cdl, kit.DRIVERS)
+    for name in missing:
+        print(f"ipora: {name} is not in the kit's CDL and is dropped")
+        if not pending.covers(rows, f"plan:cell:{name}"):
+            raise pending.PendingError(f"{name} is dropped but the pending list has no row plan:cell:{name}")
+    return [name for name in cells if name not in missing]
+
+
 def run(args) -> int:
     settings = characterize.load_settings(Path(args.config))
     paths = kit.kit_paths()
     cdl = kit.read_cdl(paths.cdl)
-    present, missing = kit.check_drivers(cdl, settings.cells)
-    rows = pending.read(Path(args.pending))
-    for name in missing:
-        print(f"ipora: {name} is not in the kit's CDL and is dropped")
-        if not pending.covers(rows, f"plan:cell:{name}"):
-            print(f"ipora: {name} is dropped but signoff/pending has no row plan:cell:{name}", file=sys.stderr)
-            return 1
+    present = drivers_in_kit(cdl, pending.read(Path(args.pending)), settings.cells)
     sizes = kit.read_lef_sizes(paths.lef)
     header = kit.read_liberty_header(paths.typical_lib)
     run_root = Path(args.build) / "runs"

@@ -164,7 +164,7 @@ def parse_measures(log: str, expected, folder) -> dict[str, float]:
 def workers() -> int:
     value = os.environ.get("IPORA_JOBS")
     if value is None:
-        return os.cpu_count() or 1
+        return len(os.sched_getaffinity(0))
     try:
         count = int(value)
     except ValueError:
