@@ -27,6 +27,8 @@ SETTINGS_KEYS = {
     "corners": list,
     "extra_loads_pf": list,
     "print_step_ps": (int, float),
+    "print_step_ps_per_ff": (int, float),
+    "print_step_max_ps": (int, float),
     "midpoints_per_table": int,
     "refinement_rounds": int,
     "capacitance_slew_ns": (int, float),
@@ -45,6 +47,8 @@ class Settings:
     corners: tuple[str, ...]
     extra_loads_pf: tuple[float, ...]
     print_step_ps: float
+    print_step_ps_per_ff: float
+    print_step_max_ps: float
     midpoints_per_table: int
     refinement_rounds: int
     capacitance_slew_ns: float
@@ -74,8 +78,10 @@ def load_settings(path: Path) -> Settings:
                 raise CharacterizeError(f"{path}: key {key} holds {entry!r}, of the wrong type")
     for name in data["corners"]:
         parse(name)
-    if data["print_step_ps"] <= 0 or data["midpoints_per_table"] < 0 or data["refinement_rounds"] < 0:
-        raise CharacterizeError(f"{path}: print step, midpoints and rounds must not be negative")
+    if data["print_step_ps"] <= 0 or data["print_step_ps_per_ff"] < 0 or data["print_step_max_ps"] < data["print_step_ps"]:
+        raise CharacterizeError(f"{path}: print steps must be positive, and the largest at least the first")
+    if data["midpoints_per_table"] < 0 or data["refinement_rounds"] < 0:
+        raise CharacterizeError(f"{path}: midpoints and rounds must not be negative")
     if data["budget_edges"] < 1:
         raise CharacterizeError(f"{path}: budget_edges must be at least 1")
     return Settings(
@@ -83,6 +89,8 @@ def load_settings(path: Path) -> Settings:
         corners=tuple(data["corners"]),
         extra_loads_pf=tuple(float(x) for x in data["extra_loads_pf"]),
         print_step_ps=float(data["print_step_ps"]),
+        print_step_ps_per_ff=float(data["print_step_ps_per_ff"]),
+        print_step_max_ps=float(data["print_step_max_ps"]),
         midpoints_per_table=data["midpoints_per_table"],
         refinement_rounds=data["refinement_rounds"],
         capacitance_slew_ns=float(data["capacitance_slew_ns"]),
@@ -250,7 +258,7 @@ class Bench:
     settings: Settings
     paths: kit.KitPaths
     run_root: Path
-    step_ps: float
+    step_scale: float = 1.0
     counts: dict = field(default_factory=lambda: new_ledger())
     ledger: dict = field(default_factory=lambda: new_ledger())
 
@@ -263,6 +271,11 @@ class Bench:
         low = self.header.thresholds["slew_lower_threshold_pct_rise"]
         high = self.header.thresholds["slew_upper_threshold_pct_rise"]
         return slew_ns * 1e-9 / ((high - low) / 100.0)
+
+    def step_ps(self, load_pf: float) -> float:
+        """Print step for an output load: small on fast edges, capped on slow ones."""
+        s = self.settings
+        return self.step_scale * min(s.print_step_max_ps, s.print_step_ps + s.print_step_ps_per_ff * load_pf * 1e3)
 
     def settle(self, slew_ns: float, load_pf: float) -> float:
         return self.ramp(slew_ns) + 1.0e-9 + self.settings.settle_ns_per_pf * 1e-9 * load_pf
@@ -286,7 +299,7 @@ class Bench:
             nodes=self.cell.nodes(),
             cell=self.cell.name,
             loads=loads,
-            step=f"{self.step_ps:g}p",
+            step=f"{self.step_ps(load_pf):.6g}p",
             stop=f"{stop:.6e}",
             measures="\n".join(lines),
             **(extra or {}),
@@ -614,19 +627,40 @@ def capacitance(bench: Bench, pin: str, slew_ns: float | None = None) -> dict[st
 
 # print step by halving
 
-def halving_check(arc_factory, bench: Bench, limit_pct: float = 0.2) -> dict:
-    """Delays at the fastest point with the print step and with half of it."""
-    fastest = (bench.header.delay_index_1[0], bench.header.delay_index_2[0])
-    results = {}
-    for step in (bench.step_ps, bench.step_ps / 2):
+HALVING_DELAY_PCT = 0.2
+HALVING_TRANSITION_PCT = 0.5
+
+
+def halving_points(bench: Bench) -> list[tuple[float, float]]:
+    """The fastest grid point, and the fastest slew at the first load whose step is capped."""
+    header, settings = bench.header, bench.settings
+    loads = sorted(set(header.delay_index_2) | set(settings.extra_loads_pf))
+    capped = [load for load in loads if bench.step_ps(load) >= settings.print_step_max_ps]
+    points = [(header.delay_index_1[0], loads[0])]
+    if capped:
+        points.append((header.delay_index_1[0], capped[0]))
+    return points
+
+
+def halving_check(arc_factory, bench: Bench) -> dict:
+    """Delays and transitions with the print steps and with half of them."""
+    points = halving_points(bench)
+    runs = {}
+    for scale in (1.0, 0.5):
         trial = Bench(bench.cell, bench.corner, bench.header, bench.settings, bench.paths,
-                      bench.run_root / f"halving_{step:g}ps", step, bench.counts, bench.ledger)
-        results[step] = arc_factory(trial).measure([fastest])[0]
-    full, half = results[bench.step_ps], results[bench.step_ps / 2]
-    moves = {"/".join(k): abs(full[k] - half[k]) / abs(half[k]) * 100 for k in full if k[3].startswith("cell_")}
-    worst = max(moves.values())
-    return {"step_ps": bench.step_ps, "worst_move_pct": worst, "limit_pct": limit_pct, "moves_pct": moves,
-            "passed": worst <= limit_pct}
+                      bench.run_root / f"halving_x{scale:g}", scale * bench.step_scale, bench.counts, bench.ledger)
+        runs[scale] = arc_factory(trial).measure(points)
+    moves, worst = {}, {"delay": 0.0, "transition": 0.0}
+    for point, full, half in zip(points, runs[1.0], runs[0.5]):
+        for key in full:
+            kind = "delay" if key[3].startswith("cell_") else "transition"
+            move = abs(full[key] - half[key]) / abs(half[key]) * 100
+            moves[f"{'/'.join(key)} at {point_tag(*point)}"] = move
+            worst[kind] = max(worst[kind], move)
+    passed = worst["delay"] <= HALVING_DELAY_PCT and worst["transition"] <= HALVING_TRANSITION_PCT
+    return {"points": points, "worst_delay_move_pct": worst["delay"],
+            "worst_transition_move_pct": worst["transition"], "delay_limit_pct": HALVING_DELAY_PCT,
+            "transition_limit_pct": HALVING_TRANSITION_PCT, "moves_pct": moves, "passed": passed}
 
 
 # one cell at one corner
@@ -641,12 +675,14 @@ class CellResult:
 
 
 def characterize_cell(cell: CellView, corner: Corner, header, settings: Settings, paths, run_root: Path,
-                      step_ps: float, ledger: dict) -> CellResult:
-    bench = Bench(cell, corner, header, settings, paths, run_root, step_ps, ledger=ledger)
+                      ledger: dict) -> CellResult:
+    bench = Bench(cell, corner, header, settings, paths, run_root, ledger=ledger)
     index_1 = list(header.delay_index_1)
     index_2 = sorted(set(header.delay_index_2) | set(settings.extra_loads_pf))
     grid_corners = [(s, l) for s in (index_1[0], index_1[-1]) for l in (index_2[0], index_2[-1])]
-    report = {"cell": cell.name, "corner": corner.name, "print_step_ps": step_ps,
+    report = {"cell": cell.name, "corner": corner.name,
+              "print_step_ps": {"first": settings.print_step_ps, "per_ff": settings.print_step_ps_per_ff,
+                                "largest": settings.print_step_max_ps},
               "output_stage_inputs": cell.stage_inputs, "arcs": {}}
     tables = {}
 

@@ -42,17 +42,17 @@ def run(args) -> int:
         for name in present:
             cell = characterize.cell_view(paths, cdl, sizes, name)
             cell_started = time.time()
-            bench = characterize.Bench(cell, corner, header, settings, paths, run_root, settings.print_step_ps,
-                                       ledger=ledger)
+            bench = characterize.Bench(cell, corner, header, settings, paths, run_root, ledger=ledger)
             halving = {arc.__name__: characterize.halving_check(arc, bench)
                        for arc in (characterize.ClockArc, characterize.ClearArc)}
             for arc_name, check in halving.items():
                 if not check["passed"]:
                     print(f"ipora: {name} {arc_name} at {corner.name}: halving the print step moves a delay by "
-                          f"{check['worst_move_pct']:.3f} percent, over {check['limit_pct']}", file=sys.stderr)
+                          f"{check['worst_delay_move_pct']:.3f} percent and a transition by "
+                          f"{check['worst_transition_move_pct']:.3f} percent, past "
+                          f"{check['delay_limit_pct']} and {check['transition_limit_pct']}", file=sys.stderr)
                     return 1
-            result = characterize.characterize_cell(cell, corner, header, settings, paths, run_root,
-                                                    settings.print_step_ps, ledger)
+            result = characterize.characterize_cell(cell, corner, header, settings, paths, run_root, ledger)
             result.report["halving"] = halving | {"counts": bench.counts}
             result.report["wall_s"] = time.time() - cell_started
             characterize.write_report(result, Path(args.build) / "reports" / corner.name / f"{name}.json")

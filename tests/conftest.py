@@ -23,11 +23,10 @@ def kit_facts():
 
 @pytest.fixture
 def make_bench(kit_facts, tmp_path):
-    def build(cell="sg13g2_dfrbpq_1", corner="tt_1p20V_25C", step_ps=None):
+    def build(cell="sg13g2_dfrbpq_1", corner="tt_1p20V_25C", step_scale=1.0):
         facts = kit_facts
         view = characterize.cell_view(facts["paths"], facts["cdl"], facts["sizes"], cell)
-        step = facts["settings"].print_step_ps if step_ps is None else step_ps
         return characterize.Bench(view, parse(corner), facts["header"], facts["settings"], facts["paths"],
-                                  tmp_path / "runs", step)
+                                  tmp_path / "runs", step_scale)
 
     return build

@@ -7,13 +7,16 @@ from ipora import characterize, spice
 @pytest.mark.parametrize("arc", [characterize.ClockArc, characterize.ClearArc])
 @pytest.mark.parametrize("cell", ["sg13g2_dfrbpq_1", "sg13g2_dfrbp_2"])
 def test_print_step_halving_at_fastest_point(make_bench, arc, cell):
-    check = characterize.halving_check(arc, make_bench(cell))
+    bench = make_bench(cell)
+    check = characterize.halving_check(arc, bench)
     assert check["passed"], check
+    assert check["points"][0] == (0.0186, 0.001)
+    assert bench.step_ps(check["points"][1][1]) == bench.settings.print_step_max_ps
 
 
 def test_capacitance_print_step_halving(make_bench):
     bench = make_bench()
-    fine = make_bench(step_ps=bench.step_ps / 2)
+    fine = make_bench(step_scale=0.5)
     slew = bench.header.delay_index_1[0]
     full = characterize.capacitance(bench, "CLK", slew)["capacitance"]
     half = characterize.capacitance(fine, "CLK", slew)["capacitance"]

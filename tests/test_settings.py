@@ -17,6 +17,7 @@ CI = Path(__file__).resolve().parents[1] / "config" / "ci.toml"
 def variant(tmp_path, old, new):
     text = CI.read_text()
     assert old in text
+    assert old in text
     path = tmp_path / "variant.toml"
     path.write_text(text.replace(old, new))
     return path
@@ -28,7 +29,7 @@ def test_committed_settings_load():
     settings = load_settings(CI)
     assert settings.corners == ("tt_1p20V_25C",)
     assert settings.extra_loads_pf == (0.6, 1.0, 1.5)
-    assert settings.print_step_ps == 5.0
+    assert (settings.print_step_ps, settings.print_step_ps_per_ff, settings.print_step_max_ps) == (1.0, 0.2, 5)
     assert (settings.midpoints_per_table, settings.refinement_rounds) == (4, 3)
 
 
@@ -38,7 +39,7 @@ def test_missing_file_raises(tmp_path):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("print_step_ps = 5", "print_step_ps = "),
+    ("print_step_ps = 1.0", "print_step_ps = "),
     ('corners = ["tt_1p20V_25C"]', 'corners = ["tt_1p20V_25C"'),
     ("refinement_rounds = 3", "refinement_rounds = 3\nrefinement_rounds = 4"),
 ])
@@ -48,7 +49,7 @@ def test_syntax_error_raises(tmp_path, old, new):
 
 
 def test_unknown_key_raises(tmp_path):
-    path = variant(tmp_path, "print_step_ps = 5", "print_step_ps = 5\nprint_stop_ps = 5")
+    path = variant(tmp_path, "print_step_ps = 1.0", "print_step_ps = 1.0\nprint_stop_ps = 5")
     with pytest.raises(CharacterizeError, match="unknown keys print_stop_ps"):
         load_settings(path)
 
@@ -63,7 +64,7 @@ def test_missing_key_raises(tmp_path):
     ("midpoints_per_table = 4", 'midpoints_per_table = "4"'),
     ("midpoints_per_table = 4", "midpoints_per_table = 4.0"),
     ("refinement_rounds = 3", "refinement_rounds = true"),
-    ("print_step_ps = 5", "print_step_ps = false"),
+    ("print_step_ps = 1.0", "print_step_ps = false"),
     ('corners = ["tt_1p20V_25C"]', 'corners = "tt_1p20V_25C"'),
 ])
 def test_wrong_type_raises(tmp_path, old, new):
@@ -82,7 +83,9 @@ def test_wrong_entry_type_raises(tmp_path, old, new):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("print_step_ps = 5", "print_step_ps = 0"),
+    ("print_step_ps = 1.0", "print_step_ps = 0"),
+    ("print_step_ps_per_ff = 0.2", "print_step_ps_per_ff = -0.2"),
+    ("print_step_max_ps = 5", "print_step_max_ps = 0.9"),
     ("midpoints_per_table = 4", "midpoints_per_table = -1"),
     ("refinement_rounds = 3", "refinement_rounds = -1"),
 ])
