@@ -1,0 +1,39 @@
+# Files that the tests and the sign-off read must be tracked by git
+import subprocess
+
+import pytest
+
+from conftest import ROOT
+
+READ = [
+    "config/ci.toml",
+    "signoff/pending",
+    "signoff/ipora.toml",
+    "signoff/ipora.limits.toml",
+    "liberty/ipora_sg13g2_tt_1p20V_25C.lib",
+    "sta/reset_edges.tcl",
+    "sta/reset_edges.v",
+    "ipora/decks/arc.sp",
+    "ipora/decks/pin_cap.sp",
+]
+
+
+def tracked() -> set[str]:
+    done = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        pytest.fail(f"git ls-files failed: {done.stderr.strip()}")
+    return set(done.stdout.splitlines())
+
+
+def test_files_read_are_tracked():
+    files = tracked()
+    missing = [path for path in READ if path not in files]
+    assert not missing, f"read by the tests or signoff but not tracked: {missing}"
+
+
+def test_cases_and_fixtures_are_tracked():
+    files = tracked()
+    for folder in ("tests/cases", "tests/fixtures"):
+        on_disk = [p.relative_to(ROOT).as_posix() for p in (ROOT / folder).rglob("*") if p.is_file()]
+        untracked = [path for path in on_disk if path not in files]
+        assert not untracked, f"untracked files under {folder}: {untracked}"
