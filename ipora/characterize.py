@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, spice
+from . import arcs, kit, spice
 from .corners import Corner, parse
 from .table import Table, midpoints, within_bound
 
@@ -35,6 +35,10 @@ SETTINGS_KEYS = {
     "settle_ns_per_pf": (int, float),
     "budget_edges": int,
 }
+
+
+SETUP_GAP_S = 0.3e-9
+CHARGE_WINDOW_S = 1.0e-9
 
 
 class CharacterizeError(RuntimeError):
@@ -148,13 +152,13 @@ class Waves:
 
 @dataclass
 class Edge:
-    """A measured input edge and the output edges it causes."""
+    """A measured input edge at time t and the output edges it causes."""
 
     name: str
     pin: str
     rise: bool
     t: float
-    outputs: dict[str, bool]
+    outputs: tuple
 
 
 def edge_measures(edge: Edge, vdd: float, thresholds: dict) -> list[str]:
@@ -164,17 +168,13 @@ def edge_measures(edge: Edge, vdd: float, thresholds: dict) -> list[str]:
     lines = []
     sense = "rise" if edge.rise else "fall"
     trig_v = level("input_threshold_pct_rise" if edge.rise else "input_threshold_pct_fall")
-    for out, out_rise in edge.outputs.items():
-        node = out.lower()
+    for measured in edge.outputs:
+        node = measured.out.lower()
         tag = f"{edge.name}_{node}"
-        out_sense = "rise" if out_rise else "fall"
-        half = level("output_threshold_pct_rise" if out_rise else "output_threshold_pct_fall")
-        if out_rise:
-            low, high = level("slew_lower_threshold_pct_rise"), level("slew_upper_threshold_pct_rise")
-            first, second = low, high
-        else:
-            low, high = level("slew_lower_threshold_pct_fall"), level("slew_upper_threshold_pct_fall")
-            first, second = high, low
+        out_sense = "rise" if measured.rise else "fall"
+        half = level(f"output_threshold_pct_{out_sense}")
+        low, high = level(f"slew_lower_threshold_pct_{out_sense}"), level(f"slew_upper_threshold_pct_{out_sense}")
+        first, second = (low, high) if measured.rise else (high, low)
         lines += [
             f".meas tran {tag}_start find v({node}) at={edge.t:.6e}",
             f".meas tran {tag}_delay trig v({edge.pin.lower()}) val={trig_v:.6g} td={edge.t:.6e} {sense}=1"
@@ -185,25 +185,25 @@ def edge_measures(edge: Edge, vdd: float, thresholds: dict) -> list[str]:
     return lines
 
 
-def edge_results(edge: Edge, values: dict, vdd: float, folder) -> dict[str, tuple[float, float]]:
-    """(delay, slew) in ns per output; the output must sit at its old rail when the edge starts."""
+def edge_results(edge: Edge, values: dict, vdd: float, folder) -> dict:
+    """(delay, slew) in ns per measured output; each output must sit at its old rail when the edge starts."""
     found = {}
-    for out, out_rise in edge.outputs.items():
-        tag = f"{edge.name}_{out.lower()}"
+    for measured in edge.outputs:
+        tag = f"{edge.name}_{measured.out.lower()}"
         start = values[f"{tag}_start"]
-        rail = 0.0 if out_rise else vdd
+        rail = 0.0 if measured.rise else vdd
         if abs(start - rail) > 0.02 * vdd:
             raise spice.SpiceError(
-                f"{folder}: {out} is at {start:.4g} V, not settled at {rail:g} V when {edge.name} starts"
+                f"{folder}: {measured.out} is at {start:.4g} V, not settled at {rail:g} V when {edge.name} starts"
             )
-        found[out] = (values[f"{tag}_delay"] * 1e9, values[f"{tag}_slew"] * 1e9)
+        found[measured] = (values[f"{tag}_delay"] * 1e9, values[f"{tag}_slew"] * 1e9)
     return found
 
 
 def edge_measure_names(edge: Edge) -> list[str]:
     names = []
-    for out in edge.outputs:
-        tag = f"{edge.name}_{out.lower()}"
+    for measured in edge.outputs:
+        tag = f"{edge.name}_{measured.out.lower()}"
         names += [f"{tag}_start", f"{tag}_delay", f"{tag}_slew"]
     return names
 
@@ -307,6 +307,36 @@ class Bench:
         return spice.Job(self.run_root / self.corner.name / self.cell.name / folder, deck, tuple(names),
                          files={"cell.sp": self.cell.subckt})
 
+    def timeline(self, seq: arcs.Sequence, slew_ns: float, load_pf: float) -> tuple[Waves, list, float]:
+        """Waves for a sequence; returns the waves, (step, start time) pairs and the stop time."""
+        fastest = self.header.delay_index_1[0]
+        fast = self.ramp(fastest)
+        waves = Waves(self.vdd)
+        for pin, level in seq.start.items():
+            waves.start(pin, level)
+        missing = [pin for pin in self.cell.inputs if pin not in seq.start]
+        if missing:
+            raise CharacterizeError(f"{self.cell.name}: sequence gives no level for {', '.join(missing)}")
+        t, timed = SETUP_GAP_S, []
+        for step in seq.steps:
+            timed.append((step, t))
+            if step.measured:
+                waves.edge(step.pin, t, step.level, self.ramp(slew_ns))
+                t += self.settle(slew_ns, load_pf)
+            elif step.charge:
+                waves.edge(step.pin, t, step.level, self.ramp(slew_ns))
+                t += self.ramp(slew_ns) + CHARGE_WINDOW_S
+            else:
+                waves.edge(step.pin, t, step.level, fast)
+                t += self.settle(fastest, load_pf) if step.settle else SETUP_GAP_S
+        return waves, timed, t
+
+    def sequence_job(self, seq: arcs.Sequence, slew_ns: float, load_pf: float, folder: str):
+        waves, timed, stop = self.timeline(seq, slew_ns, load_pf)
+        edges = [Edge(f"e{n}", step.pin, step.level == 1, t, step.measured)
+                 for n, (step, t) in enumerate([x for x in timed if x[0].measured], 1)]
+        return self.job(folder, waves, edges, load_pf, stop), edges
+
     def run(self, jobs: list[spice.Job], edges_per_job: int) -> list[dict]:
         edges = self.ledger["edges"] + len(jobs) * edges_per_job
         if edges > self.settings.budget_edges:
@@ -337,163 +367,65 @@ def _children_cpu() -> float:
     return usage.ru_utime + usage.ru_stime
 
 
-# flip-flop with asynchronous clear
+# arcs over side states
 
-@dataclass
-class FlopPins:
-    clock: str
-    data: str
-    reset: str
-    true_outputs: list[str]
-    inverted_outputs: list[str]
+class ArcRun:
+    """Measures one arc on a bench: screening of its side states, then tables over them."""
 
-
-def flop_pins(cell: CellView) -> FlopPins:
-    function = cell.function
-    if function.kind != "ff" or function.preset is not None:
-        raise CharacterizeError(f"{cell.name}: only flip-flops with a clear are measured so far")
-    clear = function.clear or ""
-    if not (clear.startswith("!") and clear[1:] in cell.inputs):
-        raise CharacterizeError(f"{cell.name}: clear {clear!r} is not an active-low input pin")
-    for name, pin in (("clocked_on", function.clocked_on), ("next_state", function.next_state)):
-        if pin not in cell.inputs:
-            raise CharacterizeError(f"{cell.name}: {name} {pin!r} is not an input pin")
-    true_outputs = [p for p, f in function.outputs.items() if f == function.state[0]]
-    inverted = [p for p, f in function.outputs.items() if f == function.state[1]]
-    if sorted(true_outputs + inverted) != sorted(cell.outputs):
-        raise CharacterizeError(f"{cell.name}: outputs {function.outputs} are not the state or its inverse")
-    return FlopPins(function.clocked_on, function.next_state, clear[1:], true_outputs, inverted)
-
-
-def table_keys(out: str, related: str, timing_type: str, rise: bool) -> tuple[tuple, tuple]:
-    edge = "rise" if rise else "fall"
-    return (out, related, timing_type, f"cell_{edge}"), (out, related, timing_type, f"{edge}_transition")
-
-
-class ClockArc:
-    """CLK to every output: a rising output edge, then a falling one, in one run."""
-
-    edges_per_run = 2
-
-    def __init__(self, bench: Bench):
-        self.bench = bench
-        self.pins = flop_pins(bench.cell)
-        self.name = f"{self.pins.clock}-clk"
-
-    def deck(self, slew: float, load: float, tag: str) -> tuple[spice.Job, list[Edge]]:
-        b, p = self.bench, self.pins
-        fast = b.ramp(b.header.delay_index_1[0])
-        waves = Waves(b.vdd)
-        for pin in (p.reset, p.data, p.clock):
-            waves.start(pin, 0)
-        waves.edge(p.reset, 0.1e-9, 1, fast)
-        waves.edge(p.data, 0.4e-9, 1, fast)
-        t1 = 1.0e-9
-        waves.edge(p.clock, t1, 1, b.ramp(slew))
-        t = t1 + b.settle(slew, load)
-        waves.edge(p.clock, t, 0, fast)
-        waves.edge(p.data, t + 0.3e-9, 0, fast)
-        t2 = t + 0.8e-9
-        waves.edge(p.clock, t2, 1, b.ramp(slew))
-        stop = t2 + b.settle(slew, load)
-        rising = {out: True for out in p.true_outputs} | {out: False for out in p.inverted_outputs}
-        falling = {out: not rising[out] for out in rising}
-        edges = [Edge("e1", p.clock, True, t1, rising), Edge("e2", p.clock, True, t2, falling)]
-        return b.job(f"{self.name}/{tag}", waves, edges, load, stop), edges
-
-    def measure(self, points: list[tuple[float, float]]) -> list[dict]:
-        decks = [self.deck(s, l, point_tag(s, l)) for s, l in points]
-        results = self.bench.run([job for job, _ in decks], self.edges_per_run)
-        tables = []
-        for (job, edges), values in zip(decks, results):
-            row = {}
-            for edge in edges:
-                for out, (delay, slew) in edge_results(edge, values, self.bench.vdd, job.folder).items():
-                    delay_key, slew_key = table_keys(out, self.pins.clock, "rising_edge", edge.outputs[out])
-                    row[delay_key], row[slew_key] = delay, slew
-            tables.append(row)
-        return tables
-
-
-class ClearArc:
-    """RESET_B falling: clear on the true outputs, preset on the inverted ones, in the slowest side state."""
-
-    edges_per_run = 1
-
-    def __init__(self, bench: Bench):
-        self.bench = bench
-        self.pins = flop_pins(bench.cell)
-        self.name = f"{self.pins.reset}-clear"
-        self.states = [(c, d) for c in (0, 1) for d in (0, 1)]
-        self.chosen = list(self.states)
-
-    def state_label(self, state) -> str:
-        return f"{self.pins.clock}={state[0]} {self.pins.data}={state[1]}"
-
-    def deck(self, slew: float, load: float, state, tag: str) -> tuple[spice.Job, list[Edge]]:
-        b, p = self.bench, self.pins
-        fast = b.ramp(b.header.delay_index_1[0])
-        waves = Waves(b.vdd)
-        for pin in (p.reset, p.data, p.clock):
-            waves.start(pin, 0)
-        waves.edge(p.reset, 0.1e-9, 1, fast)
-        waves.edge(p.data, 0.4e-9, 1, fast)
-        waves.edge(p.clock, 1.0e-9, 1, fast)
-        t = 1.0e-9 + b.settle(b.header.delay_index_1[0], load)
-        clock_state, data_state = state
-        if clock_state == 0:
-            waves.edge(p.clock, t, 0, fast)
-            t += 0.3e-9
-        if data_state == 0:
-            waves.edge(p.data, t, 0, fast)
-            t += 0.3e-9
-        t3 = t + 0.2e-9
-        waves.edge(p.reset, t3, 0, b.ramp(slew))
-        stop = t3 + b.settle(slew, load)
-        outputs = {out: False for out in p.true_outputs} | {out: True for out in p.inverted_outputs}
-        edges = [Edge("e1", p.reset, False, t3, outputs)]
-        return b.job(f"{self.name}/c{clock_state}d{data_state}/{tag}", waves, edges, load, stop), edges
+    def __init__(self, bench: Bench, arc: arcs.Arc):
+        self.bench, self.arc = bench, arc
+        self.name = arc.name
+        self.chosen = list(arc.states)
 
     def measure_states(self, points, states) -> list[dict]:
-        """One dict per (point, state), in that order."""
-        decks = [self.deck(s, l, st, point_tag(s, l)) for (s, l), st in product(points, states)]
-        results = self.bench.run([job for job, _ in decks], self.edges_per_run)
+        """One dict of tables per (point, state), in that order."""
+        decks = [self.bench.sequence_job(self.arc.sequence(st), s, l,
+                                         f"{self.arc.name}/{self.arc.tag(st)}/{point_tag(s, l)}")
+                 for (s, l), st in product(points, states)]
+        results = self.bench.run([job for job, _ in decks], self.arc.edges_per_run)
         rows = []
         for (job, edges), values in zip(decks, results):
             row = {}
-            for out, (delay, slew) in edge_results(edges[0], values, self.bench.vdd, job.folder).items():
-                rise = edges[0].outputs[out]
-                timing_type = "preset" if rise else "clear"
-                delay_key, slew_key = table_keys(out, self.pins.reset, timing_type, rise)
-                row[delay_key], row[slew_key] = delay, slew
+            for edge in edges:
+                for measured, (delay, slew) in edge_results(edge, values, self.bench.vdd, job.folder).items():
+                    delay_key, slew_key = table_keys(measured)
+                    if delay_key in row:
+                        raise CharacterizeError(f"{job.folder}: {delay_key} is measured twice in one run")
+                    row[delay_key], row[slew_key] = delay, slew
             rows.append(row)
         return rows
 
-    def screen(self, corners: list[tuple[float, float]]) -> dict:
+    def screen(self, corners) -> dict:
         """Delays of every state at the grid corners; keeps the states slowest anywhere."""
-        rows = self.measure_states(corners, self.states)
-        report, chosen = {}, []
+        if len(self.arc.states) == 1:
+            return {}
+        states = self.arc.states
+        rows = self.measure_states(corners, states)
+        report, chosen = {}, set()
         for n, point in enumerate(corners):
-            by_state = {st: rows[n * len(self.states) + k] for k, st in enumerate(self.states)}
-            delay_keys = [key for key in by_state[self.states[0]] if key[3].startswith("cell_")]
-            for key in delay_keys:
-                delays = {st: by_state[st][key] for st in self.states}
+            by_state = rows[n * len(states) : (n + 1) * len(states)]
+            for key in by_state[0]:
+                if not key[3].startswith("cell_"):
+                    continue
+                delays = {k: row[key] for k, row in enumerate(by_state)}
                 worst = slowest(delays)
-                if worst not in chosen:
-                    chosen.append(worst)
-                report[f"{key[0]} {key[2]} at {point_tag(*point)}"] = {
-                    self.state_label(st): round(v * 1e3, 2) for st, v in delays.items()
-                } | {"slowest": self.state_label(worst)}
-        self.chosen = [st for st in self.states if st in chosen]
+                chosen.add(worst)
+                report[f"{'/'.join(key)} at {point_tag(*point)}"] = {
+                    self.arc.label(states[k]): round(v * 1e3, 2) for k, v in delays.items()
+                } | {"slowest": self.arc.label(states[worst])}
+        self.chosen = [st for k, st in enumerate(states) if k in chosen]
         return report
 
-    def measure(self, points: list[tuple[float, float]]) -> list[dict]:
+    def measure(self, points) -> list[dict]:
         rows = self.measure_states(points, self.chosen)
-        merged = []
-        for n in range(len(points)):
-            candidates = rows[n * len(self.chosen) : (n + 1) * len(self.chosen)]
-            merged.append(slowest_rows(candidates))
-        return merged
+        count = len(self.chosen)
+        return [slowest_rows(rows[n * count : (n + 1) * count]) for n in range(len(points))]
+
+
+def table_keys(measured: arcs.Measured) -> tuple[tuple, tuple]:
+    edge = "rise" if measured.rise else "fall"
+    base = (measured.out, measured.related, measured.timing_type)
+    return base + (f"cell_{edge}",), base + (f"{edge}_transition",)
 
 
 def slowest_rows(rows: list[dict]) -> dict:
@@ -590,33 +522,28 @@ def refine(arc, grid: Grid, count: int, rounds: int) -> list[dict]:
 def capacitance(bench: Bench, pin: str, slew_ns: float | None = None) -> dict[str, float]:
     """Charge over swing of one input pin on a rising and a falling edge, in pF.
 
-    The other inputs hold the flip-flop cleared and its outputs still, so the charge is that of
-    the pin alone; the outputs are checked to be at their cleared levels at the end.
+    The other inputs hold the cell still, so the charge is that of the pin alone; the outputs
+    are checked to hold their levels to the end.
     """
-    p = flop_pins(bench.cell)
     slew_ns = bench.settings.capacitance_slew_ns if slew_ns is None else slew_ns
-    ramp, fast = bench.ramp(slew_ns), bench.ramp(bench.header.delay_index_1[0])
-    waves = Waves(bench.vdd)
-    for other in (p.reset, p.data, p.clock):
-        waves.start(other, 0)
-    if pin != p.reset:
-        waves.edge(p.reset, 0.1e-9, 1, fast)
-    t1 = 1.0e-9
-    t2 = t1 + ramp + 1.0e-9
-    stop = t2 + ramp + 1.0e-9
-    waves.edge(pin, t1, 1, ramp)
-    waves.edge(pin, t2, 0, ramp)
-    extra = {"pin": pin.lower(), "rise_from": f"{t1 - 0.05e-9:.6e}", "rise_to": f"{t2 - 0.01e-9:.6e}",
-             "fall_from": f"{t2 - 0.01e-9:.6e}", "fall_to": f"{stop:.6e}"}
-    levels = {out: 0.0 for out in p.true_outputs} | {out: bench.vdd for out in p.inverted_outputs}
+    seq, quiet = arcs.capacitance_sequence(bench.cell, pin)
+    load = bench.header.delay_index_2[0]
+    waves, timed, stop = bench.timeline(seq, slew_ns, load)
+    (first, t1), (second, t2) = timed[-2:]
+    if not (first.charge and second.charge and first.pin == second.pin == pin):
+        raise CharacterizeError(f"{bench.cell.name}: the capacitance sequence of {pin} does not end on its edges")
+    windows = {first.level: (t1 - 0.05e-9, t2 - 0.01e-9), second.level: (t2 - 0.01e-9, stop)}
+    extra = {"pin": pin.lower(),
+             "rise_from": f"{windows[1][0]:.6e}", "rise_to": f"{windows[1][1]:.6e}",
+             "fall_from": f"{windows[0][0]:.6e}", "fall_to": f"{windows[0][1]:.6e}"}
     measures = {f"{out.lower()}_end": f".meas tran {out.lower()}_end find v({out.lower()}) at={stop:.6e}"
-                for out in levels}
-    job = bench.job(f"cap/{pin}_s{slew_ns * 1e3:.2f}ps", waves, [], bench.header.delay_index_2[0], stop,
+                for out in quiet}
+    job = bench.job(f"cap/{pin}_s{slew_ns * 1e3:.2f}ps", waves, [], load, stop,
                     template="pin_cap.sp", extra=extra, measures=measures)
     job.measures = ("charge_rise", "charge_fall") + job.measures
     values = bench.run([job], 2)[0]
-    for out, level in levels.items():
-        if abs(values[f"{out.lower()}_end"] - level) > 0.02 * bench.vdd:
+    for out, level in quiet.items():
+        if abs(values[f"{out.lower()}_end"] - level * bench.vdd) > 0.02 * bench.vdd:
             raise CharacterizeError(f"{job.folder}: {out} moved while {pin} was measured")
     rise = -values["charge_rise"] / bench.vdd * 1e12
     fall = values["charge_fall"] / bench.vdd * 1e12
@@ -642,14 +569,16 @@ def halving_points(bench: Bench) -> list[tuple[float, float]]:
     return points
 
 
-def halving_check(arc_factory, bench: Bench) -> dict:
-    """Delays and transitions with the print steps and with half of them."""
+def halving_check(arc: arcs.Arc, bench: Bench) -> dict:
+    """Delays and transitions with the print steps and with half of them, in the arc's first state."""
     points = halving_points(bench)
     runs = {}
     for scale in (1.0, 0.5):
         trial = Bench(bench.cell, bench.corner, bench.header, bench.settings, bench.paths,
                       bench.run_root / f"halving_x{scale:g}", scale * bench.step_scale, bench.counts, bench.ledger)
-        runs[scale] = arc_factory(trial).measure(points)
+        run = ArcRun(trial, arc)
+        run.chosen = arc.states[:1]
+        runs[scale] = run.measure(points)
     moves, worst = {}, {"delay": 0.0, "transition": 0.0}
     for point, full, half in zip(points, runs[1.0], runs[0.5]):
         for key in full:
@@ -672,6 +601,7 @@ class CellResult:
     tables: dict[tuple, Table]
     capacitance: dict[str, dict[str, float]]
     report: dict
+    senses: dict[tuple, str]
 
 
 def characterize_cell(cell: CellView, corner: Corner, header, settings: Settings, paths, run_root: Path,
@@ -684,22 +614,22 @@ def characterize_cell(cell: CellView, corner: Corner, header, settings: Settings
               "print_step_ps": {"first": settings.print_step_ps, "per_ff": settings.print_step_ps_per_ff,
                                 "largest": settings.print_step_max_ps},
               "output_stage_inputs": cell.stage_inputs, "arcs": {}}
-    tables = {}
-
-    clear = ClearArc(bench)
-    report["arcs"][clear.name] = {"screening": clear.screen(grid_corners),
-                                  "states": [clear.state_label(st) for st in clear.chosen]}
-    for arc in (ClockArc(bench), clear):
-        grid = measure_grid(arc, index_1, index_2)
-        log = refine(arc, grid, settings.midpoints_per_table, settings.refinement_rounds)
-        report["arcs"].setdefault(arc.name, {})["refinement"] = log
-        report["arcs"][arc.name]["index_1"] = grid.index_1
-        report["arcs"][arc.name]["index_2"] = grid.index_2
+    tables, senses = {}, {}
+    for arc in arcs.cell_arcs(cell):
+        run = ArcRun(bench, arc)
+        screening = run.screen(grid_corners)
+        grid = measure_grid(run, index_1, index_2)
+        log = refine(run, grid, settings.midpoints_per_table, settings.refinement_rounds)
+        report["arcs"][arc.name] = {"screening": screening, "states": [arc.label(st) for st in run.chosen],
+                                    "refinement": log, "index_1": grid.index_1, "index_2": grid.index_2}
         tables.update(grid.tables())
+        for step in arc.sequence(arc.states[0]).steps:
+            for measured in step.measured:
+                senses[(measured.out, measured.related, measured.timing_type)] = measured.sense
 
     caps = {pin: capacitance(bench, pin) for pin in cell.inputs}
     report["counts"] = dict(bench.counts)
-    return CellResult(cell, corner, tables, caps, report)
+    return CellResult(cell, corner, tables, caps, report, senses)
 
 
 def write_report(result: CellResult, path: Path):

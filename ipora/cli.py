@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import characterize, kit, liberty, pending
+from . import arcs, characterize, kit, liberty, pending
 from .corners import parse
 
 
@@ -43,8 +43,7 @@ def run(args) -> int:
             cell = characterize.cell_view(paths, cdl, sizes, name)
             cell_started = time.time()
             bench = characterize.Bench(cell, corner, header, settings, paths, run_root, ledger=ledger)
-            halving = {arc.__name__: characterize.halving_check(arc, bench)
-                       for arc in (characterize.ClockArc, characterize.ClearArc)}
+            halving = {arc.name: characterize.halving_check(arc, bench) for arc in arcs.cell_arcs(cell)}
             for arc_name, check in halving.items():
                 if not check["passed"]:
                     print(f"ipora: {name} {arc_name} at {corner.name}: halving the print step moves a delay by "
@@ -99,7 +98,7 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
     try:
         return args.handler(args)
-    except (kit.KitError, characterize.CharacterizeError, pending.PendingError) as error:
+    except (kit.KitError, characterize.CharacterizeError, pending.PendingError, arcs.ArcError) as error:
         print(f"ipora: {error}", file=sys.stderr)
         return 1
     except Exception as error:

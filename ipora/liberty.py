@@ -9,7 +9,6 @@ from .table import Table
 
 TEMPLATE = "ipora_delay"
 TIMING_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
-SENSES = {"rising_edge": "non_unate", "clear": "positive_unate", "preset": "negative_unate"}
 
 
 class LibertyError(ValueError):
@@ -81,27 +80,69 @@ def header_lines(corner: Corner, header, generator: str) -> list[str]:
     return lines
 
 
+def state_lines(function) -> list[str]:
+    """The ff or latch group of a cell; a clock gate is its latch, open while the clock is low."""
+    q, qn = function.state
+    if function.kind == "ff":
+        lines = [f"    ff ({q},{qn}) {{", f'      clocked_on : "{function.clocked_on}";',
+                 f'      next_state : "{function.next_state}";']
+        for key in ("clear", "preset"):
+            if getattr(function, key) is not None:
+                lines.append(f'      {key} : "{getattr(function, key)}";')
+        for key in ("clear_preset_var1", "clear_preset_var2"):
+            if getattr(function, key) is not None:
+                lines.append(f"      {key} : {getattr(function, key)};")
+        return lines + ["    }"]
+    if function.kind in ("latch", "clock_gate"):
+        return [f"    latch ({q},{qn}) {{", f'      enable : "{function.enable}";',
+                f'      data_in : "{function.data_in}";', "    }"]
+    raise LibertyError(f"the writer has no group for kind {function.kind!r}")
+
+
+def clock_pin(function) -> str:
+    if function.kind == "ff":
+        return function.clocked_on
+    if function.kind == "latch":
+        return function.enable
+    return function.enable.lstrip("!")
+
+
+GATE_PINS = {"clock": "clock_gate_clock_pin", "enable": "clock_gate_enable_pin", "test": "clock_gate_test_pin"}
+
+
+TEST_ENABLES = ("SCE",)
+
+
+def gate_roles(cell) -> dict[str, str]:
+    """Pin to clock-gate attribute. The kit names the scan enable of its clock gates SCE."""
+    function = cell.function
+    clock = clock_pin(function)
+    enables = [pin for pin in cell.inputs if pin != clock]
+    test = [pin for pin in enables if pin in TEST_ENABLES]
+    if len(enables) != 2 or len(test) != 1:
+        raise LibertyError(f"{cell.name}: a clock gate needs one enable and one of {TEST_ENABLES}, has {enables}")
+    enable = [pin for pin in enables if pin != test[0]][0]
+    return {clock: GATE_PINS["clock"], enable: GATE_PINS["enable"], test[0]: GATE_PINS["test"]}
+
+
 def cell_lines(result) -> list[str]:
     cell, function = result.cell, result.cell.function
     lines = [f"  cell ({cell.name}) {{", f"    area : {_number(cell.area)};"]
-    if function.kind != "ff":
-        raise LibertyError(f"{cell.name}: the writer has no group for kind {function.kind!r}")
-    lines.append(f"    ff ({function.state[0]},{function.state[1]}) {{")
-    lines.append(f'      clocked_on : "{function.clocked_on}";')
-    lines.append(f'      next_state : "{function.next_state}";')
-    for key in ("clear", "preset", "clear_preset_var1", "clear_preset_var2"):
-        value = getattr(function, key)
-        if value is not None:
-            lines.append(f"      {key} : {value if key.startswith('clear_preset') else chr(34) + value + chr(34)};")
-    lines.append("    }")
+    roles = {}
+    if function.kind == "clock_gate":
+        lines.append('    clock_gating_integrated_cell : "latch_posedge_precontrol";')
+        roles = gate_roles(cell)
+    lines += state_lines(function)
 
     for pin in cell.inputs:
         caps = result.capacitance.get(pin)
         if caps is None:
             raise LibertyError(f"{cell.name}: input {pin} has no measured capacitance")
         lines += [f"    pin ({pin}) {{", "      direction : input;"]
-        if pin == function.clocked_on:
+        if pin == clock_pin(function):
             lines.append("      clock : true;")
+        if pin in roles:
+            lines.append(f"      {roles[pin]} : true;")
         for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
             lines.append(f"      {key} : {_number(caps[key])};")
         lines += [f"      max_transition : {_number(max_slew(result))};", "    }"]
@@ -110,13 +151,18 @@ def cell_lines(result) -> list[str]:
         lines += [f"    pin ({pin}) {{", "      direction : output;",
                   f'      function : "{function.outputs[pin]}";',
                   f"      max_capacitance : {_number(max_load(result, pin))};"]
+        if function.kind == "clock_gate":
+            lines.append("      clock_gate_out_pin : true;")
         arcs = sorted({(key[1], key[2]) for key in result.tables if key[0] == pin},
                       key=lambda arc: (arc[1] != "rising_edge", arc))
         if not arcs:
             raise LibertyError(f"{cell.name}: output {pin} has no timing")
         for related, timing_type in arcs:
+            sense = result.senses.get((pin, related, timing_type))
+            if sense is None:
+                raise LibertyError(f"{cell.name}: arc {related} to {pin} ({timing_type}) has no timing sense")
             lines += ["      timing () {", f'        related_pin : "{related}";',
-                      f"        timing_sense : {SENSES[timing_type]};", f"        timing_type : {timing_type};"]
+                      f"        timing_sense : {sense};", f"        timing_type : {timing_type};"]
             for quantity in TIMING_ORDER:
                 table = result.tables.get((pin, related, timing_type, quantity))
                 if table is not None:

@@ -5,7 +5,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from ipora import characterize, liberty
+from ipora import arcs, characterize, liberty
 from ipora.corners import parse
 from ipora.table import Table
 
@@ -19,20 +19,17 @@ def fake_result(kit_facts, cell, corner_name):
     facts = kit_facts
     view = characterize.cell_view(facts["paths"], facts["cdl"], facts["sizes"], cell)
     corner = parse(corner_name)
-    pins = characterize.flop_pins(view)
-    tables = {}
+    tables, senses = {}, {}
     base = np.add.outer(np.array(SLEWS), np.array(LOADS))
-    for n, out in enumerate(pins.true_outputs + pins.inverted_outputs):
-        inverted = out in pins.inverted_outputs
-        for quantity in liberty.TIMING_ORDER:
-            tables[(out, pins.clock, "rising_edge", quantity)] = Table(SLEWS, LOADS, base + n)
-        edge = "rise" if inverted else "fall"
-        kind = "preset" if inverted else "clear"
-        tables[(out, pins.reset, kind, f"cell_{edge}")] = Table(SLEWS, LOADS, base + 0.5)
-        tables[(out, pins.reset, kind, f"{edge}_transition")] = Table(SLEWS, LOADS, base + 0.25)
+    for n, arc in enumerate(arcs.cell_arcs(view)):
+        for step in arc.sequence(arc.states[0]).steps:
+            for measured in step.measured:
+                for key in characterize.table_keys(measured):
+                    tables[key] = Table(SLEWS, LOADS, base + n + 0.25 * key[3].endswith("transition"))
+                senses[(measured.out, measured.related, measured.timing_type)] = measured.sense
     caps = {pin: {"capacitance": 0.002, "rise_capacitance": 0.0021, "fall_capacitance": 0.0019}
             for pin in view.inputs}
-    return characterize.CellResult(view, corner, tables, caps, {})
+    return characterize.CellResult(view, corner, tables, caps, {}, senses)
 
 
 @pytest.fixture

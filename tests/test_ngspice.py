@@ -1,14 +1,18 @@
 # Measurements that run ngspice on the kit netlists
 import pytest
 
-from ipora import characterize, spice
+from ipora import arcs, characterize, spice
 
 
-@pytest.mark.parametrize("arc", [characterize.ClockArc, characterize.ClearArc])
+def arc_named(bench, name):
+    return next(arc for arc in arcs.cell_arcs(bench.cell) if arc.name == name)
+
+
+@pytest.mark.parametrize("arc", ["CLK-rising_edge", "RESET_B-clear"])
 @pytest.mark.parametrize("cell", ["sg13g2_dfrbpq_1", "sg13g2_dfrbp_2"])
 def test_print_step_halving_at_fastest_point(make_bench, arc, cell):
     bench = make_bench(cell)
-    check = characterize.halving_check(arc, bench)
+    check = characterize.halving_check(arc_named(bench, arc), bench)
     assert check["passed"], check
     assert check["points"][0] == (0.0186, 0.001)
     assert bench.step_ps(check["points"][1][1]) == bench.settings.print_step_max_ps
@@ -43,7 +47,7 @@ def test_capacitance_sees_a_known_capacitor(make_bench):
 
 def test_clock_edges_rise_then_fall(make_bench):
     bench = make_bench("sg13g2_dfrbp_2")
-    row = characterize.ClockArc(bench).measure([(0.0966, 0.0234)])[0]
+    row = characterize.ArcRun(bench, arc_named(bench, "CLK-rising_edge")).measure([(0.0966, 0.0234)])[0]
     assert set(row) == {
         ("Q", "CLK", "rising_edge", "cell_rise"), ("Q", "CLK", "rising_edge", "rise_transition"),
         ("Q", "CLK", "rising_edge", "cell_fall"), ("Q", "CLK", "rising_edge", "fall_transition"),
@@ -55,7 +59,8 @@ def test_clock_edges_rise_then_fall(make_bench):
 
 def test_reset_clears_q_and_presets_q_n(make_bench):
     bench = make_bench("sg13g2_dfrbp_2")
-    row = characterize.ClearArc(bench).measure_states([(0.0966, 0.0234)], [(0, 0)])[0]
+    arc = arc_named(bench, "RESET_B-clear")
+    row = characterize.ArcRun(bench, arc).measure_states([(0.0966, 0.0234)], [{"CLK": 0, "D": 0}])[0]
     assert set(row) == {
         ("Q", "RESET_B", "clear", "cell_fall"), ("Q", "RESET_B", "clear", "fall_transition"),
         ("Q_N", "RESET_B", "preset", "cell_rise"), ("Q_N", "RESET_B", "preset", "rise_transition"),
@@ -66,12 +71,13 @@ def test_unsettled_output_fails(make_bench):
     bench = make_bench()
     bench.settings = characterize.Settings(**{**bench.settings.__dict__, "settle_ns_per_pf": 0.0})
     with pytest.raises(spice.SpiceError, match="not settled|failed"):
-        characterize.ClockArc(bench).measure([(2.5074, 1.5)])
+        characterize.ArcRun(bench, arc_named(bench, "CLK-rising_edge")).measure([(2.5074, 1.5)])
 
 
 def test_ngspice_error_names_the_run_folder(make_bench):
     bench = make_bench()
-    job, _ = characterize.ClockArc(bench).deck(0.0186, 0.001, "broken")
+    arc = arc_named(bench, "CLK-rising_edge")
+    job, _ = bench.sequence_job(arc.sequence(arc.states[0]), 0.0186, 0.001, "broken")
     job.deck = job.deck.replace("sg13g2_dfrbpq_1\n", "nokit_cell\n")
     with pytest.raises(spice.SpiceError, match=str(job.folder)):
         bench.run([job], 2)
@@ -81,7 +87,8 @@ def test_budget_is_counted_in_edges(make_bench):
     bench = make_bench()
     budget = bench.settings.budget_edges
     bench.ledger["edges"] = budget - 2
-    job, _ = characterize.ClockArc(bench).deck(0.0186, 0.001, "budget")
+    arc = arc_named(bench, "CLK-rising_edge")
+    job, _ = bench.sequence_job(arc.sequence(arc.states[0]), 0.0186, 0.001, "budget")
     with pytest.raises(characterize.CharacterizeError, match=f"reach {budget + 1} edges, past the budget"):
         bench.run([job], 3)
     bench.run([job], 2)
