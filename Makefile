@@ -2,7 +2,7 @@ PYTHON ?= build/venv/bin/python
 IPORA = $(PYTHON) -m ipora.cli
 CONFIG ?= config/ci.toml
 
-.PHONY: setup run unit signoff pending test clean
+.PHONY: setup run unit map signoff pending test sweep clean
 
 setup:
 	python3.11 -m venv build/venv
@@ -14,6 +14,9 @@ run:
 unit:
 	$(PYTHON) -m pytest -q
 
+map:
+	$(IPORA) map build/lib/*/*.lib
+
 signoff:
 	mkdir -p build
 	signoff run signoff/ipora.toml | tee build/signoff.txt
@@ -22,7 +25,14 @@ signoff:
 pending:
 	$(IPORA) pending signoff/pending
 
-test: pending unit run signoff
+test: pending unit run map signoff
+
+# the five cells at the three kit corners, outside CI
+sweep:
+	$(IPORA) run --config config/sweep.toml --build build/sweep
+	$(IPORA) map --build build/sweep build/sweep/lib/*/*.lib
+	signoff run signoff/sweep.toml | tee build/sweep/signoff.txt
+	@tail -n 1 build/sweep/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "signoff did not pass" >&2; exit 1; }
 
 clean:
 	rm -rf build

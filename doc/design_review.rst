@@ -29,9 +29,8 @@ only.
        ``nom_temperature``, ``operating_conditions`` and ``default_operating_conditions`` are the
        corner's own (``ipora/liberty.py``).
      - ``tests/test_liberty.py::test_slow_header_states_its_own_corner`` writes the ss header and
-       reads back 1.08 V and 125 C. ``signoff run`` passes at ``tt_1p20V_25C``. The other two kit
-       corners are not characterised yet: ``plan:corner:ss_1p08V_125C``,
-       ``plan:corner:ff_1p32V_m40C``.
+       reads back 1.08 V and 125 C. ``signoff run signoff/ipora.toml`` judges the libraries of
+       all three kit corners, whose headers state their own supply and temperature.
    * - 2
      - Characterisation and constraints did not fit the CI budget.
      - high
@@ -39,8 +38,10 @@ only.
        midpoints per table, and the run is bounded by ``budget_edges`` in ``config/ci.toml``,
        counted in measured edges.
      - ``reports/characterisation-cost.md`` gives edges and core-seconds per cell and corner from
-       the first run. ``tests/test_ngspice.py::test_budget_is_counted_in_edges`` holds the bound.
-       Constraints and the sweep are not built yet: ``plan:part:constraints``, ``plan:part:sweep``.
+       the runs. ``tests/test_ngspice.py::test_budget_is_counted_in_edges`` holds the bound. The
+       five cells at the three kit corners took 175 core-minutes, so the CI sample leaves out
+       sg13g2_sdfbbp_1, which ``make sweep`` characterises (``plan:part:ci-sample``). Constraints
+       and the other corners are not built yet: ``plan:part:constraints``, ``plan:part:sweep``.
    * - 3
      - Resistive lines reach 1.46 pF, far past the kit's last load of 300 fF, so every Ceff lookup
        would have extrapolated.
@@ -84,8 +85,10 @@ only.
      - medium
      - A cell, arc or corner that misses its bound is left out of the written library and listed
        by name with its measured error. ``ipora pending`` fails CI if an accuracy gate is listed.
-     - ``tests/test_pending.py`` covers the gate rule. The studies and the reports are not built
-       yet: ``plan:part:worst-corner-report``.
+     - ``tests/test_pending.py`` covers the gate rule. ``left_out`` in the settings keeps a
+       missed cell out of a corner's library; sg13g2_sdfbbp_1 at ss_1p08V_125C is left out of the
+       sweep library with its error in ``signoff/pending``. The studies and the reports are not
+       built yet: ``plan:part:worst-corner-report``.
    * - 10
      - The crossover was bisected to 0.13 mV while the definition supports about 2 mV.
      - low
@@ -108,8 +111,10 @@ only.
      - ``tests/test_ngspice.py::test_reset_clears_q_and_presets_q_n`` shows Q falling and Q_N
        rising in ngspice. ``tests/test_liberty.py::test_reset_arcs_name_the_output_edge`` reads the
        groups back, and ``tests/test_liberty.py::test_opensta_reports_the_reset_edges`` has
-       OpenSTA report RESET_B falling to Q falling and to Q_N rising. SET_B to Q_N is to be
-       ``clear``, negative unate, when sg13g2_sdfbbp_1 is built: ``plan:cell:sg13g2_sdfbbp_1``.
+       OpenSTA report RESET_B falling to Q falling and to Q_N rising. SET_B to Q_N of
+       sg13g2_sdfbbp_1 is ``clear`` and falls
+       (``tests/test_cells.py::test_scan_flop_async_arcs_name_the_output_edge``,
+       ``tests/test_cells.py::test_scan_flop_group_reads_back``).
    * - R3
      - The sink-delay bound applies to clock-to-Q plus net delay, so a solver that swaps two
        sinks can pass.
@@ -128,7 +133,7 @@ only.
 Found while building
 --------------------
 
-Two further faults came up in the first characterisation runs. Both are fixed.
+Further faults came up in the characterisation runs. All are fixed.
 
 .. list-table::
    :header-rows: 1
@@ -154,3 +159,31 @@ Two further faults came up in the first characterisation runs. Both are fixed.
        check simulates the other output at the same load, at 1 fF and open (its decks under
        ``build/signoff/ipora/models`` hold the three runs).
      - ``signoff run signoff/ipora.toml``, arcs items of sg13g2_dfrbp_2.
+   * - At ss_1p08V_125C the output time constant of sg13g2_dlhq_1 at 1.5 pF is 6.7 ns, so the
+       fixed settling window of 15 ns per pF left the output 3 percent off its rail when the
+       next measured edge started.
+     - high
+     - A pilot run per arc at the largest load measures the slowest output transition, and the
+       settling window is seven time constants of it (``size_settle``). A measured edge fails
+       unless its outputs start within 1 percent of the rail.
+     - ``tests/test_ngspice.py::test_unsettled_output_fails``;
+       ``tests/test_cells.py::test_time_constant_of_a_single_pole`` against RC ln 4.
+   * - At ff_1p32V_m40C halving the print step of the first runs moved the Q rise transition of
+       sg13g2_dfrbpq_1 at 18.6 ps and 1 fF by 0.59 percent, past 0.5.
+     - high
+     - The print step grows with the fastest output's time constant from the pilot, from 0.6 ps
+       up to 4 ps, and the halving check runs at every corner before a cell is measured.
+     - ``tests/test_ngspice.py::test_print_step_halving_at_the_fast_corner``; the halving
+       record in each cell's report.
+   * - Side states of sg13g2_slgcp_1 and sg13g2_sdfbbp_1 that differ by a few femtoseconds took
+       turns as the slowest, so up to three identical states were measured over the whole grid.
+     - low
+     - States whose screened delays agree within 0.05 ps or 0.02 percent at every grid corner
+       are one state, and the first stands for the group.
+     - ``tests/test_cells.py::test_screening_resolution`` and
+       ``test_screening_keeps_the_slowest_states``.
+   * - ngspice stopped with a time step too small at the end of a 1.885 ns clock ramp on
+       sg13g2_dfrbpq_1 at 1.5 pF.
+     - medium
+     - Such a run is made once more at 0.9 of its print step; any other failure still fails.
+     - ``tests/test_cells.py::test_time_step_too_small_runs_the_finer_deck``.

@@ -10,9 +10,10 @@ fixed number of rounds, and every value written is a measured one.
 from __future__ import annotations
 
 import json
+import math
 import time
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from itertools import product
 from pathlib import Path
 
@@ -25,20 +26,26 @@ from .table import Table, midpoints, within_bound
 SETTINGS_KEYS = {
     "cells": list,
     "corners": list,
+    "left_out": list,
     "extra_loads_pf": list,
     "print_step_ps": (int, float),
-    "print_step_ps_per_ff": (int, float),
+    "print_step_per_time_constant": (int, float),
     "print_step_max_ps": (int, float),
     "midpoints_per_table": int,
     "refinement_rounds": int,
     "capacitance_slew_ns": (int, float),
-    "settle_ns_per_pf": (int, float),
+    "pilot_settle_ns_per_pf": (int, float),
+    "settle_time_constants": (int, float),
     "budget_edges": int,
 }
 
 
 SETUP_GAP_S = 0.3e-9
 CHARGE_WINDOW_S = 1.0e-9
+CHARGE_TAIL_S = 0.02e-9
+FINER_STEP = 0.9
+# an output must be this close to its rail, as a fraction of VDD, when a measured edge starts
+SETTLED_FRACTION = 0.01
 
 
 class CharacterizeError(RuntimeError):
@@ -49,14 +56,16 @@ class CharacterizeError(RuntimeError):
 class Settings:
     cells: tuple[str, ...]
     corners: tuple[str, ...]
+    left_out: tuple[str, ...]
     extra_loads_pf: tuple[float, ...]
     print_step_ps: float
-    print_step_ps_per_ff: float
+    print_step_per_time_constant: float
     print_step_max_ps: float
     midpoints_per_table: int
     refinement_rounds: int
     capacitance_slew_ns: float
-    settle_ns_per_pf: float
+    pilot_settle_ns_per_pf: float
+    settle_time_constants: float
     budget_edges: int
 
 
@@ -82,23 +91,32 @@ def load_settings(path: Path) -> Settings:
                 raise CharacterizeError(f"{path}: key {key} holds {entry!r}, of the wrong type")
     for name in data["corners"]:
         parse(name)
-    if data["print_step_ps"] <= 0 or data["print_step_ps_per_ff"] < 0 or data["print_step_max_ps"] < data["print_step_ps"]:
+    for entry in data["left_out"]:
+        cell, _, corner = entry.partition("/") if isinstance(entry, str) else ("", "", "")
+        if cell not in data["cells"] or corner not in data["corners"]:
+            raise CharacterizeError(f"{path}: left_out entry {entry!r} is not CELL/CORNER of the sample")
+
+    if data["print_step_ps"] <= 0 or data["print_step_per_time_constant"] < 0 or data["print_step_max_ps"] < data["print_step_ps"]:
         raise CharacterizeError(f"{path}: print steps must be positive, and the largest at least the first")
     if data["midpoints_per_table"] < 0 or data["refinement_rounds"] < 0:
         raise CharacterizeError(f"{path}: midpoints and rounds must not be negative")
+    if data["pilot_settle_ns_per_pf"] <= 0 or data["settle_time_constants"] <= 0:
+        raise CharacterizeError(f"{path}: the pilot settling window and the time constants must be positive")
     if data["budget_edges"] < 1:
         raise CharacterizeError(f"{path}: budget_edges must be at least 1")
     return Settings(
         cells=tuple(data["cells"]),
         corners=tuple(data["corners"]),
+        left_out=tuple(data["left_out"]),
         extra_loads_pf=tuple(float(x) for x in data["extra_loads_pf"]),
         print_step_ps=float(data["print_step_ps"]),
-        print_step_ps_per_ff=float(data["print_step_ps_per_ff"]),
+        print_step_per_time_constant=float(data["print_step_per_time_constant"]),
         print_step_max_ps=float(data["print_step_max_ps"]),
         midpoints_per_table=data["midpoints_per_table"],
         refinement_rounds=data["refinement_rounds"],
         capacitance_slew_ns=float(data["capacitance_slew_ns"]),
-        settle_ns_per_pf=float(data["settle_ns_per_pf"]),
+        pilot_settle_ns_per_pf=float(data["pilot_settle_ns_per_pf"]),
+        settle_time_constants=float(data["settle_time_constants"]),
         budget_edges=data["budget_edges"],
     )
 
@@ -192,7 +210,7 @@ def edge_results(edge: Edge, values: dict, vdd: float, folder) -> dict:
         tag = f"{edge.name}_{measured.out.lower()}"
         start = values[f"{tag}_start"]
         rail = 0.0 if measured.rise else vdd
-        if abs(start - rail) > 0.02 * vdd:
+        if abs(start - rail) > SETTLED_FRACTION * vdd:
             raise spice.SpiceError(
                 f"{folder}: {measured.out} is at {start:.4g} V, not settled at {rail:g} V when {edge.name} starts"
             )
@@ -259,6 +277,10 @@ class Bench:
     paths: kit.KitPaths
     run_root: Path
     step_scale: float = 1.0
+    # output time constants per pF from the pilot: the slowest sizes the settling windows and
+    # the fastest the print steps
+    slow_tau_ns_per_pf: float | None = None
+    fast_tau_ns_per_pf: float | None = None
     counts: dict = field(default_factory=lambda: new_ledger())
     ledger: dict = field(default_factory=lambda: new_ledger())
 
@@ -273,12 +295,25 @@ class Bench:
         return slew_ns * 1e-9 / ((high - low) / 100.0)
 
     def step_ps(self, load_pf: float) -> float:
-        """Print step for an output load: small on fast edges, capped on slow ones."""
+        """Print step for an output load, growing with the output's time constant up to a cap.
+
+        Before the pilot has measured the drive, every load gets the cap.
+        """
         s = self.settings
-        return self.step_scale * min(s.print_step_max_ps, s.print_step_ps + s.print_step_ps_per_ff * load_pf * 1e3)
+        if self.fast_tau_ns_per_pf is None:
+            return self.step_scale * s.print_step_max_ps
+        tau_ps = self.fast_tau_ns_per_pf * load_pf * 1e3
+        return self.step_scale * min(s.print_step_max_ps, s.print_step_ps + s.print_step_per_time_constant * tau_ps)
+
+    @property
+    def settle_ns_per_pf(self) -> float:
+        if self.slow_tau_ns_per_pf is None:
+            return self.settings.pilot_settle_ns_per_pf
+        return self.settings.settle_time_constants * self.slow_tau_ns_per_pf
 
     def settle(self, slew_ns: float, load_pf: float) -> float:
-        return self.ramp(slew_ns) + 1.0e-9 + self.settings.settle_ns_per_pf * 1e-9 * load_pf
+        """Window after an edge that moves an output: the ramp, 1 ns, and the load's share."""
+        return self.ramp(slew_ns) + 1.0e-9 + self.settle_ns_per_pf * 1e-9 * load_pf
 
     def job(self, folder: str, waves: Waves, edges: list[Edge], load_pf: float, stop: float,
             template: str = "arc.sp", extra: dict | None = None, measures: dict | None = None) -> spice.Job:
@@ -288,24 +323,30 @@ class Bench:
         for edge in edges:
             lines += edge_measures(edge, self.vdd, self.header.thresholds)
             names += edge_measure_names(edge)
-        deck = spice.render(
-            template,
-            title=f"{self.cell.name} {folder} at {self.corner.name}",
-            section=self.corner.section,
-            temp=self.corner.temp,
-            options="method=gear",
-            vdd=self.vdd,
-            sources=waves.sources(),
-            nodes=self.cell.nodes(),
-            cell=self.cell.name,
-            loads=loads,
-            step=f"{self.step_ps(load_pf):.6g}p",
-            stop=f"{stop:.6e}",
-            measures="\n".join(lines),
-            **(extra or {}),
-        )
-        return spice.Job(self.run_root / self.corner.name / self.cell.name / folder, deck, tuple(names),
-                         files={"cell.sp": self.cell.subckt})
+        def deck(step_ps):
+            return spice.render(
+                template,
+                title=f"{self.cell.name} {folder} at {self.corner.name}",
+                section=self.corner.section,
+                temp=self.corner.temp,
+                options="method=gear autostop",
+                vdd=self.vdd,
+                sources=waves.sources(),
+                nodes=self.cell.nodes(),
+                cell=self.cell.name,
+                loads=loads,
+                step=f"{step_ps:.6g}p",
+                stop=f"{stop:.6e}",
+                measures="\n".join(lines),
+                **(extra or {}),
+            )
+
+        # ngspice can stop on a time step too small where a ramp ends; the run is then made once
+        # more at a slightly finer print step, which is at least as accurate
+        path = self.run_root / self.corner.name / self.cell.name / folder
+        files = {"cell.sp": self.cell.subckt}
+        finer = spice.Job(path / "finer_step", deck(FINER_STEP * self.step_ps(load_pf)), tuple(names), files=files)
+        return spice.Job(path, deck(self.step_ps(load_pf)), tuple(names), files=files, finer=finer)
 
     def timeline(self, seq: arcs.Sequence, slew_ns: float, load_pf: float) -> tuple[Waves, list, float]:
         """Waves for a sequence; returns the waves, (step, start time) pairs and the stop time."""
@@ -396,22 +437,28 @@ class ArcRun:
         return rows
 
     def screen(self, corners) -> dict:
-        """Delays of every state at the grid corners; keeps the states slowest anywhere."""
+        """Delays of every state at the grid corners; keeps the states slowest anywhere.
+
+        States whose delays agree within the screening resolution at every corner are one
+        state electrically, and the first of them stands for the rest.
+        """
         if len(self.arc.states) == 1:
             return {}
         states = self.arc.states
         rows = self.measure_states(corners, states)
-        report, chosen = {}, set()
+        per_state = [[rows[n * len(states) + k] for n in range(len(corners))] for k in range(len(states))]
+        groups = equivalent_states(per_state)
+        report, chosen = {"equivalent": [[self.arc.label(states[k]) for k in g] for g in groups if len(g) > 1]}, set()
+        leaders = [g[0] for g in groups]
         for n, point in enumerate(corners):
-            by_state = rows[n * len(states) : (n + 1) * len(states)]
-            for key in by_state[0]:
+            for key in rows[0]:
                 if not key[3].startswith("cell_"):
                     continue
-                delays = {k: row[key] for k, row in enumerate(by_state)}
+                delays = {k: per_state[k][n][key] for k in leaders}
                 worst = slowest(delays)
                 chosen.add(worst)
                 report[f"{'/'.join(key)} at {point_tag(*point)}"] = {
-                    self.arc.label(states[k]): round(v * 1e3, 2) for k, v in delays.items()
+                    self.arc.label(states[k]): round(per_state[k][n][key] * 1e3, 3) for k in range(len(states))
                 } | {"slowest": self.arc.label(states[worst])}
         self.chosen = [st for k, st in enumerate(states) if k in chosen]
         return report
@@ -420,6 +467,30 @@ class ArcRun:
         rows = self.measure_states(points, self.chosen)
         count = len(self.chosen)
         return [slowest_rows(rows[n * count : (n + 1) * count]) for n in range(len(points))]
+
+
+# delays closer than this are one value: well inside the print-step resolution of 0.2 percent
+SCREEN_RESOLUTION_PCT = 0.02
+SCREEN_RESOLUTION_NS = 0.05e-3
+
+
+def same_delay(a: float, b: float) -> bool:
+    return abs(a - b) <= max(SCREEN_RESOLUTION_NS, SCREEN_RESOLUTION_PCT / 100 * max(abs(a), abs(b)))
+
+
+def equivalent_states(per_state: list[list[dict]]) -> list[list[int]]:
+    """Groups of state numbers whose delays agree at every screened point; each group in order."""
+    groups: list[list[int]] = []
+    for k, rows in enumerate(per_state):
+        for group in groups:
+            lead = per_state[group[0]]
+            if all(same_delay(lead[n][key], rows[n][key]) for n in range(len(rows)) for key in rows[n]
+                   if key[3].startswith("cell_")):
+                group.append(k)
+                break
+        else:
+            groups.append([k])
+    return groups
 
 
 def table_keys(measured: arcs.Measured) -> tuple[tuple, tuple]:
@@ -538,18 +609,66 @@ def capacitance(bench: Bench, pin: str, slew_ns: float | None = None) -> dict[st
              "fall_from": f"{windows[0][0]:.6e}", "fall_to": f"{windows[0][1]:.6e}"}
     measures = {f"{out.lower()}_end": f".meas tran {out.lower()}_end find v({out.lower()}) at={stop:.6e}"
                 for out in quiet}
-    job = bench.job(f"cap/{pin}_s{slew_ns * 1e3:.2f}ps", waves, [], load, stop,
+    # ngspice may end a hair before the stop time, so the run goes on past the last sample
+    job = bench.job(f"cap/{pin}_s{slew_ns * 1e3:.2f}ps", waves, [], load, stop + CHARGE_TAIL_S,
                     template="pin_cap.sp", extra=extra, measures=measures)
     job.measures = ("charge_rise", "charge_fall") + job.measures
+    job.finer.measures = job.measures
     values = bench.run([job], 2)[0]
     for out, level in quiet.items():
-        if abs(values[f"{out.lower()}_end"] - level * bench.vdd) > 0.02 * bench.vdd:
+        if abs(values[f"{out.lower()}_end"] - level * bench.vdd) > SETTLED_FRACTION * bench.vdd:
             raise CharacterizeError(f"{job.folder}: {out} moved while {pin} was measured")
     rise = -values["charge_rise"] / bench.vdd * 1e12
     fall = values["charge_fall"] / bench.vdd * 1e12
     if rise <= 0 or fall <= 0:
         raise CharacterizeError(f"{job.folder}: charge over swing of {pin} is not positive ({rise}, {fall} pF)")
     return {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": 0.5 * (rise + fall)}
+
+
+# settling window from the cell's drive
+
+def time_constant_per_pf(transition_ns: float, load_pf: float, header) -> float:
+    """Output time constant per pF, in ns, of a single-pole edge with the given slew at the load."""
+    low = header.thresholds["slew_lower_threshold_pct_rise"] / 100.0
+    high = header.thresholds["slew_upper_threshold_pct_rise"] / 100.0
+    if transition_ns <= 0 or load_pf <= 0:
+        raise CharacterizeError(f"no time constant from a transition of {transition_ns} ns at {load_pf} pF")
+    return transition_ns / math.log((1 - low) / (1 - high)) / load_pf
+
+
+def size_settle(bench: Bench) -> dict:
+    """Sets the bench's output time constant from one pilot run per arc at the largest load.
+
+    The pilot runs with the generous window of the settings and the largest print step. The
+    slowest output transition it measures gives the time constant, which then sizes the settling
+    windows and the print steps of every other run.
+    """
+    header, settings = bench.header, bench.settings
+    load = max(set(header.delay_index_2) | set(settings.extra_loads_pf))
+    pilot = replace(bench, slow_tau_ns_per_pf=None, fast_tau_ns_per_pf=None, run_root=bench.run_root / "pilot")
+    transitions = {}
+    for arc in arcs.cell_arcs(bench.cell):
+        run = ArcRun(pilot, arc)
+        run.chosen = arc.states[:1]
+        row = run.measure([(header.delay_index_1[0], load)])[0]
+        for key, value in row.items():
+            if not key[3].startswith("cell_"):
+                transitions["/".join(key)] = value
+    slow, fast = slowest_and_fastest(transitions)
+    bench.slow_tau_ns_per_pf = time_constant_per_pf(transitions[slow], load, header)
+    bench.fast_tau_ns_per_pf = time_constant_per_pf(transitions[fast], load, header)
+    return {"load_pf": load, "slowest_transition": slow, "slowest_transition_ns": transitions[slow],
+            "fastest_transition": fast, "fastest_transition_ns": transitions[fast],
+            "slow_tau_ns_per_pf": bench.slow_tau_ns_per_pf, "fast_tau_ns_per_pf": bench.fast_tau_ns_per_pf,
+            "settle_ns_per_pf": bench.settle_ns_per_pf}
+
+
+def slowest_and_fastest(transitions: dict) -> tuple:
+    """Keys of the largest and the smallest transition; ties go to the key first in sort order."""
+    if not transitions:
+        raise CharacterizeError("the pilot measured no transition")
+    keys = sorted(transitions)
+    return max(keys, key=lambda k: transitions[k]), min(keys, key=lambda k: transitions[k])
 
 
 # print step by halving
@@ -574,8 +693,7 @@ def halving_check(arc: arcs.Arc, bench: Bench) -> dict:
     points = halving_points(bench)
     runs = {}
     for scale in (1.0, 0.5):
-        trial = Bench(bench.cell, bench.corner, bench.header, bench.settings, bench.paths,
-                      bench.run_root / f"halving_x{scale:g}", scale * bench.step_scale, bench.counts, bench.ledger)
+        trial = replace(bench, run_root=bench.run_root / f"halving_x{scale:g}", step_scale=scale * bench.step_scale)
         run = ArcRun(trial, arc)
         run.chosen = arc.states[:1]
         runs[scale] = run.measure(points)
@@ -607,13 +725,24 @@ class CellResult:
 def characterize_cell(cell: CellView, corner: Corner, header, settings: Settings, paths, run_root: Path,
                       ledger: dict) -> CellResult:
     bench = Bench(cell, corner, header, settings, paths, run_root, ledger=ledger)
+    settle = size_settle(bench)
+    halving = {arc.name: halving_check(arc, bench) for arc in arcs.cell_arcs(cell)}
+    for arc_name, check in halving.items():
+        if not check["passed"]:
+            raise CharacterizeError(
+                f"{cell.name} {arc_name} at {corner.name}: halving the print step moves a delay by "
+                f"{check['worst_delay_move_pct']:.3f} percent and a transition by "
+                f"{check['worst_transition_move_pct']:.3f} percent, past {check['delay_limit_pct']} and "
+                f"{check['transition_limit_pct']}")
+    checks = dict(bench.counts)
     index_1 = list(header.delay_index_1)
     index_2 = sorted(set(header.delay_index_2) | set(settings.extra_loads_pf))
     grid_corners = [(s, l) for s in (index_1[0], index_1[-1]) for l in (index_2[0], index_2[-1])]
     report = {"cell": cell.name, "corner": corner.name,
-              "print_step_ps": {"first": settings.print_step_ps, "per_ff": settings.print_step_ps_per_ff,
+              "print_step_ps": {"first": settings.print_step_ps, "per_time_constant": settings.print_step_per_time_constant,
                                 "largest": settings.print_step_max_ps},
-              "output_stage_inputs": cell.stage_inputs, "arcs": {}}
+              "output_stage_inputs": cell.stage_inputs, "settle": settle, "halving": halving,
+              "pilot_and_halving_counts": checks, "arcs": {}}
     tables, senses = {}, {}
     for arc in arcs.cell_arcs(cell):
         run = ArcRun(bench, arc)

@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import arcs, characterize, kit, liberty, pending
+from . import arcs, characterize, kit, liberty, mapping, pending
 from .corners import parse
 
 
@@ -40,29 +40,26 @@ def run(args) -> int:
         corner = parse(corner_name)
         results = []
         for name in present:
+            if f"{name}/{corner.name}" in settings.left_out:
+                print(f"ipora: {name} at {corner.name} is left out by the settings; its pending row gives the miss")
+                continue
             cell = characterize.cell_view(paths, cdl, sizes, name)
             cell_started = time.time()
-            bench = characterize.Bench(cell, corner, header, settings, paths, run_root, ledger=ledger)
-            halving = {arc.name: characterize.halving_check(arc, bench) for arc in arcs.cell_arcs(cell)}
-            for arc_name, check in halving.items():
-                if not check["passed"]:
-                    print(f"ipora: {name} {arc_name} at {corner.name}: halving the print step moves a delay by "
-                          f"{check['worst_delay_move_pct']:.3f} percent and a transition by "
-                          f"{check['worst_transition_move_pct']:.3f} percent, past "
-                          f"{check['delay_limit_pct']} and {check['transition_limit_pct']}", file=sys.stderr)
-                    return 1
             result = characterize.characterize_cell(cell, corner, header, settings, paths, run_root, ledger)
-            result.report["halving"] = halving | {"counts": bench.counts}
             result.report["wall_s"] = time.time() - cell_started
             characterize.write_report(result, Path(args.build) / "reports" / corner.name / f"{name}.json")
             results.append(result)
             counts = result.report["counts"]
             summary["cells"].append({"cell": name, "corner": corner.name, "edges": counts["edges"],
                                      "runs": counts["runs"], "cpu_s": counts["cpu_s"],
-                                     "halving_edges": bench.counts["edges"], "halving_cpu_s": bench.counts["cpu_s"],
+                                     "check_edges": result.report["pilot_and_halving_counts"]["edges"],
+                                     "check_cpu_s": result.report["pilot_and_halving_counts"]["cpu_s"],
+                                     "settle_ns_per_pf": result.report["settle"]["settle_ns_per_pf"],
                                      "wall_s": result.report["wall_s"]})
+            checks = result.report["pilot_and_halving_counts"]
             print(f"ipora: {name} at {corner.name}: {counts['edges']} edges, {counts['cpu_s']:.0f} core-seconds, "
-                  f"and {bench.counts['edges']} edges in the print-step check")
+                  f"of which {checks['edges']} edges in the pilot and the print-step check; settling window "
+                  f"{result.report['settle']['settle_ns_per_pf']:.1f} ns/pF")
         out = Path(args.build) / "lib" / corner.name / f"{liberty.library_name(corner)}.lib"
         liberty.write_library(out, corner, header, results, "ipora run --config " + args.config)
         print(f"ipora: wrote {out}")
@@ -84,6 +81,20 @@ def pending_command(args) -> int:
     return 1 if gates else 0
 
 
+def map_command(args) -> int:
+    failed = 0
+    for library in args.libs:
+        try:
+            counts = mapping.map_library(Path(library), Path(args.build) / "yosys")
+        except mapping.MappingError as error:
+            print(f"ipora: {error}", file=sys.stderr)
+            failed += 1
+            continue
+        cells = ", ".join(f"{count} {name}" for name, count in counts.items())
+        print(f"ipora: {library} maps the check design onto {cells}")
+    return 1 if failed else 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="ipora")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -95,10 +106,15 @@ def main(argv=None) -> int:
     pending_parser = commands.add_parser("pending", help="print the pending list; fail on an accuracy gate")
     pending_parser.add_argument("file", nargs="?", default="signoff/pending")
     pending_parser.set_defaults(handler=pending_command)
+    map_parser = commands.add_parser("map", help="map a check design onto each library with Yosys")
+    map_parser.add_argument("libs", nargs="+")
+    map_parser.add_argument("--build", default="build")
+    map_parser.set_defaults(handler=map_command)
     args = parser.parse_args(argv)
     try:
         return args.handler(args)
-    except (kit.KitError, characterize.CharacterizeError, pending.PendingError, arcs.ArcError) as error:
+    except (kit.KitError, characterize.CharacterizeError, pending.PendingError, arcs.ArcError,
+            mapping.MappingError) as error:
         print(f"ipora: {error}", file=sys.stderr)
         return 1
     except Exception as error:

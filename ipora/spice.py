@@ -30,6 +30,9 @@ _ERROR = re.compile(
 )
 
 
+_TIMESTEP_TOO_SMALL = re.compile(r"timestep too small", re.IGNORECASE)
+
+
 class SpiceError(RuntimeError):
     pass
 
@@ -42,6 +45,8 @@ class Job:
     deck: str
     measures: tuple[str, ...]
     files: dict[str, str] = field(default_factory=dict)
+    # the same deck at a finer print step, run once if ngspice stops on a time step too small
+    finer: "Job | None" = None
 
 
 def render(template: str, **values) -> str:
@@ -133,6 +138,8 @@ def run(job: Job, spiceinit: str, pdk_root: Path) -> dict[str, float]:
         raise SpiceError(f"{job.folder}: ngspice wrote no log (exit {done.returncode})")
     log = log_path.read_text(errors="replace") + done.stdout.decode(errors="replace")
     if done.returncode != 0:
+        if job.finer is not None and _TIMESTEP_TOO_SMALL.search(log):
+            return run(job.finer, spiceinit, pdk_root)
         raise SpiceError(f"{job.folder}: ngspice exited with {done.returncode}")
     return parse_measures(log, job.measures, job.folder)
 

@@ -149,9 +149,10 @@ def test_opensta_reports_the_reset_edges():
     assert lines[lines.index("RESET_B -> Q_N Reg Set/Clr") + 1].split()[:3] == ["v", "->", "^"]
 
 
-def test_committed_sample_reaches_1p5_pf():
-    cells = liberty.read_tables(ROOT / "liberty" / "ipora_sg13g2_tt_1p20V_25C.lib")
-    assert set(cells) == {"sg13g2_dfrbpq_1", "sg13g2_dfrbp_2"}
+@pytest.mark.parametrize("corner", ["ff_1p32V_m40C", "tt_1p20V_25C", "ss_1p08V_125C"])
+def test_committed_sample_reaches_1p5_pf(corner):
+    cells = liberty.read_tables(ROOT / "liberty" / f"ipora_sg13g2_{corner}.lib")
+    assert set(cells) == {"sg13g2_dfrbpq_1", "sg13g2_dfrbp_2", "sg13g2_dlhq_1", "sg13g2_slgcp_1"}
     for tables in cells.values():
         for table in tables.values():
             assert table.index_2[0] == 0.001 and table.index_2[-1] == 1.5

@@ -8,28 +8,36 @@ def arc_named(bench, name):
     return next(arc for arc in arcs.cell_arcs(bench.cell) if arc.name == name)
 
 
-@pytest.mark.parametrize("arc", ["CLK-rising_edge", "RESET_B-clear"])
-@pytest.mark.parametrize("cell", ["sg13g2_dfrbpq_1", "sg13g2_dfrbp_2"])
-def test_print_step_halving_at_fastest_point(make_bench, arc, cell):
-    bench = make_bench(cell)
-    check = characterize.halving_check(arc_named(bench, arc), bench)
-    assert check["passed"], check
-    assert check["points"][0] == (0.0186, 0.001)
-    assert bench.step_ps(check["points"][1][1]) == bench.settings.print_step_max_ps
+@pytest.mark.parametrize("cell", ["sg13g2_dfrbpq_1", "sg13g2_dlhq_1", "sg13g2_slgcp_1"])
+def test_print_step_halving_at_the_fast_corner(make_bench, cell):
+    bench = make_bench(cell, "ff_1p32V_m40C")
+    characterize.size_settle(bench)
+    for arc in arcs.cell_arcs(bench.cell):
+        check = characterize.halving_check(arc, bench)
+        assert check["passed"], check
+        assert check["points"][0] == (0.0186, 0.001)
+        assert bench.step_ps(check["points"][0][1]) < bench.settings.print_step_max_ps
+        assert bench.step_ps(check["points"][1][1]) == bench.settings.print_step_max_ps
 
 
 def test_capacitance_print_step_halving(make_bench):
     bench = make_bench()
     fine = make_bench(step_scale=0.5)
+    characterize.size_settle(bench)
+    fine.slow_tau_ns_per_pf, fine.fast_tau_ns_per_pf = bench.slow_tau_ns_per_pf, bench.fast_tau_ns_per_pf
     slew = bench.header.delay_index_1[0]
     full = characterize.capacitance(bench, "CLK", slew)["capacitance"]
     half = characterize.capacitance(fine, "CLK", slew)["capacitance"]
     assert abs(full - half) / half < 0.002
 
 
-@pytest.mark.parametrize("pin", ["CLK", "D", "RESET_B"])
-def test_capacitance_against_another_edge_rate(make_bench, pin):
-    bench = make_bench()
+@pytest.mark.parametrize("cell, pin", [
+    ("sg13g2_dfrbpq_1", "CLK"), ("sg13g2_dfrbpq_1", "D"), ("sg13g2_dfrbpq_1", "RESET_B"),
+    ("sg13g2_sdfbbp_1", "SET_B"), ("sg13g2_sdfbbp_1", "SCE"), ("sg13g2_dlhq_1", "GATE"),
+    ("sg13g2_slgcp_1", "CLK"), ("sg13g2_slgcp_1", "GATE"),
+])
+def test_capacitance_against_another_edge_rate(make_bench, cell, pin):
+    bench = make_bench(cell)
     usual = characterize.capacitance(bench, pin)
     slow = characterize.capacitance(bench, pin, slew_ns=0.6408)
     assert usual["capacitance"] == pytest.approx(slow["capacitance"], rel=0.15)
@@ -69,7 +77,7 @@ def test_reset_clears_q_and_presets_q_n(make_bench):
 
 def test_unsettled_output_fails(make_bench):
     bench = make_bench()
-    bench.settings = characterize.Settings(**{**bench.settings.__dict__, "settle_ns_per_pf": 0.0})
+    bench.slow_tau_ns_per_pf, bench.fast_tau_ns_per_pf = 0.0, 1.0
     with pytest.raises(spice.SpiceError, match="not settled|failed"):
         characterize.ArcRun(bench, arc_named(bench, "CLK-rising_edge")).measure([(2.5074, 1.5)])
 

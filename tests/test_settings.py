@@ -1,6 +1,7 @@
 """Settings, the slowest pick, stimulus waves and table refinement, without ngspice."""
 
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -27,10 +28,26 @@ def variant(tmp_path, old, new):
 
 def test_committed_settings_load():
     settings = load_settings(CI)
-    assert settings.corners == ("tt_1p20V_25C",)
+    assert settings.corners == ("ff_1p32V_m40C", "tt_1p20V_25C", "ss_1p08V_125C")
     assert settings.extra_loads_pf == (0.6, 1.0, 1.5)
-    assert (settings.print_step_ps, settings.print_step_ps_per_ff, settings.print_step_max_ps) == (1.0, 0.2, 5)
+    assert (settings.print_step_ps, settings.print_step_per_time_constant, settings.print_step_max_ps) == (0.6, 0.08, 4)
+    assert (settings.pilot_settle_ns_per_pf, settings.settle_time_constants) == (60, 7)
     assert (settings.midpoints_per_table, settings.refinement_rounds) == (4, 3)
+
+
+def test_sweep_holds_the_ci_sample_and_the_scan_flop():
+    ci, sweep = load_settings(CI), load_settings(CI.parent / "sweep.toml")
+    assert set(sweep.cells) == set(ci.cells) | {"sg13g2_sdfbbp_1"}
+    assert sweep.corners == ci.corners
+    assert replace(sweep, cells=ci.cells, budget_edges=ci.budget_edges, left_out=ci.left_out) == ci
+    assert sweep.left_out == ("sg13g2_sdfbbp_1/ss_1p08V_125C",)
+
+
+@pytest.mark.parametrize("entry", ["sg13g2_sdfbbp_1/ss_1p08V_125C", "sg13g2_dlhq_1/ss_1p32V_125C", "sg13g2_dlhq_1"])
+def test_left_out_must_name_a_cell_and_corner_of_the_sample(tmp_path, entry):
+    path = variant(tmp_path, "left_out = []", f'left_out = ["{entry}"]')
+    with pytest.raises(CharacterizeError, match="left_out entry"):
+        load_settings(path)
 
 
 def test_missing_file_raises(tmp_path):
@@ -39,8 +56,8 @@ def test_missing_file_raises(tmp_path):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("print_step_ps = 1.0", "print_step_ps = "),
-    ('corners = ["tt_1p20V_25C"]', 'corners = ["tt_1p20V_25C"'),
+    ("print_step_ps = 0.6", "print_step_ps = "),
+    ('"ss_1p08V_125C"]', '"ss_1p08V_125C"'),
     ("refinement_rounds = 3", "refinement_rounds = 3\nrefinement_rounds = 4"),
 ])
 def test_syntax_error_raises(tmp_path, old, new):
@@ -49,14 +66,14 @@ def test_syntax_error_raises(tmp_path, old, new):
 
 
 def test_unknown_key_raises(tmp_path):
-    path = variant(tmp_path, "print_step_ps = 1.0", "print_step_ps = 1.0\nprint_stop_ps = 5")
+    path = variant(tmp_path, "print_step_ps = 0.6", "print_step_ps = 0.6\nprint_stop_ps = 5")
     with pytest.raises(CharacterizeError, match="unknown keys print_stop_ps"):
         load_settings(path)
 
 
 def test_missing_key_raises(tmp_path):
-    path = variant(tmp_path, "settle_ns_per_pf = 15", "")
-    with pytest.raises(CharacterizeError, match="settle_ns_per_pf is missing"):
+    path = variant(tmp_path, "settle_time_constants = 7", "")
+    with pytest.raises(CharacterizeError, match="settle_time_constants is missing"):
         load_settings(path)
 
 
@@ -64,8 +81,8 @@ def test_missing_key_raises(tmp_path):
     ("midpoints_per_table = 4", 'midpoints_per_table = "4"'),
     ("midpoints_per_table = 4", "midpoints_per_table = 4.0"),
     ("refinement_rounds = 3", "refinement_rounds = true"),
-    ("print_step_ps = 1.0", "print_step_ps = false"),
-    ('corners = ["tt_1p20V_25C"]', 'corners = "tt_1p20V_25C"'),
+    ("print_step_ps = 0.6", "print_step_ps = false"),
+    ('corners = ["ff_1p32V_m40C", "tt_1p20V_25C", "ss_1p08V_125C"]', 'corners = "tt_1p20V_25C"'),
 ])
 def test_wrong_type_raises(tmp_path, old, new):
     with pytest.raises(CharacterizeError, match="wrong type"):
@@ -73,9 +90,9 @@ def test_wrong_type_raises(tmp_path, old, new):
 
 
 @pytest.mark.parametrize("old, new", [
-    ('corners = ["tt_1p20V_25C"]', "corners = [25]"),
+    ('corners = ["ff_1p32V_m40C", "tt_1p20V_25C", "ss_1p08V_125C"]', "corners = [25]"),
     ("extra_loads_pf = [0.6, 1.0, 1.5]", "extra_loads_pf = [0.6, true, 1.5]"),
-    ('cells = ["sg13g2_dfrbpq_1", "sg13g2_dfrbp_2"]', 'cells = ["sg13g2_dfrbpq_1", 2]'),
+    ('cells = ["sg13g2_dfrbpq_1",', 'cells = [2,'),
 ])
 def test_wrong_entry_type_raises(tmp_path, old, new):
     with pytest.raises(CharacterizeError, match="variant.toml"):
@@ -83,9 +100,11 @@ def test_wrong_entry_type_raises(tmp_path, old, new):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("print_step_ps = 1.0", "print_step_ps = 0"),
-    ("print_step_ps_per_ff = 0.2", "print_step_ps_per_ff = -0.2"),
-    ("print_step_max_ps = 5", "print_step_max_ps = 0.9"),
+    ("print_step_ps = 0.6", "print_step_ps = 0"),
+    ("print_step_per_time_constant = 0.08", "print_step_per_time_constant = -0.08"),
+    ("print_step_max_ps = 4", "print_step_max_ps = 0.5"),
+    ("pilot_settle_ns_per_pf = 60", "pilot_settle_ns_per_pf = 0"),
+    ("settle_time_constants = 7", "settle_time_constants = -7"),
     ("midpoints_per_table = 4", "midpoints_per_table = -1"),
     ("refinement_rounds = 3", "refinement_rounds = -1"),
 ])

@@ -4,9 +4,11 @@ IPORA characterises sequential cells of the IHP SG13G2 standard-cell library as 
 interconnect. It runs ngspice on the kit's transistor netlists and writes Liberty that OpenSTA
 and Yosys read. Every number in a written library comes from our own ngspice runs.
 
-This version characterises sg13g2_dfrbpq_1 and sg13g2_dfrbp_2 at `tt_1p20V_25C`: clock to
-output, asynchronous clear and preset, and input pin capacitance. What is not built yet is listed
-in `signoff/pending`.
+This version characterises sg13g2_dfrbpq_1, sg13g2_dfrbp_2, sg13g2_dlhq_1 and sg13g2_slgcp_1 in
+CI, and sg13g2_sdfbbp_1 as well with `make sweep`, at the three kit corners `ff_1p32V_m40C`,
+`tt_1p20V_25C` and `ss_1p08V_125C`: clock to output, asynchronous clear and preset, the latch's
+data path, the clock gate, and input pin capacitance. What is not built yet is listed in
+`signoff/pending`.
 
 ## Tools the project needs
 
@@ -31,7 +33,9 @@ The Makefile uses `build/venv/bin/python` unless `PYTHON` is given.
 
 ```
 make run      # characterise the CI sample (config/ci.toml) and write build/lib/<corner>/*.lib
-make test     # pending list, unit tests, make run, then signoff run signoff/ipora.toml
+make test     # pending list, unit tests, make run, make map, then signoff run signoff/ipora.toml
+make map      # map yosys/bank.v onto each written library with Yosys
+make sweep    # all five cells at the kit corners (config/sweep.toml), outside CI, and their sign-off
 ```
 
 `make test` is what CI runs (`.ci/run`). It prints `signoff/pending` and fails if that list holds
