@@ -3,8 +3,9 @@ Characterisation design
 
 We measure every arc of a cell by transient runs of the kit's transistor netlist in ngspice, one
 run per grid point and side state, and write the measured values unchanged into Liberty. This
-page describes the decks, the side states, the grid and its refinement as built for the
-flip-flops with asynchronous reset, sg13g2_dfrbpq_1 and sg13g2_dfrbp_2.
+page describes the decks, the side states, the grid and its refinement as built for the five
+drivers: the flip-flops sg13g2_dfrbpq_1, sg13g2_dfrbp_2 and sg13g2_sdfbbp_1, the latch
+sg13g2_dlhq_1 and the clock gate sg13g2_slgcp_1.
 
 Kit facts
 ---------
@@ -24,8 +25,9 @@ Decks
 Each run folder under ``build/runs/CORNER/CELL/ARC/`` holds the rendered deck, the cell's
 ``.subckt`` block cut from the kit netlist unchanged, and the kit's ``.spiceinit`` with
 ``set num_threads=1`` appended. The templates are ``ipora/decks/arc.sp`` for delay and slew and
-``ipora/decks/pin_cap.sp`` for capacitance. All use ``method=gear`` and the print step of
-``config/ci.toml``, which ngspice also takes as its largest time step.
+``ipora/decks/pin_cap.sp`` for capacitance. All use ``method=gear`` and ``autostop``, which ends a
+run once its last measure is taken. The print step, which ngspice also takes as its largest time
+step, is sized per cell and corner as described under "Print step and budget".
 
 The measured input is a full-swing linear ramp of ``slew / 0.6``, so that its 20 to 80 percent
 time equals the Liberty index. Edges that only set up a state use the fastest index slew. Every
@@ -50,20 +52,31 @@ output carries the same load capacitor.
      - the flip-flop is cleared, the pin rises and falls, and the outputs stay still
      - charge through the pin's source over each edge, over VDD
 
-Every output is checked to sit within 2 percent of its old rail when a measured edge starts, so
+Every output is checked to sit within 1 percent of its old rail when a measured edge starts, so
 a window too short for a slow edge fails the run instead of giving a wrong number. The window
-after an edge is the ramp plus 1 ns plus ``settle_ns_per_pf`` times the load.
+after an edge is the ramp plus 1 ns plus a share proportional to the load. That share comes from
+a pilot run per arc at 1.5 pF with a generous window (``pilot_settle_ns_per_pf``): the slowest
+output transition there gives the output's time constant, and the window holds
+``settle_time_constants`` of them, seven in both settings files. At ss_1p08V_125C this is
+31 ns per pF for sg13g2_dfrbpq_1, against 13 ns per pF at ff_1p32V_m40C.
 
 Side states
 -----------
 
-The clock arc has no free side state: D sets the output edge and RESET_B must be high. The reset
-arc has four, CLK and D each low or high. They are screened at the four corners of the grid, and
-each state that is slowest for some output at some grid corner is measured over the whole grid.
-Every table then takes its largest value over those states, point by point. On sg13g2_dfrbpq_1
-one state (CLK high, D low) is slowest everywhere. On sg13g2_dfrbp_2 the slowest state changes
-with slew and load, so three states are measured. The delays of every state at the grid corners
-are kept in the run report.
+Each arc is a set of side states, and each state a pin sequence (``ipora/arcs.py``). The clock
+arc of a flip-flop takes every pair of data assignments that make ``next_state`` rise and then
+fall, which is one pair for D alone and four for the scan inputs of sg13g2_sdfbbp_1. The clear and
+preset arcs take every level of CLK and the data inputs, 4 states on sg13g2_dfrbp_2 and 16 on
+sg13g2_sdfbbp_1. The latch has none, and the clock gate takes the three enabled levels of GATE
+and SCE.
+
+States are screened at the four corners of the grid. States whose delays agree within 0.05 ps or
+0.02 percent at every grid corner are one state electrically, and the first stands for them.
+Each remaining state that is slowest for some output at some grid corner is measured over the
+whole grid, and every table takes its largest value over those states, point by point. On
+sg13g2_dfrbpq_1 one state (CLK high, D low) is slowest everywhere. On sg13g2_dfrbp_2 and
+sg13g2_sdfbbp_1 the slowest state of the reset arc changes with slew and load, so two or three
+states are measured. The delays of every state at the grid corners are kept in the run report.
 
 Grid and refinement
 -------------------
@@ -82,10 +95,13 @@ reported. The check runs never enter a table.
 Print step and budget
 ---------------------
 
-Before each cell is measured, each arc deck runs at the fastest grid point (18.6 ps, 1 fF) with
-the print step and with half of it. The run stops if any delay moves by more than 0.2 percent.
-``tests/test_ngspice.py`` holds the same rule for both arc decks of both cells and for the
-capacitance deck.
+The print step is 0.6 ps plus 0.08 of the fastest output's time constant at the load, from the
+pilot, up to 4 ps. Before each cell is measured, each arc deck runs at the fastest grid point
+(18.6 ps, 1 fF) and at the first load whose step is capped, with the print step and with half of
+it. The run stops if any delay moves by more than 0.2 percent or any transition by more than
+0.5 percent. ``tests/test_ngspice.py`` holds the rule at ff_1p32V_m40C for the flip-flop, the
+latch and the clock gate, and for the capacitance deck. A run that ngspice stops with a time step
+too small is made once more at 0.9 of its print step.
 
 A run is bounded by ``budget_edges``, counted in measured edges over all cells and corners of
 the sample. The clock deck counts two edges, the reset and capacitance decks count one and two.

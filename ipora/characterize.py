@@ -316,10 +316,11 @@ class Bench:
         return self.ramp(slew_ns) + 1.0e-9 + self.settle_ns_per_pf * 1e-9 * load_pf
 
     def job(self, folder: str, waves: Waves, edges: list[Edge], load_pf: float, stop: float,
-            template: str = "arc.sp", extra: dict | None = None, measures: dict | None = None) -> spice.Job:
+            template: str = "arc.sp", extra: dict | None = None, measures: dict | None = None,
+            template_measures: tuple[str, ...] = ()) -> spice.Job:
         loads = "\n".join(f"cload_{out.lower()} {out.lower()} 0 {load_pf * 1e-12:.6e}" for out in self.cell.outputs)
         lines = list((measures or {}).values())
-        names = list(measures or {})
+        names = list(template_measures) + list(measures or {})
         for edge in edges:
             lines += edge_measures(edge, self.vdd, self.header.thresholds)
             names += edge_measure_names(edge)
@@ -611,9 +612,8 @@ def capacitance(bench: Bench, pin: str, slew_ns: float | None = None) -> dict[st
                 for out in quiet}
     # ngspice may end a hair before the stop time, so the run goes on past the last sample
     job = bench.job(f"cap/{pin}_s{slew_ns * 1e3:.2f}ps", waves, [], load, stop + CHARGE_TAIL_S,
-                    template="pin_cap.sp", extra=extra, measures=measures)
-    job.measures = ("charge_rise", "charge_fall") + job.measures
-    job.finer.measures = job.measures
+                    template="pin_cap.sp", extra=extra, measures=measures,
+                    template_measures=("charge_rise", "charge_fall"))
     values = bench.run([job], 2)[0]
     for out, level in quiet.items():
         if abs(values[f"{out.lower()}_end"] - level * bench.vdd) > SETTLED_FRACTION * bench.vdd:
@@ -640,8 +640,8 @@ def size_settle(bench: Bench) -> dict:
     """Sets the bench's output time constant from one pilot run per arc at the largest load.
 
     The pilot runs with the generous window of the settings and the largest print step. The
-    slowest output transition it measures gives the time constant, which then sizes the settling
-    windows and the print steps of every other run.
+    slowest output transition it measures sizes the settling windows of every other run, and the
+    fastest their print steps.
     """
     header, settings = bench.header, bench.settings
     load = max(set(header.delay_index_2) | set(settings.extra_loads_pf))

@@ -20,7 +20,6 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "yosys" / "map.ys"
 DESIGN = ROOT / "yosys" / "bank.v"
 TOP = "bank"
-EXPECTED = {"flops": 6, "latches": 1, "gates": 1}
 HANG_GUARD_S = 300
 
 _REGISTER = re.compile(
@@ -37,11 +36,10 @@ class MappingError(RuntimeError):
     pass
 
 
-def render(library: Path, folder: Path, design: Path = DESIGN, top: str = TOP, expected=None) -> str:
+def render(library: Path, folder: Path, design: Path = DESIGN, top: str = TOP) -> str:
     """The Yosys script for one library, with every path absolute."""
     values = {"liberty": library, "design": design, "top": top, "before": folder / "before.json",
               "netlist": folder / "mapped.v", "mapped": folder / "mapped.json"}
-    values |= EXPECTED if expected is None else expected
     for key in ("liberty", "design", "before"):
         if _UNSAFE.search(str(values[key])):
             raise MappingError(f"{library}: path {values[key]} holds a character a Yosys script cannot take")
@@ -53,8 +51,7 @@ def render(library: Path, folder: Path, design: Path = DESIGN, top: str = TOP, e
         raise MappingError(f"{library}: script template {SCRIPT} needs a value for {missing}") from None
 
 
-def map_library(library, run_root=Path("build/yosys"), design: Path = DESIGN, top: str = TOP,
-                expected=None) -> dict[str, int]:
+def map_library(library, run_root=Path("build/yosys"), design: Path = DESIGN, top: str = TOP) -> dict[str, int]:
     """Map the design onto one library and return its cell counts."""
     library = Path(library).resolve()
     if shutil.which("yosys") is None:
@@ -66,7 +63,7 @@ def map_library(library, run_root=Path("build/yosys"), design: Path = DESIGN, to
 
     # run folder
     folder = (Path(run_root) / library.stem).resolve()
-    script = render(library, folder, Path(design).resolve(), top, expected)
+    script = render(library, folder, Path(design).resolve(), top)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)

@@ -65,8 +65,7 @@ def test_negative_edge_flop_fails(yosys, tmp_path):
     design.write_text("module falling (input wire clk, input wire d, output reg q);\n"
                       "    always @(negedge clk) q <= d;\nendmodule\n")
     with pytest.raises(mapping.MappingError, match=r"\$_NOT_ .*CLK of sg13g2_dfrbpq_1 q"):
-        mapping.map_library(FIXTURE, tmp_path / "yosys", design, "falling",
-                            {"flops": 1, "latches": 0, "gates": 0})
+        mapping.map_library(FIXTURE, tmp_path / "yosys", design, "falling")
 
 
 def test_missing_yosys_fails(tmp_path, monkeypatch):
