@@ -106,3 +106,65 @@ too small is made once more at 0.9 of its print step.
 A run is bounded by ``budget_edges``, counted in measured edges over all cells and corners of
 the sample. The clock deck counts two edges, the reset and capacitance decks count one and two.
 ``reports/characterisation-cost.md`` gives the measured cost.
+
+Nets and moments
+----------------
+
+A net is an RC tree rooted at its driver pin (``ipora/rc.py``), with a resistor on the edge to
+each node's parent and a grounded capacitor at each node, in ohm and fF at 300 K. The SPEF reader
+takes what our generator writes and OpenSTA reads: ``*D_NET`` with ``*CONN``, ``*CAP`` and
+``*RES``, in PS or NS, FF or PF and OHM or KOHM. Name maps, coupling capacitors, reduced nets and
+other units are refused with the file and line, and so are a loop, a pin or node with no
+resistive path to the driver, a net with no driver or two, and a stated total that disagrees
+with the capacitors.
+
+``ipora cases`` writes ``tests/cases`` from fixed seeds, one SPEF file per net and the manifest
+``nets.csv``. Wire resistance is ``RPSQ / WMIN`` of the layer from the kit's ITF (0.6875 ohm per
+micron on Metal1) and wire capacitance 0.2 fF per micron. The SPEF holds the wire alone, because
+OpenSTA adds the pin capacitance of each sink from the Liberty.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 15 15
+
+   * - family
+     - shape
+     - sample
+     - development
+   * - lumped
+     - one capacitor on the driver pin, 0 ohm to each of one or two sinks
+     - 2
+     - 1
+   * - single_rc
+     - one resistor and the wire's capacitance at the sink, Metal2 to Metal5
+     - 2
+     - 1
+   * - pi_chain
+     - 2 to 20 sections of C/2-R-C/2 on one layer, Metal1 to Metal5
+     - 4
+     - 1
+   * - branching_tree
+     - a long trunk to a far sink, a short stub to a near sink, and branches to 2 to 12 sinks
+       in all, Metal2 to Metal5
+     - 8
+     - 1
+   * - resistive_line
+     - minimum-width Metal1 from 1 to 5 kohm in 20 sections, half of them with a tap sink
+     - 4
+     - 1
+
+The development nets (``use`` in the manifest) are the ones our engines may be tried on while
+they are written. The sample nets form the gate. A net is marked resistive where its wire alone
+puts 1 ps or more of Elmore delay on its far sink. The generator refuses a net whose wire plus
+5 fF per sink passes 1.5 pF, the last load of the Liberty index. Lumped nets carry 0 ohm
+resistors to their sinks, because OpenSTA reads a net without ``*RES`` as one whose total
+already holds the pin capacitance. ``tests/cases/elmore_example.spef`` is the worked example of
+"Interconnect Delay & RC Parasitics", section "Elmore Delay: The Intuition Behind RC Trees".
+
+``ipora/moments.py`` computes the first and second moments of every node in two passes. The
+capacitance downstream of each node is summed from the leaves up, and the Elmore delay is summed
+from the driver down as the resistance times that capacitance. The second moment repeats the same
+with each capacitor weighted by its node's Elmore delay. The step-response slew between
+fractions ``low`` and ``high`` is ``ln((1 - low) / (1 - high)) * sqrt(2 m2 - m1^2)``, which is the
+exact 10 to 90 percent time of a single pole with ``ln(9)``. ``ipora moments FILE.spef`` prints a
+row per sink and marks the near and the far sink.

@@ -54,8 +54,12 @@ only.
    * - 4
      - Sink pin capacitance in the SPEF would be counted again by OpenSTA.
      - medium
-     - The SPEF is to hold wire R and C only, and our engines add the pin capacitance.
-     - Not built yet: ``plan:part:nets``, ``plan:part:opensta-comparison``.
+     - The SPEF holds wire R and C only (``ipora/cases.py``). OpenSTA adds the pin capacitance
+       from the Liberty, and our engines add the same value at each sink.
+     - ``tests/test_read_check.py`` has OpenSTA read every net of ``tests/cases`` with no warning,
+       and on branching_tree_01 (11 sinks) its total load equals the SPEF's 601.939 fF plus
+       11 D pins of the tt sample within 0.001 fF. The comparison of our engines with
+       ``report_dcalc`` is not built yet: ``plan:part:opensta-comparison``.
    * - 5
      - OpenSTA applies no temperature coefficient to SPEF resistance.
      - medium
@@ -128,7 +132,10 @@ only.
      - medium
      - The sink slew is to combine the step estimate with the driver's output slew at the same
        thresholds, and a row is to compare it with ngspice.
-     - Not built yet. The rule stands in ``plan:part:moments``.
+     - Elmore delay, the second moment and the step estimate are built and held to the worked
+       example, to sympy and to an ngspice step response (``tests/test_moments.py``,
+       ``tests/test_moments_spice.py``). The combined slew and its comparison with ngspice are
+       not built yet. The rule stands in ``plan:part:moments``.
 
 Found while building
 --------------------
@@ -182,6 +189,14 @@ Further faults came up in the characterisation runs. All are fixed.
        are one state, and the first stands for the group.
      - ``tests/test_cells.py::test_screening_resolution`` and
        ``test_screening_keeps_the_slowest_states``.
+   * - OpenSTA reads a ``*D_NET`` without a ``*RES`` section as a lumped net whose stated total
+       already holds the pin capacitance. A 20 fF net with one D pin gave a total load of
+       20.0 fF, where the same net with a 0 ohm resistor to the pin gave 21.7 fF.
+     - medium
+     - Lumped nets are written with 0 ohm resistors from the driver to each sink, and our reader
+       refuses a pin with no resistive path to the driver.
+     - ``tests/test_rc.py::test_lumped_net_without_resistors_is_refused``; the OpenSTA read
+       check covers the two lumped nets of the sample.
    * - ngspice stopped with a time step too small at the end of a 1.885 ns clock ramp on
        sg13g2_dfrbpq_1 at 1.5 pF.
      - medium

@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import arcs, characterize, kit, liberty, mapping, pending
+from . import arcs, cases, characterize, kit, liberty, mapping, moments, pending, rc
 from .corners import parse
 
 
@@ -95,6 +95,23 @@ def map_command(args) -> int:
     return 1 if failed else 0
 
 
+def cases_command(args) -> int:
+    metals = kit.read_itf_metals(kit.kit_paths().itf)
+    written = cases.write(Path(args.out), metals)
+    print(f"ipora: wrote {len(written)} files under {args.out}")
+    return 0
+
+
+def moments_command(args) -> int:
+    if args.sink_cap_ff < 0:
+        raise moments.MomentError(f"--sink-cap-ff {args.sink_cap_ff} must not be negative")
+    for tree in rc.read_spef(Path(args.spef)):
+        extra = {pin: args.sink_cap_ff for pin in tree.sinks}
+        print(f"sink pin capacitance {args.sink_cap_ff:g} fF each")
+        print("\n".join(moments.table(tree, extra)))
+    return 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="ipora")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -110,11 +127,19 @@ def main(argv=None) -> int:
     map_parser.add_argument("libs", nargs="+")
     map_parser.add_argument("--build", default="build")
     map_parser.set_defaults(handler=map_command)
+    cases_parser = commands.add_parser("cases", help="write the generated nets and their manifest")
+    cases_parser.add_argument("--out", default="tests/cases")
+    cases_parser.set_defaults(handler=cases_command)
+    moments_parser = commands.add_parser("moments", help="Elmore delay, second moment and step slew per sink")
+    moments_parser.add_argument("spef")
+    moments_parser.add_argument("--sink-cap-ff", type=float, default=0.0,
+                                help="pin capacitance added at every sink, in fF")
+    moments_parser.set_defaults(handler=moments_command)
     args = parser.parse_args(argv)
     try:
         return args.handler(args)
     except (kit.KitError, characterize.CharacterizeError, pending.PendingError, arcs.ArcError,
-            mapping.MappingError) as error:
+            mapping.MappingError, rc.SpefError, moments.MomentError, cases.CaseError) as error:
         print(f"ipora: {error}", file=sys.stderr)
         return 1
     except Exception as error:

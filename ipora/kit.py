@@ -712,3 +712,46 @@ def read_verilog_function(verilog_path, udp_path, cell) -> CellFunction:
         outputs=functions,
         inputs=inputs,
     )
+
+
+# interconnect technology file
+
+@dataclass(frozen=True)
+class MetalLayer:
+    name: str
+    rpsq_ohm: float
+    wmin_um: float
+
+    @property
+    def ohm_per_um(self) -> float:
+        """Resistance of a wire of minimum width."""
+        return self.rpsq_ohm / self.wmin_um
+
+
+def read_itf_metals(path) -> dict[str, MetalLayer]:
+    """RPSQ and WMIN of each conductor of the ITF, routing metals and others alike."""
+    layers: dict[str, MetalLayer] = {}
+    for number, line in enumerate(_read_lines(path), 1):
+        text = line.split("$")[0].strip()
+        if not re.match(r"CONDUCTOR\b", text):
+            continue
+        found = re.fullmatch(r"CONDUCTOR\s+(\w+)\s*\{([^}]*)\}", text)
+        if found is None:
+            raise _error(path, f"cannot read conductor line {text!r}", number)
+        fields_ = dict(re.findall(r"(\w+)\s*=\s*(\S+)", found[2]))
+        values = {}
+        for key in ("RPSQ", "WMIN"):
+            if key not in fields_:
+                raise _error(path, f"conductor {found[1]} has no {key}", number)
+            try:
+                values[key] = float(fields_[key])
+            except ValueError:
+                raise _error(path, f"{key} of {found[1]} is not a number: {fields_[key]!r}", number) from None
+            if values[key] <= 0:
+                raise _error(path, f"{key} of {found[1]} must be positive", number)
+        if found[1] in layers:
+            raise _error(path, f"conductor {found[1]} is given twice", number)
+        layers[found[1]] = MetalLayer(found[1], values["RPSQ"], values["WMIN"])
+    if not layers:
+        raise _error(path, "no CONDUCTOR line")
+    return layers

@@ -18,6 +18,7 @@ READ = [
     "yosys/map.ys",
     "yosys/bank.v",
     "sta/reset_edges.tcl",
+    "sta/read_check.tcl",
     "sta/reset_edges.v",
     "ipora/decks/arc.sp",
     "ipora/decks/pin_cap.sp",

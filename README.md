@@ -38,6 +38,13 @@ make map      # map yosys/bank.v onto each written library with Yosys
 make sweep    # all five cells at the kit corners (config/sweep.toml), outside CI, and their sign-off
 ```
 
+The net engine works on SPEF files:
+
+```
+ipora cases                                     # write the generated nets and tests/cases/nets.csv
+ipora moments tests/cases/elmore_example.spef   # Elmore delay, second moment and step slew per sink
+```
+
 `make test` is what CI runs (`.ci/run`). It prints `signoff/pending` and fails if that list holds
 an accuracy gate. It also fails when signoff's last line is neither `SIGNOFF PASS` nor
 `SIGNOFF OPEN`. `make unit` runs the unit tests alone, and `make signoff` the sign-off alone.
@@ -54,7 +61,7 @@ parallel ngspice processes, which defaults to one per core.
 | `config/ci.toml` | the CI sample: cells, corners, extra loads, print step, refinement and edge budget |
 | `signoff/` | `ipora.toml`, the locked limits, and `pending` |
 | `liberty/` | the committed Liberty sample, written by `make run` and compared with the rebuilt one by signoff |
-| `sta/` | OpenSTA Tcl |
-| `tests/` | pytest |
+| `sta/` | OpenSTA Tcl, among them the SPEF read check |
+| `tests/` | pytest; `tests/cases` holds the generated nets, `tests/faults` the deliberate-bug patches |
 | `doc/` | design notes and the project's table of design-review findings |
 | `reports/` | short committed reports, each naming the run that made it |
