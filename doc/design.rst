@@ -25,9 +25,8 @@ Decks
 Each run folder under ``build/runs/CORNER/CELL/ARC/`` holds the rendered deck, the cell's
 ``.subckt`` block cut from the kit netlist unchanged, and the kit's ``.spiceinit`` with
 ``set num_threads=1`` appended. The templates are ``ipora/decks/arc.sp`` for delay and slew and
-``ipora/decks/pin_cap.sp`` for capacitance. All use ``method=gear`` and ``autostop``, which ends a
-run once its last measure is taken. The print step, which ngspice also takes as its largest time
-step, is sized per cell and corner as described under "Print step and budget".
+``ipora/decks/pin_cap.sp`` for capacitance. All use ``autostop``, which ends a run once its last
+measure is taken, and the step control described under "Step control and budget".
 
 The measured input is a full-swing linear ramp of ``slew / 0.6``, so that its 20 to 80 percent
 time equals the Liberty index. Edges that only set up a state use the fastest index slew. Every
@@ -85,23 +84,64 @@ The slew index is the kit's seven points from 18.6 ps to 2.507 ns. The load inde
 seven points from 1 fF to 300 fF with 0.6, 1.0 and 1.5 pF added. ``max_capacitance`` is the last
 load and ``max_transition`` on the inputs is the last slew, so no lookup leaves the table.
 
-All tables of one arc share an index, because one run measures them together. Each round takes
-the ``midpoints_per_table`` interval midpoints of each table whose end points lie furthest off
-the line through their neighbours, and runs them directly. Where bilinear interpolation misses a
-direct run by more than 5 percent or 2 ps, the midpoint joins that axis and the new row or column
-is measured. After ``refinement_rounds`` rounds a last set of checks runs, and any miss left is
-reported. The check runs never enter a table.
+All tables of one arc share an index, because one run measures them together. Each round checks
+two kinds of points by direct runs. The first are the points where the table's own second
+differences predict a bilinear error above a quarter of the bound (``refinement_share``). Along
+one axis the error at the midpoint of an interval of width h is about h^2/8 times the second
+derivative, taken as the larger of the second divided differences at the interval's two ends, and
+at the centre of a grid cell the two axes add. Every interval midpoint at every grid line, and
+every cell centre, is judged this way, so there is no fixed count. The second kind are the
+centres of the cells whose four corners differ in the slowest side state of some delay table,
+because the written maximum has a kink where two states trade places, which a coarse grid's
+second differences can miss. Where bilinear interpolation misses a direct run by more than
+5 percent or 2 ps, the point's slew, load or both join the index and the new rows and columns are
+measured. A cell centre adds only the axes that carry at least a quarter of its predicted error,
+because the transitions of sg13g2_sdfbbp_1 bend along the load between 1 and 23.4 fF alone, and
+adding the slew of every such centre grew its clock arc from 7 to 13 slews. After ``refinement_rounds`` rounds a last set of checks runs, and any miss left is
+reported. The check runs never enter a table. Each arc's report gives the points checked in every
+round with their predicted share of the bound.
 
-Print step and budget
----------------------
+The first sweep's miss
+----------------------
 
-The print step is 0.6 ps plus 0.08 of the fastest output's time constant at the load, from the
-pilot, up to 4 ps. Before each cell is measured, each arc deck runs at the fastest grid point
-(18.6 ps, 1 fF) and at the first load whose step is capped, with the print step and with half of
-it. The run stops if any delay moves by more than 0.2 percent or any transition by more than
-0.5 percent. ``tests/test_ngspice.py`` holds the rule at ff_1p32V_m40C for the flip-flop, the
-latch and the clock gate, and for the capacitance deck. A run that ngspice stops with a time step
-too small is made once more at 0.9 of its print step.
+The first ``make sweep`` missed at sg13g2_sdfbbp_1, ss_1p08V_125C, CLK to Q_N rise between grid
+points: the table gave 614 ps at 57.6 ps and 51.9 fF against 569.2 ps from signoff's ngspice
+run. The slowest side state did not change in that cell. The cause was the stimulus. The data
+edges that set up the second capture came 0.3 ns before the clock, which at this corner is close
+to the scan flop's setup time, so clock-to-Q was pushed out. The push-out was 85 ps at 18.6 ps of
+clock slew and fell to 5 ps at 96.6 ps, because a slower clock ramp reaches its 50 percent point
+later and leaves the data more time. The table therefore held pushed-out values that bent
+sharply along the slew axis, and bilinear interpolation between them gave 614 ps, where the
+same state measured 592.8 ps and the settled delay was 568.8 ps.
+
+Every gap after a set-up edge is now 1 ns. With it, all four side states of the clock arc give
+the same Q_N rise delay within 0.1 ps at 18.6 ps and 39 fF
+(``tests/test_ngspice.py::test_scan_flop_side_states_agree_once_the_data_has_settled``). The
+bend rule selects both slew midpoints and the centre of that cell on the first sweep's values
+(``tests/test_table.py::test_bend_rule_selects_the_point_that_the_first_sweep_missed``), at a
+predicted error of 0.33 of the bound. That is why the rule's share is a quarter of the bound,
+although a direct run at those points would not have found the miss, because it carried the same
+push-out.
+
+Step control and budget
+-----------------------
+
+ngspice's truncation-error control sets the time step. Its default charge tolerance,
+``chgtol = 1e-14`` C, is about ten times the charge on an internal node of these cells, so with
+the defaults the control never limited the step and only a small fixed step kept edges accurate,
+also through the long quiescent windows. The decks now use ``method=trap``, ``chgtol=1e-18``,
+``trtol=1`` and a ``reltol`` and largest step chosen for each cell and corner, with a print step of
+1 ps that no longer bounds the step.
+
+Before a cell is measured, the step check runs every arc in its first side state at the fastest
+grid point (18.6 ps, 1 fF) and the slowest (2.507 ns, 1.5 pF), three times: as set, with half the
+largest step, and with ``reltol`` ten times tighter. Every delay and transition of every output
+must move by at most 0.2 percent in both variants. A figure that one run lacks fails the check.
+Where halving moved a figure the largest step is halved, and where tightening did ``reltol`` is
+divided by the square root of ten, up to ``step_tightenings`` times, after which the run stops.
+The settings start at 20 ps and ``reltol = 1e-4``. The capacitance deck has its own check: each
+pin's rise and fall capacitance is measured in the same three variants and may move by at most
+0.2 percent. The figures of both checks are kept in each cell's run report.
 
 A run is bounded by ``budget_edges``, counted in measured edges over all cells and corners of
 the sample. The clock deck counts two edges, the reset and capacitance decks count one and two.
@@ -168,3 +208,121 @@ with each capacitor weighted by its node's Elmore delay. The step-response slew 
 fractions ``low`` and ``high`` is ``ln((1 - low) / (1 - high)) * sqrt(2 m2 - m1^2)``, which is the
 exact 10 to 90 percent time of a single pole with ``ln(9)``. ``ipora moments FILE.spef`` prints a
 row per sink and marks the near and the far sink.
+
+The driver model
+----------------
+
+The driver of each output is the inverter that drives it (``ipora/driver.py``). Its two devices
+are cut out of the kit netlist with their lines unchanged, as a subcircuit whose ports are the
+kit's own node names, so the stage input is whatever node the tracing finds (net1, net5, pre_qb,
+pre_q or qint_b in kit 0.3.0). ngspice sweeps the stage alone with a nested ``.dc`` on V(out) and
+V(in), each from -0.2 V to VDD + 0.2 V in 49 points (``ipora/decks/driver_dc.sp``), and the
+current that the stage drives into its output becomes a table over V(out) by V(in). A lookup
+outside it is an error.
+
+V(in) comes from transients of the whole cell on its clock arc (``driver_record.sp``), at every
+slew of the delay index and at 1 fF, 23.4 fF, 180 fF and 1.5 pF on the driven output, with the
+other outputs at 1 fF. Each recording runs from the 50 percent point of the clock input. The
+stage's own output capacitance C_out and its Miller capacitance C_m to V(in) are fitted by least
+squares on KCL at the output node, over both edges of the 1 fF recording at the fastest slew.
+The pair is an effective one: C_out plus C_m is well determined, while the split between them
+is not, because the two terms are strongly correlated over an edge. Both are held at zero or
+more. The free fit of sg13g2_dfrbp_2 Q gave C_out = -0.0099 fF at ff_1p32V_m40C, and the bench
+failed there (``signoff run`` of 2026-12-22 on the working tree of this page). Where the free fit
+goes below zero, the fit held at zero stands only if it raises the residual by at most 0.5
+percent of the RMS table current; a larger rise means that the data ask for a negative
+capacitance, and the fit fails. The bench report names a capacitance held at zero and the rise.
+
+V(in) moves with the load because the output stage's gate-drain capacitance couples V(out) back
+into it. For sg13g2_dfrbpq_1 Q and sg13g2_dfrbp_2 Q_N the 50 percent point of V(in) moved by less
+than 1 ps from 1 fF to 1.5 pF at tt_1p20V_25C, but for sg13g2_dfrbp_2 Q it moved by 18.7 ps on
+the rising edge, almost all of it between 1 and 64.8 fF. V(in) is therefore interpolated in load
+as well as in slew. The four nearest recordings are shifted so that their own 50 percent points
+coincide, averaged with bilinear weights, and placed at the weighted 50 percent time. Averaging
+them on one time axis instead left a shelf at VDD/2 and made the playback about 6 ps late at
+57.6 ps of slew. For a net, V(in) is taken at the net's total capacitance, wire plus sink pins.
+
+The playback deck (``driver_playback.sp``, ``ipora/playback.py``) drives the load with an XSPICE
+``table2d`` current source that reads the table, the interpolated V(in) as a PWL source, and the
+two capacitances. ``table2d`` interpolates bilinearly and holds its edge value outside the table,
+so the playback refuses a V(in) outside the table and checks that V(out) stayed inside it.
+
+The driver bench, ``ipora bench driver --cell CELL --pin PIN``, is run by ``signoff`` at each kit
+corner. It builds the model, then compares the playback with ngspice running the transistor-level
+cell from ``SIGNOFF_NETLIST`` with the models of ``SIGNOFF_HEADER`` (``driver_reference.sp``) into
+the same load with the same clock ramp, on lumped loads and slews that no recording used and on
+four development nets of ``tests/cases``. Sinks carry the D pin capacitance of sg13g2_dfrbpq_1
+from the corner's written Liberty. A 0 ohm resistor merges its nodes in both decks. The delay
+from the clock's 50 percent point and the 10 to 90 percent slew are compared at the driver pin
+and at every sink, and the worst ratio of error to allowed error (5 percent or 2 ps) is held to 1
+by a ``[[spec]]`` row for each. ``ipora benches`` writes the benches into ``signoff/ipora.toml``
+from ``driver_models`` in ``config/ci.toml``. A model in ``driver_models_left_out`` keeps its
+bench with stretch rows only and must stand in ``signoff/pending``.
+
+The solver's gate
+-----------------
+
+The same bench also holds our transient solver (``ipora/transient.py``) and the moment engine
+to ngspice on nets that no fit has seen. These are the nets of ``tests/cases`` with use
+``sample``, at a clock slew of 57.6 ps, which lies between the points of the delay index. At
+``tt_1p20V_25C`` the bench runs all 20 of them. At the other corners it runs 8, chosen by a fixed
+rule: the first sample net of each family in manifest order, then the sample nets with the most
+sinks, ties in manifest order. With the committed manifest these are lumped_01, single_rc_01,
+pi_chain_01, resistive_line_01 and branching trees 01, 03, 04 and 06. One reference run of the
+transistor-level cell per net gives both output edges, with the 10, 20, 50, 80 and 90 percent
+times at the driver pin and at every sink.
+
+The solver drives the net with the stage's current table, C_out and C_m, and V(in) interpolated
+at the net's total capacitance, at a fixed step of 0.5 ps. V(in) is a node inside the cell and
+is smooth wherever it was recorded, so the solver is told that its only breakpoints are where
+the recordings begin and end. Taking every recorded point as a breakpoint would put a
+backward-Euler step at almost every step, and on a smooth test input that made the error about
+a hundred times larger. A run stops at the weighted end of the recordings, where the driver pin
+has settled into a lumped load of the same capacitance, plus five Elmore delays of the slowest
+sink. Halving the step moved no delay by more than 0.0002 percent on the sample nets we tried.
+
+For each net, edge and sink the bench compares three figures, each as its worst ratio of error
+to the error allowed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - figure
+     - compared quantity
+     - allowed error
+   * - ``solver_delay_ratio``
+     - delay from the clock's 50 percent point to the sink's
+     - 5 percent or 2 ps
+   * - ``solver_net_delay_ratio``
+     - delay from the driver pin's 50 percent point to the sink's
+     - 5 percent of the net delay or 2 ps
+   * - ``solver_slew_ratio``
+     - 10 to 90 percent slew at the sink
+     - 5 percent or 2 ps
+
+Each has a gating row with ``max = 1``. The worst errors in ps and in percent are stretch rows,
+and the percent figure is taken over references of 40 ps or more, where the 5 percent part of
+the bound governs. Near sinks of a tree have net delays well under 1 ps, where a percent error
+says nothing. The 20 to 80 percent slew is compared as well and kept in the JSON report.
+
+The moment engine takes the sink delay as our Liberty's cell delay at the net's total
+capacitance and the clock slew, plus the sink's Elmore delay with the sink pin capacitances. Its
+20 to 80 percent slew is the root sum of squares of the Liberty transition and
+``ln(4) * sqrt(2 m2 - m1^2)``. The worst and median percent errors of both, against ngspice's
+delay and 20 to 80 percent slew, are stretch rows only.
+
+The net delay row is what catches a solver that swaps a near and a far sink, since clock-to-Q
+dominates the total delay. A whole driver bench is too costly to repeat for a deliberate bug, so
+``ipora bench driver --cell sg13g2_dfrbpq_1 --pin Q --nets fault`` runs the solver alone on
+resistive_line_01 and branching_tree_02 (four sinks, with Elmore delays from 0 to 68 ps). It
+records V(in) only at the slews and loads these two nets need, 2 slews by 3 loads. Its bench and
+gating rows stand outside the generated block of ``signoff/ipora.toml``, and the fault
+``sinks_swapped`` (``tests/faults/sinks_swapped.patch``, which reverses the sink order of the
+solver's output) names its net delay row.
+
+``ipora solve FILE.spef --cell CELL --pin PIN --corner CORNER --slew NS`` builds the driver model
+at that corner from the recordings the nets need, in run folders under ``build/solve``, and
+prints for each sink the total delay, the net delay and both slews of each edge. It marks the
+slowest and the fastest sink of each edge by net delay. ``--sink-cap-ff`` adds a pin
+capacitance at every sink, as for ``ipora moments``.

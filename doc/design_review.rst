@@ -3,7 +3,8 @@ Design review findings
 
 This is the project's own table of the faults found in the plan before design work began. The
 first ten come from the design review of the plan. Cases R1 to R4 come from a second review of
-the plan and the specification, in which nothing was simulated. For each we give the failing
+the plan and the specification, in which nothing was simulated, and findings 11 to 15 from the
+review of the changed plan. For each we give the failing
 case in short, how severe it is, the fix or the reason for none, and the test or run that covers
 it. Where the part is not built yet, the row names the pending row in ``signoff/pending`` that
 holds it open.
@@ -74,8 +75,13 @@ only.
      - Output and stage-input voltages overshoot the rails on fast edges, outside a table swept
        from 0 to VDD.
      - medium
-     - Both axes of the driver current table are to be swept from -0.2 V to VDD + 0.2 V.
-     - Not built yet: ``plan:part:driver-model``.
+     - Both axes of the driver current table are swept from -0.2 V to VDD + 0.2 V in 49 points
+       (``ipora/decks/driver_dc.sp``), and a lookup outside is an error. The playback refuses a
+       V(in) outside the table and checks that V(out) stayed inside it, because XSPICE
+       ``table2d`` holds its edge value outside its grid without an error.
+     - ``tests/test_driver.py::test_lookup_outside_the_sweep_fails`` and
+       ``test_table_against_operating_point``. The driver bench runs at ff_1p32V_m40C in every
+       ``signoff run``, so the fast-corner playback is held inside the table there.
    * - 8
      - A TC1 reader with the wrong sign would also feed the reference deck, so the fault would
        pass.
@@ -125,7 +131,11 @@ only.
      - high
      - A second row is to compare the net delay from driver output to each sink with ngspice at
        5 percent or 2 ps of that net delay alone.
-     - Not built yet. The rule stands in ``plan:part:transient-solver``.
+     - Built. The driver bench compares the net delay from the driver pin to each sink with
+       ngspice at 5 percent of the net delay or 2 ps (``solver_net_delay_ratio``, gating at the
+       three kit corners), and a fault bench on resistive_line_01 and branching_tree_02 catches the
+       deliberate bug ``sinks_swapped`` by that row (``signoff run``, faults).
+       ``tests/test_solver_bench.py`` applies the patch to a copy and checks the reversed sinks.
    * - R4
      - The moment engine's slew is that of a step at the root, zero on a lumped net, and is never
        compared with ngspice.
@@ -134,8 +144,74 @@ only.
        thresholds, and a row is to compare it with ngspice.
      - Elmore delay, the second moment and the step estimate are built and held to the worked
        example, to sympy and to an ngspice step response (``tests/test_moments.py``,
-       ``tests/test_moments_spice.py``). The combined slew and its comparison with ngspice are
-       not built yet. The rule stands in ``plan:part:moments``.
+       ``tests/test_moments_spice.py``). The driver bench combines the Liberty transition with
+       the 20 to 80 percent step estimate as a root sum of squares and compares it, with the
+       moment engine's delay, against ngspice's 20 to 80 percent time at every sink of the sample
+       nets; the worst and median errors are stretch rows (reports/solver.md).
+
+Review of the changed plan
+--------------------------
+
+A second review of the changed plan, in which nothing was simulated, reported five faults. Each
+fix is in the plan, and the table below gives the test or run that covers it, or the pending row
+of the part not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 6 30 34
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - test or run, and status
+   * - 11
+     - The CI budget did not close. Constraint bisection to 2 ps needed about 1,000 runs against
+       200, each fault that named a study row repeated that study's reference runs at three
+       corners, and the playbacks had no budget row. At the 86 percent core use of the last
+       two-core run even the plan's own total took about 61 minutes.
+     - high
+     - Constraint runs are counted from the kit's templates with seeded brackets, every fault
+       runs a small bench of its own, the playbacks have budget rows, and the CI sample is sized
+       by the measured two-core wall time, at most 50 minutes.
+     - TWO_CORE_FIGURE
+   * - 12
+     - A driver-model bench row that missed at one corner could be listed as pending and turn
+       the verdict into SIGNOFF OPEN, because ``ipora pending`` counted only the arcs and
+       reference checks as accuracy gates.
+     - high
+     - Every ``NAME:spec`` row is an accuracy gate for ``ipora pending``. Benches are to be
+       generated from the kept driver models, and a model that misses at any corner loses its
+       gating rows at all corners and keeps its figures as stretch rows.
+     - ``tests/test_pending.py::test_accuracy_gate_reported`` with ``ipora:spec`` keys.
+       ``ipora benches`` generates the driver benches from ``driver_models`` in
+       ``config/ci.toml``, and ``tests/test_driver_bench.py`` shows that a model left out keeps
+       only stretch rows while the others keep their gating rows.
+   * - 13
+     - The moment engine's slew mixed the Liberty's 20 to 80 percent transition with a 10 to 90
+       percent step estimate, 25 to 37 percent off on a lumped net before any moment entered.
+     - medium
+     - The step estimate takes its thresholds as arguments, ``ln(4) * sqrt(2 m2 - m1^2)`` at 20
+       and 80 percent, and the engine is to be compared with ngspice's 20 to 80 time.
+     - ``tests/test_moments.py::test_single_pole_slew_is_its_10_to_90_time`` holds both factors.
+       The driver bench compares the combined slew with ngspice's 20 to 80 percent time, and the
+       solver's slew at 10 and 90 percent with 20 and 80 beside it (reports/solver.md).
+   * - 14
+     - A removal trial has no output edge to time, so the push-out rule did not bind it and the
+       bisection settled on the capture boundary.
+     - high
+     - A trial with no output edge passes only if Q stays within 10 percent of its rail for three
+       relaxed clock-to-Q delays after the later edge.
+     - Not built yet. The rule stands in ``plan:part:constraints``.
+   * - 15
+     - With error-controlled stepping the print step no longer sets the time points, so halving
+       it would seem to confirm a 2 mV crossover resolution.
+     - low
+     - The crossover report is to give the shift when ``reltol`` is tightened by ten and the
+       largest step halved, and the resolution as the larger of that shift and the bisection
+       step.
+     - Not built yet. The rule stands in ``plan:part:crossover``. The same two variants are the
+       step check of every characterisation run (``tests/test_ngspice.py::test_step_check_at_the_fast_corner``).
 
 Found while building
 --------------------

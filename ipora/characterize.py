@@ -3,7 +3,8 @@
 A cell's arcs are measured by transient decks of the whole transistor netlist, one ngspice
 run per grid point and side state. Side states are screened at the four corners of the grid
 and the whole grid is measured in each state that was slowest somewhere; the written value is
-the slowest. Each table is then refined at the interval midpoints where it bends most, for a
+the slowest. Each table is then checked by direct runs wherever its second differences, or a
+change of the slowest side state, predict that bilinear interpolation may miss the bound, for a
 fixed number of rounds, and every value written is a measured one.
 """
 
@@ -11,6 +12,7 @@ from __future__ import annotations
 
 import json
 import math
+import re
 import time
 import tomllib
 from dataclasses import dataclass, field, replace
@@ -21,26 +23,37 @@ import numpy as np
 
 from . import arcs, kit, spice
 from .corners import Corner, parse
-from .table import Table, midpoints, within_bound
+from .table import SharedCheck, Table, shared_checks, within_bound
 
 SETTINGS_KEYS = {
     "cells": list,
     "corners": list,
     "left_out": list,
     "extra_loads_pf": list,
+    "integration_method": str,
+    "reltol": (int, float),
+    "chgtol": (int, float),
+    "trtol": (int, float),
     "print_step_ps": (int, float),
-    "print_step_per_time_constant": (int, float),
-    "print_step_max_ps": (int, float),
-    "midpoints_per_table": int,
+    "max_step_ps": (int, float),
+    "step_tightenings": int,
+    "refinement_share": (int, float),
     "refinement_rounds": int,
     "capacitance_slew_ns": (int, float),
     "pilot_settle_ns_per_pf": (int, float),
     "settle_time_constants": (int, float),
     "budget_edges": int,
+    "driver_models": list,
+    "driver_models_left_out": list,
 }
 
 
-SETUP_GAP_S = 0.3e-9
+INTEGRATION_METHODS = ("trap", "gear")
+_PIN = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
+# Gap after an edge that only sets up a state. At 0.3 ns the data of sg13g2_sdfbbp_1 at
+# ss_1p08V_125C arrived close to its setup time and pushed clock-to-Q out by up to 85 ps at the
+# fastest clock slew; at 1 ns every side state gave the settled delay within 0.1 ps.
+SETUP_GAP_S = 1.0e-9
 CHARGE_WINDOW_S = 1.0e-9
 CHARGE_TAIL_S = 0.02e-9
 FINER_STEP = 0.9
@@ -58,15 +71,21 @@ class Settings:
     corners: tuple[str, ...]
     left_out: tuple[str, ...]
     extra_loads_pf: tuple[float, ...]
+    integration_method: str
+    reltol: float
+    chgtol: float
+    trtol: float
     print_step_ps: float
-    print_step_per_time_constant: float
-    print_step_max_ps: float
-    midpoints_per_table: int
+    max_step_ps: float
+    step_tightenings: int
+    refinement_share: float
     refinement_rounds: int
     capacitance_slew_ns: float
     pilot_settle_ns_per_pf: float
     settle_time_constants: float
     budget_edges: int
+    driver_models: tuple[str, ...]
+    driver_models_left_out: tuple[str, ...]
 
 
 def load_settings(path: Path) -> Settings:
@@ -85,7 +104,8 @@ def load_settings(path: Path) -> Settings:
             raise CharacterizeError(f"{path}: key {key} is missing")
         if not isinstance(data[key], kind) or isinstance(data[key], bool):
             raise CharacterizeError(f"{path}: key {key} has the wrong type")
-    for key, kind in (("cells", str), ("corners", str), ("extra_loads_pf", (int, float))):
+    for key, kind in (("cells", str), ("corners", str), ("extra_loads_pf", (int, float)), ("driver_models", str),
+                      ("driver_models_left_out", str)):
         for entry in data[key]:
             if not isinstance(entry, kind) or isinstance(entry, bool):
                 raise CharacterizeError(f"{path}: key {key} holds {entry!r}, of the wrong type")
@@ -96,12 +116,37 @@ def load_settings(path: Path) -> Settings:
         if cell not in data["cells"] or corner not in data["corners"]:
             raise CharacterizeError(f"{path}: left_out entry {entry!r} is not CELL/CORNER of the sample")
 
-    if data["print_step_ps"] <= 0 or data["print_step_per_time_constant"] < 0 or data["print_step_max_ps"] < data["print_step_ps"]:
-        raise CharacterizeError(f"{path}: print steps must be positive, and the largest at least the first")
-    if data["midpoints_per_table"] < 0 or data["refinement_rounds"] < 0:
-        raise CharacterizeError(f"{path}: midpoints and rounds must not be negative")
-    if data["pilot_settle_ns_per_pf"] <= 0 or data["settle_time_constants"] <= 0:
-        raise CharacterizeError(f"{path}: the pilot settling window and the time constants must be positive")
+    for key in ("driver_models", "driver_models_left_out"):
+        doubles = sorted({entry for entry in data[key] if data[key].count(entry) > 1})
+        if doubles:
+            raise CharacterizeError(f"{path}: {key} lists {', '.join(doubles)} twice")
+    for entry in data["driver_models"]:
+        cell, _, pin = entry.partition("/")
+        if cell not in data["cells"] or not _PIN.match(pin):
+            raise CharacterizeError(f"{path}: driver_models entry {entry!r} is not CELL/PIN of the sample")
+    for entry in data["driver_models_left_out"]:
+        if entry not in data["driver_models"]:
+            raise CharacterizeError(f"{path}: driver_models_left_out entry {entry!r} is not in driver_models")
+
+    if data["integration_method"] not in INTEGRATION_METHODS:
+        raise CharacterizeError(f"{path}: integration_method {data['integration_method']!r} is not one of "
+                                f"{', '.join(INTEGRATION_METHODS)}")
+    for key in ("reltol", "chgtol", "trtol", "print_step_ps", "max_step_ps"):
+        if not math.isfinite(data[key]) or data[key] <= 0:
+            raise CharacterizeError(f"{path}: {key} must be a positive number, not {data[key]}")
+    if data["reltol"] >= 1:
+        raise CharacterizeError(f"{path}: reltol {data['reltol']} must be below 1")
+    if data["max_step_ps"] < data["print_step_ps"]:
+        raise CharacterizeError(f"{path}: max_step_ps must be at least print_step_ps")
+    if data["step_tightenings"] < 0:
+        raise CharacterizeError(f"{path}: step_tightenings must not be negative")
+    if not 0 < data["refinement_share"] <= 1:
+        raise CharacterizeError(f"{path}: refinement_share must lie in (0, 1], not {data['refinement_share']}")
+    if data["refinement_rounds"] < 0:
+        raise CharacterizeError(f"{path}: refinement_rounds must not be negative")
+    for key in ("pilot_settle_ns_per_pf", "settle_time_constants"):
+        if data[key] <= 0:
+            raise CharacterizeError(f"{path}: {key} must be positive")
     if data["budget_edges"] < 1:
         raise CharacterizeError(f"{path}: budget_edges must be at least 1")
     return Settings(
@@ -109,15 +154,21 @@ def load_settings(path: Path) -> Settings:
         corners=tuple(data["corners"]),
         left_out=tuple(data["left_out"]),
         extra_loads_pf=tuple(float(x) for x in data["extra_loads_pf"]),
+        integration_method=data["integration_method"],
+        reltol=float(data["reltol"]),
+        chgtol=float(data["chgtol"]),
+        trtol=float(data["trtol"]),
         print_step_ps=float(data["print_step_ps"]),
-        print_step_per_time_constant=float(data["print_step_per_time_constant"]),
-        print_step_max_ps=float(data["print_step_max_ps"]),
-        midpoints_per_table=data["midpoints_per_table"],
+        max_step_ps=float(data["max_step_ps"]),
+        step_tightenings=data["step_tightenings"],
+        refinement_share=float(data["refinement_share"]),
         refinement_rounds=data["refinement_rounds"],
         capacitance_slew_ns=float(data["capacitance_slew_ns"]),
         pilot_settle_ns_per_pf=float(data["pilot_settle_ns_per_pf"]),
         settle_time_constants=float(data["settle_time_constants"]),
         budget_edges=data["budget_edges"],
+        driver_models=tuple(data["driver_models"]),
+        driver_models_left_out=tuple(data["driver_models_left_out"]),
     )
 
 
@@ -277,8 +328,10 @@ class Bench:
     paths: kit.KitPaths
     run_root: Path
     step_scale: float = 1.0
-    # output time constants per pF from the pilot: the slowest sizes the settling windows and
-    # the fastest the print steps
+    reltol_scale: float = 1.0
+    # the largest time step chosen by the step check for this cell and corner
+    max_step_ps: float | None = None
+    # output time constants per pF from the pilot: the slowest sizes the settling windows
     slow_tau_ns_per_pf: float | None = None
     fast_tau_ns_per_pf: float | None = None
     counts: dict = field(default_factory=lambda: new_ledger())
@@ -294,16 +347,17 @@ class Bench:
         high = self.header.thresholds["slew_upper_threshold_pct_rise"]
         return slew_ns * 1e-9 / ((high - low) / 100.0)
 
-    def step_ps(self, load_pf: float) -> float:
-        """Print step for an output load, growing with the output's time constant up to a cap.
+    @property
+    def step_ps(self) -> float:
+        """The largest time step; ngspice's truncation-error control sets the steps below it."""
+        chosen = self.settings.max_step_ps if self.max_step_ps is None else self.max_step_ps
+        return self.step_scale * chosen
 
-        Before the pilot has measured the drive, every load gets the cap.
-        """
+    @property
+    def options(self) -> str:
         s = self.settings
-        if self.fast_tau_ns_per_pf is None:
-            return self.step_scale * s.print_step_max_ps
-        tau_ps = self.fast_tau_ns_per_pf * load_pf * 1e3
-        return self.step_scale * min(s.print_step_max_ps, s.print_step_ps + s.print_step_per_time_constant * tau_ps)
+        return (f"method={s.integration_method} reltol={s.reltol * self.reltol_scale:.6g} chgtol={s.chgtol:.6g} "
+                f"trtol={s.trtol:.6g} autostop")
 
     @property
     def settle_ns_per_pf(self) -> float:
@@ -317,8 +371,10 @@ class Bench:
 
     def job(self, folder: str, waves: Waves, edges: list[Edge], load_pf: float, stop: float,
             template: str = "arc.sp", extra: dict | None = None, measures: dict | None = None,
-            template_measures: tuple[str, ...] = ()) -> spice.Job:
-        loads = "\n".join(f"cload_{out.lower()} {out.lower()} 0 {load_pf * 1e-12:.6e}" for out in self.cell.outputs)
+            template_measures: tuple[str, ...] = (), load_lines: str | None = None) -> spice.Job:
+        if load_lines is None:
+            load_lines = "\n".join(f"cload_{out.lower()} {out.lower()} 0 {load_pf * 1e-12:.6e}"
+                                    for out in self.cell.outputs)
         lines = list((measures or {}).values())
         names = list(template_measures) + list(measures or {})
         for edge in edges:
@@ -330,27 +386,34 @@ class Bench:
                 title=f"{self.cell.name} {folder} at {self.corner.name}",
                 section=self.corner.section,
                 temp=self.corner.temp,
-                options="method=gear autostop",
+                options=self.options,
                 vdd=self.vdd,
                 sources=waves.sources(),
                 nodes=self.cell.nodes(),
                 cell=self.cell.name,
-                loads=loads,
-                step=f"{step_ps:.6g}p",
+                loads=load_lines,
+                step=f"{min(self.settings.print_step_ps, step_ps):.6g}p",
+                max_step=f"{step_ps:.6g}p",
                 stop=f"{stop:.6e}",
                 measures="\n".join(lines),
                 **(extra or {}),
             )
 
         # ngspice can stop on a time step too small where a ramp ends; the run is then made once
-        # more at a slightly finer print step, which is at least as accurate
+        # more with a slightly smaller largest step, which is at least as accurate
         path = self.run_root / self.corner.name / self.cell.name / folder
         files = {"cell.sp": self.cell.subckt}
-        finer = spice.Job(path / "finer_step", deck(FINER_STEP * self.step_ps(load_pf)), tuple(names), files=files)
-        return spice.Job(path, deck(self.step_ps(load_pf)), tuple(names), files=files, finer=finer)
+        finer = spice.Job(path / "finer_step", deck(FINER_STEP * self.step_ps), tuple(names), files=files)
+        return spice.Job(path, deck(self.step_ps), tuple(names), files=files, finer=finer)
 
-    def timeline(self, seq: arcs.Sequence, slew_ns: float, load_pf: float) -> tuple[Waves, list, float]:
-        """Waves for a sequence; returns the waves, (step, start time) pairs and the stop time."""
+    def timeline(self, seq: arcs.Sequence, slew_ns: float, load_pf: float,
+                 extra_settle_s: float = 0.0) -> tuple[Waves, list, float]:
+        """Waves for a sequence; returns the waves, (step, start time) pairs and the stop time.
+
+        extra_settle_s is added after every measured edge, for a load whose far end settles later
+        than a lumped load of the same capacitance would."""
+        if not math.isfinite(extra_settle_s) or extra_settle_s < 0:
+            raise CharacterizeError(f"extra settling time {extra_settle_s!r} s must be finite and not negative")
         fastest = self.header.delay_index_1[0]
         fast = self.ramp(fastest)
         waves = Waves(self.vdd)
@@ -364,7 +427,7 @@ class Bench:
             timed.append((step, t))
             if step.measured:
                 waves.edge(step.pin, t, step.level, self.ramp(slew_ns))
-                t += self.settle(slew_ns, load_pf)
+                t += self.settle(slew_ns, load_pf) + extra_settle_s
             elif step.charge:
                 waves.edge(step.pin, t, step.level, self.ramp(slew_ns))
                 t += self.ramp(slew_ns) + CHARGE_WINDOW_S
@@ -418,6 +481,8 @@ class ArcRun:
         self.bench, self.arc = bench, arc
         self.name = arc.name
         self.chosen = list(arc.states)
+        # per measured point, the number in chosen of the slowest state of each delay table
+        self.slowest_state: dict[tuple[float, float], dict] = {}
 
     def measure_states(self, points, states) -> list[dict]:
         """One dict of tables per (point, state), in that order."""
@@ -467,10 +532,16 @@ class ArcRun:
     def measure(self, points) -> list[dict]:
         rows = self.measure_states(points, self.chosen)
         count = len(self.chosen)
-        return [slowest_rows(rows[n * count : (n + 1) * count]) for n in range(len(points))]
+        found = []
+        for n, point in enumerate(points):
+            states = rows[n * count : (n + 1) * count]
+            found.append(slowest_rows(states))
+            self.slowest_state[point] = {key: slowest({k: row[key] for k, row in enumerate(states)})
+                                         for key in states[0] if key[3].startswith("cell_")}
+        return found
 
 
-# delays closer than this are one value: well inside the print-step resolution of 0.2 percent
+# delays closer than this are one value: well inside the step check's 0.2 percent
 SCREEN_RESOLUTION_PCT = 0.02
 SCREEN_RESOLUTION_NS = 0.05e-3
 
@@ -542,28 +613,73 @@ def measure_grid(arc, index_1, index_2) -> Grid:
     return Grid(list(index_1), list(index_2), dict(zip(points, rows)))
 
 
-def refine(arc, grid: Grid, count: int, rounds: int) -> list[dict]:
-    """Check midpoints, add the index points that miss, and measure their rows; returns the log."""
-    log = []
-    for round_number in range(1, rounds + 1):
-        tables = grid.tables()
-        checks = {}
+def state_change_checks(grid: Grid, slowest_state: dict) -> list[SharedCheck]:
+    """Centres of the grid cells whose corners differ in the slowest side state of some delay table.
+
+    Where two states trade places inside a cell the written maximum has a kink there, which the
+    second differences of the grid can miss.
+    """
+    found = []
+    for i in range(len(grid.index_1) - 1):
+        for j in range(len(grid.index_2) - 1):
+            corners = [(grid.index_1[a], grid.index_2[b]) for a in (i, i + 1) for b in (j, j + 1)]
+            if any(point not in slowest_state for point in corners):
+                continue
+            keys = [key for key in slowest_state[corners[0]] if all(key in slowest_state[p] for p in corners)]
+            changed = frozenset(key for key in keys if len({slowest_state[p][key] for p in corners}) > 1)
+            if changed:
+                middle = (0.5 * (grid.index_1[i] + grid.index_1[i + 1]), 0.5 * (grid.index_2[j] + grid.index_2[j + 1]))
+                found.append(SharedCheck(middle, middle[0], middle[1], changed, float("inf")))
+    return found
+
+
+def refinement_checks(arc, grid: Grid, share: float) -> list[SharedCheck]:
+    """The bend rule's points over all tables of the arc, and the centres where the slowest state changes."""
+    checks = {check.point: check for check in shared_checks(grid.tables(), share)}
+    for check in state_change_checks(grid, getattr(arc, "slowest_state", {})):
+        if check.point in checks:
+            old = checks[check.point]
+            check = SharedCheck(check.point, check.new_slew, check.new_load, old.tables | check.tables, check.ratio)
+            # a state change adds both axes for every table
+        checks[check.point] = check
+    return sorted(checks.values(), key=lambda c: (-c.ratio, c.point))
+
+
+def judge_checks(tables: dict, checks: list[SharedCheck], direct: dict) -> tuple[list[dict], set, set]:
+    """Misses of bilinear interpolation against direct runs, and the index values they add."""
+    new_1, new_2, misses = set(), set(), []
+    for check in checks:
         for key, table in tables.items():
-            for mid in midpoints(table, count):
-                checks.setdefault(mid.point(table), []).append((key, mid))
-        points = sorted(checks)
-        direct = dict(zip(points, arc.measure(points)))
-        new_1, new_2, misses = set(), set(), []
-        for point, entries in checks.items():
-            for key, mid in entries:
-                interpolated = tables[key].lookup(*point)
-                measured = direct[point][key]
-                if not within_bound(interpolated, measured):
-                    misses.append({"table": "/".join(key), "slew_ns": point[0], "load_pf": point[1],
-                                   "table_ns": interpolated, "ngspice_ns": measured})
-                    (new_1 if mid.axis == 1 else new_2).add(point[mid.axis - 1])
-        log.append({"round": round_number, "checked": len(points), "missed": misses})
-        if not misses:
+            interpolated = table.lookup(*check.point)
+            measured = direct[check.point][key]
+            if not within_bound(interpolated, measured):
+                misses.append({"table": "/".join(key), "slew_ns": check.point[0], "load_pf": check.point[1],
+                               "table_ns": interpolated, "ngspice_ns": measured})
+                new_slew, new_load = check.adds(key)
+                if new_slew is not None:
+                    new_1.add(new_slew)
+                if new_load is not None:
+                    new_2.add(new_load)
+    return misses, new_1, new_2
+
+
+def refine(arc, grid: Grid, share: float, rounds: int) -> list[dict]:
+    """Check the points that the bend rule selects, add the index points that miss, and measure
+    their rows; returns the log with the check runs of each round."""
+    log = []
+    for round_number in range(1, rounds + 2):
+        tables = grid.tables()
+        checks = refinement_checks(arc, grid, share)
+        points = sorted(check.point for check in checks)
+        direct = dict(zip(points, arc.measure(points))) if points else {}
+        misses, new_1, new_2 = judge_checks(tables, checks, direct)
+        entry = {"round": round_number, "checked": len(points), "missed": misses,
+                 "points": [[check.point[0], check.point[1], round(check.ratio, 3) if math.isfinite(check.ratio) else "state change"]
+                            for check in checks]}
+        if round_number == rounds + 1:
+            entry["final"] = True
+        log.append(entry)
+        if not misses or round_number == rounds + 1:
             return log
         old_points = set(grid.values)
         grid.index_1 = sorted(set(grid.index_1) | new_1)
@@ -573,19 +689,6 @@ def refine(arc, grid: Grid, count: int, rounds: int) -> list[dict]:
         fresh = [p for p in wanted if p not in reuse]
         grid.values.update(reuse)
         grid.values.update(zip(fresh, arc.measure(fresh)))
-    tables = grid.tables()
-    last = []
-    for key, table in tables.items():
-        for mid in midpoints(table, count):
-            last.append((mid.point(table), key))
-    points = sorted({p for p, _ in last})
-    direct = dict(zip(points, arc.measure(points)))
-    misses = [
-        {"table": "/".join(key), "slew_ns": p[0], "load_pf": p[1],
-         "table_ns": tables[key].lookup(*p), "ngspice_ns": direct[p][key]}
-        for p, key in last if not within_bound(tables[key].lookup(*p), direct[p][key])
-    ]
-    log.append({"round": rounds + 1, "checked": len(points), "missed": misses, "final": True})
     return log
 
 
@@ -625,6 +728,38 @@ def capacitance(bench: Bench, pin: str, slew_ns: float | None = None) -> dict[st
     return {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": 0.5 * (rise + fall)}
 
 
+def checked_capacitance(bench: Bench, pin: str) -> tuple[dict[str, float], dict]:
+    """The pin's capacitance, and how far it moves with half the largest step and with reltol tightened.
+
+    Where a variant moves it past the limit, reltol (for tightening) or the largest step (for
+    halving) of the capacitance runs is tightened as for the arcs, within step_tightenings tries.
+    """
+    step_scale, reltol_scale, tries = bench.step_scale, bench.reltol_scale, []
+    point = [(bench.settings.capacitance_slew_ns, bench.header.delay_index_2[0])]
+    for attempt in range(bench.settings.step_tightenings + 1):
+        values = {}
+        for name, (step_factor, reltol_factor) in {"base": (1.0, 1.0), **STEP_VARIANTS}.items():
+            trial = replace(bench, run_root=bench.run_root / "capacitance_check" / f"try{attempt}" / name,
+                            step_scale=step_factor * step_scale, reltol_scale=reltol_factor * reltol_scale)
+            values[name] = capacitance(trial, pin)
+        found = {name: figure_moves(point, [{(pin, key): values["base"][key] for key in values["base"]}],
+                                    [{(pin, key): values[name][key] for key in values[name]}])
+                 for name in STEP_VARIANTS}
+        variant = max(found, key=lambda name: found[name]["worst_move_pct"])
+        tries.append({"max_step_ps": bench.step_ps / bench.step_scale * step_scale,
+                      "reltol": bench.settings.reltol * reltol_scale, "variant": variant,
+                      "worst_move_pct": found[variant]["worst_move_pct"], **found})
+        passed = all(f["passed"] for f in found.values())
+        if passed:
+            break
+        if not found["half_step"]["passed"]:
+            step_scale /= 2
+        if not found["reltol_tenth"]["passed"]:
+            reltol_scale /= math.sqrt(10)
+    return values["base"], {"passed": passed, "variant": variant, "worst_move_pct": found[variant]["worst_move_pct"],
+                            "tries": tries}
+
+
 # settling window from the cell's drive
 
 def time_constant_per_pf(transition_ns: float, load_pf: float, header) -> float:
@@ -639,9 +774,8 @@ def time_constant_per_pf(transition_ns: float, load_pf: float, header) -> float:
 def size_settle(bench: Bench) -> dict:
     """Sets the bench's output time constant from one pilot run per arc at the largest load.
 
-    The pilot runs with the generous window of the settings and the largest print step. The
-    slowest output transition it measures sizes the settling windows of every other run, and the
-    fastest their print steps.
+    The pilot runs with the generous window of the settings. The slowest output transition it
+    measures sizes the settling windows of every other run; the fastest is reported.
     """
     header, settings = bench.header, bench.settings
     load = max(set(header.delay_index_2) | set(settings.extra_loads_pf))
@@ -671,43 +805,89 @@ def slowest_and_fastest(transitions: dict) -> tuple:
     return max(keys, key=lambda k: transitions[k]), min(keys, key=lambda k: transitions[k])
 
 
-# print step by halving
+# largest step by halving, and reltol tightened
 
-HALVING_DELAY_PCT = 0.2
-HALVING_TRANSITION_PCT = 0.5
-
-
-def halving_points(bench: Bench) -> list[tuple[float, float]]:
-    """The fastest grid point, and the fastest slew at the first load whose step is capped."""
-    header, settings = bench.header, bench.settings
-    loads = sorted(set(header.delay_index_2) | set(settings.extra_loads_pf))
-    capped = [load for load in loads if bench.step_ps(load) >= settings.print_step_max_ps]
-    points = [(header.delay_index_1[0], loads[0])]
-    if capped:
-        points.append((header.delay_index_1[0], capped[0]))
-    return points
+STEP_MOVE_PCT = 0.2
+STEP_VARIANTS = {"half_step": (0.5, 1.0), "reltol_tenth": (1.0, 0.1)}
 
 
-def halving_check(arc: arcs.Arc, bench: Bench) -> dict:
-    """Delays and transitions with the print steps and with half of them, in the arc's first state."""
-    points = halving_points(bench)
-    runs = {}
-    for scale in (1.0, 0.5):
-        trial = replace(bench, run_root=bench.run_root / f"halving_x{scale:g}", step_scale=scale * bench.step_scale)
+def step_check_points(bench: Bench) -> list[tuple[float, float]]:
+    """The fastest and the slowest grid point: least slew and load, and greatest of both."""
+    loads = sorted(set(bench.header.delay_index_2) | set(bench.settings.extra_loads_pf))
+    slews = bench.header.delay_index_1
+    return [(slews[0], loads[0]), (slews[-1], loads[-1])]
+
+
+def figure_moves(points, base: list[dict], other: list[dict], limit_pct: float = STEP_MOVE_PCT) -> dict:
+    """How far each figure of a variant run moved from the base run, in percent.
+
+    Every figure of the base must be in the variant and the other way round, so a figure that one
+    run lost fails the check instead of dropping out of it.
+    """
+    if len(points) != len(base) or len(points) != len(other):
+        raise CharacterizeError(f"the step check has {len(points)} points but {len(base)} and {len(other)} rows")
+    moves, worst, worst_key = {}, 0.0, None
+    for point, full, variant in zip(points, base, other):
+        if full.keys() != variant.keys():
+            lost = sorted("/".join(key) for key in full.keys() ^ variant.keys())
+            raise CharacterizeError(f"the step check at {point_tag(*point)} lacks {', '.join(lost)} in one run")
+        for key in full:
+            if not full[key] or not math.isfinite(full[key]) or not math.isfinite(variant[key]):
+                raise CharacterizeError(f"the step check at {point_tag(*point)} has no usable {'/'.join(key)}")
+            move = abs(variant[key] - full[key]) / abs(full[key]) * 100
+            name = f"{'/'.join(key)} at {point_tag(*point)}"
+            moves[name] = move
+            if worst_key is None or move > worst:
+                worst, worst_key = move, name
+    return {"worst_move_pct": worst, "worst_figure": worst_key, "limit_pct": limit_pct,
+            "passed": worst <= limit_pct, "moves_pct": moves}
+
+
+def step_check(arc: arcs.Arc, bench: Bench) -> dict:
+    """Every figure of the arc's first state at the fastest and slowest grid points, against the
+    same runs with half the largest step and with reltol tightened ten times."""
+    points = step_check_points(bench)
+    rows = {}
+    for name, (step_scale, reltol_scale) in {"base": (1.0, 1.0), **STEP_VARIANTS}.items():
+        trial = replace(bench, run_root=bench.run_root / f"step_check_{bench.step_ps:g}ps_reltol"
+                        f"{bench.settings.reltol * bench.reltol_scale:.3g}" / name,
+                        step_scale=step_scale * bench.step_scale, reltol_scale=reltol_scale * bench.reltol_scale)
         run = ArcRun(trial, arc)
         run.chosen = arc.states[:1]
-        runs[scale] = run.measure(points)
-    moves, worst = {}, {"delay": 0.0, "transition": 0.0}
-    for point, full, half in zip(points, runs[1.0], runs[0.5]):
-        for key in full:
-            kind = "delay" if key[3].startswith("cell_") else "transition"
-            move = abs(full[key] - half[key]) / abs(half[key]) * 100
-            moves[f"{'/'.join(key)} at {point_tag(*point)}"] = move
-            worst[kind] = max(worst[kind], move)
-    passed = worst["delay"] <= HALVING_DELAY_PCT and worst["transition"] <= HALVING_TRANSITION_PCT
-    return {"points": points, "worst_delay_move_pct": worst["delay"],
-            "worst_transition_move_pct": worst["transition"], "delay_limit_pct": HALVING_DELAY_PCT,
-            "transition_limit_pct": HALVING_TRANSITION_PCT, "moves_pct": moves, "passed": passed}
+        rows[name] = run.measure(points)
+    found = {name: figure_moves(points, rows["base"], rows[name]) for name in STEP_VARIANTS}
+    return {"points": points, "max_step_ps": bench.step_ps, "passed": all(f["passed"] for f in found.values()),
+            **found}
+
+
+def choose_max_step(bench: Bench) -> dict:
+    """Sets the largest step and reltol of the bench so that every arc passes the step check.
+
+    Each failed try halves the largest step where halving it moved a figure, and divides reltol
+    by the square root of ten where tightening it did, for at most step_tightenings tries.
+    """
+    tries = []
+    bench.max_step_ps, bench.reltol_scale = bench.settings.max_step_ps, 1.0
+    for attempt in range(bench.settings.step_tightenings + 1):
+        checks = {arc.name: step_check(arc, bench) for arc in arcs.cell_arcs(bench.cell)}
+        tries.append({"max_step_ps": bench.step_ps, "reltol": bench.settings.reltol * bench.reltol_scale,
+                      "arcs": checks})
+        if all(check["passed"] for check in checks.values()):
+            return {"max_step_ps": bench.step_ps, "reltol": bench.settings.reltol * bench.reltol_scale,
+                    "tries": tries}
+        if attempt == bench.settings.step_tightenings:
+            break
+        if any(not check["half_step"]["passed"] for check in checks.values()):
+            bench.max_step_ps /= 2
+        if any(not check["reltol_tenth"]["passed"] for check in checks.values()):
+            bench.reltol_scale /= math.sqrt(10)
+    worst = max(((arc, name, check[name]) for arc, check in tries[-1]["arcs"].items() for name in STEP_VARIANTS),
+                key=lambda found: found[2]["worst_move_pct"])
+    raise CharacterizeError(
+        f"{bench.cell.name} at {bench.corner.name}: at a largest step of {bench.step_ps:g} ps and reltol "
+        f"{tries[-1]['reltol']:.3g}, {worst[1]} moves {worst[2]['worst_figure']} of {worst[0]} by "
+        f"{worst[2]['worst_move_pct']:.3f} percent, past {STEP_MOVE_PCT}, after "
+        f"{bench.settings.step_tightenings} tightenings")
 
 
 # one cell at one corner
@@ -726,29 +906,22 @@ def characterize_cell(cell: CellView, corner: Corner, header, settings: Settings
                       ledger: dict) -> CellResult:
     bench = Bench(cell, corner, header, settings, paths, run_root, ledger=ledger)
     settle = size_settle(bench)
-    halving = {arc.name: halving_check(arc, bench) for arc in arcs.cell_arcs(cell)}
-    for arc_name, check in halving.items():
-        if not check["passed"]:
-            raise CharacterizeError(
-                f"{cell.name} {arc_name} at {corner.name}: halving the print step moves a delay by "
-                f"{check['worst_delay_move_pct']:.3f} percent and a transition by "
-                f"{check['worst_transition_move_pct']:.3f} percent, past {check['delay_limit_pct']} and "
-                f"{check['transition_limit_pct']}")
+    steps = choose_max_step(bench)
     checks = dict(bench.counts)
     index_1 = list(header.delay_index_1)
     index_2 = sorted(set(header.delay_index_2) | set(settings.extra_loads_pf))
     grid_corners = [(s, l) for s in (index_1[0], index_1[-1]) for l in (index_2[0], index_2[-1])]
     report = {"cell": cell.name, "corner": corner.name,
-              "print_step_ps": {"first": settings.print_step_ps, "per_time_constant": settings.print_step_per_time_constant,
-                                "largest": settings.print_step_max_ps},
-              "output_stage_inputs": cell.stage_inputs, "settle": settle, "halving": halving,
-              "pilot_and_halving_counts": checks, "arcs": {}}
+              "step_control": {"options": bench.options, "print_step_ps": settings.print_step_ps,
+                               "max_step_ps": bench.step_ps},
+              "output_stage_inputs": cell.stage_inputs, "settle": settle, "step_check": steps,
+              "pilot_and_step_check_counts": checks, "arcs": {}}
     tables, senses = {}, {}
     for arc in arcs.cell_arcs(cell):
         run = ArcRun(bench, arc)
         screening = run.screen(grid_corners)
         grid = measure_grid(run, index_1, index_2)
-        log = refine(run, grid, settings.midpoints_per_table, settings.refinement_rounds)
+        log = refine(run, grid, settings.refinement_share, settings.refinement_rounds)
         report["arcs"][arc.name] = {"screening": screening, "states": [arc.label(st) for st in run.chosen],
                                     "refinement": log, "index_1": grid.index_1, "index_2": grid.index_2}
         tables.update(grid.tables())
@@ -756,7 +929,14 @@ def characterize_cell(cell: CellView, corner: Corner, header, settings: Settings
             for measured in step.measured:
                 senses[(measured.out, measured.related, measured.timing_type)] = measured.sense
 
-    caps = {pin: capacitance(bench, pin) for pin in cell.inputs}
+    caps, report["capacitance_step_check"] = {}, {}
+    for pin in cell.inputs:
+        caps[pin], report["capacitance_step_check"][pin] = checked_capacitance(bench, pin)
+    failed = {pin: check for pin, check in report["capacitance_step_check"].items() if not check["passed"]}
+    if failed:
+        pin, check = next(iter(failed.items()))
+        raise CharacterizeError(f"{cell.name} at {corner.name}: the capacitance of {pin} moves by "
+                                f"{check['worst_move_pct']:.3f} percent with {check['variant']}, past {STEP_MOVE_PCT}")
     report["counts"] = dict(bench.counts)
     return CellResult(cell, corner, tables, caps, report, senses)
 

@@ -4,12 +4,16 @@ from __future__ import annotations
 
 import argparse
 import json
+import os
 import sys
 import time
 from pathlib import Path
 
-from . import arcs, cases, characterize, kit, liberty, mapping, moments, pending, rc
+from . import (arcs, cases, characterize, driver, driver_bench, kit, liberty, mapping, moments, pending, playback, rc,
+               reports, transient)
 from .corners import parse
+
+SIGNOFF_VARIABLES = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
 
 
 def drivers_in_kit(cdl: dict, rows, cells) -> list[str]:
@@ -36,13 +40,17 @@ def run(args) -> int:
     ledger = characterize.new_ledger()
     summary = {"config": args.config, "budget_edges": settings.budget_edges, "cells": []}
     started = time.time()
+    todo = [(parse(corner_name), name) for corner_name in settings.corners for name in present
+            if f"{name}/{corner_name}" not in settings.left_out]
+    for name in present:
+        for corner_name in settings.corners:
+            if f"{name}/{corner_name}" in settings.left_out:
+                print(f"ipora: {name} at {corner_name} is left out by the settings; its pending row gives the miss")
+    runs_done: dict[str, int] = {}
     for corner_name in settings.corners:
         corner = parse(corner_name)
         results = []
-        for name in present:
-            if f"{name}/{corner.name}" in settings.left_out:
-                print(f"ipora: {name} at {corner.name} is left out by the settings; its pending row gives the miss")
-                continue
+        for name in [name for c, name in todo if c == corner]:
             cell = characterize.cell_view(paths, cdl, sizes, name)
             cell_started = time.time()
             result = characterize.characterize_cell(cell, corner, header, settings, paths, run_root, ledger)
@@ -50,16 +58,20 @@ def run(args) -> int:
             characterize.write_report(result, Path(args.build) / "reports" / corner.name / f"{name}.json")
             results.append(result)
             counts = result.report["counts"]
+            checks = result.report["pilot_and_step_check_counts"]
             summary["cells"].append({"cell": name, "corner": corner.name, "edges": counts["edges"],
                                      "runs": counts["runs"], "cpu_s": counts["cpu_s"],
-                                     "check_edges": result.report["pilot_and_halving_counts"]["edges"],
-                                     "check_cpu_s": result.report["pilot_and_halving_counts"]["cpu_s"],
+                                     "check_edges": checks["edges"], "check_cpu_s": checks["cpu_s"],
+                                     "max_step_ps": result.report["step_control"]["max_step_ps"],
                                      "settle_ns_per_pf": result.report["settle"]["settle_ns_per_pf"],
                                      "wall_s": result.report["wall_s"]})
-            checks = result.report["pilot_and_halving_counts"]
-            print(f"ipora: {name} at {corner.name}: {counts['edges']} edges, {counts['cpu_s']:.0f} core-seconds, "
-                  f"of which {checks['edges']} edges in the pilot and the print-step check; settling window "
-                  f"{result.report['settle']['settle_ns_per_pf']:.1f} ns/pF")
+            todo.remove((corner, name))
+            runs_done.setdefault(name, counts["runs"])
+            print(f"ipora: {name} at {corner.name}: {counts['runs']} runs, {counts['edges']} edges, "
+                  f"{counts['cpu_s']:.0f} core-seconds ({checks['edges']} edges in the pilot and the step check), "
+                  f"largest step {result.report['step_control']['max_step_ps']:g} ps; "
+                  f"{len(todo)} cells and corners left, about {runs_left(todo, runs_done)} runs",
+                  file=sys.stderr, flush=True)
         out = Path(args.build) / "lib" / corner.name / f"{liberty.library_name(corner)}.lib"
         liberty.write_library(out, corner, header, results, "ipora run --config " + args.config)
         print(f"ipora: wrote {out}")
@@ -68,6 +80,14 @@ def run(args) -> int:
     summary_path.parent.mkdir(parents=True, exist_ok=True)
     summary_path.write_text(json.dumps(summary, indent=1) + "\n")
     return 0
+
+
+def runs_left(todo, runs_done: dict[str, int]) -> int:
+    """Runs still to come, taking each cell's runs at its first corner, or the mean before that."""
+    if not runs_done:
+        return 0
+    mean = sum(runs_done.values()) / len(runs_done)
+    return round(sum(runs_done.get(name, mean) for _, name in todo))
 
 
 def pending_command(args) -> int:
@@ -112,6 +132,156 @@ def moments_command(args) -> int:
     return 0
 
 
+def signoff_environment() -> dict[str, str]:
+    """The variables that signoff sets for a command bench; each must be there."""
+    missing = [name for name in SIGNOFF_VARIABLES if not os.environ.get(name)]
+    if missing:
+        raise driver_bench.DriverBenchError(f"{', '.join(missing)} not set; a bench runs under signoff, "
+                                            f"which sets {', '.join(SIGNOFF_VARIABLES)}")
+    return {name: os.environ[name] for name in SIGNOFF_VARIABLES}
+
+
+def _one_file(pattern: str) -> Path:
+    found = sorted(Path().glob(pattern))
+    if len(found) != 1:
+        raise driver_bench.DriverBenchError(f"{pattern} matches {len(found)} files, not one")
+    return found[0]
+
+
+def driver_bench_command(args) -> int:
+    env = signoff_environment()
+    corner = parse(env["SIGNOFF_CORNER"])
+    for name, value in (("SIGNOFF_VDD", corner.vdd), ("SIGNOFF_TEMP", corner.temp)):
+        given = os.environ.get(name)
+        if given is not None and abs(float(given) - value) > 1e-9:
+            raise driver_bench.DriverBenchError(f"{name}={given} does not match corner {corner.name}")
+    header, netlist = Path(env["SIGNOFF_HEADER"]).resolve(), Path(env["SIGNOFF_NETLIST"]).resolve()
+    for path in (header, netlist):
+        if not path.is_file():
+            raise driver_bench.DriverBenchError(f"{path} is missing")
+    lib_path = _one_file(args.lib or f"build/lib/{corner.name}/*.lib").resolve()
+    work = Path(env["SIGNOFF_DIR"]).resolve()
+    stem = "driver" if args.nets == "sample" else "solver_fault"
+    out = Path(args.out).resolve() if args.out else work / f"{stem}_{args.cell}_{args.pin}.json"
+
+    settings = characterize.load_settings(Path(args.config))
+    paths = kit.kit_paths()
+    cdl = kit.read_cdl(paths.cdl)
+    if args.cell not in cdl:
+        raise kit.KitError(f"{args.cell} is not in the kit's CDL")
+    cell = characterize.cell_view(paths, cdl, kit.read_lef_sizes(paths.lef), args.cell)
+    bench = characterize.Bench(cell, corner, kit.read_liberty_header(paths.typical_lib), settings, paths,
+                               work / "runs")
+    if args.nets == "sample":
+        report = driver_bench.run_bench(bench, args.pin, header, netlist, lib_path, Path(args.cases).resolve())
+        names = driver_bench.BENCH_FIGURES
+    else:
+        report = driver_bench.run_fault_bench(bench, args.pin, header, netlist, lib_path, Path(args.cases).resolve())
+        names = driver_bench.FAULT_FIGURES
+    driver_bench.write_report(report, out)
+    print(f"ipora: {stem} bench of {args.cell} {args.pin} at {corner.name}: {report['runs']} runs, "
+          f"{report['cpu_s']:.0f} core-seconds; report {out}", file=sys.stderr)
+    print("\n".join(driver_bench.figure_lines(report["figures"], names)))
+    return 0
+
+
+def solve_command(args) -> int:
+    if args.sink_cap_ff < 0:
+        raise driver_bench.DriverBenchError(f"--sink-cap-ff {args.sink_cap_ff} must not be negative")
+    corner = parse(args.corner)
+    trees = rc.read_spef(Path(args.spef))
+    settings = characterize.load_settings(Path(args.config))
+    paths = kit.kit_paths()
+    cdl = kit.read_cdl(paths.cdl)
+    if args.cell not in cdl:
+        raise kit.KitError(f"{args.cell} is not in the kit's CDL")
+    cell = characterize.cell_view(paths, cdl, kit.read_lef_sizes(paths.lef), args.cell)
+    bench = characterize.Bench(cell, corner, kit.read_liberty_header(paths.typical_lib), settings, paths,
+                               Path(args.build) / "solve")
+    loads = [(tree.total_cap_ff + args.sink_cap_ff * len(tree.sinks)) * 1e-3 for tree in trees]
+    slews, recorded = driver_bench.needed_recordings(bench.header.delay_index_1, [(args.slew, load) for load in loads])
+
+    characterize.size_settle(bench)
+    model = driver_bench.build_model(bench, args.pin, slews, recorded)
+    print(f"ipora: driver model of {args.cell} {args.pin} at {corner.name} from {bench.counts['runs'] + 1} runs, "
+          f"{bench.counts['cpu_s']:.0f} core-seconds", file=sys.stderr)
+    for tree in trees:
+        solved = driver_bench.solve_net(model, tree, args.slew, args.sink_cap_ff, bench.vdd)
+        print(f"net {tree.name}: {args.cell} {args.pin} at {corner.name}, clock slew {args.slew * 1e3:g} ps, "
+              f"{len(tree.sinks)} sinks with {args.sink_cap_ff:g} fF pin capacitance each")
+        print("\n".join(driver_bench.solution_lines(solved)))
+    return 0
+
+
+def scaling_command(args) -> int:
+    """The solver's CPU time on generated nets of growing size, with one driver model."""
+    if args.repeat < 1:
+        raise driver_bench.DriverBenchError(f"--repeat {args.repeat} must be at least 1")
+    if args.sink_cap_ff < 0:
+        raise driver_bench.DriverBenchError(f"--sink-cap-ff {args.sink_cap_ff} must not be negative")
+    corner = parse(args.corner)
+    paths = kit.kit_paths()
+    metals = kit.read_itf_metals(paths.itf)
+    trees = [cases.scaling_net(count, metals) for count in args.nodes]
+    settings = characterize.load_settings(Path(args.config))
+    cdl = kit.read_cdl(paths.cdl)
+    if args.cell not in cdl:
+        raise kit.KitError(f"{args.cell} is not in the kit's CDL")
+    cell = characterize.cell_view(paths, cdl, kit.read_lef_sizes(paths.lef), args.cell)
+    bench = characterize.Bench(cell, corner, kit.read_liberty_header(paths.typical_lib), settings, paths,
+                               Path(args.build) / "scaling")
+    loads = [(tree.total_cap_ff + args.sink_cap_ff * len(tree.sinks)) * 1e-3 for tree in trees]
+    slews, recorded = driver_bench.needed_recordings(bench.header.delay_index_1, [(args.slew, load) for load in loads])
+    characterize.size_settle(bench)
+    model = driver_bench.build_model(bench, args.pin, slews, recorded)
+    print(f"solver CPU seconds per net, both edges, least of {args.repeat} runs; {args.cell} {args.pin} at "
+          f"{corner.name}, clock slew {args.slew * 1e3:g} ps, step {driver_bench.SOLVER_STEP_S * 1e12:g} ps")
+    print(f"{'net':<14} {'nodes':>6} {'sinks':>6} {'cpu_s':>9}")
+    rows = []
+    for tree in trees:
+        times = []
+        for _ in range(args.repeat):
+            started = time.process_time()
+            driver_bench.solve_net(model, tree, args.slew, args.sink_cap_ff, bench.vdd)
+            times.append(time.process_time() - started)
+        rows.append({"net": tree.name, "nodes": len(tree.nodes) - 1, "sinks": len(tree.sinks),
+                     "cpu_s": min(times)})
+        print(f"{tree.name:<14} {len(tree.nodes) - 1:>6} {len(tree.sinks):>6} {min(times):>9.3f}")
+    if args.out:
+        driver_bench.write_report({"cell": args.cell, "pin": args.pin, "corner": corner.name, "slew_ns": args.slew,
+                                   "repeat": args.repeat, "solver_step_ps": driver_bench.SOLVER_STEP_S * 1e12,
+                                   "rows": rows}, Path(args.out))
+    return 0
+
+
+def report_command(args) -> int:
+    written = reports.write([Path(path) for path in args.benches], Path(args.scaling), args.run, args.scaling_run,
+                            Path(args.out))
+    print(f"ipora: wrote {', '.join(str(path) for path in written)}")
+    return 0
+
+
+def benches_command(args) -> int:
+    settings = characterize.load_settings(Path(args.config))
+    paths = kit.kit_paths()
+    cdl = kit.read_cdl(paths.cdl)
+    sizes, header = kit.read_lef_sizes(paths.lef), kit.read_liberty_header(paths.typical_lib)
+    sample = len(driver_bench.sample_nets(Path(args.cases), driver_bench.FULL_SAMPLE_CORNER))
+    budgets = {}
+    for model in settings.driver_models:
+        cell, _, pin = model.partition("/")
+        if (pin, "O") not in cdl.get(cell, []):
+            raise kit.KitError(f"driver model {model}: the kit's CDL has no output {pin} on {cell}")
+        view = characterize.cell_view(paths, cdl, sizes, cell)
+        budgets[model] = driver_bench.runs_budget(len(arcs.cell_arcs(view)), len(header.delay_index_1), sample)
+    block = driver_bench.benches_text(settings, pending.read(Path(args.pending)), budgets)
+    path = Path(args.toml)
+    path.write_text(driver_bench.with_benches(path.read_text(), block))
+    kept = len(settings.driver_models) - len(settings.driver_models_left_out)
+    print(f"ipora: wrote {len(settings.driver_models)} driver benches into {path}, {kept} of them gating")
+    return 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="ipora")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -135,11 +305,62 @@ def main(argv=None) -> int:
     moments_parser.add_argument("--sink-cap-ff", type=float, default=0.0,
                                 help="pin capacitance added at every sink, in fF")
     moments_parser.set_defaults(handler=moments_command)
+    bench_parser = commands.add_parser("bench", help="one of our own signoff benches, at the corner signoff gives")
+    bench_commands = bench_parser.add_subparsers(dest="bench", required=True)
+    driver_parser = bench_commands.add_parser("driver", help="driver model played back against the cell in ngspice")
+    driver_parser.add_argument("--cell", required=True)
+    driver_parser.add_argument("--pin", required=True)
+    driver_parser.add_argument("--config", default="config/ci.toml")
+    driver_parser.add_argument("--lib", help="the written Liberty of the corner (default build/lib/CORNER/*.lib)")
+    driver_parser.add_argument("--cases", default="tests/cases")
+    driver_parser.add_argument("--out", help="the JSON report (default in SIGNOFF_DIR)")
+    driver_parser.add_argument("--nets", choices=("sample", "fault"), default="sample",
+                               help="sample: the whole bench; fault: the solver alone on the fault bench's two nets")
+    driver_parser.set_defaults(handler=driver_bench_command)
+    solve_parser = commands.add_parser("solve", help="per-sink delay and slew of each net of a SPEF from our solver")
+    solve_parser.add_argument("spef")
+    solve_parser.add_argument("--cell", required=True)
+    solve_parser.add_argument("--pin", required=True)
+    solve_parser.add_argument("--corner", required=True)
+    solve_parser.add_argument("--slew", type=float, required=True, help="clock slew, 20 to 80 percent, in ns")
+    solve_parser.add_argument("--sink-cap-ff", type=float, default=0.0,
+                              help="pin capacitance added at every sink, in fF")
+    solve_parser.add_argument("--config", default="config/ci.toml")
+    solve_parser.add_argument("--build", default="build")
+    solve_parser.set_defaults(handler=solve_command)
+    scaling_parser = commands.add_parser("scaling", help="the solver's CPU time on generated nets of growing size")
+    scaling_parser.add_argument("--cell", default="sg13g2_dfrbpq_1")
+    scaling_parser.add_argument("--pin", default="Q")
+    scaling_parser.add_argument("--corner", default="tt_1p20V_25C")
+    scaling_parser.add_argument("--slew", type=float, default=0.0576, help="clock slew, 20 to 80 percent, in ns")
+    scaling_parser.add_argument("--nodes", type=int, nargs="+", default=[10, 100, 1000])
+    scaling_parser.add_argument("--repeat", type=int, default=3)
+    scaling_parser.add_argument("--sink-cap-ff", type=float, default=0.0,
+                                help="pin capacitance added at every sink, in fF")
+    scaling_parser.add_argument("--config", default="config/ci.toml")
+    scaling_parser.add_argument("--build", default="build")
+    scaling_parser.add_argument("--out", help="a JSON copy of the table")
+    scaling_parser.set_defaults(handler=scaling_command)
+    report_parser = commands.add_parser("report", help="the driver-model and solver reports from bench JSON files")
+    report_parser.add_argument("benches", nargs="+", help="the JSON report of each driver bench")
+    report_parser.add_argument("--scaling", required=True, help="the JSON table of ipora scaling --out")
+    report_parser.add_argument("--run", required=True, help="the run that made the bench reports")
+    report_parser.add_argument("--scaling-run", required=True, help="the run that made the scaling table")
+    report_parser.add_argument("--out", default="reports")
+    report_parser.set_defaults(handler=report_command)
+    benches_parser = commands.add_parser("benches", help="write the driver benches into the signoff configuration")
+    benches_parser.add_argument("--config", default="config/ci.toml")
+    benches_parser.add_argument("--pending", default="signoff/pending")
+    benches_parser.add_argument("--toml", default="signoff/ipora.toml")
+    benches_parser.add_argument("--cases", default="tests/cases")
+    benches_parser.set_defaults(handler=benches_command)
     args = parser.parse_args(argv)
     try:
         return args.handler(args)
     except (kit.KitError, characterize.CharacterizeError, pending.PendingError, arcs.ArcError,
-            mapping.MappingError, rc.SpefError, moments.MomentError, cases.CaseError) as error:
+            mapping.MappingError, rc.SpefError, moments.MomentError, cases.CaseError, driver.DriverError,
+            driver_bench.DriverBenchError, playback.PlaybackError, transient.TransientError,
+            reports.ReportError) as error:
         print(f"ipora: {error}", file=sys.stderr)
         return 1
     except Exception as error:

@@ -2,8 +2,9 @@
 
 A row is a key and a reason. Keys NAME:CHECK[:ITEM] belong to signoff; keys that start with
 plan: are the project's own (plan:cell, plan:corner, plan:part, plan:fault, plan:review).
-An accuracy gate may never stand on the list, so a row on signoff's arcs or reference check,
-or any key naming one of our accuracy gates, is reported here and fails CI.
+An accuracy gate may never stand on the list, so a row on signoff's arcs, reference or spec
+check (every bench row of our own engines), or any key naming one of our accuracy gates, is
+reported here and fails CI.
 """
 
 from __future__ import annotations
@@ -14,7 +15,7 @@ from fnmatch import fnmatchcase
 from pathlib import Path
 
 OWN_KINDS = ("cell", "corner", "part", "fault", "review")
-SIGNOFF_ACCURACY_CHECKS = ("arcs", "reference")
+SIGNOFF_ACCURACY_CHECKS = ("arcs", "reference", "spec")
 OWN_ACCURACY_GATES = ("gate",)
 _KEY = re.compile(r"^[A-Za-z0-9_*.-]+(:[A-Za-z0-9_*./+-]+){1,2}$")
 

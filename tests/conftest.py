@@ -23,10 +23,10 @@ def kit_facts():
 
 @pytest.fixture
 def make_bench(kit_facts, tmp_path):
-    def build(cell="sg13g2_dfrbpq_1", corner="tt_1p20V_25C", step_scale=1.0):
+    def build(cell="sg13g2_dfrbpq_1", corner="tt_1p20V_25C", step_scale=1.0, reltol_scale=1.0):
         facts = kit_facts
         view = characterize.cell_view(facts["paths"], facts["cdl"], facts["sizes"], cell)
         return characterize.Bench(view, parse(corner), facts["header"], facts["settings"], facts["paths"],
-                                  tmp_path / "runs", step_scale)
+                                  tmp_path / "runs", step_scale, reltol_scale)
 
     return build

@@ -97,3 +97,20 @@ def test_itf_reader(tmp_path, metals):
         kit.read_itf_metals(path)
     with pytest.raises(kit.KitError, match="not found"):
         kit.read_itf_metals(tmp_path / "none.itf")
+
+
+@pytest.mark.parametrize("nodes", [2, 10, 100, 1000])
+def test_scaling_net_has_the_asked_node_count_and_wire(metals, nodes):
+    tree = cases.scaling_net(nodes, metals)
+    assert len(tree.nodes) - 1 == nodes
+    assert len(tree.sinks) == max(1, nodes // cases.SCALING_SINK_EVERY)
+    stubs = len(tree.sinks) - 1
+    # 2000 um of trunk and a 10 um stub per sink but the last, at 0.2 fF per um
+    assert tree.total_cap_ff == pytest.approx(0.2 * (2000.0 + 10.0 * stubs))
+    assert not any(name.startswith("scaling") for name in (p.name for p in (ROOT / "tests/cases").iterdir()))
+
+
+@pytest.mark.parametrize("nodes", [1, 0, -5, 10.0, True])
+def test_scaling_net_refuses_too_few_or_unwhole_nodes(metals, nodes):
+    with pytest.raises(cases.CaseError, match="at least 2 nodes"):
+        cases.scaling_net(nodes, metals)

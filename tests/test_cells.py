@@ -160,7 +160,7 @@ def test_equivalent_states_group_in_order():
     assert equivalent_states(rows[::-1]) == [[0, 2], [1, 3]]
 
 
-# settling window and print step from the pilot
+# settling window from the pilot, and the step control of the decks
 
 def test_time_constant_of_a_single_pole():
     # 20 to 80 percent of a single RC pole lasts RC ln 4; 2 kohm and 1.5 pF give 3 ns
@@ -180,17 +180,34 @@ def test_slowest_and_fastest_transition(order):
         slowest_and_fastest({})
 
 
-def test_step_and_settle_follow_the_time_constants(make_bench):
+def test_step_is_fixed_and_settle_follows_the_time_constants(make_bench):
     bench = make_bench()
     settings = bench.settings
-    assert bench.step_ps(0.001) == settings.print_step_max_ps
+    assert bench.step_ps == settings.max_step_ps
     assert bench.settle_ns_per_pf == settings.pilot_settle_ns_per_pf
     bench.slow_tau_ns_per_pf, bench.fast_tau_ns_per_pf = 2.0, 1.0
-    # 1 ns/pF at 10 fF is a 10 ps time constant
-    assert bench.step_ps(0.010) == pytest.approx(settings.print_step_ps + settings.print_step_per_time_constant * 10)
-    assert bench.step_ps(1.5) == settings.print_step_max_ps
+    assert bench.step_ps == settings.max_step_ps
     assert bench.settle_ns_per_pf == pytest.approx(settings.settle_time_constants * 2.0)
     assert bench.settle(0.0186, 1.0) == pytest.approx(0.0186e-9 / 0.6 + 1e-9 + 14e-9)
+    bench.max_step_ps = 5.0
+    assert bench.step_ps == 5.0
+
+
+# the print step never exceeds the largest step, in the first deck or in the finer one
+@pytest.mark.parametrize("step_scale, reltol_scale, reltol, tran, finer_tran", [
+    (1.0, 1.0, "0.0001", ("1p", "20p"), ("1p", "18p")),
+    (0.5, 0.1, "1e-05", ("1p", "10p"), ("1p", "9p")),
+    (0.025, 1.0, "0.0001", ("0.5p", "0.5p"), ("0.45p", "0.45p")),
+])
+def test_deck_takes_the_step_control(make_bench, step_scale, reltol_scale, reltol, tran, finer_tran):
+    bench = make_bench(step_scale=step_scale, reltol_scale=reltol_scale)
+    arc = arcs.cell_arcs(bench.cell)[0]
+    job, _ = bench.sequence_job(arc.sequence(arc.states[0]), 0.0186, 0.001, "deck")
+    assert f".option method=trap reltol={reltol} chgtol=1e-17 trtol=1 autostop" in job.deck.splitlines()
+    for deck, (print_step, max_step) in ((job.deck, tran), (job.finer.deck, finer_tran)):
+        (line,) = [line for line in deck.splitlines() if line.startswith(".tran ")]
+        words = line.split()
+        assert (words[1], words[3], words[4]) == (print_step, "0", max_step)
 
 
 # Liberty groups of the new cells
@@ -276,3 +293,20 @@ def test_other_failures_are_not_run_again(tmp_path, monkeypatch):
     with pytest.raises(spice.SpiceError, match="exited with 1"):
         spice.run(job, "", tmp_path)
     assert not finer.folder.exists()
+
+
+def test_extra_settling_follows_every_measured_edge(make_bench):
+    bench = make_bench()
+    arc = arcs.cell_arcs(bench.cell)[0]
+    seq = arc.sequence(arc.states[0])
+    _, plain, stop = bench.timeline(seq, 0.0576, 0.1)
+    _, later, stop_later = bench.timeline(seq, 0.0576, 0.1, 3e-9)
+    measured_before = 0
+    for (step, t), (_, t_later) in zip(plain, later):
+        assert t_later == pytest.approx(t + 3e-9 * measured_before)
+        measured_before += bool(step.measured)
+    assert measured_before >= 2
+    assert stop_later == pytest.approx(stop + 3e-9 * measured_before)
+    for bad in (-1e-12, float("nan")):
+        with pytest.raises(characterize.CharacterizeError, match="extra settling time"):
+            bench.timeline(seq, 0.0576, 0.1, bad)

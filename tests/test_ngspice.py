@@ -9,26 +9,23 @@ def arc_named(bench, name):
 
 
 @pytest.mark.parametrize("cell", ["sg13g2_dfrbpq_1", "sg13g2_dlhq_1", "sg13g2_slgcp_1"])
-def test_print_step_halving_at_the_fast_corner(make_bench, cell):
+def test_step_check_at_the_fast_corner(make_bench, cell):
+    # at ff the first try may fail and tighten reltol; the last try must pass every arc
     bench = make_bench(cell, "ff_1p32V_m40C")
     characterize.size_settle(bench)
-    for arc in arcs.cell_arcs(bench.cell):
-        check = characterize.halving_check(arc, bench)
+    found = characterize.choose_max_step(bench)
+    last = found["tries"][-1]
+    for check in last["arcs"].values():
         assert check["passed"], check
-        assert check["points"][0] == (0.0186, 0.001)
-        assert bench.step_ps(check["points"][0][1]) < bench.settings.print_step_max_ps
-        assert bench.step_ps(check["points"][1][1]) == bench.settings.print_step_max_ps
+        assert check["points"] == [(0.0186, 0.001), (2.5074, 1.5)]
+    assert found["max_step_ps"] == bench.step_ps and found["reltol"] <= bench.settings.reltol
 
 
-def test_capacitance_print_step_halving(make_bench):
-    bench = make_bench()
-    fine = make_bench(step_scale=0.5)
-    characterize.size_settle(bench)
-    fine.slow_tau_ns_per_pf, fine.fast_tau_ns_per_pf = bench.slow_tau_ns_per_pf, bench.fast_tau_ns_per_pf
-    slew = bench.header.delay_index_1[0]
-    full = characterize.capacitance(bench, "CLK", slew)["capacitance"]
-    half = characterize.capacitance(fine, "CLK", slew)["capacitance"]
-    assert abs(full - half) / half < 0.002
+def test_capacitance_step_check_at_the_fast_corner(make_bench):
+    bench = make_bench(corner="ff_1p32V_m40C")
+    values, check = characterize.checked_capacitance(bench, "CLK")
+    assert check["passed"], check
+    assert 0.5e-3 < values["capacitance"] < 10e-3
 
 
 @pytest.mark.parametrize("cell, pin", [
@@ -101,3 +98,14 @@ def test_budget_is_counted_in_edges(make_bench):
         bench.run([job], 3)
     bench.run([job], 2)
     assert bench.ledger["edges"] == budget
+
+
+def test_scan_flop_side_states_agree_once_the_data_has_settled(make_bench):
+    # At 0.3 ns of set-up gap the scan-data state pushed Q_N rise out by 85 ps here
+    bench = make_bench("sg13g2_sdfbbp_1", "ss_1p08V_125C")
+    run = characterize.ArcRun(bench, arc_named(bench, "CLK-rising_edge"))
+    rows = run.measure_states([(0.0186, 0.039)], run.arc.states)
+    key = ("Q_N", "CLK", "rising_edge", "cell_rise")
+    delays = [row[key] for row in rows]
+    assert len(delays) == 4
+    assert max(delays) - min(delays) <= 0.002 * min(delays), [f"{d * 1e3:.1f} ps" for d in delays]

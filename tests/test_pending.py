@@ -65,7 +65,8 @@ def test_missing_file_raises(tmp_path):
 
 # accuracy gates
 
-@pytest.mark.parametrize("key", ["ipora:arcs:x", "ipora:reference", "plan:gate:net-delay"])
+@pytest.mark.parametrize("key", ["ipora:arcs:x", "ipora:reference", "plan:gate:net-delay", "ipora:spec:playback_delay",
+                                 "ipora:spec"])
 def test_accuracy_gate_reported(key):
     assert [row.key for row in accuracy_rows(rows_of(key))] == [key]
 

@@ -89,9 +89,9 @@ def test_empty_log_raises():
 
 ARC_VALUES = dict(
     title="sg13g2_dfrbpq_1 CLK-clk/s18.00ps_l5.00fF at tt_1p20V_25C", section="mos_tt", temp=25.0,
-    options="method=gear", vdd=1.2, sources="vclk clk 0 pwl(0 0 1e-09 0 1.03e-09 1.2)",
+    options="method=trap reltol=0.0001 chgtol=1e-17 trtol=1 autostop", vdd=1.2, sources="vclk clk 0 pwl(0 0 1e-09 0 1.03e-09 1.2)",
     nodes="clk d reset_b q vdd vss", cell="sg13g2_dfrbpq_1", loads="cload_q q 0 5.000000e-15",
-    step="5p", stop="4.000000e-09", measures=".meas tran tcq_r find v(q) at=2e-09",
+    step="1p", max_step="20p", stop="4.000000e-09", measures=".meas tran tcq_r find v(q) at=2e-09",
 )
 
 

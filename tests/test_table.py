@@ -1,11 +1,11 @@
-"""Bilinear tables, the arc bound and midpoint choice."""
+"""Bilinear tables, the arc bound, midpoint choice and predicted checks."""
 
 import math
 
 import numpy as np
 import pytest
 
-from ipora.table import Table, TableError, midpoints, within_bound
+from ipora.table import Table, TableError, midpoints, predicted_checks, shared_checks, within_bound
 
 # f = x1**2 + x1*x2 + x2 + 1 on a 3x4 grid
 INDEX_1 = (0.0, 1.0, 3.0)
@@ -144,3 +144,140 @@ def test_zero_count_gives_nothing(table):
 def test_negative_count_raises(table):
     with pytest.raises(TableError):
         midpoints(table, -1)
+
+
+# predicted checks
+
+def grid_table(index_1, index_2, f):
+    return Table(index_1, index_2, np.array([[f(a, b) for b in index_2] for a in index_1]))
+
+
+def points(checks):
+    return {c.point for c in checks}
+
+
+def test_bilinear_table_selects_nothing():
+    table = grid_table((0.0, 0.5, 2.0, 3.0), (0.0, 1.0, 4.0), lambda a, b: 3.0 + 2.0 * a - 0.7 * b + 1.3 * a * b)
+    assert len(set(table.values.flat)) == table.values.size
+    assert predicted_checks(table) == []
+
+
+def test_slew_bend_selects_its_midpoints_and_cells():
+    # flat up to slew 2, then quadratic; bilinear along load
+    table = grid_table((0.0, 1.0, 2.0, 3.0, 4.0), (0.0, 1.0, 3.0),
+                       lambda a, b: max(a - 2.0, 0.0) ** 2 + 0.5 * b + 0.1 * a * b)
+    found = predicted_checks(table)
+    bent = (1.5, 2.5, 3.5)
+    on_loads = {(a, b) for a in bent for b in (0.0, 1.0, 3.0)}
+    centres = {(a, b) for a in bent for b in (0.5, 2.0)}
+    assert points(found) == on_loads | centres
+    assert all(c.new_slew == c.point[0] for c in found)
+    # the load axis is straight, so no check adds a load, not even at a cell centre
+    assert all(c.new_load is None for c in found)
+    assert [c.ratio for c in found] == sorted((c.ratio for c in found), reverse=True)
+
+
+def test_centre_adds_each_axis_that_bends():
+    both = predicted_checks(grid_table((0.0, 1.0, 2.0), (0.0, 1.0, 2.0), lambda a, b: 0.01 * (a * a + b * b)))
+    centre = next(c for c in both if c.point == (0.5, 0.5))
+    assert (centre.new_slew, centre.new_load) == (0.5, 0.5)
+    one = predicted_checks(grid_table((0.0, 1.0, 2.0), (0.0, 1.0, 2.0), lambda a, b: 0.01 * (a * a + 0.1 * b * b)))
+    centre = next(c for c in one if c.point == (0.5, 0.5))
+    assert (centre.new_slew, centre.new_load) == (0.5, None)
+
+
+@pytest.mark.parametrize("level, allowed", [(1.0, 0.05), (0.01, 0.002)])
+@pytest.mark.parametrize("factor, selected", [(1.01, True), (0.99, False)])
+def test_share_threshold(level, allowed, factor, selected):
+    # f = level + a (x^2 - x) interpolates to level on [0, 1] and predicts a / 4 there
+    a = 4.0 * factor * 0.25 * allowed
+    table = grid_table((0.0, 1.0, 2.0), (0.0, 1.0), lambda x, _: level + a * (x * x - x))
+    found = {c.point: c for c in predicted_checks(table, share=0.25)}
+    assert ((0.5, 0.0) in found) is selected
+    assert ((0.5, 0.5) in found) is selected
+    if selected:
+        assert found[(0.5, 0.0)].predicted_ns == pytest.approx(a / 4.0)
+        assert found[(0.5, 0.0)].allowed_ns == pytest.approx(allowed)
+
+
+def test_kink_selects_its_cell_centre():
+    # a side state takes over as the slowest across the cell of 18.6-96.6 ps and 23.4-80.4 fF
+    slews = (0.0186, 0.0966, 0.252, 0.564)
+    loads = (0.0234, 0.0804, 0.194, 0.42)
+
+    def delay(s, l):
+        base = 0.02 + 0.3 * s + 1.5 * l
+        return max(base, base + 0.6 * (s - 0.0576) + 0.5 * (l - 0.0519))
+
+    table = grid_table(slews, loads, delay)
+    centre = (0.5 * (slews[0] + slews[1]), 0.5 * (loads[0] + loads[1]))
+    assert not within_bound(table.lookup(*centre), delay(*centre))
+    check = next(c for c in predicted_checks(table) if c.point == centre)
+    assert (check.new_slew, check.new_load) == centre
+
+
+def two_arc_tables():
+    index_1, index_2 = (0.0, 1.0, 2.0, 3.0), (0.0, 1.0, 2.0)
+    slew_bend = grid_table(index_1, index_2, lambda a, b: 1.0 + max(a - 1.0, 0.0) ** 2 + b)
+    load_bend = grid_table(index_1, index_2, lambda a, b: 1.0 + a + max(b - 1.0, 0.0) ** 2)
+    return {("rise", "delay"): slew_bend, ("rise", "transition"): load_bend}
+
+
+def test_shared_checks_merge_tables():
+    tables = two_arc_tables()
+    shared = shared_checks(tables)
+    separate = {key: points(predicted_checks(t)) for key, t in tables.items()}
+    assert len(shared) == len(points(shared)) == len(set.union(*separate.values()))
+    for entry in shared:
+        assert entry.tables == {key for key, found in separate.items() if entry.point in found}
+        slew, load = entry.point
+        assert entry.new_slew == (slew if slew % 1.0 else None)
+        assert entry.new_load == (load if load % 1.0 else None)
+    assert any(len(entry.tables) == 2 for entry in shared)
+    assert [c.ratio for c in shared] == sorted((c.ratio for c in shared), reverse=True)
+
+
+def test_shared_checks_ignore_table_order():
+    tables = two_arc_tables()
+    assert shared_checks(tables) == shared_checks(dict(reversed(tables.items())))
+
+
+def test_shared_checks_need_one_index():
+    tables = two_arc_tables()
+    tables["other"] = grid_table((0.0, 1.0, 2.5, 3.0), (0.0, 1.0, 2.0), lambda a, b: a + b)
+    with pytest.raises(TableError):
+        shared_checks(tables)
+
+
+@pytest.mark.parametrize("share", [-0.01, 1.01, math.nan])
+def test_share_out_of_range_raises(table, share):
+    with pytest.raises(TableError):
+        predicted_checks(table, share=share)
+    with pytest.raises(TableError):
+        shared_checks({"delay": table}, share=share)
+
+
+def test_bend_rule_selects_the_point_that_the_first_sweep_missed():
+    # Q_N rise of sg13g2_sdfbbp_1 at ss_1p08V_125C in its slowest side state, in ns, from ngspice
+    # runs with the 0.3 ns set-up gap of the first sweep; signoff missed at the cell centre
+    from ipora.table import shared_checks
+
+    table = Table((0.0186, 0.0966, 0.174), (0.039, 0.0648),
+                  [[0.58040, 0.69288], [0.53534, 0.64732], [0.56418, 0.67613]])
+    assert table.lookup(0.0576, 0.0519) == pytest.approx(0.614, abs=0.0005)
+    points = {check.point for check in shared_checks({"Q_N/cell_rise": table}, 0.25)}
+    assert (0.0576, 0.0519) in points
+    assert (0.0576, 0.039) in points and (0.0576, 0.0648) in points
+
+
+def test_shared_check_keeps_each_tables_own_axes():
+    from ipora.table import shared_checks
+
+    slews, loads = (0.0, 1.0, 2.0), (0.0, 1.0, 2.0)
+    load_only = grid_table(slews, loads, lambda a, b: 0.01 * b * b + 0.1)
+    both = grid_table(slews, loads, lambda a, b: 0.01 * (a * a + b * b) + 0.1)
+    for order in (("load_only", "both"), ("both", "load_only")):
+        tables = {name: {"load_only": load_only, "both": both}[name] for name in order}
+        centre = next(c for c in shared_checks(tables) if c.point == (0.5, 0.5))
+        assert centre.adds("load_only") == (None, 0.5)
+        assert centre.adds("both") == (0.5, 0.5)

@@ -22,6 +22,12 @@ READ = [
     "sta/reset_edges.v",
     "ipora/decks/arc.sp",
     "ipora/decks/pin_cap.sp",
+    "ipora/decks/driver_dc.sp",
+    "ipora/decks/driver_record.sp",
+    "ipora/decks/driver_reference.sp",
+    "ipora/decks/driver_playback.sp",
+    "tests/cases/nets.csv",
+    "tests/faults/sinks_swapped.patch",
 ]
 
 

@@ -11,6 +11,6 @@ ${sources}
 xdut ${nodes} ${cell}
 ${loads}
 
-.tran ${step} ${stop}
+.tran ${step} ${stop} 0 ${max_step}
 ${measures}
 .end

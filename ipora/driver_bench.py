@@ -1,0 +1,873 @@
+"""The bench of one driven output: its driver model, our transient solver and the moment engine,
+each against ngspice on the cell itself.
+
+At one corner we build the model of the output (its stage's current table, V(in) recorded on the
+clock arc at every slew of the delay index and four loads, and C_out and C_m fitted at the fastest
+slew and least load). The reference is ngspice on the cell from SIGNOFF_NETLIST with the models of
+SIGNOFF_HEADER, on test points that no recording used. The model is played back in ngspice on
+lumped loads and development nets, and the solver and the moment engine run on the sample nets,
+all held to 5 percent or 2 ps. A small fault bench runs the solver on two sample nets only.
+"""
+
+from __future__ import annotations
+
+import json
+import math
+import re
+import resource
+import time
+from bisect import bisect_right
+from collections.abc import Iterable, Mapping, Sequence
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import characterize, driver, liberty, moments, pending, playback, rc, spice, transient
+from .cases import read_manifest
+from .table import ARC_PCT, ARC_PS, Table
+
+RECORD_LOADS_PF = (0.001, 0.0234, 0.18, 1.5)
+OTHER_OUTPUTS_PF = 0.001
+# (slew ns, load pF), off both indexes of the recordings
+LUMPED_POINTS = ((0.0576, 0.040), (0.25, 0.15), (0.98, 0.7))
+NETS = ("lumped_00", "single_rc_00", "branching_tree_00", "resistive_line_00")
+NET_SLEW_NS = 0.0576
+SINK_CELL, SINK_PIN = "sg13g2_dfrbpq_1", "D"
+
+PLAYBACK_STEP_S = 1e-12
+PLAYBACK_TAIL_S = 1e-9
+# a net settles within this many times its total R by total C after the driver
+NET_SETTLE_RC = 5.0
+# time points of different recordings closer than this are one point of the common axis
+TIME_RESOLUTION_S = 1e-16
+
+FIGURES = ("delay_ratio", "slew_ratio", "delay_error_pct", "delay_error_ps", "slew_error_pct", "slew_error_ps",
+           "vin_shift_ps", "c_out_ff", "c_miller_ff", "fit_residual_pct")
+VIN_LOAD_RULE = "V(in) of a net is taken at the net's total capacitance, wire plus sink pins"
+ZERO_OHM_RULE = "a 0 ohm resistor merges its two nodes into one in both decks"
+
+
+class DriverBenchError(RuntimeError):
+    pass
+
+
+# the worst point
+
+def worst(entries: Iterable[tuple[object, float]]) -> tuple[object, float]:
+    """The key with the largest value; ties go to the entry given first."""
+    best = None
+    for key, value in entries:
+        if not math.isfinite(value):
+            raise DriverBenchError(f"{key} has no finite value: {value}")
+        if best is None or value > best[1]:
+            best = (key, value)
+    if best is None:
+        raise DriverBenchError("no point to choose the worst from")
+    return best
+
+
+def compare(reference_s: float, model_s: float, model: str = "playback") -> dict:
+    """Error of the model against the reference and the error allowed there, in ps."""
+    error = (model_s - reference_s) * 1e12
+    reference = reference_s * 1e12
+    allowed = max(ARC_PCT / 100.0 * abs(reference), ARC_PS)
+    return {"reference_ps": reference, f"{model}_ps": model_s * 1e12, "error_ps": error,
+            "error_pct": error / abs(reference) * 100 if reference else math.inf,
+            "allowed_ps": allowed, "ratio": abs(error) / allowed}
+
+
+def figures(rows: list[dict], shifts_ps: Mapping, fit: driver.CapacitanceFit) -> dict[str, float]:
+    """The printed figures: per quantity the worst ratio, percent and ps error over every row."""
+    found = {}
+    for quantity in ("delay", "slew"):
+        chosen = [row for row in rows if row["quantity"] == quantity]
+        found[f"{quantity}_ratio"] = worst((k, row["ratio"]) for k, row in enumerate(chosen))[1]
+        found[f"{quantity}_error_pct"] = worst((k, abs(row["error_pct"])) for k, row in enumerate(chosen))[1]
+        found[f"{quantity}_error_ps"] = worst((k, abs(row["error_ps"])) for k, row in enumerate(chosen))[1]
+    found["vin_shift_ps"] = worst((key, abs(value)) for key, value in shifts_ps.items())[1]
+    found["c_out_ff"] = fit.c_out * 1e15
+    found["c_miller_ff"] = fit.c_miller * 1e15
+    found["fit_residual_pct"] = fit.residual * 100
+    return {name: found[name] for name in FIGURES}
+
+
+# V(in) between recordings
+
+def bracket(grid: Sequence[float], x: float, what: str) -> tuple[int, float]:
+    """k and u with x = (1 - u) grid[k] + u grid[k + 1]; a value outside the grid fails."""
+    if len(grid) < 2:
+        raise DriverBenchError(f"the {what} has {len(grid)} recorded values, at least 2 are needed")
+    if not grid[0] <= x <= grid[-1]:
+        raise DriverBenchError(f"{what} {x:g} is outside the recorded {grid[0]:g} to {grid[-1]:g}")
+    k = min(bisect_right(grid, x) - 1, len(grid) - 2)
+    return k, (x - grid[k]) / (grid[k + 1] - grid[k])
+
+
+def common_axis(times: Iterable[np.ndarray]) -> np.ndarray:
+    """Every time point of the waveforms, with points closer than the resolution taken once."""
+    merged = np.unique(np.concatenate(list(times)))
+    keep = [0]
+    for k in range(1, len(merged)):
+        if merged[k] - merged[keep[-1]] > TIME_RESOLUTION_S:
+            keep.append(k)
+    return merged[keep]
+
+
+def weighted_recordings(recs: Mapping[tuple[str, float, float], driver.Recording], edge: str, slew_ns: float,
+                        load_pf: float) -> list[tuple[driver.Recording, float]]:
+    """The nearest recordings of one output edge with their bilinear weights in slew and load."""
+    slews = sorted({s for e, s, _ in recs if e == edge})
+    loads = sorted({l for e, _, l in recs if e == edge})
+    missing = [(s, l) for s in slews for l in loads if (edge, s, l) not in recs]
+    if missing:
+        raise DriverBenchError(f"the {edge} edge has no recording at {missing[0][0]:g} ns and {missing[0][1]:g} pF")
+    i, u = bracket(slews, slew_ns, "slew (ns)")
+    j, w = bracket(loads, load_pf, "load (pF)")
+    return [(recs[(edge, slews[i + a], loads[j + b])], weight)
+            for a, b, weight in ((0, 0, (1 - u) * (1 - w)), (0, 1, (1 - u) * w), (1, 0, u * (1 - w)), (1, 1, u * w))
+            if weight > 0]
+
+
+def interpolate_vin(recs: Mapping[tuple[str, float, float], driver.Recording], edge: str, slew_ns: float,
+                    load_pf: float) -> tuple[np.ndarray, np.ndarray]:
+    """V(in) of one output edge, bilinear in slew and load between the nearest recordings.
+
+    Times run from the clock's 50 percent point. A recording holds its first and last value
+    outside its own span, where it had settled.
+    """
+    weighted = weighted_recordings(recs, edge, slew_ns, load_pf)
+    # the shapes are averaged about their own 50 percent points and placed at the weighted 50
+    # percent time, since averaging two edges some ps apart on one time axis leaves a shelf at
+    # VDD/2 that made the playback late by about 6 ps at 57.6 ps of slew
+    halves = [half_time(rec) for rec, _ in weighted]
+    axis = common_axis(rec.t - half for (rec, _), half in zip(weighted, halves))
+    volts = sum(weight * np.interp(axis, rec.t - half, rec.v_in) for (rec, weight), half in zip(weighted, halves))
+    return axis + sum(weight * half for (_, weight), half in zip(weighted, halves)), volts
+
+
+def half_time(rec: driver.Recording) -> float:
+    """When V(in) of a recording passes VDD/2; it moves against the output."""
+    found = driver.crossing(rec.t, rec.v_in, 0.5 * rec.vdd, rec.edge == "fall")
+    if found is None:
+        raise DriverBenchError(f"{rec.folder}: V(in) of the {rec.edge} edge never passes VDD/2")
+    return found
+
+
+# loads
+
+@dataclass(frozen=True)
+class Point:
+    """A test point: the clock slew, and a lumped load or a net; V(in) is taken at vin_load_pf."""
+
+    name: str
+    slew_ns: float
+    vin_load_pf: float
+    tree: rc.RCTree | None = None
+
+    def load(self, root: str, sink_cap_ff: float, prefix: str) -> tuple[str, dict[str, str]]:
+        if self.tree is None:
+            return f"c{prefix}load {root} 0 {self.vin_load_pf * 1e-12!r}", {}
+        return net_lines(self.tree, root, sink_cap_ff, prefix)
+
+    @property
+    def settle_s(self) -> float:
+        """Time after the driver for the far end of the load to settle."""
+        if self.tree is None:
+            return 0.0
+        return NET_SETTLE_RC * self.tree.total_res_ohm * self.vin_load_pf * 1e-12
+
+
+def net_lines(tree: rc.RCTree, root: str, sink_cap_ff: float, prefix: str = "w") -> tuple[str, dict[str, str]]:
+    """The tree as SPICE resistors and capacitors with its driver on node root, one capacitor of
+    sink_cap_ff at each sink, and the node of each sink.
+
+    A resistor of 0 ohm merges its two nodes, since ngspice would quietly raise it to 1e-12 ohm.
+    """
+    group = list(range(len(tree.nodes)))
+    for k in range(1, len(tree.nodes)):
+        if tree.r_ohm[k] == 0:
+            group[k] = group[tree.parent[k]]
+
+    def node(k):
+        return root if group[k] == 0 else f"{prefix}{group[k]}"
+
+    lines = []
+    for k in range(1, len(tree.nodes)):
+        if tree.r_ohm[k] > 0:
+            lines.append(f"r{prefix}{k} {node(tree.parent[k])} {node(k)} {tree.r_ohm[k]!r}")
+    wire = {}
+    for k, c in enumerate(tree.c_ff):
+        wire[group[k]] = wire.get(group[k], 0.0) + c
+    lines += [f"c{prefix}{g} {node(g)} 0 {c * 1e-15!r}" for g, c in wire.items() if c > 0]
+    sinks = {}
+    for n, (pin, k) in enumerate(tree.sinks.items(), 1):
+        lines.append(f"c{prefix}sink{n} {node(k)} 0 {sink_cap_ff * 1e-15!r}")
+        sinks[pin] = node(k)
+    return "\n".join(lines), sinks
+
+
+def net_points(cases_dir: Path, names: Iterable[str], slew_ns: float, sink_cap_ff: float,
+               use: str = "development") -> list[Point]:
+    """Nets of tests/cases of one use, each with its V(in) load at its total capacitance."""
+    rows = {row["name"]: row for row in read_manifest(Path(cases_dir) / "nets.csv")}
+    points = []
+    for name in names:
+        if name not in rows:
+            raise DriverBenchError(f"net {name} is not in {cases_dir}/nets.csv")
+        if rows[name]["use"] != use:
+            raise DriverBenchError(f"net {name} is for use {rows[name]['use']}, not {use}")
+        trees = rc.read_spef(Path(cases_dir) / rows[name]["file"])
+        if len(trees) != 1:
+            raise DriverBenchError(f"{rows[name]['file']} holds {len(trees)} nets, not one")
+        tree = trees[0]
+        total_pf = (tree.total_cap_ff + len(tree.sinks) * sink_cap_ff) * 1e-3
+        points.append(Point(name, slew_ns, total_pf, tree))
+    return points
+
+
+def lumped_points(pairs: Iterable[tuple[float, float]]) -> list[Point]:
+    return [Point(f"lumped_s{slew * 1e3:g}ps_l{load * 1e3:g}fF", slew, load) for slew, load in pairs]
+
+
+def sink_capacitance_ff(lib_path: Path) -> float:
+    """The D pin capacitance of the sink cell in a written Liberty, in fF."""
+    library = liberty.read_library(lib_path)
+    unit = library.complex.get("capacitive_load_unit")
+    scale = {"pf": 1e3, "ff": 1.0}
+    if not unit or len(unit[0]) != 2 or unit[0][1].lower() not in scale:
+        raise DriverBenchError(f"{lib_path}: capacitive_load_unit {unit} is not in pf or ff")
+    try:
+        pin = library.one("cell", SINK_CELL).one("pin", SINK_PIN)
+        value = float(pin.attributes["capacitance"]) * float(unit[0][0]) * scale[unit[0][1].lower()]
+    except liberty.LibertyError as error:
+        raise DriverBenchError(f"{lib_path}: {error}") from None
+    except (KeyError, ValueError):
+        raise DriverBenchError(f"{lib_path}: pin {SINK_PIN} of {SINK_CELL} has no capacitance") from None
+    if not value > 0:
+        raise DriverBenchError(f"{lib_path}: pin {SINK_PIN} of {SINK_CELL} has capacitance {value}")
+    return value
+
+
+# the model
+
+@dataclass
+class Model:
+    stage: driver.Stage
+    table: Table
+    recordings: dict
+    fit: driver.CapacitanceFit
+    shifts_ps: dict
+
+
+def build_model(bench: characterize.Bench, pin: str, slews: Sequence[float] | None = None,
+                loads: Sequence[float] = RECORD_LOADS_PF) -> Model:
+    """Table, recordings in one batch with the other outputs at 1 fF, and the joint fit of the
+    two edges at the fastest slew and least load."""
+    slews = tuple(bench.header.delay_index_1 if slews is None else slews)
+    stage = driver.cut_stage(bench.paths.spice, bench.cell.name, pin)
+    table = driver.dc_table(stage, bench.corner, bench.run_root, bench.paths)
+    recs = driver.recordings(bench, stage, slews, loads, others_pf=OTHER_OUTPUTS_PF)
+    fastest, least = min(slews), min(loads)
+    fit = driver.fit_capacitances(table, [recs[(edge, fastest, least)] for edge in playback.EDGES])
+    return Model(stage, table, recs, fit, driver.vin_shift_ps(recs))
+
+
+# the reference: the transistor-level cell
+
+REFERENCE_LEVELS = {"t10": 0.1, "t20": 0.2, "t50": 0.5, "t80": 0.8, "t90": 0.9}
+
+
+@dataclass(frozen=True)
+class Crossings:
+    """Times in seconds from the clock's 50 percent point at which a node passes 10, 20, 50, 80
+    and 90 percent of VDD."""
+
+    t10: float
+    t20: float
+    t50: float
+    t80: float
+    t90: float
+
+    @property
+    def slew(self) -> float:
+        return abs(self.t90 - self.t10)
+
+    @property
+    def slew_20_80(self) -> float:
+        return abs(self.t80 - self.t20)
+
+
+@dataclass
+class Reference:
+    """A reference run, its (tag, output edge) pairs, its probes and each edge's Liberty table keys."""
+
+    job: spice.Job
+    edges: list[tuple[str, str]]
+    probes: dict[str, str]
+    tables: dict[str, tuple[tuple, tuple]]
+
+
+def netlist_ports(path: Path, cell: str) -> list[str]:
+    """The ports of the cell's .subckt line in a netlist, continuation lines included."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (FileNotFoundError, OSError, UnicodeDecodeError) as error:
+        raise DriverBenchError(f"cannot read the netlist {path} ({error})") from None
+    for k, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+            ports = words[2:]
+            for more in lines[k + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            return [port for port in ports if "=" not in port]
+    raise DriverBenchError(f"{path} holds no .subckt {cell}")
+
+
+def reference_job(bench: characterize.Bench, stage: driver.Stage, point: Point, header: Path, netlist: Path,
+                  ports: Sequence[str], sink_cap_ff: float) -> Reference:
+    """The cell on its clock arc at the point's slew, into the point's load with the other outputs at 1 fF."""
+    arc = driver.clock_arc(bench.cell)
+    waves, timed, stop = bench.timeline(arc.sequence(arc.states[0]), point.slew_ns, point.vin_load_pf,
+                                        point.settle_s)
+    root = stage.pin.lower()
+    load, sinks = point.load(root, sink_cap_ff, "w")
+    others = [f"cload_{out.lower()} {out.lower()} 0 {OTHER_OUTPUTS_PF * 1e-12:.6e}"
+              for out in bench.cell.outputs if out != stage.pin]
+    probes = {"pin": root} | sinks
+
+    half = 0.5 * bench.vdd
+    measures, edges, tables = {}, [], {}
+    for step, t in timed:
+        if not step.measured:
+            continue
+        tag = f"e{len(edges) + 1}"
+        measured = [m for m in step.measured if m.out == stage.pin]
+        if len(measured) != 1:
+            raise DriverBenchError(f"{bench.cell.name}: arc {arc.name} does not move {stage.pin} on edge {tag}")
+        edge = "rise" if measured[0].rise else "fall"
+        tables[edge] = characterize.table_keys(measured[0])
+        clock_edge = "rise" if step.level == 1 else "fall"
+        measures[f"{tag}_clock"] = (f".meas tran {tag}_clock when v({step.pin.lower()})={half:.9g} "
+                                    f"td={t:.6e} {clock_edge}=1")
+        for k, node in enumerate(probes.values()):
+            measures[f"{tag}_start{k}"] = f".meas tran {tag}_start{k} find v({node}) at={t:.6e}"
+            for level, share in REFERENCE_LEVELS.items():
+                name = f"{tag}_{level}_{k}"
+                measures[name] = f".meas tran {name} when v({node})={share * bench.vdd:.9g} td={t:.6e} {edge}=1"
+        edges.append((tag, edge))
+    if sorted(edge for _, edge in edges) != sorted(playback.EDGES):
+        raise DriverBenchError(f"{bench.cell.name}: arc {arc.name} moves {stage.pin} {[e for _, e in edges]}, "
+                               f"not once each way")
+
+    for path in (header, netlist):
+        if any(c.isspace() for c in str(path)):
+            raise DriverBenchError(f"ngspice cannot .include {path}, its path holds a space")
+    extra = {"header": str(header), "netlist": str(netlist), "ports": " ".join(port.lower() for port in ports)}
+    job = bench.job(f"driver_reference_{stage.pin}/{point.name}", waves, [], point.vin_load_pf, stop,
+                    template="driver_reference.sp", extra=extra, measures=measures,
+                    load_lines="\n".join(others + [load]))
+    return Reference(job, edges, probes, tables)
+
+
+def reference_edges(reference: Reference, values: dict, vdd: float) -> dict[str, dict[str, Crossings]]:
+    """Per output edge and probe, the crossing times from the clock's 50 percent point."""
+    found = {}
+    for tag, edge in reference.edges:
+        clock = values[f"{tag}_clock"]
+        rail = 0.0 if edge == "rise" else vdd
+        found[edge] = {}
+        for k, probe in enumerate(reference.probes):
+            start = values[f"{tag}_start{k}"]
+            if abs(start - rail) > characterize.SETTLED_FRACTION * vdd:
+                raise spice.SpiceError(f"{reference.job.folder}: {probe} is at {start:.4g} V, not settled at "
+                                       f"{rail:g} V when the {edge} edge starts")
+            found[edge][probe] = Crossings(**{level: values[f"{tag}_{level}_{k}"] - clock
+                                              for level in REFERENCE_LEVELS})
+    return found
+
+
+# the playback
+
+def play(folder: Path, model: Model, point: Point, edge: str, vdd: float,
+         sink_cap_ff: float) -> dict[str, playback.Edge]:
+    """The model into the point's load, with times from the clock's 50 percent point."""
+    axis, volts = interpolate_vin(model.recordings, edge, point.slew_ns, point.vin_load_pf)
+    # a PWL source starts at time zero
+    shift = -axis[0]
+    times = axis + shift
+    load, sinks = point.load(playback.OUT, sink_cap_ff, "w")
+    # At DC only the table source holds the output, and without a starting point the operating
+    # point of a rising edge met a singular matrix there; the nodeset starts the output at its rail.
+    start_rail = 0.0 if edge == "rise" else vdd
+    load += f"\n.nodeset v({playback.OUT})={start_rail:.9g}"
+    stop = times[-1] + PLAYBACK_TAIL_S + point.settle_s
+    result = playback.run_playback(folder, table=model.table, times=times, volts=volts, c_out=model.fit.c_out,
+                                   c_miller=model.fit.c_miller, load=load, sinks=sinks, vdd=vdd, edge=edge,
+                                   start=0.0, stop=stop, max_step=PLAYBACK_STEP_S,
+                                   title=f"{model.stage.name} playback {point.name} {edge}")
+    edges = {"pin": result.pin} | result.sinks
+    return {probe: playback.Edge(e.t10 - shift, e.t50 - shift, e.t90 - shift) for probe, e in edges.items()}
+
+
+def _cpu_s() -> float:
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.process_time() + children.ru_utime + children.ru_stime
+
+
+def checked_ports(bench: characterize.Bench, netlist: Path) -> list[str]:
+    """The ports of the cell in the netlist, which must be those of the kit's CDL."""
+    ports = netlist_ports(netlist, bench.cell.name)
+    cdl_ports = [pin for pin, _ in bench.cell.ports]
+    if sorted(p.lower() for p in ports) != sorted(p.lower() for p in cdl_ports):
+        raise DriverBenchError(f"{netlist}: .subckt {bench.cell.name} has ports {' '.join(ports)}, "
+                               f"the kit's CDL {' '.join(cdl_ports)}")
+    return ports
+
+
+def check_points(bench: characterize.Bench, model: Model, points: Sequence[Point], header: Path, netlist: Path,
+                 sink_cap_ff: float) -> tuple[list[dict], int]:
+    """Reference and playback at every point and edge, compared at every node; returns the rows and the runs."""
+    ports = checked_ports(bench, netlist)
+    references = [reference_job(bench, model.stage, point, header, netlist, ports, sink_cap_ff) for point in points]
+    results = bench.run([reference.job for reference in references], 2)
+    measured = [reference_edges(reference, values, bench.vdd) for reference, values in zip(references, results)]
+
+    root = bench.run_root / bench.corner.name / bench.cell.name / f"driver_playback_{model.stage.pin}"
+    tasks = [(n, edge) for n in range(len(points)) for edge in playback.EDGES]
+    with ThreadPoolExecutor(max_workers=spice.workers()) as pool:
+        futures = [pool.submit(play, root / points[n].name / edge, model, points[n], edge, bench.vdd, sink_cap_ff)
+                   for n, edge in tasks]
+        played = [future.result() for future in futures]
+
+    rows = []
+    for (n, edge), model_edges in zip(tasks, played):
+        point = points[n]
+        for probe, ref in measured[n][edge].items():
+            for quantity, ref_s, model_s in (("delay", ref.t50, model_edges[probe].t50),
+                                             ("slew", ref.slew, model_edges[probe].slew)):
+                rows.append({"point": point.name, "slew_ns": point.slew_ns, "vin_load_pf": point.vin_load_pf,
+                             "edge": edge, "node": probe, "quantity": quantity} | compare(ref_s, model_s))
+    return rows, len(references) + len(tasks)
+
+
+# the net study: the solver and the moment engine against the same references
+
+SOLVER_STEP_S = 0.5e-12
+# the far sink settles within this many of its Elmore delays after the driver pin into the lumped total
+SOLVER_SETTLE_ELMORE = 5.0
+SOLVER_TAIL_S = 0.1e-9
+FULL_SAMPLE_CORNER = "tt_1p20V_25C"
+SUBSET_SIZE = 8
+SUBSET_RULE = (f"every sample net at {FULL_SAMPLE_CORNER}; at the other corners the first sample net of each "
+               f"family in manifest order, then the sample nets with the most sinks, ties in manifest order, "
+               f"{SUBSET_SIZE} nets in all")
+FAULT_NETS = ("resistive_line_01", "branching_tree_02")
+VIN_CORNER_RULE = ("V(in) is a node inside the cell and smooth where it was recorded, so its only breakpoints "
+                   "are where the recordings begin and end")
+# below this reference the 2 ps part of the bound governs, and a percent error says little
+PERCENT_FROM_PS = ARC_PS / (ARC_PCT / 100.0)
+
+SOLVER_QUANTITIES = ("delay", "net_delay", "slew")
+SOLVER_FIGURES = (tuple(f"solver_{quantity}_ratio" for quantity in SOLVER_QUANTITIES)
+                  + tuple(f"solver_{quantity}_error_{unit}" for quantity in SOLVER_QUANTITIES for unit in ("pct", "ps")))
+MOMENT_FIGURES = ("moment_delay_error_pct_worst", "moment_delay_error_pct_median", "moment_slew_error_pct_worst",
+                  "moment_slew_error_pct_median")
+BENCH_FIGURES = FIGURES + SOLVER_FIGURES + MOMENT_FIGURES + ("runs",)
+FAULT_FIGURES = SOLVER_FIGURES + ("runs",)
+# the fault bench's ngspice runs: the current table, one pilot per arc of sg13g2_dfrbpq_1 (2),
+# V(in) at 2 slews by 3 loads, and one reference per fault net (2)
+FAULT_RUNS_BUDGET = 1 + 2 + 2 * 3 + len(FAULT_NETS)
+
+
+def runs_budget(arcs_in_cell: int, slews: int, sample_nets_most: int) -> int:
+    """The ngspice runs that a driver bench needs at the corner with the most sample nets: the
+    current table, one settling pilot per arc, V(in) at every slew and recorded load, a reference
+    and a playback of each edge at every check point, and a reference per sample net."""
+    for name, value in (("arcs", arcs_in_cell), ("slews", slews), ("sample nets", sample_nets_most)):
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise DriverBenchError(f"a run budget needs a whole number of {name} of at least 1, not {value!r}")
+    points = len(LUMPED_POINTS) + len(NETS)
+    return 1 + arcs_in_cell + slews * len(RECORD_LOADS_PF) + points * (1 + len(playback.EDGES)) + sample_nets_most
+
+
+def sample_subset(rows: Sequence[Mapping], size: int = SUBSET_SIZE) -> list[str]:
+    """The first net of each family in the order given, then the nets with the most sinks, ties in
+    the order given; the names come back in the order given."""
+    firsts = {}
+    for row in rows:
+        firsts.setdefault(row["family"], row["name"])
+    chosen = set(firsts.values())
+    if len(chosen) > size:
+        raise DriverBenchError(f"{len(chosen)} families do not fit in a subset of {size} nets")
+    rest = sorted((row for row in rows if row["name"] not in chosen), key=lambda row: -int(row["sinks"]))
+    chosen |= {row["name"] for row in rest[:size - len(chosen)]}
+    return [row["name"] for row in rows if row["name"] in chosen]
+
+
+def sample_nets(cases_dir: Path, corner_name: str) -> list[str]:
+    """The sample nets that the bench runs at a corner."""
+    rows = [row for row in read_manifest(Path(cases_dir) / "nets.csv") if row["use"] == "sample"]
+    if not rows:
+        raise DriverBenchError(f"{cases_dir}/nets.csv holds no sample net")
+    if corner_name == FULL_SAMPLE_CORNER:
+        return [row["name"] for row in rows]
+    return sample_subset(rows)
+
+
+def needed_recordings(slew_index: Sequence[float], points: Iterable[tuple[float, float]]) -> tuple[tuple, tuple]:
+    """The slews of the delay index and the loads of RECORD_LOADS_PF between which V(in) is
+    interpolated at each (slew ns, load pF), with the least of each for the capacitance fit."""
+    def needed(grid, values, what):
+        grid = sorted(grid)
+        chosen = {grid[0]}
+        for x in values:
+            k, _ = bracket(grid, x, what)
+            chosen |= {grid[k], grid[k + 1]}
+        return tuple(sorted(chosen))
+
+    points = list(points)
+    return (needed(slew_index, [slew for slew, _ in points], "slew (ns)"),
+            needed(RECORD_LOADS_PF, [load for _, load in points], "load (pF)"))
+
+
+def solved_crossings(t: np.ndarray, v: np.ndarray, vdd: float, rising: bool) -> Crossings:
+    return Crossings(**{level: transient.crossing(t, v, share * vdd, rising) for level, share in REFERENCE_LEVELS.items()})
+
+
+def solve_net(model: Model, tree: rc.RCTree, slew_ns: float, sink_cap_ff: float, vdd: float,
+              step: float = SOLVER_STEP_S) -> dict[str, dict[str, Crossings]]:
+    """Per output edge, the crossings at the driver pin ("pin") and at each sink from our solver,
+    with V(in) interpolated at the net's total capacitance and times from the clock's 50 percent point."""
+    pins = {pin: sink_cap_ff for pin in tree.sinks}
+    net = transient.network(tree, pins)
+    load_pf = (tree.total_cap_ff + sink_cap_ff * len(tree.sinks)) * 1e-3
+    elmore_s = max(m.m1_fs for m in moments.sink_moments(tree, pins).values()) * 1e-15
+    found = {}
+    for edge in playback.EDGES:
+        axis, volts = interpolate_vin(model.recordings, edge, slew_ns, load_pf)
+        stage = transient.TableDriver(model.table, axis, volts, model.fit.c_out, model.fit.c_miller,
+                                      breakpoints=(axis[0], axis[-1]))
+        # each recording ends where V(out) into its own lumped load has settled, so their weighted
+        # end is where the driver pin settles into a lumped load of the net's total capacitance
+        settled = sum(weight * rec.t[-1] for rec, weight in weighted_recordings(model.recordings, edge, slew_ns,
+                                                                                 load_pf))
+        stop = settled + SOLVER_SETTLE_ELMORE * elmore_s + SOLVER_TAIL_S
+        response = transient.simulate(net, stage, step, stop, start=axis[0])
+        waves = {"pin": response.pin} | response.sinks
+        try:
+            found[edge] = {probe: solved_crossings(response.t, wave, vdd, edge == "rise")
+                           for probe, wave in waves.items()}
+        except transient.TransientError as error:
+            raise DriverBenchError(f"net {tree.name}, {edge} edge: {error}") from None
+    return found
+
+
+def sink_marks(net_delays: Mapping[str, Mapping[str, float]]) -> dict[str, str]:
+    """Per sink, the edges on which it is the slowest and the fastest sink by net delay; ties go to
+    the sink listed first."""
+    marks = {}
+    for edge, delays in net_delays.items():
+        fastest, slowest = moments.near_and_far(delays)
+        marks.setdefault(slowest, []).append(f"slowest {edge}")
+        marks.setdefault(fastest, []).append(f"fastest {edge}")
+    return {sink: ", ".join(words) for sink, words in marks.items()}
+
+
+def solution_lines(solved: Mapping[str, Mapping[str, Crossings]]) -> list[str]:
+    """One row per sink: total delay, net delay, 10 to 90 and 20 to 80 percent slew of each edge, in ps."""
+    sinks = [probe for probe in solved[playback.EDGES[0]] if probe != "pin"]
+    net_delays = {edge: {sink: solved[edge][sink].t50 - solved[edge]["pin"].t50 for sink in sinks}
+                  for edge in playback.EDGES}
+    marks = sink_marks(net_delays)
+    width = max(len("sink"), *(len(sink) for sink in sinks))
+    columns = [f"{edge}_{name}" for edge in playback.EDGES
+               for name in ("delay_ps", "net_ps", "slew_10_90_ps", "slew_20_80_ps")]
+    lines = [" ".join([f"{'sink':<{width}}", *(f"{column:>18}" for column in columns), " mark"])]
+    for sink in sinks:
+        values = []
+        for edge in playback.EDGES:
+            found = solved[edge][sink]
+            values += [found.t50, net_delays[edge][sink], found.slew, found.slew_20_80]
+        lines.append(" ".join([f"{sink:<{width}}", *(f"{value * 1e12:>18.2f}" for value in values),
+                               f" {marks.get(sink, '')}"]).rstrip())
+    return lines
+
+
+def solver_rows(net: str, reference: Mapping[str, Mapping[str, Crossings]],
+                solved: Mapping[str, Mapping[str, Crossings]]) -> list[dict]:
+    """Per edge and sink: total delay, net delay from the driver pin, 10 to 90 and 20 to 80 percent slew."""
+    rows = []
+    for edge in playback.EDGES:
+        if set(reference[edge]) != set(solved[edge]):
+            raise DriverBenchError(f"net {net}, {edge} edge: the reference probes {sorted(reference[edge])} "
+                                   f"and the solver's {sorted(solved[edge])} differ")
+        ref_pin, our_pin = reference[edge]["pin"], solved[edge]["pin"]
+        for sink, ref in reference[edge].items():
+            if sink == "pin":
+                continue
+            our = solved[edge][sink]
+            for quantity, ref_s, our_s in (("delay", ref.t50, our.t50),
+                                           ("net_delay", ref.t50 - ref_pin.t50, our.t50 - our_pin.t50),
+                                           ("slew", ref.slew, our.slew),
+                                           ("slew_20_80", ref.slew_20_80, our.slew_20_80)):
+                rows.append({"net": net, "edge": edge, "sink": sink, "quantity": quantity}
+                            | compare(ref_s, our_s, "solver"))
+    return rows
+
+
+def solver_figures(rows: list[dict]) -> dict[str, float]:
+    """Per quantity the worst ratio and ps error over every row, and the worst percent error over
+    the rows whose reference is long enough for the 5 percent part of the bound to govern."""
+    found = {}
+    for quantity in SOLVER_QUANTITIES:
+        chosen = [row for row in rows if row["quantity"] == quantity]
+        found[f"solver_{quantity}_ratio"] = worst((k, row["ratio"]) for k, row in enumerate(chosen))[1]
+        found[f"solver_{quantity}_error_ps"] = worst((k, abs(row["error_ps"])) for k, row in enumerate(chosen))[1]
+        long_enough = [row for row in chosen if abs(row["reference_ps"]) >= PERCENT_FROM_PS]
+        if not long_enough:
+            raise DriverBenchError(f"no {quantity} reference reaches {PERCENT_FROM_PS:g} ps, so its percent error "
+                                   f"has no point")
+        found[f"solver_{quantity}_error_pct"] = worst((k, abs(row["error_pct"]))
+                                                      for k, row in enumerate(long_enough))[1]
+    return {name: found[name] for name in SOLVER_FIGURES}
+
+
+def moment_rows(point: Point, reference: Mapping[str, Mapping[str, Crossings]], tables: Mapping[tuple, Table],
+                keys: Mapping[str, tuple[tuple, tuple]], sink_cap_ff: float) -> list[dict]:
+    """Per edge and sink: the Liberty delay at the net's total capacitance plus the Elmore delay, and
+    the root sum of squares of the Liberty transition and the 20 to 80 percent step slew."""
+    pins = {pin: sink_cap_ff for pin in point.tree.sinks}
+    found = moments.sink_moments(point.tree, pins)
+    rows = []
+    for edge in playback.EDGES:
+        delay_key, transition_key = keys[edge]
+        missing = [key for key in keys[edge] if key not in tables]
+        if missing:
+            raise DriverBenchError(f"the Liberty has no table {'/'.join(missing[0])}")
+        cell_s = tables[delay_key].lookup(point.slew_ns, point.vin_load_pf) * 1e-9
+        transition_s = tables[transition_key].lookup(point.slew_ns, point.vin_load_pf) * 1e-9
+        for sink, m in found.items():
+            ref = reference[edge][sink]
+            delay_s = cell_s + m.m1_fs * 1e-15
+            slew_s = math.hypot(transition_s, m.step_slew_fs(0.2, 0.8) * 1e-15)
+            for quantity, ref_s, our_s in (("delay", ref.t50, delay_s), ("slew_20_80", ref.slew_20_80, slew_s)):
+                rows.append({"net": point.name, "edge": edge, "sink": sink, "quantity": quantity}
+                            | compare(ref_s, our_s, "moment"))
+    return rows
+
+
+def moment_figures(rows: list[dict]) -> dict[str, float]:
+    """Worst and median magnitude of the percent error of delay and 20 to 80 percent slew."""
+    found = {}
+    for quantity, name in (("delay", "delay"), ("slew_20_80", "slew")):
+        errors = [abs(row["error_pct"]) for row in rows if row["quantity"] == quantity]
+        if not errors:
+            raise DriverBenchError(f"the moment engine has no {quantity} row")
+        found[f"moment_{name}_error_pct_worst"] = worst(enumerate(errors))[1]
+        found[f"moment_{name}_error_pct_median"] = float(np.median(errors))
+    return {name: found[name] for name in MOMENT_FIGURES}
+
+
+def net_study(bench: characterize.Bench, model: Model, points: Sequence[Point], header: Path, netlist: Path,
+              sink_cap_ff: float, tables: Mapping[tuple, Table] | None = None) -> dict:
+    """One reference run per net for both edges, the solver on each edge, and with the cell's Liberty
+    tables the moment engine; the rows and the CPU seconds of each."""
+    ports = checked_ports(bench, netlist)
+    references = [reference_job(bench, model.stage, point, header, netlist, ports, sink_cap_ff) for point in points]
+    cpu_before = bench.counts["cpu_s"]
+    results = bench.run([reference.job for reference in references], 2)
+    reference_cpu_s = bench.counts["cpu_s"] - cpu_before
+
+    rows, moments_found, solver_cpu_s = [], [], {}
+    for point, reference, values in zip(points, references, results):
+        measured = reference_edges(reference, values, bench.vdd)
+        started = time.process_time()
+        solved = solve_net(model, point.tree, point.slew_ns, sink_cap_ff, bench.vdd)
+        solver_cpu_s[point.name] = time.process_time() - started
+        rows += solver_rows(point.name, measured, solved)
+        if tables is not None:
+            moments_found += moment_rows(point, measured, tables, reference.tables, sink_cap_ff)
+    return {"nets": [point.name for point in points], "rows": rows, "moment_rows": moments_found,
+            "reference_runs": len(references), "reference_cpu_s": reference_cpu_s,
+            "reference_cpu_s_per_net": reference_cpu_s / len(points), "solver_cpu_s": solver_cpu_s,
+            "solver_cpu_s_per_net": sum(solver_cpu_s.values()) / len(points)}
+
+
+def run_bench(bench: characterize.Bench, pin: str, header: Path, netlist: Path, lib_path: Path,
+              cases_dir: Path) -> dict:
+    """The whole bench for one output at the bench's corner: the report with its figures."""
+    cpu_started, wall_started = _cpu_s(), time.time()
+    sink_cap_ff = sink_capacitance_ff(lib_path)
+    points = lumped_points(LUMPED_POINTS) + net_points(cases_dir, NETS, NET_SLEW_NS, sink_cap_ff)
+    sample = net_points(cases_dir, sample_nets(cases_dir, bench.corner.name), NET_SLEW_NS, sink_cap_ff, "sample")
+    try:
+        tables = liberty.read_tables(lib_path)[bench.cell.name]
+    except KeyError:
+        raise DriverBenchError(f"{lib_path} holds no cell {bench.cell.name}") from None
+
+    settle = characterize.size_settle(bench)
+    model = build_model(bench, pin)
+    rows, checks = check_points(bench, model, points, header, netlist, sink_cap_ff)
+    study = net_study(bench, model, sample, header, netlist, sink_cap_ff, tables)
+    found = (figures(rows, model.shifts_ps, model.fit) | solver_figures(study["rows"])
+             | moment_figures(study["moment_rows"]))
+
+    runs = bench.counts["runs"] + 1 + len(points) * len(playback.EDGES)
+    found["runs"] = runs
+    return {
+        "cell": bench.cell.name, "pin": pin, "corner": bench.corner.name,
+        "header": str(header), "netlist": str(netlist), "liberty": str(lib_path),
+        "sink_pin": f"{SINK_CELL}/{SINK_PIN}", "sink_pin_capacitance_ff": sink_cap_ff,
+        "vin_load": VIN_LOAD_RULE, "zero_ohm": ZERO_OHM_RULE, "other_outputs_pf": OTHER_OUTPUTS_PF,
+        "recorded_slews_ns": list(bench.header.delay_index_1), "recorded_loads_pf": list(RECORD_LOADS_PF),
+        "step_control": {"options": bench.options, "max_step_ps": bench.step_ps}, "settle": settle,
+        "model": {"stage_input": model.stage.input, "c_out_ff": model.fit.c_out * 1e15,
+                  "c_miller_ff": model.fit.c_miller * 1e15, "fit_residual": model.fit.residual,
+                  "fit_samples": model.fit.samples, "fit_held_at_zero": list(model.fit.held_at_zero),
+                  "fit_residual_rise": model.fit.residual_rise,
+                  "vin_shift_ps": {f"{edge} {slew * 1e3:g}ps": shift
+                                   for (edge, slew), shift in model.shifts_ps.items()}},
+        "points": [{"name": p.name, "slew_ns": p.slew_ns, "vin_load_pf": p.vin_load_pf,
+                    "net": None if p.tree is None else p.tree.name} for p in points],
+        "rows": rows, "net_study": study_report(study, sample), "figures": found,
+        "runs": runs, "transient_runs": bench.counts["runs"], "playback_and_reference_runs": checks,
+        "cpu_s": _cpu_s() - cpu_started, "wall_s": time.time() - wall_started,
+    }
+
+
+def study_report(study: dict, points: Sequence[Point]) -> dict:
+    return {"subset_rule": SUBSET_RULE, "vin_breakpoints": VIN_CORNER_RULE, "solver_step_ps": SOLVER_STEP_S * 1e12,
+            "slew_ns": NET_SLEW_NS, "vin_load_pf": {point.name: point.vin_load_pf for point in points}} | study
+
+
+def run_fault_bench(bench: characterize.Bench, pin: str, header: Path, netlist: Path, lib_path: Path,
+                    cases_dir: Path) -> dict:
+    """The solver alone on the fault nets, with V(in) recorded only where they need it."""
+    cpu_started, wall_started = _cpu_s(), time.time()
+    sink_cap_ff = sink_capacitance_ff(lib_path)
+    points = net_points(cases_dir, FAULT_NETS, NET_SLEW_NS, sink_cap_ff, "sample")
+    settle = characterize.size_settle(bench)
+    slews, loads = needed_recordings(bench.header.delay_index_1, [(p.slew_ns, p.vin_load_pf) for p in points])
+    model = build_model(bench, pin, slews, loads)
+    study = net_study(bench, model, points, header, netlist, sink_cap_ff)
+    return {
+        "cell": bench.cell.name, "pin": pin, "corner": bench.corner.name, "nets": "fault",
+        "header": str(header), "netlist": str(netlist), "liberty": str(lib_path),
+        "sink_pin": f"{SINK_CELL}/{SINK_PIN}", "sink_pin_capacitance_ff": sink_cap_ff,
+        "recorded_slews_ns": list(slews), "recorded_loads_pf": list(loads), "settle": settle,
+        "model": {"stage_input": model.stage.input, "c_out_ff": model.fit.c_out * 1e15,
+                  "c_miller_ff": model.fit.c_miller * 1e15, "fit_residual": model.fit.residual},
+        "net_study": study_report(study, points),
+        "figures": solver_figures(study["rows"]) | {"runs": bench.counts["runs"] + 1},
+        "runs": bench.counts["runs"] + 1, "cpu_s": _cpu_s() - cpu_started, "wall_s": time.time() - wall_started,
+    }
+
+
+def write_report(report: dict, path: Path) -> Path:
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(report, indent=1) + "\n")
+    return path
+
+
+def figure_lines(found: Mapping[str, float], names: Sequence[str] = BENCH_FIGURES) -> list[str]:
+    return [f"{name} = {found[name]:.6g}" for name in names]
+
+
+# the benches of signoff/ipora.toml
+
+BEGIN_MARK = "# driver benches, generated by ipora benches"
+END_MARK = "# end of driver benches"
+COMMAND = "build/venv/bin/python -m ipora.cli bench driver --cell {cell} --pin {pin}"
+GATING = (("delay", "delay_ratio", "worst delay error of the played-back model over its 5 percent or 2 ps bound"),
+          ("slew", "slew_ratio", "worst 10 to 90 percent slew error over its 5 percent or 2 ps bound"),
+          ("solver_delay", "solver_delay_ratio",
+           "worst sink delay error of our solver on the sample nets over its 5 percent or 2 ps bound"),
+          ("solver_net_delay", "solver_net_delay_ratio",
+           "worst net delay error of our solver, driver pin to sink, over 5 percent of the net delay or 2 ps"),
+          ("solver_slew", "solver_slew_ratio",
+           "worst 10 to 90 percent sink slew error of our solver over its 5 percent or 2 ps bound"))
+STRETCH = (("delay_error_pct", "%", "worst delay error against ngspice"),
+           ("delay_error_ps", "ps", "worst delay error against ngspice"),
+           ("slew_error_pct", "%", "worst slew error against ngspice"),
+           ("slew_error_ps", "ps", "worst slew error against ngspice"),
+           ("vin_shift_ps", "ps", "largest shift of V(in) from the least to the greatest recorded load"),
+           ("c_out_ff", "fF", "fitted output capacitance of the stage"),
+           ("c_miller_ff", "fF", "fitted Miller capacitance of the stage"),
+           ("fit_residual_pct", "%", "RMS residual current of the capacitance fit"),
+           ("solver_delay_error_pct", "%", "worst sink delay error of our solver, over references of 40 ps or more"),
+           ("solver_delay_error_ps", "ps", "worst sink delay error of our solver"),
+           ("solver_net_delay_error_pct", "%", "worst net delay error of our solver, over net delays of 40 ps or more"),
+           ("solver_net_delay_error_ps", "ps", "worst net delay error of our solver"),
+           ("solver_slew_error_pct", "%", "worst 10 to 90 percent sink slew error of our solver, over references "
+                                         "of 40 ps or more"),
+           ("solver_slew_error_ps", "ps", "worst 10 to 90 percent sink slew error of our solver"),
+           ("moment_delay_error_pct_worst", "%", "worst sink delay error of the moment engine, Liberty delay at "
+                                                 "the total capacitance plus Elmore"),
+           ("moment_delay_error_pct_median", "%", "median sink delay error of the moment engine"),
+           ("moment_slew_error_pct_worst", "%", "worst 20 to 80 percent sink slew error of the moment engine"),
+           ("moment_slew_error_pct_median", "%", "median 20 to 80 percent sink slew error of the moment engine"))
+_NAME = re.compile(r"[^a-z0-9]+")
+
+
+def bench_name(model: str) -> str:
+    cell, _, pin = model.partition("/")
+    return "driver_" + _NAME.sub("_", f"{cell.removeprefix('sg13g2_')}_{pin}".lower()).strip("_")
+
+
+def pending_keys(model: str) -> tuple[str, str]:
+    cell, _, pin = model.partition("/")
+    return f"plan:part:driver-model-{cell}-{pin}", f"plan:part:driver-{cell}-{pin}"
+
+
+def _string(text: str) -> str:
+    return json.dumps(text)
+
+
+def benches_text(settings: characterize.Settings, rows: list[pending.Row], budgets: Mapping[str, int]) -> str:
+    """The marked block of benches and spec rows, one bench per driver model, each with its run budget."""
+    lines = [BEGIN_MARK]
+    for model in settings.driver_models:
+        cell, _, pin = model.partition("/")
+        name = bench_name(model)
+        left_out = model in settings.driver_models_left_out
+        if left_out and not any(pending.covers(rows, key) for key in pending_keys(model)):
+            raise DriverBenchError(f"driver model {model} is left out but the pending list has no row "
+                                   f"{pending_keys(model)[0]}")
+        lines += ["", "[[bench]]", f"name = {_string(name)}", f"cell = {_string(cell)}",
+                  f"command = {_string(COMMAND.format(cell=cell, pin=pin))}"]
+        if left_out:
+            lines.append(f"# {model} is left out: its ratios are printed and gate nothing")
+        for suffix, figure, about in GATING:
+            lines += ["", "[[spec]]", f"name = {_string(f'{name}_{suffix}')}",
+                      f"figure = {_string(f'{name}.{figure}')}"]
+            lines += ["stretch = true"] if left_out else ["max = 1"]
+            lines.append(f"about = {_string(f'{model}: {about}')}")
+        if model not in budgets:
+            raise DriverBenchError(f"driver model {model} has no run budget")
+        lines += ["", "[[spec]]", f"name = {_string(f'{name}_runs')}", f"figure = {_string(f'{name}.runs')}"]
+        lines += ["stretch = true"] if left_out else [f"max = {int(budgets[model])}"]
+        lines.append(f"about = {_string(f'{model}: ngspice runs of the bench, at most what its points need')}")
+        for figure, unit, about in STRETCH:
+            lines += ["", "[[spec]]", f"name = {_string(f'{name}_{figure}')}",
+                      f"figure = {_string(f'{name}.{figure}')}", "stretch = true", f"unit = {_string(unit)}",
+                      f"about = {_string(f'{model}: {about}')}"]
+    lines.append(END_MARK)
+    return "\n".join(lines) + "\n"
+
+
+def with_benches(text: str, block: str) -> str:
+    """The configuration with its marked block replaced, or with the block added at its end."""
+    lines = text.splitlines(keepends=True)
+    begins = [k for k, line in enumerate(lines) if line.rstrip("\n") == BEGIN_MARK]
+    ends = [k for k, line in enumerate(lines) if line.rstrip("\n") == END_MARK]
+    if not begins and not ends:
+        separator = "" if not text or text.endswith("\n\n") else ("\n" if text.endswith("\n") else "\n\n")
+        return text + separator + block
+    if len(begins) != 1 or len(ends) != 1 or ends[0] < begins[0]:
+        raise DriverBenchError(f"the marks {BEGIN_MARK!r} and {END_MARK!r} must each stand once, in that order")
+    return "".join(lines[:begins[0]]) + block + "".join(lines[ends[0] + 1:])

@@ -1,0 +1,366 @@
+# The driver-model bench: worst point, V(in) between recordings, nets as SPICE, bench generation
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ipora import characterize, driver, driver_bench, pending, rc, spice
+from ipora.characterize import CharacterizeError, load_settings
+from ipora.corners import parse
+
+ROOT = Path(__file__).resolve().parents[1]
+CI = ROOT / "config" / "ci.toml"
+TOML = ROOT / "signoff" / "ipora.toml"
+
+
+def variant(tmp_path, old, new):
+    text = CI.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "variant.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+# the worst point
+
+@pytest.mark.parametrize("entries", [
+    [("near", 0.4), ("far", 1.3), ("pin", 0.9)],
+    [("pin", 0.9), ("far", 1.3), ("near", 0.4)],
+])
+def test_worst_point_in_both_orders(entries):
+    assert driver_bench.worst(entries) == ("far", 1.3)
+
+
+def test_worst_point_tie_goes_to_the_first():
+    assert driver_bench.worst([("a", 2.0), ("b", 2.0)]) == ("a", 2.0)
+    assert driver_bench.worst([("b", 2.0), ("a", 2.0)]) == ("b", 2.0)
+
+
+@pytest.mark.parametrize("entries, message", [([], "no point"), ([("a", 1.0), ("b", float("nan"))], "b has no finite")])
+def test_worst_point_of_nothing_or_nan_fails(entries, message):
+    with pytest.raises(driver_bench.DriverBenchError, match=message):
+        driver_bench.worst(entries)
+
+
+def test_allowed_error_is_5_percent_or_2_ps():
+    slow = driver_bench.compare(300e-12, 309e-12)
+    assert slow["allowed_ps"] == pytest.approx(15.0)
+    assert slow["ratio"] == pytest.approx(0.6)
+    assert slow["error_pct"] == pytest.approx(3.0)
+    fast = driver_bench.compare(20e-12, 19e-12)
+    assert fast["allowed_ps"] == pytest.approx(2.0)
+    assert fast["error_ps"] == pytest.approx(-1.0)
+    assert fast["ratio"] == pytest.approx(0.5)
+
+
+def test_figures_take_the_worst_magnitude():
+    rows = [{"quantity": "delay", **driver_bench.compare(300e-12, 290e-12)},
+            {"quantity": "delay", **driver_bench.compare(30e-12, 33e-12)},
+            {"quantity": "slew", **driver_bench.compare(100e-12, 101e-12)}]
+    fit = driver.CapacitanceFit(2.5e-15, 0.8e-15, 0.012, 100)
+    found = driver_bench.figures(rows, {("rise", 0.0186): -4.0, ("fall", 0.0186): 3.0}, fit)
+    assert found["delay_ratio"] == pytest.approx(1.5)
+    assert found["delay_error_ps"] == pytest.approx(10.0)
+    assert found["delay_error_pct"] == pytest.approx(10.0)
+    assert found["slew_ratio"] == pytest.approx(0.2)
+    assert found["vin_shift_ps"] == pytest.approx(4.0)
+    assert (found["c_out_ff"], found["c_miller_ff"], found["fit_residual_pct"]) == pytest.approx((2.5, 0.8, 1.2))
+    assert list(found) == list(driver_bench.FIGURES)
+
+
+# V(in) between recordings
+
+SLEWS = (0.02, 0.1, 0.3)
+LOADS = (0.001, 0.02, 0.2)
+VDD = 1.2
+WIDTH = 40e-12
+
+
+def half(slew, load):
+    """The made-up V(in)'s 50 percent time, different at every recording and bilinear in both axes."""
+    return 1e-12 * (5.0 + 200.0 * slew + 100.0 * load + 300.0 * slew * load)
+
+
+def shape(tau, clipped=False):
+    """A falling V(in) (the rise edge of the output) through VDD/2 at tau = 0; unclipped it is a
+    straight line, which sampling and interpolation keep exactly."""
+    line = VDD * (0.5 - tau / WIDTH)
+    return np.clip(line, 0.0, VDD) if clipped else line
+
+
+def made_up_recordings(clipped=False):
+    recs = {}
+    for a, slew in enumerate(SLEWS):
+        for b, load in enumerate(LOADS):
+            # each recording has its own span and its own uneven time points
+            t = np.sort(np.concatenate([np.linspace(-100e-12 - 10e-12 * a, 200e-12 + 30e-12 * b, 301 + 5 * a + b),
+                                        [7.3e-12 * (a + 1) * (b + 1)]]))
+            recs[("rise", slew, load)] = driver.Recording(
+                edge="rise", slew_ns=slew, load_pf=load, vdd=VDD, t=t, v_clock=np.zeros_like(t),
+                v_in=shape(t - half(slew, load), clipped), v_out=np.zeros_like(t), delay_ns=float("nan"),
+                transition_ns=float("nan"), folder=Path("made_up"))
+    return recs
+
+
+def test_made_up_corners_all_differ():
+    values = {half(slew, load) for slew in SLEWS for load in LOADS}
+    assert len(values) == len(SLEWS) * len(LOADS)
+
+
+@pytest.mark.parametrize("slew, load", [
+    (0.05, 0.0105),   # off the grid in both axes, first interval
+    (0.25, 0.155),    # last interval of both axes
+    (0.2, 0.02),      # off the grid in slew only
+    (0.1, 0.11),      # and in load only
+])
+def test_vin_between_recordings_lies_at_the_interpolated_half_time(slew, load):
+    axis, volts = driver_bench.interpolate_vin(made_up_recordings(), "rise", slew, load)
+    assert np.all(np.diff(axis) > 0)
+    # the same shape at every recording, so the result is that shape at the bilinear 50 percent time
+    # inside every recording's own span; outside it each holds its end value
+    inside = (axis - half(slew, load) > -80e-12) & (axis - half(slew, load) < 150e-12)
+    assert inside.sum() > 100
+    assert np.allclose(volts[inside], shape(axis[inside] - half(slew, load)), rtol=0, atol=1e-9)
+    assert driver.crossing(axis, volts, VDD / 2, False) == pytest.approx(half(slew, load), abs=1e-15)
+
+
+def test_vin_on_a_recording_is_that_recording():
+    recs = made_up_recordings()
+    axis, volts = driver_bench.interpolate_vin(recs, "rise", 0.1, 0.02)
+    assert np.allclose(axis, recs[("rise", 0.1, 0.02)].t, rtol=0, atol=1e-24)
+    assert np.allclose(volts, recs[("rise", 0.1, 0.02)].v_in, rtol=0, atol=1e-12)
+
+
+def test_pointwise_blend_would_leave_a_shelf():
+    # two edges 40 ps apart averaged on one time axis pass VDD/2 with a flat step; the aligned
+    # blend keeps the shape's own slope there
+    axis, volts = driver_bench.interpolate_vin(made_up_recordings(clipped=True), "rise", 0.2, 0.001)
+    slope = np.gradient(volts, axis)[np.argmin(abs(volts - VDD / 2))]
+    assert slope == pytest.approx(-VDD / WIDTH, rel=1e-3)
+
+
+@pytest.mark.parametrize("slew, load, message", [
+    (0.0186, 0.01, "slew"), (0.31, 0.01, "slew"), (0.05, 0.0005, "load"), (0.05, 0.25, "load"),
+])
+def test_vin_outside_the_recordings_fails(slew, load, message):
+    with pytest.raises(driver_bench.DriverBenchError, match=f"{message} .* is outside the recorded"):
+        driver_bench.interpolate_vin(made_up_recordings(), "rise", slew, load)
+
+
+def test_vin_with_a_recording_missing_fails():
+    recs = made_up_recordings()
+    del recs[("rise", 0.1, 0.2)]
+    with pytest.raises(driver_bench.DriverBenchError, match="no recording at 0.1 ns and 0.2 pF"):
+        driver_bench.interpolate_vin(recs, "rise", 0.05, 0.01)
+
+
+# nets as SPICE
+
+def test_zero_ohm_resistors_merge_their_nodes():
+    tree = rc.read_spef(ROOT / "tests" / "cases" / "lumped_00.spef")[0]
+    text, sinks = driver_bench.net_lines(tree, "q", 1.5)
+    assert set(sinks.values()) == {"q"}
+    assert not [line for line in text.splitlines() if line.startswith("r")]
+    caps = [line.split() for line in text.splitlines()]
+    assert sum(float(words[3]) for words in caps) == pytest.approx((tree.total_cap_ff + 2 * 1.5) * 1e-15)
+
+
+def test_tree_with_a_zero_ohm_branch():
+    tree = rc.RCTree("n", "drv:Q", ["drv:Q", "n:1", "n:2", "s0:D", "s1:D"], [-1, 0, 1, 2, 1],
+                     [0.0, 100.0, 0.0, 50.0, 0.0], [1.0, 2.0, 3.0, 4.0, 5.0], {"s0:D": 3, "s1:D": 4})
+    text, sinks = driver_bench.net_lines(tree, "out", 2.0)
+    lines = {line.split()[0]: line.split()[1:] for line in text.splitlines()}
+    assert sinks == {"s0:D": "w3", "s1:D": "w1"}
+    assert lines["rw1"] == ["out", "w1", "100.0"]
+    assert lines["rw3"] == ["w1", "w3", "50.0"]
+    assert "rw2" not in lines and "rw4" not in lines
+    # n:1, n:2 and s1:D are one node
+    assert float(lines["cw1"][2]) == pytest.approx(10e-15)
+    assert float(lines["cwsink1"][2]) == pytest.approx(2e-15) and lines["cwsink1"][0] == "w3"
+
+
+def test_netlist_ports_follow_continuation_lines(tmp_path):
+    path = tmp_path / "cell.sp"
+    path.write_text("* cells\n.subckt other A Y VDD VSS\n.ends\n.subckt sg13g2_dfrbpq_1 CLK D\n+ Q RESET_B VDD VSS\n"
+                    "XN1 a b c d sg13_lv_nmos\n.ends\n")
+    assert driver_bench.netlist_ports(path, "sg13g2_dfrbpq_1") == ["CLK", "D", "Q", "RESET_B", "VDD", "VSS"]
+    with pytest.raises(driver_bench.DriverBenchError, match="no .subckt sg13g2_dlhq_1"):
+        driver_bench.netlist_ports(path, "sg13g2_dlhq_1")
+
+
+def test_sink_capacitance_from_the_committed_liberty():
+    value = driver_bench.sink_capacitance_ff(ROOT / "liberty" / "ipora_sg13g2_tt_1p20V_25C.lib")
+    assert value == pytest.approx(1.72043, rel=1e-5)
+
+
+def test_development_nets_take_v_in_at_their_total_capacitance():
+    points = driver_bench.net_points(ROOT / "tests" / "cases", ["single_rc_00", "lumped_00"], 0.0576, 1.5)
+    assert [p.name for p in points] == ["single_rc_00", "lumped_00"]
+    assert points[0].vin_load_pf == pytest.approx((99.4751 + 1.5) * 1e-3)
+    assert points[1].vin_load_pf == pytest.approx((42.7429 + 3.0) * 1e-3)
+    with pytest.raises(driver_bench.DriverBenchError, match="for use sample"):
+        driver_bench.net_points(ROOT / "tests" / "cases", ["lumped_01"], 0.0576, 1.5)
+
+
+# the benches of signoff/ipora.toml
+
+# each kept model's cell has two arcs; the kit's delay index has seven slews; 20 sample nets at tt
+BUDGETS = {"sg13g2_dfrbpq_1/Q": 72, "sg13g2_dfrbp_2/Q": 72, "sg13g2_dfrbp_2/Q_N": 72}
+
+
+def generated(settings, rows, text):
+    return driver_bench.with_benches(text, driver_bench.benches_text(settings, rows, BUDGETS))
+
+
+def test_run_budget_counts_what_the_points_need():
+    # 1 current table, 2 pilots, 7 slews by 4 loads, 7 points with a reference and two playbacks, 20 nets
+    assert driver_bench.runs_budget(2, 7, 20) == 1 + 2 + 28 + 21 + 20 == 72
+    assert driver_bench.runs_budget(3, 7, 20) == 73
+    assert driver_bench.FAULT_RUNS_BUDGET == 11
+    for bad in ((0, 7, 20), (2, 7, 0), (2, 7.0, 20), (True, 7, 20)):
+        with pytest.raises(driver_bench.DriverBenchError, match="run budget"):
+            driver_bench.runs_budget(*bad)
+
+
+def test_fault_bench_budget_row_matches_its_count():
+    rows = specs_by_bench(TOML.read_text())["solver_fault_dfrbpq_1_q"]
+    assert rows["solver_fault_dfrbpq_1_q_runs"]["max"] == driver_bench.FAULT_RUNS_BUDGET
+
+
+def test_model_without_a_budget_fails():
+    settings = load_settings(CI)
+    with pytest.raises(driver_bench.DriverBenchError, match="has no run budget"):
+        driver_bench.benches_text(settings, [], {})
+
+
+def test_committed_configuration_holds_the_generated_benches():
+    settings = load_settings(CI)
+    rows = pending.read(ROOT / "signoff" / "pending")
+    assert generated(settings, rows, TOML.read_text()) == TOML.read_text()
+
+
+def specs_by_bench(text):
+    data = tomllib.loads(text)
+    found = {}
+    for spec in data["spec"]:
+        found.setdefault(spec["figure"].split(".")[0], {})[spec["name"]] = spec
+    return {bench["name"]: found.get(bench["name"], {}) for bench in data["bench"]}
+
+
+GATING_SUFFIXES = ("delay", "slew", "solver_delay", "solver_net_delay", "solver_slew")
+GATING_FIGURES = {"delay_ratio", "slew_ratio", "solver_delay_ratio", "solver_net_delay_ratio", "solver_slew_ratio"}
+
+
+def test_committed_benches_gate_every_kept_model():
+    specs = specs_by_bench(TOML.read_text())
+    assert set(specs) == {"driver_dfrbpq_1_q", "driver_dfrbp_2_q", "driver_dfrbp_2_q_n", "solver_fault_dfrbpq_1_q"}
+    del specs["solver_fault_dfrbpq_1_q"]
+    for bench, rows in specs.items():
+        gating = {name: row["max"] for name, row in rows.items() if not row.get("stretch")}
+        assert gating == {f"{bench}_{suffix}": 1 for suffix in GATING_SUFFIXES} | {f"{bench}_runs": 72}
+        assert {rows[name]["figure"].split(".")[1] for name in gating} == GATING_FIGURES | {"runs"}
+        stretched = {row["figure"].split(".")[1] for row in rows.values() if row.get("stretch")}
+        assert stretched == set(driver_bench.BENCH_FIGURES) - GATING_FIGURES - {"runs"}
+
+
+@pytest.mark.parametrize("key", ["plan:part:driver-model-sg13g2_dfrbp_2-Q_N", "plan:part:driver-sg13g2_dfrbp_2-Q_N"])
+def test_left_out_model_keeps_only_stretch_rows(tmp_path, key):
+    settings = load_settings(variant(tmp_path, "driver_models_left_out = []",
+                                     'driver_models_left_out = ["sg13g2_dfrbp_2/Q_N"]'))
+    listed = tmp_path / "pending"
+    listed.write_text(f"{key}  delay ratio 1.3 at ss_1p08V_125C\n")
+    specs = specs_by_bench(generated(settings, pending.read(listed), TOML.read_text()))
+
+    left = specs["driver_dfrbp_2_q_n"]
+    assert len(left) == len(driver_bench.BENCH_FIGURES)
+    assert all(row.get("stretch") is True and "max" not in row for row in left.values())
+    for kept in ("driver_dfrbpq_1_q", "driver_dfrbp_2_q"):
+        gating = {name: row["max"] for name, row in specs[kept].items() if not row.get("stretch")}
+        assert gating == {f"{kept}_{suffix}": 1 for suffix in GATING_SUFFIXES} | {f"{kept}_runs": 72}
+
+
+def test_left_out_model_needs_its_pending_row(tmp_path):
+    settings = load_settings(variant(tmp_path, "driver_models_left_out = []",
+                                     'driver_models_left_out = ["sg13g2_dfrbp_2/Q_N"]'))
+    listed = tmp_path / "pending"
+    listed.write_text("plan:part:driver-model-sg13g2_dfrbp_2-Q  another output\n")
+    with pytest.raises(driver_bench.DriverBenchError, match="plan:part:driver-model-sg13g2_dfrbp_2-Q_N"):
+        driver_bench.benches_text(settings, pending.read(listed), BUDGETS)
+
+
+def test_benches_go_between_the_marks():
+    block = driver_bench.BEGIN_MARK + "\nnew\n" + driver_bench.END_MARK + "\n"
+    text = "a = 1\n\n" + driver_bench.BEGIN_MARK + "\nold\n" + driver_bench.END_MARK + "\n\n[[fault]]\n"
+    assert driver_bench.with_benches(text, block) == "a = 1\n\n" + block + "\n[[fault]]\n"
+    assert driver_bench.with_benches("a = 1\n", block) == "a = 1\n\n" + block
+    for broken in (text + driver_bench.END_MARK + "\n", "a = 1\n" + driver_bench.BEGIN_MARK + "\n"):
+        with pytest.raises(driver_bench.DriverBenchError, match="must each stand once"):
+            driver_bench.with_benches(broken, block)
+
+
+def test_bench_names():
+    assert driver_bench.bench_name("sg13g2_dfrbpq_1/Q") == "driver_dfrbpq_1_q"
+    assert driver_bench.bench_name("sg13g2_dfrbp_2/Q_N") == "driver_dfrbp_2_q_n"
+
+
+# settings of the driver models
+
+def test_committed_driver_models():
+    settings = load_settings(CI)
+    assert settings.driver_models == ("sg13g2_dfrbpq_1/Q", "sg13g2_dfrbp_2/Q", "sg13g2_dfrbp_2/Q_N")
+    assert settings.driver_models_left_out == ()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('"sg13g2_dfrbp_2/Q_N"]', '"nokit_dff/Q"]', "driver_models entry 'nokit_dff/Q' is not CELL/PIN"),
+    ('"sg13g2_dfrbp_2/Q_N"]', '"sg13g2_dfrbp_2"]', "driver_models entry 'sg13g2_dfrbp_2' is not CELL/PIN"),
+    ('"sg13g2_dfrbp_2/Q_N"]', '"sg13g2_dfrbp_2/Q N"]', "is not CELL/PIN"),
+    ('"sg13g2_dfrbp_2/Q_N"]', '"sg13g2_dfrbp_2/Q"]', "driver_models lists sg13g2_dfrbp_2/Q twice"),
+    ('"sg13g2_dfrbp_2/Q_N"]', '3]', "driver_models holds 3, of the wrong type"),
+    ("driver_models_left_out = []", 'driver_models_left_out = ["sg13g2_dlhq_1/Q"]', "is not in driver_models"),
+    ("driver_models_left_out = []", 'driver_models_left_out = ["sg13g2_dfrbp_2/Q", "sg13g2_dfrbp_2/Q"]',
+     "driver_models_left_out lists sg13g2_dfrbp_2/Q twice"),
+    ("driver_models_left_out = []", 'driver_models_left_out = "sg13g2_dfrbp_2/Q"',
+     "key driver_models_left_out has the wrong type"),
+    ("driver_models_left_out = []\n", "", "key driver_models_left_out is missing"),
+])
+def test_driver_model_settings_are_checked(tmp_path, old, new, message):
+    with pytest.raises(CharacterizeError, match=message):
+        load_settings(variant(tmp_path, old, new))
+
+
+def test_left_out_model_of_the_list_loads(tmp_path):
+    settings = load_settings(variant(tmp_path, "driver_models_left_out = []",
+                                     'driver_models_left_out = ["sg13g2_dfrbp_2/Q"]'))
+    assert settings.driver_models_left_out == ("sg13g2_dfrbp_2/Q",)
+
+
+# the reference and the playback against each other, at one point
+
+@pytest.mark.ngspice
+def test_reference_and_playback_agree_at_one_lumped_point(make_bench, kit_facts, tmp_path):
+    paths = kit_facts["paths"]
+    header = tmp_path / "header.sp"
+    header.write_text(f".lib {paths.corner_mos_lib} mos_tt\n.temp 25\n.param vdd=1.2\n")
+    netlist = tmp_path / "netlist.sp"
+    netlist.write_text(spice.subckt_text(paths.spice, "sg13g2_dfrbpq_1"))
+
+    bench = make_bench()
+    model = driver_bench.build_model(bench, "Q", slews=(0.0186, 0.0966), loads=(0.001, 0.0234))
+    point = driver_bench.Point("lumped", 0.0576, 0.012)
+    rows, runs = driver_bench.check_points(bench, model, [point], header, netlist, 1.7)
+    assert runs == 3
+    assert {(row["edge"], row["node"], row["quantity"]) for row in rows} == {
+        (edge, "pin", quantity) for edge in ("rise", "fall") for quantity in ("delay", "slew")}
+    for row in rows:
+        assert row["ratio"] <= 1, row
+
+    # both decks time clock-to-Q from the same clock edge
+    delays = {row["edge"]: row["reference_ps"] for row in rows if row["quantity"] == "delay"}
+    assert all(50 < value < 400 for value in delays.values()), delays
+    reference = (tmp_path / "runs" / "tt_1p20V_25C" / "sg13g2_dfrbpq_1" / "driver_reference_Q" / "lumped" / "deck.sp")
+    deck = reference.read_text()
+    assert f".include {header}" in deck and f".include {netlist}" in deck
+    assert "cornerMOSlv" not in deck and "cell.sp" not in deck
+    assert "cwload q 0 1.2e-14" in deck

@@ -1,0 +1,85 @@
+import json
+
+import pytest
+
+from ipora import reports
+
+
+def bench(cell="sg13g2_dfrbpq_1", pin="Q", corner="tt_1p20V_25C", ratios=(0.2, 0.7), reference_cpu=2.0,
+          solver_cpu=0.5):
+    rows = []
+    for edge in ("rise", "fall"):
+        for quantity in ("delay", "slew"):
+            for k, ratio in enumerate(ratios):
+                rows.append({"point": f"p{k}", "node": "pin", "edge": edge, "quantity": quantity,
+                             "ratio": ratio, "error_ps": ratio * 2.0})
+    figures = {"fit_residual_pct": 1.5, "vin_shift_ps": 3.0, "solver_delay_ratio": 0.4, "solver_delay_error_ps": 1.1,
+               "solver_net_delay_ratio": 0.3, "solver_net_delay_error_ps": 0.5, "solver_slew_ratio": 0.6,
+               "solver_slew_error_ps": 2.2, "moment_delay_error_pct_worst": 9.0, "moment_delay_error_pct_median": 3.0,
+               "moment_slew_error_pct_worst": 20.0, "moment_slew_error_pct_median": 7.0}
+    return {"cell": cell, "pin": pin, "corner": corner, "rows": rows, "figures": figures,
+            "model": {"stage_input": "net1", "c_out_ff": 0.4, "c_miller_ff": 1.2},
+            "net_study": {"nets": ["a", "b"], "reference_cpu_s_per_net": reference_cpu,
+                          "solver_cpu_s_per_net": solver_cpu},
+            "runs": 100, "cpu_s": 50.0}
+
+
+def write(tmp_path, name, value):
+    path = tmp_path / name
+    path.write_text(json.dumps(value))
+    return path
+
+
+SCALING = {"cell": "sg13g2_dfrbpq_1", "pin": "Q", "corner": "tt_1p20V_25C", "slew_ns": 0.0576, "repeat": 3,
+           "solver_step_ps": 0.5, "rows": [{"nodes": 10, "sinks": 1, "cpu_s": 0.02}, {"nodes": 1000, "sinks": 100,
+                                                                                        "cpu_s": 0.5}]}
+
+
+@pytest.mark.parametrize("ratios", [(0.2, 0.7), (0.7, 0.2)])
+def test_worst_row_in_either_order(ratios):
+    rows = bench(ratios=ratios)["rows"]
+    found = reports.worst_row(rows, edge="fall", quantity="slew")
+    assert found["ratio"] == 0.7 and found["point"] == f"p{ratios.index(0.7)}"
+
+
+def test_worst_row_without_a_match_fails():
+    with pytest.raises(reports.ReportError, match="no row"):
+        reports.worst_row(bench()["rows"], edge="up")
+
+
+def test_reports_hold_the_figures_and_the_speed_ratio(tmp_path):
+    paths = [write(tmp_path, "a.json", bench(corner="ss_1p08V_125C")), write(tmp_path, "b.json", bench())]
+    written = reports.write(paths, write(tmp_path, "s.json", SCALING), "run A", "run B", tmp_path)
+    driver_md, solver_md = (path.read_text() for path in written)
+    # tt before ss, whatever the order given
+    assert driver_md.index("tt_1p20V_25C") < driver_md.index("ss_1p08V_125C")
+    assert "| sg13g2_dfrbpq_1 | Q | tt_1p20V_25C | rise | 0.70 | +1.40 | p1 pin |" in driver_md
+    # 2.0 s of ngspice per net against 0.5 s of solver: 4 times
+    assert "| 2.00 | 0.500 | 4.0 |" in solver_md
+    assert "| 1000 | 100 | 0.500 | 0.500 |" in solver_md
+    assert "run A" in driver_md and "run B" in solver_md
+
+
+def test_missing_garbled_or_doubled_report_fails(tmp_path):
+    scaling = write(tmp_path, "s.json", SCALING)
+    with pytest.raises(reports.ReportError, match="missing"):
+        reports.write([tmp_path / "none.json"], scaling, "r", "r", tmp_path)
+    garbled = tmp_path / "g.json"
+    garbled.write_text("{not json")
+    with pytest.raises(reports.ReportError, match="garbled"):
+        reports.write([garbled], scaling, "r", "r", tmp_path)
+    one = write(tmp_path, "a.json", bench())
+    with pytest.raises(reports.ReportError, match="both report"):
+        reports.write([one, write(tmp_path, "b.json", bench())], scaling, "r", "r", tmp_path)
+    lacking = bench()
+    del lacking["net_study"]
+    with pytest.raises(reports.ReportError, match="net_study"):
+        reports.write([write(tmp_path, "c.json", lacking)], scaling, "r", "r", tmp_path)
+    with pytest.raises(reports.ReportError, match="name the run"):
+        reports.write([one], scaling, " ", "r", tmp_path)
+
+
+def test_zero_solver_time_fails(tmp_path):
+    path = write(tmp_path, "a.json", bench(solver_cpu=0.0))
+    with pytest.raises(reports.ReportError, match="positive"):
+        reports.write([path], write(tmp_path, "s.json", SCALING), "r", "r", tmp_path)

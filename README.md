@@ -43,7 +43,17 @@ The net engine works on SPEF files:
 ```
 ipora cases                                     # write the generated nets and tests/cases/nets.csv
 ipora moments tests/cases/elmore_example.spef   # Elmore delay, second moment and step slew per sink
+ipora solve tests/cases/single_rc_01.spef --cell sg13g2_dfrbpq_1 --pin Q --corner tt_1p20V_25C --slew 0.0576
+                                                # our transient solver with the driver model, per sink
+ipora scaling --out build/reports/scaling.json  # the solver's CPU time on nets of 10, 100 and 1,000 nodes
+ipora report BENCH.json ... --scaling build/reports/scaling.json --run TEXT --scaling-run TEXT
+                                                # reports/driver-model.md and reports/solver.md
+ipora benches                                   # write the driver benches into signoff/ipora.toml
 ```
+
+`ipora bench driver --cell CELL --pin PIN` is the driver bench that `signoff` runs at each kit
+corner: the output stage's current table, its recorded input and fitted capacitances played back
+in ngspice, our solver and the moment engine, each against the transistor-level cell.
 
 `make test` is what CI runs (`.ci/run`). It prints `signoff/pending` and fails if that list holds
 an accuracy gate. It also fails when signoff's last line is neither `SIGNOFF PASS` nor

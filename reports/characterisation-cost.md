@@ -1,83 +1,111 @@
 # Characterisation cost
 
 CPU time is the user and system time of the ngspice processes and of the Python process, as
-`ipora run` records it in `build/reports/summary.json`. The runs below were made on 2026-12-22
-with eight workers (`IPORA_JOBS=8`) on an eight-core machine, on the working tree that became
-commit e77955f. Eight processes on eight cores, and at times a `signoff run` beside them, make
-each run somewhat slower than on a quiet core, so these figures are likely above what CI spends.
+`ipora run` records it in `build/reports/summary.json`. A measured edge is one output edge that a
+run times. The figures below come from two runs on 2026-12-22 on this eight-core machine, on the
+working tree of the commit that adds this report.
+
+## Step control
+
+The runs now let ngspice's truncation-error control set the time step (`config/ci.toml`,
+design page "Step control and budget"). Before a cell is measured at a corner, the step check
+runs each arc at the fastest and the slowest grid point as set, with half the largest step and
+with `reltol` ten times tighter, and tightens the setting until no delay or transition moves by
+more than 0.2 percent. At `reltol = 1e-4` tightening moved some transition by 0.22 to
+0.37 percent on every cell and corner but sg13g2_slgcp_1 at ff_1p32V_m40C (0.13 percent), so the
+other fourteen ran at `reltol = 3.16e-5`, where the worst move of either variant was 0.08 to
+0.16 percent. No halving of the largest step was needed: halving 20 ps moved no figure by more
+than 0.17 percent. The capacitance check tightened `reltol` in the same way on all but one cell
+and corner, and its worst move after that was 0.20 percent (sg13g2_sdfbbp_1 at tt_1p20V_25C,
+0.195). The check's figures for every arc are in the cell's run report
+(`step_check`).
 
 ## The five cells at the three kit corners
 
-`ipora run` with the settings now in `config/sweep.toml` (before `left_out` was added), build
-folder outside the repository. It took 32 minutes of wall time.
+`ipora run` with the settings of `config/ci.toml` and all five cells, eight workers, then six
+while a timed CI run took two cores: 49 minutes of wall time. The first sweep's figures (print
+step up to 4 ps, `method=gear`, four refinement midpoints per table, 0.3 ns set-up gaps) are
+beside each row, from the previous version of this report.
 
-| cell | corner | runs | edges | core-seconds | core-seconds per edge | pilot and halving edges | settling window, ns/pF |
-|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbpq_1 | ff_1p32V_m40C | 189 | 279 | 288 | 1.03 | 15 | 13.0 |
-| sg13g2_dfrbp_2 | ff_1p32V_m40C | 286 | 385 | 403 | 1.05 | 15 | 6.5 |
-| sg13g2_sdfbbp_1 | ff_1p32V_m40C | 679 | 816 | 1185 | 1.45 | 20 | 13.0 |
-| sg13g2_dlhq_1 | ff_1p32V_m40C | 176 | 352 | 183 | 0.52 | 20 | 13.0 |
-| sg13g2_slgcp_1 | ff_1p32V_m40C | 110 | 220 | 120 | 0.54 | 10 | 13.0 |
-| sg13g2_dfrbpq_1 | tt_1p20V_25C | 189 | 279 | 340 | 1.22 | 15 | 20.2 |
-| sg13g2_dfrbp_2 | tt_1p20V_25C | 307 | 429 | 496 | 1.16 | 15 | 10.1 |
-| sg13g2_sdfbbp_1 | tt_1p20V_25C | 1020 | 1281 | 2165 | 1.69 | 20 | 20.2 |
-| sg13g2_dlhq_1 | tt_1p20V_25C | 176 | 352 | 231 | 0.66 | 20 | 20.2 |
-| sg13g2_slgcp_1 | tt_1p20V_25C | 97 | 194 | 133 | 0.68 | 10 | 20.2 |
-| sg13g2_dfrbpq_1 | ss_1p08V_125C | 269 | 361 | 657 | 1.82 | 15 | 31.2 |
-| sg13g2_dfrbp_2 | ss_1p08V_125C | 315 | 439 | 597 | 1.36 | 15 | 15.7 |
-| sg13g2_sdfbbp_1 | ss_1p08V_125C | 1146 | 1515 | 3288 | 2.17 | 20 | 31.2 |
-| sg13g2_dlhq_1 | ss_1p08V_125C | 174 | 348 | 245 | 0.70 | 20 | 31.2 |
-| sg13g2_slgcp_1 | ss_1p08V_125C | 101 | 202 | 153 | 0.76 | 10 | 31.2 |
-| total | | 5234 | 7452 | 10485 | 1.41 | | |
+| cell | corner | runs | edges | core-seconds | per edge | first sweep: edges, core-seconds, per edge | step-check edges | reltol |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbpq_1 | ff_1p32V_m40C | 237 | 350 | 349 | 1.00 | 279, 288, 1.03 | 39 | 3.16e-05 |
+| sg13g2_dfrbp_2 | ff_1p32V_m40C | 391 | 525 | 670 | 1.28 | 385, 403, 1.05 | 39 | 3.16e-05 |
+| sg13g2_sdfbbp_1 | ff_1p32V_m40C | 1209 | 1392 | 2043 | 1.47 | 816, 1185, 1.45 | 52 | 3.16e-05 |
+| sg13g2_dlhq_1 | ff_1p32V_m40C | 215 | 430 | 199 | 0.46 | 352, 183, 0.52 | 52 | 3.16e-05 |
+| sg13g2_slgcp_1 | ff_1p32V_m40C | 188 | 376 | 110 | 0.29 | 220, 120, 0.54 | 14 | 0.0001 |
+| sg13g2_dfrbpq_1 | tt_1p20V_25C | 237 | 353 | 407 | 1.15 | 279, 340, 1.22 | 39 | 3.16e-05 |
+| sg13g2_dfrbp_2 | tt_1p20V_25C | 442 | 613 | 644 | 1.05 | 429, 496, 1.16 | 39 | 3.16e-05 |
+| sg13g2_sdfbbp_1 | tt_1p20V_25C | 1980 | 2633 | 4051 | 1.54 | 1281, 2165, 1.69 | 52 | 3.16e-05 |
+| sg13g2_dlhq_1 | tt_1p20V_25C | 209 | 418 | 253 | 0.60 | 352, 231, 0.66 | 52 | 3.16e-05 |
+| sg13g2_slgcp_1 | tt_1p20V_25C | 145 | 290 | 137 | 0.47 | 194, 133, 0.68 | 26 | 3.16e-05 |
+| sg13g2_dfrbpq_1 | ss_1p08V_125C | 229 | 343 | 432 | 1.26 | 361, 657, 1.82 | 39 | 3.16e-05 |
+| sg13g2_dfrbp_2 | ss_1p08V_125C | 421 | 589 | 768 | 1.30 | 439, 597, 1.36 | 39 | 3.16e-05 |
+| sg13g2_sdfbbp_1 | ss_1p08V_125C | 1391 | 1950 | 3125 | 1.60 | 1515, 3288, 2.17 | 52 | 3.16e-05 |
+| sg13g2_dlhq_1 | ss_1p08V_125C | 206 | 412 | 188 | 0.46 | 348, 245, 0.70 | 52 | 3.16e-05 |
+| sg13g2_slgcp_1 | ss_1p08V_125C | 140 | 280 | 112 | 0.40 | 202, 153, 0.76 | 26 | 3.16e-05 |
+| total | | 7640 | 10954 | 13490 | 1.23 | | | |
 
-sg13g2_sdfbbp_1 costs the most because its clear and preset arcs have sixteen side states each,
-screened at four grid corners, and two or three of them are measured over the whole grid. At
-ss_1p08V_125C the runs are longest because the output time constant, and with it the settling
-window, is about 1.5 times that at tt_1p20V_25C.
+The cost per edge fell by 13 percent over the five cells (1.41 to 1.23 core-seconds), most at
+ss_1p08V_125C, where the long settling windows were stepped at the print step before. The
+number of edges rose by 47 percent, for two reasons. Refinement now checks every point where a
+table's second differences predict more than a quarter of the bound, and it found and added real
+misses that four midpoints per table had not checked: the transitions of sg13g2_sdfbbp_1 and
+sg13g2_dfrbp_2 bend along the load between 1 and 23.4 fF by more than 5 percent or 2 ps. And
+every set-up gap is now 1 ns, the fix for the first sweep's miss (design page, "The first
+sweep's miss"). The signoff of this run's libraries (`signoff run signoff/sweep.toml` on them)
+ended in SIGNOFF PASS, with arcs 327 of 327 and kit median errors of 2.47, 2.37 and 2.17 percent
+at ff, tt and ss. sg13g2_sdfbbp_1 at ss_1p08V_125C, left out of the first sweep's library, now
+passes.
 
-## The CI sample
+The aim of 0.5 core-seconds per edge was not reached. The time goes into the edges themselves:
+a run places about 300 time points around every input edge, set-up edges included, and each
+costs about 3 Newton iterations of the PSP devices. Tolerances loose enough to halve the cost
+(`reltol = 1e-3`, or `chgtol = 1e-16`) move figures by 0.3 to 2 percent.
 
-The five-cell set took 175 core-minutes, past the 100 that CI may spend, so `config/ci.toml`
-leaves sg13g2_sdfbbp_1 to `make sweep`. `ipora run --config config/ci.toml`, eight workers,
-17 minutes of wall time:
+## Refinement runs per arc
 
-| cell | corner | runs | edges | core-seconds | core-seconds per edge | pilot and halving edges | settling window, ns/pF |
-|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbpq_1 | ff_1p32V_m40C | 189 | 279 | 411 | 1.47 | 15 | 13.0 |
-| sg13g2_dfrbp_2 | ff_1p32V_m40C | 286 | 385 | 501 | 1.30 | 15 | 6.5 |
-| sg13g2_dlhq_1 | ff_1p32V_m40C | 176 | 352 | 240 | 0.68 | 20 | 13.0 |
-| sg13g2_slgcp_1 | ff_1p32V_m40C | 110 | 220 | 153 | 0.69 | 10 | 13.0 |
-| sg13g2_dfrbpq_1 | tt_1p20V_25C | 189 | 279 | 438 | 1.57 | 15 | 20.2 |
-| sg13g2_dfrbp_2 | tt_1p20V_25C | 307 | 429 | 439 | 1.02 | 15 | 10.1 |
-| sg13g2_dlhq_1 | tt_1p20V_25C | 176 | 352 | 202 | 0.57 | 20 | 20.2 |
-| sg13g2_slgcp_1 | tt_1p20V_25C | 97 | 194 | 177 | 0.91 | 10 | 20.2 |
-| sg13g2_dfrbpq_1 | ss_1p08V_125C | 269 | 361 | 796 | 2.21 | 15 | 31.2 |
-| sg13g2_dfrbp_2 | ss_1p08V_125C | 315 | 439 | 632 | 1.44 | 15 | 15.7 |
-| sg13g2_dlhq_1 | ss_1p08V_125C | 174 | 348 | 309 | 0.89 | 20 | 31.2 |
-| sg13g2_slgcp_1 | ss_1p08V_125C | 101 | 202 | 225 | 1.11 | 10 | 31.2 |
-| total | | 2389 | 3840 | 4522 | 1.18 | | |
+Check runs are the points checked in all rounds times the side states measured, from the same
+run. "misses" counts table entries past the bound at the points checked.
 
-## Wall time
+| cell | corner | arc | states | rounds | points | check runs | misses | final grid |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbpq_1 | ff_1p32V_m40C | CLK-rising_edge | 1 | 1 | 21 | 21 | 0 | 7 x 10 |
+| sg13g2_dfrbpq_1 | ff_1p32V_m40C | RESET_B-clear | 1 | 1 | 25 | 25 | 0 | 7 x 10 |
+| sg13g2_dfrbp_2 | ff_1p32V_m40C | CLK-rising_edge | 1 | 1 | 36 | 36 | 0 | 7 x 10 |
+| sg13g2_dfrbp_2 | ff_1p32V_m40C | RESET_B-clear | 2 | 1 | 44 | 88 | 0 | 7 x 10 |
+| sg13g2_sdfbbp_1 | ff_1p32V_m40C | CLK-rising_edge | 1 | 2 | 51 | 51 | 13 | 7 x 11 |
+| sg13g2_sdfbbp_1 | ff_1p32V_m40C | RESET_B-clear | 2 | 1 | 33 | 66 | 0 | 7 x 10 |
+| sg13g2_sdfbbp_1 | ff_1p32V_m40C | SET_B-preset | 2 | 3 | 201 | 402 | 20 | 14 x 12 |
+| sg13g2_dlhq_1 | ff_1p32V_m40C | GATE-rising_edge | 1 | 1 | 22 | 22 | 0 | 7 x 10 |
+| sg13g2_dlhq_1 | ff_1p32V_m40C | D-combinational | 1 | 1 | 18 | 18 | 0 | 7 x 10 |
+| sg13g2_slgcp_1 | ff_1p32V_m40C | CLK-combinational | 1 | 2 | 77 | 77 | 2 | 8 x 11 |
+| sg13g2_dfrbpq_1 | tt_1p20V_25C | CLK-rising_edge | 1 | 1 | 21 | 21 | 0 | 7 x 10 |
+| sg13g2_dfrbpq_1 | tt_1p20V_25C | RESET_B-clear | 1 | 1 | 22 | 22 | 0 | 7 x 10 |
+| sg13g2_dfrbp_2 | tt_1p20V_25C | CLK-rising_edge | 1 | 2 | 76 | 76 | 9 | 7 x 11 |
+| sg13g2_dfrbp_2 | tt_1p20V_25C | RESET_B-clear | 2 | 1 | 51 | 102 | 0 | 7 x 10 |
+| sg13g2_sdfbbp_1 | tt_1p20V_25C | CLK-rising_edge | 2 | 2 | 172 | 344 | 13 | 13 x 11 |
+| sg13g2_sdfbbp_1 | tt_1p20V_25C | RESET_B-clear | 2 | 1 | 29 | 58 | 0 | 7 x 10 |
+| sg13g2_sdfbbp_1 | tt_1p20V_25C | SET_B-preset | 3 | 3 | 222 | 666 | 12 | 11 x 12 |
+| sg13g2_dlhq_1 | tt_1p20V_25C | GATE-rising_edge | 1 | 1 | 20 | 20 | 0 | 7 x 10 |
+| sg13g2_dlhq_1 | tt_1p20V_25C | D-combinational | 1 | 1 | 14 | 14 | 0 | 7 x 10 |
+| sg13g2_slgcp_1 | tt_1p20V_25C | CLK-combinational | 1 | 1 | 35 | 35 | 0 | 7 x 10 |
+| sg13g2_dfrbpq_1 | ss_1p08V_125C | CLK-rising_edge | 1 | 1 | 16 | 16 | 0 | 7 x 10 |
+| sg13g2_dfrbpq_1 | ss_1p08V_125C | RESET_B-clear | 1 | 1 | 16 | 16 | 0 | 7 x 10 |
+| sg13g2_dfrbp_2 | ss_1p08V_125C | CLK-rising_edge | 1 | 2 | 70 | 70 | 2 | 7 x 11 |
+| sg13g2_dfrbp_2 | ss_1p08V_125C | RESET_B-clear | 2 | 1 | 42 | 84 | 0 | 7 x 10 |
+| sg13g2_sdfbbp_1 | ss_1p08V_125C | CLK-rising_edge | 2 | 2 | 143 | 286 | 13 | 11 x 11 |
+| sg13g2_sdfbbp_1 | ss_1p08V_125C | RESET_B-clear | 2 | 1 | 26 | 52 | 0 | 7 x 10 |
+| sg13g2_sdfbbp_1 | ss_1p08V_125C | SET_B-preset | 3 | 2 | 87 | 261 | 4 | 8 x 11 |
+| sg13g2_dlhq_1 | ss_1p08V_125C | GATE-rising_edge | 1 | 1 | 15 | 15 | 0 | 7 x 10 |
+| sg13g2_dlhq_1 | ss_1p08V_125C | D-combinational | 1 | 1 | 13 | 13 | 0 | 7 x 10 |
+| sg13g2_slgcp_1 | ss_1p08V_125C | CLK-combinational | 1 | 1 | 30 | 30 | 0 | 7 x 10 |
 
-`.ci/run` on a clean clone of e77955f with an empty HOME, pinned to two cores
-(`taskset -c 0,1`), took 41 min 10 s and 70.6 core-minutes of user time. That is within the
-60 minutes that CI may take, with about 19 minutes to spare.
+All 54 midpoints of a 7 by 10 grid, and 54 cell centres, would be 108 points per state; the rule
+checks 13 to 51 on the arcs without misses.
 
-## Print step and settling window
+## The CI sample and its wall time
 
-Both now follow the drive of each cell at each corner. A pilot run per arc at 1.5 pF, with a
-window of 60 ns per pF, measures the output transitions. The slowest sets the settling window to
-seven time constants, and the fastest sets the print step to 0.6 ps plus 0.08 of its time
-constant at the load, capped at 4 ps. The steps of the first runs (1 ps, 0.2 ps per fF, 5 ps cap)
-failed the halving check at ff_1p32V_m40C. Halving moved the Q rise transition of
-sg13g2_dfrbpq_1 at 18.6 ps and 1 fF by 0.59 percent, and a 5 ps cap moved its CLK to Q fall at
-39 fF by 0.23 percent. The fixed window of 15 ns per pF was too short at ss_1p08V_125C, where
-the time constant of sg13g2_dlhq_1 at 1.5 pF is 6.7 ns.
-
-## Against the budget
-
-The plan assumed 0.55 core-seconds per edge and about 4,400 edges for five cells at three
-corners. We measure 1.2 to 1.4 core-seconds per edge, and 7,452 edges, because sg13g2_sdfbbp_1
-measures several side states over the whole grid. The CI sample takes about 75 core-minutes of
-characterisation. Adding any corner to it, or sg13g2_sdfbbp_1 at one corner (19 to 55
-core-minutes), would need the edge cost to come down first.
+sg13g2_sdfbbp_1 costs 9,219 of the 13,490 core-seconds above, 2,043 of them at ff_1p32V_m40C
+alone, so it stays out of the CI sample (`plan:part:ci-sample`). The four-cell sample took
+TWOCORE
