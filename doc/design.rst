@@ -129,9 +129,10 @@ Step control and budget
 ngspice's truncation-error control sets the time step. Its default charge tolerance,
 ``chgtol = 1e-14`` C, is about ten times the charge on an internal node of these cells, so with
 the defaults the control never limited the step and only a small fixed step kept edges accurate,
-also through the long quiescent windows. The decks now use ``method=trap``, ``chgtol=1e-18``,
+also through the long quiescent windows. The decks now use ``method=trap``, ``chgtol=1e-17``,
 ``trtol=1`` and a ``reltol`` and largest step chosen for each cell and corner, with a print step of
-1 ps that no longer bounds the step.
+1 ps that no longer bounds the step. ``chgtol=1e-17`` took 0.85 times the time of ``1e-18`` at
+the same accuracy.
 
 Before a cell is measured, the step check runs every arc in its first side state at the fastest
 grid point (18.6 ps, 1 fF) and the slowest (2.507 ns, 1.5 pF), three times: as set, with half the
@@ -145,7 +146,11 @@ pin's rise and fall capacitance is measured in the same three variants and may m
 
 A run is bounded by ``budget_edges``, counted in measured edges over all cells and corners of
 the sample. The clock deck counts two edges, the reset and capacitance decks count one and two.
-``reports/characterisation-cost.md`` gives the measured cost.
+``reports/characterisation-cost.md`` gives the measured cost: on the CI sample 0.56 core-seconds
+per measured edge against 1.18 before (``IPORA_JOBS=7 ipora run --config config/ci.toml`` on an
+idle machine, 2026-12-22). At ``reltol = 1e-4`` tightening moved some transition by 0.22 to 0.37
+percent on all but one cell and corner, so nearly all run at ``reltol = 3.16e-5``; halving the
+20 ps step never moved a figure past the limit.
 
 Nets and moments
 ----------------
@@ -234,13 +239,20 @@ percent of the RMS table current; a larger rise means that the data ask for a ne
 capacitance, and the fit fails. The bench report names a capacitance held at zero and the rise.
 
 V(in) moves with the load because the output stage's gate-drain capacitance couples V(out) back
-into it. For sg13g2_dfrbpq_1 Q and sg13g2_dfrbp_2 Q_N the 50 percent point of V(in) moved by less
-than 1 ps from 1 fF to 1.5 pF at tt_1p20V_25C, but for sg13g2_dfrbp_2 Q it moved by 18.7 ps on
-the rising edge, almost all of it between 1 and 64.8 fF. V(in) is therefore interpolated in load
-as well as in slew. The four nearest recordings are shifted so that their own 50 percent points
-coincide, averaged with bilinear weights, and placed at the weighted 50 percent time. Averaging
-them on one time axis instead left a shelf at VDD/2 and made the playback about 6 ps late at
-57.6 ps of slew. For a net, V(in) is taken at the net's total capacitance, wire plus sink pins.
+into it. In the two-core ``.ci/run`` of commit 3d5a5dd its 50 percent point moved by at most
+2.6 ps from 1 fF to 1.5 pF, over every recorded slew, both edges, the three kept outputs and the
+three kit corners (sg13g2_dfrbp_2 Q_N at ff_1p32V_m40C, ``reports/driver-model.md``). An earlier
+version of the recording code had reported 18.7 ps for sg13g2_dfrbp_2 Q at tt_1p20V_25C; the
+bench of that commit gives 0.7 ps there, and the cause of the difference was not traced. V(in) is
+interpolated in load as well as in slew either way. The four nearest recordings are shifted so
+that their own 50 percent points coincide, averaged with bilinear weights, and placed at the
+weighted 50 percent time. Averaging them on one time axis instead left a shelf at VDD/2 and made
+the playback about 6 ps late at 57.6 ps of slew.
+
+For a net, V(in) is taken at the net's total capacitance, wire plus sink pins. A resistive net
+loads the stage less than its total, so V(in) at Ctotal is taken at too large a load, but the
+whole range of loads moves V(in) by at most 2.6 ps, and the solver's rows pass at every corner
+with this choice (``reports/solver.md``).
 
 The playback deck (``driver_playback.sp``, ``ipora/playback.py``) drives the load with an XSPICE
 ``table2d`` current source that reads the table, the interpolated V(in) as a PWL source, and the
@@ -326,3 +338,26 @@ at that corner from the recordings the nets need, in run folders under ``build/s
 prints for each sink the total delay, the net delay and both slews of each edge. It marks the
 slowest and the fastest sink of each edge by net delay. ``--sink-cap-ff`` adds a pin
 capacitance at every sink, as for ``ipora moments``.
+
+Effective capacitance and the pi model
+--------------------------------------
+
+``ipora/ceff.py`` reduces a net to the three-moment pi model of its driving-point admittance.
+The moments y1, y2 and y3 come from the tree by a recursion from the sinks to the driver, in
+which each subtree is seen through its resistor as ``Y / (1 + R Y)``. Then ``C2 = y2^2 / y3`` is
+the far capacitance, ``C1 = y1 - C2`` the near one and ``R = -y3^2 / y2^3`` the resistor between
+them. A net whose effective resistance ``-y2 / y1^2`` is at most 10 milliohm is lumped
+(``C1 = Ctotal``, ``R = C2 = 0``), so a net of 0 ohm wires never divides by a vanishing moment.
+
+The effective capacitance starts at Ctotal. At each step the driver's transition is looked up in
+our written Liberty at the present Ceff, the driver is taken as a ramp whose full time is that
+20 to 80 percent transition over 0.6, and Ceff becomes the charge that the pi draws up to the
+ramp's 50 percent point over the charge of a lumped capacitor at VDD/2. The loop stops once Ceff
+moves by less than 0.1 percent and fails after 20 steps, naming the net. A load outside the
+table's index is an error. For example, ``ipora ceff tests/cases/resistive_line_01.spef --cell
+sg13g2_dfrbpq_1 --pin Q --corner tt_1p20V_25C --slew 0.0576`` with 1.72 fF sink pins gives
+Ctotal 562.8 fF, a pi of 94.4 fF, 930 ohm and 468.4 fF, and Ceff of 424.7 fF on the rising edge
+(6 steps) and 367.0 fF on the falling edge (7 steps), on the committed tt Liberty.
+
+The comparisons with ngspice, their bench rows and the two deliberate bugs of this part are not
+built yet (``plan:part:ceff-pi``, ``plan:fault:ceff_at_ctotal``, ``plan:fault:pi_swapped``).

@@ -174,7 +174,15 @@ of the part not built yet.
      - Constraint runs are counted from the kit's templates with seeded brackets, every fault
        runs a small bench of its own, the playbacks have budget rows, and the CI sample is sized
        by the measured two-core wall time, at most 50 minutes.
-     - TWO_CORE_FIGURE
+     - The two-core ``.ci/run`` (``taskset -c 0,1``, clean clone, empty HOME) of
+       commit 3d5a5dd took 33.8 minutes: 1.8 for the installation, the pending list and the unit
+       tests, 25.7 for the characterisation of the four-cell sample, and 6.3 for ``signoff run``,
+       in which the three driver benches and the fault bench ran beside the arcs check at the
+       three kit corners. Each driver bench holds its ngspice runs to a budget row (72, the
+       count that its points need; 11 for the fault bench), and the fault ``sinks_swapped`` runs
+       the fault bench alone. sg13g2_sdfbbp_1 stays out of the sample
+       (``plan:part:ci-sample``, with its measured cost). Constraint runs are not built yet
+       (``plan:part:constraints``).
    * - 12
      - A driver-model bench row that missed at one corner could be listed as pending and turn
        the verdict into SIGNOFF OPEN, because ``ipora pending`` counted only the arcs and

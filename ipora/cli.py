@@ -9,8 +9,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import (arcs, cases, characterize, driver, driver_bench, kit, liberty, mapping, moments, pending, playback, rc,
-               reports, transient)
+from . import (arcs, cases, ceff, characterize, driver, driver_bench, kit, liberty, mapping, moments, pending,
+               playback, rc, reports, transient)
 from .corners import parse
 
 SIGNOFF_VARIABLES = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
@@ -261,6 +261,53 @@ def report_command(args) -> int:
     return 0
 
 
+def clock_arc_keys(view, pin: str) -> dict[str, tuple[tuple, tuple]]:
+    """Per output edge, the delay and transition table keys of the cell's clock arc to pin."""
+    arc = driver.clock_arc(view)
+    keys = {}
+    for step in arc.sequence(arc.states[0]).steps:
+        for measured in step.measured:
+            if measured.out == pin:
+                keys["rise" if measured.rise else "fall"] = characterize.table_keys(measured)
+    if sorted(keys) != ["fall", "rise"]:
+        raise ceff.CeffError(f"{view.name}: the clock arc {arc.name} does not move {pin} both ways")
+    return {edge: keys[edge] for edge in ("rise", "fall")}
+
+
+def ceff_command(args) -> int:
+    if args.sink_cap_ff < 0:
+        raise ceff.CeffError(f"--sink-cap-ff {args.sink_cap_ff} must not be negative")
+    corner = parse(args.corner)
+    trees = rc.read_spef(Path(args.spef))
+    lib_path = Path(args.lib) if args.lib else _one_file(f"build/lib/{corner.name}/*.lib")
+    if not lib_path.is_file():
+        raise ceff.CeffError(f"Liberty {lib_path} is missing")
+    try:
+        tables = liberty.read_tables(lib_path)[args.cell]
+    except KeyError:
+        raise ceff.CeffError(f"{lib_path} holds no cell {args.cell}") from None
+    paths = kit.kit_paths()
+    cdl = kit.read_cdl(paths.cdl)
+    if args.cell not in cdl:
+        raise kit.KitError(f"{args.cell} is not in the kit's CDL")
+    view = characterize.cell_view(paths, cdl, kit.read_lef_sizes(paths.lef), args.cell)
+    keys = clock_arc_keys(view, args.pin)
+
+    for tree in trees:
+        extra = {pin: args.sink_cap_ff for pin in tree.sinks}
+        pi = ceff.pi_model(tree, extra)
+        print(f"net {tree.name}: {args.cell} {args.pin} at {corner.name}, clock slew {args.slew * 1e3:g} ps, "
+              f"{len(tree.sinks)} sinks with {args.sink_cap_ff:g} fF pin capacitance each, {lib_path}")
+        print(f"Ctotal {pi.total_ff:.4f} fF  pi: C1 {pi.c1_ff:.4f} fF, R {pi.r_ohm:.4f} ohm, C2 {pi.c2_ff:.4f} fF")
+        print(f"{'edge':<5} {'ceff_ff':>10} {'ceff/ctotal':>12} {'iterations':>10} {'delay_ps':>10} {'slew_ps':>10}")
+        for edge, pair in keys.items():
+            delay, transition = ceff.table_lookups(tables, pair, args.slew)
+            found = ceff.effective_capacitance(pi, delay, transition, corner.vdd, tree.name)
+            print(f"{edge:<5} {found.ceff_ff:>10.4f} {found.ceff_ff / pi.total_ff:>12.4f} {found.iterations:>10} "
+                  f"{found.delay_s * 1e12:>10.2f} {found.slew_s * 1e12:>10.2f}")
+    return 0
+
+
 def benches_command(args) -> int:
     settings = characterize.load_settings(Path(args.config))
     paths = kit.kit_paths()
@@ -348,6 +395,16 @@ def main(argv=None) -> int:
     report_parser.add_argument("--scaling-run", required=True, help="the run that made the scaling table")
     report_parser.add_argument("--out", default="reports")
     report_parser.set_defaults(handler=report_command)
+    ceff_parser = commands.add_parser("ceff", help="pi model and effective capacitance of each net of a SPEF")
+    ceff_parser.add_argument("spef")
+    ceff_parser.add_argument("--cell", required=True)
+    ceff_parser.add_argument("--pin", required=True)
+    ceff_parser.add_argument("--corner", required=True)
+    ceff_parser.add_argument("--slew", type=float, required=True, help="clock slew, 20 to 80 percent, in ns")
+    ceff_parser.add_argument("--lib", help="the written Liberty of the corner (default build/lib/CORNER/*.lib)")
+    ceff_parser.add_argument("--sink-cap-ff", type=float, default=0.0,
+                             help="pin capacitance added at every sink, in fF")
+    ceff_parser.set_defaults(handler=ceff_command)
     benches_parser = commands.add_parser("benches", help="write the driver benches into the signoff configuration")
     benches_parser.add_argument("--config", default="config/ci.toml")
     benches_parser.add_argument("--pending", default="signoff/pending")
@@ -360,7 +417,7 @@ def main(argv=None) -> int:
     except (kit.KitError, characterize.CharacterizeError, pending.PendingError, arcs.ArcError,
             mapping.MappingError, rc.SpefError, moments.MomentError, cases.CaseError, driver.DriverError,
             driver_bench.DriverBenchError, playback.PlaybackError, transient.TransientError,
-            reports.ReportError) as error:
+            reports.ReportError, ceff.CeffError) as error:
         print(f"ipora: {error}", file=sys.stderr)
         return 1
     except Exception as error:

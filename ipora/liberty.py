@@ -319,8 +319,15 @@ def _numbers(values: list[str], path, group: Group) -> list[float]:
 
 
 def read_tables(path: Path) -> dict[str, dict[tuple, Table]]:
-    """Every delay and transition table of every cell, keyed like the characterisation."""
+    """Every delay and transition table of every cell, keyed like the characterisation, in ns and pF."""
     library = read_library(path)
+    time_unit = library.attributes.get("time_unit")
+    load_unit = library.complex.get("capacitive_load_unit")
+    if time_unit != "1ns":
+        raise LibertyError(f"{path}:{library.line}: time_unit is {time_unit!r}; the tables are read in 1ns")
+    if not load_unit or [word.strip().lower() for word in load_unit[0]] not in (["1", "pf"], ["1.0", "pf"]):
+        raise LibertyError(f"{path}:{library.line}: capacitive_load_unit is {load_unit}; the tables are read in "
+                           f"(1,pf)")
     cells = {}
     for cell in library.find("cell"):
         tables = {}

@@ -158,3 +158,16 @@ def test_committed_sample_reaches_1p5_pf(corner):
             assert table.index_2[0] == 0.001 and table.index_2[-1] == 1.5
             assert {0.6, 1.0}.issubset(table.index_2)
             assert table.index_1[0] == 0.0186 and table.index_1[-1] == 2.5074
+
+
+@pytest.mark.parametrize("old, new, what", [
+    ('time_unit : "1ns";', 'time_unit : "1ps";', "time_unit"),
+    ("capacitive_load_unit (1,pf);", "capacitive_load_unit (1,ff);", "capacitive_load_unit"),
+])
+def test_tables_in_other_units_fail(tmp_path, old, new, what):
+    text = (ROOT / "liberty" / "ipora_sg13g2_tt_1p20V_25C.lib").read_text()
+    assert old in text
+    path = tmp_path / "units.lib"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(liberty.LibertyError, match=what):
+        liberty.read_tables(path)

@@ -1,0 +1,339 @@
+# Pi model from admittance moments, the ramp charge, and the Ceff loop
+import math
+
+import mpmath
+import numpy as np
+import pytest
+import sympy
+from scipy.integrate import solve_ivp
+from scipy.optimize import brentq
+
+from conftest import ROOT
+from ipora import ceff, characterize, liberty, moments
+from ipora.arcs import Measured
+from ipora.rc import RCTree, read_spef
+from ipora.table import Table, TableError
+
+CASES = ROOT / "tests" / "cases"
+VDD = 1.2
+DELAY_KEY = ("Q", "CLK", "rising_edge", "cell_rise")
+TRANSITION_KEY = ("Q", "CLK", "rising_edge", "rise_transition")
+
+
+def line(r_ohm: float, near_ff: float, far_ff: float) -> RCTree:
+    return RCTree("line", "drv:Q", ["drv:Q", "s0:D"], [-1, 0], [0.0, r_ohm], [near_ff, far_ff], {"s0:D": 1})
+
+
+def lumped(total_ff: float) -> RCTree:
+    return RCTree("lumped", "drv:Q", ["drv:Q", "s0:D", "s1:D"], [-1, 0, 0], [0.0, 0.0, 0.0],
+                  [total_ff, 0.0, 0.0], {"s0:D": 1, "s1:D": 2})
+
+
+def random_tree(seed: int, count: int) -> RCTree:
+    rng = np.random.default_rng(seed)
+    parent = [-1] + [int(rng.integers(k)) for k in range(1, count)]
+    r = [0.0] + [float(rng.uniform(1, 500)) for _ in range(1, count)]
+    c = [float(rng.uniform(0, 50)) for _ in range(count)]
+    nodes = ["drv:Q"] + [f"n:{k}" for k in range(1, count)]
+    leaves = [k for k in range(1, count) if k not in parent]
+    for n, k in enumerate(leaves):
+        nodes[k] = f"s{n}:D"
+    return RCTree("tree", "drv:Q", nodes, parent, r, c, {nodes[k]: k for k in leaves})
+
+
+def linear_tables() -> dict:
+    """A 2 kOhm driver: delay 20 ps + 2 ns/pF and transition 10 ps + 3 ns/pF, from 1 fF to 1.5 pF."""
+    slews, loads = (0.01, 0.1, 1.0), (0.001, 0.01, 0.1, 0.5, 1.5)
+    delay = np.array([[0.02 + 0.1 * s + 2.0 * l for l in loads] for s in slews])
+    transition = np.array([[0.01 + 0.2 * s + 3.0 * l for l in loads] for s in slews])
+    return {DELAY_KEY: Table(slews, loads, delay), TRANSITION_KEY: Table(slews, loads, transition)}
+
+
+def linear_lookups(slew_ns: float = 0.05):
+    return ceff.table_lookups(linear_tables(), (DELAY_KEY, TRANSITION_KEY), slew_ns)
+
+
+# pi model
+
+def test_single_rc_is_its_own_pi():
+    pi = ceff.pi_model(line(1000.0, 0.0, 80.0))
+    assert abs(pi.c1_ff) <= 1e-9 * 80.0
+    assert pi.r_ohm == pytest.approx(1000.0, rel=1e-9)
+    assert pi.c2_ff == pytest.approx(80.0, rel=1e-9)
+
+
+def test_lumped_net_is_its_total_capacitance():
+    pi = ceff.pi_model(lumped(42.7), {"s0:D": 1.5})
+    assert (pi.c1_ff, pi.r_ohm, pi.c2_ff) == (44.2, 0.0, 0.0)
+    assert (pi.y2, pi.y3) == (0.0, 0.0)
+
+
+def test_committed_lumped_net():
+    tree = read_spef(CASES / "lumped_00.spef")[0]
+    pi = ceff.pi_model(tree)
+    assert (pi.c1_ff, pi.r_ohm, pi.c2_ff) == (tree.total_cap_ff, 0.0, 0.0)
+
+
+@pytest.mark.parametrize("r_ohm", [1e-3, 1e-200])
+def test_tiny_resistance_is_lumped(r_ohm):
+    # 1e-200 ohm makes y3 underflow to zero; 1 milliohm is below the 10 milliohm bound
+    pi = ceff.pi_model(line(r_ohm, 10.0, 30.0))
+    assert (pi.c1_ff, pi.r_ohm, pi.c2_ff) == (40.0, 0.0, 0.0)
+
+
+def test_resistance_above_the_lumped_bound_is_a_pi():
+    pi = ceff.pi_model(line(0.1, 0.0, 30.0))
+    assert pi.r_ohm == pytest.approx(0.1, rel=1e-9) and pi.c2_ff == pytest.approx(30.0, rel=1e-9)
+
+
+def test_two_section_ladder_by_hand_and_by_sympy():
+    r1, ca, r2, cb = 100.0, 10.0, 200.0, 20.0
+    tree = RCTree("ladder", "drv:Q", ["drv:Q", "n:1", "s0:D"], [-1, 0, 1], [0.0, r1, r2], [0.0, ca, cb],
+                  {"s0:D": 2})
+    pi = ceff.pi_model(tree)
+
+    # far node: Y = cb s, through R2: Y / (1 + R2 Y) = cb s - R2 cb^2 s^2 + R2^2 cb^3 s^3
+    # middle node adds ca s: y = (ca + cb, -R2 cb^2, R2^2 cb^3) = (30, -80000, 3.2e8)
+    # through R1: y1 = 30, y2 = -80000 - R1 30^2 = -170000,
+    # y3 = 3.2e8 - 2 R1 30 (-80000) + R1^2 30^3 = 3.2e8 + 4.8e8 + 2.7e8 = 1.07e9
+    assert pi.y1 == pytest.approx(30.0, rel=1e-12)
+    assert pi.y2 == pytest.approx(-170000.0, rel=1e-12)
+    assert pi.y3 == pytest.approx(1.07e9, rel=1e-12)
+    assert pi.c2_ff == pytest.approx(170000.0 ** 2 / 1.07e9, rel=1e-12)
+    assert pi.c1_ff == pytest.approx(30.0 - 170000.0 ** 2 / 1.07e9, rel=1e-12)
+    assert pi.r_ohm == pytest.approx(1.07e9 ** 2 / 170000.0 ** 3, rel=1e-12)
+
+    s = sympy.symbols("s")
+    R1, CA, R2, CB = (sympy.Integer(int(x)) for x in (r1, ca, r2, cb))
+    admittance = 1 / (R1 + 1 / (s * CA + 1 / (R2 + 1 / (s * CB))))
+    series = sympy.series(admittance, s, 0, 4).removeO()
+    exact = [series.coeff(s, k) for k in (1, 2, 3)]
+    assert exact == [30, -170000, 1070000000]
+
+
+def test_random_tree_moments_against_node_moments():
+    tree = random_tree(21, 25)
+    extra = {pin: 1.72 for pin in tree.sinks}
+    pi = ceff.pi_model(tree, extra)
+    m1, m2 = moments.node_moments(tree, extra)
+    caps = np.array(tree.c_ff)
+    for pin, node in tree.sinks.items():
+        caps[node] += extra[pin]
+
+    # Y(s) = s sum C_k H_k(s) with H_k = 1 - m1_k s + m2_k s^2 - ...
+    assert pi.y1 == pytest.approx(tree.total_cap_ff + 1.72 * len(tree.sinks), rel=1e-12)
+    assert pi.y2 == pytest.approx(-math.fsum(caps * m1), rel=1e-9)
+    assert pi.y3 == pytest.approx(math.fsum(caps * m2), rel=1e-9)
+    assert pi.c1_ff > 0 and pi.c2_ff > 0 and pi.r_ohm > 0
+
+
+def test_pi_refuses_a_net_without_capacitance():
+    with pytest.raises(ceff.CeffError, match="no capacitance"):
+        ceff.pi_model(line(100.0, 0.0, 0.0))
+
+
+@pytest.mark.parametrize("extra", [{"s0:D": -1.0}, {"s0:D": float("nan")}, {"nowhere:D": 1.0}])
+def test_pi_refuses_garbled_pin_capacitance(extra):
+    with pytest.raises(ceff.CeffError, match="pin capacitance|no sink"):
+        ceff.pi_model(line(100.0, 1.0, 10.0), extra)
+
+
+def test_pi_refuses_a_capacitance_made_negative_after_reading():
+    tree = line(100.0, 1.0, 10.0)
+    tree.c_ff[1] = -5.0
+    with pytest.raises(ceff.CeffError, match="capacitance at node s0:D is -5"):
+        ceff.pi_model(tree)
+
+
+@pytest.mark.parametrize("fields", [(-1.0, 100.0, 11.0, 10.0, -1e4, 1e6), (1.0, 100.0, 11.0, 10.0, -1e4, 1e6),
+                                    (1.0, float("nan"), 9.0, 10.0, -1e4, 1e6)])
+def test_pi_model_refuses_garbled_values(fields):
+    with pytest.raises(ceff.CeffError):
+        ceff.PiModel(*fields)
+
+
+# ramp charge
+
+def test_ramp_charge_against_the_branch_ode():
+    pi = ceff.pi_model(line(1500.0, 15.0, 35.0))
+    tau = pi.tau_fs
+    ramp, t50 = 1e5, 5e4
+
+    def far(t, v):
+        return [(VDD * t / ramp - v[0]) / tau]
+
+    solved = solve_ivp(far, (0.0, t50), [0.0], method="DOP853", rtol=1e-12, atol=1e-15)
+    numeric = pi.c1_ff * VDD * t50 / ramp + pi.c2_ff * solved.y[0, -1]
+    assert ceff.ramp_charge_fc(pi, ramp, VDD, t50) == pytest.approx(numeric, rel=1e-6)
+
+
+@pytest.mark.parametrize("x", [5e-4, 2e-3])
+def test_far_share_either_side_of_the_series_bound(x):
+    pi = ceff.pi_model(line(1000.0, 0.0, 10.0))
+    t = x * pi.tau_fs
+    found = ceff.ramp_charge_fc(pi, 2 * t, VDD, t) / (pi.c2_ff * VDD / 2)
+    mpmath.mp.dps = 40
+    exact = (mpmath.mpf(x) + mpmath.expm1(-mpmath.mpf(x))) / mpmath.mpf(x)
+    assert found == pytest.approx(float(exact), rel=1e-12)
+
+
+def test_ramp_charge_refuses_a_time_past_the_ramp():
+    pi = ceff.pi_model(line(1000.0, 1.0, 10.0))
+    with pytest.raises(ceff.CeffError, match="past the end"):
+        ceff.ramp_charge_fc(pi, 1e4, VDD, 2e4)
+
+
+# the Ceff loop
+
+def test_ceff_of_a_lumped_net_is_ctotal():
+    delay, slew = linear_lookups()
+    pi = ceff.pi_model(lumped(42.7), {"s1:D": 2.0})
+    found = ceff.effective_capacitance(pi, delay, slew, VDD, "lumped")
+    assert found.ceff_ff == 44.7 and found.iterations == 1
+    assert found.delay_s == pytest.approx((0.02 + 0.1 * 0.05 + 2.0 * 0.0447) * 1e-9, rel=1e-12)
+    assert found.slew_s == pytest.approx((0.01 + 0.2 * 0.05 + 3.0 * 0.0447) * 1e-9, rel=1e-12)
+
+
+def test_ceff_of_a_milliohm_line_is_ctotal():
+    delay, slew = linear_lookups()
+    found = ceff.effective_capacitance(ceff.pi_model(line(1e-3, 10.0, 30.0)), delay, slew, VDD, "line")
+    assert found.ceff_ff == 40.0 and found.iterations == 1
+
+
+def test_ceff_of_a_resistive_line_is_its_settled_charge_ratio():
+    # R C2 = 80 ps against a ramp near 200 ps
+    delay, slew = linear_lookups()
+    pi = ceff.pi_model(line(2000.0, 10.0, 40.0))
+    found = ceff.effective_capacitance(pi, delay, slew, VDD, "line")
+    assert pi.c1_ff < found.ceff_ff < 0.8 * pi.total_ff
+    ramp = slew(found.ceff_ff) / 0.6 * 1e15
+    again = ceff.ramp_charge_fc(pi, ramp, VDD, ramp / 2) / (VDD / 2)
+    assert again == pytest.approx(found.ceff_ff, rel=1e-3)
+    assert found.slew_s == slew(found.ceff_ff) and found.delay_s == delay(found.ceff_ff)
+
+
+@pytest.mark.parametrize("order", [(3000.0, 1000.0, 300.0), (300.0, 1000.0, 3000.0)])
+def test_ceff_grows_toward_ctotal_as_r_shrinks(order):
+    delay, slew = linear_lookups()
+    found = {r: ceff.effective_capacitance(ceff.pi_model(line(r, 10.0, 40.0)), delay, slew, VDD, "line").ceff_ff
+             for r in order}
+    assert found[3000.0] < found[1000.0] < found[300.0] < 50.0
+
+
+def planned_lookups(pi: ceff.PiModel, moves: list[float]):
+    """Lookups under which the loop moves Ceff from Ctotal to 60 fF, then by each share in moves."""
+    planned = [pi.total_ff, 60.0]
+    for share in moves:
+        planned.append(planned[-1] * (1 - share))
+
+    def ramp_for(target):
+        return brentq(lambda ramp: ceff.ramp_charge_fc(pi, ramp, VDD, ramp / 2) / (VDD / 2) - target,
+                      1.0, 1e9, xtol=1e-9, rtol=1e-15)
+
+    # the slew looked up at one planned Ceff gives the next
+    loads = planned[:-1]
+    slews = [0.6 * ramp_for(target) * 1e-15 for target in planned[1:]]
+
+    def slew(load_ff):
+        return float(np.interp(load_ff, loads[::-1], slews[::-1]))
+
+    return (lambda load_ff: 1e-10), slew
+
+
+def test_ceff_settling_on_the_last_allowed_iteration_passes():
+    pi = ceff.pi_model(line(1000.0, 20.0, 80.0))
+    delay, slew = planned_lookups(pi, [0.002] * 18 + [0.0005])
+    found = ceff.effective_capacitance(pi, delay, slew, VDD, "slow_net")
+    assert found.iterations == 20
+
+
+def test_ceff_needing_one_more_iteration_fails_with_the_net():
+    pi = ceff.pi_model(line(1000.0, 20.0, 80.0))
+    delay, slew = planned_lookups(pi, [0.002] * 19 + [0.0005])
+    with pytest.raises(ceff.CeffError, match="net slow_net: Ceff has not settled after 20 iterations"):
+        ceff.effective_capacitance(pi, delay, slew, VDD, "slow_net")
+
+
+def test_load_outside_the_table_propagates():
+    delay, slew = linear_lookups()
+    pi = ceff.pi_model(lumped(1600.0))
+    with pytest.raises(TableError, match="outside"):
+        ceff.effective_capacitance(pi, delay, slew, VDD, "huge")
+
+
+def test_slew_outside_the_table_propagates():
+    delay, slew = linear_lookups(slew_ns=2.0)
+    with pytest.raises(TableError, match="index_1"):
+        ceff.effective_capacitance(ceff.pi_model(lumped(40.0)), delay, slew, VDD, "lumped")
+
+
+@pytest.mark.parametrize("vdd", [0.0, -1.2, float("nan")])
+def test_ceff_refuses_a_bad_vdd(vdd):
+    delay, slew = linear_lookups()
+    with pytest.raises(ceff.CeffError, match="VDD"):
+        ceff.effective_capacitance(ceff.pi_model(line(1000.0, 10.0, 40.0)), delay, slew, vdd, "line")
+
+
+@pytest.mark.parametrize("value", [float("nan"), -1e-10, 0.0])
+def test_ceff_refuses_a_garbled_transition(value):
+    delay, _ = linear_lookups()
+    with pytest.raises(ceff.CeffError, match="net line: driver transition"):
+        ceff.effective_capacitance(ceff.pi_model(line(1000.0, 10.0, 40.0)), delay, lambda load: value, VDD, "line")
+
+
+# Liberty lookups
+
+def test_table_lookups_convert_units():
+    delay, slew = linear_lookups(0.1)
+    assert delay(23.4) == pytest.approx((0.02 + 0.01 + 2.0 * 0.0234) * 1e-9, rel=1e-12)
+    assert slew(23.4) == pytest.approx((0.01 + 0.02 + 3.0 * 0.0234) * 1e-9, rel=1e-12)
+
+
+def test_table_lookups_refuse_a_missing_table_or_bad_slew():
+    with pytest.raises(ceff.CeffError, match="no table Q/CLK/rising_edge/cell_fall"):
+        ceff.table_lookups(linear_tables(), (("Q", "CLK", "rising_edge", "cell_fall"), TRANSITION_KEY), 0.05)
+    with pytest.raises(ceff.CeffError, match="input slew"):
+        ceff.table_lookups(linear_tables(), (DELAY_KEY, TRANSITION_KEY), float("nan"))
+
+
+def test_written_liberty_on_the_development_line():
+    tables = liberty.read_tables(ROOT / "liberty" / "ipora_sg13g2_tt_1p20V_25C.lib")["sg13g2_dfrbpq_1"]
+    keys = characterize.table_keys(Measured("Q", True, "CLK", "rising_edge", "positive_unate"))
+    delay, slew = ceff.table_lookups(tables, keys, 0.0576)
+    for name, resistive in (("lumped_00", False), ("resistive_line_00", True)):
+        tree = read_spef(CASES / f"{name}.spef")[0]
+        pi = ceff.pi_model(tree, {pin: 1.72 for pin in tree.sinks})
+        found = ceff.effective_capacitance(pi, delay, slew, VDD, name)
+        if resistive:
+            assert pi.c1_ff < found.ceff_ff < pi.total_ff
+            assert found.delay_s < delay(pi.total_ff)
+        else:
+            assert found.ceff_ff == pi.total_ff and found.iterations == 1
+
+
+# the command
+
+def run_ceff(capsys, *extra):
+    from ipora import cli
+    code = cli.main(["ceff", str(ROOT / "tests" / "cases" / "resistive_line_01.spef"), "--cell", "sg13g2_dfrbpq_1",
+                     "--pin", "Q", "--corner", "tt_1p20V_25C", "--slew", "0.0576",
+                     "--lib", str(ROOT / "liberty" / "ipora_sg13g2_tt_1p20V_25C.lib"), *extra])
+    return code, capsys.readouterr()
+
+
+def test_command_prints_the_pi_and_both_edges(capsys):
+    code, out = run_ceff(capsys, "--sink-cap-ff", "1.7")
+    assert code == 0
+    lines = out.out.splitlines()
+    assert lines[1].startswith("Ctotal ") and " C1 " in lines[1] and " C2 " in lines[1]
+    rows = {line.split()[0]: line.split() for line in lines[3:5]}
+    assert set(rows) == {"rise", "fall"}
+    for row in rows.values():
+        assert 0 < float(row[2]) < 1
+
+
+@pytest.mark.parametrize("extra, says", [(("--sink-cap-ff", "-1"), "must not be negative"),
+                                         (("--pin", "NOPIN"), "does not move NOPIN")])
+def test_command_refuses_bad_input(capsys, extra, says):
+    code, out = run_ceff(capsys, *extra)
+    assert code == 1 and says in out.err

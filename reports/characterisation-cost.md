@@ -2,8 +2,10 @@
 
 CPU time is the user and system time of the ngspice processes and of the Python process, as
 `ipora run` records it in `build/reports/summary.json`. A measured edge is one output edge that a
-run times. The figures below come from two runs on 2026-12-22 on this eight-core machine, on the
-working tree of the commit that adds this report.
+run times. The figures below come from three runs on 2026-12-22 on this eight-core machine, on
+the working tree of the commit that adds this report: the four-cell CI sample with seven workers
+on an otherwise idle machine, the five cells with eight and then six workers while a two-core CI
+run shared the machine, and a timed two-core `.ci/run`.
 
 ## Step control
 
@@ -20,10 +22,47 @@ and corner, and its worst move after that was 0.20 percent (sg13g2_sdfbbp_1 at t
 0.195). The check's figures for every arc are in the cell's run report
 (`step_check`).
 
+## The CI sample
+
+`IPORA_JOBS=7 ipora run --config config/ci.toml`, with nothing else running: 12 minutes of wall
+time. The first sweep's cost per edge (print step up to 4 ps, `method=gear`, four refinement
+midpoints per table, 0.3 ns set-up gaps) is beside each row, from the previous version of this
+report.
+
+| cell | corner | runs | edges | core-seconds | per edge | first sweep, per edge | step-check edges | step-check core-seconds |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbpq_1 | ff_1p32V_m40C | 237 | 350 | 261 | 0.75 | 1.03 | 39 | 36 |
+| sg13g2_dfrbp_2 | ff_1p32V_m40C | 391 | 525 | 374 | 0.71 | 1.05 | 39 | 36 |
+| sg13g2_dlhq_1 | ff_1p32V_m40C | 215 | 430 | 126 | 0.29 | 0.52 | 52 | 21 |
+| sg13g2_slgcp_1 | ff_1p32V_m40C | 188 | 376 | 77 | 0.21 | 0.54 | 14 | 5 |
+| sg13g2_dfrbpq_1 | tt_1p20V_25C | 237 | 353 | 297 | 0.84 | 1.22 | 39 | 50 |
+| sg13g2_dfrbp_2 | tt_1p20V_25C | 442 | 613 | 461 | 0.75 | 1.16 | 39 | 38 |
+| sg13g2_dlhq_1 | tt_1p20V_25C | 209 | 418 | 126 | 0.30 | 0.66 | 52 | 23 |
+| sg13g2_slgcp_1 | tt_1p20V_25C | 145 | 290 | 84 | 0.29 | 0.68 | 26 | 10 |
+| sg13g2_dfrbpq_1 | ss_1p08V_125C | 229 | 343 | 280 | 0.82 | 1.82 | 39 | 51 |
+| sg13g2_dfrbp_2 | ss_1p08V_125C | 421 | 589 | 499 | 0.85 | 1.36 | 39 | 49 |
+| sg13g2_dlhq_1 | ss_1p08V_125C | 206 | 412 | 134 | 0.33 | 0.70 | 52 | 27 |
+| sg13g2_slgcp_1 | ss_1p08V_125C | 140 | 280 | 75 | 0.27 | 0.76 | 26 | 11 |
+| total | | 3,060 | 4,979 | 2,795 | 0.56 | | | |
+
+Per corner, the mean cost per edge of these four cells fell from 0.80 to 0.50 core-seconds at
+ff_1p32V_m40C (994 core-seconds over 1,236 edges in the first sweep, 838 over 1,681 now), from
+0.96 to 0.58 at tt_1p20V_25C (1,200 over 1,254; 968 over 1,674) and from 1.22 to 0.61 at
+ss_1p08V_125C (1,652 over 1,350; 988 over 1,624). Over the sample it fell from 1.18 core-seconds
+per edge (4,522 core-seconds, the CI run that the previous version of this report measured) to
+0.56 (2,795 core-seconds for 4,979 edges). The aim of 0.5 was reached at ff_1p32V_m40C only.
+The step check, the pilot runs included, took 357 of the 2,795 core-seconds.
+
+The same runs cost more CPU time on a busy machine. The five-cell run below repeated the
+sample's runs one for one (the same runs and edges for each cell and corner) while ten ngspice
+processes shared eight cores, and sg13g2_dfrbpq_1 at ff_1p32V_m40C took 349 core-seconds there
+against 261 here.
+
 ## The five cells at the three kit corners
 
 `ipora run` with the settings of `config/ci.toml` and all five cells, eight workers, then six
-while a timed CI run took two cores: 49 minutes of wall time. The first sweep's figures (print
+while a timed CI run took two cores: 49 minutes of wall time. The machine was oversubscribed for
+most of it, so the core-seconds here are about a third higher than on an idle machine. The first sweep's figures (print
 step up to 4 ps, `method=gear`, four refinement midpoints per table, 0.3 ns set-up gaps) are
 beside each row, from the previous version of this report.
 
@@ -46,8 +85,8 @@ beside each row, from the previous version of this report.
 | sg13g2_slgcp_1 | ss_1p08V_125C | 140 | 280 | 112 | 0.40 | 202, 153, 0.76 | 26 | 3.16e-05 |
 | total | | 7640 | 10954 | 13490 | 1.23 | | | |
 
-The cost per edge fell by 13 percent over the five cells (1.41 to 1.23 core-seconds), most at
-ss_1p08V_125C, where the long settling windows were stepped at the print step before. The
+On this busy machine the cost per edge fell by 13 percent over the five cells (1.41 to 1.23
+core-seconds), most at ss_1p08V_125C, where the long settling windows were stepped at the print step before. The
 number of edges rose by 47 percent, for two reasons. Refinement now checks every point where a
 table's second differences predict more than a quarter of the bound, and it found and added real
 misses that four midpoints per table had not checked: the transitions of sg13g2_sdfbbp_1 and
@@ -58,7 +97,8 @@ ended in SIGNOFF PASS, with arcs 327 of 327 and kit median errors of 2.47, 2.37 
 at ff, tt and ss. sg13g2_sdfbbp_1 at ss_1p08V_125C, left out of the first sweep's library, now
 passes.
 
-The aim of 0.5 core-seconds per edge was not reached. The time goes into the edges themselves:
+The aim of 0.5 core-seconds per edge was not reached over the whole CI sample (0.56, above). The
+time goes into the edges themselves:
 a run places about 300 time points around every input edge, set-up edges included, and each
 costs about 3 Newton iterations of the PSP devices. Tolerances loose enough to halve the cost
 (`reltol = 1e-3`, or `chgtol = 1e-16`) move figures by 0.3 to 2 percent.
@@ -106,6 +146,23 @@ checks 13 to 51 on the arcs without misses.
 
 ## The CI sample and its wall time
 
-sg13g2_sdfbbp_1 costs 9,219 of the 13,490 core-seconds above, 2,043 of them at ff_1p32V_m40C
-alone, so it stays out of the CI sample (`plan:part:ci-sample`). The four-cell sample took
-TWOCORE
+The two-core `.ci/run` of commit 3d5a5dd (`taskset -c 0,1`, clean clone, empty HOME, nothing
+else running for most of it) ended in SIGNOFF PASS after 2,025 seconds, 33.8 minutes:
+
+| step | ended at, s | took, s |
+|---|---|---|
+| installation (apt, venv, pip) | 33 | 33 |
+| pending list and unit tests (535 passed) | 109 | 76 |
+| `ipora run`, the four-cell sample | 1,649 | 1,540 |
+| `signoff run`: lock, rebuilt, liberty, reference, logic, arcs, spec, faults | 2,025 | 376 |
+
+The previous two-core run of the same sample took 41 minutes.
+
+sg13g2_sdfbbp_1 stays out of the CI sample (`plan:part:ci-sample`). Run alone with seven workers
+on an otherwise idle machine (`ipora run` on a copy of `config/ci.toml` with only that cell, the
+tree of commit 3d5a5dd, 2026-12-22), it took 1,366 core-seconds at ff_1p32V_m40C (1,392 edges,
+0.98 per edge), 2,371 at tt_1p20V_25C (2,633 edges, 0.90) and 1,912 at ss_1p08V_125C (1,950
+edges, 0.98), 5,649 in all. On two cores that would add about 47 minutes to the 33.8, past the 50
+that CI may take with room for the net studies. ff_1p32V_m40C alone would add about 11 minutes,
+but `signoff` judges each cell of the library at every corner, so a cell written at one corner
+only cannot sign off.
