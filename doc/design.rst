@@ -359,5 +359,17 @@ sg13g2_dfrbpq_1 --pin Q --corner tt_1p20V_25C --slew 0.0576`` with 1.72 fF sink 
 Ctotal 562.8 fF, a pi of 94.4 fF, 930 ohm and 468.4 fF, and Ceff of 424.7 fF on the rising edge
 (6 steps) and 367.0 fF on the falling edge (7 steps), on the committed tt Liberty.
 
-The comparisons with ngspice, their bench rows and the two deliberate bugs of this part are not
-built yet (``plan:part:ceff-pi``, ``plan:fault:ceff_at_ctotal``, ``plan:fault:pi_swapped``).
+The driver bench compares both with ngspice at the driver pin of every sample net: the delay
+from our Liberty at Ceff, and the delay and slew of the transistor-level cell driving the net's
+pi (one more reference run per net, ``driver_reference.sp`` with the pi as its load), each
+against the cell driving the whole net. Both miss the 5 percent or 2 ps bound on the heavy
+Metal1 lines (``reports/solver.md``, which names the run). For sg13g2_dfrbpq_1 Q the delay at
+Ceff comes out 14 to 19 percent short on resistive lines 02 to 04 at tt_1p20V_25C, where Ceff is
+0.32 to 0.58 of Ctotal: the ramp at the small Ceff is fast, so little
+charge reaches the far capacitance before the 50 percent point, and the loop settles low. The
+single ramp has no driver resistance, and a driver with a Thevenin resistance, or a second Ceff
+for the slew, is the usual cure. The pi playback is 5.3 percent short on resistive_line_04 at
+tt_1p20V_25C for sg13g2_dfrbpq_1 Q and more for sg13g2_dfrbp_2. Their ratios are therefore
+stretch rows and the misses stand in ``plan:part:ceff-pi``. Ceff over Ctotal is gated, at most 1
+on every net and at most 0.999 on the resistive ones. The two deliberate bugs of this part wait
+for rows that pass (``plan:fault:ceff_at_ctotal``, ``plan:fault:pi_swapped``).

@@ -51,7 +51,10 @@ only.
        ``Table.lookup`` raises outside its index.
      - ``tests/test_table.py`` asks past the last index point of each axis and fails.
        ``tests/test_liberty.py::test_committed_sample_reaches_1p5_pf`` reads the committed sample.
-       The Ceff fault is not built yet: ``plan:fault:ceff_at_ctotal``.
+       ``ipora/ceff.py`` looks up only inside the written index, and
+       ``tests/test_ceff.py::test_load_outside_the_table_propagates`` shows an out-of-index error
+       reaching the caller. The Ceff delay still misses on the resistive lines, so the Ceff fault
+       waits for a row that passes: ``plan:part:ceff-pi``, ``plan:fault:ceff_at_ctotal``.
    * - 4
      - Sink pin capacitance in the SPEF would be counted again by OpenSTA.
      - medium
@@ -70,7 +73,10 @@ only.
      - The pi reduction divides zero by zero on a lumped net.
      - medium
      - Below a relative threshold on y2 the pi model is the lumped capacitance.
-     - Not built yet: ``plan:part:ceff-pi``.
+     - ``ipora/ceff.py`` treats a net whose effective resistance ``-y2 / y1^2`` is at most
+       10 milliohm as lumped, and ``tests/test_ceff.py`` holds the lumped net, a 1 milliohm line and
+       a line whose y3 underflows to C1 = Ctotal. The threshold is fixed rather than scaled by the
+       driver's output time constant as the architecture names: ``plan:part:ceff-pi``.
    * - 7
      - Output and stage-input voltages overshoot the rails on fast edges, outside a table swept
        from 0 to VDD.

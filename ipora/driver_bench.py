@@ -24,7 +24,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterize, driver, liberty, moments, pending, playback, rc, spice, transient
+from . import ceff, characterize, driver, liberty, moments, pending, playback, rc, spice, transient
 from .cases import read_manifest
 from .table import ARC_PCT, ARC_PS, Table
 
@@ -203,7 +203,8 @@ def net_lines(tree: rc.RCTree, root: str, sink_cap_ff: float, prefix: str = "w")
     lines += [f"c{prefix}{g} {node(g)} 0 {c * 1e-15!r}" for g, c in wire.items() if c > 0]
     sinks = {}
     for n, (pin, k) in enumerate(tree.sinks.items(), 1):
-        lines.append(f"c{prefix}sink{n} {node(k)} 0 {sink_cap_ff * 1e-15!r}")
+        if sink_cap_ff > 0:
+            lines.append(f"c{prefix}sink{n} {node(k)} 0 {sink_cap_ff * 1e-15!r}")
         sinks[pin] = node(k)
     return "\n".join(lines), sinks
 
@@ -476,22 +477,28 @@ SOLVER_FIGURES = (tuple(f"solver_{quantity}_ratio" for quantity in SOLVER_QUANTI
                   + tuple(f"solver_{quantity}_error_{unit}" for quantity in SOLVER_QUANTITIES for unit in ("pct", "ps")))
 MOMENT_FIGURES = ("moment_delay_error_pct_worst", "moment_delay_error_pct_median", "moment_slew_error_pct_worst",
                   "moment_slew_error_pct_median")
-BENCH_FIGURES = FIGURES + SOLVER_FIGURES + MOMENT_FIGURES + ("runs",)
-FAULT_FIGURES = SOLVER_FIGURES + ("runs",)
+CEFF_QUANTITIES = ("ceff_delay", "ceff_slew", "pi_delay", "pi_slew")
+CEFF_FIGURES = (("ceff_delay_ratio", "pi_delay_ratio", "pi_slew_ratio")
+                + tuple(f"{quantity}_error_{unit}" for quantity in CEFF_QUANTITIES for unit in ("pct", "ps"))
+                + ("ceff_over_ctotal", "ceff_over_ctotal_resistive"))
+BENCH_FIGURES = FIGURES + SOLVER_FIGURES + MOMENT_FIGURES + CEFF_FIGURES + ("runs",)
+FAULT_FIGURES = SOLVER_FIGURES + CEFF_FIGURES + ("runs",)
 # the fault bench's ngspice runs: the current table, one pilot per arc of sg13g2_dfrbpq_1 (2),
-# V(in) at 2 slews by 3 loads, and one reference per fault net (2)
-FAULT_RUNS_BUDGET = 1 + 2 + 2 * 3 + len(FAULT_NETS)
+# V(in) at 2 slews by 3 loads, and per fault net a reference into the tree and one into its pi
+FAULT_RUNS_BUDGET = 1 + 2 + 2 * 3 + 2 * len(FAULT_NETS)
 
 
 def runs_budget(arcs_in_cell: int, slews: int, sample_nets_most: int) -> int:
     """The ngspice runs that a driver bench needs at the corner with the most sample nets: the
     current table, one settling pilot per arc, V(in) at every slew and recorded load, a reference
-    and a playback of each edge at every check point, and a reference per sample net."""
+    and a playback of each edge at every check point, and per sample net a reference into the net
+    and one into its pi model."""
     for name, value in (("arcs", arcs_in_cell), ("slews", slews), ("sample nets", sample_nets_most)):
         if isinstance(value, bool) or not isinstance(value, int) or value < 1:
             raise DriverBenchError(f"a run budget needs a whole number of {name} of at least 1, not {value!r}")
     points = len(LUMPED_POINTS) + len(NETS)
-    return 1 + arcs_in_cell + slews * len(RECORD_LOADS_PF) + points * (1 + len(playback.EDGES)) + sample_nets_most
+    return (1 + arcs_in_cell + slews * len(RECORD_LOADS_PF) + points * (1 + len(playback.EDGES))
+            + 2 * sample_nets_most)
 
 
 def sample_subset(rows: Sequence[Mapping], size: int = SUBSET_SIZE) -> list[str]:
@@ -516,6 +523,11 @@ def sample_nets(cases_dir: Path, corner_name: str) -> list[str]:
     if corner_name == FULL_SAMPLE_CORNER:
         return [row["name"] for row in rows]
     return sample_subset(rows)
+
+
+def resistive_nets(cases_dir: Path) -> dict[str, bool]:
+    """Per net of the manifest, whether it is marked resistive."""
+    return {row["name"]: row["resistive"] == "yes" for row in read_manifest(Path(cases_dir) / "nets.csv")}
 
 
 def needed_recordings(slew_index: Sequence[float], points: Iterable[tuple[float, float]]) -> tuple[tuple, tuple]:
@@ -672,8 +684,85 @@ def moment_figures(rows: list[dict]) -> dict[str, float]:
     return {name: found[name] for name in MOMENT_FIGURES}
 
 
+# Ceff and the pi model against the same references
+
+def pi_tree(pi: ceff.PiModel, name: str) -> rc.RCTree:
+    """The pi as a net: C1 at the driver pin, R to C2 at one far node."""
+    driver_pin, far = f"{name}_pi:drv", f"{name}_pi:far"
+    return rc.RCTree(f"{name}_pi", driver_pin, [driver_pin, far], [-1, 0], [0.0, pi.r_ohm], [pi.c1_ff, pi.c2_ff],
+                     {far: 1}, [f"three-moment pi of {name}"])
+
+
+def ceff_rows(point: Point, pi: ceff.PiModel, reference: Mapping[str, Mapping[str, Crossings]],
+              pi_reference: Mapping[str, Mapping[str, Crossings]], tables: Mapping[tuple, Table],
+              keys: Mapping[str, tuple[tuple, tuple]], vdd: float, resistive: bool) -> list[dict]:
+    """Per edge at the driver pin: delay and 20 to 80 percent transition from our Liberty at Ceff,
+    and the delay and 10 to 90 percent slew of the cell driving the pi, each against the full net."""
+    rows = []
+    for edge in playback.EDGES:
+        delay, transition = ceff.table_lookups(tables, keys[edge], point.slew_ns)
+        found = ceff.effective_capacitance(pi, delay, transition, vdd, point.name)
+        ref, pi_ref = reference[edge]["pin"], pi_reference[edge]["pin"]
+        base = {"net": point.name, "edge": edge, "sink": "pin", "ceff_ff": found.ceff_ff, "ctotal_ff": pi.total_ff,
+                "iterations": found.iterations, "resistive": resistive}
+        for quantity, ref_s, our_s in (("ceff_delay", ref.t50, found.delay_s),
+                                       ("ceff_slew", ref.slew_20_80, found.slew_s),
+                                       ("pi_delay", ref.t50, pi_ref.t50),
+                                       ("pi_slew", ref.slew, pi_ref.slew)):
+            rows.append(base | {"quantity": quantity} | compare(ref_s, our_s, "model"))
+    return rows
+
+
+def ceff_figures(rows: list[dict]) -> dict[str, float]:
+    """Worst ratio, ps and percent error per quantity, and the largest Ceff over Ctotal over every
+    net and over the resistive nets."""
+    found = {}
+    for quantity in CEFF_QUANTITIES:
+        chosen = [row for row in rows if row["quantity"] == quantity]
+        if not chosen:
+            raise DriverBenchError(f"the Ceff study has no {quantity} row")
+        found[f"{quantity}_ratio"] = worst((k, row["ratio"]) for k, row in enumerate(chosen))[1]
+        found[f"{quantity}_error_ps"] = worst((k, abs(row["error_ps"])) for k, row in enumerate(chosen))[1]
+        long_enough = [row for row in chosen if abs(row["reference_ps"]) >= PERCENT_FROM_PS]
+        if not long_enough:
+            raise DriverBenchError(f"no {quantity} reference reaches {PERCENT_FROM_PS:g} ps, so its percent error "
+                                   f"has no point")
+        found[f"{quantity}_error_pct"] = worst((k, abs(row["error_pct"])) for k, row in enumerate(long_enough))[1]
+    shares = [row for row in rows if row["quantity"] == "ceff_delay"]
+    found["ceff_over_ctotal"] = worst((k, row["ceff_ff"] / row["ctotal_ff"]) for k, row in enumerate(shares))[1]
+    resistive = [row for row in shares if row["resistive"]]
+    if not resistive:
+        raise DriverBenchError("the Ceff study holds no resistive net")
+    found["ceff_over_ctotal_resistive"] = worst((k, row["ceff_ff"] / row["ctotal_ff"])
+                                                for k, row in enumerate(resistive))[1]
+    return {name: found[name] for name in CEFF_FIGURES}
+
+
+def ceff_study(bench: characterize.Bench, model: Model, points: Sequence[Point], references: Sequence[dict],
+               header: Path, netlist: Path, sink_cap_ff: float, tables: Mapping[tuple, Table],
+               keys: Mapping[str, tuple[tuple, tuple]], resistive: Mapping[str, bool]) -> list[dict]:
+    """One more reference run per net, the cell into the net's pi, and the rows of both methods."""
+    ports = checked_ports(bench, netlist)
+    models = []
+    for point in points:
+        pins = {pin: sink_cap_ff for pin in point.tree.sinks}
+        models.append(ceff.pi_model(point.tree, pins))
+    pi_points = [Point(f"{point.name}_pi", point.slew_ns, point.vin_load_pf, pi_tree(pi, point.name))
+                 for point, pi in zip(points, models)]
+    pi_jobs = [reference_job(bench, model.stage, point, header, netlist, ports, 0.0) for point in pi_points]
+    results = bench.run([job.job for job in pi_jobs], 2)
+    rows = []
+    for point, pi, measured, job, values in zip(points, models, references, pi_jobs, results):
+        if point.name not in resistive:
+            raise DriverBenchError(f"net {point.name} is not in the manifest")
+        rows += ceff_rows(point, pi, measured, reference_edges(job, values, bench.vdd), tables, keys, bench.vdd,
+                          resistive[point.name])
+    return rows
+
+
 def net_study(bench: characterize.Bench, model: Model, points: Sequence[Point], header: Path, netlist: Path,
-              sink_cap_ff: float, tables: Mapping[tuple, Table] | None = None) -> dict:
+              sink_cap_ff: float, tables: Mapping[tuple, Table] | None = None,
+              resistive: Mapping[str, bool] | None = None) -> dict:
     """One reference run per net for both edges, the solver on each edge, and with the cell's Liberty
     tables the moment engine; the rows and the CPU seconds of each."""
     ports = checked_ports(bench, netlist)
@@ -682,16 +771,22 @@ def net_study(bench: characterize.Bench, model: Model, points: Sequence[Point], 
     results = bench.run([reference.job for reference in references], 2)
     reference_cpu_s = bench.counts["cpu_s"] - cpu_before
 
-    rows, moments_found, solver_cpu_s = [], [], {}
+    rows, moments_found, solver_cpu_s, all_measured = [], [], {}, []
     for point, reference, values in zip(points, references, results):
         measured = reference_edges(reference, values, bench.vdd)
+        all_measured.append(measured)
         started = time.process_time()
         solved = solve_net(model, point.tree, point.slew_ns, sink_cap_ff, bench.vdd)
         solver_cpu_s[point.name] = time.process_time() - started
         rows += solver_rows(point.name, measured, solved)
         if tables is not None:
             moments_found += moment_rows(point, measured, tables, reference.tables, sink_cap_ff)
+    found_ceff = []
+    if tables is not None and resistive is not None:
+        found_ceff = ceff_study(bench, model, points, all_measured, header, netlist, sink_cap_ff, tables,
+                                references[0].tables, resistive)
     return {"nets": [point.name for point in points], "rows": rows, "moment_rows": moments_found,
+            "ceff_rows": found_ceff, "pi_reference_runs": len(points) if found_ceff else 0,
             "reference_runs": len(references), "reference_cpu_s": reference_cpu_s,
             "reference_cpu_s_per_net": reference_cpu_s / len(points), "solver_cpu_s": solver_cpu_s,
             "solver_cpu_s_per_net": sum(solver_cpu_s.values()) / len(points)}
@@ -712,9 +807,9 @@ def run_bench(bench: characterize.Bench, pin: str, header: Path, netlist: Path, 
     settle = characterize.size_settle(bench)
     model = build_model(bench, pin)
     rows, checks = check_points(bench, model, points, header, netlist, sink_cap_ff)
-    study = net_study(bench, model, sample, header, netlist, sink_cap_ff, tables)
+    study = net_study(bench, model, sample, header, netlist, sink_cap_ff, tables, resistive_nets(cases_dir))
     found = (figures(rows, model.shifts_ps, model.fit) | solver_figures(study["rows"])
-             | moment_figures(study["moment_rows"]))
+             | moment_figures(study["moment_rows"]) | ceff_figures(study["ceff_rows"]))
 
     runs = bench.counts["runs"] + 1 + len(points) * len(playback.EDGES)
     found["runs"] = runs
@@ -753,7 +848,11 @@ def run_fault_bench(bench: characterize.Bench, pin: str, header: Path, netlist: 
     settle = characterize.size_settle(bench)
     slews, loads = needed_recordings(bench.header.delay_index_1, [(p.slew_ns, p.vin_load_pf) for p in points])
     model = build_model(bench, pin, slews, loads)
-    study = net_study(bench, model, points, header, netlist, sink_cap_ff)
+    try:
+        tables = liberty.read_tables(lib_path)[bench.cell.name]
+    except KeyError:
+        raise DriverBenchError(f"{lib_path} holds no cell {bench.cell.name}") from None
+    study = net_study(bench, model, points, header, netlist, sink_cap_ff, tables, resistive_nets(cases_dir))
     return {
         "cell": bench.cell.name, "pin": pin, "corner": bench.corner.name, "nets": "fault",
         "header": str(header), "netlist": str(netlist), "liberty": str(lib_path),
@@ -762,7 +861,8 @@ def run_fault_bench(bench: characterize.Bench, pin: str, header: Path, netlist: 
         "model": {"stage_input": model.stage.input, "c_out_ff": model.fit.c_out * 1e15,
                   "c_miller_ff": model.fit.c_miller * 1e15, "fit_residual": model.fit.residual},
         "net_study": study_report(study, points),
-        "figures": solver_figures(study["rows"]) | {"runs": bench.counts["runs"] + 1},
+        "figures": (solver_figures(study["rows"]) | ceff_figures(study["ceff_rows"])
+                    | {"runs": bench.counts["runs"] + 1}),
         "runs": bench.counts["runs"] + 1, "cpu_s": _cpu_s() - cpu_started, "wall_s": time.time() - wall_started,
     }
 
@@ -791,6 +891,17 @@ GATING = (("delay", "delay_ratio", "worst delay error of the played-back model o
            "worst net delay error of our solver, driver pin to sink, over 5 percent of the net delay or 2 ps"),
           ("solver_slew", "solver_slew_ratio",
            "worst 10 to 90 percent sink slew error of our solver over its 5 percent or 2 ps bound"))
+# Ceff and the pi playback miss their bound on the resistive lines, so their ratios gate nothing
+# yet and the misses stand in signoff/pending under plan:part:ceff-pi
+CEFF_RATIOS = (("ceff_delay_ratio", "worst driver delay error of our Liberty at Ceff against the cell into the net, "
+                                    "over 5 percent or 2 ps"),
+               ("pi_delay_ratio", "worst driver delay error of the cell into the pi model against the cell into the "
+                                  "net, over 5 percent or 2 ps"),
+               ("pi_slew_ratio", "worst 10 to 90 percent driver slew error of the cell into the pi model, over 5 "
+                                 "percent or 2 ps"))
+# Ceff over Ctotal: at most 1 on every net, below 1 on each resistive net
+SHARE_ROWS = (("ceff_over_ctotal", 1, "largest Ceff over Ctotal over the sample nets"),
+              ("ceff_over_ctotal_resistive", 0.999, "largest Ceff over Ctotal over the resistive sample nets"))
 STRETCH = (("delay_error_pct", "%", "worst delay error against ngspice"),
            ("delay_error_ps", "ps", "worst delay error against ngspice"),
            ("slew_error_pct", "%", "worst slew error against ngspice"),
@@ -810,7 +921,17 @@ STRETCH = (("delay_error_pct", "%", "worst delay error against ngspice"),
                                                  "the total capacitance plus Elmore"),
            ("moment_delay_error_pct_median", "%", "median sink delay error of the moment engine"),
            ("moment_slew_error_pct_worst", "%", "worst 20 to 80 percent sink slew error of the moment engine"),
-           ("moment_slew_error_pct_median", "%", "median 20 to 80 percent sink slew error of the moment engine"))
+           ("moment_slew_error_pct_median", "%", "median 20 to 80 percent sink slew error of the moment engine"),
+           ("ceff_delay_error_pct", "%", "worst driver delay error at Ceff, over references of 40 ps or more"),
+           ("ceff_delay_error_ps", "ps", "worst driver delay error at Ceff"),
+           ("ceff_slew_error_pct", "%", "worst 20 to 80 percent driver transition error at Ceff, over references "
+                                        "of 40 ps or more"),
+           ("ceff_slew_error_ps", "ps", "worst 20 to 80 percent driver transition error at Ceff"),
+           ("pi_delay_error_pct", "%", "worst driver delay error into the pi, over references of 40 ps or more"),
+           ("pi_delay_error_ps", "ps", "worst driver delay error into the pi"),
+           ("pi_slew_error_pct", "%", "worst 10 to 90 percent driver slew error into the pi, over references of "
+                                      "40 ps or more"),
+           ("pi_slew_error_ps", "ps", "worst 10 to 90 percent driver slew error into the pi"))
 _NAME = re.compile(r"[^a-z0-9]+")
 
 
@@ -847,11 +968,20 @@ def benches_text(settings: characterize.Settings, rows: list[pending.Row], budge
                       f"figure = {_string(f'{name}.{figure}')}"]
             lines += ["stretch = true"] if left_out else ["max = 1"]
             lines.append(f"about = {_string(f'{model}: {about}')}")
+        for figure, bound, about in SHARE_ROWS:
+            lines += ["", "[[spec]]", f"name = {_string(f'{name}_{figure}')}",
+                      f"figure = {_string(f'{name}.{figure}')}"]
+            lines += ["stretch = true"] if left_out else [f"max = {bound}"]
+            lines.append(f"about = {_string(f'{model}: {about}')}")
         if model not in budgets:
             raise DriverBenchError(f"driver model {model} has no run budget")
         lines += ["", "[[spec]]", f"name = {_string(f'{name}_runs')}", f"figure = {_string(f'{name}.runs')}"]
         lines += ["stretch = true"] if left_out else [f"max = {int(budgets[model])}"]
         lines.append(f"about = {_string(f'{model}: ngspice runs of the bench, at most what its points need')}")
+        for figure, about in CEFF_RATIOS:
+            lines += ["", "[[spec]]", f"name = {_string(f'{name}_{figure}')}",
+                      f"figure = {_string(f'{name}.{figure}')}", "stretch = true", 'unit = "ratio"',
+                      f"about = {_string(f'{model}: {about}')}"]
         for figure, unit, about in STRETCH:
             lines += ["", "[[spec]]", f"name = {_string(f'{name}_{figure}')}",
                       f"figure = {_string(f'{name}.{figure}')}", "stretch = true", f"unit = {_string(unit)}",

@@ -169,6 +169,24 @@ def solver_text(reports: Sequence[Mapping], scaling: Mapping, run: str, scaling_
                      f"| {found['moment_slew_error_pct_worst']:.1f} | {found['moment_slew_error_pct_median']:.1f} |")
     lines += [
         "",
+        "## Ceff and the pi model",
+        "",
+        "At the driver pin of the same nets: the delay from our Liberty at the effective capacitance, and",
+        "the delay and 10 to 90 percent slew of the transistor-level cell driving the net's three-moment",
+        "pi, each against the cell driving the whole net. These ratios are stretch rows until both pass on",
+        "the resistive lines (plan:part:ceff-pi).",
+        "",
+        "| cell | pin | corner | Ceff delay ratio | Ceff delay error, % | pi delay ratio | pi slew ratio | largest Ceff/Ctotal | on resistive nets |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for report in reports:
+        found = report["figures"]
+        lines.append(f"| {report['cell']} | {report['pin']} | {report['corner']} | {found['ceff_delay_ratio']:.2f} "
+                     f"| {found['ceff_delay_error_pct']:.1f} | {found['pi_delay_ratio']:.2f} "
+                     f"| {found['pi_slew_ratio']:.2f} | {found['ceff_over_ctotal']:.3f} "
+                     f"| {found['ceff_over_ctotal_resistive']:.3f} |")
+    lines += [
+        "",
         "## Speed",
         "",
         "CPU seconds per net, both edges, in the same bench run: the ngspice reference (one run of the",

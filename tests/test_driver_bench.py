@@ -206,7 +206,8 @@ def test_development_nets_take_v_in_at_their_total_capacitance():
 # the benches of signoff/ipora.toml
 
 # each kept model's cell has two arcs; the kit's delay index has seven slews; 20 sample nets at tt
-BUDGETS = {"sg13g2_dfrbpq_1/Q": 72, "sg13g2_dfrbp_2/Q": 72, "sg13g2_dfrbp_2/Q_N": 72}
+BUDGETS = {"sg13g2_dfrbpq_1/Q": 92, "sg13g2_dfrbp_2/Q": 92, "sg13g2_dfrbp_2/Q_N": 92}
+SHARES = {"ceff_over_ctotal": 1, "ceff_over_ctotal_resistive": 0.999}
 
 
 def generated(settings, rows, text):
@@ -214,10 +215,11 @@ def generated(settings, rows, text):
 
 
 def test_run_budget_counts_what_the_points_need():
-    # 1 current table, 2 pilots, 7 slews by 4 loads, 7 points with a reference and two playbacks, 20 nets
-    assert driver_bench.runs_budget(2, 7, 20) == 1 + 2 + 28 + 21 + 20 == 72
-    assert driver_bench.runs_budget(3, 7, 20) == 73
-    assert driver_bench.FAULT_RUNS_BUDGET == 11
+    # 1 current table, 2 pilots, 7 slews by 4 loads, 7 points with a reference and two playbacks,
+    # 20 nets each into the tree and into its pi
+    assert driver_bench.runs_budget(2, 7, 20) == 1 + 2 + 28 + 21 + 40 == 92
+    assert driver_bench.runs_budget(3, 7, 20) == 93
+    assert driver_bench.FAULT_RUNS_BUDGET == 13
     for bad in ((0, 7, 20), (2, 7, 0), (2, 7.0, 20), (True, 7, 20)):
         with pytest.raises(driver_bench.DriverBenchError, match="run budget"):
             driver_bench.runs_budget(*bad)
@@ -258,10 +260,11 @@ def test_committed_benches_gate_every_kept_model():
     del specs["solver_fault_dfrbpq_1_q"]
     for bench, rows in specs.items():
         gating = {name: row["max"] for name, row in rows.items() if not row.get("stretch")}
-        assert gating == {f"{bench}_{suffix}": 1 for suffix in GATING_SUFFIXES} | {f"{bench}_runs": 72}
-        assert {rows[name]["figure"].split(".")[1] for name in gating} == GATING_FIGURES | {"runs"}
+        assert gating == ({f"{bench}_{suffix}": 1 for suffix in GATING_SUFFIXES} | {f"{bench}_runs": 92}
+                          | {f"{bench}_{figure}": bound for figure, bound in SHARES.items()})
+        assert {rows[name]["figure"].split(".")[1] for name in gating} == GATING_FIGURES | {"runs"} | set(SHARES)
         stretched = {row["figure"].split(".")[1] for row in rows.values() if row.get("stretch")}
-        assert stretched == set(driver_bench.BENCH_FIGURES) - GATING_FIGURES - {"runs"}
+        assert stretched == set(driver_bench.BENCH_FIGURES) - GATING_FIGURES - {"runs"} - set(SHARES)
 
 
 @pytest.mark.parametrize("key", ["plan:part:driver-model-sg13g2_dfrbp_2-Q_N", "plan:part:driver-sg13g2_dfrbp_2-Q_N"])
@@ -277,7 +280,8 @@ def test_left_out_model_keeps_only_stretch_rows(tmp_path, key):
     assert all(row.get("stretch") is True and "max" not in row for row in left.values())
     for kept in ("driver_dfrbpq_1_q", "driver_dfrbp_2_q"):
         gating = {name: row["max"] for name, row in specs[kept].items() if not row.get("stretch")}
-        assert gating == {f"{kept}_{suffix}": 1 for suffix in GATING_SUFFIXES} | {f"{kept}_runs": 72}
+        assert gating == ({f"{kept}_{suffix}": 1 for suffix in GATING_SUFFIXES} | {f"{kept}_runs": 92}
+                          | {f"{kept}_{figure}": bound for figure, bound in SHARES.items()})
 
 
 def test_left_out_model_needs_its_pending_row(tmp_path):

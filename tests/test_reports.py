@@ -16,7 +16,9 @@ def bench(cell="sg13g2_dfrbpq_1", pin="Q", corner="tt_1p20V_25C", ratios=(0.2, 0
     figures = {"fit_residual_pct": 1.5, "vin_shift_ps": 3.0, "solver_delay_ratio": 0.4, "solver_delay_error_ps": 1.1,
                "solver_net_delay_ratio": 0.3, "solver_net_delay_error_ps": 0.5, "solver_slew_ratio": 0.6,
                "solver_slew_error_ps": 2.2, "moment_delay_error_pct_worst": 9.0, "moment_delay_error_pct_median": 3.0,
-               "moment_slew_error_pct_worst": 20.0, "moment_slew_error_pct_median": 7.0}
+               "moment_slew_error_pct_worst": 20.0, "moment_slew_error_pct_median": 7.0, "ceff_delay_ratio": 3.5,
+               "ceff_delay_error_pct": 17.5, "pi_delay_ratio": 0.25, "pi_slew_ratio": 0.5, "ceff_over_ctotal": 0.97,
+               "ceff_over_ctotal_resistive": 0.41}
     return {"cell": cell, "pin": pin, "corner": corner, "rows": rows, "figures": figures,
             "model": {"stage_input": "net1", "c_out_ff": 0.4, "c_miller_ff": 1.2},
             "net_study": {"nets": ["a", "b"], "reference_cpu_s_per_net": reference_cpu,
@@ -57,6 +59,7 @@ def test_reports_hold_the_figures_and_the_speed_ratio(tmp_path):
     # 2.0 s of ngspice per net against 0.5 s of solver: 4 times
     assert "| 2.00 | 0.500 | 4.0 |" in solver_md
     assert "| 1000 | 100 | 0.500 | 0.500 |" in solver_md
+    assert "| 3.50 | 17.5 | 0.25 | 0.50 | 0.970 | 0.410 |" in solver_md
     assert "run A" in driver_md and "run B" in solver_md
 
 

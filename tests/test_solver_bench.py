@@ -234,3 +234,38 @@ def test_halving_the_solver_step_moves_no_delay_by_0p2_percent(single_rc):
             fine = found[1][edge][probe]
             assert coarse.t50 == pytest.approx(fine.t50, rel=0.002), (edge, probe)
         assert net_delays(found[0])[edge] == pytest.approx(net_delays(found[1])[edge], rel=0.002), edge
+
+
+# Ceff and the pi model in the bench
+
+def test_pi_of_the_pi_net_is_the_pi_itself():
+    from ipora import ceff
+    tree = rc.read_spef(CASES / "resistive_line_01.spef")[0]
+    pi = ceff.pi_model(tree, {pin: 1.7 for pin in tree.sinks})
+    again = ceff.pi_model(driver_bench.pi_tree(pi, tree.name))
+    for ours, theirs in ((again.c1_ff, pi.c1_ff), (again.r_ohm, pi.r_ohm), (again.c2_ff, pi.c2_ff)):
+        assert ours == pytest.approx(theirs, rel=1e-9)
+
+
+def ceff_row(quantity, ratio, ceff_ff, resistive, reference_ps=100.0):
+    return {"quantity": quantity, "ratio": ratio, "error_ps": ratio * 5.0, "error_pct": ratio * 5.0,
+            "reference_ps": reference_ps, "ceff_ff": ceff_ff, "ctotal_ff": 100.0, "resistive": resistive}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_ceff_figures_take_the_worst_in_either_order(reverse):
+    rows = []
+    for quantity in driver_bench.CEFF_QUANTITIES:
+        rows += [ceff_row(quantity, 0.3, 90.0, True), ceff_row(quantity, 0.8, 99.0, False)]
+    found = driver_bench.ceff_figures(rows[::-1] if reverse else rows)
+    assert found["ceff_delay_ratio"] == 0.8 and found["pi_slew_error_ps"] == 4.0
+    assert found["ceff_over_ctotal"] == pytest.approx(0.99)
+    assert found["ceff_over_ctotal_resistive"] == pytest.approx(0.90)
+
+
+def test_ceff_figures_without_a_resistive_net_or_a_quantity_fail():
+    rows = [ceff_row(quantity, 0.3, 90.0, False) for quantity in driver_bench.CEFF_QUANTITIES]
+    with pytest.raises(driver_bench.DriverBenchError, match="no resistive net"):
+        driver_bench.ceff_figures(rows)
+    with pytest.raises(driver_bench.DriverBenchError, match="no pi_slew row"):
+        driver_bench.ceff_figures([row for row in rows if row["quantity"] != "pi_slew"])

@@ -45,6 +45,8 @@ ipora cases                                     # write the generated nets and t
 ipora moments tests/cases/elmore_example.spef   # Elmore delay, second moment and step slew per sink
 ipora solve tests/cases/single_rc_01.spef --cell sg13g2_dfrbpq_1 --pin Q --corner tt_1p20V_25C --slew 0.0576
                                                 # our transient solver with the driver model, per sink
+ipora ceff tests/cases/resistive_line_01.spef --cell sg13g2_dfrbpq_1 --pin Q --corner tt_1p20V_25C --slew 0.0576
+                                                # Ctotal, the pi model and Ceff from the written Liberty
 ipora scaling --out build/reports/scaling.json  # the solver's CPU time on nets of 10, 100 and 1,000 nodes
 ipora report BENCH.json ... --scaling build/reports/scaling.json --run TEXT --scaling-run TEXT
                                                 # reports/driver-model.md and reports/solver.md
