@@ -148,6 +148,21 @@ def _one_file(pattern: str) -> Path:
     return found[0]
 
 
+def kit_cell(name: str):
+    """The kit's paths and the view of one cell; a cell that the kit's CDL lacks fails."""
+    paths = kit.kit_paths()
+    cdl = kit.read_cdl(paths.cdl)
+    if name not in cdl:
+        raise kit.KitError(f"{name} is not in the kit's CDL")
+    return paths, characterize.cell_view(paths, cdl, kit.read_lef_sizes(paths.lef), name)
+
+
+def cell_bench(name: str, corner, settings, run_root: Path) -> characterize.Bench:
+    """A bench for one cell at one corner, its runs under run_root."""
+    paths, view = kit_cell(name)
+    return characterize.Bench(view, corner, kit.read_liberty_header(paths.typical_lib), settings, paths, run_root)
+
+
 def driver_bench_command(args) -> int:
     env = signoff_environment()
     corner = parse(env["SIGNOFF_CORNER"])
@@ -165,13 +180,7 @@ def driver_bench_command(args) -> int:
     out = Path(args.out).resolve() if args.out else work / f"{stem}_{args.cell}_{args.pin}.json"
 
     settings = characterize.load_settings(Path(args.config))
-    paths = kit.kit_paths()
-    cdl = kit.read_cdl(paths.cdl)
-    if args.cell not in cdl:
-        raise kit.KitError(f"{args.cell} is not in the kit's CDL")
-    cell = characterize.cell_view(paths, cdl, kit.read_lef_sizes(paths.lef), args.cell)
-    bench = characterize.Bench(cell, corner, kit.read_liberty_header(paths.typical_lib), settings, paths,
-                               work / "runs")
+    bench = cell_bench(args.cell, corner, settings, work / "runs")
     if args.nets == "sample":
         report = driver_bench.run_bench(bench, args.pin, header, netlist, lib_path, Path(args.cases).resolve())
         names = driver_bench.BENCH_FIGURES
@@ -185,24 +194,22 @@ def driver_bench_command(args) -> int:
     return 0
 
 
+def model_for_nets(bench: characterize.Bench, pin: str, trees, slew_ns: float, sink_cap_ff: float):
+    """The driver model that the nets need, each taken at its total capacitance with its sink pins."""
+    characterize.size_settle(bench)
+    loads = [(tree.total_cap_ff + sink_cap_ff * len(tree.sinks)) * 1e-3 for tree in trees]
+    slews, recorded = driver_bench.needed_recordings(bench.header.delay_index_1, [(slew_ns, load) for load in loads])
+    return driver_bench.build_model(bench, pin, slews, recorded)
+
+
 def solve_command(args) -> int:
     if args.sink_cap_ff < 0:
         raise driver_bench.DriverBenchError(f"--sink-cap-ff {args.sink_cap_ff} must not be negative")
     corner = parse(args.corner)
     trees = rc.read_spef(Path(args.spef))
     settings = characterize.load_settings(Path(args.config))
-    paths = kit.kit_paths()
-    cdl = kit.read_cdl(paths.cdl)
-    if args.cell not in cdl:
-        raise kit.KitError(f"{args.cell} is not in the kit's CDL")
-    cell = characterize.cell_view(paths, cdl, kit.read_lef_sizes(paths.lef), args.cell)
-    bench = characterize.Bench(cell, corner, kit.read_liberty_header(paths.typical_lib), settings, paths,
-                               Path(args.build) / "solve")
-    loads = [(tree.total_cap_ff + args.sink_cap_ff * len(tree.sinks)) * 1e-3 for tree in trees]
-    slews, recorded = driver_bench.needed_recordings(bench.header.delay_index_1, [(args.slew, load) for load in loads])
-
-    characterize.size_settle(bench)
-    model = driver_bench.build_model(bench, args.pin, slews, recorded)
+    bench = cell_bench(args.cell, corner, settings, Path(args.build) / "solve")
+    model = model_for_nets(bench, args.pin, trees, args.slew, args.sink_cap_ff)
     print(f"ipora: driver model of {args.cell} {args.pin} at {corner.name} from {bench.counts['runs'] + 1} runs, "
           f"{bench.counts['cpu_s']:.0f} core-seconds", file=sys.stderr)
     for tree in trees:
@@ -220,20 +227,11 @@ def scaling_command(args) -> int:
     if args.sink_cap_ff < 0:
         raise driver_bench.DriverBenchError(f"--sink-cap-ff {args.sink_cap_ff} must not be negative")
     corner = parse(args.corner)
-    paths = kit.kit_paths()
-    metals = kit.read_itf_metals(paths.itf)
+    metals = kit.read_itf_metals(kit.kit_paths().itf)
     trees = [cases.scaling_net(count, metals) for count in args.nodes]
     settings = characterize.load_settings(Path(args.config))
-    cdl = kit.read_cdl(paths.cdl)
-    if args.cell not in cdl:
-        raise kit.KitError(f"{args.cell} is not in the kit's CDL")
-    cell = characterize.cell_view(paths, cdl, kit.read_lef_sizes(paths.lef), args.cell)
-    bench = characterize.Bench(cell, corner, kit.read_liberty_header(paths.typical_lib), settings, paths,
-                               Path(args.build) / "scaling")
-    loads = [(tree.total_cap_ff + args.sink_cap_ff * len(tree.sinks)) * 1e-3 for tree in trees]
-    slews, recorded = driver_bench.needed_recordings(bench.header.delay_index_1, [(args.slew, load) for load in loads])
-    characterize.size_settle(bench)
-    model = driver_bench.build_model(bench, args.pin, slews, recorded)
+    bench = cell_bench(args.cell, corner, settings, Path(args.build) / "scaling")
+    model = model_for_nets(bench, args.pin, trees, args.slew, args.sink_cap_ff)
     print(f"solver CPU seconds per net, both edges, least of {args.repeat} runs; {args.cell} {args.pin} at "
           f"{corner.name}, clock slew {args.slew * 1e3:g} ps, step {driver_bench.SOLVER_STEP_S * 1e12:g} ps")
     print(f"{'net':<14} {'nodes':>6} {'sinks':>6} {'cpu_s':>9}")
@@ -286,11 +284,7 @@ def ceff_command(args) -> int:
         tables = liberty.read_tables(lib_path)[args.cell]
     except KeyError:
         raise ceff.CeffError(f"{lib_path} holds no cell {args.cell}") from None
-    paths = kit.kit_paths()
-    cdl = kit.read_cdl(paths.cdl)
-    if args.cell not in cdl:
-        raise kit.KitError(f"{args.cell} is not in the kit's CDL")
-    view = characterize.cell_view(paths, cdl, kit.read_lef_sizes(paths.lef), args.cell)
+    _, view = kit_cell(args.cell)
     keys = clock_arc_keys(view, args.pin)
 
     for tree in trees:

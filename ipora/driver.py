@@ -122,47 +122,53 @@ def dc_table(stage: Stage, corner: Corner, run_root, paths: kit.KitPaths) -> Tab
     return read_current_table(folder, corner.vdd)
 
 
-def read_current_table(folder, vdd: float) -> Table:
-    """The table that wrdata left in a run folder: index_1 V(out), index_2 V(in), both in volts."""
+def read_wrdata(folder, name: str, columns: tuple[str, ...]) -> np.ndarray:
+    """The rows of a file that wrdata left in a run folder, under its header of column names; a
+    missing or cut-short file, a row of the wrong width and a value that is not a finite number fail."""
     folder = Path(folder)
-    path = folder / DATA_FILE
     try:
-        text = path.read_text()
+        text = (folder / name).read_text()
     except FileNotFoundError:
-        raise DriverError(f"{folder}: ngspice wrote no {DATA_FILE}") from None
+        raise DriverError(f"{folder}: ngspice wrote no {name}") from None
     except (OSError, UnicodeDecodeError) as error:
-        raise DriverError(f"{folder}: cannot read {DATA_FILE} ({error})") from None
+        raise DriverError(f"{folder}: cannot read {name} ({error})") from None
     if not text.endswith("\n"):
-        raise DriverError(f"{folder}: {DATA_FILE} is truncated, its last line is not ended")
+        raise DriverError(f"{folder}: {name} is truncated, its last line is not ended")
 
     lines = text.splitlines()
-    if not lines or tuple(lines[0].split()) != _COLUMNS:
-        raise DriverError(f"{folder}: {DATA_FILE} does not begin with the columns {' '.join(_COLUMNS)}")
-    rows = lines[1:]
-    if len(rows) != POINTS * POINTS:
-        raise DriverError(f"{folder}: {DATA_FILE} holds {len(rows)} points, expected {POINTS} by {POINTS}")
+    if not lines or tuple(lines[0].split()) != tuple(columns):
+        raise DriverError(f"{folder}: {name} does not begin with the columns {' '.join(columns)}")
+    data = np.empty((len(lines) - 1, len(columns)))
+    for k, line in enumerate(lines[1:]):
+        words = line.split()
+        if len(words) != len(columns):
+            raise DriverError(f"{folder}: {name} line {k + 2} has {len(words)} fields, "
+                              f"expected {len(columns)}: {line.strip()!r}")
+        try:
+            data[k] = [float(word) for word in words]
+        except ValueError:
+            raise DriverError(f"{folder}: {name} line {k + 2} holds a value that is not a number: "
+                              f"{line.strip()!r}") from None
+        if not np.all(np.isfinite(data[k])):
+            raise DriverError(f"{folder}: {name} line {k + 2} holds a value that is not a number: "
+                              f"{line.strip()!r}")
+    return data
+
+
+def read_current_table(folder, vdd: float) -> Table:
+    """The table that wrdata left in a run folder: index_1 V(out), index_2 V(in), both in volts."""
+    data = read_wrdata(folder, DATA_FILE, _COLUMNS)
+    if len(data) != POINTS * POINTS:
+        raise DriverError(f"{folder}: {DATA_FILE} holds {len(data)} points, expected {POINTS} by {POINTS}")
 
     # V(out) runs fastest
     volts = sweep(vdd)
     values = np.empty((POINTS, POINTS))
-    for k, line in enumerate(rows):
-        number = k + 2
-        words = line.split()
-        if len(words) != len(_COLUMNS):
-            raise DriverError(f"{folder}: {DATA_FILE} line {number} has {len(words)} fields, "
-                              f"expected {len(_COLUMNS)}: {line.strip()!r}")
-        try:
-            scale, out, into, current = (float(word) for word in words)
-        except ValueError:
-            raise DriverError(f"{folder}: {DATA_FILE} line {number} holds a value that is not a number: "
-                              f"{line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in (scale, out, into, current)):
-            raise DriverError(f"{folder}: {DATA_FILE} line {number} holds a value that is not a number: "
-                              f"{line.strip()!r}")
+    for k, (scale, out, into, current) in enumerate(data):
         i, j = k % POINTS, k // POINTS
         if (abs(scale - volts[i]) > _VOLTAGE_TOLERANCE or abs(out - volts[i]) > _VOLTAGE_TOLERANCE
                 or abs(into - volts[j]) > _VOLTAGE_TOLERANCE):
-            raise DriverError(f"{folder}: {DATA_FILE} line {number} is at V(out) = {out:g} V, V(in) = {into:g} V, "
+            raise DriverError(f"{folder}: {DATA_FILE} line {k + 2} is at V(out) = {out:g} V, V(in) = {into:g} V, "
                               f"expected {volts[i]:g} V and {volts[j]:g} V of the sweep for VDD = {vdd:g} V")
         values[i, j] = current
     return Table(tuple(volts), tuple(volts), values)
@@ -332,36 +338,9 @@ def _cut(data: np.ndarray, edge, end: float, rises: bool, vdd: float, folder: Pa
 
 def read_recording(folder, columns: tuple[str, ...]) -> np.ndarray:
     """The columns that wrdata left in a run folder, one row per time point of the run."""
-    folder = Path(folder)
-    path = folder / RECORD_FILE
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise DriverError(f"{folder}: ngspice wrote no {RECORD_FILE}") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise DriverError(f"{folder}: cannot read {RECORD_FILE} ({error})") from None
-    if not text.endswith("\n"):
-        raise DriverError(f"{folder}: {RECORD_FILE} is truncated, its last line is not ended")
-
-    lines = text.splitlines()
-    if not lines or tuple(lines[0].split()) != tuple(columns):
-        raise DriverError(f"{folder}: {RECORD_FILE} does not begin with the columns {' '.join(columns)}")
-    if len(lines) < 3:
-        raise DriverError(f"{folder}: {RECORD_FILE} holds {len(lines) - 1} time points")
-    data = np.empty((len(lines) - 1, len(columns)))
-    for k, line in enumerate(lines[1:]):
-        words = line.split()
-        if len(words) != len(columns):
-            raise DriverError(f"{folder}: {RECORD_FILE} line {k + 2} has {len(words)} fields, "
-                              f"expected {len(columns)}: {line.strip()!r}")
-        try:
-            data[k] = [float(word) for word in words]
-        except ValueError:
-            raise DriverError(f"{folder}: {RECORD_FILE} line {k + 2} holds a value that is not a number: "
-                              f"{line.strip()!r}") from None
-        if not np.all(np.isfinite(data[k])):
-            raise DriverError(f"{folder}: {RECORD_FILE} line {k + 2} holds a value that is not a number: "
-                              f"{line.strip()!r}")
+    data = read_wrdata(folder, RECORD_FILE, columns)
+    if len(data) < 2:
+        raise DriverError(f"{folder}: {RECORD_FILE} holds {len(data)} time points")
     steps = np.diff(data[:, 0])
     if np.any(steps <= 0):
         k = int(np.argmax(steps <= 0))

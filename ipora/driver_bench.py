@@ -739,10 +739,9 @@ def ceff_figures(rows: list[dict]) -> dict[str, float]:
 
 
 def ceff_study(bench: characterize.Bench, model: Model, points: Sequence[Point], references: Sequence[dict],
-               header: Path, netlist: Path, sink_cap_ff: float, tables: Mapping[tuple, Table],
+               header: Path, netlist: Path, ports: Sequence[str], sink_cap_ff: float, tables: Mapping[tuple, Table],
                keys: Mapping[str, tuple[tuple, tuple]], resistive: Mapping[str, bool]) -> list[dict]:
     """One more reference run per net, the cell into the net's pi, and the rows of both methods."""
-    ports = checked_ports(bench, netlist)
     models = []
     for point in points:
         pins = {pin: sink_cap_ff for pin in point.tree.sinks}
@@ -783,7 +782,7 @@ def net_study(bench: characterize.Bench, model: Model, points: Sequence[Point], 
             moments_found += moment_rows(point, measured, tables, reference.tables, sink_cap_ff)
     found_ceff = []
     if tables is not None and resistive is not None:
-        found_ceff = ceff_study(bench, model, points, all_measured, header, netlist, sink_cap_ff, tables,
+        found_ceff = ceff_study(bench, model, points, all_measured, header, netlist, ports, sink_cap_ff, tables,
                                 references[0].tables, resistive)
     return {"nets": [point.name for point in points], "rows": rows, "moment_rows": moments_found,
             "ceff_rows": found_ceff, "pi_reference_runs": len(points) if found_ceff else 0,

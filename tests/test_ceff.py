@@ -9,6 +9,7 @@ from scipy.integrate import solve_ivp
 from scipy.optimize import brentq
 
 from conftest import ROOT
+from test_moments import random_tree
 from ipora import ceff, characterize, liberty, moments
 from ipora.arcs import Measured
 from ipora.rc import RCTree, read_spef
@@ -27,18 +28,6 @@ def line(r_ohm: float, near_ff: float, far_ff: float) -> RCTree:
 def lumped(total_ff: float) -> RCTree:
     return RCTree("lumped", "drv:Q", ["drv:Q", "s0:D", "s1:D"], [-1, 0, 0], [0.0, 0.0, 0.0],
                   [total_ff, 0.0, 0.0], {"s0:D": 1, "s1:D": 2})
-
-
-def random_tree(seed: int, count: int) -> RCTree:
-    rng = np.random.default_rng(seed)
-    parent = [-1] + [int(rng.integers(k)) for k in range(1, count)]
-    r = [0.0] + [float(rng.uniform(1, 500)) for _ in range(1, count)]
-    c = [float(rng.uniform(0, 50)) for _ in range(count)]
-    nodes = ["drv:Q"] + [f"n:{k}" for k in range(1, count)]
-    leaves = [k for k in range(1, count) if k not in parent]
-    for n, k in enumerate(leaves):
-        nodes[k] = f"s{n}:D"
-    return RCTree("tree", "drv:Q", nodes, parent, r, c, {nodes[k]: k for k in leaves})
 
 
 def linear_tables() -> dict:

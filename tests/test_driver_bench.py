@@ -8,18 +8,11 @@ import pytest
 from ipora import characterize, driver, driver_bench, pending, rc, spice
 from ipora.characterize import CharacterizeError, load_settings
 from ipora.corners import parse
+from test_settings import variant
 
 ROOT = Path(__file__).resolve().parents[1]
 CI = ROOT / "config" / "ci.toml"
 TOML = ROOT / "signoff" / "ipora.toml"
-
-
-def variant(tmp_path, old, new):
-    text = CI.read_text()
-    assert text.count(old) == 1
-    path = tmp_path / "variant.toml"
-    path.write_text(text.replace(old, new))
-    return path
 
 
 # the worst point

@@ -187,7 +187,7 @@ def test_fault_patch_applies_to_a_copy_and_reverses_the_sinks(tmp_path, monkeypa
     np.testing.assert_array_equal(bad.sinks["c:D"], clean.sinks["a:D"])
 
 
-# one net by hand: our solver against the same model played back in ngspice, and against Elmore
+# one net: our solver against the same model played back in ngspice, and against Elmore
 
 SINK_CAP_FF = 1.72
 
