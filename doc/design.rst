@@ -346,30 +346,58 @@ Effective capacitance and the pi model
 The moments y1, y2 and y3 come from the tree by a recursion from the sinks to the driver, in
 which each subtree is seen through its resistor as ``Y / (1 + R Y)``. Then ``C2 = y2^2 / y3`` is
 the far capacitance, ``C1 = y1 - C2`` the near one and ``R = -y3^2 / y2^3`` the resistor between
-them. A net whose effective resistance ``-y2 / y1^2`` is at most 10 milliohm is lumped
-(``C1 = Ctotal``, ``R = C2 = 0``), so a net of 0 ohm wires never divides by a vanishing moment.
+them. A net is lumped (``C1 = Ctotal``, ``R = C2 = 0``) where ``|y2|`` is at most 1e-6 of y1 times
+the driver's output time constant, which we take as Ctotal times the least delay slope of the
+driver's two edges at Ctotal in our Liberty. A net of 0 ohm wires therefore never divides by a
+vanishing moment, and a stronger driver notices less wire.
 
-The effective capacitance starts at Ctotal. At each step the driver's transition is looked up in
-our written Liberty at the present Ceff, the driver is taken as a ramp whose full time is that
-20 to 80 percent transition over 0.6, and Ceff becomes the charge that the pi draws up to the
-ramp's 50 percent point over the charge of a lumped capacitor at VDD/2. The loop stops once Ceff
-moves by less than 0.1 percent and fails after 20 steps, naming the net. A load outside the
-table's index is an error. For example, ``ipora ceff tests/cases/resistive_line_01.spef --cell
-sg13g2_dfrbpq_1 --pin Q --corner tt_1p20V_25C --slew 0.0576`` with 1.72 fF sink pins gives
-Ctotal 562.8 fF, a pi of 94.4 fF, 930 ohm and 468.4 fF, and Ceff of 424.7 fF on the rising edge
-(6 steps) and 367.0 fF on the falling edge (7 steps), on the committed tt Liberty.
+The effective capacitance starts at Ctotal. At each step we look up the delay, the 20 to 80
+percent transition and the delay slope ``d(delay)/dC`` of our written Liberty at the present Ceff.
+The driver is a ramp behind a resistance equal to that slope. The ramp's start and length are
+fitted so that it takes a lumped Ceff across 20 percent and across 50 percent where the table
+says, with the 20 percent point placed half a transition before the delay. That source then
+drives the pi, and Ceff becomes the charge that the pi holds when its near end reaches VDD/2,
+over the charge of a lumped capacitor at VDD/2. Both responses are closed forms, a ramp through
+an RC for the lumped load and two real poles for the pi. The loop stops once Ceff moves by less
+than 0.1 percent and fails after 20 steps, naming the net. A load outside the table's index is an
+error, and so is a driver resistance that would make a step slower from 20 to 50 percent than the
+table. For example, ``ipora ceff tests/cases/resistive_line_01.spef --cell sg13g2_dfrbpq_1 --pin
+Q --corner tt_1p20V_25C --slew 0.0576 --sink-cap-ff 1.72`` on the committed tt Liberty gives
+Ctotal 562.8 fF, a pi of 94.4 fF, 930 ohm and 468.4 fF, and Ceff of 438.7 fF on the rising edge
+(4 steps, 2.75 kOhm) and 397.4 fF on the falling edge (5 steps, 2.19 kOhm).
+
+The first version drove the pi with the ramp alone, with no resistance. On the heavy Metal1 lines
+that ramp is steep at a small Ceff, so little charge reaches C2 by the 50 percent point, and the
+loop settled low. The delay at Ceff came out up to 18.9 percent short for sg13g2_dfrbpq_1 Q on
+resistive_line_04 at tt_1p20V_25C (the spec run named in ``reports/solver.md`` of commit
+820e7fa). With the resistance, the current falls as the pin rises, C2 keeps up, and that output's
+worst Ceff delay error is 4.7 percent. The driver waveform was chosen by replaying candidate
+methods on the stored references of that run, the sample nets included, so the sample is not
+unseen for this choice. The resistance rule (the table's slope, rather than the ln 2 share of it
+that some delay calculators use) gave the same worst error within 0.02 of a ratio on the
+development nets.
 
 The driver bench compares both with ngspice at the driver pin of every sample net: the delay
 from our Liberty at Ceff, and the delay and slew of the transistor-level cell driving the net's
 pi (one more reference run per net, ``driver_reference.sp`` with the pi as its load), each
-against the cell driving the whole net. Both miss the 5 percent or 2 ps bound on the heavy
-Metal1 lines (``reports/solver.md``, which names the run). For sg13g2_dfrbpq_1 Q the delay at
-Ceff comes out 14 to 19 percent short on resistive lines 02 to 04 at tt_1p20V_25C, where Ceff is
-0.32 to 0.58 of Ctotal: the ramp at the small Ceff is fast, so little
-charge reaches the far capacitance before the 50 percent point, and the loop settles low. The
-single ramp has no driver resistance, and a driver with a Thevenin resistance, or a second Ceff
-for the slew, is the usual cure. The pi playback is 5.3 percent short on resistive_line_04 at
-tt_1p20V_25C for sg13g2_dfrbpq_1 Q and more for sg13g2_dfrbp_2. Their ratios are therefore
-stretch rows and the misses stand in ``plan:part:ceff-pi``. Ceff over Ctotal is gated, at most 1
-on every net and at most 0.999 on the resistive ones. The two deliberate bugs of this part wait
-for rows that pass (``plan:fault:ceff_at_ctotal``, ``plan:fault:pi_swapped``).
+against the cell driving the whole net. Each ratio gates at 1, and Ceff over Ctotal is gated at
+most 1 on every net and at most 0.999 on the resistive ones. A ratio that misses stands in
+``signoff/pending`` as ``plan:part:miss-ROW``, and ``ipora benches`` then writes that row as a
+stretch row. ``reports/solver.md`` gives the figures of each output and corner with the run that
+made them. Two causes remain, both visible in that report:
+
+- The three-moment pi of resistive_line_04 (1.36 pF behind 4.7 kOhm of Metal1) puts the driver
+  pin's 50 percent point 7.5 to 8.0 percent late for the strong sg13g2_dfrbp_2 outputs at
+  tt_1p20V_25C, and 5.3 percent early for sg13g2_dfrbpq_1 Q. Ceff inherits the pi's error.
+- Our Q table of sg13g2_dfrbp_2 is characterised with Q_N at the same load, as every output of
+  a cell is. With Q_N at the bench's 1 fF the cell's Q is 4 to 5 percent slower on the lumped
+  nets, so every Ceff row of that output starts from that offset.
+
+Ceff on the table's slew is also reported (20 to 80 percent transition at Ceff against the pin's
+20 to 80 percent slew). It is far off on the resistive lines, because the pin's waveform has the
+long tail of the far capacitance, and it gates nothing.
+
+The two deliberate bugs of this part run on the fault bench, whose Ceff delay and pi delay rows
+gate at every corner. ``ceff_at_ctotal`` (``tests/faults/ceff_at_ctotal.patch``) takes Ctotal as
+Ceff, which moves the sg13g2_dfrbpq_1 Q delay on resistive_line_01 by 16 to 52 percent.
+``pi_swapped`` (``tests/faults/pi_swapped.patch``) puts the far capacitance at the driver.

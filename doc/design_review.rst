@@ -53,8 +53,9 @@ only.
        ``tests/test_liberty.py::test_committed_sample_reaches_1p5_pf`` reads the committed sample.
        ``ipora/ceff.py`` looks up only inside the written index, and
        ``tests/test_ceff.py::test_load_outside_the_table_propagates`` shows an out-of-index error
-       reaching the caller. The Ceff delay still misses on the resistive lines, so the Ceff fault
-       waits for a row that passes: ``plan:part:ceff-pi``, ``plan:fault:ceff_at_ctotal``.
+       reaching the caller. The fault ``ceff_at_ctotal`` looks every delay up at Ctotal and is
+       caught by the Ceff delay row of the fault bench, on resistive_line_01. The Ceff rows of the
+       driver benches that still miss are listed as ``plan:part:miss-ROW``.
    * - 4
      - Sink pin capacitance in the SPEF would be counted again by OpenSTA.
      - medium
@@ -73,10 +74,11 @@ only.
      - The pi reduction divides zero by zero on a lumped net.
      - medium
      - Below a relative threshold on y2 the pi model is the lumped capacitance.
-     - ``ipora/ceff.py`` treats a net whose effective resistance ``-y2 / y1^2`` is at most
-       10 milliohm as lumped, and ``tests/test_ceff.py`` holds the lumped net, a 1 milliohm line and
-       a line whose y3 underflows to C1 = Ctotal. The threshold is fixed rather than scaled by the
-       driver's output time constant as the architecture names: ``plan:part:ceff-pi``.
+     - ``ipora/ceff.py`` treats a net as lumped where ``|y2|`` is at most 1e-6 of y1 times the
+       driver's output time constant, Ctotal times the least delay slope of the driver's edges
+       in our Liberty. ``tests/test_ceff.py`` holds the lumped net, lines just either side of the
+       bound, the same line lumped for one driver and not for a stronger one, a line whose y3
+       underflows, and Ceff below Ctotal on a line just past the bound.
    * - 7
      - Output and stage-input voltages overshoot the rails on fast edges, outside a table swept
        from 0 to VDD.

@@ -287,18 +287,21 @@ def ceff_command(args) -> int:
     _, view = kit_cell(args.cell)
     keys = clock_arc_keys(view, args.pin)
 
+    lookups = {edge: ceff.table_lookups(tables, pair, args.slew) for edge, pair in keys.items()}
     for tree in trees:
         extra = {pin: args.sink_cap_ff for pin in tree.sinks}
-        pi = ceff.pi_model(tree, extra)
+        total_ff = tree.total_cap_ff + sum(extra.values())
+        driver_ohm = ceff.output_resistance([delay for delay, _ in lookups.values()], total_ff, tree.name)
+        pi = ceff.pi_model(tree, extra, driver_ohm=driver_ohm)
         print(f"net {tree.name}: {args.cell} {args.pin} at {corner.name}, clock slew {args.slew * 1e3:g} ps, "
               f"{len(tree.sinks)} sinks with {args.sink_cap_ff:g} fF pin capacitance each, {lib_path}")
         print(f"Ctotal {pi.total_ff:.4f} fF  pi: C1 {pi.c1_ff:.4f} fF, R {pi.r_ohm:.4f} ohm, C2 {pi.c2_ff:.4f} fF")
-        print(f"{'edge':<5} {'ceff_ff':>10} {'ceff/ctotal':>12} {'iterations':>10} {'delay_ps':>10} {'slew_ps':>10}")
-        for edge, pair in keys.items():
-            delay, transition = ceff.table_lookups(tables, pair, args.slew)
+        print(f"{'edge':<5} {'ceff_ff':>10} {'ceff/ctotal':>12} {'iterations':>10} {'delay_ps':>10} {'slew_ps':>10} "
+              f"{'rd_ohm':>10}")
+        for edge, (delay, transition) in lookups.items():
             found = ceff.effective_capacitance(pi, delay, transition, corner.vdd, tree.name)
             print(f"{edge:<5} {found.ceff_ff:>10.4f} {found.ceff_ff / pi.total_ff:>12.4f} {found.iterations:>10} "
-                  f"{found.delay_s * 1e12:>10.2f} {found.slew_s * 1e12:>10.2f}")
+                  f"{found.delay_s * 1e12:>10.2f} {found.slew_s * 1e12:>10.2f} {found.rd_ohm:>10.1f}")
     return 0
 
 

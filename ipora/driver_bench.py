@@ -745,7 +745,10 @@ def ceff_study(bench: characterize.Bench, model: Model, points: Sequence[Point],
     models = []
     for point in points:
         pins = {pin: sink_cap_ff for pin in point.tree.sinks}
-        models.append(ceff.pi_model(point.tree, pins))
+        total_ff = point.tree.total_cap_ff + sum(pins.values())
+        delays = [ceff.table_lookups(tables, keys[edge], point.slew_ns)[0] for edge in playback.EDGES]
+        models.append(ceff.pi_model(point.tree, pins,
+                                    driver_ohm=ceff.output_resistance(delays, total_ff, point.name)))
     pi_points = [Point(f"{point.name}_pi", point.slew_ns, point.vin_load_pf, pi_tree(pi, point.name))
                  for point, pi in zip(points, models)]
     pi_jobs = [reference_job(bench, model.stage, point, header, netlist, ports, 0.0) for point in pi_points]
@@ -890,8 +893,9 @@ GATING = (("delay", "delay_ratio", "worst delay error of the played-back model o
            "worst net delay error of our solver, driver pin to sink, over 5 percent of the net delay or 2 ps"),
           ("solver_slew", "solver_slew_ratio",
            "worst 10 to 90 percent sink slew error of our solver over its 5 percent or 2 ps bound"))
-# Ceff and the pi playback miss their bound on the resistive lines, so their ratios gate nothing
-# yet and the misses stand in signoff/pending under plan:part:ceff-pi
+# Ceff and pi playback ratios gate at max = 1, except a row that signoff/pending lists as a miss
+# under MISS_KEY, which is printed as a stretch row until it passes
+MISS_KEY = "plan:part:miss-{row}"
 CEFF_RATIOS = (("ceff_delay_ratio", "worst driver delay error of our Liberty at Ceff against the cell into the net, "
                                     "over 5 percent or 2 ps"),
                ("pi_delay_ratio", "worst driver delay error of the cell into the pi model against the cell into the "
@@ -978,9 +982,13 @@ def benches_text(settings: characterize.Settings, rows: list[pending.Row], budge
         lines += ["stretch = true"] if left_out else [f"max = {int(budgets[model])}"]
         lines.append(f"about = {_string(f'{model}: ngspice runs of the bench, at most what its points need')}")
         for figure, about in CEFF_RATIOS:
-            lines += ["", "[[spec]]", f"name = {_string(f'{name}_{figure}')}",
-                      f"figure = {_string(f'{name}.{figure}')}", "stretch = true", 'unit = "ratio"',
-                      f"about = {_string(f'{model}: {about}')}"]
+            row = f"{name}_{figure}"
+            missed = pending.covers(rows, MISS_KEY.format(row=row))
+            lines += ["", "[[spec]]", f"name = {_string(row)}", f"figure = {_string(f'{name}.{figure}')}"]
+            if missed and not left_out:
+                lines.append(f"# listed as a miss in signoff/pending ({MISS_KEY.format(row=row)})")
+            lines += ["stretch = true", 'unit = "ratio"'] if missed or left_out else ["max = 1"]
+            lines.append(f"about = {_string(f'{model}: {about}')}")
         for figure, unit, about in STRETCH:
             lines += ["", "[[spec]]", f"name = {_string(f'{name}_{figure}')}",
                       f"figure = {_string(f'{name}.{figure}')}", "stretch = true", f"unit = {_string(unit)}",

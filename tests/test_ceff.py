@@ -1,5 +1,10 @@
 # Pi model from admittance moments, the ramp charge, and the Ceff loop
+import importlib.util
 import math
+import shutil
+import subprocess
+import sys
+import tomllib
 
 import mpmath
 import numpy as np
@@ -19,6 +24,8 @@ CASES = ROOT / "tests" / "cases"
 VDD = 1.2
 DELAY_KEY = ("Q", "CLK", "rising_edge", "cell_rise")
 TRANSITION_KEY = ("Q", "CLK", "rising_edge", "rise_transition")
+# the linear tables' delay slope
+DRIVER_OHM = 2000.0
 
 
 def line(r_ohm: float, near_ff: float, far_ff: float) -> RCTree:
@@ -28,6 +35,10 @@ def line(r_ohm: float, near_ff: float, far_ff: float) -> RCTree:
 def lumped(total_ff: float) -> RCTree:
     return RCTree("lumped", "drv:Q", ["drv:Q", "s0:D", "s1:D"], [-1, 0, 0], [0.0, 0.0, 0.0],
                   [total_ff, 0.0, 0.0], {"s0:D": 1, "s1:D": 2})
+
+
+def pi_of(tree: RCTree, extra: dict | None = None, driver_ohm: float = DRIVER_OHM) -> ceff.PiModel:
+    return ceff.pi_model(tree, extra, driver_ohm=driver_ohm)
 
 
 def linear_tables() -> dict:
@@ -45,41 +56,73 @@ def linear_lookups(slew_ns: float = 0.05):
 # pi model
 
 def test_single_rc_is_its_own_pi():
-    pi = ceff.pi_model(line(1000.0, 0.0, 80.0))
+    pi = pi_of(line(1000.0, 0.0, 80.0))
     assert abs(pi.c1_ff) <= 1e-9 * 80.0
     assert pi.r_ohm == pytest.approx(1000.0, rel=1e-9)
     assert pi.c2_ff == pytest.approx(80.0, rel=1e-9)
 
 
 def test_lumped_net_is_its_total_capacitance():
-    pi = ceff.pi_model(lumped(42.7), {"s0:D": 1.5})
+    pi = pi_of(lumped(42.7), {"s0:D": 1.5})
     assert (pi.c1_ff, pi.r_ohm, pi.c2_ff) == (44.2, 0.0, 0.0)
     assert (pi.y2, pi.y3) == (0.0, 0.0)
 
 
 def test_committed_lumped_net():
     tree = read_spef(CASES / "lumped_00.spef")[0]
-    pi = ceff.pi_model(tree)
+    pi = pi_of(tree)
     assert (pi.c1_ff, pi.r_ohm, pi.c2_ff) == (tree.total_cap_ff, 0.0, 0.0)
 
 
-@pytest.mark.parametrize("r_ohm", [1e-3, 1e-200])
+# With 2 kOhm, line(r, 10, 30) is lumped while 900 r <= 1e-6 * 40 * (2000 * 40), up to 3.556 milliohm
+LUMPED_BOUND_OHM = 1e-6 * 40.0 * (DRIVER_OHM * 40.0) / 900.0
+
+
+@pytest.mark.parametrize("r_ohm", [0.999 * LUMPED_BOUND_OHM, 1e-3, 1e-200])
 def test_tiny_resistance_is_lumped(r_ohm):
-    # 1e-200 ohm makes y3 underflow to zero; 1 milliohm is below the 10 milliohm bound
-    pi = ceff.pi_model(line(r_ohm, 10.0, 30.0))
+    # 1e-200 ohm makes y3 underflow to zero
+    pi = pi_of(line(r_ohm, 10.0, 30.0))
     assert (pi.c1_ff, pi.r_ohm, pi.c2_ff) == (40.0, 0.0, 0.0)
 
 
-def test_resistance_above_the_lumped_bound_is_a_pi():
-    pi = ceff.pi_model(line(0.1, 0.0, 30.0))
+def test_resistance_just_above_the_lumped_bound_is_a_pi():
+    pi = pi_of(line(1.001 * LUMPED_BOUND_OHM, 10.0, 30.0))
+    assert pi.r_ohm > 0 and pi.c2_ff > 0
+    pi = pi_of(line(0.1, 0.0, 30.0))
     assert pi.r_ohm == pytest.approx(0.1, rel=1e-9) and pi.c2_ff == pytest.approx(30.0, rel=1e-9)
+
+
+def test_lumped_bound_follows_the_driver():
+    # a stronger driver notices less wire
+    r_ohm = 0.8 * LUMPED_BOUND_OHM
+    assert pi_of(line(r_ohm, 10.0, 30.0)).r_ohm == 0.0
+    assert pi_of(line(r_ohm, 10.0, 30.0), driver_ohm=DRIVER_OHM / 2).r_ohm > 0
+
+
+@pytest.mark.parametrize("driver_ohm", [0.0, -2000.0, float("nan"), float("inf")])
+def test_pi_refuses_a_garbled_driver_resistance(driver_ohm):
+    with pytest.raises(ceff.CeffError, match="driver output resistance"):
+        pi_of(line(100.0, 10.0, 30.0), driver_ohm=driver_ohm)
+
+
+def test_output_resistance_is_the_least_slope_of_the_edges():
+    steep, _ = linear_lookups()
+    shallow = lambda load_ff: (1e-11 + 1500.0 * load_ff * 1e-15)
+    for order in ((steep, shallow), (shallow, steep)):
+        assert ceff.output_resistance(order, 100.0, "n") == pytest.approx(1500.0, rel=1e-9)
+    with pytest.raises(ceff.CeffError, match="no delay table"):
+        ceff.output_resistance([], 100.0, "n")
+    with pytest.raises(ceff.CeffError, match="is flat at 100 fF"):
+        ceff.output_resistance([steep, lambda load_ff: 1e-9], 100.0, "n")
+    with pytest.raises(ceff.CeffError, match="delay slope at 100 fF is -1"):
+        ceff.output_resistance([steep, lambda load_ff: 1e-9 - load_ff * 1e-15], 100.0, "n")
 
 
 def test_two_section_ladder_by_hand_and_by_sympy():
     r1, ca, r2, cb = 100.0, 10.0, 200.0, 20.0
     tree = RCTree("ladder", "drv:Q", ["drv:Q", "n:1", "s0:D"], [-1, 0, 1], [0.0, r1, r2], [0.0, ca, cb],
                   {"s0:D": 2})
-    pi = ceff.pi_model(tree)
+    pi = pi_of(tree)
 
     # far node: Y = cb s, through R2: Y / (1 + R2 Y) = cb s - R2 cb^2 s^2 + R2^2 cb^3 s^3
     # middle node adds ca s: y = (ca + cb, -R2 cb^2, R2^2 cb^3) = (30, -80000, 3.2e8)
@@ -103,7 +146,7 @@ def test_two_section_ladder_by_hand_and_by_sympy():
 def test_random_tree_moments_against_node_moments():
     tree = random_tree(21, 25)
     extra = {pin: 1.72 for pin in tree.sinks}
-    pi = ceff.pi_model(tree, extra)
+    pi = pi_of(tree, extra)
     m1, m2 = moments.node_moments(tree, extra)
     caps = np.array(tree.c_ff)
     for pin, node in tree.sinks.items():
@@ -118,20 +161,20 @@ def test_random_tree_moments_against_node_moments():
 
 def test_pi_refuses_a_net_without_capacitance():
     with pytest.raises(ceff.CeffError, match="no capacitance"):
-        ceff.pi_model(line(100.0, 0.0, 0.0))
+        pi_of(line(100.0, 0.0, 0.0))
 
 
 @pytest.mark.parametrize("extra", [{"s0:D": -1.0}, {"s0:D": float("nan")}, {"nowhere:D": 1.0}])
 def test_pi_refuses_garbled_pin_capacitance(extra):
     with pytest.raises(ceff.CeffError, match="pin capacitance|no sink"):
-        ceff.pi_model(line(100.0, 1.0, 10.0), extra)
+        pi_of(line(100.0, 1.0, 10.0), extra)
 
 
 def test_pi_refuses_a_capacitance_made_negative_after_reading():
     tree = line(100.0, 1.0, 10.0)
     tree.c_ff[1] = -5.0
     with pytest.raises(ceff.CeffError, match="capacitance at node s0:D is -5"):
-        ceff.pi_model(tree)
+        pi_of(tree)
 
 
 @pytest.mark.parametrize("fields", [(-1.0, 100.0, 11.0, 10.0, -1e4, 1e6), (1.0, 100.0, 11.0, 10.0, -1e4, 1e6),
@@ -144,7 +187,7 @@ def test_pi_model_refuses_garbled_values(fields):
 # ramp charge
 
 def test_ramp_charge_against_the_branch_ode():
-    pi = ceff.pi_model(line(1500.0, 15.0, 35.0))
+    pi = pi_of(line(1500.0, 15.0, 35.0))
     tau = pi.tau_fs
     ramp, t50 = 1e5, 5e4
 
@@ -158,7 +201,7 @@ def test_ramp_charge_against_the_branch_ode():
 
 @pytest.mark.parametrize("x", [5e-4, 2e-3])
 def test_far_share_either_side_of_the_series_bound(x):
-    pi = ceff.pi_model(line(1000.0, 0.0, 10.0))
+    pi = pi_of(line(1000.0, 0.0, 10.0))
     t = x * pi.tau_fs
     found = ceff.ramp_charge_fc(pi, 2 * t, VDD, t) / (pi.c2_ff * VDD / 2)
     mpmath.mp.dps = 40
@@ -167,7 +210,7 @@ def test_far_share_either_side_of_the_series_bound(x):
 
 
 def test_ramp_charge_refuses_a_time_past_the_ramp():
-    pi = ceff.pi_model(line(1000.0, 1.0, 10.0))
+    pi = pi_of(line(1000.0, 1.0, 10.0))
     with pytest.raises(ceff.CeffError, match="past the end"):
         ceff.ramp_charge_fc(pi, 1e4, VDD, 2e4)
 
@@ -176,7 +219,7 @@ def test_ramp_charge_refuses_a_time_past_the_ramp():
 
 def test_ceff_of_a_lumped_net_is_ctotal():
     delay, slew = linear_lookups()
-    pi = ceff.pi_model(lumped(42.7), {"s1:D": 2.0})
+    pi = pi_of(lumped(42.7), {"s1:D": 2.0})
     found = ceff.effective_capacitance(pi, delay, slew, VDD, "lumped")
     assert found.ceff_ff == 44.7 and found.iterations == 1
     assert found.delay_s == pytest.approx((0.02 + 0.1 * 0.05 + 2.0 * 0.0447) * 1e-9, rel=1e-12)
@@ -185,26 +228,125 @@ def test_ceff_of_a_lumped_net_is_ctotal():
 
 def test_ceff_of_a_milliohm_line_is_ctotal():
     delay, slew = linear_lookups()
-    found = ceff.effective_capacitance(ceff.pi_model(line(1e-3, 10.0, 30.0)), delay, slew, VDD, "line")
+    found = ceff.effective_capacitance(pi_of(line(1e-3, 10.0, 30.0)), delay, slew, VDD, "line")
     assert found.ceff_ff == 40.0 and found.iterations == 1
 
 
-def test_ceff_of_a_resistive_line_is_its_settled_charge_ratio():
-    # R C2 = 80 ps against a ramp near 200 ps
+def test_ceff_just_past_the_lumped_bound_is_below_ctotal():
     delay, slew = linear_lookups()
-    pi = ceff.pi_model(line(2000.0, 10.0, 40.0))
+    pi = pi_of(line(1.01 * LUMPED_BOUND_OHM, 10.0, 30.0))
     found = ceff.effective_capacitance(pi, delay, slew, VDD, "line")
-    assert pi.c1_ff < found.ceff_ff < 0.8 * pi.total_ff
-    ramp = slew(found.ceff_ff) / 0.6 * 1e15
-    again = ceff.ramp_charge_fc(pi, ramp, VDD, ramp / 2) / (VDD / 2)
-    assert again == pytest.approx(found.ceff_ff, rel=1e-3)
+    assert pi.c1_ff < found.ceff_ff < pi.total_ff
+
+
+def pi_by_ode(pi: ceff.PiModel, source: ceff.Thevenin, t_end: float):
+    """Near and far voltages of the pi behind the source, integrated by scipy."""
+    def drive(t):
+        return min(max((t - source.t0_fs) / source.dt_fs, 0.0), 1.0)
+
+    def rates(t, v):
+        through = (v[0] - v[1]) / pi.r_ohm
+        return [((drive(t) - v[0]) / source.rd_ohm - through) / pi.c1_ff, through / pi.c2_ff]
+
+    start = min(source.t0_fs, 0.0)
+    return solve_ivp(rates, (start, t_end), [0.0, 0.0], method="LSODA", rtol=1e-10, atol=1e-13, dense_output=True,
+                     max_step=source.dt_fs / 50)
+
+
+def test_ceff_of_a_resistive_line_is_its_settled_charge_ratio():
+    # R C2 = 80 ps against a driver of about 2 kOhm and a ramp near 200 ps
+    delay, slew = linear_lookups()
+    pi = pi_of(line(2000.0, 10.0, 40.0))
+    found = ceff.effective_capacitance(pi, delay, slew, VDD, "line")
+    assert pi.c1_ff < found.ceff_ff < 0.9 * pi.total_ff
+    assert found.rd_ohm == pytest.approx(2000.0, rel=1e-9)
     assert found.slew_s == slew(found.ceff_ff) and found.delay_s == delay(found.ceff_ff)
+
+    t50 = delay(found.ceff_ff) * 1e15
+    source = ceff.fit_thevenin(t50, t50 - 0.5 * slew(found.ceff_ff) * 1e15, found.ceff_ff, 2000.0, 0.2, "line")
+    solved = pi_by_ode(pi, source, source.t0_fs + 20 * source.dt_fs)
+    half = brentq(lambda t: solved.sol(t)[0] - 0.5, source.t0_fs + 1.0, source.t0_fs + 20 * source.dt_fs)
+    near, far = solved.sol(half)
+    again = (pi.c1_ff * near + pi.c2_ff * far) / 0.5
+    assert again == pytest.approx(found.ceff_ff, rel=2e-3)
+
+
+@pytest.mark.parametrize("near_ff, r_ohm, far_ff, rd_ohm", [(10.0, 2000.0, 40.0, 1500.0), (40.0, 500.0, 10.0, 3000.0),
+                                                          (0.0, 800.0, 50.0, 1000.0)])
+def test_pi_ramp_response_against_the_ode(near_ff, r_ohm, far_ff, rd_ohm):
+    pi = ceff.PiModel(near_ff, r_ohm, far_ff, near_ff + far_ff, -r_ohm * far_ff ** 2, r_ohm ** 2 * far_ff ** 3)
+    source = ceff.Thevenin(1000.0, 50000.0, rd_ohm)
+    response = ceff._PiResponse(pi, rd_ohm)
+    if near_ff == 0:
+        # no capacitor at the driver: the near end divides the source against the far end
+        for t in (20000.0, 51000.0, 90000.0):
+            far = source.saturated(response.far, t)
+            tau = (rd_ohm + r_ohm) * far_ff
+            x = t - source.t0_fs
+            ramp = lambda u: u - tau * (1 - math.exp(-u / tau)) if u > 0 else 0.0
+            assert far == pytest.approx((ramp(x) - ramp(x - source.dt_fs)) / source.dt_fs, rel=1e-9)
+        return
+    solved = pi_by_ode(pi, source, 150000.0)
+    for t in (5000.0, 30000.0, 51000.0, 80000.0, 150000.0):
+        near, far = solved.sol(t)
+        assert source.saturated(response.near, t) == pytest.approx(near, rel=1e-5, abs=1e-7)
+        assert source.saturated(response.far, t) == pytest.approx(far, rel=1e-5, abs=1e-7)
+
+
+def test_thevenin_fit_crosses_where_the_table_says():
+    source = ceff.fit_thevenin(300000.0, 200000.0, 100.0, 1500.0, 0.2, "fit")
+    tau = 1500.0 * 100.0
+
+    def wave(t):
+        x = t - source.t0_fs
+        ramp = lambda u: u - tau * (1 - math.exp(-u / tau)) if u > 0 else 0.0
+        return (ramp(x) - ramp(x - source.dt_fs)) / source.dt_fs
+
+    assert wave(200000.0) == pytest.approx(0.2, abs=1e-9)
+    assert wave(300000.0) == pytest.approx(0.5, abs=1e-9)
+
+
+def test_thevenin_fit_without_resistance_is_the_plain_ramp():
+    source = ceff.fit_thevenin(300000.0, 200000.0, 100.0, 0.0, 0.2, "fit")
+    assert source.dt_fs == pytest.approx(100000.0 / 0.3, rel=1e-9)
+    assert source.t0_fs == pytest.approx(300000.0 - source.dt_fs / 2, rel=1e-9)
+
+
+@pytest.mark.parametrize("rd_ohm, fits", [(0.99 * 1e5 / (100.0 * math.log(1.6)), True),
+                                          (1.01 * 1e5 / (100.0 * math.log(1.6)), False)])
+def test_thevenin_fit_refuses_a_resistance_slower_than_the_table(rd_ohm, fits):
+    # a step behind rd takes rd C ln 1.6 from 20 to 50 percent
+    if fits:
+        ceff.fit_thevenin(300000.0, 200000.0, 100.0, rd_ohm, 0.2, "fit")
+    else:
+        with pytest.raises(ceff.CeffError, match="fit: a driver resistance of .* is slower"):
+            ceff.fit_thevenin(300000.0, 200000.0, 100.0, rd_ohm, 0.2, "fit")
+
+
+def test_thevenin_fit_refuses_crossings_out_of_order():
+    with pytest.raises(ceff.CeffError, match="at or after its 50 percent point"):
+        ceff.fit_thevenin(200000.0, 200000.0, 100.0, 1000.0, 0.2, "fit")
+
+
+def test_table_slope_is_the_driver_resistance():
+    delay, _ = linear_lookups()
+    # 2 ns/pF is 2 kOhm, inside the table and against its top end
+    assert ceff.table_slope_ohm(delay, 300.0, "slope") == pytest.approx(2000.0, rel=1e-9)
+    assert ceff.table_slope_ohm(delay, 1500.0, "slope") == pytest.approx(2000.0, rel=1e-9)
+    assert ceff.table_slope_ohm(delay, 1.0, "slope") == pytest.approx(2000.0, rel=1e-9)
+
+
+def test_table_slope_needs_room_in_the_table():
+    delay, _ = linear_lookups()
+    delay.least_ff = delay.most_ff = 100.0
+    with pytest.raises(ceff.CeffError, match="no room in the table"):
+        ceff.table_slope_ohm(delay, 100.0, "slope")
 
 
 @pytest.mark.parametrize("order", [(3000.0, 1000.0, 300.0), (300.0, 1000.0, 3000.0)])
 def test_ceff_grows_toward_ctotal_as_r_shrinks(order):
     delay, slew = linear_lookups()
-    found = {r: ceff.effective_capacitance(ceff.pi_model(line(r, 10.0, 40.0)), delay, slew, VDD, "line").ceff_ff
+    found = {r: ceff.effective_capacitance(pi_of(line(r, 10.0, 40.0)), delay, slew, VDD, "line").ceff_ff
              for r in order}
     assert found[3000.0] < found[1000.0] < found[300.0] < 50.0
 
@@ -230,14 +372,14 @@ def planned_lookups(pi: ceff.PiModel, moves: list[float]):
 
 
 def test_ceff_settling_on_the_last_allowed_iteration_passes():
-    pi = ceff.pi_model(line(1000.0, 20.0, 80.0))
+    pi = pi_of(line(1000.0, 20.0, 80.0))
     delay, slew = planned_lookups(pi, [0.002] * 18 + [0.0005])
     found = ceff.effective_capacitance(pi, delay, slew, VDD, "slow_net")
     assert found.iterations == 20
 
 
 def test_ceff_needing_one_more_iteration_fails_with_the_net():
-    pi = ceff.pi_model(line(1000.0, 20.0, 80.0))
+    pi = pi_of(line(1000.0, 20.0, 80.0))
     delay, slew = planned_lookups(pi, [0.002] * 19 + [0.0005])
     with pytest.raises(ceff.CeffError, match="net slow_net: Ceff has not settled after 20 iterations"):
         ceff.effective_capacitance(pi, delay, slew, VDD, "slow_net")
@@ -245,7 +387,7 @@ def test_ceff_needing_one_more_iteration_fails_with_the_net():
 
 def test_load_outside_the_table_propagates():
     delay, slew = linear_lookups()
-    pi = ceff.pi_model(lumped(1600.0))
+    pi = pi_of(lumped(1600.0))
     with pytest.raises(TableError, match="outside"):
         ceff.effective_capacitance(pi, delay, slew, VDD, "huge")
 
@@ -253,21 +395,21 @@ def test_load_outside_the_table_propagates():
 def test_slew_outside_the_table_propagates():
     delay, slew = linear_lookups(slew_ns=2.0)
     with pytest.raises(TableError, match="index_1"):
-        ceff.effective_capacitance(ceff.pi_model(lumped(40.0)), delay, slew, VDD, "lumped")
+        ceff.effective_capacitance(pi_of(lumped(40.0)), delay, slew, VDD, "lumped")
 
 
 @pytest.mark.parametrize("vdd", [0.0, -1.2, float("nan")])
 def test_ceff_refuses_a_bad_vdd(vdd):
     delay, slew = linear_lookups()
     with pytest.raises(ceff.CeffError, match="VDD"):
-        ceff.effective_capacitance(ceff.pi_model(line(1000.0, 10.0, 40.0)), delay, slew, vdd, "line")
+        ceff.effective_capacitance(pi_of(line(1000.0, 10.0, 40.0)), delay, slew, vdd, "line")
 
 
 @pytest.mark.parametrize("value", [float("nan"), -1e-10, 0.0])
 def test_ceff_refuses_a_garbled_transition(value):
     delay, _ = linear_lookups()
     with pytest.raises(ceff.CeffError, match="net line: driver transition"):
-        ceff.effective_capacitance(ceff.pi_model(line(1000.0, 10.0, 40.0)), delay, lambda load: value, VDD, "line")
+        ceff.effective_capacitance(pi_of(line(1000.0, 10.0, 40.0)), delay, lambda load: value, VDD, "line")
 
 
 # Liberty lookups
@@ -291,7 +433,7 @@ def test_written_liberty_on_the_development_line():
     delay, slew = ceff.table_lookups(tables, keys, 0.0576)
     for name, resistive in (("lumped_00", False), ("resistive_line_00", True)):
         tree = read_spef(CASES / f"{name}.spef")[0]
-        pi = ceff.pi_model(tree, {pin: 1.72 for pin in tree.sinks})
+        pi = pi_of(tree, {pin: 1.72 for pin in tree.sinks})
         found = ceff.effective_capacitance(pi, delay, slew, VDD, name)
         if resistive:
             assert pi.c1_ff < found.ceff_ff < pi.total_ff
@@ -326,3 +468,60 @@ def test_command_prints_the_pi_and_both_edges(capsys):
 def test_command_refuses_bad_input(capsys, extra, says):
     code, out = run_ceff(capsys, *extra)
     assert code == 1 and says in out.err
+
+
+def test_command_refuses_a_missing_liberty_and_a_garbled_spef(capsys, tmp_path):
+    code, out = run_ceff(capsys, "--lib", str(tmp_path / "none.lib"))
+    assert code == 1 and "none.lib is missing" in out.err
+    from ipora import cli
+    garbled = tmp_path / "garbled.spef"
+    garbled.write_text((CASES / "resistive_line_01.spef").read_text().replace("*END", "*EN", 1))
+    code = cli.main(["ceff", str(garbled), "--cell", "sg13g2_dfrbpq_1", "--pin", "Q", "--corner", "tt_1p20V_25C",
+                     "--slew", "0.0576", "--lib", str(ROOT / "liberty" / "ipora_sg13g2_tt_1p20V_25C.lib")])
+    err = capsys.readouterr().err
+    assert code == 1 and "garbled.spef" in err
+
+
+# the deliberate bugs of the Ceff loop and the pi model
+
+def patched_ceff(tmp_path, monkeypatch, name: str):
+    patch = ROOT / "tests" / "faults" / f"{name}.patch"
+    assert patch.read_text().splitlines()[0].startswith("Deliberate test bug")
+    shutil.copytree(ROOT / "ipora", tmp_path / "ipora")
+    for dry in (True, False):
+        done = subprocess.run(["patch", "-p1", *(["--dry-run"] if dry else []), "-i", str(patch)], cwd=tmp_path,
+                              capture_output=True, text=True)
+        assert done.returncode == 0, done.stdout + done.stderr
+    spec = importlib.util.spec_from_file_location(f"ipora.{name}", tmp_path / "ipora" / "ceff.py")
+    module = importlib.util.module_from_spec(spec)
+    # dataclasses look their module up by name
+    monkeypatch.setitem(sys.modules, spec.name, module)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_ceff_at_ctotal_patch_looks_the_delay_up_at_ctotal(tmp_path, monkeypatch):
+    bad = patched_ceff(tmp_path, monkeypatch, "ceff_at_ctotal")
+    delay, slew = linear_lookups()
+    pi = bad.pi_model(line(2000.0, 10.0, 40.0), driver_ohm=DRIVER_OHM)
+    found = bad.effective_capacitance(pi, delay, slew, VDD, "line")
+    assert found.ceff_ff == pi.total_ff and found.delay_s == delay(pi.total_ff)
+    assert ceff.effective_capacitance(pi_of(line(2000.0, 10.0, 40.0)), delay, slew, VDD, "line").ceff_ff < 45.0
+
+
+def test_pi_swapped_patch_trades_the_near_and_far_capacitance(tmp_path, monkeypatch):
+    bad = patched_ceff(tmp_path, monkeypatch, "pi_swapped")
+    tree = line(2000.0, 10.0, 40.0)
+    good, swapped = pi_of(tree), bad.pi_model(tree, driver_ohm=DRIVER_OHM)
+    assert (swapped.c1_ff, swapped.r_ohm, swapped.c2_ff) == (good.c2_ff, good.r_ohm, good.c1_ff)
+
+
+def test_faults_name_gating_rows_of_the_fault_bench():
+    data = tomllib.loads((ROOT / "signoff" / "ipora.toml").read_text())
+    specs = {entry["name"]: entry for entry in data["spec"]}
+    for name, row, figure in (("ceff_at_ctotal", "solver_fault_dfrbpq_1_q_ceff_delay", "ceff_delay_ratio"),
+                              ("pi_swapped", "solver_fault_dfrbpq_1_q_pi_delay", "pi_delay_ratio")):
+        fault = next(entry for entry in data["fault"] if entry["name"] == name)
+        assert fault["patch"] == f"tests/faults/{name}.patch" and fault["fails"] == f"spec:{row}"
+        assert specs[row]["figure"] == f"solver_fault_dfrbpq_1_q.{figure}" and specs[row]["max"] == 1
+        assert not specs[row].get("stretch")

@@ -245,19 +245,46 @@ def specs_by_bench(text):
 
 GATING_SUFFIXES = ("delay", "slew", "solver_delay", "solver_net_delay", "solver_slew")
 GATING_FIGURES = {"delay_ratio", "slew_ratio", "solver_delay_ratio", "solver_net_delay_ratio", "solver_slew_ratio"}
+CEFF_FIGURES = {"ceff_delay_ratio", "pi_delay_ratio", "pi_slew_ratio"}
+
+
+def expected_gating(bench, listed):
+    """The rows of a kept bench that gate: the fixed ones, and each Ceff or pi ratio not listed as a miss."""
+    ceff = {f"{bench}_{figure}": 1 for figure in CEFF_FIGURES
+            if not pending.covers(listed, f"plan:part:miss-{bench}_{figure}")}
+    return ({f"{bench}_{suffix}": 1 for suffix in GATING_SUFFIXES} | {f"{bench}_runs": 92}
+            | {f"{bench}_{figure}": bound for figure, bound in SHARES.items()} | ceff)
 
 
 def test_committed_benches_gate_every_kept_model():
     specs = specs_by_bench(TOML.read_text())
+    listed = pending.read(ROOT / "signoff" / "pending")
     assert set(specs) == {"driver_dfrbpq_1_q", "driver_dfrbp_2_q", "driver_dfrbp_2_q_n", "solver_fault_dfrbpq_1_q"}
     del specs["solver_fault_dfrbpq_1_q"]
     for bench, rows in specs.items():
         gating = {name: row["max"] for name, row in rows.items() if not row.get("stretch")}
-        assert gating == ({f"{bench}_{suffix}": 1 for suffix in GATING_SUFFIXES} | {f"{bench}_runs": 92}
-                          | {f"{bench}_{figure}": bound for figure, bound in SHARES.items()})
-        assert {rows[name]["figure"].split(".")[1] for name in gating} == GATING_FIGURES | {"runs"} | set(SHARES)
+        assert gating == expected_gating(bench, listed)
+        figures = {rows[name]["figure"].split(".")[1] for name in gating}
+        assert GATING_FIGURES | {"runs"} | set(SHARES) <= figures <= GATING_FIGURES | {"runs"} | set(SHARES) | CEFF_FIGURES
         stretched = {row["figure"].split(".")[1] for row in rows.values() if row.get("stretch")}
-        assert stretched == set(driver_bench.BENCH_FIGURES) - GATING_FIGURES - {"runs"} - set(SHARES)
+        assert stretched == set(driver_bench.BENCH_FIGURES) - figures
+
+
+def test_a_listed_miss_turns_only_its_row_to_stretch(tmp_path):
+    settings = load_settings(CI)
+    listed = tmp_path / "pending"
+    listed.write_text("plan:part:miss-driver_dfrbp_2_q_pi_delay_ratio  8.0 percent on resistive_line_04 fall\n")
+    rows = pending.read(listed)
+    text = generated(settings, rows, TOML.read_text())
+    specs = specs_by_bench(text)
+    missed = specs["driver_dfrbp_2_q"]["driver_dfrbp_2_q_pi_delay_ratio"]
+    assert missed["stretch"] is True and "max" not in missed
+    assert "# listed as a miss in signoff/pending (plan:part:miss-driver_dfrbp_2_q_pi_delay_ratio)" in text
+    for bench in ("driver_dfrbpq_1_q", "driver_dfrbp_2_q", "driver_dfrbp_2_q_n"):
+        gating = {name: row["max"] for name, row in specs[bench].items() if not row.get("stretch")}
+        assert gating == expected_gating(bench, rows)
+    assert "driver_dfrbp_2_q_pi_delay_ratio" not in expected_gating("driver_dfrbp_2_q", rows)
+    assert "driver_dfrbp_2_q_n_pi_delay_ratio" in expected_gating("driver_dfrbp_2_q_n", rows)
 
 
 @pytest.mark.parametrize("key", ["plan:part:driver-model-sg13g2_dfrbp_2-Q_N", "plan:part:driver-sg13g2_dfrbp_2-Q_N"])
@@ -266,15 +293,15 @@ def test_left_out_model_keeps_only_stretch_rows(tmp_path, key):
                                      'driver_models_left_out = ["sg13g2_dfrbp_2/Q_N"]'))
     listed = tmp_path / "pending"
     listed.write_text(f"{key}  delay ratio 1.3 at ss_1p08V_125C\n")
-    specs = specs_by_bench(generated(settings, pending.read(listed), TOML.read_text()))
+    rows = pending.read(listed)
+    specs = specs_by_bench(generated(settings, rows, TOML.read_text()))
 
     left = specs["driver_dfrbp_2_q_n"]
     assert len(left) == len(driver_bench.BENCH_FIGURES)
     assert all(row.get("stretch") is True and "max" not in row for row in left.values())
     for kept in ("driver_dfrbpq_1_q", "driver_dfrbp_2_q"):
         gating = {name: row["max"] for name, row in specs[kept].items() if not row.get("stretch")}
-        assert gating == ({f"{kept}_{suffix}": 1 for suffix in GATING_SUFFIXES} | {f"{kept}_runs": 92}
-                          | {f"{kept}_{figure}": bound for figure, bound in SHARES.items()})
+        assert gating == expected_gating(kept, rows)
 
 
 def test_left_out_model_needs_its_pending_row(tmp_path):

@@ -241,8 +241,8 @@ def test_halving_the_solver_step_moves_no_delay_by_0p2_percent(single_rc):
 def test_pi_of_the_pi_net_is_the_pi_itself():
     from ipora import ceff
     tree = rc.read_spef(CASES / "resistive_line_01.spef")[0]
-    pi = ceff.pi_model(tree, {pin: 1.7 for pin in tree.sinks})
-    again = ceff.pi_model(driver_bench.pi_tree(pi, tree.name))
+    pi = ceff.pi_model(tree, {pin: 1.7 for pin in tree.sinks}, driver_ohm=2000.0)
+    again = ceff.pi_model(driver_bench.pi_tree(pi, tree.name), driver_ohm=2000.0)
     for ours, theirs in ((again.c1_ff, pi.c1_ff), (again.r_ohm, pi.r_ohm), (again.c2_ff, pi.c2_ff)):
         assert ours == pytest.approx(theirs, rel=1e-9)
 

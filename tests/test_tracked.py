@@ -28,6 +28,8 @@ READ = [
     "ipora/decks/driver_playback.sp",
     "tests/cases/nets.csv",
     "tests/faults/sinks_swapped.patch",
+    "tests/faults/ceff_at_ctotal.patch",
+    "tests/faults/pi_swapped.patch",
 ]
 
 
