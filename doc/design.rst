@@ -399,5 +399,9 @@ long tail of the far capacitance, and it gates nothing.
 
 The two deliberate bugs of this part run on the fault bench, whose Ceff delay and pi delay rows
 gate at every corner. ``ceff_at_ctotal`` (``tests/faults/ceff_at_ctotal.patch``) takes Ctotal as
-Ceff, which moves the sg13g2_dfrbpq_1 Q delay on resistive_line_01 by 16 to 52 percent.
-``pi_swapped`` (``tests/faults/pi_swapped.patch``) puts the far capacitance at the driver.
+Ceff. On resistive_line_01 that moves the falling delay of sg13g2_dfrbpq_1 Q by 52.0, 30.1 and
+16.1 percent at ff_1p32V_m40C, tt_1p20V_25C and ss_1p08V_125C (ratios 10.4, 6.0 and 3.2), while
+branching_tree_02 moves by 2 to 6 percent only. ``pi_swapped`` (``tests/faults/pi_swapped.patch``)
+puts the far capacitance at the driver, and its pi delay ratio reaches 3.1 to 10.0. Both figures
+come from the faults group of ``signoff run signoff/ipora.toml --only spec,faults`` on the tree
+of commit b780883.

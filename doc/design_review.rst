@@ -294,3 +294,14 @@ Further faults came up in the characterisation runs. All are fixed.
      - medium
      - Such a run is made once more at 0.9 of its print step; any other failure still fails.
      - ``tests/test_cells.py::test_time_step_too_small_runs_the_finer_deck``.
+   * - The Ceff loop drove the pi with a ramp and no resistance, so on the heavy Metal1 lines
+       little charge reached the far capacitance by the 50 percent point and Ceff settled low:
+       the delay at Ceff was up to 18.9 percent short for sg13g2_dfrbpq_1 Q.
+     - high
+     - The driver is a ramp behind the table's delay slope at the present Ceff, fitted to the
+       table's 20 and 50 percent points into that Ceff (design page, "Effective capacitance and
+       the pi model").
+     - ``tests/test_ceff.py`` checks the pi's closed-form response against an ODE solution and the
+       settled Ceff against the charge that the ODE gives. ``tests/test_ceff_spice.py`` holds Ceff
+       on resistive_line_00 within 5 percent of the lumped load that gives ngspice the tree's
+       delay. The driver benches give the figures per output and corner.

@@ -145,22 +145,6 @@ def _far_share(x: float) -> float:
     return (x + math.expm1(-x)) / x
 
 
-def ramp_charge_fc(pi: PiModel, ramp_fs: float, vdd: float, t_fs: float) -> float:
-    """Charge in fC that the pi draws by time t from a ramp rising from 0 to VDD in ramp_fs, with no
-    resistance in the driver.
-
-    C2 follows v' = (V(t) - v) / (R C2) with V = VDD t / T, so v = VDD / T (t - R C2 (1 - e^(-t / R C2))).
-    """
-    _finite(ramp_fs, "ramp time", strict=True)
-    _finite(vdd, "VDD", strict=True)
-    _finite(t_fs, "time")
-    if t_fs > ramp_fs:
-        raise CeffError(f"time {t_fs} fs lies past the end of the ramp at {ramp_fs} fs")
-    driver_v = vdd * t_fs / ramp_fs
-    far = driver_v if pi.tau_fs == 0 else driver_v * _far_share(t_fs / pi.tau_fs)
-    return pi.c1_ff * driver_v + pi.c2_ff * far
-
-
 @dataclass(frozen=True)
 class Thevenin:
     """A ramp from 0 to 1 starting at t0 and lasting dt, behind rd; times in fs."""

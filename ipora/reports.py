@@ -73,6 +73,18 @@ def worst_row(rows: Sequence[Mapping], **match) -> Mapping:
     return best
 
 
+def least_share(rows: Sequence[Mapping]) -> Mapping:
+    """The Ceff delay row of least Ceff over Ctotal among the resistive nets; ties go to the row given first."""
+    chosen = [row for row in rows if row.get("quantity") == "ceff_delay" and row.get("resistive")]
+    if not chosen:
+        raise ReportError("no Ceff row of a resistive net")
+    least = chosen[0]
+    for row in chosen[1:]:
+        if row["ceff_ff"] / row["ctotal_ff"] < least["ceff_ff"] / least["ctotal_ff"]:
+            least = row
+    return least
+
+
 def _where(row: Mapping) -> str:
     place = row.get("point") or row.get("net")
     probe = row.get("node") or row.get("sink")
@@ -176,15 +188,17 @@ def solver_text(reports: Sequence[Mapping], scaling: Mapping, run: str, scaling_
         "pi, each against the cell driving the whole net. Each ratio gates at 1 except those listed as",
         "misses in signoff/pending (plan:part:miss-ROW), which are stretch rows until they pass.",
         "",
-        "| cell | pin | corner | Ceff delay ratio | Ceff delay error, % | pi delay ratio | pi slew ratio | largest Ceff/Ctotal | on resistive nets |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "| cell | pin | corner | Ceff delay ratio | Ceff delay error, % | pi delay ratio | pi slew ratio | largest Ceff/Ctotal | on resistive nets | least on resistive nets |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for report in reports:
         found = report["figures"]
+        least = least_share(report["net_study"].get("ceff_rows", []))
         lines.append(f"| {report['cell']} | {report['pin']} | {report['corner']} | {found['ceff_delay_ratio']:.2f} "
                      f"| {found['ceff_delay_error_pct']:.1f} | {found['pi_delay_ratio']:.2f} "
                      f"| {found['pi_slew_ratio']:.2f} | {found['ceff_over_ctotal']:.3f} "
-                     f"| {found['ceff_over_ctotal_resistive']:.3f} |")
+                     f"| {found['ceff_over_ctotal_resistive']:.3f} "
+                     f"| {least['ceff_ff'] / least['ctotal_ff']:.3f} ({least['net']} {least['edge']}) |")
     lines += [
         "",
         "## Speed",

@@ -184,9 +184,15 @@ def test_pi_model_refuses_garbled_values(fields):
         ceff.PiModel(*fields)
 
 
-# ramp charge
+# the driver into the pi
 
-def test_ramp_charge_against_the_branch_ode():
+def ramp_charge_share(pi: ceff.PiModel, ramp_fs: float) -> float:
+    """Charge of the pi at the midpoint of a ramp with no resistance, over that of a lumped Ctotal."""
+    far = ceff._PiResponse(pi, 0.0).far(ramp_fs / 2) / ramp_fs
+    return (0.5 * pi.c1_ff + pi.c2_ff * far) / (0.5 * pi.total_ff)
+
+
+def test_ramp_without_resistance_against_the_branch_ode():
     pi = pi_of(line(1500.0, 15.0, 35.0))
     tau = pi.tau_fs
     ramp, t50 = 1e5, 5e4
@@ -196,23 +202,17 @@ def test_ramp_charge_against_the_branch_ode():
 
     solved = solve_ivp(far, (0.0, t50), [0.0], method="DOP853", rtol=1e-12, atol=1e-15)
     numeric = pi.c1_ff * VDD * t50 / ramp + pi.c2_ff * solved.y[0, -1]
-    assert ceff.ramp_charge_fc(pi, ramp, VDD, t50) == pytest.approx(numeric, rel=1e-6)
+    assert ramp_charge_share(pi, ramp) * pi.total_ff * VDD / 2 == pytest.approx(numeric, rel=1e-6)
 
 
 @pytest.mark.parametrize("x", [5e-4, 2e-3])
 def test_far_share_either_side_of_the_series_bound(x):
     pi = pi_of(line(1000.0, 0.0, 10.0))
     t = x * pi.tau_fs
-    found = ceff.ramp_charge_fc(pi, 2 * t, VDD, t) / (pi.c2_ff * VDD / 2)
+    found = ceff._PiResponse(pi, 0.0).far(t) / t
     mpmath.mp.dps = 40
     exact = (mpmath.mpf(x) + mpmath.expm1(-mpmath.mpf(x))) / mpmath.mpf(x)
     assert found == pytest.approx(float(exact), rel=1e-12)
-
-
-def test_ramp_charge_refuses_a_time_past_the_ramp():
-    pi = pi_of(line(1000.0, 1.0, 10.0))
-    with pytest.raises(ceff.CeffError, match="past the end"):
-        ceff.ramp_charge_fc(pi, 1e4, VDD, 2e4)
 
 
 # the Ceff loop
@@ -352,13 +352,14 @@ def test_ceff_grows_toward_ctotal_as_r_shrinks(order):
 
 
 def planned_lookups(pi: ceff.PiModel, moves: list[float]):
-    """Lookups under which the loop moves Ceff from Ctotal to 60 fF, then by each share in moves."""
+    """Lookups under which the loop moves Ceff from Ctotal to 60 fF, then by each share in moves.
+    The delay is flat, so the driver has no resistance and is the plain ramp."""
     planned = [pi.total_ff, 60.0]
     for share in moves:
         planned.append(planned[-1] * (1 - share))
 
     def ramp_for(target):
-        return brentq(lambda ramp: ceff.ramp_charge_fc(pi, ramp, VDD, ramp / 2) / (VDD / 2) - target,
+        return brentq(lambda ramp: ramp_charge_share(pi, ramp) * pi.total_ff - target,
                       1.0, 1e9, xtol=1e-9, rtol=1e-15)
 
     # the slew looked up at one planned Ceff gives the next

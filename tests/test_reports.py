@@ -22,8 +22,30 @@ def bench(cell="sg13g2_dfrbpq_1", pin="Q", corner="tt_1p20V_25C", ratios=(0.2, 0
     return {"cell": cell, "pin": pin, "corner": corner, "rows": rows, "figures": figures,
             "model": {"stage_input": "net1", "c_out_ff": 0.4, "c_miller_ff": 1.2},
             "net_study": {"nets": ["a", "b"], "reference_cpu_s_per_net": reference_cpu,
-                          "solver_cpu_s_per_net": solver_cpu},
+                          "solver_cpu_s_per_net": solver_cpu, "ceff_rows": ceff_rows()},
             "runs": 100, "cpu_s": 50.0}
+
+
+def ceff_rows(shares=(0.6, 0.3, 0.45)):
+    """Ceff delay rows of a lumped net and of two resistive nets, and a pi row that must be passed over."""
+    rows = [{"net": "lumped_01", "edge": "rise", "quantity": "ceff_delay", "resistive": False, "ceff_ff": 10.0,
+             "ctotal_ff": 100.0}]
+    rows += [{"net": f"line_{k}", "edge": "fall", "quantity": "ceff_delay", "resistive": True,
+              "ceff_ff": share * 200.0, "ctotal_ff": 200.0} for k, share in enumerate(shares)]
+    rows.append({"net": "line_9", "edge": "rise", "quantity": "pi_delay", "resistive": True, "ceff_ff": 1.0,
+                 "ctotal_ff": 200.0})
+    return rows
+
+
+@pytest.mark.parametrize("shares", [(0.6, 0.3, 0.45), (0.45, 0.6, 0.3)])
+def test_least_share_in_either_order(shares):
+    found = reports.least_share(ceff_rows(shares))
+    assert found["ceff_ff"] / found["ctotal_ff"] == pytest.approx(0.3) and found["net"] == f"line_{shares.index(0.3)}"
+
+
+def test_least_share_without_a_resistive_row_fails():
+    with pytest.raises(reports.ReportError, match="no Ceff row of a resistive net"):
+        reports.least_share([row for row in ceff_rows() if not row["resistive"]])
 
 
 def write(tmp_path, name, value):
@@ -59,7 +81,7 @@ def test_reports_hold_the_figures_and_the_speed_ratio(tmp_path):
     # 2.0 s of ngspice per net against 0.5 s of solver: 4 times
     assert "| 2.00 | 0.500 | 4.0 |" in solver_md
     assert "| 1000 | 100 | 0.500 | 0.500 |" in solver_md
-    assert "| 3.50 | 17.5 | 0.25 | 0.50 | 0.970 | 0.410 |" in solver_md
+    assert "| 3.50 | 17.5 | 0.25 | 0.50 | 0.970 | 0.410 | 0.300 (line_1 fall) |" in solver_md
     assert "run A" in driver_md and "run B" in solver_md
 
 
