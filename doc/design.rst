@@ -388,7 +388,13 @@ made them. Two causes remain, both visible in that report:
 
 - The three-moment pi of resistive_line_04 (1.36 pF behind 4.7 kOhm of Metal1) puts the driver
   pin's 50 percent point 7.5 to 8.0 percent late for the strong sg13g2_dfrbp_2 outputs at
-  tt_1p20V_25C, and 5.3 percent early for sg13g2_dfrbpq_1 Q. Ceff inherits the pi's error.
+  tt_1p20V_25C, and 5.3 percent early for sg13g2_dfrbpq_1 Q. Ceff inherits the pi's error. A
+  linear source shows the same in ngspice: a 50 ps ramp behind 760 ohm reaches the pin's 50
+  percent point 43 percent later (from the source's own 50 percent point) into the pi than into
+  the line, behind 2 kOhm 15 percent earlier, and behind 5 kOhm within 0.1 percent. The pi holds
+  three moments of the admittance, and a driver much stronger than the line's 4.7 kOhm switches
+  before the line's low-frequency behaviour sets in, so the pi of this line cannot pass this row
+  for these drivers.
 - Our Q table of sg13g2_dfrbp_2 is characterised with Q_N at the same load, as every output of
   a cell is. With Q_N at the bench's 1 fF the cell's Q is 4 to 5 percent slower on the lumped
   nets, so every Ceff row of that output starts from that offset.
