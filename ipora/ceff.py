@@ -40,6 +40,9 @@ class CeffError(ValueError):
     pass
 
 
+Lookup = Callable[[float], float]
+
+
 def _finite(value: float, what: str, least: float | None = 0.0, strict: bool = False) -> float:
     value = float(value)
     if not math.isfinite(value):
@@ -251,7 +254,7 @@ def fit_thevenin(t50_fs: float, t_low_fs: float, load_ff: float, rd_ohm: float, 
     return Thevenin(t50_fs - crossings(dt)[1], dt, rd_ohm)
 
 
-def table_slope_ohm(delay_lookup: "Lookup", load_ff: float, what: str) -> float:
+def table_slope_ohm(delay_lookup: Lookup, load_ff: float, what: str) -> float:
     """The driver resistance, d(delay)/dC of the table at the load, by a central difference of
     SLOPE_STEP of the load kept inside the table's loads."""
     low, high = load_ff * (1 - SLOPE_STEP), load_ff * (1 + SLOPE_STEP)
@@ -285,8 +288,6 @@ class CeffResult:
     slew_s: float
     rd_ohm: float = 0.0
 
-
-Lookup = Callable[[float], float]
 
 
 def effective_capacitance(pi: PiModel, delay_lookup: Lookup, slew_lookup: Lookup, vdd: float, net: str,
