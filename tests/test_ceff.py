@@ -336,6 +336,20 @@ def test_table_slope_is_the_driver_resistance():
     assert ceff.table_slope_ohm(delay, 1.0, "slope") == pytest.approx(2000.0, rel=1e-9)
 
 
+def test_table_slope_follows_each_interval_of_the_table():
+    # 1, 2, 3 and 4 kOhm in the four load intervals, twice as steep at the slowest slew
+    slews, loads = (0.01, 0.1, 1.0), (0.001, 0.01, 0.1, 0.5, 1.5)
+    base = np.concatenate([[0.0], np.cumsum(np.diff(loads) * np.array([1.0, 2.0, 3.0, 4.0]))])
+    values = np.array([[0.02 + 0.1 * s + (2.0 if s == 1.0 else 1.0) * b for b in base] for s in slews])
+    delay = ceff.TableLookup(Table(slews, loads, values), 0.55)
+    # off the grid in slew, halfway between the two slowest rows
+    assert ceff.table_slope_ohm(delay, 50.0, "slope") == pytest.approx(2000.0 * 1.5, rel=1e-9)
+    assert ceff.table_slope_ohm(delay, 700.0, "slope") == pytest.approx(4000.0 * 1.5, rel=1e-9)
+    assert ceff.table_slope_ohm(delay, 1500.0, "slope") == pytest.approx(4000.0 * 1.5, rel=1e-9)
+    # on a grid load the difference straddles two intervals
+    assert ceff.table_slope_ohm(delay, 100.0, "slope") == pytest.approx(2500.0 * 1.5, rel=1e-9)
+
+
 def test_table_slope_needs_room_in_the_table():
     delay, _ = linear_lookups()
     delay.least_ff = delay.most_ff = 100.0
