@@ -396,7 +396,7 @@ made them. Two causes remain, both visible in that report:
   before the line's low-frequency behaviour sets in, so the pi of this line cannot pass this row
   for these drivers.
 - Our Q table of sg13g2_dfrbp_2 is characterised with Q_N at the same load, as every output of
-  a cell is. With Q_N at the bench's 1 fF the cell's Q is 4 to 5 percent slower on the lumped
+  a cell is. With Q_N at the bench's 1 fF the cell's Q is 2.8 to 4.9 percent slower on the lumped
   nets, so every Ceff row of that output starts from that offset.
 
 Ceff on the table's slew is also reported (20 to 80 percent transition at Ceff against the pin's

@@ -46,7 +46,7 @@ ipora moments tests/cases/elmore_example.spef   # Elmore delay, second moment an
 ipora solve tests/cases/single_rc_01.spef --cell sg13g2_dfrbpq_1 --pin Q --corner tt_1p20V_25C --slew 0.0576
                                                 # our transient solver with the driver model, per sink
 ipora ceff tests/cases/resistive_line_01.spef --cell sg13g2_dfrbpq_1 --pin Q --corner tt_1p20V_25C --slew 0.0576
-                                                # Ctotal, the pi model and Ceff from the written Liberty
+                                                # Ctotal, the pi model, Ceff and the driver resistance
 ipora scaling --out build/reports/scaling.json  # the solver's CPU time on nets of 10, 100 and 1,000 nodes
 ipora report BENCH.json ... --scaling build/reports/scaling.json --run TEXT --scaling-run TEXT
                                                 # reports/driver-model.md and reports/solver.md
@@ -55,7 +55,10 @@ ipora benches                                   # write the driver benches into 
 
 `ipora bench driver --cell CELL --pin PIN` is the driver bench that `signoff` runs at each kit
 corner: the output stage's current table, its recorded input and fitted capacitances played back
-in ngspice, our solver and the moment engine, each against the transistor-level cell.
+in ngspice, our solver and the moment engine, Ceff and the cell into the net's pi, each against
+the transistor-level cell. `ipora benches` writes each bench's Ceff and pi ratios as gating rows,
+except a row that `signoff/pending` lists as `plan:part:miss-ROW`, which it writes as a stretch
+row until it passes.
 
 `make test` is what CI runs (`.ci/run`). It prints `signoff/pending` and fails if that list holds
 an accuracy gate. It also fails when signoff's last line is neither `SIGNOFF PASS` nor
