@@ -254,7 +254,7 @@ def scaling_command(args) -> int:
 
 def report_command(args) -> int:
     written = reports.write([Path(path) for path in args.benches], Path(args.scaling), args.run, args.scaling_run,
-                            Path(args.out))
+                            Path(args.out), pending.read(Path(args.pending)))
     print(f"ipora: wrote {', '.join(str(path) for path in written)}")
     return 0
 
@@ -391,6 +391,7 @@ def main(argv=None) -> int:
     report_parser.add_argument("--run", required=True, help="the run that made the bench reports")
     report_parser.add_argument("--scaling-run", required=True, help="the run that made the scaling table")
     report_parser.add_argument("--out", default="reports")
+    report_parser.add_argument("--pending", default="signoff/pending")
     report_parser.set_defaults(handler=report_command)
     ceff_parser = commands.add_parser("ceff", help="pi model and effective capacitance of each net of a SPEF")
     ceff_parser.add_argument("spef")

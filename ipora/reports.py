@@ -13,6 +13,8 @@ import statistics
 from pathlib import Path
 from typing import Iterable, Mapping, Sequence
 
+from . import driver_bench, pending
+
 CORNERS = ("ff_1p32V_m40C", "tt_1p20V_25C", "ss_1p08V_125C")
 EDGES = ("rise", "fall")
 
@@ -236,10 +238,37 @@ def solver_text(reports: Sequence[Mapping], scaling: Mapping, run: str, scaling_
     return "\n".join(lines) + "\n"
 
 
-def write(bench_paths: Iterable[Path], scaling_path: Path, run: str, scaling_run: str, out_dir: Path) -> list[Path]:
+def stale_misses(reports: Sequence[Mapping], rows: Sequence[pending.Row]) -> list[str]:
+    """Ceff and pi rows listed as misses in the pending list whose ratio is at most 1 at every kit corner."""
+    stale = []
+    models = sorted({(report["cell"], report["pin"]) for report in reports})
+    for cell, pin in models:
+        name = driver_bench.bench_name(f"{cell}/{pin}")
+        found = {report["corner"]: report["figures"] for report in reports
+                 if (report["cell"], report["pin"]) == (cell, pin)}
+        for figure, _ in driver_bench.CEFF_RATIOS:
+            row = f"{name}_{figure}"
+            if not pending.covers(rows, driver_bench.MISS_KEY.format(row=row)):
+                continue
+            missing = [corner for corner in CORNERS if corner not in found]
+            if missing:
+                raise ReportError(f"{row} is listed as a miss, but there is no report at {', '.join(missing)} "
+                                  f"to judge it by")
+            if all(found[corner][figure] <= 1 for corner in CORNERS):
+                stale.append(row)
+    return stale
+
+
+def write(bench_paths: Iterable[Path], scaling_path: Path, run: str, scaling_run: str, out_dir: Path,
+          pending_rows: Sequence[pending.Row] = ()) -> list[Path]:
+    """The two reports; fails where the pending list holds a miss that every corner now passes."""
     if not run.strip() or not scaling_run.strip():
         raise ReportError("name the run that made the figures")
     reports = read_benches(bench_paths)
+    stale = stale_misses(reports, pending_rows)
+    if stale:
+        raise ReportError(f"listed as misses in the pending list but within their bound at every corner: "
+                          f"{', '.join(stale)}; remove their rows and run ipora benches")
     scaling = _load(scaling_path)
     out_dir = Path(out_dir)
     written = []

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from ipora import reports
+from ipora import pending, reports
 
 
 def bench(cell="sg13g2_dfrbpq_1", pin="Q", corner="tt_1p20V_25C", ratios=(0.2, 0.7), reference_cpu=2.0,
@@ -108,3 +108,44 @@ def test_zero_solver_time_fails(tmp_path):
     path = write(tmp_path, "a.json", bench(solver_cpu=0.0))
     with pytest.raises(reports.ReportError, match="positive"):
         reports.write([path], write(tmp_path, "s.json", SCALING), "r", "r", tmp_path)
+
+
+# a listed miss that now passes
+
+def listed(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    return pending.read(path)
+
+
+def corners(ratio_at_tt):
+    found = []
+    for corner in reports.CORNERS:
+        report = bench(corner=corner)
+        report["figures"]["pi_delay_ratio"] = ratio_at_tt if corner == "tt_1p20V_25C" else 0.5
+        found.append(report)
+    return found
+
+
+@pytest.mark.parametrize("ratio, stale", [(1.0, True), (1.001, False)])
+def test_a_listed_miss_that_passes_everywhere_is_stale(tmp_path, ratio, stale):
+    rows = listed(tmp_path, "plan:part:miss-driver_dfrbpq_1_q_pi_delay_ratio  5.3 percent at tt\n")
+    found = reports.stale_misses(corners(ratio), rows)
+    assert found == (["driver_dfrbpq_1_q_pi_delay_ratio"] if stale else [])
+    # a row of another output or figure is left alone
+    other = listed(tmp_path, "plan:part:miss-driver_dfrbp_2_q_pi_delay_ratio  listed for another output\n")
+    assert reports.stale_misses(corners(ratio), other) == []
+
+
+def test_a_listed_miss_without_every_corner_cannot_be_judged(tmp_path):
+    rows = listed(tmp_path, "plan:part:miss-driver_dfrbpq_1_q_pi_delay_ratio  5.3 percent at tt\n")
+    with pytest.raises(reports.ReportError, match="no report at ss_1p08V_125C"):
+        reports.stale_misses(corners(0.5)[:2], rows)
+
+
+def test_write_refuses_a_stale_miss(tmp_path):
+    rows = listed(tmp_path, "plan:part:miss-driver_dfrbpq_1_q_pi_delay_ratio  5.3 percent at tt\n")
+    paths = [write(tmp_path, f"{k}.json", report) for k, report in enumerate(corners(0.9))]
+    with pytest.raises(reports.ReportError, match="remove their rows and run ipora benches"):
+        reports.write(paths, write(tmp_path, "s.json", SCALING), "run A", "run B", tmp_path, rows)
+    assert reports.write(paths, write(tmp_path, "s.json", SCALING), "run A", "run B", tmp_path, [])

@@ -58,7 +58,8 @@ corner: the output stage's current table, its recorded input and fitted capacita
 in ngspice, our solver and the moment engine, Ceff and the cell into the net's pi, each against
 the transistor-level cell. `ipora benches` writes each bench's Ceff and pi ratios as gating rows,
 except a row that `signoff/pending` lists as `plan:part:miss-ROW`, which it writes as a stretch
-row until it passes.
+row until it passes. `ipora report` refuses to write the reports while such a row is within its
+bound at all three kit corners, so a miss that has been cured is removed and its row gates again.
 
 `make test` is what CI runs (`.ci/run`). It prints `signoff/pending` and fails if that list holds
 an accuracy gate. It also fails when signoff's last line is neither `SIGNOFF PASS` nor
