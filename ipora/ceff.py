@@ -280,6 +280,12 @@ def output_resistance(delay_lookups: Iterable[Lookup], load_ff: float, net: str)
     return least
 
 
+def driven_pi(tree: RCTree, extra_ff: Mapping[str, float], delay_lookups: Iterable[Lookup]) -> PiModel:
+    """The net's pi, lumped or not by the output resistance of the driver whose delay tables are given."""
+    total_ff = tree.total_cap_ff + sum(extra_ff.values())
+    return pi_model(tree, extra_ff, driver_ohm=output_resistance(delay_lookups, total_ff, tree.name))
+
+
 @dataclass(frozen=True)
 class CeffResult:
     ceff_ff: float

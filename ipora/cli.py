@@ -290,9 +290,7 @@ def ceff_command(args) -> int:
     lookups = {edge: ceff.table_lookups(tables, pair, args.slew) for edge, pair in keys.items()}
     for tree in trees:
         extra = {pin: args.sink_cap_ff for pin in tree.sinks}
-        total_ff = tree.total_cap_ff + sum(extra.values())
-        driver_ohm = ceff.output_resistance([delay for delay, _ in lookups.values()], total_ff, tree.name)
-        pi = ceff.pi_model(tree, extra, driver_ohm=driver_ohm)
+        pi = ceff.driven_pi(tree, extra, [delay for delay, _ in lookups.values()])
         print(f"net {tree.name}: {args.cell} {args.pin} at {corner.name}, clock slew {args.slew * 1e3:g} ps, "
               f"{len(tree.sinks)} sinks with {args.sink_cap_ff:g} fF pin capacitance each, {lib_path}")
         print(f"Ctotal {pi.total_ff:.4f} fF  pi: C1 {pi.c1_ff:.4f} fF, R {pi.r_ohm:.4f} ohm, C2 {pi.c2_ff:.4f} fF")
@@ -324,6 +322,16 @@ def benches_command(args) -> int:
     kept = len(settings.driver_models) - len(settings.driver_models_left_out)
     print(f"ipora: wrote {len(settings.driver_models)} driver benches into {path}, {kept} of them gating")
     return 0
+
+
+def _net_arguments(command) -> None:
+    """A SPEF and its driver: the cell, output pin, corner and clock slew, and the sink pin capacitance."""
+    command.add_argument("spef")
+    command.add_argument("--cell", required=True)
+    command.add_argument("--pin", required=True)
+    command.add_argument("--corner", required=True)
+    command.add_argument("--slew", type=float, required=True, help="clock slew, 20 to 80 percent, in ns")
+    command.add_argument("--sink-cap-ff", type=float, default=0.0, help="pin capacitance added at every sink, in fF")
 
 
 def main(argv=None) -> int:
@@ -362,13 +370,7 @@ def main(argv=None) -> int:
                                help="sample: the whole bench; fault: the solver alone on the fault bench's two nets")
     driver_parser.set_defaults(handler=driver_bench_command)
     solve_parser = commands.add_parser("solve", help="per-sink delay and slew of each net of a SPEF from our solver")
-    solve_parser.add_argument("spef")
-    solve_parser.add_argument("--cell", required=True)
-    solve_parser.add_argument("--pin", required=True)
-    solve_parser.add_argument("--corner", required=True)
-    solve_parser.add_argument("--slew", type=float, required=True, help="clock slew, 20 to 80 percent, in ns")
-    solve_parser.add_argument("--sink-cap-ff", type=float, default=0.0,
-                              help="pin capacitance added at every sink, in fF")
+    _net_arguments(solve_parser)
     solve_parser.add_argument("--config", default="config/ci.toml")
     solve_parser.add_argument("--build", default="build")
     solve_parser.set_defaults(handler=solve_command)
@@ -394,14 +396,8 @@ def main(argv=None) -> int:
     report_parser.add_argument("--pending", default="signoff/pending")
     report_parser.set_defaults(handler=report_command)
     ceff_parser = commands.add_parser("ceff", help="pi model and effective capacitance of each net of a SPEF")
-    ceff_parser.add_argument("spef")
-    ceff_parser.add_argument("--cell", required=True)
-    ceff_parser.add_argument("--pin", required=True)
-    ceff_parser.add_argument("--corner", required=True)
-    ceff_parser.add_argument("--slew", type=float, required=True, help="clock slew, 20 to 80 percent, in ns")
+    _net_arguments(ceff_parser)
     ceff_parser.add_argument("--lib", help="the written Liberty of the corner (default build/lib/CORNER/*.lib)")
-    ceff_parser.add_argument("--sink-cap-ff", type=float, default=0.0,
-                             help="pin capacitance added at every sink, in fF")
     ceff_parser.set_defaults(handler=ceff_command)
     benches_parser = commands.add_parser("benches", help="write the driver benches into the signoff configuration")
     benches_parser.add_argument("--config", default="config/ci.toml")

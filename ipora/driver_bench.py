@@ -745,10 +745,8 @@ def ceff_study(bench: characterize.Bench, model: Model, points: Sequence[Point],
     models = []
     for point in points:
         pins = {pin: sink_cap_ff for pin in point.tree.sinks}
-        total_ff = point.tree.total_cap_ff + sum(pins.values())
         delays = [ceff.table_lookups(tables, keys[edge], point.slew_ns)[0] for edge in playback.EDGES]
-        models.append(ceff.pi_model(point.tree, pins,
-                                    driver_ohm=ceff.output_resistance(delays, total_ff, point.name)))
+        models.append(ceff.driven_pi(point.tree, pins, delays))
     pi_points = [Point(f"{point.name}_pi", point.slew_ns, point.vin_load_pf, pi_tree(pi, point.name))
                  for point, pi in zip(points, models)]
     pi_jobs = [reference_job(bench, model.stage, point, header, netlist, ports, 0.0) for point in pi_points]

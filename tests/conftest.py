@@ -1,9 +1,13 @@
-# Shared kit facts and a bench for the tests that run ngspice
+# Shared kit facts and a bench for the tests that run ngspice, and a patched copy of a module
+import importlib.util
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-from ipora import characterize, kit
+from ipora import characterize, kit, spice
 from ipora.corners import parse
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,3 +34,31 @@ def make_bench(kit_facts, tmp_path):
                                   tmp_path / "runs", step_scale, reltol_scale)
 
     return build
+
+
+def reference_files(paths, bench, folder: Path) -> tuple[Path, Path]:
+    """The corner's model header and the cell's plain netlist that a driver bench's reference decks include,
+    as signoff hands them to the bench."""
+    header = folder / "header.sp"
+    header.write_text(f".lib {paths.corner_mos_lib} {bench.corner.section}\n.temp {bench.corner.temp:g}\n"
+                      f".param vdd={bench.vdd:g}\n")
+    netlist = folder / "netlist.sp"
+    netlist.write_text(spice.subckt_text(paths.spice, bench.cell.name))
+    return header, netlist
+
+
+def patched_module(patch: Path, module: str, folder: Path, monkeypatch):
+    """ipora/MODULE.py of a copy of ipora with a deliberate-bug patch applied, imported under its own name."""
+    assert patch.read_text().splitlines()[0].startswith("Deliberate test bug")
+    shutil.copytree(ROOT / "ipora", folder / "ipora")
+    for dry in (True, False):
+        done = subprocess.run(["patch", "-p1", *(["--dry-run"] if dry else []), "-i", str(patch)], cwd=folder,
+                              capture_output=True, text=True)
+        assert done.returncode == 0, done.stdout + done.stderr
+    # under the ipora package, so that its relative imports find the unpatched modules
+    spec = importlib.util.spec_from_file_location(f"ipora.patched_{module}", folder / "ipora" / f"{module}.py")
+    loaded = importlib.util.module_from_spec(spec)
+    # dataclasses look their module up by name
+    monkeypatch.setitem(sys.modules, spec.name, loaded)
+    spec.loader.exec_module(loaded)
+    return loaded

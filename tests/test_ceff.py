@@ -1,9 +1,5 @@
 # Pi model from admittance moments, the ramp charge, and the Ceff loop
-import importlib.util
 import math
-import shutil
-import subprocess
-import sys
 import tomllib
 
 import mpmath
@@ -13,7 +9,7 @@ import sympy
 from scipy.integrate import solve_ivp
 from scipy.optimize import brentq
 
-from conftest import ROOT
+from conftest import ROOT, patched_module
 from test_moments import random_tree
 from ipora import ceff, characterize, liberty, moments
 from ipora.arcs import Measured
@@ -500,19 +496,7 @@ def test_command_refuses_a_missing_liberty_and_a_garbled_spef(capsys, tmp_path):
 # the deliberate bugs of the Ceff loop and the pi model
 
 def patched_ceff(tmp_path, monkeypatch, name: str):
-    patch = ROOT / "tests" / "faults" / f"{name}.patch"
-    assert patch.read_text().splitlines()[0].startswith("Deliberate test bug")
-    shutil.copytree(ROOT / "ipora", tmp_path / "ipora")
-    for dry in (True, False):
-        done = subprocess.run(["patch", "-p1", *(["--dry-run"] if dry else []), "-i", str(patch)], cwd=tmp_path,
-                              capture_output=True, text=True)
-        assert done.returncode == 0, done.stdout + done.stderr
-    spec = importlib.util.spec_from_file_location(f"ipora.{name}", tmp_path / "ipora" / "ceff.py")
-    module = importlib.util.module_from_spec(spec)
-    # dataclasses look their module up by name
-    monkeypatch.setitem(sys.modules, spec.name, module)
-    spec.loader.exec_module(module)
-    return module
+    return patched_module(ROOT / "tests" / "faults" / f"{name}.patch", "ceff", tmp_path, monkeypatch)
 
 
 def test_ceff_at_ctotal_patch_looks_the_delay_up_at_ctotal(tmp_path, monkeypatch):

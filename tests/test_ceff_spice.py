@@ -4,8 +4,8 @@ from dataclasses import dataclass
 
 import pytest
 
-from conftest import ROOT
-from ipora import arcs, ceff, characterize, driver, driver_bench, liberty, rc, spice
+from conftest import ROOT, reference_files
+from ipora import arcs, ceff, characterize, driver, driver_bench, liberty, rc
 
 CELL, PIN, CORNER = "sg13g2_dfrbpq_1", "Q", "tt_1p20V_25C"
 NET = "resistive_line_00"
@@ -114,19 +114,13 @@ def test_ceff_against_the_lumped_load_of_equal_delay(make_bench, kit_facts, tmp_
              for rise in (True, False)]
     delay, slew = edges[0]
     tree = rc.read_spef(ROOT / "tests" / "cases" / f"{NET}.spef")[0]
-    pins = {pin: sink_ff for pin in tree.sinks}
-    driver_ohm = ceff.output_resistance([lookup for lookup, _ in edges], tree.total_cap_ff + sum(pins.values()), NET)
-    pi = ceff.pi_model(tree, pins, driver_ohm=driver_ohm)
+    pi = ceff.driven_pi(tree, {pin: sink_ff for pin in tree.sinks}, [lookup for lookup, _ in edges])
     found = ceff.effective_capacitance(pi, delay, slew, VDD, NET)
 
     # the cell and its corner models for ngspice
     paths = kit_facts["paths"]
     bench = make_bench(cell=CELL, corner=CORNER)
-    header = tmp_path / "header.sp"
-    header.write_text(f".lib {paths.corner_mos_lib} {bench.corner.section}\n.temp {bench.corner.temp:g}\n"
-                      f".param vdd={bench.vdd:g}\n")
-    netlist = tmp_path / "netlist.sp"
-    netlist.write_text(spice.subckt_text(paths.spice, CELL))
+    header, netlist = reference_files(paths, bench, tmp_path)
     ports = driver_bench.checked_ports(bench, netlist)
     stage = driver.cut_stage(paths.spice, CELL, PIN)
 

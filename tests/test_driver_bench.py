@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ipora import characterize, driver, driver_bench, pending, rc, spice
+from conftest import reference_files
+from ipora import characterize, driver, driver_bench, pending, rc
 from ipora.characterize import CharacterizeError, load_settings
 from ipora.corners import parse
 from test_settings import variant
@@ -364,13 +365,8 @@ def test_left_out_model_of_the_list_loads(tmp_path):
 
 @pytest.mark.ngspice
 def test_reference_and_playback_agree_at_one_lumped_point(make_bench, kit_facts, tmp_path):
-    paths = kit_facts["paths"]
-    header = tmp_path / "header.sp"
-    header.write_text(f".lib {paths.corner_mos_lib} mos_tt\n.temp 25\n.param vdd=1.2\n")
-    netlist = tmp_path / "netlist.sp"
-    netlist.write_text(spice.subckt_text(paths.spice, "sg13g2_dfrbpq_1"))
-
     bench = make_bench()
+    header, netlist = reference_files(kit_facts["paths"], bench, tmp_path)
     model = driver_bench.build_model(bench, "Q", slews=(0.0186, 0.0966), loads=(0.001, 0.0234))
     point = driver_bench.Point("lumped", 0.0576, 0.012)
     rows, runs = driver_bench.check_points(bench, model, [point], header, netlist, 1.7)

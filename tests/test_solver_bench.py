@@ -1,14 +1,11 @@
 # The solver's gate: sample subset, worst points, sink marks, the fault bench and a hand check in ngspice
-import importlib.util
-import shutil
-import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from conftest import patched_module
 from ipora import characterize, driver_bench, moments, rc, transient
 from ipora.cases import read_manifest
 from ipora.corners import parse
@@ -166,18 +163,7 @@ def test_fault_nets_are_a_resistive_line_and_a_tree_with_several_sinks():
 
 
 def test_fault_patch_applies_to_a_copy_and_reverses_the_sinks(tmp_path, monkeypatch):
-    assert PATCH.read_text().splitlines()[0].startswith("Deliberate test bug")
-    shutil.copytree(ROOT / "ipora", tmp_path / "ipora")
-    for dry in (True, False):
-        found = subprocess.run(["patch", "-p1", *(["--dry-run"] if dry else []), "-i", str(PATCH)], cwd=tmp_path,
-                               capture_output=True, text=True)
-        assert found.returncode == 0, found.stdout + found.stderr
-
-    spec = importlib.util.spec_from_file_location("patched_transient", tmp_path / "ipora" / "transient.py")
-    patched = importlib.util.module_from_spec(spec)
-    # dataclasses look their module up by name
-    monkeypatch.setitem(sys.modules, "patched_transient", patched)
-    spec.loader.exec_module(patched)
+    patched = patched_module(PATCH, "transient", tmp_path, monkeypatch)
     tree = rc.RCTree("b", "drv:Q", ["drv:Q", "b:1", "a:D", "c:D"], [-1, 0, 1, 1], [0.0, 100.0, 50.0, 900.0],
                      [5.0, 10.0, 20.0, 30.0], {"a:D": 2, "c:D": 3})
     source = [[0.0, 10e-12, 40e-12], [0.0, 0.0, 1.2]]
