@@ -255,8 +255,10 @@ Further faults came up in the characterisation runs. All are fixed.
        1.5 pF on Q_N.
      - medium
      - Both outputs carry the same load in one run, as the edge budget assumes. signoff's arcs
-       check simulates the other output at the same load, at 1 fF and open (its decks under
-       ``build/signoff/ipora/models`` hold the three runs).
+       check loads both outputs alike: every ``alter`` of ``cload_q`` in its decks under
+       ``build/signoff/ipora/models/sg13g2_dfrbp_2`` sets ``cload_q_n`` to the same value (read in
+       the run of a clean clone of commit 53e91f6). An earlier version of this row said that the
+       check also ran the other output at 1 fF and open; its decks hold no such run.
      - ``signoff run signoff/ipora.toml``, arcs items of sg13g2_dfrbp_2.
    * - At ss_1p08V_125C the output time constant of sg13g2_dlhq_1 at 1.5 pF is 6.7 ns, so the
        fixed settling window of 15 ns per pF left the output 3 percent off its rail when the
