@@ -396,8 +396,17 @@ made them. Two causes remain, both visible in that report:
   before the line's low-frequency behaviour sets in, so the pi of this line cannot pass this row
   for these drivers.
 - Our Q table of sg13g2_dfrbp_2 is characterised with Q_N at the same load, as every output of
-  a cell is. With Q_N at the bench's 1 fF the cell's Q is 2.8 to 4.9 percent slower on the lumped
-  nets, so every Ceff row of that output starts from that offset.
+  a cell is, and as signoff's arcs decks load them. With Q_N at the bench's 1 fF the cell's Q is
+  2.8 to 4.9 percent slower on the lumped nets, so every Ceff row of that output starts from that
+  offset. As a probe, the Q reference decks of ``signoff run signoff/ipora.toml --only
+  spec,faults`` on commit 7fb4ce8 were run again in ngspice with Q_N driving a copy of the net in
+  place of its 1 fF (a script outside the repository). The lumped nets then agree within 0.5
+  percent. The worst Ceff delay ratio falls to 1.01 at ff_1p32V_m40C (branching_tree_01 fall,
+  5.05 percent short) and to 0.70 at ss_1p08V_125C, and rises to 2.19 at tt_1p20V_25C
+  (resistive_line_04 fall, 11.0 percent long, where the pi is late as well). A bench that loaded
+  Q_N as the table does would therefore still miss at ff_1p32V_m40C, by the Ceff loop's own
+  shortfall for this strong driver, and at tt_1p20V_25C, by the pi. The bench keeps Q_N at 1 fF,
+  the load that the driver model was recorded with.
 
 Ceff on the table's slew is also reported (20 to 80 percent transition at Ceff against the pin's
 20 to 80 percent slew). It is far off on the resistive lines, because the pin's waveform has the
