@@ -295,7 +295,6 @@ class CeffResult:
     rd_ohm: float = 0.0
 
 
-
 def effective_capacitance(pi: PiModel, delay_lookup: Lookup, slew_lookup: Lookup, vdd: float, net: str,
                           slew_low: float = SLEW_LOW, slew_high: float = SLEW_HIGH) -> CeffResult:
     """Ceff of the pi under the driver whose delay and transition the lookups give at a load in fF.

@@ -280,10 +280,7 @@ def ceff_command(args) -> int:
     lib_path = Path(args.lib) if args.lib else _one_file(f"build/lib/{corner.name}/*.lib")
     if not lib_path.is_file():
         raise ceff.CeffError(f"Liberty {lib_path} is missing")
-    try:
-        tables = liberty.read_tables(lib_path)[args.cell]
-    except KeyError:
-        raise ceff.CeffError(f"{lib_path} holds no cell {args.cell}") from None
+    tables = liberty.cell_tables(lib_path, args.cell)
     _, view = kit_cell(args.cell)
     keys = clock_arc_keys(view, args.pin)
 

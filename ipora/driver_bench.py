@@ -799,10 +799,7 @@ def run_bench(bench: characterize.Bench, pin: str, header: Path, netlist: Path, 
     sink_cap_ff = sink_capacitance_ff(lib_path)
     points = lumped_points(LUMPED_POINTS) + net_points(cases_dir, NETS, NET_SLEW_NS, sink_cap_ff)
     sample = net_points(cases_dir, sample_nets(cases_dir, bench.corner.name), NET_SLEW_NS, sink_cap_ff, "sample")
-    try:
-        tables = liberty.read_tables(lib_path)[bench.cell.name]
-    except KeyError:
-        raise DriverBenchError(f"{lib_path} holds no cell {bench.cell.name}") from None
+    tables = liberty.cell_tables(lib_path, bench.cell.name)
 
     settle = characterize.size_settle(bench)
     model = build_model(bench, pin)
@@ -848,10 +845,7 @@ def run_fault_bench(bench: characterize.Bench, pin: str, header: Path, netlist: 
     settle = characterize.size_settle(bench)
     slews, loads = needed_recordings(bench.header.delay_index_1, [(p.slew_ns, p.vin_load_pf) for p in points])
     model = build_model(bench, pin, slews, loads)
-    try:
-        tables = liberty.read_tables(lib_path)[bench.cell.name]
-    except KeyError:
-        raise DriverBenchError(f"{lib_path} holds no cell {bench.cell.name}") from None
+    tables = liberty.cell_tables(lib_path, bench.cell.name)
     study = net_study(bench, model, points, header, netlist, sink_cap_ff, tables, resistive_nets(cases_dir))
     return {
         "cell": bench.cell.name, "pin": pin, "corner": bench.corner.name, "nets": "fault",
@@ -950,6 +944,12 @@ def _string(text: str) -> str:
     return json.dumps(text)
 
 
+def _spec_row(name: str, figure: str, body: Sequence[str], about: str) -> list[str]:
+    """One [[spec]] row: its name, figure, bound or stretch lines, and what it holds."""
+    return ["", "[[spec]]", f"name = {_string(name)}", f"figure = {_string(figure)}", *body,
+            f"about = {_string(about)}"]
+
+
 def benches_text(settings: characterize.Settings, rows: list[pending.Row], budgets: Mapping[str, int]) -> str:
     """The marked block of benches and spec rows, one bench per driver model, each with its run budget."""
     lines = [BEGIN_MARK]
@@ -960,37 +960,29 @@ def benches_text(settings: characterize.Settings, rows: list[pending.Row], budge
         if left_out and not any(pending.covers(rows, key) for key in pending_keys(model)):
             raise DriverBenchError(f"driver model {model} is left out but the pending list has no row "
                                    f"{pending_keys(model)[0]}")
+        if model not in budgets:
+            raise DriverBenchError(f"driver model {model} has no run budget")
         lines += ["", "[[bench]]", f"name = {_string(name)}", f"cell = {_string(cell)}",
                   f"command = {_string(COMMAND.format(cell=cell, pin=pin))}"]
         if left_out:
             lines.append(f"# {model} is left out: its ratios are printed and gate nothing")
-        for suffix, figure, about in GATING:
-            lines += ["", "[[spec]]", f"name = {_string(f'{name}_{suffix}')}",
-                      f"figure = {_string(f'{name}.{figure}')}"]
-            lines += ["stretch = true"] if left_out else ["max = 1"]
-            lines.append(f"about = {_string(f'{model}: {about}')}")
-        for figure, bound, about in SHARE_ROWS:
-            lines += ["", "[[spec]]", f"name = {_string(f'{name}_{figure}')}",
-                      f"figure = {_string(f'{name}.{figure}')}"]
-            lines += ["stretch = true"] if left_out else [f"max = {bound}"]
-            lines.append(f"about = {_string(f'{model}: {about}')}")
-        if model not in budgets:
-            raise DriverBenchError(f"driver model {model} has no run budget")
-        lines += ["", "[[spec]]", f"name = {_string(f'{name}_runs')}", f"figure = {_string(f'{name}.runs')}"]
-        lines += ["stretch = true"] if left_out else [f"max = {int(budgets[model])}"]
-        lines.append(f"about = {_string(f'{model}: ngspice runs of the bench, at most what its points need')}")
+        bounded = [(suffix, figure, 1, about) for suffix, figure, about in GATING]
+        bounded += [(figure, figure, bound, about) for figure, bound, about in SHARE_ROWS]
+        bounded.append(("runs", "runs", int(budgets[model]), "ngspice runs of the bench, at most what its points need"))
+        for suffix, figure, bound, about in bounded:
+            body = ["stretch = true"] if left_out else [f"max = {bound}"]
+            lines += _spec_row(f"{name}_{suffix}", f"{name}.{figure}", body, f"{model}: {about}")
         for figure, about in CEFF_RATIOS:
             row = f"{name}_{figure}"
             missed = pending.covers(rows, MISS_KEY.format(row=row))
-            lines += ["", "[[spec]]", f"name = {_string(row)}", f"figure = {_string(f'{name}.{figure}')}"]
+            body = []
             if missed and not left_out:
-                lines.append(f"# listed as a miss in signoff/pending ({MISS_KEY.format(row=row)})")
-            lines += ["stretch = true", 'unit = "ratio"'] if missed or left_out else ["max = 1"]
-            lines.append(f"about = {_string(f'{model}: {about}')}")
+                body.append(f"# listed as a miss in signoff/pending ({MISS_KEY.format(row=row)})")
+            body += ["stretch = true", 'unit = "ratio"'] if missed or left_out else ["max = 1"]
+            lines += _spec_row(row, f"{name}.{figure}", body, f"{model}: {about}")
         for figure, unit, about in STRETCH:
-            lines += ["", "[[spec]]", f"name = {_string(f'{name}_{figure}')}",
-                      f"figure = {_string(f'{name}.{figure}')}", "stretch = true", f"unit = {_string(unit)}",
-                      f"about = {_string(f'{model}: {about}')}"]
+            lines += _spec_row(f"{name}_{figure}", f"{name}.{figure}", ["stretch = true", f"unit = {_string(unit)}"],
+                               f"{model}: {about}")
     lines.append(END_MARK)
     return "\n".join(lines) + "\n"
 

@@ -350,3 +350,11 @@ def read_tables(path: Path) -> dict[str, dict[tuple, Table]]:
                                                                                      values)
         cells[cell.args[0]] = tables
     return cells
+
+
+def cell_tables(path: Path, cell: str) -> dict[tuple, Table]:
+    """The delay and transition tables of one cell; a library without that cell fails."""
+    cells = read_tables(path)
+    if cell not in cells:
+        raise LibertyError(f"{path} holds no cell {cell}")
+    return cells[cell]

@@ -80,11 +80,7 @@ def least_share(rows: Sequence[Mapping]) -> Mapping:
     chosen = [row for row in rows if row.get("quantity") == "ceff_delay" and row.get("resistive")]
     if not chosen:
         raise ReportError("no Ceff row of a resistive net")
-    least = chosen[0]
-    for row in chosen[1:]:
-        if row["ceff_ff"] / row["ctotal_ff"] < least["ceff_ff"] / least["ctotal_ff"]:
-            least = row
-    return least
+    return min(chosen, key=lambda row: row["ceff_ff"] / row["ctotal_ff"])
 
 
 def _where(row: Mapping) -> str:

@@ -171,3 +171,10 @@ def test_tables_in_other_units_fail(tmp_path, old, new, what):
     path.write_text(text.replace(old, new, 1))
     with pytest.raises(liberty.LibertyError, match=what):
         liberty.read_tables(path)
+
+
+def test_cell_tables_of_a_cell_the_library_lacks_fail():
+    path = ROOT / "liberty" / "ipora_sg13g2_tt_1p20V_25C.lib"
+    assert sorted(liberty.cell_tables(path, "sg13g2_dfrbpq_1")) == sorted(liberty.read_tables(path)["sg13g2_dfrbpq_1"])
+    with pytest.raises(liberty.LibertyError, match="holds no cell sg13g2_inv_1"):
+        liberty.cell_tables(path, "sg13g2_inv_1")
