@@ -1,19 +1,22 @@
-"""Effective capacitance of a net on its three-moment pi model.
+"""Effective capacitance of a net on a reduced model of its driving-point admittance.
 
-The RC tree is reduced to the O'Brien-Savarino pi (C1 at the driver, R to the far C2) from the
-first three moments of its driving-point admittance. The driver is a ramp behind a resistance, both
-fitted to the Liberty delay, transition and delay slope at the current Ceff, and Ceff is the charge
-the pi holds when its near end reaches VDD/2 over the charge of a lumped capacitor at VDD/2,
-iterated until it settles. Values are in fF, ohm and fs (ohm * fF = fs); the Liberty lookups take
-fF and return seconds.
+The RC tree is reduced to an RC ladder (C1 at the driver, then R1, C2, R2, ...) whose n sections
+realise the [n/n] Pade approximant of Y(s)/s as a continued fraction at infinity, so that it
+matches the first 2n + 1 admittance moments. The one-section ladder is the O'Brien-Savarino pi. The
+driver is a ramp behind a resistance, both fitted to the Liberty delay, transition and delay slope
+at the current Ceff, and Ceff is the charge the ladder holds when its near end reaches VDD/2 over
+the charge of a lumped capacitor at VDD/2, iterated until it settles. Sections are added while the
+near end's 50 percent time still moves. Values are in fF, ohm and fs (ohm * fF = fs); the Liberty
+lookups take fF and return seconds.
 """
 
 from __future__ import annotations
 
 import math
-from collections.abc import Callable, Iterable, Mapping
+from collections.abc import Callable, Iterable, Mapping, Sequence
 from dataclasses import dataclass
 
+import numpy as np
 from scipy.optimize import brentq
 
 from .rc import RCTree
@@ -34,6 +37,12 @@ SLEW_HIGH = 0.8
 SLOPE_STEP = 0.01
 # below this x the far branch's share is summed as a series, since x + expm1(-x) cancels
 SERIES_BELOW = 1e-3
+
+# the ladder grows while the near end's 50 percent time moves by more than LADDER_MOVE of it
+LADDER_MOVE = 5e-3
+LADDER_MOST_SECTIONS = 4
+# a Hankel pivot below this share of its diagonal entry means that the net has no more poles
+HANKEL_FLOOR = 1e-10
 
 
 class CeffError(ValueError):
@@ -81,10 +90,47 @@ class PiModel:
     def tau_fs(self) -> float:
         return self.r_ohm * self.c2_ff
 
+    @property
+    def ladder(self) -> Ladder:
+        if self.tau_fs == 0:
+            return Ladder((self.y1,), (), (self.y1, self.y2, self.y3))
+        return Ladder((self.c1_ff, self.c2_ff), (self.r_ohm,), (self.y1, self.y2, self.y3))
 
-def admittance_moments(tree: RCTree, extra_ff: Mapping[str, float] | None = None) -> tuple[float, float, float]:
-    """y1, y2 and y3 of Y(s) = y1 s + y2 s^2 + y3 s^3 + ... seen from the driver, with extra
-    capacitance on sink pins."""
+
+@dataclass(frozen=True)
+class Ladder:
+    """C1 at the driver, then R1 to C2, R2 to C3 and so on, and the admittance moments y1, y2, ...
+    that it was made to match; no resistor means a lumped load."""
+
+    c_ff: tuple[float, ...]
+    r_ohm: tuple[float, ...]
+    y: tuple[float, ...]
+
+    def __post_init__(self):
+        if len(self.c_ff) != len(self.r_ohm) + 1:
+            raise CeffError(f"a ladder of {len(self.r_ohm)} resistors needs {len(self.r_ohm) + 1} capacitors, "
+                            f"not {len(self.c_ff)}")
+        for k, value in enumerate(self.c_ff):
+            _finite(value, f"ladder C{k + 1}", strict=k > 0)
+        for k, value in enumerate(self.r_ohm):
+            _finite(value, f"ladder R{k + 1}", strict=True)
+        if not self.total_ff > 0:
+            raise CeffError("a ladder without capacitance is no load")
+
+    @property
+    def sections(self) -> int:
+        return len(self.r_ohm)
+
+    @property
+    def total_ff(self) -> float:
+        return math.fsum(self.c_ff)
+
+    @property
+    def c1_ff(self) -> float:
+        return self.c_ff[0]
+
+
+def _loaded_caps(tree: RCTree, extra_ff: Mapping[str, float] | None) -> list[float]:
     caps = list(tree.c_ff)
     for pin, value in (extra_ff or {}).items():
         if pin not in tree.sinks:
@@ -93,16 +139,50 @@ def admittance_moments(tree: RCTree, extra_ff: Mapping[str, float] | None = None
     for k in range(len(tree.nodes)):
         _finite(caps[k], f"net {tree.name}: capacitance at node {tree.nodes[k]}")
         _finite(tree.r_ohm[k], f"net {tree.name}: resistance to node {tree.nodes[k]}")
+    return caps
 
-    # leaves to the driver
-    y1, y2, y3 = list(caps), [0.0] * len(caps), [0.0] * len(caps)
-    for k in range(len(caps) - 1, 0, -1):
-        r, parent = tree.r_ohm[k], tree.parent[k]
-        # Y / (1 + R Y) of the subtree behind its resistor
-        y1[parent] += y1[k]
-        y2[parent] += y2[k] - r * y1[k] ** 2
-        y3[parent] += y3[k] - 2 * r * y1[k] * y2[k] + r * r * y1[k] ** 3
-    return y1[0], y2[0], y3[0]
+
+def admittance_series(tree: RCTree, extra_ff: Mapping[str, float] | None = None, count: int = 3) -> list[float]:
+    """y1 to y_count of Y(s) = y1 s + y2 s^2 + ... seen from the driver, with extra capacitance on sink pins.
+
+    y(k+1) = (-1)^k sum C_i m_k(i), where m_k(i) of a node is traced along its path from the driver
+    as the sum of R times the downstream capacitance weighted by m_(k-1), so that every term of a
+    moment has one sign and nothing cancels.
+    """
+    caps = np.array(_loaded_caps(tree, extra_ff), dtype=float)
+    r = np.array(tree.r_ohm, dtype=float)
+    series = [math.fsum(caps)]
+    node = np.ones(len(caps))
+    for k in range(1, count):
+        weighted = caps * node
+        for j in range(len(caps) - 1, 0, -1):
+            weighted[tree.parent[j]] += weighted[j]
+        traced = np.zeros(len(caps))
+        for j in range(1, len(caps)):
+            traced[j] = traced[tree.parent[j]] + r[j] * weighted[j]
+        node = traced
+        series.append((-1) ** k * math.fsum(caps * node))
+    return series
+
+
+def admittance_moments(tree: RCTree, extra_ff: Mapping[str, float] | None = None) -> tuple[float, float, float]:
+    """y1, y2 and y3 of Y(s) = y1 s + y2 s^2 + y3 s^3 + ... seen from the driver, with extra
+    capacitance on sink pins."""
+    y1, y2, y3 = admittance_series(tree, extra_ff, 3)
+    return y1, y2, y3
+
+
+def net_order(tree: RCTree, extra_ff: Mapping[str, float] | None = None) -> int:
+    """The poles of the net: its capacitive nodes behind a resistor, with 0 ohm edges merged."""
+    caps = _loaded_caps(tree, extra_ff)
+    group = list(range(len(caps)))
+    for k in range(1, len(caps)):
+        if tree.r_ohm[k] == 0:
+            group[k] = group[tree.parent[k]]
+    held = {}
+    for k, c in enumerate(caps):
+        held[group[k]] = held.get(group[k], 0.0) + c
+    return sum(1 for g, c in held.items() if g != 0 and c > 0)
 
 
 def pi_model(tree: RCTree, extra_ff: Mapping[str, float] | None = None, *, driver_ohm: float) -> PiModel:
@@ -128,6 +208,95 @@ def pi_model(tree: RCTree, extra_ff: Mapping[str, float] | None = None, *, drive
             raise CeffError(f"net {tree.name}: the pi model has C1 = {c1:g} fF, which an RC tree cannot give")
         c1, c2 = 0.0, y1
     return PiModel(c1, r, c2, y1, y2, y3)
+
+
+# the ladder: the [n/n] Pade approximant of Y(s) / s as a continued fraction at infinity
+
+def hankel_pivots(scaled: Sequence[float], size: int) -> list[float]:
+    """The pivots of Gaussian elimination on [m(i + j + 1)], i, j < size, each over its diagonal
+    entry. The moments of an RC net make this matrix positive definite up to the net's own order."""
+    matrix = np.array([[scaled[i + j + 1] for j in range(size)] for i in range(size)], dtype=float)
+    diagonal = np.diag(matrix).copy()
+    pivots = []
+    for k in range(size):
+        pivot = matrix[k, k]
+        pivots.append(pivot / diagonal[k])
+        if pivot == 0:
+            break
+        below = matrix[k + 1:, k] / pivot
+        matrix[k + 1:, k:] -= np.outer(below, matrix[k, k:])
+    return pivots
+
+
+def pade_ladder(y: Sequence[float], sections: int, net: str) -> Ladder:
+    """The ladder of the given sections from y1 to y(2 sections + 1).
+
+    The moments are scaled by y1 and the net's own time constant -y2 / y1, so that those of order
+    nine stay near one, and every element is computed afresh from the [n/n] Pade approximant.
+    """
+    count = 2 * sections + 1
+    if sections < 1 or len(y) < count:
+        raise CeffError(f"net {net}: a ladder of {sections} sections needs {count} moments, not {len(y)}")
+    y = [_finite(value, f"net {net}: admittance moment y{k + 1}", least=None) for k, value in enumerate(y[:count])]
+    if not y[0] > 0 or not y[1] < 0:
+        raise CeffError(f"net {net}: y1 = {y[0]:g} and y2 = {y[1]:g} are not those of an RC load")
+    tau = -y[1] / y[0]
+    a = [y[k] / (y[0] * tau ** k) for k in range(count)]
+
+    # denominator 1 + q1 x + ... + qn x^n and numerator of the approximant
+    n = sections
+    system = np.array([[a[k - i] for i in range(1, n + 1)] for k in range(n + 1, 2 * n + 1)], dtype=float)
+    try:
+        q = np.concatenate(([1.0], np.linalg.solve(system, [-a[k] for k in range(n + 1, 2 * n + 1)])))
+    except np.linalg.LinAlgError:
+        raise CeffError(f"net {net}: the {n}-section Pade step is singular") from None
+    p = np.array([math.fsum(q[i] * a[k - i] for i in range(min(k, n) + 1)) for k in range(n + 1)])
+
+    # C = lead(P) / lead(Q), then R = lead(Q) / lead(P - C Q), one degree lower each time
+    caps, res = [], []
+    numerator, denominator = p, q
+    for degree in range(n, 0, -1):
+        c = numerator[degree] / denominator[degree]
+        rest = (numerator - c * denominator)[:degree]
+        r = denominator[degree] / rest[degree - 1]
+        denominator = (denominator[:degree] - r * np.concatenate(([0.0], rest[:degree - 1])))
+        numerator = rest
+        caps.append(c)
+        res.append(r)
+    caps.append(numerator[0] / denominator[0])
+
+    c_ff = [float(c * y[0]) for c in caps]
+    r_ohm = [float(r * tau / y[0]) for r in res]
+    if -ROUNDING * y[0] <= c_ff[0] < 0:
+        c_ff[0] = 0.0
+    for kind, values, strict in (("C", c_ff[:1], False), ("C", c_ff[1:], True), ("R", r_ohm, True)):
+        for k, value in enumerate(values):
+            index = k + 1 if kind == "R" or not strict else k + 2
+            if not math.isfinite(value) or value < 0 or (strict and value == 0):
+                unit = "fF" if kind == "C" else "ohm"
+                raise CeffError(f"net {net}: the {n}-section ladder has {kind}{index} = {value:g} {unit}, which "
+                                f"an RC net cannot give")
+    return Ladder(tuple(c_ff), tuple(r_ohm), tuple(y))
+
+
+def ladder_orders(tree: RCTree, extra_ff: Mapping[str, float] | None = None,
+                  most: int = LADDER_MOST_SECTIONS) -> tuple[list[float], int, str, bool]:
+    """The moments for a ladder of up to most sections, the most sections allowed, what limits them,
+    and whether that limit is the net's own (its order, or a Hankel pivot at the floor), in which
+    case the ladder of that many sections is exact."""
+    y = admittance_series(tree, extra_ff, 2 * most + 1)
+    order = net_order(tree, extra_ff)
+    allowed, limit, exact = most, f"the limit of {most} sections", False
+    if order <= allowed:
+        allowed, limit, exact = order, f"the net's own order ({order})", True
+    if y[0] > 0 and y[1] < 0:
+        tau = -y[1] / y[0]
+        scaled = [(-1) ** k * y[k] / (y[0] * tau ** k) for k in range(len(y))]
+        for k, pivot in enumerate(hankel_pivots(scaled, allowed)):
+            if not abs(pivot) >= HANKEL_FLOOR:
+                allowed, limit, exact = k, f"a Hankel pivot of {pivot:.3g} at {k + 1} sections", True
+                break
+    return y, allowed, limit, exact
 
 
 # the driver: a ramp through a resistance
@@ -162,57 +331,66 @@ class Thevenin:
         return (unit_response(t) - unit_response(t - self.dt_fs)) / self.dt_fs
 
 
-class _PiResponse:
-    """Near (driver pin) and far voltages of the pi under a unit ramp through rd.
+class _Modes:
+    """Node voltages of a ladder whose first capacitor is driven by a unit ramp through rs, from
+    its modes: v(t) = t - w + sum K e^(-lambda t), with w = G^-1 C 1."""
 
-    The ramp response is t + B + K1 e^(s1 t) + K2 e^(s2 t), where s1 and s2 are the poles of
-    1 / (rd R C1 C2 s^2 + (R C2 + rd Ctotal) s + 1) and the near node has the zero of 1 + R C2 s.
-    """
+    def __init__(self, c_ff: Sequence[float], r_ohm: Sequence[float], rs_ohm: float):
+        c = np.array(c_ff, dtype=float)
+        conductance = np.zeros((len(c), len(c)))
+        conductance[0, 0] = 1 / rs_ohm
+        for k, r in enumerate(r_ohm):
+            g = 1 / r
+            conductance[k:k + 2, k:k + 2] += [[g, -g], [-g, g]]
+        self.w = np.linalg.solve(conductance, c)
+        root = np.sqrt(c)
+        self.rates, vectors = np.linalg.eigh(conductance / np.outer(root, root))
+        self.k = vectors / root[:, None] * (vectors.T @ (root * self.w))[None, :]
+        self.c = c
 
-    def __init__(self, pi: PiModel, rd_ohm: float):
-        self.pi, self.rd = pi, rd_ohm
-        c1, r, c2 = pi.c1_ff, pi.r_ohm, pi.c2_ff
-        self.kind = "lumped" if pi.tau_fs == 0 else ("ramp" if rd_ohm == 0 else ("no_c1" if c1 == 0 else "pi"))
-        if self.kind != "pi":
-            return
-        a = rd_ohm * r * c1 * c2
-        b = r * c2 + rd_ohm * pi.total_ff
-        root = math.sqrt(b * b - 4 * a)
-        q = -(b + root) / 2
-        poles = (q / a, 1 / q)
-        self.poles = poles
-        self.terms = {}
-        for name, zero in (("near", r * c2), ("far", 0.0)):
-            residues = []
-            for k, s in enumerate(poles):
-                other = poles[1 - k]
-                residues.append((1 + zero * s) / (s * s * a * (s - other)))
-            self.terms[name] = (zero - b, residues)
+    def volts(self, t: float) -> np.ndarray:
+        return t - self.w + self.k @ np.exp(-self.rates * t)
 
-    def _pi(self, name: str, t: float) -> float:
-        offset, residues = self.terms[name]
-        return t + offset + sum(k * math.exp(s * t) for k, s in zip(residues, self.poles))
+
+class LadderResponse:
+    """Near (driver pin) and far voltages and the charge of a ladder under a unit ramp through rd."""
+
+    def __init__(self, ladder: Ladder | PiModel, rd_ohm: float):
+        self.ladder = ladder.ladder if isinstance(ladder, PiModel) else ladder
+        self.rd = _finite(rd_ohm, "driver resistance")
+        c, r = self.ladder.c_ff, self.ladder.r_ohm
+        # A capacitor that nothing separates from the source follows it, and a missing C1 puts R1
+        # in series with rd; the modes are taken of what is left.
+        self.front = c[0] > 0 and rd_ohm > 0
+        if self.front:
+            self.modes, self.rest = _Modes(c, r, rd_ohm), c
+        elif len(c) > 1:
+            self.modes, self.rest = _Modes(c[1:], r[1:], rd_ohm + r[0]), c[1:]
+        else:
+            self.modes = None
+
+    def nodes(self, t: float) -> np.ndarray:
+        c = self.ladder.c_ff
+        if t <= 0:
+            return np.zeros(len(c))
+        if self.front:
+            return self.modes.volts(t)
+        behind = self.modes.volts(t) if self.modes is not None else np.zeros(0)
+        if c[0] > 0 or not self.ladder.r_ohm:
+            near = t
+        else:
+            r1 = self.ladder.r_ohm[0]
+            near = (r1 * t + self.rd * behind[0]) / (r1 + self.rd)
+        return np.concatenate(([near], behind))
 
     def near(self, t: float) -> float:
-        if t <= 0:
-            return 0.0
-        if self.kind == "lumped":
-            return _unit_ramp_rc(t, self.rd * self.pi.total_ff)
-        if self.kind == "ramp":
-            return t
-        if self.kind == "no_c1":
-            r = self.pi.r_ohm
-            return (r * t + self.rd * self.far(t)) / (r + self.rd)
-        return self._pi("near", t)
+        return float(self.nodes(t)[0])
 
     def far(self, t: float) -> float:
-        if t <= 0:
-            return 0.0
-        if self.kind == "lumped":
-            return self.near(t)
-        if self.kind in ("ramp", "no_c1"):
-            return _unit_ramp_rc(t, (self.rd + self.pi.r_ohm) * self.pi.c2_ff)
-        return self._pi("far", t)
+        return float(self.nodes(t)[-1])
+
+    def charge(self, t: float) -> float:
+        return math.fsum(np.array(self.ladder.c_ff) * self.nodes(t))
 
 
 def _crossing(wave: Callable[[float], float], level: float, start_fs: float, span_fs: float, what: str) -> float:
@@ -280,10 +458,15 @@ def output_resistance(delay_lookups: Iterable[Lookup], load_ff: float, net: str)
     return least
 
 
+def driver_resistance(tree: RCTree, extra_ff: Mapping[str, float], delay_lookups: Iterable[Lookup]) -> float:
+    """The output resistance, at the net's total capacitance, of the driver whose delay tables are given."""
+    total_ff = tree.total_cap_ff + sum(extra_ff.values())
+    return output_resistance(delay_lookups, total_ff, tree.name)
+
+
 def driven_pi(tree: RCTree, extra_ff: Mapping[str, float], delay_lookups: Iterable[Lookup]) -> PiModel:
     """The net's pi, lumped or not by the output resistance of the driver whose delay tables are given."""
-    total_ff = tree.total_cap_ff + sum(extra_ff.values())
-    return pi_model(tree, extra_ff, driver_ohm=output_resistance(delay_lookups, total_ff, tree.name))
+    return pi_model(tree, extra_ff, driver_ohm=driver_resistance(tree, extra_ff, delay_lookups))
 
 
 @dataclass(frozen=True)
@@ -293,36 +476,41 @@ class CeffResult:
     delay_s: float
     slew_s: float
     rd_ohm: float = 0.0
+    # the load's near end crosses half the swing here under the settled driver, from the clock
+    pin_t50_s: float = 0.0
+    sections: int = 1
 
 
-def effective_capacitance(pi: PiModel, delay_lookup: Lookup, slew_lookup: Lookup, vdd: float, net: str,
+def effective_capacitance(load: PiModel | Ladder, delay_lookup: Lookup, slew_lookup: Lookup, vdd: float, net: str,
                           slew_low: float = SLEW_LOW, slew_high: float = SLEW_HIGH) -> CeffResult:
-    """Ceff of the pi under the driver whose delay and transition the lookups give at a load in fF.
+    """Ceff of a pi or a ladder under the driver whose delay and transition the lookups give at a load in fF.
 
     At each Ceff the driver is a ramp behind a resistance rd, the slope of the delay table there,
     fitted so that it takes a lumped Ceff across slew_low and across half the swing where the table
     says (slew_low is placed the transition's share before the 50 percent point). That source then
-    drives the pi, and the new Ceff is the charge the pi holds when its near end reaches half the
-    swing, over the charge of a lumped capacitor at that voltage. The loop stops once Ceff moves by
-    less than CEFF_TOLERANCE of its previous value, and the delay and slew are looked up at the new Ceff.
+    drives the load, and the new Ceff is the charge the load holds when its near end reaches half
+    the swing, over the charge of a lumped capacitor at that voltage. The loop stops once Ceff moves
+    by less than CEFF_TOLERANCE of its previous value, and the delay and slew are looked up at the
+    new Ceff.
     """
     _finite(vdd, f"net {net}: VDD", strict=True)
     if not 0 < slew_low < 0.5 < slew_high < 1:
         raise CeffError(f"slew thresholds {slew_low} and {slew_high} must satisfy 0 < low < 0.5 < high < 1")
+    ladder = load.ladder if isinstance(load, PiModel) else load
 
     def looked_up(load_ff):
         delay_s = _finite(delay_lookup(load_ff), f"net {net}: driver delay at {load_ff:g} fF", least=None)
         slew_s = _finite(slew_lookup(load_ff), f"net {net}: driver transition at {load_ff:g} fF", strict=True)
         return delay_s, slew_s
 
-    total = pi.total_ff
+    total = ladder.total_ff
     ceff = total
     for iteration in range(1, CEFF_ITERATIONS + 1):
         delay_s, slew_s = looked_up(ceff)
-        rd = 0.0
+        rd, half = 0.0, delay_s * 1e15
 
-        # charge up to the pi's 50 percent point over that of a lumped C
-        if pi.tau_fs == 0:
+        # charge up to the load's 50 percent point over that of a lumped C
+        if ladder.sections == 0:
             found = total
         else:
             what = f"net {net} at {ceff:g} fF"
@@ -330,23 +518,76 @@ def effective_capacitance(pi: PiModel, delay_lookup: Lookup, slew_lookup: Lookup
             t50 = delay_s * 1e15
             t_low = t50 - slew_s * 1e15 * (0.5 - slew_low) / (slew_high - slew_low)
             source = fit_thevenin(t50, t_low, ceff, rd, slew_low, what)
-            response = _PiResponse(pi, rd)
+            response = LadderResponse(ladder, rd)
             near = lambda t: source.saturated(response.near, t)
-            span = source.dt_fs + 5 * (rd + pi.r_ohm) * total
-            half = _crossing(near, 0.5, source.t0_fs, span, f"net {net}: the pi's near end")
-            found = (0.5 * pi.c1_ff + pi.c2_ff * source.saturated(response.far, half)) / 0.5
+            span = source.dt_fs + 5 * (rd + sum(ladder.r_ohm)) * total
+            half = _crossing(near, 0.5, source.t0_fs, span, f"net {net}: the load's near end")
+            found = source.saturated(response.charge, half) / 0.5
 
-        if not pi.c1_ff * (1 - ROUNDING) <= found <= total * (1 + ROUNDING):
-            raise CeffError(f"net {net}: Ceff {found:g} fF lies outside C1 = {pi.c1_ff:g} fF to Ctotal = {total:g} fF")
+        if not ladder.c1_ff * (1 - ROUNDING) <= found <= total * (1 + ROUNDING):
+            raise CeffError(f"net {net}: Ceff {found:g} fF lies outside C1 = {ladder.c1_ff:g} fF to "
+                            f"Ctotal = {total:g} fF")
         moved = abs(found - ceff)
         settled = moved < CEFF_TOLERANCE * ceff
         ceff = found
         if settled:
             delay_s, slew_s = looked_up(ceff)
-            return CeffResult(ceff, iteration, delay_s, slew_s, rd)
+            return CeffResult(ceff, iteration, delay_s, slew_s, rd, half * 1e-15, ladder.sections)
 
     raise CeffError(f"net {net}: Ceff has not settled after {CEFF_ITERATIONS} iterations "
                     f"(last {ceff:g} fF, moved {moved:g} fF)")
+
+
+@dataclass(frozen=True)
+class LadderCeff:
+    """Ceff on the ladder that the order rule ended on, the pin's 50 percent time of each order
+    tried, and why growth stopped."""
+
+    result: CeffResult
+    ladder: Ladder
+    pin_t50_s: tuple[float, ...]
+    stopped: str
+
+    @property
+    def sections(self) -> int:
+        return self.ladder.sections
+
+
+def ladder_ceff(tree: RCTree, extra_ff: Mapping[str, float], delay_lookup: Lookup, slew_lookup: Lookup,
+                vdd: float, driver_ohm: float, net: str | None = None,
+                most: int = LADDER_MOST_SECTIONS) -> LadderCeff:
+    """Ceff on a ladder grown one section at a time from the pi, while the near end's 50 percent
+    time under the settled driver moves by more than LADDER_MOVE from the order before.
+
+    Growth stops at the net's own order and where a Hankel pivot reaches its floor, since the
+    ladder before that step is already exact. A ladder still moving at most sections fails.
+    """
+    net = tree.name if net is None else net
+    pi = pi_model(tree, extra_ff, driver_ohm=driver_ohm)
+    if pi.tau_fs == 0:
+        ladder = pi.ladder
+        found = effective_capacitance(ladder, delay_lookup, slew_lookup, vdd, net)
+        return LadderCeff(found, ladder, (found.pin_t50_s,), "a lumped net")
+
+    y, allowed, limit, exact = ladder_orders(tree, extra_ff, most)
+    if allowed < 1:
+        raise CeffError(f"net {net}: {limit} leaves no section for a ladder")
+    times, ladder, found = [], None, None
+    for sections in range(1, allowed + 1):
+        ladder = pade_ladder(y, sections, net)
+        found = effective_capacitance(ladder, delay_lookup, slew_lookup, vdd, net)
+        times.append(found.pin_t50_s)
+        if sections > 1 and abs(times[-1] - times[-2]) <= LADDER_MOVE * abs(times[-2]):
+            return LadderCeff(found, ladder, tuple(times), f"moved {_moved(times):.3g} percent from "
+                                                           f"{sections - 1} sections")
+    if exact or allowed == 1:
+        return LadderCeff(found, ladder, tuple(times), limit)
+    raise CeffError(f"net {net}: the pin's 50 percent time still moves {_moved(times):.3g} percent from "
+                    f"{allowed - 1} to {allowed} sections")
+
+
+def _moved(times: Sequence[float]) -> float:
+    return abs(times[-1] - times[-2]) / abs(times[-2]) * 100
 
 
 class TableLookup:

@@ -287,16 +287,26 @@ def ceff_command(args) -> int:
     lookups = {edge: ceff.table_lookups(tables, pair, args.slew) for edge, pair in keys.items()}
     for tree in trees:
         extra = {pin: args.sink_cap_ff for pin in tree.sinks}
-        pi = ceff.driven_pi(tree, extra, [delay for delay, _ in lookups.values()])
+        driver_ohm = ceff.driver_resistance(tree, extra, [delay for delay, _ in lookups.values()])
+        pi = ceff.pi_model(tree, extra, driver_ohm=driver_ohm)
         print(f"net {tree.name}: {args.cell} {args.pin} at {corner.name}, clock slew {args.slew * 1e3:g} ps, "
               f"{len(tree.sinks)} sinks with {args.sink_cap_ff:g} fF pin capacitance each, {lib_path}")
         print(f"Ctotal {pi.total_ff:.4f} fF  pi: C1 {pi.c1_ff:.4f} fF, R {pi.r_ohm:.4f} ohm, C2 {pi.c2_ff:.4f} fF")
         print(f"{'edge':<5} {'ceff_ff':>10} {'ceff/ctotal':>12} {'iterations':>10} {'delay_ps':>10} {'slew_ps':>10} "
-              f"{'rd_ohm':>10}")
+              f"{'rd_ohm':>10} {'sections':>8}  pin_t50_ps by sections")
+        ladders = {}
         for edge, (delay, transition) in lookups.items():
-            found = ceff.effective_capacitance(pi, delay, transition, corner.vdd, tree.name)
+            chosen = ceff.ladder_ceff(tree, extra, delay, transition, corner.vdd, driver_ohm, tree.name)
+            found = chosen.result
+            ladders[chosen.sections] = chosen.ladder
             print(f"{edge:<5} {found.ceff_ff:>10.4f} {found.ceff_ff / pi.total_ff:>12.4f} {found.iterations:>10} "
-                  f"{found.delay_s * 1e12:>10.2f} {found.slew_s * 1e12:>10.2f} {found.rd_ohm:>10.1f}")
+                  f"{found.delay_s * 1e12:>10.2f} {found.slew_s * 1e12:>10.2f} {found.rd_ohm:>10.1f} "
+                  f"{chosen.sections:>8}  {' '.join(f'{t * 1e12:.2f}' for t in chosen.pin_t50_s)} ({chosen.stopped})")
+        for sections, ladder in sorted(ladders.items()):
+            elements = [f"C1 {ladder.c_ff[0]:.4f} fF"]
+            for k, r in enumerate(ladder.r_ohm):
+                elements += [f"R{k + 1} {r:.4f} ohm", f"C{k + 2} {ladder.c_ff[k + 1]:.4f} fF"]
+            print(f"ladder of {sections} sections: {', '.join(elements)}")
     return 0
 
 
@@ -306,14 +316,16 @@ def benches_command(args) -> int:
     cdl = kit.read_cdl(paths.cdl)
     sizes, header = kit.read_lef_sizes(paths.lef), kit.read_liberty_header(paths.typical_lib)
     sample = len(driver_bench.sample_nets(Path(args.cases), driver_bench.FULL_SAMPLE_CORNER))
-    budgets = {}
+    budgets, others = {}, {}
     for model in settings.driver_models:
         cell, _, pin = model.partition("/")
         if (pin, "O") not in cdl.get(cell, []):
             raise kit.KitError(f"driver model {model}: the kit's CDL has no output {pin} on {cell}")
         view = characterize.cell_view(paths, cdl, sizes, cell)
-        budgets[model] = driver_bench.runs_budget(len(arcs.cell_arcs(view)), len(header.delay_index_1), sample)
-    block = driver_bench.benches_text(settings, pending.read(Path(args.pending)), budgets)
+        others[model] = len([out for out in view.outputs if out != pin])
+        budgets[model] = driver_bench.runs_budget(len(arcs.cell_arcs(view)), len(header.delay_index_1), sample,
+                                                  others[model])
+    block = driver_bench.benches_text(settings, pending.read(Path(args.pending)), budgets, others)
     path = Path(args.toml)
     path.write_text(driver_bench.with_benches(path.read_text(), block))
     kept = len(settings.driver_models) - len(settings.driver_models_left_out)

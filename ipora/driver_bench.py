@@ -329,15 +329,23 @@ def netlist_ports(path: Path, cell: str) -> list[str]:
 
 
 def reference_job(bench: characterize.Bench, stage: driver.Stage, point: Point, header: Path, netlist: Path,
-                  ports: Sequence[str], sink_cap_ff: float) -> Reference:
-    """The cell on its clock arc at the point's slew, into the point's load with the other outputs at 1 fF."""
+                  ports: Sequence[str], sink_cap_ff: float, other: Point | None = None,
+                  tag: str = "") -> Reference:
+    """The cell on its clock arc at the point's slew, into the point's load, with the other outputs
+    at 1 fF or, where other is given, each driving its own copy of that net with its sink pins."""
     arc = driver.clock_arc(bench.cell)
-    waves, timed, stop = bench.timeline(arc.sequence(arc.states[0]), point.slew_ns, point.vin_load_pf,
-                                        point.settle_s)
+    settle_s = max(point.settle_s, 0.0 if other is None else other.settle_s)
+    waves, timed, stop = bench.timeline(arc.sequence(arc.states[0]), point.slew_ns, point.vin_load_pf, settle_s)
     root = stage.pin.lower()
     load, sinks = point.load(root, sink_cap_ff, "w")
-    others = [f"cload_{out.lower()} {out.lower()} 0 {OTHER_OUTPUTS_PF * 1e-12:.6e}"
-              for out in bench.cell.outputs if out != stage.pin]
+    others = []
+    for out in bench.cell.outputs:
+        if out == stage.pin:
+            continue
+        if other is None:
+            others.append(f"cload_{out.lower()} {out.lower()} 0 {OTHER_OUTPUTS_PF * 1e-12:.6e}")
+        else:
+            others.append(other.load(out.lower(), sink_cap_ff, f"o{_NAME.sub('', out.lower())}")[0])
     probes = {"pin": root} | sinks
 
     half = 0.5 * bench.vdd
@@ -345,21 +353,21 @@ def reference_job(bench: characterize.Bench, stage: driver.Stage, point: Point, 
     for step, t in timed:
         if not step.measured:
             continue
-        tag = f"e{len(edges) + 1}"
+        label = f"e{len(edges) + 1}"
         measured = [m for m in step.measured if m.out == stage.pin]
         if len(measured) != 1:
-            raise DriverBenchError(f"{bench.cell.name}: arc {arc.name} does not move {stage.pin} on edge {tag}")
+            raise DriverBenchError(f"{bench.cell.name}: arc {arc.name} does not move {stage.pin} on edge {label}")
         edge = "rise" if measured[0].rise else "fall"
         tables[edge] = characterize.table_keys(measured[0])
         clock_edge = "rise" if step.level == 1 else "fall"
-        measures[f"{tag}_clock"] = (f".meas tran {tag}_clock when v({step.pin.lower()})={half:.9g} "
-                                    f"td={t:.6e} {clock_edge}=1")
+        measures[f"{label}_clock"] = (f".meas tran {label}_clock when v({step.pin.lower()})={half:.9g} "
+                                      f"td={t:.6e} {clock_edge}=1")
         for k, node in enumerate(probes.values()):
-            measures[f"{tag}_start{k}"] = f".meas tran {tag}_start{k} find v({node}) at={t:.6e}"
+            measures[f"{label}_start{k}"] = f".meas tran {label}_start{k} find v({node}) at={t:.6e}"
             for level, share in REFERENCE_LEVELS.items():
-                name = f"{tag}_{level}_{k}"
+                name = f"{label}_{level}_{k}"
                 measures[name] = f".meas tran {name} when v({node})={share * bench.vdd:.9g} td={t:.6e} {edge}=1"
-        edges.append((tag, edge))
+        edges.append((label, edge))
     if sorted(edge for _, edge in edges) != sorted(playback.EDGES):
         raise DriverBenchError(f"{bench.cell.name}: arc {arc.name} moves {stage.pin} {[e for _, e in edges]}, "
                                f"not once each way")
@@ -368,7 +376,7 @@ def reference_job(bench: characterize.Bench, stage: driver.Stage, point: Point, 
         if any(c.isspace() for c in str(path)):
             raise DriverBenchError(f"ngspice cannot .include {path}, its path holds a space")
     extra = {"header": str(header), "netlist": str(netlist), "ports": " ".join(port.lower() for port in ports)}
-    job = bench.job(f"driver_reference_{stage.pin}/{point.name}", waves, [], point.vin_load_pf, stop,
+    job = bench.job(f"driver_reference_{stage.pin}/{point.name}{tag}", waves, [], point.vin_load_pf, stop,
                     template="driver_reference.sp", extra=extra, measures=measures,
                     load_lines="\n".join(others + [load]))
     return Reference(job, edges, probes, tables)
@@ -477,28 +485,44 @@ SOLVER_FIGURES = (tuple(f"solver_{quantity}_ratio" for quantity in SOLVER_QUANTI
                   + tuple(f"solver_{quantity}_error_{unit}" for quantity in SOLVER_QUANTITIES for unit in ("pct", "ps")))
 MOMENT_FIGURES = ("moment_delay_error_pct_worst", "moment_delay_error_pct_median", "moment_slew_error_pct_worst",
                   "moment_slew_error_pct_median")
-CEFF_QUANTITIES = ("ceff_delay", "ceff_slew", "pi_delay", "pi_slew")
-CEFF_FIGURES = (("ceff_delay_ratio", "pi_delay_ratio", "pi_slew_ratio")
-                + tuple(f"{quantity}_error_{unit}" for quantity in CEFF_QUANTITIES for unit in ("pct", "ps"))
-                + ("ceff_over_ctotal", "ceff_over_ctotal_resistive"))
+CEFF_QUANTITIES = ("ceff_delay", "ceff_slew", "ladder_delay", "pi_delay", "pi_slew")
+CEFF_RATIO_QUANTITIES = ("ceff_delay", "ladder_delay", "pi_delay", "pi_slew")
+FAULT_CEFF_QUANTITIES = ("ceff_delay", "ceff_slew", "pi_delay", "pi_slew")
+
+
+def ceff_figure_names(quantities: Sequence[str]) -> tuple[str, ...]:
+    return (tuple(f"{quantity}_ratio" for quantity in CEFF_RATIO_QUANTITIES if quantity in quantities)
+            + tuple(f"{quantity}_error_{unit}" for quantity in quantities for unit in ("pct", "ps"))
+            + ("ceff_over_ctotal", "ceff_over_ctotal_resistive"))
+
+
+CEFF_FIGURES = ceff_figure_names(CEFF_QUANTITIES) + ("ladder_sections_most",)
+FAULT_CEFF_FIGURES = ceff_figure_names(FAULT_CEFF_QUANTITIES)
+# the other output's effect: our table at Ctotal minus the cell with the other output at 1 fF, on this net
+OFFSET_NET = "lumped_01"
+OFFSET_FIGURES = tuple(f"other_output_offset_{edge}_{unit}" for edge in ("rise", "fall") for unit in ("ps", "pct"))
 BENCH_FIGURES = FIGURES + SOLVER_FIGURES + MOMENT_FIGURES + CEFF_FIGURES + ("runs",)
-FAULT_FIGURES = SOLVER_FIGURES + CEFF_FIGURES + ("runs",)
+FAULT_FIGURES = SOLVER_FIGURES + FAULT_CEFF_FIGURES + ("runs",)
 # the fault bench's ngspice runs: the current table, one pilot per arc of sg13g2_dfrbpq_1 (2),
 # V(in) at 2 slews by 3 loads, and per fault net a reference into the tree and one into its pi
 FAULT_RUNS_BUDGET = 1 + 2 + 2 * 3 + 2 * len(FAULT_NETS)
 
 
-def runs_budget(arcs_in_cell: int, slews: int, sample_nets_most: int) -> int:
+def runs_budget(arcs_in_cell: int, slews: int, sample_nets_most: int, other_outputs: int = 0) -> int:
     """The ngspice runs that a driver bench needs at the corner with the most sample nets: the
     current table, one settling pilot per arc, V(in) at every slew and recorded load, a reference
-    and a playback of each edge at every check point, and per sample net a reference into the net
-    and one into its pi model."""
+    and a playback of each edge at every check point, and per sample net a reference into the net,
+    one into its pi model and one into the ladder of each edge. A cell with other outputs also runs
+    the net with a copy of it on the other outputs, as the Ceff reference."""
     for name, value in (("arcs", arcs_in_cell), ("slews", slews), ("sample nets", sample_nets_most)):
         if isinstance(value, bool) or not isinstance(value, int) or value < 1:
             raise DriverBenchError(f"a run budget needs a whole number of {name} of at least 1, not {value!r}")
+    if isinstance(other_outputs, bool) or not isinstance(other_outputs, int) or other_outputs < 0:
+        raise DriverBenchError(f"a run budget needs a whole number of other outputs, not {other_outputs!r}")
     points = len(LUMPED_POINTS) + len(NETS)
+    per_net = 2 + len(playback.EDGES) + (1 if other_outputs else 0)
     return (1 + arcs_in_cell + slews * len(RECORD_LOADS_PF) + points * (1 + len(playback.EDGES))
-            + 2 * sample_nets_most)
+            + per_net * sample_nets_most)
 
 
 def sample_subset(rows: Sequence[Mapping], size: int = SUBSET_SIZE) -> list[str]:
@@ -686,38 +710,77 @@ def moment_figures(rows: list[dict]) -> dict[str, float]:
 
 # Ceff and the pi model against the same references
 
+def ladder_tree(ladder: ceff.Ladder, name: str, kind: str = "ladder") -> rc.RCTree:
+    """A ladder as a net: C1 at the driver pin, then R1 to C2 and so on, with its far node as the
+    sink; a lumped ladder has a far node of 0 ohm and 0 fF."""
+    count = max(ladder.sections, 1)
+    nodes = [f"{name}_{kind}:drv"] + [f"{name}_{kind}:{k}" for k in range(1, count + 1)]
+    r_ohm = [0.0, *ladder.r_ohm] if ladder.sections else [0.0, 0.0]
+    c_ff = list(ladder.c_ff) if ladder.sections else [ladder.c_ff[0], 0.0]
+    return rc.RCTree(f"{name}_{kind}", nodes[0], nodes, list(range(-1, count)), r_ohm, c_ff, {nodes[-1]: count},
+                     [f"{ladder.sections}-section ladder of {name}"])
+
+
 def pi_tree(pi: ceff.PiModel, name: str) -> rc.RCTree:
     """The pi as a net: C1 at the driver pin, R to C2 at one far node."""
-    driver_pin, far = f"{name}_pi:drv", f"{name}_pi:far"
-    return rc.RCTree(f"{name}_pi", driver_pin, [driver_pin, far], [-1, 0], [0.0, pi.r_ohm], [pi.c1_ff, pi.c2_ff],
-                     {far: 1}, [f"three-moment pi of {name}"])
+    return ladder_tree(pi.ladder, name, "pi")
 
 
-def ceff_rows(point: Point, pi: ceff.PiModel, reference: Mapping[str, Mapping[str, Crossings]],
-              pi_reference: Mapping[str, Mapping[str, Crossings]], tables: Mapping[tuple, Table],
-              keys: Mapping[str, tuple[tuple, tuple]], vdd: float, resistive: bool) -> list[dict]:
+@dataclass(frozen=True)
+class NetCeff:
+    """One net's pi, the driver resistance that decides whether it is lumped, and per edge the Ceff
+    on the ladder that the order rule ended on."""
+
+    point: Point
+    pi: ceff.PiModel
+    driver_ohm: float
+    edges: dict[str, ceff.LadderCeff]
+
+
+def net_ceff(point: Point, tables: Mapping[tuple, Table], keys: Mapping[str, tuple[tuple, tuple]],
+             sink_cap_ff: float, vdd: float) -> NetCeff:
+    pins = {pin: sink_cap_ff for pin in point.tree.sinks}
+    lookups = {edge: ceff.table_lookups(tables, keys[edge], point.slew_ns) for edge in playback.EDGES}
+    driver_ohm = ceff.driver_resistance(point.tree, pins, [delay for delay, _ in lookups.values()])
+    pi = ceff.pi_model(point.tree, pins, driver_ohm=driver_ohm)
+    edges = {edge: ceff.ladder_ceff(point.tree, pins, *lookups[edge], vdd, driver_ohm, point.name)
+             for edge in playback.EDGES}
+    return NetCeff(point, pi, driver_ohm, edges)
+
+
+def ceff_rows(found: NetCeff, reference: Mapping[str, Mapping[str, Crossings]],
+              loads: Mapping[str, Mapping[str, Mapping[str, Crossings]]], resistive: bool) -> list[dict]:
     """Per edge at the driver pin: delay and 20 to 80 percent transition from our Liberty at Ceff,
-    and the delay and 10 to 90 percent slew of the cell driving the pi, each against the full net."""
+    the delay of the cell into the ladder that the loop ended on, and the delay and 10 to 90
+    percent slew of the cell into the pi, each against the cell into the full net. loads holds the
+    measured runs of the pi ("pi") and of each ladder ("ladder2" and up) by edge; a ladder of one
+    section is the pi, and a lumped net's ladder is its lumped capacitance, which the pi run holds.
+    Without the ladder's run there is no ladder row."""
     rows = []
     for edge in playback.EDGES:
-        delay, transition = ceff.table_lookups(tables, keys[edge], point.slew_ns)
-        found = ceff.effective_capacitance(pi, delay, transition, vdd, point.name)
-        ref, pi_ref = reference[edge]["pin"], pi_reference[edge]["pin"]
-        base = {"net": point.name, "edge": edge, "sink": "pin", "ceff_ff": found.ceff_ff, "ctotal_ff": pi.total_ff,
-                "iterations": found.iterations, "resistive": resistive}
-        for quantity, ref_s, our_s in (("ceff_delay", ref.t50, found.delay_s),
-                                       ("ceff_slew", ref.slew_20_80, found.slew_s),
-                                       ("pi_delay", ref.t50, pi_ref.t50),
-                                       ("pi_slew", ref.slew, pi_ref.slew)):
+        chosen = found.edges[edge]
+        ref = reference[edge]["pin"]
+        pi_ref = loads["pi"][edge]["pin"]
+        ladder = loads.get("pi" if chosen.sections <= 1 else f"ladder{chosen.sections}")
+        base = {"net": found.point.name, "edge": edge, "sink": "pin", "ceff_ff": chosen.result.ceff_ff,
+                "ctotal_ff": found.pi.total_ff, "iterations": chosen.result.iterations, "resistive": resistive,
+                "sections": chosen.sections, "stopped": chosen.stopped,
+                "pin_t50_ps": [t * 1e12 for t in chosen.pin_t50_s], "ladder_c_ff": list(chosen.ladder.c_ff),
+                "ladder_r_ohm": list(chosen.ladder.r_ohm), "rd_ohm": chosen.result.rd_ohm}
+        compared = [("ceff_delay", ref.t50, chosen.result.delay_s), ("ceff_slew", ref.slew_20_80, chosen.result.slew_s)]
+        if ladder is not None:
+            compared.append(("ladder_delay", ref.t50, ladder[edge]["pin"].t50))
+        compared += [("pi_delay", ref.t50, pi_ref.t50), ("pi_slew", ref.slew, pi_ref.slew)]
+        for quantity, ref_s, our_s in compared:
             rows.append(base | {"quantity": quantity} | compare(ref_s, our_s, "model"))
     return rows
 
 
-def ceff_figures(rows: list[dict]) -> dict[str, float]:
-    """Worst ratio, ps and percent error per quantity, and the largest Ceff over Ctotal over every
-    net and over the resistive nets."""
+def ceff_figures(rows: list[dict], quantities: Sequence[str] = CEFF_QUANTITIES) -> dict[str, float]:
+    """Worst ratio, ps and percent error per quantity, the largest Ceff over Ctotal over every net
+    and over the resistive nets, and with the ladder the most sections that any net and edge used."""
     found = {}
-    for quantity in CEFF_QUANTITIES:
+    for quantity in quantities:
         chosen = [row for row in rows if row["quantity"] == quantity]
         if not chosen:
             raise DriverBenchError(f"the Ceff study has no {quantity} row")
@@ -735,34 +798,90 @@ def ceff_figures(rows: list[dict]) -> dict[str, float]:
         raise DriverBenchError("the Ceff study holds no resistive net")
     found["ceff_over_ctotal_resistive"] = worst((k, row["ceff_ff"] / row["ctotal_ff"])
                                                 for k, row in enumerate(resistive))[1]
-    return {name: found[name] for name in CEFF_FIGURES}
+    names = ceff_figure_names(quantities)
+    if "ladder_delay" in quantities:
+        found["ladder_sections_most"] = worst((k, row["sections"]) for k, row in enumerate(shares))[1]
+        names += ("ladder_sections_most",)
+    return {name: found[name] for name in names}
+
+
+def section_figures(rows: Sequence[Mapping]) -> dict[str, int]:
+    """The sections of the ladder that each net and edge ended on, 0 for a lumped net."""
+    return {f"ladder_sections_{row['net']}_{row['edge']}": row["sections"]
+            for row in rows if row["quantity"] == "ceff_delay"}
+
+
+def offset_figures(net: str, offsets: Mapping[str, Mapping[str, float]]) -> dict[str, float]:
+    """Per edge, our table at Ctotal minus the cell with the other output at 1 fF, in ps and percent."""
+    if set(offsets) != set(playback.EDGES):
+        raise DriverBenchError(f"net {net}: the other output's offset has edges {sorted(offsets)}, not both")
+    found = {}
+    for edge in ("rise", "fall"):
+        table_s, cell_s = offsets[edge]["table_s"], offsets[edge]["cell_s"]
+        if not cell_s > 0:
+            raise DriverBenchError(f"net {net}: the {edge} delay of the cell is {cell_s}, so no offset has a percent")
+        found[f"other_output_offset_{edge}_ps"] = (table_s - cell_s) * 1e12
+        found[f"other_output_offset_{edge}_pct"] = (table_s - cell_s) / cell_s * 100
+    return found
 
 
 def ceff_study(bench: characterize.Bench, model: Model, points: Sequence[Point], references: Sequence[dict],
                header: Path, netlist: Path, ports: Sequence[str], sink_cap_ff: float, tables: Mapping[tuple, Table],
-               keys: Mapping[str, tuple[tuple, tuple]], resistive: Mapping[str, bool]) -> list[dict]:
-    """One more reference run per net, the cell into the net's pi, and the rows of both methods."""
-    models = []
-    for point in points:
-        pins = {pin: sink_cap_ff for pin in point.tree.sinks}
-        delays = [ceff.table_lookups(tables, keys[edge], point.slew_ns)[0] for edge in playback.EDGES]
-        models.append(ceff.driven_pi(point.tree, pins, delays))
-    pi_points = [Point(f"{point.name}_pi", point.slew_ns, point.vin_load_pf, pi_tree(pi, point.name))
-                 for point, pi in zip(points, models)]
-    pi_jobs = [reference_job(bench, model.stage, point, header, netlist, ports, 0.0) for point in pi_points]
-    results = bench.run([job.job for job in pi_jobs], 2)
-    rows = []
-    for point, pi, measured, job, values in zip(points, models, references, pi_jobs, results):
-        if point.name not in resistive:
-            raise DriverBenchError(f"net {point.name} is not in the manifest")
-        rows += ceff_rows(point, pi, measured, reference_edges(job, values, bench.vdd), tables, keys, bench.vdd,
-                          resistive[point.name])
-    return rows
+               keys: Mapping[str, tuple[tuple, tuple]], resistive: Mapping[str, bool],
+               ladders: bool = True) -> tuple[list[dict], dict, int]:
+    """The reference runs of the Ceff study and its rows, the other output's offset, and the runs.
+
+    Per net the cell drives its pi and, with ladders, each ladder of two sections or more that an
+    edge ended on. A cell with other outputs gives each of them a copy of the net, sink pins
+    included, in these runs and in one more run into the full net that is then the reference,
+    because our tables were characterised with every output at the same load. A single-output
+    cell's reference is the solver's run into the net.
+    """
+    others = [out for out in bench.cell.outputs if out != model.stage.pin]
+    found = [net_ceff(point, tables, keys, sink_cap_ff, bench.vdd) for point in points]
+    jobs, where = [], {}
+    for n, net in enumerate(found):
+        point = net.point
+        other = point if others else None
+        loads = {"pi": pi_tree(net.pi, point.name)}
+        if ladders:
+            for chosen in net.edges.values():
+                if chosen.sections > 1:
+                    kind = f"ladder{chosen.sections}"
+                    loads[kind] = ladder_tree(chosen.ladder, point.name, kind)
+        for kind, tree in loads.items():
+            where[(n, kind)] = len(jobs)
+            jobs.append(reference_job(bench, model.stage, Point(tree.name, point.slew_ns, point.vin_load_pf, tree),
+                                      header, netlist, ports, 0.0, other))
+        if others:
+            where[(n, "net")] = len(jobs)
+            jobs.append(reference_job(bench, model.stage, point, header, netlist, ports, sink_cap_ff, other,
+                                      "_other_loaded"))
+    results = bench.run([job.job for job in jobs], 2)
+    measured = [reference_edges(job, values, bench.vdd) for job, values in zip(jobs, results)]
+
+    rows, offsets = [], {}
+    for n, net in enumerate(found):
+        name = net.point.name
+        if name not in resistive:
+            raise DriverBenchError(f"net {name} is not in the manifest")
+        loads = {kind: measured[k] for (m, kind), k in where.items() if m == n and kind != "net"}
+        reference = measured[where[(n, "net")]] if others else references[n]
+        rows += ceff_rows(net, reference, loads, resistive[name])
+        if others and name == OFFSET_NET:
+            offsets = {edge: {"table_s": net.edges[edge].result.delay_s, "cell_s": references[n][edge]["pin"].t50}
+                       for edge in playback.EDGES}
+    if others:
+        if not offsets:
+            raise DriverBenchError(f"the sample holds no {OFFSET_NET}, on which the other output's offset is taken")
+        if any(net.edges[edge].sections for net in found if net.point.name == OFFSET_NET for edge in playback.EDGES):
+            raise DriverBenchError(f"{OFFSET_NET} is not lumped, so its Ceff is not its Ctotal")
+    return rows, offsets, len(jobs)
 
 
 def net_study(bench: characterize.Bench, model: Model, points: Sequence[Point], header: Path, netlist: Path,
               sink_cap_ff: float, tables: Mapping[tuple, Table] | None = None,
-              resistive: Mapping[str, bool] | None = None) -> dict:
+              resistive: Mapping[str, bool] | None = None, ladders: bool = True) -> dict:
     """One reference run per net for both edges, the solver on each edge, and with the cell's Liberty
     tables the moment engine; the rows and the CPU seconds of each."""
     ports = checked_ports(bench, netlist)
@@ -781,12 +900,12 @@ def net_study(bench: characterize.Bench, model: Model, points: Sequence[Point], 
         rows += solver_rows(point.name, measured, solved)
         if tables is not None:
             moments_found += moment_rows(point, measured, tables, reference.tables, sink_cap_ff)
-    found_ceff = []
+    found_ceff, offsets, ceff_runs = [], {}, 0
     if tables is not None and resistive is not None:
-        found_ceff = ceff_study(bench, model, points, all_measured, header, netlist, ports, sink_cap_ff, tables,
-                                references[0].tables, resistive)
+        found_ceff, offsets, ceff_runs = ceff_study(bench, model, points, all_measured, header, netlist, ports,
+                                                    sink_cap_ff, tables, references[0].tables, resistive, ladders)
     return {"nets": [point.name for point in points], "rows": rows, "moment_rows": moments_found,
-            "ceff_rows": found_ceff, "pi_reference_runs": len(points) if found_ceff else 0,
+            "ceff_rows": found_ceff, "other_output_offsets": offsets, "ceff_reference_runs": ceff_runs,
             "reference_runs": len(references), "reference_cpu_s": reference_cpu_s,
             "reference_cpu_s_per_net": reference_cpu_s / len(points), "solver_cpu_s": solver_cpu_s,
             "solver_cpu_s_per_net": sum(solver_cpu_s.values()) / len(points)}
@@ -807,6 +926,9 @@ def run_bench(bench: characterize.Bench, pin: str, header: Path, netlist: Path, 
     study = net_study(bench, model, sample, header, netlist, sink_cap_ff, tables, resistive_nets(cases_dir))
     found = (figures(rows, model.shifts_ps, model.fit) | solver_figures(study["rows"])
              | moment_figures(study["moment_rows"]) | ceff_figures(study["ceff_rows"]))
+    if study["other_output_offsets"]:
+        found |= offset_figures(OFFSET_NET, study["other_output_offsets"])
+    found |= section_figures(study["ceff_rows"])
 
     runs = bench.counts["runs"] + 1 + len(points) * len(playback.EDGES)
     found["runs"] = runs
@@ -846,7 +968,8 @@ def run_fault_bench(bench: characterize.Bench, pin: str, header: Path, netlist: 
     slews, loads = needed_recordings(bench.header.delay_index_1, [(p.slew_ns, p.vin_load_pf) for p in points])
     model = build_model(bench, pin, slews, loads)
     tables = liberty.cell_tables(lib_path, bench.cell.name)
-    study = net_study(bench, model, points, header, netlist, sink_cap_ff, tables, resistive_nets(cases_dir))
+    study = net_study(bench, model, points, header, netlist, sink_cap_ff, tables, resistive_nets(cases_dir),
+                      ladders=False)
     return {
         "cell": bench.cell.name, "pin": pin, "corner": bench.corner.name, "nets": "fault",
         "header": str(header), "netlist": str(netlist), "liberty": str(lib_path),
@@ -855,7 +978,7 @@ def run_fault_bench(bench: characterize.Bench, pin: str, header: Path, netlist: 
         "model": {"stage_input": model.stage.input, "c_out_ff": model.fit.c_out * 1e15,
                   "c_miller_ff": model.fit.c_miller * 1e15, "fit_residual": model.fit.residual},
         "net_study": study_report(study, points),
-        "figures": (solver_figures(study["rows"]) | ceff_figures(study["ceff_rows"])
+        "figures": (solver_figures(study["rows"]) | ceff_figures(study["ceff_rows"], FAULT_CEFF_QUANTITIES)
                     | {"runs": bench.counts["runs"] + 1}),
         "runs": bench.counts["runs"] + 1, "cpu_s": _cpu_s() - cpu_started, "wall_s": time.time() - wall_started,
     }
@@ -869,7 +992,8 @@ def write_report(report: dict, path: Path) -> Path:
 
 
 def figure_lines(found: Mapping[str, float], names: Sequence[str] = BENCH_FIGURES) -> list[str]:
-    return [f"{name} = {found[name]:.6g}" for name in names]
+    """The named figures, then every other figure of the report in its own order."""
+    return [f"{name} = {found[name]:.6g}" for name in (*names, *(name for name in found if name not in names))]
 
 
 # the benches of signoff/ipora.toml
@@ -885,15 +1009,17 @@ GATING = (("delay", "delay_ratio", "worst delay error of the played-back model o
            "worst net delay error of our solver, driver pin to sink, over 5 percent of the net delay or 2 ps"),
           ("solver_slew", "solver_slew_ratio",
            "worst 10 to 90 percent sink slew error of our solver over its 5 percent or 2 ps bound"))
-# Ceff and pi playback ratios gate at max = 1, except a row that signoff/pending lists as a miss
-# under MISS_KEY, which is printed as a stretch row until it passes
+# The Ceff and reduced-load ratios gate at max = 1, except a row that signoff/pending lists as a
+# miss under MISS_KEY, which is printed as a stretch row until it passes. The pi alone is printed.
 MISS_KEY = "plan:part:miss-{row}"
 CEFF_RATIOS = (("ceff_delay_ratio", "worst driver delay error of our Liberty at Ceff against the cell into the net, "
                                     "over 5 percent or 2 ps"),
-               ("pi_delay_ratio", "worst driver delay error of the cell into the pi model against the cell into the "
-                                  "net, over 5 percent or 2 ps"),
-               ("pi_slew_ratio", "worst 10 to 90 percent driver slew error of the cell into the pi model, over 5 "
-                                 "percent or 2 ps"))
+               ("ladder_delay_ratio", "worst driver delay error of the cell into the ladder that the Ceff loop ended "
+                                      "on against the cell into the net, over 5 percent or 2 ps"))
+PI_RATIOS = (("pi_delay_ratio", "worst driver delay error of the cell into the three-moment pi against the cell into "
+                                "the net, over 5 percent or 2 ps"),
+             ("pi_slew_ratio", "worst 10 to 90 percent driver slew error of the cell into the three-moment pi, over 5 "
+                               "percent or 2 ps"))
 # Ceff over Ctotal: at most 1 on every net, below 1 on each resistive net
 SHARE_ROWS = (("ceff_over_ctotal", 1, "largest Ceff over Ctotal over the sample nets"),
               ("ceff_over_ctotal_resistive", 0.999, "largest Ceff over Ctotal over the resistive sample nets"))
@@ -922,6 +1048,11 @@ STRETCH = (("delay_error_pct", "%", "worst delay error against ngspice"),
            ("ceff_slew_error_pct", "%", "worst 20 to 80 percent driver transition error at Ceff, over references "
                                         "of 40 ps or more"),
            ("ceff_slew_error_ps", "ps", "worst 20 to 80 percent driver transition error at Ceff"),
+           ("ladder_delay_error_pct", "%", "worst driver delay error into the ladder that the Ceff loop ended on, "
+                                           "over references of 40 ps or more"),
+           ("ladder_delay_error_ps", "ps", "worst driver delay error into the ladder that the Ceff loop ended on"),
+           ("ladder_sections_most", "sections", "most ladder sections that the Ceff loop ended on, over the nets "
+                                                "and edges"),
            ("pi_delay_error_pct", "%", "worst driver delay error into the pi, over references of 40 ps or more"),
            ("pi_delay_error_ps", "ps", "worst driver delay error into the pi"),
            ("pi_slew_error_pct", "%", "worst 10 to 90 percent driver slew error into the pi, over references of "
@@ -950,8 +1081,11 @@ def _spec_row(name: str, figure: str, body: Sequence[str], about: str) -> list[s
             f"about = {_string(about)}"]
 
 
-def benches_text(settings: characterize.Settings, rows: list[pending.Row], budgets: Mapping[str, int]) -> str:
-    """The marked block of benches and spec rows, one bench per driver model, each with its run budget."""
+def benches_text(settings: characterize.Settings, rows: list[pending.Row], budgets: Mapping[str, int],
+                 others: Mapping[str, int] | None = None) -> str:
+    """The marked block of benches and spec rows, one bench per driver model, each with its run
+    budget; others gives per model the count of the cell's other outputs."""
+    others = others or {}
     lines = [BEGIN_MARK]
     for model in settings.driver_models:
         cell, _, pin = model.partition("/")
@@ -980,7 +1114,13 @@ def benches_text(settings: characterize.Settings, rows: list[pending.Row], budge
                 body.append(f"# listed as a miss in signoff/pending ({MISS_KEY.format(row=row)})")
             body += ["stretch = true", 'unit = "ratio"'] if missed or left_out else ["max = 1"]
             lines += _spec_row(row, f"{name}.{figure}", body, f"{model}: {about}")
-        for figure, unit, about in STRETCH:
+        stretched = [(figure, "ratio", about) for figure, about in PI_RATIOS] + list(STRETCH)
+        if others.get(model):
+            stretched += [(figure, "ps" if figure.endswith("_ps") else "%",
+                           f"our table at Ctotal minus the cell with the other output at 1 fF, on {OFFSET_NET}, "
+                           f"{'rising' if '_rise_' in figure else 'falling'} output")
+                          for figure in OFFSET_FIGURES]
+        for figure, unit, about in stretched:
             lines += _spec_row(f"{name}_{figure}", f"{name}.{figure}", ["stretch = true", f"unit = {_string(unit)}"],
                                f"{model}: {about}")
     lines.append(END_MARK)

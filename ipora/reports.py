@@ -179,24 +179,43 @@ def solver_text(reports: Sequence[Mapping], scaling: Mapping, run: str, scaling_
                      f"| {found['moment_slew_error_pct_worst']:.1f} | {found['moment_slew_error_pct_median']:.1f} |")
     lines += [
         "",
-        "## Ceff and the pi model",
+        "## Ceff, the ladder and the pi model",
         "",
-        "At the driver pin of the same nets: the delay from our Liberty at the effective capacitance, and",
-        "the delay and 10 to 90 percent slew of the transistor-level cell driving the net's three-moment",
-        "pi, each against the cell driving the whole net. Each ratio gates at 1 except those listed as",
-        "misses in signoff/pending (plan:part:miss-ROW), which are stretch rows until they pass.",
+        "At the driver pin of the same nets: the delay from our Liberty at the effective capacitance, the",
+        "delay of the transistor-level cell driving the ladder that the Ceff loop ended on, and the delay",
+        "and 10 to 90 percent slew of the cell driving the net's three-moment pi, each against the cell",
+        "driving the whole net with the cell's other outputs each driving a copy of it. The Ceff and ladder",
+        "ratios gate at 1 except those listed as misses in signoff/pending (plan:part:miss-ROW), which are",
+        "stretch rows until they pass. The pi ratios are printed and gate only on the fault bench.",
         "",
-        "| cell | pin | corner | Ceff delay ratio | Ceff delay error, % | pi delay ratio | pi slew ratio | largest Ceff/Ctotal | on resistive nets | least on resistive nets |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "| cell | pin | corner | Ceff delay ratio | Ceff delay error, % | ladder delay ratio | ladder sections, most | pi delay ratio | pi slew ratio | largest Ceff/Ctotal | on resistive nets | least on resistive nets |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for report in reports:
         found = report["figures"]
         least = least_share(report["net_study"].get("ceff_rows", []))
         lines.append(f"| {report['cell']} | {report['pin']} | {report['corner']} | {found['ceff_delay_ratio']:.2f} "
-                     f"| {found['ceff_delay_error_pct']:.1f} | {found['pi_delay_ratio']:.2f} "
+                     f"| {found['ceff_delay_error_pct']:.1f} | {found['ladder_delay_ratio']:.2f} "
+                     f"| {found['ladder_sections_most']:.0f} | {found['pi_delay_ratio']:.2f} "
                      f"| {found['pi_slew_ratio']:.2f} | {found['ceff_over_ctotal']:.3f} "
                      f"| {found['ceff_over_ctotal_resistive']:.3f} "
                      f"| {least['ceff_ff'] / least['ctotal_ff']:.3f} ({least['net']} {least['edge']}) |")
+    offsets = [report for report in reports if "other_output_offset_rise_ps" in report["figures"]]
+    if offsets:
+        lines += [
+            "",
+            f"The other output's effect on {driver_bench.OFFSET_NET}: our table at Ctotal, characterised with every",
+            "output at the same load, minus the cell with the other output at 1 fF. A negative figure means",
+            "that the table is optimistic when the other output is lighter, for example left open.",
+            "",
+            "| cell | pin | corner | rise, ps | rise, % | fall, ps | fall, % |",
+            "|---|---|---|---|---|---|---|",
+        ]
+        for report in offsets:
+            found = report["figures"]
+            lines.append(f"| {report['cell']} | {report['pin']} | {report['corner']} "
+                         f"| {found['other_output_offset_rise_ps']:.1f} | {found['other_output_offset_rise_pct']:.1f} "
+                         f"| {found['other_output_offset_fall_ps']:.1f} | {found['other_output_offset_fall_pct']:.1f} |")
     lines += [
         "",
         "## Speed",
@@ -235,7 +254,7 @@ def solver_text(reports: Sequence[Mapping], scaling: Mapping, run: str, scaling_
 
 
 def stale_misses(reports: Sequence[Mapping], rows: Sequence[pending.Row]) -> list[str]:
-    """Ceff and pi rows listed as misses in the pending list whose ratio is at most 1 at every kit corner."""
+    """Ceff and ladder rows listed as misses in the pending list whose ratio is at most 1 at every kit corner."""
     stale = []
     models = sorted({(report["cell"], report["pin"]) for report in reports})
     for cell, pin in models:

@@ -184,7 +184,7 @@ def test_pi_model_refuses_garbled_values(fields):
 
 def ramp_charge_share(pi: ceff.PiModel, ramp_fs: float) -> float:
     """Charge of the pi at the midpoint of a ramp with no resistance, over that of a lumped Ctotal."""
-    far = ceff._PiResponse(pi, 0.0).far(ramp_fs / 2) / ramp_fs
+    far = ceff.LadderResponse(pi, 0.0).far(ramp_fs / 2) / ramp_fs
     return (0.5 * pi.c1_ff + pi.c2_ff * far) / (0.5 * pi.total_ff)
 
 
@@ -205,7 +205,7 @@ def test_ramp_without_resistance_against_the_branch_ode():
 def test_far_share_either_side_of_the_series_bound(x):
     pi = pi_of(line(1000.0, 0.0, 10.0))
     t = x * pi.tau_fs
-    found = ceff._PiResponse(pi, 0.0).far(t) / t
+    found = ceff.LadderResponse(pi, 0.0).far(t) / t
     mpmath.mp.dps = 40
     exact = (mpmath.mpf(x) + mpmath.expm1(-mpmath.mpf(x))) / mpmath.mpf(x)
     assert found == pytest.approx(float(exact), rel=1e-12)
@@ -272,7 +272,7 @@ def test_ceff_of_a_resistive_line_is_its_settled_charge_ratio():
 def test_pi_ramp_response_against_the_ode(near_ff, r_ohm, far_ff, rd_ohm):
     pi = ceff.PiModel(near_ff, r_ohm, far_ff, near_ff + far_ff, -r_ohm * far_ff ** 2, r_ohm ** 2 * far_ff ** 3)
     source = ceff.Thevenin(1000.0, 50000.0, rd_ohm)
-    response = ceff._PiResponse(pi, rd_ohm)
+    response = ceff.LadderResponse(pi, rd_ohm)
     if near_ff == 0:
         # no capacitor at the driver: the near end divides the source against the far end
         for t in (20000.0, 51000.0, 90000.0):

@@ -200,21 +200,25 @@ def test_development_nets_take_v_in_at_their_total_capacitance():
 # the benches of signoff/ipora.toml
 
 # each kept model's cell has two arcs; the kit's delay index has seven slews; 20 sample nets at tt
-BUDGETS = {"sg13g2_dfrbpq_1/Q": 92, "sg13g2_dfrbp_2/Q": 92, "sg13g2_dfrbp_2/Q_N": 92}
+BUDGETS = {"sg13g2_dfrbpq_1/Q": 132, "sg13g2_dfrbp_2/Q": 152, "sg13g2_dfrbp_2/Q_N": 152}
+OTHERS = {"sg13g2_dfrbpq_1/Q": 0, "sg13g2_dfrbp_2/Q": 1, "sg13g2_dfrbp_2/Q_N": 1}
 SHARES = {"ceff_over_ctotal": 1, "ceff_over_ctotal_resistive": 0.999}
 
 
 def generated(settings, rows, text):
-    return driver_bench.with_benches(text, driver_bench.benches_text(settings, rows, BUDGETS))
+    return driver_bench.with_benches(text, driver_bench.benches_text(settings, rows, BUDGETS, OTHERS))
 
 
 def test_run_budget_counts_what_the_points_need():
     # 1 current table, 2 pilots, 7 slews by 4 loads, 7 points with a reference and two playbacks,
-    # 20 nets each into the tree and into its pi
-    assert driver_bench.runs_budget(2, 7, 20) == 1 + 2 + 28 + 21 + 40 == 92
-    assert driver_bench.runs_budget(3, 7, 20) == 93
+    # 20 nets each into the tree, into its pi and into a ladder per edge
+    assert driver_bench.runs_budget(2, 7, 20) == 1 + 2 + 28 + 21 + 80 == 132
+    assert driver_bench.runs_budget(3, 7, 20) == 133
+    # and with another output, the Ceff reference of each net with that output loaded
+    assert driver_bench.runs_budget(2, 7, 20, 1) == 132 + 20
+    assert driver_bench.runs_budget(2, 7, 20, 2) == 132 + 20
     assert driver_bench.FAULT_RUNS_BUDGET == 13
-    for bad in ((0, 7, 20), (2, 7, 0), (2, 7.0, 20), (True, 7, 20)):
+    for bad in ((0, 7, 20), (2, 7, 0), (2, 7.0, 20), (True, 7, 20), (2, 7, 20, -1), (2, 7, 20, True)):
         with pytest.raises(driver_bench.DriverBenchError, match="run budget"):
             driver_bench.runs_budget(*bad)
 
@@ -246,14 +250,15 @@ def specs_by_bench(text):
 
 GATING_SUFFIXES = ("delay", "slew", "solver_delay", "solver_net_delay", "solver_slew")
 GATING_FIGURES = {"delay_ratio", "slew_ratio", "solver_delay_ratio", "solver_net_delay_ratio", "solver_slew_ratio"}
-CEFF_FIGURES = {"ceff_delay_ratio", "pi_delay_ratio", "pi_slew_ratio"}
+CEFF_FIGURES = {"ceff_delay_ratio", "ladder_delay_ratio"}
 
 
 def expected_gating(bench, listed):
-    """The rows of a kept bench that gate: the fixed ones, and each Ceff or pi ratio not listed as a miss."""
+    """The rows of a kept bench that gate: the fixed ones, and each Ceff or ladder ratio not listed as a miss."""
     ceff = {f"{bench}_{figure}": 1 for figure in CEFF_FIGURES
             if not pending.covers(listed, f"plan:part:miss-{bench}_{figure}")}
-    return ({f"{bench}_{suffix}": 1 for suffix in GATING_SUFFIXES} | {f"{bench}_runs": 92}
+    budget = 132 if bench == "driver_dfrbpq_1_q" else 152
+    return ({f"{bench}_{suffix}": 1 for suffix in GATING_SUFFIXES} | {f"{bench}_runs": budget}
             | {f"{bench}_{figure}": bound for figure, bound in SHARES.items()} | ceff)
 
 
@@ -268,24 +273,26 @@ def test_committed_benches_gate_every_kept_model():
         figures = {rows[name]["figure"].split(".")[1] for name in gating}
         assert GATING_FIGURES | {"runs"} | set(SHARES) <= figures <= GATING_FIGURES | {"runs"} | set(SHARES) | CEFF_FIGURES
         stretched = {row["figure"].split(".")[1] for row in rows.values() if row.get("stretch")}
-        assert stretched == set(driver_bench.BENCH_FIGURES) - figures
+        offsets = set(driver_bench.OFFSET_FIGURES) if bench.startswith("driver_dfrbp_2") else set()
+        assert stretched == set(driver_bench.BENCH_FIGURES) - figures | offsets
+        assert {"pi_delay_ratio", "pi_slew_ratio"} <= stretched
 
 
 def test_a_listed_miss_turns_only_its_row_to_stretch(tmp_path):
     settings = load_settings(CI)
     listed = tmp_path / "pending"
-    listed.write_text("plan:part:miss-driver_dfrbp_2_q_pi_delay_ratio  8.0 percent on resistive_line_04 fall\n")
+    listed.write_text("plan:part:miss-driver_dfrbp_2_q_ladder_delay_ratio  6.0 percent on resistive_line_04 fall\n")
     rows = pending.read(listed)
     text = generated(settings, rows, TOML.read_text())
     specs = specs_by_bench(text)
-    missed = specs["driver_dfrbp_2_q"]["driver_dfrbp_2_q_pi_delay_ratio"]
+    missed = specs["driver_dfrbp_2_q"]["driver_dfrbp_2_q_ladder_delay_ratio"]
     assert missed["stretch"] is True and "max" not in missed
-    assert "# listed as a miss in signoff/pending (plan:part:miss-driver_dfrbp_2_q_pi_delay_ratio)" in text
+    assert "# listed as a miss in signoff/pending (plan:part:miss-driver_dfrbp_2_q_ladder_delay_ratio)" in text
     for bench in ("driver_dfrbpq_1_q", "driver_dfrbp_2_q", "driver_dfrbp_2_q_n"):
         gating = {name: row["max"] for name, row in specs[bench].items() if not row.get("stretch")}
         assert gating == expected_gating(bench, rows)
-    assert "driver_dfrbp_2_q_pi_delay_ratio" not in expected_gating("driver_dfrbp_2_q", rows)
-    assert "driver_dfrbp_2_q_n_pi_delay_ratio" in expected_gating("driver_dfrbp_2_q_n", rows)
+    assert "driver_dfrbp_2_q_ladder_delay_ratio" not in expected_gating("driver_dfrbp_2_q", rows)
+    assert "driver_dfrbp_2_q_n_ladder_delay_ratio" in expected_gating("driver_dfrbp_2_q_n", rows)
 
 
 @pytest.mark.parametrize("key", ["plan:part:driver-model-sg13g2_dfrbp_2-Q_N", "plan:part:driver-sg13g2_dfrbp_2-Q_N"])
@@ -298,7 +305,7 @@ def test_left_out_model_keeps_only_stretch_rows(tmp_path, key):
     specs = specs_by_bench(generated(settings, rows, TOML.read_text()))
 
     left = specs["driver_dfrbp_2_q_n"]
-    assert len(left) == len(driver_bench.BENCH_FIGURES)
+    assert len(left) == len(driver_bench.BENCH_FIGURES) + len(driver_bench.OFFSET_FIGURES)
     assert all(row.get("stretch") is True and "max" not in row for row in left.values())
     for kept in ("driver_dfrbpq_1_q", "driver_dfrbp_2_q"):
         gating = {name: row["max"] for name, row in specs[kept].items() if not row.get("stretch")}
@@ -384,3 +391,17 @@ def test_reference_and_playback_agree_at_one_lumped_point(make_bench, kit_facts,
     assert f".include {header}" in deck and f".include {netlist}" in deck
     assert "cornerMOSlv" not in deck and "cell.sp" not in deck
     assert "cwload q 0 1.2e-14" in deck
+
+
+def test_reference_runs_of_one_net_keep_their_own_folders(make_bench, kit_facts, tmp_path):
+    bench = make_bench(cell="sg13g2_dfrbp_2")
+    header, netlist = reference_files(kit_facts["paths"], bench, tmp_path)
+    ports = driver_bench.checked_ports(bench, netlist)
+    stage = driver.cut_stage(kit_facts["paths"].spice, "sg13g2_dfrbp_2", "Q")
+    tree = rc.read_spef(Path(__file__).parent / "cases" / "lumped_01.spef")[0]
+    point = driver_bench.Point("lumped_01", 0.0576, 0.012, tree)
+    alone = driver_bench.reference_job(bench, stage, point, header, netlist, ports, 1.7)
+    loaded = driver_bench.reference_job(bench, stage, point, header, netlist, ports, 1.7, point, "_other_loaded")
+    assert alone.job.folder != loaded.job.folder
+    assert loaded.job.folder.name == "lumped_01_other_loaded"
+    assert "cload_q_n" in alone.job.deck and "cload_q_n" not in loaded.job.deck

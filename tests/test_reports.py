@@ -17,7 +17,8 @@ def bench(cell="sg13g2_dfrbpq_1", pin="Q", corner="tt_1p20V_25C", ratios=(0.2, 0
                "solver_net_delay_ratio": 0.3, "solver_net_delay_error_ps": 0.5, "solver_slew_ratio": 0.6,
                "solver_slew_error_ps": 2.2, "moment_delay_error_pct_worst": 9.0, "moment_delay_error_pct_median": 3.0,
                "moment_slew_error_pct_worst": 20.0, "moment_slew_error_pct_median": 7.0, "ceff_delay_ratio": 3.5,
-               "ceff_delay_error_pct": 17.5, "pi_delay_ratio": 0.25, "pi_slew_ratio": 0.5, "ceff_over_ctotal": 0.97,
+               "ceff_delay_error_pct": 17.5, "ladder_delay_ratio": 0.3, "ladder_sections_most": 3,
+               "pi_delay_ratio": 0.25, "pi_slew_ratio": 0.5, "ceff_over_ctotal": 0.97,
                "ceff_over_ctotal_resistive": 0.41}
     return {"cell": cell, "pin": pin, "corner": corner, "rows": rows, "figures": figures,
             "model": {"stage_input": "net1", "c_out_ff": 0.4, "c_miller_ff": 1.2},
@@ -81,8 +82,19 @@ def test_reports_hold_the_figures_and_the_speed_ratio(tmp_path):
     # 2.0 s of ngspice per net against 0.5 s of solver: 4 times
     assert "| 2.00 | 0.500 | 4.0 |" in solver_md
     assert "| 1000 | 100 | 0.500 | 0.500 |" in solver_md
-    assert "| 3.50 | 17.5 | 0.25 | 0.50 | 0.970 | 0.410 | 0.300 (line_1 fall) |" in solver_md
+    assert "| 3.50 | 17.5 | 0.30 | 3 | 0.25 | 0.50 | 0.970 | 0.410 | 0.300 (line_1 fall) |" in solver_md
     assert "run A" in driver_md and "run B" in solver_md
+    assert "other output's effect" not in solver_md
+
+
+def test_other_output_offset_table(tmp_path):
+    two = bench(cell="sg13g2_dfrbp_2")
+    two["figures"] |= {"other_output_offset_rise_ps": -12.8, "other_output_offset_rise_pct": -3.9,
+                       "other_output_offset_fall_ps": -6.7, "other_output_offset_fall_pct": -2.5}
+    paths = [write(tmp_path, "a.json", bench()), write(tmp_path, "b.json", two)]
+    solver_md = reports.write(paths, write(tmp_path, "s.json", SCALING), "run A", "run B", tmp_path)[1].read_text()
+    assert "| sg13g2_dfrbp_2 | Q | tt_1p20V_25C | -12.8 | -3.9 | -6.7 | -2.5 |" in solver_md
+    assert "| sg13g2_dfrbpq_1 | Q | tt_1p20V_25C | -" not in solver_md
 
 
 def test_missing_garbled_or_doubled_report_fails(tmp_path):
@@ -122,29 +134,29 @@ def corners(ratio_at_tt):
     found = []
     for corner in reports.CORNERS:
         report = bench(corner=corner)
-        report["figures"]["pi_delay_ratio"] = ratio_at_tt if corner == "tt_1p20V_25C" else 0.5
+        report["figures"]["ladder_delay_ratio"] = ratio_at_tt if corner == "tt_1p20V_25C" else 0.5
         found.append(report)
     return found
 
 
 @pytest.mark.parametrize("ratio, stale", [(1.0, True), (1.001, False)])
 def test_a_listed_miss_that_passes_everywhere_is_stale(tmp_path, ratio, stale):
-    rows = listed(tmp_path, "plan:part:miss-driver_dfrbpq_1_q_pi_delay_ratio  5.3 percent at tt\n")
+    rows = listed(tmp_path, "plan:part:miss-driver_dfrbpq_1_q_ladder_delay_ratio  5.3 percent at tt\n")
     found = reports.stale_misses(corners(ratio), rows)
-    assert found == (["driver_dfrbpq_1_q_pi_delay_ratio"] if stale else [])
+    assert found == (["driver_dfrbpq_1_q_ladder_delay_ratio"] if stale else [])
     # a row of another output or figure is left alone
-    other = listed(tmp_path, "plan:part:miss-driver_dfrbp_2_q_pi_delay_ratio  listed for another output\n")
+    other = listed(tmp_path, "plan:part:miss-driver_dfrbp_2_q_ladder_delay_ratio  listed for another output\n")
     assert reports.stale_misses(corners(ratio), other) == []
 
 
 def test_a_listed_miss_without_every_corner_cannot_be_judged(tmp_path):
-    rows = listed(tmp_path, "plan:part:miss-driver_dfrbpq_1_q_pi_delay_ratio  5.3 percent at tt\n")
+    rows = listed(tmp_path, "plan:part:miss-driver_dfrbpq_1_q_ladder_delay_ratio  5.3 percent at tt\n")
     with pytest.raises(reports.ReportError, match="no report at ss_1p08V_125C"):
         reports.stale_misses(corners(0.5)[:2], rows)
 
 
 def test_write_refuses_a_stale_miss(tmp_path):
-    rows = listed(tmp_path, "plan:part:miss-driver_dfrbpq_1_q_pi_delay_ratio  5.3 percent at tt\n")
+    rows = listed(tmp_path, "plan:part:miss-driver_dfrbpq_1_q_ladder_delay_ratio  5.3 percent at tt\n")
     paths = [write(tmp_path, f"{k}.json", report) for k, report in enumerate(corners(0.9))]
     with pytest.raises(reports.ReportError, match="remove their rows and run ipora benches"):
         reports.write(paths, write(tmp_path, "s.json", SCALING), "run A", "run B", tmp_path, rows)
