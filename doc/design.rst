@@ -342,71 +342,134 @@ capacitance at every sink, as for ``ipora moments``.
 Effective capacitance and the pi model
 --------------------------------------
 
-``ipora/ceff.py`` reduces a net to the three-moment pi model of its driving-point admittance.
-The moments y1, y2 and y3 come from the tree by a recursion from the sinks to the driver, in
-which each subtree is seen through its resistor as ``Y / (1 + R Y)``. Then ``C2 = y2^2 / y3`` is
-the far capacitance, ``C1 = y1 - C2`` the near one and ``R = -y3^2 / y2^3`` the resistor between
-them. A net is lumped (``C1 = Ctotal``, ``R = C2 = 0``) where ``|y2|`` is at most 1e-6 of y1 times
-the driver's output time constant, which we take as Ctotal times the least delay slope of the
-driver's two edges at Ctotal in our Liberty. A net of 0 ohm wires therefore never divides by a
-vanishing moment, and a stronger driver notices less wire.
+``ipora/ceff.py`` reduces a net to an RC ladder that matches the first moments of its
+driving-point admittance ``Y(s) = y1 s + y2 s^2 + y3 s^3 + ...``. The moments come from the tree
+by path tracing: with ``m_k(i)`` the k-th moment of the voltage at node i for a unit step at the
+driver, ``y(k+1) = (-1)^k * sum of C_i m_k(i)``, and each ``m_k`` follows from ``m_(k-1)`` by
+one pass from the sinks to the driver and one back. The ladder of n sections starts with a
+capacitor at the driver (C1, R1, C2, R2 and so on) and is the continued-fraction realisation,
+expanded at infinity, of the [n/n] Padé approximant of ``Y(s)/s``, so it matches 2n + 1
+moments. Every element is computed afresh at each order. Moments of order seven span more than
+40 decades in ohm, fF and fs, so they are scaled by y1 and by the net's own time constant
+``-y2/y1`` before the Padé step and the elements scaled back after it.
+
+The one-section ladder is the three-moment pi, ``C2 = y2^2 / y3``, ``C1 = y1 - C2``,
+``R = -y3^2 / y2^3``, which keeps its own function for the report and the fault bench. A net is
+lumped (``C1 = Ctotal``, no section) where ``|y2|`` is at most 1e-6 of y1 times the driver's output
+time constant, which we take as Ctotal times the least delay slope of the driver's two edges at
+Ctotal in our Liberty. A net of 0 ohm wires therefore never divides by a vanishing moment, and a
+stronger driver notices less wire.
 
 The effective capacitance starts at Ctotal. At each step we look up the delay, the 20 to 80
 percent transition and the delay slope ``d(delay)/dC`` of our written Liberty at the present Ceff.
 The driver is a ramp behind a resistance equal to that slope. The ramp's start and length are
 fitted so that it takes a lumped Ceff across 20 percent and across 50 percent where the table
 says, with the 20 percent point placed half a transition before the delay. That source then
-drives the pi, and Ceff becomes the charge that the pi holds when its near end reaches VDD/2,
-over the charge of a lumped capacitor at VDD/2. Both responses are closed forms, a ramp through
-an RC for the lumped load and two real poles for the pi. The loop stops once Ceff moves by less
-than 0.1 percent and fails after 20 steps, naming the net. A load outside the table's index is an
+drives the ladder, and Ceff becomes the charge that the ladder holds when its near end reaches
+VDD/2, over the charge of a lumped capacitor at VDD/2. The ladder's response to a ramp behind a
+resistance is a closed form over its eigenmodes (``LadderResponse``), which a test holds against
+an ODE solution and a second test against ngspice. The loop stops once Ceff moves by less than
+0.1 percent and fails after 20 steps, naming the net. A load outside the table's index is an
 error, and so is a driver resistance that would make a step slower from 20 to 50 percent than the
-table. For example, ``ipora ceff tests/cases/resistive_line_01.spef --cell sg13g2_dfrbpq_1 --pin
-Q --corner tt_1p20V_25C --slew 0.0576 --sink-cap-ff 1.72`` on the committed tt Liberty gives
-Ctotal 562.8 fF, a pi of 94.4 fF, 930 ohm and 468.4 fF, and Ceff of 438.7 fF on the rising edge
-(4 steps, 2.75 kOhm) and 397.4 fF on the falling edge (5 steps, 2.19 kOhm).
+table.
 
-The first version drove the pi with the ramp alone, with no resistance. On the heavy Metal1 lines
-that ramp is steep at a small Ceff, so little charge reaches C2 by the 50 percent point, and the
-loop settled low. The delay at Ceff came out up to 18.9 percent short for sg13g2_dfrbpq_1 Q on
-resistive_line_04 at tt_1p20V_25C (the spec run named in ``reports/solver.md`` of commit
-820e7fa). With the resistance, the current falls as the pin rises, C2 keeps up, and that output's
-worst Ceff delay error is 4.7 percent. The driver waveform was chosen by replaying candidate
+The order of the ladder is chosen per net and edge. After the loop has settled on the pi, its
+driver (ramp and resistance) is run into the ladder of one more section, and the loop runs again
+on that ladder while the driver pin's 50 percent time moves by more than 0.5 percent from the
+previous order, up to four sections. Growth stops early at the net's own order, the count of
+capacitive nodes behind a resistor once zero-ohm edges are merged, and where the scaled Hankel
+pivot of the next order falls below 1e-10 of its scale, because the ladder before that step is
+already exact there (design review, finding 16). A ladder with a negative or non-finite element,
+or a pin time still moving at four sections, fails and names the net. For example, ``ipora ceff
+tests/cases/resistive_line_04.spef --cell sg13g2_dfrbpq_1 --pin Q --corner tt_1p20V_25C --slew
+0.0576 --sink-cap-ff 1.72 --lib liberty/ipora_sg13g2_tt_1p20V_25C.lib`` gives Ctotal 1359.6 fF and
+a pi of 228.0 fF, 2248 ohm and 1131.6 fF. The rising edge stops at two sections (pin time 2134.4
+and 2139.1 ps, moved 0.22 percent), with Ceff 673.1 fF. The falling edge stops at three (1377.3,
+1392.9 and 1398.4 ps), with Ceff 528.2 fF. The near capacitor falls from 228.0 fF in the pi to
+94.6 fF at two sections and 56.0 fF at three, and it is the near capacitor that the pi overstates
+behind a strong driver.
+
+The first version of the loop drove the pi with the ramp alone, with no resistance. On the heavy
+Metal1 lines that ramp is steep at a small Ceff, so little charge reaches C2 by the 50 percent
+point, and the loop settled low, up to 18.9 percent short for sg13g2_dfrbpq_1 Q on
+resistive_line_04 at tt_1p20V_25C (the spec run of commit 820e7fa). With the resistance, the
+current falls as the pin rises and C2 keeps up. That waveform was chosen by replaying candidate
 methods on the stored references of that run, the sample nets included, so the sample is not
-unseen for this choice. The resistance rule (the table's slope, rather than the ln 2 share of it
-that some delay calculators use) gave the same worst error within 0.02 of a ratio on the
-development nets.
+unseen for that choice.
 
-The driver bench compares both with ngspice at the driver pin of every sample net: the delay
-from our Liberty at Ceff, and the delay and slew of the transistor-level cell driving the net's
-pi (one more reference run per net, ``driver_reference.sp`` with the pi as its load), each
-against the cell driving the whole net. Each ratio gates at 1, and Ceff over Ctotal is gated at
-most 1 on every net and at most 0.999 on the resistive ones. A ratio that misses stands in
-``signoff/pending`` as ``plan:part:miss-ROW``, and ``ipora benches`` then writes that row as a
-stretch row. ``reports/solver.md`` gives the figures of each output and corner with the run that
-made them. Two causes remain, both visible in that report:
+The pi alone was not enough behind the strong sg13g2_dfrbp_2 outputs. The cell into the pi of
+resistive_line_04 put the driver pin's 50 percent point 7.5 to 8.0 percent late at tt_1p20V_25C,
+and Ceff inherited that error. A linear source shows the same: ``tests/test_ladder_spice.py``
+drives resistive_line_04, its pi and the ladder that the loop picks behind 760 ohm with a 50 ps
+ramp in ngspice, and the pi is more than 30 percent late while the ladder and our closed form
+agree with the line within 5 and 0.5 percent.
 
-- The three-moment pi of resistive_line_04 (1.36 pF behind 4.7 kOhm of Metal1) puts the driver
-  pin's 50 percent point 7.5 to 8.0 percent late for the strong sg13g2_dfrbp_2 outputs at
-  tt_1p20V_25C, and 5.3 percent early for sg13g2_dfrbpq_1 Q. Ceff inherits the pi's error. A
-  linear source shows the same in ngspice: a 50 ps ramp behind 760 ohm reaches the pin's 50
-  percent point 43 percent later (from the source's own 50 percent point) into the pi than into
-  the line, behind 2 kOhm 15 percent earlier, and behind 5 kOhm within 0.1 percent. The pi holds
-  three moments of the admittance, and a driver much stronger than the line's 4.7 kOhm switches
-  before the line's low-frequency behaviour sets in, so the pi of this line cannot pass this row
-  for these drivers.
-- Our Q table of sg13g2_dfrbp_2 is characterised with Q_N at the same load, as every output of
-  a cell is, and as signoff's arcs decks load them. With Q_N at the bench's 1 fF the cell's Q is
-  2.8 to 4.9 percent slower on the lumped nets, so every Ceff row of that output starts from that
-  offset. As a probe, the Q reference decks of ``signoff run signoff/ipora.toml --only
-  spec,faults`` on commit 7fb4ce8 were run again in ngspice with Q_N driving a copy of the net in
-  place of its 1 fF (a script outside the repository). The lumped nets then agree within 0.5
-  percent. The worst Ceff delay ratio falls to 1.01 at ff_1p32V_m40C (branching_tree_01 fall,
-  5.05 percent short) and to 0.70 at ss_1p08V_125C, and rises to 2.19 at tt_1p20V_25C
-  (resistive_line_04 fall, 11.0 percent long, where the pi is late as well). A bench that loaded
-  Q_N as the table does would therefore still miss at ff_1p32V_m40C, by the Ceff loop's own
-  shortfall for this strong driver, and at tt_1p20V_25C, by the pi. The bench keeps Q_N at 1 fF,
-  the load that the driver model was recorded with.
+The driver bench compares, at the driver pin of every sample net, the delay from our Liberty at
+Ceff and the delay of the transistor-level cell driving the ladder that the loop ended on (one
+reference run per ladder order used, ``driver_reference.sp`` with the ladder as its load), each
+against the cell driving the whole net. Both ratios gate at 1 at every kit corner, and Ceff over
+Ctotal is gated at most 1 on every net and at most 0.999 on the resistive ones. The delay of the
+cell into the pi, and its slew, are printed on every net as stretch rows. They gate on the fault
+bench only. ``ladder_sections_most`` gives the largest order used per output and corner.
+
+A Ceff row that missed would stand in ``signoff/pending`` as ``plan:part:miss-ROW``, and ``ipora
+benches`` would then write that row as a stretch row. None does. In ``signoff run
+signoff/ipora.toml --only spec`` on the tree that became commit 94d30fe (2026-12-23), the
+worst ratios are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 16 16 14 14
+
+   * - output
+     - corner
+     - Ceff delay ratio
+     - ladder delay ratio
+     - most sections (ff / tt / ss)
+     - pi delay ratio
+   * - dfrbpq_1 Q
+     - ff / tt / ss
+     - 0.838 / 0.846 / 0.442
+     - 0.003 / 0.004 / 0.001
+     - 2 / 3 / 2
+     - 0.058 / 1.051 / 0.001
+   * - dfrbp_2 Q
+     - ff / tt / ss
+     - 0.995 / 0.855 / 0.650
+     - 0.019 / 0.029 / 0.002
+     - 3 / 4 / 2
+     - 0.729 / 1.634 / 0.006
+   * - dfrbp_2 Q_N
+     - ff / tt / ss
+     - 0.910 / 0.728 / 0.624
+     - 0.014 / 0.030 / 0.002
+     - 2 / 4 / 2
+     - 0.737 / 1.512 / 0.009
+
+The cell into the ladder agrees with the cell into the net within 0.15 percent everywhere, so the
+reduction is no longer a source of error. The Ceff delay still carries a bias of one sign. Of the
+192 resistive rows of that run (three outputs, three corners, both edges), 187 are short of the
+cell into the net, by 1.7 percent on average and by 4.98 percent at worst (sg13g2_dfrbp_2 Q,
+branching_tree_01 fall, ff_1p32V_m40C, 23.1 ps), and only pi_chain_01 at ff_1p32V_m40C comes out
+long (up to 2.2 percent). Since the ladder playback is exact, the bias lies in the single Ceff
+that stands for the whole waveform, not in the load. We tried one alternative on the same
+references: taking the loop's own pin 50 percent time (the fitted ramp and resistance into the
+final ladder) as the delay. Its mean error is 0.7 percent against 1.8, but it reaches 5.55
+percent long on pi_chain_01 at ff_1p32V_m40C (sg13g2_dfrbp_2 Q_N rise), past the bound, so it was
+not adopted. The cause stands open in ``signoff/pending`` (``plan:part:ceff-bias``).
+
+Our Liberty tables were characterised with both outputs of a two-output cell at the same load,
+as signoff's arcs decks load them, so a Q delay at Ceff assumes that Q_N carries the same load.
+The Ceff and ladder references of sg13g2_dfrbp_2 therefore give the other output a copy of the
+net, sink capacitors included (its nodes prefixed ``o`` and the pin name). The transient solver's
+reference keeps the other output at 1 fF, the load that its driver model was recorded with. The
+bench also runs the cell with the other output at 1 fF on lumped_01 and prints the signed offset,
+our table minus that cell, per corner and edge (``other_output_offset_*``). In the same run it is
+negative for Q at every corner, -14.2, -20.4 and -29.8 ps on the rise and -9.7, -11.9 and -18.3 ps
+on the fall at ff_1p32V_m40C, tt_1p20V_25C and ss_1p08V_125C (-2.8 to -4.3 percent), so our Q
+table is optimistic when Q_N is lighter than Q. For Q_N, whose load on Q matters far less, the
+offset is -1.5 and -0.4 ps on the rise at ff and tt and +0.2 ps at ss, and -1.3, -0.3 and +0.3 ps
+on the fall.
 
 Ceff on the table's slew is also reported (20 to 80 percent transition at Ceff against the pin's
 20 to 80 percent slew). It is far off on the resistive lines, because the pin's waveform has the
@@ -418,5 +481,5 @@ Ceff. On resistive_line_01 that moves the falling delay of sg13g2_dfrbpq_1 Q by 
 16.1 percent at ff_1p32V_m40C, tt_1p20V_25C and ss_1p08V_125C (ratios 10.4, 6.0 and 3.2), while
 branching_tree_02 moves by 2 to 6 percent only. ``pi_swapped`` (``tests/faults/pi_swapped.patch``)
 puts the far capacitance at the driver, and its pi delay ratio reaches 3.1 to 10.0. Both figures
-come from the faults group of ``signoff run signoff/ipora.toml --only spec,faults`` on the tree
-of commit b780883.
+come from ``signoff run signoff/ipora.toml --only faults`` on a clean clone of commit 94d30fe
+(2026-12-23), in which all four deliberate bugs were caught.

@@ -229,6 +229,63 @@ of the part not built yet.
      - Not built yet. The rule stands in ``plan:part:crossover``. The same two variants are the
        step check of every characterisation run (``tests/test_ngspice.py::test_step_check_at_the_fast_corner``).
 
+Review of the Ceff plan
+-----------------------
+
+A review of the plan for the Ceff ladder found three faults before it was built, in probes of
+the plan and of our own references. Each fix is built, and the table gives its test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 6 30 34
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - test or run, and status
+   * - 16
+     - A single RC has one pole, so the next Padé step is singular on it. Deciding whether to
+       grow past the pi computes that step on every resistive net, and in double precision it
+       gave C3 = -2.8e-14 fF behind 3.4e18 ohm on single_rc_01 and an infinite C1 on
+       single_rc_02, which would have failed both nets at every corner. pi_chain_01 reaches the
+       same wall at three sections.
+     - high
+     - Growth stops at the net's own order (its capacitive nodes behind a resistor, zero-ohm
+       edges merged) and where the scaled Hankel pivot falls below 1e-10 of its scale, since
+       the ladder before that step is exact.
+     - ``tests/test_ladder.py``: ``test_single_rc_stays_one_section_behind_a_strong_driver``,
+       ``test_two_section_chain_stops_at_two_behind_a_strong_driver``,
+       ``test_zero_farad_via_node_has_one_pole_fewer``,
+       ``test_hankel_pivot_just_either_side_of_its_floor`` and
+       ``test_hankel_pivots_of_a_net_past_its_order_vanish``. In the spec run named on the
+       design page the single-RC and pi-chain nets end at one and two sections at every corner.
+   * - 17
+     - The ladder was defined two ways, a fixed pi in front and n sections matching 2n + 1
+       moments. Behind a fixed pi the remainder's y2 and y3 are exactly zero, so the loop would
+       stop at the pi and keep its 8.0 and 5.3 percent misses on resistive_line_04.
+     - high
+     - The n-section ladder is the continued-fraction realisation of the [n/n] Padé
+       approximant of Y(s)/s, every element recomputed at each order. Only the one-section
+       ladder equals the pi, which keeps its own function.
+     - ``tests/test_ladder.py::test_two_section_ladder_of_resistive_line_04_reproduces_five_moments``
+       (y1 to y5 to 1e-9), ``test_higher_ladders_of_resistive_line_04_reproduce_their_moments``,
+       and ``tests/test_ladder_spice.py``, where the pi misses behind 760 ohm in ngspice and the
+       ladder that the loop picks holds. The ladder delay rows of the driver benches gate at
+       every kit corner, worst ratio 0.030.
+   * - 18
+     - The plan said that sg13g2_dfrbp_2 Q is faster with Q_N at 1 fF. It is slower, so our
+       equal-load tables are optimistic when Q_N is open, and the README would have said the
+       opposite to a design team.
+     - high
+     - The Ceff and ladder references load the other output with a copy of the net, the bench
+       prints the signed offset (table minus the cell with the other output at 1 fF) per corner
+       and edge, and the README states it with its sign as a margin.
+     - ``tests/test_solver_bench.py::test_offset_figures_are_table_minus_cell``. In the spec run
+       named on the design page the Q offset on lumped_01 is negative at every kit corner
+       (-9.7 to -29.8 ps). The Q_N offset is positive at ss_1p08V_125C (+0.2 ps rise, +0.3 ps
+       fall), where Q's load barely moves Q_N.
+
 Found while building
 --------------------
 

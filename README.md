@@ -46,7 +46,7 @@ ipora moments tests/cases/elmore_example.spef   # Elmore delay, second moment an
 ipora solve tests/cases/single_rc_01.spef --cell sg13g2_dfrbpq_1 --pin Q --corner tt_1p20V_25C --slew 0.0576
                                                 # our transient solver with the driver model, per sink
 ipora ceff tests/cases/resistive_line_01.spef --cell sg13g2_dfrbpq_1 --pin Q --corner tt_1p20V_25C --slew 0.0576
-                                                # Ctotal, the pi model, Ceff and the driver resistance
+                                                # Ctotal, the pi, Ceff, the driver resistance and the ladder order
 ipora scaling --out build/reports/scaling.json  # the solver's CPU time on nets of 10, 100 and 1,000 nodes
 ipora report BENCH.json ... --scaling build/reports/scaling.json --run TEXT --scaling-run TEXT
                                                 # reports/driver-model.md and reports/solver.md
@@ -55,11 +55,22 @@ ipora benches                                   # write the driver benches into 
 
 `ipora bench driver --cell CELL --pin PIN` is the driver bench that `signoff` runs at each kit
 corner: the output stage's current table, its recorded input and fitted capacitances played back
-in ngspice, our solver and the moment engine, Ceff and the cell into the net's pi, each against
-the transistor-level cell. `ipora benches` writes each bench's Ceff and pi ratios as gating rows,
-except a row that `signoff/pending` lists as `plan:part:miss-ROW`, which it writes as a stretch
-row until it passes. `ipora report` refuses to write the reports while such a row is within its
-bound at all three kit corners, so a miss that has been cured is removed and its row gates again.
+in ngspice, our solver and the moment engine, Ceff, the cell into the RC ladder that the Ceff loop
+ended on, and the cell into the net's pi, each against the transistor-level cell. `ipora benches`
+writes each bench's Ceff and ladder ratios as gating rows, except a row that `signoff/pending`
+lists as `plan:part:miss-ROW`, which it writes as a stretch row until it passes. `ipora report`
+refuses to write the reports while such a row is within its bound at all three kit corners, so a
+miss that has been cured is removed and its row gates again.
+
+Our tables of two-output cells (sg13g2_dfrbp_2, sg13g2_sdfbbp_1) assume both outputs at the same
+load, as they were characterised. A design that leaves Q_N open or much lighter than Q must add a
+margin to Q: the cell with Q_N at 1 fF is slower than our Q table, by 14.2, 20.4 and 29.8 ps on
+the rise and 9.7, 11.9 and 18.3 ps on the fall of sg13g2_dfrbp_2 Q into lumped_01 (181.8 fF) at
+`ff_1p32V_m40C`, `tt_1p20V_25C` and `ss_1p08V_125C`, 2.8 to 4.3 percent. The driver bench prints
+this offset, table minus cell, as `other_output_offset_*` (negative means the table is
+optimistic). These figures come from `signoff run signoff/ipora.toml --only spec` on the tree
+that became commit 94d30fe. For Q_N with Q open the offset is within 1.5 ps, and at
+`ss_1p08V_125C` it is positive (+0.2 ps on the rise and +0.3 ps on the fall).
 
 `make test` is what CI runs (`.ci/run`). It prints `signoff/pending` and fails if that list holds
 an accuracy gate. It also fails when signoff's last line is neither `SIGNOFF PASS` nor
