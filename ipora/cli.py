@@ -9,8 +9,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import (arcs, cases, ceff, characterize, driver, driver_bench, kit, liberty, mapping, moments, pending,
-               playback, rc, reports, transient)
+from . import (arcs, cases, ceff, characterize, dcalc, driver, driver_bench, kit, liberty, mapping, moments, pending,
+               playback, rc, receivers, reports, transient, worst_sink)
 from .corners import parse
 
 SIGNOFF_VARIABLES = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
@@ -125,11 +125,21 @@ def cases_command(args) -> int:
 def moments_command(args) -> int:
     if args.sink_cap_ff < 0:
         raise moments.MomentError(f"--sink-cap-ff {args.sink_cap_ff} must not be negative")
-    for tree in rc.read_spef(Path(args.spef)):
+    for tree in spef_nets(args):
         extra = {pin: args.sink_cap_ff for pin in tree.sinks}
-        print(f"sink pin capacitance {args.sink_cap_ff:g} fF each")
+        print(f"net {tree.name}: sink pin capacitance {args.sink_cap_ff:g} fF each, {coupling_words(tree)}")
         print("\n".join(moments.table(tree, extra)))
     return 0
+
+
+def spef_nets(args) -> list:
+    """The net that --net names, or the only net of the file; a file of several nets needs --net.
+    Coupling capacitors are grounded at their full value, and their count is printed."""
+    return [rc.pick_net(Path(args.spef), args.net)]
+
+
+def coupling_words(tree) -> str:
+    return f"{tree.coupling_count} coupling capacitors grounded ({tree.coupling_ff:.4f} fF)"
 
 
 def signoff_environment() -> dict[str, str]:
@@ -182,7 +192,8 @@ def driver_bench_command(args) -> int:
     settings = characterize.load_settings(Path(args.config))
     bench = cell_bench(args.cell, corner, settings, work / "runs")
     if args.nets == "sample":
-        report = driver_bench.run_bench(bench, args.pin, header, netlist, lib_path, Path(args.cases).resolve())
+        report = driver_bench.run_bench(bench, args.pin, header, netlist, lib_path, Path(args.cases).resolve(),
+                                        Path(args.routed).resolve())
         names = driver_bench.BENCH_FIGURES
     else:
         report = driver_bench.run_fault_bench(bench, args.pin, header, netlist, lib_path, Path(args.cases).resolve())
@@ -206,7 +217,7 @@ def solve_command(args) -> int:
     if args.sink_cap_ff < 0:
         raise driver_bench.DriverBenchError(f"--sink-cap-ff {args.sink_cap_ff} must not be negative")
     corner = parse(args.corner)
-    trees = rc.read_spef(Path(args.spef))
+    trees = spef_nets(args)
     settings = characterize.load_settings(Path(args.config))
     bench = cell_bench(args.cell, corner, settings, Path(args.build) / "solve")
     model = model_for_nets(bench, args.pin, trees, args.slew, args.sink_cap_ff)
@@ -215,7 +226,7 @@ def solve_command(args) -> int:
     for tree in trees:
         solved = driver_bench.solve_net(model, tree, args.slew, args.sink_cap_ff, bench.vdd)
         print(f"net {tree.name}: {args.cell} {args.pin} at {corner.name}, clock slew {args.slew * 1e3:g} ps, "
-              f"{len(tree.sinks)} sinks with {args.sink_cap_ff:g} fF pin capacitance each")
+              f"{len(tree.sinks)} sinks with {args.sink_cap_ff:g} fF pin capacitance each, {coupling_words(tree)}")
         print("\n".join(driver_bench.solution_lines(solved)))
     return 0
 
@@ -253,10 +264,73 @@ def scaling_command(args) -> int:
 
 
 def report_command(args) -> int:
+    if args.benches[0] == "worst-sink":
+        return worst_sink_command(args)
+    if not args.scaling or not args.scaling_run:
+        raise reports.ReportError("the solver and driver-model reports need --scaling and --scaling-run")
     written = reports.write([Path(path) for path in args.benches], Path(args.scaling), args.run, args.scaling_run,
-                            Path(args.out), pending.read(Path(args.pending)))
+                            Path(args.out), pending.read(Path(args.pending)), Path(args.plots))
     print(f"ipora: wrote {', '.join(str(path) for path in written)}")
     return 0
+
+
+def worst_sink_command(args) -> int:
+    """The slowest and fastest sink of every net, edge and engine, as text and CSV."""
+    paths = [Path(path) for path in args.benches[1:]]
+    if not args.run.strip():
+        raise reports.ReportError("name the run that made the figures")
+    found = worst_sink.rows(reports.read_benches(paths))
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    written = [out / "worst-sink.txt", out / "worst-sink.csv"]
+    written[0].write_text(worst_sink.text(found, args.run))
+    written[1].write_text(worst_sink.csv_text(found))
+    print(f"ipora: wrote {', '.join(str(path) for path in written)}, {len(found)} rows")
+    return 0
+
+
+def dcalc_command(args) -> int:
+    """OpenSTA's delay calculators on one net with our Liberty of the corner: the driver's delay and
+    slew, and each sink's wire delay and slew. Sinks with a *D cell are linked from a copy of the
+    kit's Liberty that holds those cells alone; sinks without one are D pins of sg13g2_dfrbpq_1."""
+    corner = parse(args.corner)
+    tree = spef_nets(args)[0]
+    lib_path = Path(args.lib) if args.lib else _one_file(f"build/lib/{corner.name}/*.lib")
+    calculators = dcalc.CALCULATORS if args.calculator == "all" else (args.calculator,)
+    folder = Path(args.build) / "dcalc" / corner.name / _safe(tree.name)
+    cells = {tree.cells[sink] for sink in tree.sinks if sink in tree.cells}
+    libraries = [lib_path]
+    if cells:
+        libraries.insert(0, receivers.library_subset(kit.kit_paths().liberty(corner.name), cells,
+                                                     folder / "kit_receivers.lib"))
+    found = {sink: dcalc.Receiver(tree.cells.get(sink, driver_bench.SINK_CELL),
+                                  receivers.split_pin(sink)[1] if sink in tree.cells else driver_bench.SINK_PIN)
+             for sink in tree.sinks}
+    ours = liberty.read_library(lib_path).args[0]
+    print(f"net {tree.name}: {args.cell} {args.pin} at {corner.name}, clock slew {args.slew * 1e3:g} ps, "
+          f"{len(tree.sinks)} sinks, {coupling_words(tree)}; libraries {', '.join(str(path) for path in libraries)}")
+    for calculator in calculators:
+        result = dcalc.run_dcalc(tree, args.cell, args.pin, found, libraries, args.slew, calculator,
+                                 folder / calculator, expect_library=ours)
+        driver = result.driver
+        print(f"{calculator}: driver delay {driver['rise']['delay_ps']:.2f} / {driver['fall']['delay_ps']:.2f} ps, "
+              f"slew {driver['rise']['slew_ps']:.2f} / {driver['fall']['slew_ps']:.2f} ps (rise / fall, 20 to 80 "
+              f"percent), timed with {result.driver_library}")
+        width = max(len("sink"), *(len(sink) for sink in tree.sinks))
+        print(f"  {'sink':<{width}} {'cell':<18} {'pin_cap_ff':>10} {'wire_rise_ps':>12} {'wire_fall_ps':>12} "
+              f"{'slew_rise_ps':>12} {'slew_fall_ps':>12}")
+        for sink in tree.sinks:
+            values = result.sinks[sink]
+            numbers = [values[edge][key] for key in ("wire_delay_ps", "slew_ps") for edge in ("rise", "fall")]
+            shown = " ".join(f"{'none':>12}" if value is None else f"{value:>12.3f}" for value in numbers)
+            print(f"  {sink:<{width}} {found[sink].cell:<18} {result.pin_cap_ff[sink]['rise']:>10.4f} {shown}")
+        for note in result.notes:
+            print(f"  note: {note}")
+    return 0
+
+
+def _safe(name: str) -> str:
+    return "".join(c if c.isalnum() or c in "_-" else "_" for c in name)
 
 
 def clock_arc_keys(view, pin: str) -> dict[str, tuple[tuple, tuple]]:
@@ -276,7 +350,7 @@ def ceff_command(args) -> int:
     if args.sink_cap_ff < 0:
         raise ceff.CeffError(f"--sink-cap-ff {args.sink_cap_ff} must not be negative")
     corner = parse(args.corner)
-    trees = rc.read_spef(Path(args.spef))
+    trees = spef_nets(args)
     lib_path = Path(args.lib) if args.lib else _one_file(f"build/lib/{corner.name}/*.lib")
     if not lib_path.is_file():
         raise ceff.CeffError(f"Liberty {lib_path} is missing")
@@ -290,7 +364,8 @@ def ceff_command(args) -> int:
         driver_ohm = ceff.driver_resistance(tree, extra, [delay for delay, _ in lookups.values()])
         pi = ceff.pi_model(tree, extra, driver_ohm=driver_ohm)
         print(f"net {tree.name}: {args.cell} {args.pin} at {corner.name}, clock slew {args.slew * 1e3:g} ps, "
-              f"{len(tree.sinks)} sinks with {args.sink_cap_ff:g} fF pin capacitance each, {lib_path}")
+              f"{len(tree.sinks)} sinks with {args.sink_cap_ff:g} fF pin capacitance each, {coupling_words(tree)}, "
+              f"{lib_path}")
         print(f"Ctotal {pi.total_ff:.4f} fF  pi: C1 {pi.c1_ff:.4f} fF, R {pi.r_ohm:.4f} ohm, C2 {pi.c2_ff:.4f} fF")
         print(f"{'edge':<5} {'ceff_ff':>10} {'ceff/ctotal':>12} {'iterations':>10} {'delay_ps':>10} {'slew_ps':>10} "
               f"{'rd_ohm':>10} {'sections':>8}  pin_t50_ps by sections")
@@ -323,8 +398,14 @@ def benches_command(args) -> int:
             raise kit.KitError(f"driver model {model}: the kit's CDL has no output {pin} on {cell}")
         view = characterize.cell_view(paths, cdl, sizes, cell)
         others[model] = len([out for out in view.outputs if out != pin])
+        routed_nets = receiver_pins = 0
+        if (cell, pin) == driver_bench.ROUTED_DRIVER:
+            chosen = receivers.routed_sample(rc.read_spef(Path(args.routed)), cell, pin)
+            routed_nets = len(chosen)
+            receiver_pins = len({(tree.cells[sink], receivers.split_pin(sink)[1]) for tree in chosen
+                                 for sink in tree.sinks})
         budgets[model] = driver_bench.runs_budget(len(arcs.cell_arcs(view)), len(header.delay_index_1), sample,
-                                                  others[model])
+                                                  others[model], routed_nets, receiver_pins)
     block = driver_bench.benches_text(settings, pending.read(Path(args.pending)), budgets, others)
     path = Path(args.toml)
     path.write_text(driver_bench.with_benches(path.read_text(), block))
@@ -336,6 +417,7 @@ def benches_command(args) -> int:
 def _net_arguments(command) -> None:
     """A SPEF and its driver: the cell, output pin, corner and clock slew, and the sink pin capacitance."""
     command.add_argument("spef")
+    command.add_argument("--net", help="the net to take from a SPEF file of several nets")
     command.add_argument("--cell", required=True)
     command.add_argument("--pin", required=True)
     command.add_argument("--corner", required=True)
@@ -363,6 +445,7 @@ def main(argv=None) -> int:
     cases_parser.set_defaults(handler=cases_command)
     moments_parser = commands.add_parser("moments", help="Elmore delay, second moment and step slew per sink")
     moments_parser.add_argument("spef")
+    moments_parser.add_argument("--net", help="the net to take from a SPEF file of several nets")
     moments_parser.add_argument("--sink-cap-ff", type=float, default=0.0,
                                 help="pin capacitance added at every sink, in fF")
     moments_parser.set_defaults(handler=moments_command)
@@ -374,6 +457,8 @@ def main(argv=None) -> int:
     driver_parser.add_argument("--config", default="config/ci.toml")
     driver_parser.add_argument("--lib", help="the written Liberty of the corner (default build/lib/CORNER/*.lib)")
     driver_parser.add_argument("--cases", default="tests/cases")
+    driver_parser.add_argument("--routed", default="tests/fixtures/gcd/gcd.spef",
+                               help="a routed design's SPEF whose nets driven by the bench's output join the sample")
     driver_parser.add_argument("--out", help="the JSON report (default in SIGNOFF_DIR)")
     driver_parser.add_argument("--nets", choices=("sample", "fault"), default="sample",
                                help="sample: the whole bench; fault: the solver alone on the fault bench's two nets")
@@ -397,22 +482,37 @@ def main(argv=None) -> int:
     scaling_parser.add_argument("--out", help="a JSON copy of the table")
     scaling_parser.set_defaults(handler=scaling_command)
     report_parser = commands.add_parser("report", help="the driver-model and solver reports from bench JSON files")
-    report_parser.add_argument("benches", nargs="+", help="the JSON report of each driver bench")
-    report_parser.add_argument("--scaling", required=True, help="the JSON table of ipora scaling --out")
+    report_parser.add_argument("benches", nargs="+",
+                               help="the JSON report of each driver bench, after the word worst-sink for that report")
+    report_parser.add_argument("--scaling", help="the JSON table of ipora scaling --out")
     report_parser.add_argument("--run", required=True, help="the run that made the bench reports")
-    report_parser.add_argument("--scaling-run", required=True, help="the run that made the scaling table")
+    report_parser.add_argument("--scaling-run", help="the run that made the scaling table")
     report_parser.add_argument("--out", default="reports")
+    report_parser.add_argument("--plots", default="build/reports", help="the folder of the PNG histograms")
     report_parser.add_argument("--pending", default="signoff/pending")
     report_parser.set_defaults(handler=report_command)
     ceff_parser = commands.add_parser("ceff", help="pi model and effective capacitance of each net of a SPEF")
     _net_arguments(ceff_parser)
     ceff_parser.add_argument("--lib", help="the written Liberty of the corner (default build/lib/CORNER/*.lib)")
     ceff_parser.set_defaults(handler=ceff_command)
+    dcalc_parser = commands.add_parser("dcalc", help="OpenSTA's delay calculators on one net with our Liberty")
+    dcalc_parser.add_argument("spef")
+    dcalc_parser.add_argument("--net", help="the net to take from a SPEF file of several nets")
+    dcalc_parser.add_argument("--cell", required=True)
+    dcalc_parser.add_argument("--pin", required=True)
+    dcalc_parser.add_argument("--corner", required=True)
+    dcalc_parser.add_argument("--slew", type=float, required=True, help="clock slew, 20 to 80 percent, in ns")
+    dcalc_parser.add_argument("--calculator", default="all", choices=("all",) + dcalc.CALCULATORS)
+    dcalc_parser.add_argument("--lib", help="our Liberty of the corner (default build/lib/CORNER/*.lib)")
+    dcalc_parser.add_argument("--build", default="build")
+    dcalc_parser.set_defaults(handler=dcalc_command)
     benches_parser = commands.add_parser("benches", help="write the driver benches into the signoff configuration")
     benches_parser.add_argument("--config", default="config/ci.toml")
     benches_parser.add_argument("--pending", default="signoff/pending")
     benches_parser.add_argument("--toml", default="signoff/ipora.toml")
     benches_parser.add_argument("--cases", default="tests/cases")
+    benches_parser.add_argument("--routed", default="tests/fixtures/gcd/gcd.spef",
+                                help="the routed design's SPEF whose nets join the sample of their driver's bench")
     benches_parser.set_defaults(handler=benches_command)
     args = parser.parse_args(argv)
     try:

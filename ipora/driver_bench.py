@@ -24,8 +24,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ceff, characterize, driver, liberty, moments, pending, playback, rc, spice, transient
-from .cases import read_manifest
+from . import ceff, characterize, dcalc, driver, kit, liberty, moments, pending, playback, rc, receivers, spice, transient
+from .cases import RESISTIVE_ELMORE_FS, far_elmore_fs, read_manifest
 from .table import ARC_PCT, ARC_PS, Table
 
 RECORD_LOADS_PF = (0.001, 0.0234, 0.18, 1.5)
@@ -165,11 +165,28 @@ class Point:
     slew_ns: float
     vin_load_pf: float
     tree: rc.RCTree | None = None
+    # a routed net's own pin capacitance per sink, in fF, the cell on each sink pin, and per sink and
+    # output edge the capacitance over each tenth of the receiver's input swing in its order of
+    # travel, at each of several input slews (ns)
+    pin_caps: Mapping[str, float] | None = None
+    receivers: Mapping[str, receivers.Receiver] | None = None
+    bands: Mapping[str, Mapping[str, Sequence[tuple[float, Sequence[float]]]]] | None = None
 
-    def load(self, root: str, sink_cap_ff: float, prefix: str) -> tuple[str, dict[str, str]]:
+    def pins(self, sink_cap_ff: float) -> dict[str, float]:
+        """The capacitance that our engines put on each sink, in fF."""
+        if self.pin_caps is not None:
+            return dict(self.pin_caps)
+        return {pin: sink_cap_ff for pin in self.tree.sinks}
+
+    def load(self, root: str, sink_cap_ff: float, prefix: str,
+             transistors: bool = True) -> tuple[str, dict[str, str]]:
+        """SPICE lines of the load and the node of each sink; with transistors, a routed net's
+        sinks are its receivers' netlists, and otherwise their capacitances."""
         if self.tree is None:
             return f"c{prefix}load {root} 0 {self.vin_load_pf * 1e-12!r}", {}
-        return net_lines(self.tree, root, sink_cap_ff, prefix)
+        if transistors and self.receivers is not None:
+            return net_lines(self.tree, root, 0.0, prefix, self.receivers)
+        return net_lines(self.tree, root, self.pins(sink_cap_ff), prefix)
 
     @property
     def settle_s(self) -> float:
@@ -179,9 +196,11 @@ class Point:
         return NET_SETTLE_RC * self.tree.total_res_ohm * self.vin_load_pf * 1e-12
 
 
-def net_lines(tree: rc.RCTree, root: str, sink_cap_ff: float, prefix: str = "w") -> tuple[str, dict[str, str]]:
+def net_lines(tree: rc.RCTree, root: str, sink_cap_ff: float | Mapping[str, float], prefix: str = "w",
+              cells: Mapping[str, receivers.Receiver] | None = None) -> tuple[str, dict[str, str]]:
     """The tree as SPICE resistors and capacitors with its driver on node root, one capacitor of
-    sink_cap_ff at each sink, and the node of each sink.
+    sink_cap_ff (one value, or one per sink) or, where cells are given, an instance of the
+    receiver at each sink, and the node of each sink.
 
     A resistor of 0 ohm merges its two nodes, since ngspice would quietly raise it to 1e-12 ohm.
     """
@@ -203,8 +222,14 @@ def net_lines(tree: rc.RCTree, root: str, sink_cap_ff: float, prefix: str = "w")
     lines += [f"c{prefix}{g} {node(g)} 0 {c * 1e-15!r}" for g, c in wire.items() if c > 0]
     sinks = {}
     for n, (pin, k) in enumerate(tree.sinks.items(), 1):
-        if sink_cap_ff > 0:
-            lines.append(f"c{prefix}sink{n} {node(k)} 0 {sink_cap_ff * 1e-15!r}")
+        if cells is not None:
+            if pin not in cells:
+                raise DriverBenchError(f"net {tree.name}: sink {pin} has no receiver")
+            lines.append(receivers.instance_lines(cells[pin], node(k), f"{prefix}rcv{n}"))
+        else:
+            value = sink_cap_ff[pin] if isinstance(sink_cap_ff, Mapping) else sink_cap_ff
+            if value > 0:
+                lines.append(f"c{prefix}sink{n} {node(k)} 0 {value * 1e-15!r}")
         sinks[pin] = node(k)
     return "\n".join(lines), sinks
 
@@ -226,6 +251,45 @@ def net_points(cases_dir: Path, names: Iterable[str], slew_ns: float, sink_cap_f
         total_pf = (tree.total_cap_ff + len(tree.sinks) * sink_cap_ff) * 1e-3
         points.append(Point(name, slew_ns, total_pf, tree))
     return points
+
+
+# the routed nets of the gcd fixture, driven by this cell's output
+ROUTED_DRIVER = ("sg13g2_dfrbpq_1", "Q")
+ROUTED_PREFIX = "gcd_"
+
+
+def routed_name(net: str) -> str:
+    return ROUTED_PREFIX + _NAME.sub("_", net.lower()).strip("_")
+
+
+def routed_points(bench: characterize.Bench, spef: Path, pin: str, slew_ns: float) -> tuple[list[Point], dict]:
+    """The routed sample of a SPEF file for the bench's cell and pin, each net with its receivers
+    and their capacitances from our charge deck at the bench's corner, and what the report keeps
+    of them."""
+    chosen = receivers.routed_sample(rc.read_spef(spef), bench.cell.name, pin)
+    found, subckts = receivers.kit_receivers(chosen, bench.paths.liberty(bench.corner.name), bench.paths)
+    caps = receivers.capacitances(bench, [item for net in found.values() for item in net.values()], subckts,
+                                  kit.read_cdl(bench.paths.cdl))
+    points, about = [], {}
+    for tree in chosen:
+        bands = {sink: {edge: [(slew, [value * 1e3 for value in values])
+                               for slew, values in caps[item.key]["by_slew"][edge]] for edge in playback.EDGES}
+                 for sink, item in found[tree.name].items()}
+        pins = {sink: 0.5e3 * (caps[item.key]["rise_capacitance_1"] + caps[item.key]["fall_capacitance_1"])
+                for sink, item in found[tree.name].items()}
+        name = routed_name(tree.name)
+        points.append(Point(name, slew_ns, (tree.total_cap_ff + math.fsum(pins.values())) * 1e-3, tree,
+                            pins, found[tree.name], bands))
+        about[name] = {"net": tree.name, "file": str(spef), "wire_ff": tree.total_cap_ff, "bands_ff": bands,
+                       "coupling_count": tree.coupling_count, "coupling_ff": tree.coupling_ff,
+                       "far_elmore_fs": far_elmore_fs(tree), "resistive": far_elmore_fs(tree) >= RESISTIVE_ELMORE_FS,
+                       "sinks": {sink: {"receiver": item.key, "output": item.output, "levels": dict(item.levels),
+                                        "capacitance_ff": pins[sink]}
+                                 for sink, item in found[tree.name].items()}}
+    return points, {"rule": receivers.ROUTED_RULE, "nets": about,
+                    "receiver_capacitance_ff": {key: {name: value * 1e3 for name, value in found_caps.items()
+                                                      if isinstance(value, float)}
+                                                for key, found_caps in caps.items()}}
 
 
 def lumped_points(pairs: Iterable[tuple[float, float]]) -> list[Point]:
@@ -376,10 +440,28 @@ def reference_job(bench: characterize.Bench, stage: driver.Stage, point: Point, 
         if any(c.isspace() for c in str(path)):
             raise DriverBenchError(f"ngspice cannot .include {path}, its path holds a space")
     extra = {"header": str(header), "netlist": str(netlist), "ports": " ".join(port.lower() for port in ports)}
+    files = receiver_files(bench, [point] + ([] if other is None else [other]))
+    includes = [f".include {name}" for name in files]
     job = bench.job(f"driver_reference_{stage.pin}/{point.name}{tag}", waves, [], point.vin_load_pf, stop,
                     template="driver_reference.sp", extra=extra, measures=measures,
-                    load_lines="\n".join(others + [load]))
+                    load_lines="\n".join(includes + others + [load]))
+    for run in (job, job.finer):
+        if run is not None:
+            run.files.update(files)
     return Reference(job, edges, probes, tables)
+
+
+RECEIVERS_FILE = "receivers.sp"
+
+
+def receiver_files(bench: characterize.Bench, points: Sequence[Point]) -> dict[str, str]:
+    """The kit's netlists of the receiver cells of the points, as one file beside the deck; the
+    driver's own cell comes from the sign-off netlist and is not repeated."""
+    cells = sorted({found.cell for point in points if point.receivers for found in point.receivers.values()}
+                   - {bench.cell.name})
+    if not cells:
+        return {}
+    return {RECEIVERS_FILE: "".join(spice.subckt_text(bench.paths.spice, cell) for cell in cells)}
 
 
 def reference_edges(reference: Reference, values: dict, vdd: float) -> dict[str, dict[str, Crossings]]:
@@ -408,7 +490,7 @@ def play(folder: Path, model: Model, point: Point, edge: str, vdd: float,
     # a PWL source starts at time zero
     shift = -axis[0]
     times = axis + shift
-    load, sinks = point.load(playback.OUT, sink_cap_ff, "w")
+    load, sinks = point.load(playback.OUT, sink_cap_ff, "w", transistors=False)
     # At DC only the table source holds the output, and without a starting point the operating
     # point of a rising edge met a singular matrix there; the nodeset starts the output at its rail.
     start_rail = 0.0 if edge == "rise" else vdd
@@ -501,28 +583,37 @@ FAULT_CEFF_FIGURES = ceff_figure_names(FAULT_CEFF_QUANTITIES)
 # the other output's effect: our table at Ctotal minus the cell with the other output at 1 fF, on this net
 OFFSET_NET = "lumped_01"
 OFFSET_FIGURES = tuple(f"other_output_offset_{edge}_{unit}" for edge in ("rise", "fall") for unit in ("ps", "pct"))
-BENCH_FIGURES = FIGURES + SOLVER_FIGURES + MOMENT_FIGURES + CEFF_FIGURES + ("runs",)
+OPENSTA_QUANTITIES = ("driver_delay", "sink_delay", "sink_slew")
+OPENSTA_FIGURES = (tuple(f"opensta_{calculator}_{quantity}_error_pct_{kind}" for calculator in dcalc.CALCULATORS
+                         for quantity in OPENSTA_QUANTITIES for kind in ("worst", "median"))
+                   + tuple(f"opensta_{calculator}_sinks_without_figure" for calculator in dcalc.CALCULATORS))
+BENCH_FIGURES = FIGURES + SOLVER_FIGURES + MOMENT_FIGURES + CEFF_FIGURES + OPENSTA_FIGURES + ("runs",)
 FAULT_FIGURES = SOLVER_FIGURES + FAULT_CEFF_FIGURES + ("runs",)
 # the fault bench's ngspice runs: the current table, one pilot per arc of sg13g2_dfrbpq_1 (2),
 # V(in) at 2 slews by 3 loads, and per fault net a reference into the tree and one into its pi
 FAULT_RUNS_BUDGET = 1 + 2 + 2 * 3 + 2 * len(FAULT_NETS)
 
 
-def runs_budget(arcs_in_cell: int, slews: int, sample_nets_most: int, other_outputs: int = 0) -> int:
+def runs_budget(arcs_in_cell: int, slews: int, sample_nets_most: int, other_outputs: int = 0,
+                routed_nets: int = 0, receiver_pins: int = 0) -> int:
     """The ngspice runs that a driver bench needs at the corner with the most sample nets: the
     current table, one settling pilot per arc, V(in) at every slew and recorded load, a reference
     and a playback of each edge at every check point, and per sample net a reference into the net,
     one into its pi model and one into the ladder of each edge. A cell with other outputs also runs
-    the net with a copy of it on the other outputs, as the Ceff reference."""
+    the net with a copy of it on the other outputs, as the Ceff reference. Routed nets join the
+    sample nets, with the charge runs of each distinct receiver pin: one at the settings' slew and
+    one at each slew of its bands."""
     for name, value in (("arcs", arcs_in_cell), ("slews", slews), ("sample nets", sample_nets_most)):
         if isinstance(value, bool) or not isinstance(value, int) or value < 1:
             raise DriverBenchError(f"a run budget needs a whole number of {name} of at least 1, not {value!r}")
-    if isinstance(other_outputs, bool) or not isinstance(other_outputs, int) or other_outputs < 0:
-        raise DriverBenchError(f"a run budget needs a whole number of other outputs, not {other_outputs!r}")
+    for name, value in (("other outputs", other_outputs), ("routed nets", routed_nets),
+                        ("receiver pins", receiver_pins)):
+        if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+            raise DriverBenchError(f"a run budget needs a whole number of {name}, not {value!r}")
     points = len(LUMPED_POINTS) + len(NETS)
     per_net = 2 + len(playback.EDGES) + (1 if other_outputs else 0)
     return (1 + arcs_in_cell + slews * len(RECORD_LOADS_PF) + points * (1 + len(playback.EDGES))
-            + per_net * sample_nets_most)
+            + per_net * (sample_nets_most + routed_nets) + receiver_pins * (1 + len(receivers.BAND_SLEWS_NS)))
 
 
 def sample_subset(rows: Sequence[Mapping], size: int = SUBSET_SIZE) -> list[str]:
@@ -574,32 +665,89 @@ def solved_crossings(t: np.ndarray, v: np.ndarray, vdd: float, rising: bool) -> 
     return Crossings(**{level: transient.crossing(t, v, share * vdd, rising) for level, share in REFERENCE_LEVELS.items()})
 
 
-def solve_net(model: Model, tree: rc.RCTree, slew_ns: float, sink_cap_ff: float, vdd: float,
-              step: float = SOLVER_STEP_S) -> dict[str, dict[str, Crossings]]:
+def sink_pins(tree: rc.RCTree, sink_cap_ff: float | Mapping[str, float]) -> dict[str, float]:
+    """The capacitance on each sink in fF: one value for every sink, or one per sink naming each."""
+    if isinstance(sink_cap_ff, Mapping):
+        if set(sink_cap_ff) != set(tree.sinks):
+            raise DriverBenchError(f"net {tree.name}: pin capacitances are given for {sorted(sink_cap_ff)}, "
+                                   f"the sinks are {sorted(tree.sinks)}")
+        return dict(sink_cap_ff)
+    return {pin: sink_cap_ff for pin in tree.sinks}
+
+
+# a routed net's solution starts from the receivers' bands at this slew and is taken again at the
+# sinks' own slews until none moves by more than this share, at most this many times
+BAND_START_SLEW_NS = 0.1
+BAND_SLEW_SETTLED = 0.005
+BAND_ITERATIONS = 6
+
+
+def band_steps(values: Sequence[float], vdd: float, rising: bool) -> list[tuple[float, float]]:
+    """The voltage at which each band after the first begins, in the order of travel, with its value."""
+    count = len(values)
+    if count < 2:
+        raise DriverBenchError(f"{count} bands of a receiver's swing, at least 2 are needed")
+    return [((k / count if rising else 1 - k / count) * vdd, value) for k, value in enumerate(values) if k]
+
+
+def solve_net(model: Model, tree: rc.RCTree, slew_ns: float, sink_cap_ff: float | Mapping[str, float], vdd: float,
+              step: float = SOLVER_STEP_S,
+              bands: Mapping[str, Mapping[str, Sequence[tuple[float, Sequence[float]]]]] | None = None
+              ) -> dict[str, dict[str, Crossings]]:
     """Per output edge, the crossings at the driver pin ("pin") and at each sink from our solver,
-    with V(in) interpolated at the net's total capacitance and times from the clock's 50 percent point."""
-    pins = {pin: sink_cap_ff for pin in tree.sinks}
-    net = transient.network(tree, pins)
-    load_pf = (tree.total_cap_ff + sink_cap_ff * len(tree.sinks)) * 1e-3
+    with V(in) interpolated at the net's total capacitance and times from the clock's 50 percent point.
+
+    With bands, each sink's capacitance on an edge steps through its values, one for each equal
+    band of the swing in the order that the sink passes them. The values are taken at the sink's
+    own 20 to 80 percent slew, which the solution gives, so the edge is solved again, from
+    BAND_START_SLEW_NS on, until no sink's slew moves by more than BAND_SLEW_SETTLED of itself."""
+    pins = sink_pins(tree, sink_cap_ff)
+    load_pf = (tree.total_cap_ff + math.fsum(pins.values())) * 1e-3
     elmore_s = max(m.m1_fs for m in moments.sink_moments(tree, pins).values()) * 1e-15
+    if bands is not None and set(bands) != set(tree.sinks):
+        raise DriverBenchError(f"net {tree.name}: bands are given for {sorted(bands)}, the sinks are "
+                               f"{sorted(tree.sinks)}")
     found = {}
+    plain = transient.network(tree, pins) if bands is None else None
     for edge in playback.EDGES:
-        axis, volts = interpolate_vin(model.recordings, edge, slew_ns, load_pf)
-        stage = transient.TableDriver(model.table, axis, volts, model.fit.c_out, model.fit.c_miller,
-                                      breakpoints=(axis[0], axis[-1]))
-        # each recording ends where V(out) into its own lumped load has settled, so their weighted
-        # end is where the driver pin settles into a lumped load of the net's total capacitance
-        settled = sum(weight * rec.t[-1] for rec, weight in weighted_recordings(model.recordings, edge, slew_ns,
-                                                                                 load_pf))
-        stop = settled + SOLVER_SETTLE_ELMORE * elmore_s + SOLVER_TAIL_S
-        response = transient.simulate(net, stage, step, stop, start=axis[0])
-        waves = {"pin": response.pin} | response.sinks
-        try:
-            found[edge] = {probe: solved_crossings(response.t, wave, vdd, edge == "rise")
-                           for probe, wave in waves.items()}
-        except transient.TransientError as error:
-            raise DriverBenchError(f"net {tree.name}, {edge} edge: {error}") from None
+        if bands is None:
+            found[edge] = solve_edge(model, plain, tree, edge, slew_ns, load_pf, elmore_s, vdd, step)
+            continue
+        sink_slews = {sink: BAND_START_SLEW_NS for sink in tree.sinks}
+        for _ in range(BAND_ITERATIONS):
+            values = {sink: receivers.bands_at(bands[sink][edge], sink_slews[sink]) for sink in tree.sinks}
+            net = transient.network(tree, {sink: value[0] for sink, value in values.items()},
+                                    {sink: band_steps(value, vdd, edge == "rise") for sink, value in values.items()},
+                                    edge == "rise")
+            found[edge] = solve_edge(model, net, tree, edge, slew_ns, load_pf, elmore_s, vdd, step)
+            moved = {sink: found[edge][sink].slew_20_80 * 1e9 for sink in tree.sinks}
+            settled = all(abs(moved[sink] - sink_slews[sink]) <= BAND_SLEW_SETTLED * sink_slews[sink]
+                          for sink in tree.sinks)
+            sink_slews = moved
+            if settled:
+                break
+        else:
+            raise DriverBenchError(f"net {tree.name}, {edge} edge: the sinks' slews still move after "
+                                   f"{BAND_ITERATIONS} solutions with the receivers' bands")
     return found
+
+
+def solve_edge(model: Model, net: transient.Network, tree: rc.RCTree, edge: str, slew_ns: float, load_pf: float,
+               elmore_s: float, vdd: float, step: float) -> dict[str, Crossings]:
+    """The crossings of one output edge at the driver pin and at each sink."""
+    axis, volts = interpolate_vin(model.recordings, edge, slew_ns, load_pf)
+    stage = transient.TableDriver(model.table, axis, volts, model.fit.c_out, model.fit.c_miller,
+                                  breakpoints=(axis[0], axis[-1]))
+    # each recording ends where V(out) into its own lumped load has settled, so their weighted
+    # end is where the driver pin settles into a lumped load of the net's total capacitance
+    settled = sum(weight * rec.t[-1] for rec, weight in weighted_recordings(model.recordings, edge, slew_ns, load_pf))
+    stop = settled + SOLVER_SETTLE_ELMORE * elmore_s + SOLVER_TAIL_S
+    response = transient.simulate(net, stage, step, stop, start=axis[0])
+    waves = {"pin": response.pin} | response.sinks
+    try:
+        return {probe: solved_crossings(response.t, wave, vdd, edge == "rise") for probe, wave in waves.items()}
+    except transient.TransientError as error:
+        raise DriverBenchError(f"net {tree.name}, {edge} edge: {error}") from None
 
 
 def sink_marks(net_delays: Mapping[str, Mapping[str, float]]) -> dict[str, str]:
@@ -676,7 +824,7 @@ def moment_rows(point: Point, reference: Mapping[str, Mapping[str, Crossings]], 
                 keys: Mapping[str, tuple[tuple, tuple]], sink_cap_ff: float) -> list[dict]:
     """Per edge and sink: the Liberty delay at the net's total capacitance plus the Elmore delay, and
     the root sum of squares of the Liberty transition and the 20 to 80 percent step slew."""
-    pins = {pin: sink_cap_ff for pin in point.tree.sinks}
+    pins = point.pins(sink_cap_ff)
     found = moments.sink_moments(point.tree, pins)
     rows = []
     for edge in playback.EDGES:
@@ -739,7 +887,7 @@ class NetCeff:
 
 def net_ceff(point: Point, tables: Mapping[tuple, Table], keys: Mapping[str, tuple[tuple, tuple]],
              sink_cap_ff: float, vdd: float) -> NetCeff:
-    pins = {pin: sink_cap_ff for pin in point.tree.sinks}
+    pins = point.pins(sink_cap_ff)
     lookups = {edge: ceff.table_lookups(tables, keys[edge], point.slew_ns) for edge in playback.EDGES}
     driver_ohm = ceff.driver_resistance(point.tree, pins, [delay for delay, _ in lookups.values()])
     pi = ceff.pi_model(point.tree, pins, driver_ohm=driver_ohm)
@@ -828,8 +976,9 @@ def offset_figures(net: str, offsets: Mapping[str, Mapping[str, float]]) -> dict
 def ceff_study(bench: characterize.Bench, model: Model, points: Sequence[Point], references: Sequence[dict],
                header: Path, netlist: Path, ports: Sequence[str], sink_cap_ff: float, tables: Mapping[tuple, Table],
                keys: Mapping[str, tuple[tuple, tuple]], resistive: Mapping[str, bool],
-               ladders: bool = True) -> tuple[list[dict], dict, int]:
-    """The reference runs of the Ceff study and its rows, the other output's offset, and the runs.
+               ladders: bool = True) -> tuple[list[dict], dict, int, list[dict]]:
+    """The reference runs of the Ceff study and its rows, the other output's offset, the runs, and
+    per net the reference that the rows were taken against.
 
     Per net the cell drives its pi and, with ladders, each ladder of two sections or more that an
     edge ended on. A cell with other outputs gives each of them a copy of the net, sink pins
@@ -860,13 +1009,14 @@ def ceff_study(bench: characterize.Bench, model: Model, points: Sequence[Point],
     results = bench.run([job.job for job in jobs], 2)
     measured = [reference_edges(job, values, bench.vdd) for job, values in zip(jobs, results)]
 
-    rows, offsets = [], {}
+    rows, offsets, used = [], {}, []
     for n, net in enumerate(found):
         name = net.point.name
         if name not in resistive:
             raise DriverBenchError(f"net {name} is not in the manifest")
         loads = {kind: measured[k] for (m, kind), k in where.items() if m == n and kind != "net"}
         reference = measured[where[(n, "net")]] if others else references[n]
+        used.append(reference)
         rows += ceff_rows(net, reference, loads, resistive[name])
         if others and name == OFFSET_NET:
             offsets = {edge: {"table_s": net.edges[edge].result.delay_s, "cell_s": references[n][edge]["pin"].t50}
@@ -876,14 +1026,112 @@ def ceff_study(bench: characterize.Bench, model: Model, points: Sequence[Point],
             raise DriverBenchError(f"the sample holds no {OFFSET_NET}, on which the other output's offset is taken")
         if any(net.edges[edge].sections for net in found if net.point.name == OFFSET_NET for edge in playback.EDGES):
             raise DriverBenchError(f"{OFFSET_NET} is not lumped, so its Ceff is not its Ctotal")
-    return rows, offsets, len(jobs)
+    return rows, offsets, len(jobs), used
+
+
+# OpenSTA's delay calculators against the same references
+
+
+
+def opensta_receivers(point: Point) -> dict[str, dcalc.Receiver]:
+    """The cell on each sink as OpenSTA links it: a routed net's receivers, or our sink cell's D pin."""
+    if point.receivers is not None:
+        return {sink: dcalc.Receiver(found.cell, found.pin) for sink, found in point.receivers.items()}
+    return {sink: dcalc.Receiver(SINK_CELL, SINK_PIN) for sink in point.tree.sinks}
+
+
+def opensta_rows(net: str, calculator: str, reference: Mapping[str, Mapping[str, Crossings]],
+                 result: dcalc.DcalcResult) -> list[dict]:
+    """Per edge, the driver's delay, and every sink's delay from the clock and 20 to 80 percent slew,
+    each against the reference."""
+    rows = []
+    for edge in playback.EDGES:
+        base = {"net": net, "edge": edge, "calculator": calculator}
+        rows.append(base | {"sink": "pin", "quantity": "driver_delay"}
+                    | compare(reference[edge]["pin"].t50, result.driver[edge]["delay_ps"] * 1e-12, "opensta"))
+        for sink, ref in reference[edge].items():
+            if sink == "pin":
+                continue
+            if sink not in result.sinks:
+                raise DriverBenchError(f"net {net}: OpenSTA's {calculator} gives no figure for sink {sink}")
+            got = result.sinks[sink][edge]
+            if got["arrival_ps"] is None:
+                continue
+            rows.append(base | {"sink": sink, "quantity": "sink_delay"}
+                        | compare(ref.t50, got["arrival_ps"] * 1e-12, "opensta"))
+            rows.append(base | {"sink": sink, "quantity": "sink_slew"}
+                        | compare(ref.slew_20_80, got["slew_ps"] * 1e-12, "opensta"))
+    return rows
+
+
+def opensta_study(bench: characterize.Bench, pin: str, points: Sequence[Point], references: Sequence[Mapping],
+                  lib_path: Path, sink_cap_ff: float) -> tuple[list[dict], dict]:
+    """Every calculator on every net, against the reference of the Ceff rows; a cell's other outputs
+    drive a copy of the net there, and so they do in OpenSTA. A routed net's receivers are linked
+    from a copy of the kit's Liberty of the corner that holds the receiver cells alone, read before
+    ours, so that the driver binds to our library and no cell is in both."""
+    others = [out for out in bench.cell.outputs if out != pin]
+    ours = liberty.read_library(lib_path).args[0]
+    root = bench.run_root / bench.corner.name / bench.cell.name / f"opensta_{pin}"
+    cells = sorted({found.cell for point in points if point.receivers for found in point.receivers.values()})
+    kit_lib = None
+    if cells:
+        kit_lib = receivers.library_subset(bench.paths.liberty(bench.corner.name), cells,
+                                           root / "kit_receivers.lib")
+    tasks = []
+    for n, point in enumerate(points):
+        libraries = [lib_path] if point.receivers is None else [kit_lib, lib_path]
+        for calculator in dcalc.CALCULATORS:
+            tasks.append((n, calculator, libraries))
+
+    def run(task):
+        n, calculator, libraries = task
+        point = points[n]
+        return dcalc.run_dcalc(point.tree, bench.cell.name, pin, opensta_receivers(point), libraries, point.slew_ns,
+                               calculator, root / point.name / calculator, {out: point.tree for out in others},
+                               expect_library=ours)
+
+    with ThreadPoolExecutor(max_workers=spice.workers()) as pool:
+        results = list(pool.map(run, tasks))
+    rows, about = [], {}
+    for (n, calculator, libraries), result in zip(tasks, results):
+        point = points[n]
+        rows += opensta_rows(point.name, calculator, references[n], result)
+        missing = [f"{sink} {edge}" for sink, edges in result.sinks.items() for edge, got in edges.items()
+                   if got["arrival_ps"] is None]
+        entry = about.setdefault(point.name, {"libraries": [str(path) for path in libraries],
+                                              "our_pin_cap_ff": point.pins(sink_cap_ff), "calculators": {}})
+        entry["calculators"][calculator] = {"pin_cap_ff": result.pin_cap_ff, "net_cap_ff": result.net_cap_ff,
+                                            "driver_library": result.driver_library, "notes": result.notes,
+                                            "driver": result.driver, "sinks_without_figure": missing}
+    return rows, about
+
+
+def opensta_figures(rows: Sequence[Mapping], about: Mapping) -> dict[str, float]:
+    """Per calculator and quantity, the worst and the median magnitude of the percent error, and
+    per calculator the sink edges that it gave no finite figure for."""
+    found = {f"opensta_{calculator}_sinks_without_figure": 0 for calculator in dcalc.CALCULATORS}
+    for net in about.values():
+        for calculator, entry in net["calculators"].items():
+            found[f"opensta_{calculator}_sinks_without_figure"] += len(entry["sinks_without_figure"])
+    for calculator in dcalc.CALCULATORS:
+        for quantity in OPENSTA_QUANTITIES:
+            errors = [abs(row["error_pct"]) for row in rows
+                      if row["calculator"] == calculator and row["quantity"] == quantity]
+            if not errors:
+                raise DriverBenchError(f"OpenSTA's {calculator} has no {quantity} row")
+            found[f"opensta_{calculator}_{quantity}_error_pct_worst"] = worst(enumerate(errors))[1]
+            found[f"opensta_{calculator}_{quantity}_error_pct_median"] = float(np.median(errors))
+    return {name: found[name] for name in OPENSTA_FIGURES}
 
 
 def net_study(bench: characterize.Bench, model: Model, points: Sequence[Point], header: Path, netlist: Path,
               sink_cap_ff: float, tables: Mapping[tuple, Table] | None = None,
-              resistive: Mapping[str, bool] | None = None, ladders: bool = True) -> dict:
-    """One reference run per net for both edges, the solver on each edge, and with the cell's Liberty
-    tables the moment engine; the rows and the CPU seconds of each."""
+              resistive: Mapping[str, bool] | None = None, ladders: bool = True,
+              lib_path: Path | None = None) -> dict:
+    """One reference run per net for both edges, the solver on each edge, with the cell's Liberty
+    tables the moment engine and Ceff, and with the Liberty's file OpenSTA's delay calculators;
+    the rows and the CPU seconds of each."""
     ports = checked_ports(bench, netlist)
     references = [reference_job(bench, model.stage, point, header, netlist, ports, sink_cap_ff) for point in points]
     cpu_before = bench.counts["cpu_s"]
@@ -895,37 +1143,49 @@ def net_study(bench: characterize.Bench, model: Model, points: Sequence[Point], 
         measured = reference_edges(reference, values, bench.vdd)
         all_measured.append(measured)
         started = time.process_time()
-        solved = solve_net(model, point.tree, point.slew_ns, sink_cap_ff, bench.vdd)
+        solved = solve_net(model, point.tree, point.slew_ns, point.pins(sink_cap_ff), bench.vdd, bands=point.bands)
         solver_cpu_s[point.name] = time.process_time() - started
         rows += solver_rows(point.name, measured, solved)
         if tables is not None:
             moments_found += moment_rows(point, measured, tables, reference.tables, sink_cap_ff)
-    found_ceff, offsets, ceff_runs = [], {}, 0
+    found_ceff, offsets, ceff_runs, opensta_found, opensta_about = [], {}, 0, [], {}
     if tables is not None and resistive is not None:
-        found_ceff, offsets, ceff_runs = ceff_study(bench, model, points, all_measured, header, netlist, ports,
-                                                    sink_cap_ff, tables, references[0].tables, resistive, ladders)
+        found_ceff, offsets, ceff_runs, used = ceff_study(bench, model, points, all_measured, header, netlist, ports,
+                                                          sink_cap_ff, tables, references[0].tables, resistive,
+                                                          ladders)
+        if lib_path is not None:
+            opensta_found, opensta_about = opensta_study(bench, model.stage.pin, points, used, lib_path, sink_cap_ff)
     return {"nets": [point.name for point in points], "rows": rows, "moment_rows": moments_found,
             "ceff_rows": found_ceff, "other_output_offsets": offsets, "ceff_reference_runs": ceff_runs,
+            "opensta_rows": opensta_found, "opensta": opensta_about,
             "reference_runs": len(references), "reference_cpu_s": reference_cpu_s,
             "reference_cpu_s_per_net": reference_cpu_s / len(points), "solver_cpu_s": solver_cpu_s,
             "solver_cpu_s_per_net": sum(solver_cpu_s.values()) / len(points)}
 
 
 def run_bench(bench: characterize.Bench, pin: str, header: Path, netlist: Path, lib_path: Path,
-              cases_dir: Path) -> dict:
-    """The whole bench for one output at the bench's corner: the report with its figures."""
+              cases_dir: Path, routed_spef: Path | None = None) -> dict:
+    """The whole bench for one output at the bench's corner: the report with its figures. The
+    routed nets of routed_spef join the sample where the bench drives them."""
     cpu_started, wall_started = _cpu_s(), time.time()
     sink_cap_ff = sink_capacitance_ff(lib_path)
     points = lumped_points(LUMPED_POINTS) + net_points(cases_dir, NETS, NET_SLEW_NS, sink_cap_ff)
     sample = net_points(cases_dir, sample_nets(cases_dir, bench.corner.name), NET_SLEW_NS, sink_cap_ff, "sample")
+    resistive = resistive_nets(cases_dir)
+    routed = {}
+    if routed_spef is not None and (bench.cell.name, pin) == ROUTED_DRIVER:
+        routed_sample, routed = routed_points(bench, routed_spef, pin, NET_SLEW_NS)
+        sample += routed_sample
+        resistive |= {name: about["resistive"] for name, about in routed["nets"].items()}
     tables = liberty.cell_tables(lib_path, bench.cell.name)
 
     settle = characterize.size_settle(bench)
     model = build_model(bench, pin)
     rows, checks = check_points(bench, model, points, header, netlist, sink_cap_ff)
-    study = net_study(bench, model, sample, header, netlist, sink_cap_ff, tables, resistive_nets(cases_dir))
+    study = net_study(bench, model, sample, header, netlist, sink_cap_ff, tables, resistive, lib_path=lib_path)
     found = (figures(rows, model.shifts_ps, model.fit) | solver_figures(study["rows"])
-             | moment_figures(study["moment_rows"]) | ceff_figures(study["ceff_rows"]))
+             | moment_figures(study["moment_rows"]) | ceff_figures(study["ceff_rows"])
+             | opensta_figures(study["opensta_rows"], study["opensta"]))
     if study["other_output_offsets"]:
         found |= offset_figures(OFFSET_NET, study["other_output_offsets"])
     found |= section_figures(study["ceff_rows"])
@@ -947,7 +1207,7 @@ def run_bench(bench: characterize.Bench, pin: str, header: Path, netlist: Path, 
                                    for (edge, slew), shift in model.shifts_ps.items()}},
         "points": [{"name": p.name, "slew_ns": p.slew_ns, "vin_load_pf": p.vin_load_pf,
                     "net": None if p.tree is None else p.tree.name} for p in points],
-        "rows": rows, "net_study": study_report(study, sample), "figures": found,
+        "rows": rows, "net_study": study_report(study, sample), "routed": routed, "figures": found,
         "runs": runs, "transient_runs": bench.counts["runs"], "playback_and_reference_runs": checks,
         "cpu_s": _cpu_s() - cpu_started, "wall_s": time.time() - wall_started,
     }
@@ -1061,6 +1321,18 @@ STRETCH = (("delay_error_pct", "%", "worst delay error against ngspice"),
 _NAME = re.compile(r"[^a-z0-9]+")
 
 
+def opensta_about(figure: str) -> str:
+    """What a printed OpenSTA figure holds, from its name."""
+    calculator = next(name for name in dcalc.CALCULATORS if figure.startswith(f"opensta_{name}_"))
+    if figure.endswith("_sinks_without_figure"):
+        return f"sink edges to which OpenSTA's {calculator} gave no finite arrival or slew"
+    quantity = next(name for name in OPENSTA_QUANTITIES if f"_{name}_" in figure)
+    what = {"driver_delay": "driver delay", "sink_delay": "clock to sink delay",
+            "sink_slew": "20 to 80 percent sink slew"}[quantity]
+    kind = "worst" if figure.endswith("_worst") else "median"
+    return f"{kind} {what} error of OpenSTA's {calculator} against ngspice, over every net and edge"
+
+
 def bench_name(model: str) -> str:
     cell, _, pin = model.partition("/")
     return "driver_" + _NAME.sub("_", f"{cell.removeprefix('sg13g2_')}_{pin}".lower()).strip("_")
@@ -1120,6 +1392,8 @@ def benches_text(settings: characterize.Settings, rows: list[pending.Row], budge
                            f"our table at Ctotal minus the cell with the other output at 1 fF, on {OFFSET_NET}, "
                            f"{'rising' if '_rise_' in figure else 'falling'} output")
                           for figure in OFFSET_FIGURES]
+        stretched += [(figure, "sinks" if figure.endswith("_without_figure") else "%", opensta_about(figure))
+                      for figure in OPENSTA_FIGURES]
         for figure, unit, about in stretched:
             lines += _spec_row(f"{name}_{figure}", f"{name}.{figure}", ["stretch = true", f"unit = {_string(unit)}"],
                                f"{model}: {about}")

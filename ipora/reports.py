@@ -275,8 +275,11 @@ def stale_misses(reports: Sequence[Mapping], rows: Sequence[pending.Row]) -> lis
 
 
 def write(bench_paths: Iterable[Path], scaling_path: Path, run: str, scaling_run: str, out_dir: Path,
-          pending_rows: Sequence[pending.Row] = ()) -> list[Path]:
-    """The two reports; fails where the pending list holds a miss that every corner now passes."""
+          pending_rows: Sequence[pending.Row] = (), plots_dir: Path | None = None) -> list[Path]:
+    """The reports, and OpenSTA's histograms as PNG files under plots_dir (out_dir unless given);
+    fails where the pending list holds a miss that every corner now passes."""
+    from . import opensta_report
+
     if not run.strip() or not scaling_run.strip():
         raise ReportError("name the run that made the figures")
     reports = read_benches(bench_paths)
@@ -288,8 +291,9 @@ def write(bench_paths: Iterable[Path], scaling_path: Path, run: str, scaling_run
     out_dir = Path(out_dir)
     written = []
     for name, text in (("driver-model.md", driver_text(reports, run)),
-                       ("solver.md", solver_text(reports, scaling, run, scaling_run))):
+                       ("solver.md", solver_text(reports, scaling, run, scaling_run)),
+                       ("opensta.md", opensta_report.text(reports, run))):
         path = out_dir / name
         path.write_text(text)
         written.append(path)
-    return written
+    return written + opensta_report.write_plots(reports, out_dir if plots_dir is None else plots_dir)

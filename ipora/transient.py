@@ -47,14 +47,20 @@ class Network:
     g: sparse.csc_matrix
     c: sparse.csc_matrix
     factors: dict = field(default_factory=dict, repr=False)
+    # sink capacitances that change once their node passes a voltage: (unknown, change in F, volts, rising)
+    switches: tuple = ()
 
     @property
     def size(self) -> int:
         return self.g.shape[0]
 
 
-def network(tree: RCTree, pin_ff: Mapping[str, float] | None = None) -> Network:
-    """The MNA matrices of a tree with pin capacitance (fF) on its sinks; nodes joined by 0 ohm share an unknown."""
+def network(tree: RCTree, pin_ff: Mapping[str, float] | None = None,
+            switching: Mapping[str, Sequence[tuple[float, float]]] | None = None, rising: bool = True) -> Network:
+    """The MNA matrices of a tree with pin capacitance (fF) on its sinks; nodes joined by 0 ohm share
+    an unknown. switching gives a sink its capacitance (fF) from each voltage (V) that its node
+    passes, rising or falling, in the order passed, as a receiver's input capacitance changes along
+    its swing; pin_ff holds the capacitance before the first of them."""
     count = len(tree.nodes)
     if not count or tree.nodes[0] != tree.driver or tree.parent[0] != -1:
         raise TransientError(f"net {tree.name} has no driver node: node 0 must be its driver {tree.driver}")
@@ -96,7 +102,24 @@ def network(tree: RCTree, pin_ff: Mapping[str, float] | None = None) -> Network:
     capacitance = sparse.diags(np.bincount(unknown, weights=caps, minlength=size)).tocsc()
     if not capacitance.sum() > 0:
         raise TransientError(f"net {tree.name} has no capacitance")
-    return Network(tree, unknown, conductance, capacitance)
+    switches = []
+    for pin, steps in (switching or {}).items():
+        if pin not in tree.sinks:
+            raise TransientError(f"net {tree.name} has no sink {pin}")
+        before, last_v = (pin_ff or {}).get(pin, 0.0), None
+        node_ff = capacitance[int(unknown[tree.sinks[pin]]), int(unknown[tree.sinks[pin]])] / FF - before
+        for volts, value in steps:
+            if not (math.isfinite(value) and math.isfinite(volts)):
+                raise TransientError(f"sink {pin}: capacitance {value} fF from {volts} V is not finite")
+            if not node_ff + value > 0:
+                raise TransientError(f"sink {pin}: capacitance {value} fF from {volts} V leaves its node "
+                                     f"{node_ff + value:.4g} fF, not above zero")
+            if last_v is not None and (volts <= last_v if rising else volts >= last_v):
+                raise TransientError(f"sink {pin}: {volts} V does not follow {last_v} V on a "
+                                     f"{'rising' if rising else 'falling'} edge")
+            switches.append((int(unknown[tree.sinks[pin]]), (value - before) * FF, float(volts), bool(rising)))
+            before, last_v = value, volts
+    return Network(tree, unknown, conductance, capacitance, switches=tuple(switches))
 
 
 # drivers
@@ -260,13 +283,16 @@ class Response:
     sinks: dict[str, np.ndarray]
 
 
-def _factors(net: Network, step: float, euler: bool, load: float):
+def _factors(net: Network, step: float, euler: bool, load: float, switched: frozenset = frozenset()):
     """The step from the last node voltages with no driver current, and the response to a unit
-    current into the driver node."""
-    key = (step, euler, load)
+    current into the driver node; switched holds the switches of net.switches that have acted."""
+    key = (step, euler, load, switched)
     if key not in net.factors:
         scale = (1.0 if euler else 2.0) / step
         capacitance = net.c + sparse.csc_matrix(([load], ([0], [0])), shape=net.c.shape)
+        for k in sorted(switched):
+            where, change, _, _ = net.switches[k]
+            capacitance = capacitance + sparse.csc_matrix(([change], ([where], [where])), shape=net.c.shape)
         matrix = (scale * capacitance + net.g).tocsc()
         history = scale * capacitance if euler else scale * capacitance - net.g
         if net.size <= DENSE_UNKNOWNS:
@@ -313,15 +339,23 @@ def simulate(net: Network, driver: SourceDriver | TableDriver, step: float, stop
     found = np.empty((count + 1, len(columns)))
     found[0] = v[columns]
     current = 0.0
-    rules = {rule: _factors(net, step, rule, driver.load) for rule in set(euler.tolist())}
+    switched, waiting = frozenset(), list(range(len(net.switches)))
     kick = driver.miller * np.diff(level)
+    after_switch = False
     for n, rule in enumerate(euler.tolist()):
-        advance, thevenin = rules[rule]
+        # a backward-Euler step follows a change of capacitance, as it follows a corner
+        rule = rule or after_switch
+        advance, thevenin = _factors(net, step, rule, driver.load, switched)
         x = advance(v)
         x += thevenin * ((kick[n] if rule else 2.0 * kick[n] + current * step) / step)
         out, current = driver.solve(x[0], thevenin[0], level[n + 1], t[n + 1], out)
         v = x + current * thevenin
         found[n + 1] = v[columns]
+        passed = [k for k in waiting if (v[net.switches[k][0]] >= net.switches[k][2]) == net.switches[k][3]]
+        after_switch = bool(passed)
+        if passed:
+            switched = switched | frozenset(passed)
+            waiting = [k for k in waiting if k not in passed]
     return Response(t, found[:, 0], {pin: found[:, k] for k, pin in enumerate(net.tree.sinks, 1)})
 
 

@@ -200,7 +200,8 @@ def test_development_nets_take_v_in_at_their_total_capacitance():
 # the benches of signoff/ipora.toml
 
 # each kept model's cell has two arcs; the kit's delay index has seven slews; 20 sample nets at tt
-BUDGETS = {"sg13g2_dfrbpq_1/Q": 132, "sg13g2_dfrbp_2/Q": 152, "sg13g2_dfrbp_2/Q_N": 152}
+# sg13g2_dfrbpq_1 Q also runs four routed gcd nets and six charge decks of each of nine receiver pins
+BUDGETS = {"sg13g2_dfrbpq_1/Q": 202, "sg13g2_dfrbp_2/Q": 152, "sg13g2_dfrbp_2/Q_N": 152}
 OTHERS = {"sg13g2_dfrbpq_1/Q": 0, "sg13g2_dfrbp_2/Q": 1, "sg13g2_dfrbp_2/Q_N": 1}
 SHARES = {"ceff_over_ctotal": 1, "ceff_over_ctotal_resistive": 0.999}
 
@@ -218,7 +219,10 @@ def test_run_budget_counts_what_the_points_need():
     assert driver_bench.runs_budget(2, 7, 20, 1) == 132 + 20
     assert driver_bench.runs_budget(2, 7, 20, 2) == 132 + 20
     assert driver_bench.FAULT_RUNS_BUDGET == 13
-    for bad in ((0, 7, 20), (2, 7, 0), (2, 7.0, 20), (True, 7, 20), (2, 7, 20, -1), (2, 7, 20, True)):
+    # four routed nets as four more sample nets, and nine receiver pins at the settings' slew and five more
+    assert driver_bench.runs_budget(2, 7, 20, 0, 4, 9) == 132 + 16 + 54 == 202
+    for bad in ((0, 7, 20), (2, 7, 0), (2, 7.0, 20), (True, 7, 20), (2, 7, 20, -1), (2, 7, 20, True),
+                (2, 7, 20, 0, -1), (2, 7, 20, 0, 4, 1.5)):
         with pytest.raises(driver_bench.DriverBenchError, match="run budget"):
             driver_bench.runs_budget(*bad)
 
@@ -257,7 +261,7 @@ def expected_gating(bench, listed):
     """The rows of a kept bench that gate: the fixed ones, and each Ceff or ladder ratio not listed as a miss."""
     ceff = {f"{bench}_{figure}": 1 for figure in CEFF_FIGURES
             if not pending.covers(listed, f"plan:part:miss-{bench}_{figure}")}
-    budget = 132 if bench == "driver_dfrbpq_1_q" else 152
+    budget = 202 if bench == "driver_dfrbpq_1_q" else 152
     return ({f"{bench}_{suffix}": 1 for suffix in GATING_SUFFIXES} | {f"{bench}_runs": budget}
             | {f"{bench}_{figure}": bound for figure, bound in SHARES.items()} | ceff)
 

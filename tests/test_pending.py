@@ -97,3 +97,14 @@ def test_wildcard_covers_key():
     assert covers(rows, "plan:cell:sg13g2_dlhq_1")
     assert not covers(rows, "plan:cell:sg13g2_dfrbpq_1")
     assert not covers(rows, "plan:corner:sg13g2_dlhq_1")
+
+
+def test_every_listed_miss_of_the_tests_stands_in_the_pending_list():
+    from conftest import ROOT
+
+    rows = read(ROOT / "signoff" / "pending")
+    keys = set()
+    for path in sorted((ROOT / "tests").glob("test_*.py")):
+        keys |= set(re.findall(r"listed miss (plan:[a-z]+:[A-Za-z0-9_.-]+)", path.read_text()))
+    assert keys, "no test names a listed miss"
+    assert [key for key in sorted(keys) if not covers(rows, key)] == []

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from ipora import pending, reports
+from ipora import opensta_report, pending, reports
 
 
 def bench(cell="sg13g2_dfrbpq_1", pin="Q", corner="tt_1p20V_25C", ratios=(0.2, 0.7), reference_cpu=2.0,
@@ -23,16 +23,22 @@ def bench(cell="sg13g2_dfrbpq_1", pin="Q", corner="tt_1p20V_25C", ratios=(0.2, 0
     return {"cell": cell, "pin": pin, "corner": corner, "rows": rows, "figures": figures,
             "model": {"stage_input": "net1", "c_out_ff": 0.4, "c_miller_ff": 1.2},
             "net_study": {"nets": ["a", "b"], "reference_cpu_s_per_net": reference_cpu,
-                          "solver_cpu_s_per_net": solver_cpu, "ceff_rows": ceff_rows()},
+                          "solver_cpu_s_per_net": solver_cpu, "ceff_rows": ceff_rows(),
+                          "rows": [{"quantity": quantity, "error_pct": 1.5} for quantity in ("delay", "slew_20_80")],
+                          "moment_rows": [{"quantity": quantity, "error_pct": -4.0}
+                                          for quantity in ("delay", "slew_20_80")],
+                          "opensta_rows": [{"calculator": "dmp_ceff_elmore", "quantity": quantity, "error_pct": 2.5}
+                                           for quantity in ("driver_delay", "sink_delay", "sink_slew")],
+                          "opensta": {}},
             "runs": 100, "cpu_s": 50.0}
 
 
 def ceff_rows(shares=(0.6, 0.3, 0.45)):
     """Ceff delay rows of a lumped net and of two resistive nets, and a pi row that must be passed over."""
     rows = [{"net": "lumped_01", "edge": "rise", "quantity": "ceff_delay", "resistive": False, "ceff_ff": 10.0,
-             "ctotal_ff": 100.0}]
+             "ctotal_ff": 100.0, "error_pct": -1.0}]
     rows += [{"net": f"line_{k}", "edge": "fall", "quantity": "ceff_delay", "resistive": True,
-              "ceff_ff": share * 200.0, "ctotal_ff": 200.0} for k, share in enumerate(shares)]
+              "ceff_ff": share * 200.0, "ctotal_ff": 200.0, "error_pct": -2.0} for k, share in enumerate(shares)]
     rows.append({"net": "line_9", "edge": "rise", "quantity": "pi_delay", "resistive": True, "ceff_ff": 1.0,
                  "ctotal_ff": 200.0})
     return rows
@@ -75,7 +81,10 @@ def test_worst_row_without_a_match_fails():
 def test_reports_hold_the_figures_and_the_speed_ratio(tmp_path):
     paths = [write(tmp_path, "a.json", bench(corner="ss_1p08V_125C")), write(tmp_path, "b.json", bench())]
     written = reports.write(paths, write(tmp_path, "s.json", SCALING), "run A", "run B", tmp_path)
-    driver_md, solver_md = (path.read_text() for path in written)
+    driver_md, solver_md, opensta_md = (path.read_text() for path in written[:3])
+    assert [path.name for path in written[3:]] == ["opensta_driver_delay.png", "opensta_sink_delay.png",
+                                                   "opensta_sink_slew.png"]
+    assert "| sg13g2_dfrbpq_1 | Q | tt_1p20V_25C | OpenSTA dmp_ceff_elmore | clock to sink delay | 1 | 2.50 | 2.50 |" in opensta_md
     # tt before ss, whatever the order given
     assert driver_md.index("tt_1p20V_25C") < driver_md.index("ss_1p08V_125C")
     assert "| sg13g2_dfrbpq_1 | Q | tt_1p20V_25C | rise | 0.70 | +1.40 | p1 pin |" in driver_md
@@ -161,3 +170,32 @@ def test_write_refuses_a_stale_miss(tmp_path):
     with pytest.raises(reports.ReportError, match="remove their rows and run ipora benches"):
         reports.write(paths, write(tmp_path, "s.json", SCALING), "run A", "run B", tmp_path, rows)
     assert reports.write(paths, write(tmp_path, "s.json", SCALING), "run A", "run B", tmp_path, [])
+
+
+# OpenSTA beside our engines
+
+def test_histogram_bins_in_both_directions_and_the_open_ends():
+    bins = dict(opensta_report.histogram([-12.0, -0.5, 0.0, 0.99, 1.0, 9.99, 10.0, 25.0]))
+    assert bins["< -10"] == 1 and bins["-1 to +0"] == 1 and bins["+0 to +1"] == 2
+    assert bins["+1 to +2"] == 1 and bins["+9 to +10"] == 1 and bins[">= +10"] == 2
+    assert sum(bins.values()) == 8
+
+
+def test_histogram_of_nothing_fails():
+    with pytest.raises(reports.ReportError, match="no error to bin"):
+        opensta_report.histogram([])
+
+
+def test_a_report_without_opensta_rows_fails():
+    report = bench()
+    report["net_study"]["opensta_rows"] = []
+    with pytest.raises(reports.ReportError, match="no OpenSTA rows"):
+        opensta_report.engine_errors(report)
+
+
+def test_engines_are_kept_apart_and_signed():
+    found = opensta_report.engine_errors(bench())
+    assert found[("our solver", "sink_slew")] == [1.5]
+    assert found[("moment engine", "sink_delay")] == [-4.0]
+    assert found[("our Ceff", "driver_delay")] == [-1.0, -2.0, -2.0, -2.0]
+    assert found[("OpenSTA dmp_ceff_elmore", "driver_delay")] == [2.5]

@@ -19,9 +19,11 @@ READ = [
     "yosys/bank.v",
     "sta/reset_edges.tcl",
     "sta/read_check.tcl",
+    "sta/dcalc.tcl",
     "sta/reset_edges.v",
     "ipora/decks/arc.sp",
     "ipora/decks/pin_cap.sp",
+    "ipora/decks/receiver_cap.sp",
     "ipora/decks/driver_dc.sp",
     "ipora/decks/driver_record.sp",
     "ipora/decks/driver_reference.sp",
@@ -30,6 +32,10 @@ READ = [
     "tests/faults/sinks_swapped.patch",
     "tests/faults/ceff_at_ctotal.patch",
     "tests/faults/pi_swapped.patch",
+    "tests/fixtures/gcd/gcd.spef",
+    "tests/fixtures/gcd/gcd.v",
+    "tests/fixtures/gcd/gcd.sdc",
+    "tests/fixtures/dcalc/single_rc_00_dmp_ceff_elmore.log",
 ]
 
 

@@ -244,3 +244,58 @@ def test_named_breakpoints_keep_the_trapezoidal_rule_on_a_dense_input():
 def test_breakpoints_must_be_finite():
     with pytest.raises(transient.TransientError, match="breakpoints of V\\(in\\) must be a list of finite times"):
         transient.TableDriver(linear_table(1e-3), [0.0, 1e-12], [0.0, VDD], 1e-15, 1e-15, breakpoints=[0.0, math.nan])
+
+
+# a receiver's capacitance that changes when its node passes half the swing
+
+def switched_crossing(rising: bool, step: float) -> float:
+    """The sink's 80 percent time (20 percent when falling) behind a 1 kohm step source into 10 fF
+    that becomes 30 fF at 0.6 V."""
+    tree = chain([1000.0], [0.0, 0.0])
+    start = 0.0 if rising else 1.2
+    end = 1.2 - start
+    drive = transient.SourceDriver(np.array([0.0, 1e-15, 1e-9]), np.array([start, end, end]))
+    net = transient.network(tree, {"load:D": 10.0}, {"load:D": [(0.6, 30.0)]}, rising)
+    found = transient.simulate(net, drive, step, 0.3e-9)
+    return transient.crossing(found.t, found.sinks["load:D"], 0.96 if rising else 0.24, rising)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_switched_capacitance_against_hand_calculation(rising):
+    # 10 ps ln 2 to half the swing at 10 fF, then 30 ps ln(0.6 / 0.24) to the 80 percent point at 30 fF
+    expected = 10e-12 * math.log(2) + 30e-12 * math.log(2.5)
+    assert switched_crossing(rising, 0.05e-12) == pytest.approx(expected, rel=2e-3)
+
+
+def test_switch_to_the_same_capacitance_changes_nothing():
+    tree = chain([1000.0], [0.0, 5.0])
+    drive = transient.SourceDriver(np.array([0.0, 20e-12, 1e-9]), np.array([0.0, 1.2, 1.2]))
+    plain = transient.simulate(transient.network(tree, {"load:D": 10.0}), drive, 0.5e-12, 0.2e-9)
+    same = transient.simulate(transient.network(tree, {"load:D": 10.0}, {"load:D": [(0.6, 10.0)]}), drive,
+                              0.5e-12, 0.2e-9)
+    assert np.max(np.abs(plain.sinks["load:D"] - same.sinks["load:D"])) < 1e-3
+
+
+def test_a_switch_on_a_node_that_is_no_sink_fails():
+    with pytest.raises(transient.TransientError, match="no sink"):
+        transient.network(chain([1000.0], [0.0, 5.0]), {"load:D": 1.0}, {"other:D": [(0.6, 2.0)]})
+
+
+@pytest.mark.parametrize("rising, volts", [(True, [0.6, 0.3]), (False, [0.3, 0.6])])
+def test_switches_out_of_the_order_of_travel_fail(rising, volts):
+    with pytest.raises(transient.TransientError, match="does not follow"):
+        transient.network(chain([1000.0], [0.0, 5.0]), {"load:D": 1.0}, {"load:D": [(v, 2.0) for v in volts]}, rising)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_three_bands_against_hand_calculation(rising):
+    # 10 fF to 0.3 V from the start, 20 fF to 0.6 V, 40 fF after: each band is an RC charge toward the step
+    tree = chain([1000.0], [0.0, 0.0])
+    start, end = (0.0, 1.2) if rising else (1.2, 0.0)
+    drive = transient.SourceDriver(np.array([0.0, 1e-15, 1e-9]), np.array([start, end, end]))
+    first, second = (0.3, 0.6) if rising else (0.9, 0.6)
+    net = transient.network(tree, {"load:D": 10.0}, {"load:D": [(first, 20.0), (second, 40.0)]}, rising)
+    found = transient.simulate(net, drive, 0.05e-12, 0.3e-9)
+    measured = transient.crossing(found.t, found.sinks["load:D"], 0.96 if rising else 0.24, rising)
+    expected = 10e-12 * math.log(1.2 / 0.9) + 20e-12 * math.log(0.9 / 0.6) + 40e-12 * math.log(0.6 / 0.24)
+    assert measured == pytest.approx(expected, rel=2e-3)
