@@ -157,11 +157,17 @@ Nets and moments
 
 A net is an RC tree rooted at its driver pin (``ipora/rc.py``), with a resistor on the edge to
 each node's parent and a grounded capacitor at each node, in ohm and fF at 300 K. The SPEF reader
-takes what our generator writes and OpenSTA reads: ``*D_NET`` with ``*CONN``, ``*CAP`` and
-``*RES``, in PS or NS, FF or PF and OHM or KOHM. Name maps, coupling capacitors, reduced nets and
-other units are refused with the file and line, and so are a loop, a pin or node with no
-resistive path to the driver, a net with no driver or two, and a stated total that disagrees
-with the capacitors.
+takes what our generator writes and what OpenROAD writes: ``*D_NET`` with ``*CONN``, ``*CAP``
+and ``*RES``, in PS or NS, FF or PF and OHM or KOHM, a name map, ports, many nets in one file,
+``*I`` entries with their ``*D`` cell, and ``*N`` coordinates. A coupling capacitor is grounded
+at its full value on the node of the net that it belongs to and counted, and the commands print
+the count, because crosstalk is later work. Reduced nets, value triplets and other units are
+refused with the file and line, and so are an unknown section, a duplicate net, a missing
+``*END``, a loop, a pin or node with no resistive path to the driver, a net with no driver or
+two, and a stated total that disagrees with the capacitors. The whole file is parsed first, and
+a net is built into a tree only when it is asked for, so that a clock net elsewhere in a file
+does not stop ``ipora moments|solve|ceff|dcalc FILE.spef --net NAME``. A file of several nets
+without ``--net`` is an error that lists the first five names.
 
 ``ipora cases`` writes ``tests/cases`` from fixed seeds, one SPEF file per net and the manifest
 ``nets.csv``. Wire resistance is ``RPSQ / WMIN`` of the layer from the kit's ITF (0.6875 ohm per
@@ -483,3 +489,206 @@ branching_tree_02 moves by 2 to 6 percent only. ``pi_swapped`` (``tests/faults/p
 puts the far capacitance at the driver, and its pi delay ratio reaches 3.1 to 10.0. Both figures
 come from ``signoff run signoff/ipora.toml --only faults`` on a clean clone of commit 94d30fe
 (2026-12-23), in which all four deliberate bugs were caught.
+
+Routed nets and their receivers
+-------------------------------
+
+The driver bench of sg13g2_dfrbpq_1 Q also runs four nets of a routed design. ``tests/fixtures/gcd``
+holds the OpenROAD flow's gcd on SG13G2, made on this machine (its README says how), and the
+bench takes the four nets driven by sg13g2_dfrbpq_1 Q whose every sink is a cell input, largest
+total capacitance first (net72, _029_, _023_ and _003_, 8.8 to 16.7 fF of wire). They join the
+sample at all three kit corners under the same rows as the generated nets, as gcd_net72,
+gcd_029, gcd_023 and gcd_003.
+
+Their sinks are logic inputs (sg13g2_mux2_1 A0 and A1, sg13g2_nor4_1, sg13g2_xor2_1 B,
+sg13g2_buf_1 A, sg13g2_nand2b_1 A_N and sg13g2_a21oi_1 A2), so each sink's cell comes from the
+SPEF's ``*D`` entry (``ipora/receivers.py``). The other inputs of the cell are held at the first
+levels, counting in binary over them sorted by name, under which the pin switches the output in
+the kit's Liberty function (for sg13g2_mux2_1 A1 that is A0 = 0 and S = 1). The ngspice reference
+drives the transistor netlist of every receiver with its output left open. The receivers'
+subcircuits come from the kit's SPICE netlist, beside the deck, because the netlist that signoff
+hands a bench holds the driver alone.
+
+Our engines need the receiver as a capacitance, and the first attempt showed that one number is
+not enough. With each pin at its charge over the whole swing (3.5 fF for sg13g2_mux2_1 A0 at
+``tt_1p20V_25C``), the solver, the moment engine and Ceff were all 4 to 6 percent slow on every
+gcd net. The same ngspice deck with those capacitors in place of the receivers was 3.6 and 4.1
+percent slow on gcd_029 (rise and fall), while the charge up to the pin's 50 percent point (2.5
+fF for that pin) gave the reference's driver delay to 0.1 and 0.3 percent. Most of a receiver's
+charge flows in the upper half of its swing, where the output switches and its Miller
+capacitance turns over.
+
+The charge deck (``ipora/decks/receiver_cap.sp``) therefore reads the charge into the pin in ten
+bands of the swing. It drives the pin as a net does, with a ramp of a tenth of the slew into
+20 fF through the resistance that gives the slew, and integrates the pin current on a 1 fF
+capacitor, so that the charge that flows while the output finishes switching falls in the band
+where the pin then is. It runs at five slews from 10 to 400 ps for each edge. A band that comes
+out below zero (sg13g2_xor2_1 B returns charge near the top of a rising swing) is averaged with
+the bands before it until their mean is positive, which keeps the charge of the swing. In our
+solver each sink's capacitance steps from band to band as its node passes each tenth of VDD
+(``ipora/transient.py``, with a backward-Euler step after each change), with the bands taken at
+the sink's own 20 to 80 percent slew. The edge is solved again at the slews it gives until no
+sink's slew moves by more than 0.5 percent, within six solutions. Ceff, the ladder and the moment
+engine take each pin at its charge up to 50 percent, the mean of the two edges.
+
+The ramp alone, with no net behind it, left the solver 5 to 7 percent fast on the falling 10 to
+90 percent slew, because the tail of the Miller charge came after the ramp had ended. With the
+net in the deck, the gcd nets' rows of ``signoff run signoff/ipora.toml --only spec`` on the
+tree that became commit 3009aa4 (2026-12-23) came to:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - worst error on the gcd nets
+     - ff_1p32V_m40C
+     - tt_1p20V_25C
+     - ss_1p08V_125C
+     - bound
+   * - solver sink delay
+     - 1.36 %
+     - 0.37 %
+     - 0.26 %
+     - 5 % or 2 ps
+   * - solver net delay (1 to 5 ps)
+     - 0.11 ps
+     - 0.10 ps
+     - 0.08 ps
+     - 5 % or 2 ps
+   * - solver 10 to 90 percent sink slew
+     - 4.30 %
+     - 4.28 %
+     - 3.17 %
+     - 5 % or 2 ps
+   * - Ceff driver delay
+     - 1.23 %
+     - 0.92 %
+     - 0.97 %
+     - 5 % or 2 ps
+   * - ladder driver delay
+     - 0.84 %
+     - 0.59 %
+     - 0.79 %
+     - 5 % or 2 ps
+
+The slew is the closest of them to its bound, and every gcd net ended at a two-section ladder.
+
+OpenSTA beside our engines
+--------------------------
+
+``ipora dcalc FILE.spef --net NAME`` and the driver bench run OpenSTA 3.1.0 on one net at a time
+(``ipora/dcalc.py``, ``sta/dcalc.tcl``). OpenSTA reads our Liberty of the corner, a wrapper
+netlist of the driver and a receiver on every sink, and the net's SPEF, and the clock port gets
+the bench's clock slew with a propagated clock, since OpenSTA gives an ideal clock no slew. The
+driver's delay and slew come from ``report_dcalc`` and the timing graph, and each sink's arrival
+and slew from ``get_property`` after that report, because ``report_dcalc`` prints no wire arc and
+reading the property first crashed OpenSTA. Every warning or error of OpenSTA fails the run, and
+so does a line that the parser does not know. The wrapper names the driver ``drv`` and the
+receivers ``r1`` to ``rN``, because routed names such as ``_165_/_160_`` are no plain Verilog
+names and a bench drives one net from either output of sg13g2_dfrbp_2. The SPEF is read without
+``-reduce``, with which ``dmp_ceff_two_pole`` and ``arnoldi`` gave every sink the driver pin's
+arrival. Our Liberty and the kit's declare 20 and 80 percent slew thresholds, so OpenSTA's slews
+are compared with the reference's 20 to 80 percent slew.
+
+The calculators are ``dmp_ceff_elmore``, ``dmp_ceff_two_pole`` and ``arnoldi``. ``ccs_ceff`` and
+``prima`` need current-source tables, which our Liberty does not carry yet (without them
+``ccs_ceff`` crashed OpenSTA and ``prima`` gave the arrivals of ``dmp_ceff_elmore``), and they
+stand in ``signoff/pending``. A wire delay of exactly zero is kept as the calculator's figure with
+a note. A sink without a finite arrival keeps no figure and is counted
+(``opensta_CALCULATOR_sinks_without_figure``): ``dmp_ceff_two_pole`` gave ``-inf`` at the sinks of
+the lumped nets, whose 0 ohm resistors it does not take.
+
+OpenSTA 3.1.0 links an instance to the first library read that holds its cell but times it with
+the last one, and it warns (1110 and 1111) on every cell that two libraries both hold. A routed
+net's receivers are therefore read from a copy of the kit's Liberty that holds the receiver cells
+alone, read before ours, and ``tests/test_dcalc.py`` holds that the driver is timed with our
+library. Reading the kit's whole Liberty beside ours stays an expected failure of that test, and
+``signoff/pending`` lists it.
+
+The bench compares each calculator with the same ngspice runs as our engines, against the Ceff
+reference, in which the other output of sg13g2_dfrbp_2 drives a copy of the net in OpenSTA too.
+The figures are printed (``opensta_*`` stretch rows), not gated. ``reports/opensta.md`` gives
+them per output and corner with text histograms, and ``ipora report`` writes the same histograms
+as PNG files under ``build/reports``. In the spec run named above, over the three outputs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - worst / median error, %
+     - ff_1p32V_m40C
+     - tt_1p20V_25C
+     - ss_1p08V_125C
+   * - driver delay, our Ceff
+     - 4.98 / 1.63
+     - 4.27 / 1.41
+     - 3.25 / 0.91
+   * - driver delay, dmp_ceff_elmore
+     - 11.88 / 0.54
+     - 16.75 / 0.38
+     - 5.00 / 0.28
+   * - driver delay, dmp_ceff_two_pole
+     - 11.88 / 0.54
+     - 16.75 / 0.38
+     - 5.00 / 0.28
+   * - driver delay, arnoldi
+     - 40.48 / 3.84
+     - 91.62 / 3.73
+     - 16.32 / 3.01
+   * - sink delay, our solver
+     - 1.36 / 0.11
+     - 0.99 / 0.11
+     - 0.76 / 0.16
+   * - sink delay, moment engine
+     - 36.88 / 3.98
+     - 41.43 / 6.01
+     - 18.87 / 1.88
+   * - sink delay, dmp_ceff_elmore
+     - 7.78 / 0.61
+     - 10.08 / 0.24
+     - 4.27 / 0.14
+   * - sink delay, dmp_ceff_two_pole
+     - 9.13 / 0.38
+     - 14.37 / 0.22
+     - 4.43 / 0.11
+   * - sink delay, arnoldi
+     - 13.20 / 1.33
+     - 20.97 / 1.73
+     - 11.74 / 1.18
+   * - sink slew, our solver
+     - 1.86 / 0.02
+     - 3.93 / 0.03
+     - 2.32 / 0.03
+   * - sink slew, moment engine
+     - 23.71 / 6.27
+     - 21.23 / 3.82
+     - 19.26 / 2.26
+   * - sink slew, dmp_ceff_elmore
+     - 17.57 / 3.01
+     - 25.10 / 2.10
+     - 13.32 / 1.60
+   * - sink slew, dmp_ceff_two_pole
+     - 31.06 / 5.58
+     - 30.33 / 3.91
+     - 13.89 / 1.85
+   * - sink slew, arnoldi
+     - 19.10 / 3.31
+     - 23.42 / 3.51
+     - 19.33 / 2.23
+
+The dmp calculators are exact to a few tenths of a percent on most nets and miss on the long
+resistive lines behind a strong driver, where their pi is the limit that our ladder removed.
+``arnoldi`` gives a driver delay of up to 92 percent off on nets with no capacitance at the
+driver pin. On the gcd nets OpenSTA is 3 to 4 percent slow on every delay, at every corner. That
+is a difference of load, not of calculator. OpenSTA takes each receiver pin at the kit's
+capacitance (3.10 fF for sg13g2_mux2_1 A0 at ``tt_1p20V_25C``, against 2.45 fF to the 50 percent
+point in our deck), and ``reports/opensta.md`` prints both beside each sink.
+
+The worst-sink report
+---------------------
+
+``ipora report worst-sink BENCH.json ...`` writes, for each output, corner, net, edge and engine
+(ngspice, our solver, the moment engine and each OpenSTA calculator), the slowest and the fastest
+sink with their clock-to-sink delays, as ``worst-sink.txt`` and ``worst-sink.csv``. Sinks whose
+delays print the same at 0.01 ps are a tie, and all of them are named, joined by ``=``. An engine
+that reports other sinks than ngspice fails the report.

@@ -286,6 +286,48 @@ the plan and of our own references. Each fix is built, and the table gives its t
        (-9.7 to -29.8 ps). The Q_N offset is positive at ss_1p08V_125C (+0.2 ps rise, +0.3 ps
        fall), where Q's load barely moves Q_N.
 
+Review of extracted SPEF
+------------------------
+
+The same review found one fault in the plan for routed nets. Its fix is built, and building it
+found a second one in our own load model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 6 30 34
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - test or run, and status
+   * - 19
+     - In a routed gcd a register's Q feeds logic inputs of 2.3 to 5.8 fF, not 1.72 fF D pins.
+       Loading them as D pins puts 5.2 fF where 13.7 fF sit, about 11 percent of the delay,
+       and OpenSTA, loading them from the kit's Liberty, would show our error as its own.
+     - high
+     - Each sink's cell and pin come from the SPEF's ``*D`` entry. The reference drives the
+       receiver's transistor netlist, our engines load the pin from our own charge deck, and
+       the capacitance that OpenSTA uses is printed beside its errors. The receivers are read
+       from a copy of the kit's Liberty that holds them alone, before ours, so the driver is
+       timed with our library.
+     - ``tests/test_dcalc.py::test_gcd_net_total_load_is_the_spef_total_plus_the_printed_pin_capacitances``
+       and ``test_driver_binds_to_our_library_beside_the_kits_receiver_cells``. Four gcd nets
+       are in the gated sample of sg13g2_dfrbpq_1 Q at every kit corner (design page, "Routed
+       nets and their receivers").
+   * - own
+     - With each receiver pin at its charge over the whole swing, our solver, moment engine and
+       Ceff were 4 to 6 percent slow on every gcd net, and a flat ramp in the charge deck left
+       the solver 5 to 7 percent fast on the falling 10 to 90 percent slew.
+     - high
+     - The charge deck drives the pin through a net and reads its charge in ten bands of the
+       swing at five slews. The solver steps each sink's capacitance through the bands at the
+       sink's own slew, and Ceff, the ladder and the moment engine take the charge up to 50
+       percent.
+     - ``tests/test_transient.py::test_three_bands_against_hand_calculation``,
+       ``tests/test_receivers.py::test_charge_deck_reads_a_plain_capacitor_in_every_band`` and
+       the solver rows of the driver bench on the gcd nets (worst slew error 4.30 percent).
+
 Found while building
 --------------------
 

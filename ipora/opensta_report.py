@@ -146,9 +146,10 @@ def routed_lines(reports: Sequence[Mapping]) -> list[str]:
     if not rows:
         return []
     lines = ["", "## Routed sinks", "",
-             "Our engines load each sink with the pin's capacitance from our own charge deck, the output",
-             "switching. OpenSTA's is the pin's capacitance in the kit's Liberty as OpenSTA reads it (the",
-             "greatest of its rising range), so a difference of load shows in its errors.", "",
+             "Ours is the pin's charge up to its 50 percent point over half the swing, the mean of the two",
+             "edges, from our own charge deck; our solver steps through ten bands of the swing instead.",
+             "OpenSTA's is the pin's capacitance in the kit's Liberty as OpenSTA reads it (the greatest of",
+             "its rising range), so a difference of load shows in its errors.", "",
              "| corner | net | sink | receiver | ours, fF | OpenSTA's, fF |", "|---|---|---|---|---|---|"]
     for corner, name, sink, receiver, ours, theirs in rows:
         shown = "none" if theirs is None else f"{theirs:.3f}"

@@ -47,16 +47,30 @@ ipora solve tests/cases/single_rc_01.spef --cell sg13g2_dfrbpq_1 --pin Q --corne
                                                 # our transient solver with the driver model, per sink
 ipora ceff tests/cases/resistive_line_01.spef --cell sg13g2_dfrbpq_1 --pin Q --corner tt_1p20V_25C --slew 0.0576
                                                 # Ctotal, the pi, Ceff, the driver resistance and the ladder order
+ipora dcalc tests/fixtures/gcd/gcd.spef --net _029_ --cell sg13g2_dfrbpq_1 --pin Q --corner tt_1p20V_25C --slew 0.0576
+                                                # OpenSTA's delay calculators on one net with our Liberty
 ipora scaling --out build/reports/scaling.json  # the solver's CPU time on nets of 10, 100 and 1,000 nodes
 ipora report BENCH.json ... --scaling build/reports/scaling.json --run TEXT --scaling-run TEXT
-                                                # reports/driver-model.md and reports/solver.md
+                                                # reports/driver-model.md, solver.md and opensta.md, and
+                                                # OpenSTA's error histograms as PNG under build/reports
+ipora report worst-sink BENCH.json ... --run TEXT --out build/reports
+                                                # slowest and fastest sink per net, edge and engine, text and CSV
 ipora benches                                   # write the driver benches into signoff/ipora.toml
 ```
+
+`moments`, `solve`, `ceff` and `dcalc` take one net: the only net of the file, or the one that
+`--net NAME` names in a file of several, such as the routed gcd of `tests/fixtures/gcd`. Coupling
+capacitors are grounded at their full value, and their count is printed. `dcalc` links a sink
+that has a `*D` cell from a copy of the kit's Liberty that holds the receiver cells alone, and a
+sink without one as a D pin of sg13g2_dfrbpq_1 from our Liberty. OpenSTA's warnings and errors
+fail it, as do lines that its parser does not know.
 
 `ipora bench driver --cell CELL --pin PIN` is the driver bench that `signoff` runs at each kit
 corner: the output stage's current table, its recorded input and fitted capacitances played back
 in ngspice, our solver and the moment engine, Ceff, the cell into the RC ladder that the Ceff loop
-ended on, and the cell into the net's pi, each against the transistor-level cell. `ipora benches`
+ended on, the cell into the net's pi, and OpenSTA's delay calculators, each against the
+transistor-level cell. The bench of sg13g2_dfrbpq_1 Q also runs four nets of the routed gcd, whose
+sinks are logic inputs driven in the reference by their own transistor netlists. `ipora benches`
 writes each bench's Ceff and ladder ratios as gating rows, except a row that `signoff/pending`
 lists as `plan:part:miss-ROW`, which it writes as a stretch row until it passes. `ipora report`
 refuses to write the reports while such a row is within its bound at all three kit corners, so a
@@ -89,6 +103,6 @@ parallel ngspice processes, which defaults to one per core.
 | `signoff/` | `ipora.toml`, the locked limits, and `pending` |
 | `liberty/` | the committed Liberty sample, written by `make run` and compared with the rebuilt one by signoff |
 | `sta/` | OpenSTA Tcl, among them the SPEF read check |
-| `tests/` | pytest; `tests/cases` holds the generated nets, `tests/faults` the deliberate-bug patches |
+| `tests/` | pytest; `tests/cases` holds the generated nets, `tests/fixtures/gcd` the routed gcd, `tests/faults` the deliberate-bug patches |
 | `doc/` | design notes and the project's table of design-review findings |
 | `reports/` | short committed reports, each naming the run that made it |
