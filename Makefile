@@ -2,7 +2,7 @@ PYTHON ?= build/venv/bin/python
 IPORA = $(PYTHON) -m ipora.cli
 CONFIG ?= config/ci.toml
 
-.PHONY: setup run unit map signoff pending test sweep clean
+.PHONY: setup run unit map signoff pending test sweep sweep-tt clean
 
 setup:
 	python3.11 -m venv build/venv
@@ -33,6 +33,14 @@ sweep:
 	$(IPORA) map --build build/sweep build/sweep/lib/*/*.lib
 	signoff run signoff/sweep.toml | tee build/sweep/signoff.txt
 	@tail -n 1 build/sweep/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "signoff did not pass" >&2; exit 1; }
+
+# the typical section of the supply and temperature sweep, outside CI; a stopped run starts again
+# where it stopped, since finished runs are reused
+sweep-tt:
+	$(IPORA) run --config config/sweep_tt.toml --build build/sweep
+	$(IPORA) map --build build/sweep build/sweep/lib/tt_*/*.lib
+	signoff run signoff/sweep_tt.toml | tee build/sweep/signoff_tt.txt
+	@tail -n 1 build/sweep/signoff_tt.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "signoff did not pass" >&2; exit 1; }
 
 clean:
 	rm -rf build

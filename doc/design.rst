@@ -152,6 +152,28 @@ idle machine, 2026-12-22). At ``reltol = 1e-4`` tightening moved some transition
 percent on all but one cell and corner, so nearly all run at ``reltol = 3.16e-5``; halving the
 20 ps step never moved a figure past the limit.
 
+The job list and resumable runs
+-------------------------------
+
+``ipora run`` hands every cell and corner of its configuration to one job list
+(``ipora/joblist.py``). Each cell at a corner runs its own steps, the pilot, the step check, the
+screening and the grid, in a thread of its own, and every ngspice run of every cell takes a slot
+of one pool of ``IPORA_JOBS`` slots (``ipora/spice.py``), so that a core that one cell leaves
+idle between its steps runs another cell's decks. The edge budget is booked before each batch,
+since all cells draw on it at once. A cell's core-seconds are the CPU time of its own ngspice
+runs, read from each process's wait status, because the Python process is shared by every cell.
+The progress line counts the runs done, those reused, and the cells and corners left over the
+whole list.
+
+A run that parsed leaves ``done.json`` in its folder with its measures and a hash of its deck,
+its files, its ``.spiceinit``, its list of measures and every file that the deck includes by an
+absolute path. A later run with the same hash reuses the measures and starts no ngspice. Any
+other folder is run afresh: one whose deck, a file or an include differs by one character, one
+with no ``done.json`` (a run stopped halfway, or one whose log holds an ngspice error), and one
+whose ``done.json`` is cut short or holds other measures. ``done.json`` is written beside and
+renamed, so a run stopped while writing leaves no record. A killed ``make sweep-tt`` therefore
+loses no finished run.
+
 Nets and moments
 ----------------
 

@@ -12,8 +12,8 @@ from __future__ import annotations
 
 import json
 import math
+import threading
 import re
-import time
 import tomllib
 from dataclasses import dataclass, field, replace
 from itertools import product
@@ -45,7 +45,10 @@ SETTINGS_KEYS = {
     "budget_edges": int,
     "driver_models": list,
     "driver_models_left_out": list,
+    "cell_corners": dict,
 }
+# keys that a settings file may leave out, with their values then
+OPTIONAL_SETTINGS = {"cell_corners": {}}
 
 
 INTEGRATION_METHODS = ("trap", "gear")
@@ -86,6 +89,13 @@ class Settings:
     budget_edges: int
     driver_models: tuple[str, ...]
     driver_models_left_out: tuple[str, ...]
+    # corners that only some cells run at, beside every cell's corners
+    cell_corners: tuple[tuple[str, str], ...] = ()
+
+    def tasks(self) -> list[tuple[str, str]]:
+        """(corner, cell) of every cell at every corner, then those of cell_corners, in order."""
+        found = [(corner, cell) for corner in self.corners for cell in self.cells]
+        return found + [(corner, cell) for cell, corner in self.cell_corners]
 
 
 def load_settings(path: Path) -> Settings:
@@ -99,6 +109,7 @@ def load_settings(path: Path) -> Settings:
     unknown = sorted(set(data) - set(SETTINGS_KEYS))
     if unknown:
         raise CharacterizeError(f"{path}: unknown keys {', '.join(unknown)}")
+    data = {key: value for key, value in OPTIONAL_SETTINGS.items()} | data
     for key, kind in SETTINGS_KEYS.items():
         if key not in data:
             raise CharacterizeError(f"{path}: key {key} is missing")
@@ -111,6 +122,17 @@ def load_settings(path: Path) -> Settings:
                 raise CharacterizeError(f"{path}: key {key} holds {entry!r}, of the wrong type")
     for name in data["corners"]:
         parse(name)
+    cell_corners = []
+    for cell, corners in data["cell_corners"].items():
+        if cell not in data["cells"] or not isinstance(corners, list):
+            raise CharacterizeError(f"{path}: cell_corners entry {cell!r} is not a cell of the sample with a list")
+        for name in corners:
+            if not isinstance(name, str):
+                raise CharacterizeError(f"{path}: cell_corners of {cell} holds {name!r}, not a corner name")
+            parse(name)
+            if name in data["corners"] or (cell, name) in cell_corners:
+                raise CharacterizeError(f"{path}: cell_corners gives {cell} at {name} twice")
+            cell_corners.append((cell, name))
     for entry in data["left_out"]:
         cell, _, corner = entry.partition("/") if isinstance(entry, str) else ("", "", "")
         if cell not in data["cells"] or corner not in data["corners"]:
@@ -169,6 +191,7 @@ def load_settings(path: Path) -> Settings:
         budget_edges=data["budget_edges"],
         driver_models=tuple(data["driver_models"]),
         driver_models_left_out=tuple(data["driver_models_left_out"]),
+        cell_corners=tuple(cell_corners),
     )
 
 
@@ -443,33 +466,33 @@ class Bench:
         return self.job(folder, waves, edges, load_pf, stop), edges
 
     def run(self, jobs: list[spice.Job], edges_per_job: int) -> list[dict]:
-        edges = self.ledger["edges"] + len(jobs) * edges_per_job
-        if edges > self.settings.budget_edges:
-            raise CharacterizeError(
-                f"{self.cell.name} at {self.corner.name}: the run would reach {edges} edges, past the budget "
-                f"of {self.settings.budget_edges} in the settings"
-            )
+        with _LEDGER_LOCK:
+            edges = self.ledger["edges"] + len(jobs) * edges_per_job
+            if edges > self.settings.budget_edges:
+                raise CharacterizeError(
+                    f"{self.cell.name} at {self.corner.name}: the run would reach {edges} edges, past the budget "
+                    f"of {self.settings.budget_edges} in the settings"
+                )
+            # the edges are booked before the runs, since other cells draw on the same budget meanwhile
+            self.ledger["edges"] += len(jobs) * edges_per_job
         spiceinit = spice.spiceinit_text(self.paths.spiceinit)
-        started = time.process_time()
-        children = _children_cpu()
-        results = spice.run_all(jobs, spiceinit, self.paths.root.parent)
-        cpu = (_children_cpu() - children) + (time.process_time() - started)
-        for counts in (self.counts, self.ledger):
-            counts["runs"] += len(jobs)
-            counts["edges"] += len(jobs) * edges_per_job
-            counts["cpu_s"] += cpu
+        # the runs' own CPU time: cells characterised side by side share the process's children
+        used = {}
+        results = spice.run_all(jobs, spiceinit, self.paths.root.parent, used)
+        cpu = used.get("s", 0.0)
+        with _LEDGER_LOCK:
+            self.counts["edges"] += len(jobs) * edges_per_job
+            for counts in (self.counts, self.ledger):
+                counts["runs"] += len(jobs)
+                counts["cpu_s"] += cpu
         return results
+
+
+_LEDGER_LOCK = threading.Lock()
 
 
 def new_ledger() -> dict:
     return {"runs": 0, "edges": 0, "cpu_s": 0.0}
-
-
-def _children_cpu() -> float:
-    import resource
-
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 # arcs over side states

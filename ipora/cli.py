@@ -10,7 +10,7 @@ import time
 from pathlib import Path
 
 from . import (arcs, cases, ceff, characterize, dcalc, driver, driver_bench, kit, liberty, mapping, moments, pending,
-               playback, rc, receivers, reports, transient, worst_sink)
+               joblist, playback, rc, receivers, reports, spice, tcq, transient, worst_sink)
 from .corners import parse
 
 SIGNOFF_VARIABLES = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
@@ -40,40 +40,52 @@ def run(args) -> int:
     ledger = characterize.new_ledger()
     summary = {"config": args.config, "budget_edges": settings.budget_edges, "cells": []}
     started = time.time()
-    todo = [(parse(corner_name), name) for corner_name in settings.corners for name in present
-            if f"{name}/{corner_name}" not in settings.left_out]
+    todo = [(parse(corner_name), name) for corner_name, name in settings.tasks()
+            if name in present and f"{name}/{corner_name}" not in settings.left_out]
     for name in present:
         for corner_name in settings.corners:
             if f"{name}/{corner_name}" in settings.left_out:
                 print(f"ipora: {name} at {corner_name} is left out by the settings; its pending row gives the miss")
     runs_done: dict[str, int] = {}
-    for corner_name in settings.corners:
+    remaining = list(todo)
+
+    def work(task):
+        corner, name = task
+        cell = characterize.cell_view(paths, cdl, sizes, name)
+        cell_started = time.time()
+        result = characterize.characterize_cell(cell, corner, header, settings, paths, run_root, ledger)
+        result.report["wall_s"] = time.time() - cell_started
+        characterize.write_report(result, Path(args.build) / "reports" / corner.name / f"{name}.json")
+        return result
+
+    def done(task, result, left):
+        corner, name = task
+        counts = result.report["counts"]
+        checks = result.report["pilot_and_step_check_counts"]
+        runs_done.setdefault(name, counts["runs"])
+        remaining.remove(task)
+        progress = spice.PROGRESS
+        print(f"ipora: {name} at {corner.name}: {counts['runs']} runs, {counts['edges']} edges, "
+              f"{counts['cpu_s']:.0f} core-seconds ({checks['edges']} edges in the pilot and the step check), "
+              f"largest step {result.report['step_control']['max_step_ps']:g} ps; over the whole list "
+              f"{progress['done']} runs done ({progress['reused']} reused), {left} cells and corners left, "
+              f"about {runs_left(remaining, runs_done)} runs", file=sys.stderr, flush=True)
+
+    results = joblist.run_list(todo, work, done)
+    for (corner, name), result in zip(todo, results):
+        counts = result.report["counts"]
+        checks = result.report["pilot_and_step_check_counts"]
+        summary["cells"].append({"cell": name, "corner": corner.name, "edges": counts["edges"],
+                                 "runs": counts["runs"], "cpu_s": counts["cpu_s"],
+                                 "check_edges": checks["edges"], "check_cpu_s": checks["cpu_s"],
+                                 "max_step_ps": result.report["step_control"]["max_step_ps"],
+                                 "settle_ns_per_pf": result.report["settle"]["settle_ns_per_pf"],
+                                 "wall_s": result.report["wall_s"]})
+    for corner_name in dict.fromkeys(corner_name for corner_name, _ in settings.tasks()):
         corner = parse(corner_name)
-        results = []
-        for name in [name for c, name in todo if c == corner]:
-            cell = characterize.cell_view(paths, cdl, sizes, name)
-            cell_started = time.time()
-            result = characterize.characterize_cell(cell, corner, header, settings, paths, run_root, ledger)
-            result.report["wall_s"] = time.time() - cell_started
-            characterize.write_report(result, Path(args.build) / "reports" / corner.name / f"{name}.json")
-            results.append(result)
-            counts = result.report["counts"]
-            checks = result.report["pilot_and_step_check_counts"]
-            summary["cells"].append({"cell": name, "corner": corner.name, "edges": counts["edges"],
-                                     "runs": counts["runs"], "cpu_s": counts["cpu_s"],
-                                     "check_edges": checks["edges"], "check_cpu_s": checks["cpu_s"],
-                                     "max_step_ps": result.report["step_control"]["max_step_ps"],
-                                     "settle_ns_per_pf": result.report["settle"]["settle_ns_per_pf"],
-                                     "wall_s": result.report["wall_s"]})
-            todo.remove((corner, name))
-            runs_done.setdefault(name, counts["runs"])
-            print(f"ipora: {name} at {corner.name}: {counts['runs']} runs, {counts['edges']} edges, "
-                  f"{counts['cpu_s']:.0f} core-seconds ({checks['edges']} edges in the pilot and the step check), "
-                  f"largest step {result.report['step_control']['max_step_ps']:g} ps; "
-                  f"{len(todo)} cells and corners left, about {runs_left(todo, runs_done)} runs",
-                  file=sys.stderr, flush=True)
+        chosen = [result for (c, _), result in zip(todo, results) if c == corner]
         out = Path(args.build) / "lib" / corner.name / f"{liberty.library_name(corner)}.lib"
-        liberty.write_library(out, corner, header, results, "ipora run --config " + args.config)
+        liberty.write_library(out, corner, header, chosen, "ipora run --config " + args.config)
         print(f"ipora: wrote {out}")
     summary["total"] = ledger | {"wall_s": time.time() - started}
     summary_path = Path(args.build) / "reports" / "summary.json"
@@ -329,6 +341,41 @@ def dcalc_command(args) -> int:
     return 0
 
 
+def tcq_command(args) -> int:
+    """Clock-to-Q of every cell of the configuration at five temperatures and each supply of the
+    section, its table and plots, and our written tables held to those runs."""
+    if not args.run.strip():
+        raise tcq.TcqError("name the run that makes the figures")
+    settings = characterize.load_settings(Path(args.config))
+    paths = kit.kit_paths()
+    cdl = kit.read_cdl(paths.cdl)
+    sizes, header = kit.read_lef_sizes(paths.lef), kit.read_liberty_header(paths.typical_lib)
+    views = [characterize.cell_view(paths, cdl, sizes, name) for name in settings.cells]
+    libraries = {}
+    for pattern in args.libs:
+        found = sorted(Path().glob(pattern))
+        if not found:
+            raise tcq.TcqError(f"{pattern} matches no written library")
+        for path in found:
+            libraries[tcq.library_corner(path).name] = path
+    points = tcq.sweep(views, args.process, header, settings, paths, Path(args.build) / "runs")
+    found = tcq.complete(points)
+    checks = tcq.table_checks(points, libraries)
+    if not checks:
+        raise tcq.TcqError("no written library is at a corner of the runs, so no table was checked")
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(tcq.text(found, checks, args.run))
+    written = tcq.plots(found, Path(args.plots))
+    print(out.read_text(), end="")
+    print(f"ipora: wrote {out} and {', '.join(str(path) for path in written)}", file=sys.stderr)
+    missed = [row for row in checks if row["ratio"] > 1]
+    for row in missed:
+        print(f"ipora: {row['cell']} {row['output']} {row['edge']} at {row['corner']}: table {row['table_ps']:.1f} ps "
+              f"against the run's {row['run_ps']:.1f} ps, past 5 percent or 2 ps", file=sys.stderr)
+    return 1 if missed else 0
+
+
 def _safe(name: str) -> str:
     return "".join(c if c.isalnum() or c in "_-" else "_" for c in name)
 
@@ -506,6 +553,15 @@ def main(argv=None) -> int:
     dcalc_parser.add_argument("--lib", help="our Liberty of the corner (default build/lib/CORNER/*.lib)")
     dcalc_parser.add_argument("--build", default="build")
     dcalc_parser.set_defaults(handler=dcalc_command)
+    tcq_parser = commands.add_parser("tcq", help="clock-to-Q against temperature at each supply of a section")
+    tcq_parser.add_argument("--config", default="config/sweep_tt.toml")
+    tcq_parser.add_argument("--process", default="tt", choices=("tt", "ss", "ff"))
+    tcq_parser.add_argument("--libs", nargs="+", required=True, help="globs of our written libraries to check")
+    tcq_parser.add_argument("--out", default="reports/temperature.md")
+    tcq_parser.add_argument("--plots", default="build/reports")
+    tcq_parser.add_argument("--build", default="build/tcq")
+    tcq_parser.add_argument("--run", required=True, help="the run that makes the figures")
+    tcq_parser.set_defaults(handler=tcq_command)
     benches_parser = commands.add_parser("benches", help="write the driver benches into the signoff configuration")
     benches_parser.add_argument("--config", default="config/ci.toml")
     benches_parser.add_argument("--pending", default="signoff/pending")
@@ -520,7 +576,8 @@ def main(argv=None) -> int:
     except (kit.KitError, characterize.CharacterizeError, pending.PendingError, arcs.ArcError,
             mapping.MappingError, rc.SpefError, moments.MomentError, cases.CaseError, driver.DriverError,
             driver_bench.DriverBenchError, playback.PlaybackError, transient.TransientError,
-            reports.ReportError, ceff.CeffError) as error:
+            reports.ReportError, ceff.CeffError, dcalc.DcalcError, receivers.ReceiverError, joblist.JobListError,
+            tcq.TcqError) as error:
         print(f"ipora: {error}", file=sys.stderr)
         return 1
     except Exception as error:

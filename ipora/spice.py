@@ -3,15 +3,21 @@
 Every ngspice run gets its own folder under build/runs holding the rendered deck, a copy
 of the kit's .spiceinit with one thread, the cell's subcircuit and the log. Results are the
 .meas values parsed from the log; an ngspice error, a failed measure or a missing value
-raises SpiceError naming the folder, so a failed run never yields a number.
+raises SpiceError naming the folder, so a failed run never yields a number. A run that parsed
+leaves its measures in done.json with the hash of its deck, its files and what its deck
+includes, and a later run of the same content reuses them; any other folder is run afresh.
 """
 
 from __future__ import annotations
 
+import hashlib
+import json
 import os
 import re
 import shutil
 import subprocess
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -116,32 +122,114 @@ def environment(pdk_root: Path) -> dict[str, str]:
     return env
 
 
+DONE = "done.json"
+_INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+def content_hash(job: Job, spiceinit: str) -> str:
+    """The hash of what decides a run: its deck, its files, the .spiceinit and every file that the
+    deck includes by an absolute path. A missing include gives no hash, so the run is made."""
+    digest = hashlib.sha256()
+    for name, text in [("deck.sp", job.deck), (".spiceinit", spiceinit), *sorted(job.files.items())]:
+        digest.update(f"{name}\0{text}\0".encode())
+    for path in _INCLUDE.findall(job.deck):
+        if Path(path).is_absolute():
+            try:
+                digest.update(f"{path}\0".encode() + Path(path).read_bytes())
+            except OSError:
+                return ""
+    for name in job.measures:
+        digest.update(f"{name}\0".encode())
+    return digest.hexdigest()
+
+
+def finished(job: Job, key: str) -> dict[str, float] | None:
+    """The measures of a folder that finished this very run, or None."""
+    try:
+        found = json.loads((job.folder / DONE).read_text())
+    except (OSError, ValueError):
+        return None
+    if not key or not isinstance(found, dict) or found.get("hash") != key:
+        return None
+    values = found.get("measures")
+    if not isinstance(values, dict) or set(values) != set(job.measures):
+        return None
+    if not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in values.values()):
+        return None
+    return {name: float(value) for name, value in values.items()}
+
+
+def record(job: Job, key: str, values: dict[str, float], finer: bool) -> None:
+    """Write done.json once the measures parsed; written beside and renamed, so a run stopped
+    while writing leaves no record."""
+    if not key:
+        return
+    scratch = job.folder / f"{DONE}.partial"
+    scratch.write_text(json.dumps({"hash": key, "measures": values, "finer_step": finer}, indent=1) + "\n")
+    scratch.replace(job.folder / DONE)
+
+
 def run(job: Job, spiceinit: str, pdk_root: Path) -> dict[str, float]:
-    """Run one deck in its own folder and return its measures."""
+    """Run one deck in its own folder and return its measures, or reuse those of a folder that
+    finished the same run."""
+    _CPU.seconds = 0.0
+    key = content_hash(job, spiceinit)
+    reused = finished(job, key)
+    if reused is not None:
+        with _SLOTS_LOCK:
+            PROGRESS["reused"] += 1
+        return reused
+    values, finer = _run(job, spiceinit, pdk_root)
+    record(job, key, values, finer)
+    return values
+
+
+_CPU = threading.local()
+POLL_S = 0.005
+
+
+def run_cpu_s() -> float:
+    """The ngspice CPU seconds of the last run made on this thread, 0 for a reused one."""
+    return getattr(_CPU, "seconds", 0.0)
+
+
+def _ngspice(folder: Path, pdk_root: Path) -> tuple[int, str]:
+    """ngspice in batch mode in folder: its exit code and its console output. Its own CPU time is
+    read from its wait status, since other runs of the same process share the children's total."""
+    with open(folder / "console.txt", "wb") as console:
+        process = subprocess.Popen(["ngspice", "-b", "-o", "run.log", "deck.sp"], cwd=folder,
+                                   env=environment(pdk_root), stdin=subprocess.DEVNULL, stdout=console,
+                                   stderr=subprocess.STDOUT)
+        deadline = time.monotonic() + HANG_GUARD_S
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() > deadline:
+                process.kill()
+                os.wait4(process.pid, 0)
+                process.returncode = -9
+                raise SpiceError(f"{folder}: ngspice hung past {HANG_GUARD_S} s and was stopped")
+            time.sleep(POLL_S)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    _CPU.seconds = getattr(_CPU, "seconds", 0.0) + usage.ru_utime + usage.ru_stime
+    return process.returncode, (folder / "console.txt").read_text(errors="replace")
+
+
+def _run(job: Job, spiceinit: str, pdk_root: Path) -> tuple[dict[str, float], bool]:
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     prepare(job, spiceinit)
-    try:
-        done = subprocess.run(
-            ["ngspice", "-b", "-o", "run.log", "deck.sp"],
-            cwd=job.folder,
-            env=environment(pdk_root),
-            stdin=subprocess.DEVNULL,
-            stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT,
-            timeout=HANG_GUARD_S,
-        )
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"{job.folder}: ngspice hung past {HANG_GUARD_S} s and was stopped") from None
+    returncode, console = _ngspice(job.folder, pdk_root)
     log_path = job.folder / "run.log"
     if not log_path.exists():
-        raise SpiceError(f"{job.folder}: ngspice wrote no log (exit {done.returncode})")
-    log = log_path.read_text(errors="replace") + done.stdout.decode(errors="replace")
-    if done.returncode != 0:
+        raise SpiceError(f"{job.folder}: ngspice wrote no log (exit {returncode})")
+    log = log_path.read_text(errors="replace") + console
+    if returncode != 0:
         if job.finer is not None and _TIMESTEP_TOO_SMALL.search(log):
-            return run(job.finer, spiceinit, pdk_root)
-        raise SpiceError(f"{job.folder}: ngspice exited with {done.returncode}")
-    return parse_measures(log, job.measures, job.folder)
+            return _run(job.finer, spiceinit, pdk_root)[0], True
+        raise SpiceError(f"{job.folder}: ngspice exited with {returncode}")
+    return parse_measures(log, job.measures, job.folder), False
 
 
 def parse_measures(log: str, expected, folder) -> dict[str, float]:
@@ -181,17 +269,48 @@ def workers() -> int:
     return count
 
 
-def run_all(jobs: list[Job], spiceinit: str, pdk_root: Path) -> list[dict[str, float]]:
-    """Run jobs on one worker per core; the first failure is raised after all have ended."""
-    with ThreadPoolExecutor(max_workers=workers()) as pool:
-        futures = [pool.submit(run, job, spiceinit, pdk_root) for job in jobs]
-        results, errors = [], []
+# One job list: every caller's runs take a slot of one pool of IPORA_JOBS, so that cells
+# characterised side by side share the cores.
+_SLOTS: list = []
+_SLOTS_LOCK = threading.Lock()
+PROGRESS = {"done": 0, "reused": 0, "queued": 0}
+
+
+def _slots() -> threading.BoundedSemaphore:
+    with _SLOTS_LOCK:
+        if not _SLOTS:
+            _SLOTS.append(threading.BoundedSemaphore(workers()))
+        return _SLOTS[0]
+
+
+def _run_in_slot(job: Job, spiceinit: str, pdk_root: Path) -> tuple[dict[str, float], float]:
+    with _slots():
+        try:
+            return run(job, spiceinit, pdk_root), run_cpu_s()
+        finally:
+            with _SLOTS_LOCK:
+                PROGRESS["done"] += 1
+                PROGRESS["queued"] -= 1
+
+
+def run_all(jobs: list[Job], spiceinit: str, pdk_root: Path, cpu: dict | None = None) -> list[dict[str, float]]:
+    """Run jobs in the slots of the one pool; the first failure is raised after all have ended.
+    The ngspice CPU seconds of the runs are added to cpu["s"] where cpu is given."""
+    with _SLOTS_LOCK:
+        PROGRESS["queued"] += len(jobs)
+    with ThreadPoolExecutor(max_workers=max(1, min(len(jobs), workers()))) as pool:
+        futures = [pool.submit(_run_in_slot, job, spiceinit, pdk_root) for job in jobs]
+        results, errors, seconds = [], [], 0.0
         for future in futures:
             try:
-                results.append(future.result())
+                values, used = future.result()
+                results.append(values)
+                seconds += used
             except SpiceError as error:
                 errors.append(error)
                 results.append(None)
+    if cpu is not None:
+        cpu["s"] = cpu.get("s", 0.0) + seconds
     if errors:
         raise SpiceError(f"{len(errors)} of {len(jobs)} runs failed; first: {errors[0]}")
     return results

@@ -448,3 +448,39 @@ def test_step_check_failing_after_the_tightenings_raises(step_bench, monkeypatch
         choose_max_step(step_bench)
     assert [step for _, step, _ in tried] == [20, 20, 10, 10, 5, 5]
     assert {scale for _, _, scale in tried} == {1}
+
+
+# corners that only some cells run at
+
+def with_cell_corners(tmp_path, table):
+    path = tmp_path / "cells.toml"
+    path.write_text(CI.read_text() + f"\ncell_corners = {table}\n")
+    return path
+
+
+def test_cell_corners_join_the_tasks_after_every_cell_at_every_corner(tmp_path):
+    settings = load_settings(with_cell_corners(tmp_path, '{sg13g2_dfrbpq_1 = ["tt_0p90V_m40C"]}'))
+    tasks = settings.tasks()
+    assert tasks[-1] == ("tt_0p90V_m40C", "sg13g2_dfrbpq_1")
+    assert len(tasks) == len(settings.corners) * len(settings.cells) + 1
+
+
+def test_sweep_tt_holds_the_eight_corners_of_the_section():
+    settings = load_settings(CI.parent / "sweep_tt.toml")
+    assert sorted(settings.corners) == sorted(f"tt_{v}V_{t}C" for v in ("1p20", "1p08", "0p90")
+                                              for t in ("m40", "25", "125") if (v, t) != ("1p20", "25"))
+
+
+@pytest.mark.parametrize("table, words", [('{sg13g2_sdfbbp_1 = ["tt_0p90V_m40C"]}', "not a cell of the sample"),
+                                          ('{sg13g2_dfrbpq_1 = ["tt_1p20V_25C"]}', "twice"),
+                                          ('{sg13g2_dfrbpq_1 = ["tt_0p90V_m40C", "tt_0p90V_m40C"]}', "twice"),
+                                          ('{sg13g2_dfrbpq_1 = "tt_0p90V_m40C"}', "with a list"),
+                                          ('{sg13g2_dfrbpq_1 = [1]}', "not a corner name")])
+def test_bad_cell_corners_fail(tmp_path, table, words):
+    with pytest.raises(CharacterizeError, match=words):
+        load_settings(with_cell_corners(tmp_path, table))
+
+
+def test_a_garbled_cell_corner_fails(tmp_path):
+    with pytest.raises(CornerError):
+        load_settings(with_cell_corners(tmp_path, '{sg13g2_dfrbpq_1 = ["tt_0p9V_m40C"]}'))
