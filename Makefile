@@ -14,13 +14,19 @@ run:
 unit:
 	$(PYTHON) -m pytest -q
 
+# the libraries of the kit corners, which hold every cell that the check design instantiates; the
+# sweep corner's library holds sg13g2_dfrbpq_1 alone
+KIT_CORNERS = ff_1p32V_m40C tt_1p20V_25C ss_1p08V_125C
+
 map:
-	$(IPORA) map build/lib/*/*.lib
+	$(IPORA) map $(foreach corner,$(KIT_CORNERS),build/lib/$(corner)/*.lib)
 
 signoff:
 	mkdir -p build
 	signoff run signoff/ipora.toml | tee build/signoff.txt
 	@tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "signoff did not pass" >&2; exit 1; }
+	signoff run signoff/ci_sweep.toml | tee build/signoff_ci_sweep.txt
+	@tail -n 1 build/signoff_ci_sweep.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "signoff did not pass" >&2; exit 1; }
 
 pending:
 	$(IPORA) pending signoff/pending

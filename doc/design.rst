@@ -174,6 +174,39 @@ whose ``done.json`` is cut short or holds other measures. ``done.json`` is writt
 renamed, so a run stopped while writing leaves no record. A killed ``make sweep-tt`` therefore
 loses no finished run.
 
+The typical section of the sweep
+--------------------------------
+
+``make sweep-tt`` characterises the five cells at the eight corners of the typical section beside
+``tt_1p20V_25C`` (1.20, 1.08 and 0.90 V at -40, 25 and 125 C, ``config/sweep_tt.toml``) and signs
+them off with ``signoff run signoff/sweep_tt.toml``. The decks take the kit's ``mos_tt`` models at
+the corner's supply and temperature, and each written library's header states both. The kit
+ships no tables at these corners, so signoff's reference check has nothing to compare there and
+says so, and the logic, Liberty and arcs checks judge them as at the kit corners.
+
+The first run of the section (``ipora run --config config/sweep_tt.toml --build build/sweep`` on
+the tree that became commit 9d44e5c, 2026-12-23) made 18,099 runs and timed 25,652 edges in 17,220 core-seconds of
+ngspice, 4.8 core-hours, in 46 minutes of wall time on six cores and then eight, while a two-core
+CI run held the other two for its first 35 minutes. sg13g2_sdfbbp_1 took 64 percent of the
+core-seconds. ``reports/characterisation-cost.md`` gives the cost per corner.
+
+``ipora tcq`` runs each cell's clock arc (the latch's enable) at 96.6 ps and 23.4 fF at -40, 0,
+25, 85 and 125 C and each supply of the section, in every side state, and keeps the slowest as our
+tables do (``ipora/tcq.py``). ``reports/temperature.md`` holds the table and ``build/reports`` a
+plot per cell. From -40 to 125 C clock-to-Q changes by -1.4 to +3.4 percent at 1.20 V, by -5.7
+to -1.0 percent at 1.08 V and by -16.4 to -11.6 percent at 0.90 V, so every cell and edge falls
+with temperature at 1.08 V and below. At 1.20 V all but two rise with it. The two are sg13g2_dfrbp_2
+Q rising (-0.6 percent) and Q_N falling (-1.4 percent), whose crossover lies above 1.20 V. The
+same delay read from our written tables at the eight characterised corners
+agrees with the direct runs to 0.01 ps at worst, because the reference point is a point of the
+grid.
+
+The CI sample keeps one corner of the section, sg13g2_dfrbpq_1 at ``tt_0p90V_m40C``
+(``cell_corners`` in ``config/ci.toml``), the slowest of the section for that cell by its own
+clock-to-Q (489.1 ps rising). ``make run`` writes it as a library of that one cell, and
+``signoff/ci_sweep.toml`` signs it off beside ``signoff/ipora.toml``, because signoff judges every
+cell of a configuration at every one of its corners.
+
 Nets and moments
 ----------------
 

@@ -44,7 +44,9 @@ def test_sweep_holds_the_ci_sample():
     ci, sweep = load_settings(CI), load_settings(CI.parent / "sweep.toml")
     assert set(sweep.cells) == set(ci.cells) | {"sg13g2_sdfbbp_1"}
     assert sweep.corners == ci.corners
-    assert replace(sweep, cells=ci.cells, budget_edges=ci.budget_edges, left_out=ci.left_out) == ci
+    assert replace(sweep, cells=ci.cells, budget_edges=ci.budget_edges, left_out=ci.left_out,
+                   cell_corners=ci.cell_corners) == ci
+    assert ci.cell_corners == (("sg13g2_dfrbpq_1", "tt_0p90V_m40C"),)
     assert sweep.left_out == ()
 
 
@@ -453,9 +455,8 @@ def test_step_check_failing_after_the_tightenings_raises(step_bench, monkeypatch
 # corners that only some cells run at
 
 def with_cell_corners(tmp_path, table):
-    path = tmp_path / "cells.toml"
-    path.write_text(CI.read_text() + f"\ncell_corners = {table}\n")
-    return path
+    line = next(line for line in CI.read_text().splitlines() if line.startswith("cell_corners = "))
+    return variant(tmp_path, line, f"cell_corners = {table}")
 
 
 def test_cell_corners_join_the_tasks_after_every_cell_at_every_corner(tmp_path):

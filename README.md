@@ -7,7 +7,9 @@ and Yosys read. Every number in a written library comes from our own ngspice run
 This version characterises sg13g2_dfrbpq_1, sg13g2_dfrbp_2, sg13g2_dlhq_1 and sg13g2_slgcp_1 in
 CI, and sg13g2_sdfbbp_1 as well with `make sweep`, at the three kit corners `ff_1p32V_m40C`,
 `tt_1p20V_25C` and `ss_1p08V_125C`: clock to output, asynchronous clear and preset, the latch's
-data path, the clock gate, and input pin capacitance. What is not built yet is listed in
+data path, the clock gate, and input pin capacitance. `make sweep-tt` adds the five cells at the
+eight other corners of the typical section (1.20, 1.08 and 0.90 V at -40, 25 and 125 C), and CI
+keeps one of them, sg13g2_dfrbpq_1 at `tt_0p90V_m40C`. What is not built yet is listed in
 `signoff/pending`.
 
 ## Tools the project needs
@@ -33,10 +35,18 @@ The Makefile uses `build/venv/bin/python` unless `PYTHON` is given.
 
 ```
 make run      # characterise the CI sample (config/ci.toml) and write build/lib/<corner>/*.lib
-make test     # pending list, unit tests, make run, make map, then signoff run signoff/ipora.toml
-make map      # map yosys/bank.v onto each written library with Yosys
+make test     # pending list, unit tests, make run, make map, then signoff/ipora.toml and signoff/ci_sweep.toml
+make map      # map yosys/bank.v onto the written library of each kit corner with Yosys
 make sweep    # all five cells at the kit corners (config/sweep.toml), outside CI, and their sign-off
+make sweep-tt # the typical section at 1.20, 1.08 and 0.90 V and -40, 25 and 125 C, outside CI
 ```
+
+`ipora run` characterises every cell and corner of its configuration side by side over one pool
+of `IPORA_JOBS` ngspice slots. A run folder whose deck, files and includes are unchanged and
+whose measures parsed is reused, so a stopped run starts again where it stopped.
+`ipora tcq --libs 'build/sweep/lib/tt_*/*.lib'` runs each cell's clock arc at 96.6 ps and 23.4 fF
+at -40, 0, 25, 85 and 125 C and each supply of the section, writes `reports/temperature.md` and a
+plot per cell under `build/reports`, and holds our written tables to those runs.
 
 The net engine works on SPEF files:
 
@@ -86,9 +96,10 @@ optimistic). These figures come from `signoff run signoff/ipora.toml --only spec
 that became commit 94d30fe. For Q_N with Q open the offset is within 1.5 ps, and at
 `ss_1p08V_125C` it is positive (+0.2 ps on the rise and +0.3 ps on the fall).
 
-`make test` is what CI runs (`.ci/run`). It prints `signoff/pending` and fails if that list holds
-an accuracy gate. It also fails when signoff's last line is neither `SIGNOFF PASS` nor
-`SIGNOFF OPEN`. `make unit` runs the unit tests alone, and `make signoff` the sign-off alone.
+`make test` is what CI runs (`.ci/run`). Its sign-off step runs `signoff/ipora.toml` and then
+`signoff/ci_sweep.toml`, the one sweep corner of the CI sample. It prints `signoff/pending` and fails if that list holds
+an accuracy gate. It also fails when the last line of either sign-off is neither `SIGNOFF PASS`
+nor `SIGNOFF OPEN`. `make unit` runs the unit tests alone, and `make signoff` the sign-off alone.
 
 A run writes one folder per ngspice run under `build/runs/`, a JSON report per cell and corner
 under `build/reports/`, and the libraries under `build/lib/`. `IPORA_JOBS` sets the number of

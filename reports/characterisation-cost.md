@@ -1,6 +1,6 @@
 # Characterisation cost
 
-CPU time is the user and system time of the ngspice processes and of the Python process, as
+CPU time is the user and system time of the ngspice processes and, before the job list, of the Python process, as
 `ipora run` records it in `build/reports/summary.json`. A measured edge is one output edge that a
 run times. The figures below come from three runs on 2026-12-22 on this eight-core machine, on
 the working tree of the commit that adds this report: the four-cell CI sample with seven workers
@@ -166,3 +166,37 @@ edges, 0.98), 5,649 in all. On two cores that would add about 47 minutes to the 
 that CI may take with room for the net studies. ff_1p32V_m40C alone would add about 11 minutes,
 but `signoff` judges each cell of the library at every corner, so a cell written at one corner
 only cannot sign off.
+
+## The typical section of the sweep
+
+`ipora run --config config/sweep_tt.toml --build build/sweep` on the tree that became commit 9d44e5c (2026-12-23), the
+five cells at the eight corners of the typical section beside tt_1p20V_25C as one job list. It
+ran with eight ngspice slots on six cores while a two-core CI run held the other two, and on all
+eight after that run ended 35 minutes in: 46 minutes of wall time in all. From this run on,
+core-seconds are the CPU time of the ngspice processes alone, read from each one's wait status,
+because the cells share one Python process. 1,167 of the 18,099 runs were reused from folders that an
+earlier step of the same run had finished with the same deck, such as a point of an arc that the
+screening had run and the grid measured again.
+
+| corner | runs | edges | core-seconds | per edge | sg13g2_sdfbbp_1 core-seconds |
+|---|---|---|---|---|---|
+| tt_1p20V_m40C | 2,233 | 3,062 | 1,844 | 0.60 | 1,030 |
+| tt_1p20V_125C | 2,422 | 3,576 | 2,327 | 0.65 | 1,612 |
+| tt_1p08V_m40C | 2,014 | 2,816 | 1,750 | 0.62 | 1,099 |
+| tt_1p08V_25C | 2,520 | 3,753 | 2,539 | 0.68 | 1,789 |
+| tt_1p08V_125C | 2,863 | 4,047 | 2,768 | 0.68 | 1,986 |
+| tt_0p90V_m40C | 1,768 | 2,487 | 1,833 | 0.74 | 1,037 |
+| tt_0p90V_25C | 1,954 | 2,716 | 1,867 | 0.69 | 1,186 |
+| tt_0p90V_125C | 2,325 | 3,195 | 2,291 | 0.72 | 1,277 |
+| total | 18,099 | 25,652 | 17,220 | 0.67 | |
+
+Over the section that is 4.8 core-hours, 2,152 core-seconds per corner on average. Per cell, over the
+eight corners:
+
+| cell | core-seconds | per edge |
+|---|---|---|
+| sg13g2_dfrbpq_1 | 2,152 | 0.69 |
+| sg13g2_dfrbp_2 | 2,700 | 0.59 |
+| sg13g2_sdfbbp_1 | 11,015 | 0.87 |
+| sg13g2_dlhq_1 | 884 | 0.28 |
+| sg13g2_slgcp_1 | 467 | 0.22 |
