@@ -157,10 +157,6 @@ def instance_lines(found: Receiver, node: str, name: str) -> str:
     return f"x{name} {' '.join(nodes)} {found.cell}"
 
 
-def output_node(found: Receiver, name: str) -> str:
-    return f"{name}_{found.output.lower()}"
-
-
 # the routed sample
 
 def routed_sample(trees: Iterable[RCTree], cell: str, pin: str, size: int = ROUTED_SAMPLE_SIZE) -> list[RCTree]:
