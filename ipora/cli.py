@@ -461,15 +461,18 @@ def benches_command(args) -> int:
     return 0
 
 
-def _net_arguments(command) -> None:
-    """A SPEF and its driver: the cell, output pin, corner and clock slew, and the sink pin capacitance."""
+def _net_arguments(command, sink_cap: bool = True) -> None:
+    """A SPEF and its driver: the cell, output pin, corner and clock slew, and unless the sinks'
+    cells load them, the sink pin capacitance."""
     command.add_argument("spef")
     command.add_argument("--net", help="the net to take from a SPEF file of several nets")
     command.add_argument("--cell", required=True)
     command.add_argument("--pin", required=True)
     command.add_argument("--corner", required=True)
     command.add_argument("--slew", type=float, required=True, help="clock slew, 20 to 80 percent, in ns")
-    command.add_argument("--sink-cap-ff", type=float, default=0.0, help="pin capacitance added at every sink, in fF")
+    if sink_cap:
+        command.add_argument("--sink-cap-ff", type=float, default=0.0,
+                             help="pin capacitance added at every sink, in fF")
 
 
 def main(argv=None) -> int:
@@ -543,12 +546,7 @@ def main(argv=None) -> int:
     ceff_parser.add_argument("--lib", help="the written Liberty of the corner (default build/lib/CORNER/*.lib)")
     ceff_parser.set_defaults(handler=ceff_command)
     dcalc_parser = commands.add_parser("dcalc", help="OpenSTA's delay calculators on one net with our Liberty")
-    dcalc_parser.add_argument("spef")
-    dcalc_parser.add_argument("--net", help="the net to take from a SPEF file of several nets")
-    dcalc_parser.add_argument("--cell", required=True)
-    dcalc_parser.add_argument("--pin", required=True)
-    dcalc_parser.add_argument("--corner", required=True)
-    dcalc_parser.add_argument("--slew", type=float, required=True, help="clock slew, 20 to 80 percent, in ns")
+    _net_arguments(dcalc_parser, sink_cap=False)
     dcalc_parser.add_argument("--calculator", default="all", choices=("all",) + dcalc.CALCULATORS)
     dcalc_parser.add_argument("--lib", help="our Liberty of the corner (default build/lib/CORNER/*.lib)")
     dcalc_parser.add_argument("--build", default="build")

@@ -377,19 +377,9 @@ class Reference:
 def netlist_ports(path: Path, cell: str) -> list[str]:
     """The ports of the cell's .subckt line in a netlist, continuation lines included."""
     try:
-        lines = Path(path).read_text().splitlines()
-    except (FileNotFoundError, OSError, UnicodeDecodeError) as error:
-        raise DriverBenchError(f"cannot read the netlist {path} ({error})") from None
-    for k, line in enumerate(lines):
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
-            ports = words[2:]
-            for more in lines[k + 1:]:
-                if not more.startswith("+"):
-                    break
-                ports += more[1:].split()
-            return [port for port in ports if "=" not in port]
-    raise DriverBenchError(f"{path} holds no .subckt {cell}")
+        return list(spice.subckt_ports(spice.subckt_text(path, cell), cell))
+    except (spice.SpiceError, OSError, UnicodeDecodeError) as error:
+        raise DriverBenchError(f"{path} holds no .subckt {cell} that can be read ({error})") from None
 
 
 def reference_job(bench: characterize.Bench, stage: driver.Stage, point: Point, header: Path, netlist: Path,

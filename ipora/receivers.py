@@ -102,25 +102,11 @@ def sensitizing_levels(cell: str, pin: str, inputs: list[str], outputs: Mapping[
     raise ReceiverError(f"no levels of {', '.join(others) or 'the other inputs'} let {cell} {pin} switch an output")
 
 
-def subckt_ports(text: str, cell: str) -> tuple[str, ...]:
-    """The ports of a .subckt block's first line and its continuation lines."""
-    lines = text.splitlines()
-    words = lines[0].split() if lines else []
-    if len(words) < 2 or words[0].lower() != ".subckt" or words[1] != cell:
-        raise ReceiverError(f"the netlist block of {cell} does not start with its .subckt line")
-    ports = words[2:]
-    for more in lines[1:]:
-        if not more.startswith("+"):
-            break
-        ports += more[1:].split()
-    return tuple(port for port in ports if "=" not in port)
-
-
 def receiver(cell: str, pin: str, functions: Mapping[str, dict], subckt: str) -> Receiver:
     if cell not in functions:
         raise ReceiverError(f"no function for receiver {cell}")
     output, levels = sensitizing_levels(cell, pin, functions[cell]["inputs"], functions[cell]["outputs"])
-    ports = subckt_ports(subckt, cell)
+    ports = spice.subckt_ports(subckt, cell)
     needed = set(functions[cell]["inputs"]) | set(functions[cell]["outputs"]) | set(SUPPLIES)
     if set(ports) != needed:
         raise ReceiverError(f"{cell}: .subckt ports {' '.join(ports)} are not the Liberty pins and supplies "
@@ -130,7 +116,7 @@ def receiver(cell: str, pin: str, functions: Mapping[str, dict], subckt: str) ->
 
 def tree_receivers(tree: RCTree, functions: Mapping[str, dict], subckts: Mapping[str, str]) -> dict[str, Receiver]:
     """The receiver of every sink of a net, from the cells that its SPEF names."""
-    cells = getattr(tree, "cells", {}) or {}
+    cells = tree.cells
     found = {}
     for sink in tree.sinks:
         if sink not in cells:
@@ -164,7 +150,7 @@ def routed_sample(trees: Iterable[RCTree], cell: str, pin: str, size: int = ROUT
     first and ties by name; the first size of them."""
     chosen = []
     for tree in trees:
-        cells = getattr(tree, "cells", {}) or {}
+        cells = tree.cells
         if cells.get(tree.driver) != cell or DELIMITER not in tree.driver or split_pin(tree.driver)[1] != pin:
             continue
         if all(sink in cells and DELIMITER in sink for sink in tree.sinks):
@@ -324,7 +310,7 @@ def bands_at(by_slew: Sequence[tuple[float, Sequence[float]]], slew_ns: float) -
 def kit_receivers(trees: Iterable[RCTree], lib_path: Path, paths: kit.KitPaths) -> tuple[dict, dict[str, str]]:
     """Per net the receivers of its sinks, and the kit's .subckt text of every receiver cell."""
     trees = list(trees)
-    cells = {getattr(tree, "cells", {}).get(sink) for tree in trees for sink in tree.sinks} - {None}
+    cells = {tree.cells.get(sink) for tree in trees for sink in tree.sinks} - {None}
     functions = cell_functions(lib_path, cells)
     subckts = {cell: spice.subckt_text(paths.spice, cell) for cell in sorted(cells)}
     return {tree.name: tree_receivers(tree, functions, subckts) for tree in trees}, subckts

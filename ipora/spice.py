@@ -97,6 +97,20 @@ def subckt_text(spice_path: Path, cell: str) -> str:
     raise SpiceError(f"{spice_path}: no subcircuit {cell}")
 
 
+def subckt_ports(text: str, cell: str) -> tuple[str, ...]:
+    """The ports of a .subckt block's first line and its continuation lines, parameters left out."""
+    lines = text.splitlines()
+    words = lines[0].split() if lines else []
+    if len(words) < 2 or words[0].lower() != ".subckt" or words[1] != cell:
+        raise SpiceError(f"the netlist block of {cell} does not start with its .subckt line")
+    ports = words[2:]
+    for more in lines[1:]:
+        if not more.startswith("+"):
+            break
+        ports += more[1:].split()
+    return tuple(port for port in ports if "=" not in port)
+
+
 def spiceinit_text(kit_spiceinit: Path) -> str:
     """The kit's .spiceinit with one thread per ngspice process."""
     return kit_spiceinit.read_text().rstrip("\n") + "\nset num_threads=1\n"

@@ -13,7 +13,7 @@ from collections.abc import Iterable, Mapping, Sequence
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import arcs, characterize, joblist, liberty
+from . import characterize, driver, joblist, liberty
 from .corners import Corner, parse
 from .table import ARC_PCT, ARC_PS
 
@@ -38,17 +38,9 @@ class Point:
     tcq_ps: float
 
 
-def clock_arc(view: characterize.CellView) -> arcs.Arc:
-    """The cell's first arc, which is on its clock or enable and moves every output both ways."""
-    arc = arcs.cell_arcs(view)[0]
-    if arc.edges_per_run != 2:
-        raise TcqError(f"{view.name}: arc {arc.name} measures {arc.edges_per_run} edges in a run, not 2")
-    return arc
-
-
 def measure(bench: characterize.Bench) -> list[Point]:
     """The slowest side state's clock-to-output delay of every output edge at the fixed point."""
-    arc = clock_arc(bench.cell)
+    arc = driver.clock_arc(bench.cell)
     run = characterize.ArcRun(bench, arc)
     rows = run.measure_states([(SLEW_NS, LOAD_PF)], arc.states)
     slowest = characterize.slowest_rows(rows)

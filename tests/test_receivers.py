@@ -1,6 +1,6 @@
 import pytest
 
-from ipora import receivers
+from ipora import receivers, spice
 from ipora.rc import RCTree
 
 NAND2B = {"inputs": ["A_N", "B"], "outputs": {"Y": "!(!A_N&B)"}}
@@ -28,7 +28,7 @@ def test_a_pin_that_is_not_an_input_fails():
 
 def test_subckt_ports_with_a_continuation_line():
     text = ".subckt sg13g2_mux2_1 X A0\n+ A1 S VDD VSS\nM1 a b c d sg13_lv_nmos\n.ends\n"
-    assert receivers.subckt_ports(text, "sg13g2_mux2_1") == ("X", "A0", "A1", "S", "VDD", "VSS")
+    assert spice.subckt_ports(text, "sg13g2_mux2_1") == ("X", "A0", "A1", "S", "VDD", "VSS")
 
 
 def test_receiver_ports_must_be_the_liberty_pins():
