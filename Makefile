@@ -2,7 +2,7 @@ PYTHON ?= build/venv/bin/python
 IPORA = $(PYTHON) -m ipora.cli
 CONFIG ?= config/ci.toml
 
-.PHONY: setup run unit map signoff pending test sweep sweep-tt clean
+.PHONY: setup run unit map signoff pending test sweep sweep-tt sweep-ss sweep-ff clean
 
 setup:
 	python3.11 -m venv build/venv
@@ -33,10 +33,12 @@ pending:
 
 test: pending unit run map signoff
 
-# the five cells at the three kit corners, outside CI
+# the five cells at the six corners where the kit ships tables, outside CI
+SWEEP_KIT_CORNERS = ff_1p32V_m40C tt_1p20V_25C ss_1p08V_125C ff_1p65V_m40C tt_1p50V_25C ss_1p35V_125C
+
 sweep:
 	$(IPORA) run --config config/sweep.toml --build build/sweep
-	$(IPORA) map --build build/sweep build/sweep/lib/*/*.lib
+	$(IPORA) map --build build/sweep $(foreach corner,$(SWEEP_KIT_CORNERS),build/sweep/lib/$(corner)/*.lib)
 	signoff run signoff/sweep.toml | tee build/sweep/signoff.txt
 	@tail -n 1 build/sweep/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "signoff did not pass" >&2; exit 1; }
 
@@ -47,6 +49,19 @@ sweep-tt:
 	$(IPORA) map --build build/sweep build/sweep/lib/tt_*/*.lib
 	signoff run signoff/sweep_tt.toml | tee build/sweep/signoff_tt.txt
 	@tail -n 1 build/sweep/signoff_tt.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "signoff did not pass" >&2; exit 1; }
+
+# the slow and fast sections of the sweep, outside CI, resumable as sweep-tt is
+sweep-ss:
+	$(IPORA) run --config config/sweep_ss.toml --build build/sweep
+	$(IPORA) map --build build/sweep build/sweep/lib/ss_*/*.lib
+	signoff run signoff/sweep_ss.toml | tee build/sweep/signoff_ss.txt
+	@tail -n 1 build/sweep/signoff_ss.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "signoff did not pass" >&2; exit 1; }
+
+sweep-ff:
+	$(IPORA) run --config config/sweep_ff.toml --build build/sweep
+	$(IPORA) map --build build/sweep build/sweep/lib/ff_*/*.lib
+	signoff run signoff/sweep_ff.toml | tee build/sweep/signoff_ff.txt
+	@tail -n 1 build/sweep/signoff_ff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "signoff did not pass" >&2; exit 1; }
 
 clean:
 	rm -rf build
