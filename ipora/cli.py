@@ -10,7 +10,7 @@ import time
 from pathlib import Path
 
 from . import (arcs, cases, ceff, characterize, dcalc, driver, driver_bench, kit, liberty, mapping, moments, pending,
-               joblist, playback, rc, receivers, reports, spice, tcq, transient, worst_sink)
+               joblist, playback, rc, receivers, reports, spice, tcq, transient, wires, worst_sink)
 from .corners import parse
 
 SIGNOFF_VARIABLES = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
@@ -341,6 +341,58 @@ def dcalc_command(args) -> int:
     return 0
 
 
+def spef_command(args) -> int:
+    """The nets of a SPEF with every wire resistor of known layer at the corner's temperature, in
+    one SPEF. Layers come from the manifest for a file beside it, and otherwise from the
+    coordinates with the LEF's routing layers; TC1 comes from the process specification."""
+    corner = parse(args.corner)
+    spef = Path(args.spef)
+    trees = rc.read_spef(spef, args.net)
+    paths = kit.kit_paths()
+    tc1 = {layer: value.per_k for layer, value in kit.read_metal_tc1(paths.process_spec).items()}
+    manifest = Path(args.manifest)
+    if spef.resolve().parent == manifest.resolve().parent:
+        rows = [row for row in cases.read_manifest(manifest) if row["file"] == spef.name]
+        if len(rows) != 1:
+            raise wires.WireError(f"{manifest} has {len(rows)} rows for {spef.name}, not one")
+        for tree in trees:
+            if tree.name != rows[0]["name"]:
+                raise wires.WireError(f"{manifest} gives {spef.name} the net {rows[0]['name']}, "
+                                      f"but the file holds {tree.name}")
+        source = str(manifest)
+        layers = [wires.from_manifest(tree, rows[0]["layer"], tc1, source) for tree in trees]
+    else:
+        lef = Path(args.lef) if args.lef else kit.flow_tech_lef()
+        routing = kit.read_lef_routing(lef)
+        source = f"the coordinates of {spef} with {lef}"
+        layers = [wires.from_coordinates(tree, routing, tc1, source) for tree in trees]
+    scaled = [wires.at_temperature(tree, found, corner.temp) for tree, found in zip(trees, layers)]
+
+    held = 0
+    for tree, found, hot in zip(trees, layers, scaled):
+        count = len(wires.resistors(tree))
+        held += len(found.unknown)
+        if tree.total_res_ohm > 0:
+            ratio = (f"{tree.total_res_ohm:.6g} ohm at {wires.T0_K:g} K, {hot.total_res_ohm:.6g} ohm at "
+                     f"{corner.temp:g} C, ratio {hot.total_res_ohm / tree.total_res_ohm:.6g}")
+        else:
+            ratio = "no wire resistance"
+        print(f"net {tree.name}: {ratio}; {len(found.unknown)} of {count} resistors held at nominal; "
+              f"{coupling_words(tree)}")
+        for line in wires.held_lines(found, tree):
+            print(f"  {line}")
+
+    scaled[0].comments = [f"written by ipora spef at {corner.temp:g} C ({corner.name}): R(T) = R(T0) * (1 + TC1 * "
+                          f"(T - T0)) with T0 {wires.T0_K:g} K and each layer's TC1 from section 2.13 of the SG13G2 "
+                          f"process specification, layers from {source}; {held} resistors held at nominal",
+                          *scaled[0].comments]
+    out = Path(args.out) if args.out else Path("build") / "spef" / corner.name
+    path = rc.write_spef(out / f"{spef.stem}_{corner.name}.spef", scaled, spef.stem, "ipora spef")
+    print(f"ipora: wrote {path}: {len(scaled)} of the file's nets, layers from {source}, {held} resistors held "
+          f"at nominal")
+    return 0
+
+
 def tcq_command(args) -> int:
     """Clock-to-Q of every cell of the configuration at five temperatures and each supply of the
     section, its table and plots, and our written tables held to those runs."""
@@ -437,7 +489,9 @@ def benches_command(args) -> int:
     paths = kit.kit_paths()
     cdl = kit.read_cdl(paths.cdl)
     sizes, header = kit.read_lef_sizes(paths.lef), kit.read_liberty_header(paths.typical_lib)
-    sample = len(driver_bench.sample_nets(Path(args.cases), driver_bench.FULL_SAMPLE_CORNER))
+    full_sample = driver_bench.sample_nets(Path(args.cases), driver_bench.FULL_SAMPLE_CORNER)
+    sample = len(full_sample)
+    wire_t_nets = driver_bench.wire_t_net_count(Path(args.cases), full_sample)
     budgets, others = {}, {}
     for model in settings.driver_models:
         cell, _, pin = model.partition("/")
@@ -445,14 +499,17 @@ def benches_command(args) -> int:
             raise kit.KitError(f"driver model {model}: the kit's CDL has no output {pin} on {cell}")
         view = characterize.cell_view(paths, cdl, sizes, cell)
         others[model] = len([out for out in view.outputs if out != pin])
-        routed_nets = receiver_pins = 0
+        routed_nets = receiver_pins = routed_wire_t_nets = 0
         if (cell, pin) == driver_bench.ROUTED_DRIVER:
             chosen = receivers.routed_sample(rc.read_spef(Path(args.routed)), cell, pin)
             routed_nets = len(chosen)
+            # a routed net without coordinates is held at nominal and runs no wire reference
+            routed_wire_t_nets = sum(1 for tree in chosen if tree.coordinates)
             receiver_pins = len({(tree.cells[sink], receivers.split_pin(sink)[1]) for tree in chosen
                                  for sink in tree.sinks})
         budgets[model] = driver_bench.runs_budget(len(arcs.cell_arcs(view)), len(header.delay_index_1), sample,
-                                                  others[model], routed_nets, receiver_pins)
+                                                  others[model], routed_nets, receiver_pins,
+                                                  wire_t_nets + routed_wire_t_nets)
     block = driver_bench.benches_text(settings, pending.read(Path(args.pending)), budgets, others)
     path = Path(args.toml)
     path.write_text(driver_bench.with_benches(path.read_text(), block))
@@ -551,6 +608,17 @@ def main(argv=None) -> int:
     dcalc_parser.add_argument("--lib", help="our Liberty of the corner (default build/lib/CORNER/*.lib)")
     dcalc_parser.add_argument("--build", default="build")
     dcalc_parser.set_defaults(handler=dcalc_command)
+    spef_parser = commands.add_parser("spef", help="the nets of a SPEF with their wire resistance at a corner's "
+                                                   "temperature")
+    spef_parser.add_argument("spef")
+    spef_parser.add_argument("--corner", required=True)
+    spef_parser.add_argument("--net", help="the one net to write (default every net of the file)")
+    spef_parser.add_argument("--out", help="the folder of the written SPEF (default build/spef/CORNER)")
+    spef_parser.add_argument("--manifest", default="tests/cases/nets.csv",
+                             help="the manifest whose layer column gives the layers of the SPEF files beside it")
+    spef_parser.add_argument("--lef", help="the technology LEF whose routing layers the coordinates are matched "
+                                           "with (default the flow's, under FLOW_HOME)")
+    spef_parser.set_defaults(handler=spef_command)
     tcq_parser = commands.add_parser("tcq", help="clock-to-Q against temperature at each supply of a section")
     tcq_parser.add_argument("--config", default="config/sweep_tt.toml")
     tcq_parser.add_argument("--process", default="tt", choices=("tt", "ss", "ff"))
@@ -575,7 +643,7 @@ def main(argv=None) -> int:
             mapping.MappingError, rc.SpefError, moments.MomentError, cases.CaseError, driver.DriverError,
             driver_bench.DriverBenchError, playback.PlaybackError, transient.TransientError,
             reports.ReportError, ceff.CeffError, dcalc.DcalcError, receivers.ReceiverError, joblist.JobListError,
-            tcq.TcqError) as error:
+            tcq.TcqError, wires.WireError) as error:
         print(f"ipora: {error}", file=sys.stderr)
         return 1
     except Exception as error:

@@ -17,14 +17,15 @@ import re
 import resource
 import time
 from bisect import bisect_right
-from collections.abc import Iterable, Mapping, Sequence
+from collections.abc import Callable, Iterable, Mapping, Sequence
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
-from . import ceff, characterize, dcalc, driver, kit, liberty, moments, pending, playback, rc, receivers, spice, transient
+from . import (ceff, characterize, dcalc, driver, kit, liberty, moments, pending, playback, rc, receivers, spice,
+               transient, wires)
 from .cases import RESISTIVE_ELMORE_FS, far_elmore_fs, read_manifest
 from .table import ARC_PCT, ARC_PS, Table
 
@@ -40,6 +41,14 @@ PLAYBACK_STEP_S = 1e-12
 PLAYBACK_TAIL_S = 1e-9
 # a net settles within this many times its total R by total C after the driver
 NET_SETTLE_RC = 5.0
+# TC1 of each metal in ppm/K, copied from section 2.13 of the process specification. The
+# wire-temperature reference writes these on its resistors and lets ngspice apply them, so that
+# it uses neither our reader nor our scaling.
+REFERENCE_TC1_PPM = {"Metal1": 3400, "Metal2": 3500, "Metal3": 3500, "Metal4": 3500, "Metal5": 3500,
+                     "TopMetal1": 3700, "TopMetal2": 3800}
+# ngspice takes a resistor's TC1 from TNOM, 27 C unless its model sets it; our T0 is 300 K
+REFERENCE_TNOM_C = wires.T0_K - wires.KELVIN
+WIRE_MODEL = "rwire"
 # time points of different recordings closer than this are one point of the common axis
 TIME_RESOLUTION_S = 1e-16
 
@@ -171,6 +180,10 @@ class Point:
     pin_caps: Mapping[str, float] | None = None
     receivers: Mapping[str, receivers.Receiver] | None = None
     bands: Mapping[str, Mapping[str, Sequence[tuple[float, Sequence[float]]]]] | None = None
+    # TC1 (1/K) of each wire resistor by its node index, which ngspice applies at the deck's
+    # temperature, and the largest resistance factor that it gives there, for the settling time
+    wire_tc1: Mapping[int, float] | None = None
+    wire_factor: float = 1.0
 
     def pins(self, sink_cap_ff: float) -> dict[str, float]:
         """The capacitance that our engines put on each sink, in fF."""
@@ -185,22 +198,24 @@ class Point:
         if self.tree is None:
             return f"c{prefix}load {root} 0 {self.vin_load_pf * 1e-12!r}", {}
         if transistors and self.receivers is not None:
-            return net_lines(self.tree, root, 0.0, prefix, self.receivers)
-        return net_lines(self.tree, root, self.pins(sink_cap_ff), prefix)
+            return net_lines(self.tree, root, 0.0, prefix, self.receivers, self.wire_tc1)
+        return net_lines(self.tree, root, self.pins(sink_cap_ff), prefix, tc1=self.wire_tc1)
 
     @property
     def settle_s(self) -> float:
         """Time after the driver for the far end of the load to settle."""
         if self.tree is None:
             return 0.0
-        return NET_SETTLE_RC * self.tree.total_res_ohm * self.vin_load_pf * 1e-12
+        return NET_SETTLE_RC * self.tree.total_res_ohm * max(1.0, self.wire_factor) * self.vin_load_pf * 1e-12
 
 
 def net_lines(tree: rc.RCTree, root: str, sink_cap_ff: float | Mapping[str, float], prefix: str = "w",
-              cells: Mapping[str, receivers.Receiver] | None = None) -> tuple[str, dict[str, str]]:
+              cells: Mapping[str, receivers.Receiver] | None = None,
+              tc1: Mapping[int, float] | None = None) -> tuple[str, dict[str, str]]:
     """The tree as SPICE resistors and capacitors with its driver on node root, one capacitor of
     sink_cap_ff (one value, or one per sink) or, where cells are given, an instance of the
-    receiver at each sink, and the node of each sink.
+    receiver at each sink, and the node of each sink. Where tc1 gives a resistor's TC1, it is
+    written on the resistor with its nominal value, for ngspice to apply at the deck's temperature.
 
     A resistor of 0 ohm merges its two nodes, since ngspice would quietly raise it to 1e-12 ohm.
     """
@@ -213,9 +228,17 @@ def net_lines(tree: rc.RCTree, root: str, sink_cap_ff: float | Mapping[str, floa
         return root if group[k] == 0 else f"{prefix}{group[k]}"
 
     lines = []
+    if tc1:
+        outside = sorted(k for k in tc1 if not 0 < k < len(tree.nodes) or tree.r_ohm[k] == 0)
+        if outside:
+            raise DriverBenchError(f"net {tree.name}: TC1 given for nodes {outside}, which have no resistor")
+        lines.append(f".model {WIRE_MODEL}{prefix} r(tnom={REFERENCE_TNOM_C!r})")
     for k in range(1, len(tree.nodes)):
         if tree.r_ohm[k] > 0:
-            lines.append(f"r{prefix}{k} {node(tree.parent[k])} {node(k)} {tree.r_ohm[k]!r}")
+            line = f"r{prefix}{k} {node(tree.parent[k])} {node(k)} {tree.r_ohm[k]!r}"
+            if tc1 and k in tc1:
+                line += f" {WIRE_MODEL}{prefix} tc1={tc1[k]!r}"
+            lines.append(line)
     wire = {}
     for k, c in enumerate(tree.c_ff):
         wire[group[k]] = wire.get(group[k], 0.0) + c
@@ -577,33 +600,40 @@ OPENSTA_QUANTITIES = ("driver_delay", "sink_delay", "sink_slew")
 OPENSTA_FIGURES = (tuple(f"opensta_{calculator}_{quantity}_error_pct_{kind}" for calculator in dcalc.CALCULATORS
                          for quantity in OPENSTA_QUANTITIES for kind in ("worst", "median"))
                    + tuple(f"opensta_{calculator}_sinks_without_figure" for calculator in dcalc.CALCULATORS))
-BENCH_FIGURES = FIGURES + SOLVER_FIGURES + MOMENT_FIGURES + CEFF_FIGURES + OPENSTA_FIGURES + ("runs",)
-FAULT_FIGURES = SOLVER_FIGURES + FAULT_CEFF_FIGURES + ("runs",)
+WIRE_T_FIGURES = ("solver_wire_t_delay_ratio", "solver_wire_t_delay_error_pct", "solver_wire_t_delay_error_ps",
+                  "wire_t_delay_shift_ps", "wire_t_nets", "wire_t_nets_held")
+BENCH_FIGURES = (FIGURES + SOLVER_FIGURES + MOMENT_FIGURES + CEFF_FIGURES + OPENSTA_FIGURES + WIRE_T_FIGURES
+                 + ("runs",))
+FAULT_FIGURES = SOLVER_FIGURES + FAULT_CEFF_FIGURES + WIRE_T_FIGURES + ("runs",)
+# the fault bench's net for the wire temperature, a Metal1 line
+FAULT_WIRE_T_NETS = ("resistive_line_01",)
 # the fault bench's ngspice runs: the current table, one pilot per arc of sg13g2_dfrbpq_1 (2),
-# V(in) at 2 slews by 3 loads, and per fault net a reference into the tree and one into its pi
-FAULT_RUNS_BUDGET = 1 + 2 + 2 * 3 + 2 * len(FAULT_NETS)
+# V(in) at 2 slews by 3 loads, per fault net a reference into the tree and one into its pi, and
+# a reference with the wires at the corner's temperature
+FAULT_RUNS_BUDGET = 1 + 2 + 2 * 3 + 2 * len(FAULT_NETS) + len(FAULT_WIRE_T_NETS)
 
 
 def runs_budget(arcs_in_cell: int, slews: int, sample_nets_most: int, other_outputs: int = 0,
-                routed_nets: int = 0, receiver_pins: int = 0) -> int:
+                routed_nets: int = 0, receiver_pins: int = 0, wire_t_nets: int = 0) -> int:
     """The ngspice runs that a driver bench needs at the corner with the most sample nets: the
     current table, one settling pilot per arc, V(in) at every slew and recorded load, a reference
     and a playback of each edge at every check point, and per sample net a reference into the net,
     one into its pi model and one into the ladder of each edge. A cell with other outputs also runs
     the net with a copy of it on the other outputs, as the Ceff reference. Routed nets join the
     sample nets, with the charge runs of each distinct receiver pin: one at the settings' slew and
-    one at each slew of its bands."""
+    one at each slew of its bands. Each net of the wire temperature row adds its reference."""
     for name, value in (("arcs", arcs_in_cell), ("slews", slews), ("sample nets", sample_nets_most)):
         if isinstance(value, bool) or not isinstance(value, int) or value < 1:
             raise DriverBenchError(f"a run budget needs a whole number of {name} of at least 1, not {value!r}")
     for name, value in (("other outputs", other_outputs), ("routed nets", routed_nets),
-                        ("receiver pins", receiver_pins)):
+                        ("receiver pins", receiver_pins), ("wire temperature nets", wire_t_nets)):
         if isinstance(value, bool) or not isinstance(value, int) or value < 0:
             raise DriverBenchError(f"a run budget needs a whole number of {name}, not {value!r}")
     points = len(LUMPED_POINTS) + len(NETS)
     per_net = 2 + len(playback.EDGES) + (1 if other_outputs else 0)
     return (1 + arcs_in_cell + slews * len(RECORD_LOADS_PF) + points * (1 + len(playback.EDGES))
-            + per_net * (sample_nets_most + routed_nets) + receiver_pins * (1 + len(receivers.BAND_SLEWS_NS)))
+            + per_net * (sample_nets_most + routed_nets) + receiver_pins * (1 + len(receivers.BAND_SLEWS_NS))
+            + wire_t_nets)
 
 
 def sample_subset(rows: Sequence[Mapping], size: int = SUBSET_SIZE) -> list[str]:
@@ -628,6 +658,24 @@ def sample_nets(cases_dir: Path, corner_name: str) -> list[str]:
     if corner_name == FULL_SAMPLE_CORNER:
         return [row["name"] for row in rows]
     return sample_subset(rows)
+
+
+def wire_t_net_count(cases_dir: Path, names: Iterable[str]) -> int:
+    """The generated nets among names that the wire temperature row takes: those with a resistor,
+    every resistor of known layer."""
+    rows = {row["name"]: row for row in read_manifest(Path(cases_dir) / "nets.csv")}
+    tc1 = {layer: ppm * 1e-6 for layer, ppm in REFERENCE_TC1_PPM.items()}
+    count = 0
+    for name in names:
+        tree = rc.pick_net(Path(cases_dir) / rows[name]["file"])
+        layers = wires.from_manifest(tree, rows[name]["layer"], tc1)
+        count += bool(wires.resistors(tree)) and not layers.unknown
+    return count
+
+
+def manifest_layers(cases_dir: Path) -> dict[str, str]:
+    """Per net of the manifest, its layer column."""
+    return {row["name"]: row["layer"] for row in read_manifest(Path(cases_dir) / "nets.csv")}
 
 
 def resistive_nets(cases_dir: Path) -> dict[str, bool]:
@@ -1118,10 +1166,12 @@ def opensta_figures(rows: Sequence[Mapping], about: Mapping) -> dict[str, float]
 def net_study(bench: characterize.Bench, model: Model, points: Sequence[Point], header: Path, netlist: Path,
               sink_cap_ff: float, tables: Mapping[tuple, Table] | None = None,
               resistive: Mapping[str, bool] | None = None, ladders: bool = True,
-              lib_path: Path | None = None) -> dict:
+              lib_path: Path | None = None, layer_fields: Mapping[str, str] | None = None,
+              wire_t_nets: Sequence[str] | None = None) -> dict:
     """One reference run per net for both edges, the solver on each edge, with the cell's Liberty
-    tables the moment engine and Ceff, and with the Liberty's file OpenSTA's delay calculators;
-    the rows and the CPU seconds of each."""
+    tables the moment engine and Ceff, with the Liberty's file OpenSTA's delay calculators, and
+    with layer_fields the wire temperature on the nets of wire_t_nets (all when None); the rows
+    and the CPU seconds of each."""
     ports = checked_ports(bench, netlist)
     references = [reference_job(bench, model.stage, point, header, netlist, ports, sink_cap_ff) for point in points]
     cpu_before = bench.counts["cpu_s"]
@@ -1145,12 +1195,104 @@ def net_study(bench: characterize.Bench, model: Model, points: Sequence[Point], 
                                                           ladders)
         if lib_path is not None:
             opensta_found, opensta_about = opensta_study(bench, model.stage.pin, points, used, lib_path, sink_cap_ff)
-    return {"nets": [point.name for point in points], "rows": rows, "moment_rows": moments_found,
+    wire_t = None
+    if layer_fields is not None:
+        taken = [(point, measured) for point, measured in zip(points, all_measured)
+                 if wire_t_nets is None or point.name in wire_t_nets]
+        if wire_t_nets is not None and len(taken) != len(wire_t_nets):
+            raise DriverBenchError(f"wire temperature nets {list(wire_t_nets)} are not all among the bench's nets")
+        wire_t = wire_t_study(bench, model, [point for point, _ in taken], [measured for _, measured in taken],
+                              header, netlist, ports, sink_cap_ff, layer_fields)
+    return {"nets": [point.name for point in points], "rows": rows, "moment_rows": moments_found, "wire_t": wire_t,
             "ceff_rows": found_ceff, "other_output_offsets": offsets, "ceff_reference_runs": ceff_runs,
             "opensta_rows": opensta_found, "opensta": opensta_about,
             "reference_runs": len(references), "reference_cpu_s": reference_cpu_s,
             "reference_cpu_s_per_net": reference_cpu_s / len(points), "solver_cpu_s": solver_cpu_s,
             "solver_cpu_s_per_net": sum(solver_cpu_s.values()) / len(points)}
+
+
+# wire resistance at the corner's temperature
+
+def wire_layers(point: Point, layer_fields: Mapping[str, str], tc1_per_k: Mapping[str, float],
+                routing: Callable[[], Mapping] | None = None) -> wires.ResistorLayers:
+    """The layer of each resistor of a point's net: from the manifest for the generated nets, and
+    for a routed net from the SPEF's coordinates with the flow's LEF."""
+    if point.name in layer_fields:
+        return wires.from_manifest(point.tree, layer_fields[point.name], tc1_per_k)
+    if routing is None:
+        raise DriverBenchError(f"net {point.name} is not in the manifest and no LEF is given for its layers")
+    return wires.from_coordinates(point.tree, routing(), tc1_per_k, f"the SPEF of {point.tree.name}")
+
+
+def wire_t_study(bench: characterize.Bench, model: Model, points: Sequence[Point], nominal: Sequence[Mapping],
+                 header: Path, netlist: Path, ports: Sequence[str], sink_cap_ff: float,
+                 layer_fields: Mapping[str, str]) -> dict:
+    """Each net with wire resistance at the corner's temperature: our solver on the net scaled by
+    our reader's TC1, against ngspice with the nominal resistors and the TC1 of REFERENCE_TC1_PPM
+    at the deck's temperature. A net with a resistor of unknown layer is held at nominal by our
+    scaling, so it is listed and left out of the rows."""
+    ours_tc1 = {layer: value.per_k for layer, value in kit.read_metal_tc1(bench.paths.process_spec).items()}
+    reference_tc1 = {layer: ppm * 1e-6 for layer, ppm in REFERENCE_TC1_PPM.items()}
+    temp = bench.corner.temp
+    routing_found: list[Mapping] = []
+
+    def routing():
+        if not routing_found:
+            routing_found.append(kit.read_lef_routing(kit.flow_tech_lef()))
+        return routing_found[0]
+
+    chosen, held, jobs = [], {}, []
+    for point, measured in zip(points, nominal):
+        if point.tree is None or not wires.resistors(point.tree):
+            continue
+        if point.name not in layer_fields and not point.tree.coordinates:
+            held[point.name] = [f"{point.tree.name}: every resistor held at nominal: the SPEF gives no coordinates"]
+            continue
+        ours = wire_layers(point, layer_fields, ours_tc1, routing)
+        if ours.unknown:
+            held[point.name] = wires.held_lines(ours, point.tree)
+            continue
+        theirs = wire_layers(point, layer_fields, reference_tc1, routing)
+        if theirs.unknown or set(theirs.tc1_per_k) != set(ours.tc1_per_k):
+            raise DriverBenchError(f"net {point.name}: the reference and our scaling know different resistors")
+        factor = max(wires.resistance_factor(tc1, temp) for tc1 in theirs.tc1_per_k.values())
+        played = replace(point, wire_tc1=dict(theirs.tc1_per_k), wire_factor=factor)
+        jobs.append(reference_job(bench, model.stage, played, header, netlist, ports, sink_cap_ff, tag="_wire_t"))
+        chosen.append((point, ours, measured))
+    results = bench.run([reference.job for reference in jobs], 2) if jobs else []
+
+    rows, shifts = [], []
+    for (point, ours, nominal_measured), reference, values in zip(chosen, jobs, results):
+        measured = reference_edges(reference, values, bench.vdd)
+        scaled = wires.at_temperature(point.tree, ours, temp)
+        solved = solve_net(model, scaled, point.slew_ns, point.pins(sink_cap_ff), bench.vdd, bands=point.bands)
+        rows += [row for row in solver_rows(point.name, measured, solved) if row["quantity"] == "delay"]
+        for edge in playback.EDGES:
+            for sink, crossing in measured[edge].items():
+                if sink != "pin":
+                    shifts.append({"net": point.name, "edge": edge, "sink": sink,
+                                   "shift_ps": (crossing.t50 - nominal_measured[edge][sink].t50) * 1e12,
+                                   "resistance_factor": scaled.total_res_ohm / point.tree.total_res_ohm})
+    return {"rows": rows, "shifts": shifts, "held": held, "runs": len(jobs), "temp_c": temp,
+            "reference_tc1_ppm": dict(REFERENCE_TC1_PPM), "our_tc1_ppm": {k: v * 1e6 for k, v in ours_tc1.items()}}
+
+
+def wire_t_figures(study: Mapping) -> dict[str, float]:
+    """The worst ratio and errors of the sink delay with the wires at temperature, the signed
+    largest shift of the reference sink delay from the nominal wires, and the nets counted."""
+    rows = study["rows"]
+    if not rows:
+        raise DriverBenchError("no net of the sample has wire resistance of known layer, so the wire "
+                               "temperature has nothing to judge")
+    long_enough = [row for row in rows if abs(row["reference_ps"]) >= PERCENT_FROM_PS]
+    if not long_enough:
+        raise DriverBenchError(f"no sink delay with the wires at temperature reaches {PERCENT_FROM_PS:g} ps")
+    largest = max(study["shifts"], key=lambda row: (abs(row["shift_ps"]), row["shift_ps"]))
+    return {"solver_wire_t_delay_ratio": worst((k, row["ratio"]) for k, row in enumerate(rows))[1],
+            "solver_wire_t_delay_error_pct": worst((k, abs(row["error_pct"])) for k, row in enumerate(long_enough))[1],
+            "solver_wire_t_delay_error_ps": worst((k, abs(row["error_ps"])) for k, row in enumerate(rows))[1],
+            "wire_t_delay_shift_ps": largest["shift_ps"],
+            "wire_t_nets": len({row["net"] for row in rows}), "wire_t_nets_held": len(study["held"])}
 
 
 def run_bench(bench: characterize.Bench, pin: str, header: Path, netlist: Path, lib_path: Path,
@@ -1172,10 +1314,11 @@ def run_bench(bench: characterize.Bench, pin: str, header: Path, netlist: Path, 
     settle = characterize.size_settle(bench)
     model = build_model(bench, pin)
     rows, checks = check_points(bench, model, points, header, netlist, sink_cap_ff)
-    study = net_study(bench, model, sample, header, netlist, sink_cap_ff, tables, resistive, lib_path=lib_path)
+    study = net_study(bench, model, sample, header, netlist, sink_cap_ff, tables, resistive, lib_path=lib_path,
+                      layer_fields=manifest_layers(cases_dir))
     found = (figures(rows, model.shifts_ps, model.fit) | solver_figures(study["rows"])
              | moment_figures(study["moment_rows"]) | ceff_figures(study["ceff_rows"])
-             | opensta_figures(study["opensta_rows"], study["opensta"]))
+             | opensta_figures(study["opensta_rows"], study["opensta"]) | wire_t_figures(study["wire_t"]))
     if study["other_output_offsets"]:
         found |= offset_figures(OFFSET_NET, study["other_output_offsets"])
     found |= section_figures(study["ceff_rows"])
@@ -1219,7 +1362,7 @@ def run_fault_bench(bench: characterize.Bench, pin: str, header: Path, netlist: 
     model = build_model(bench, pin, slews, loads)
     tables = liberty.cell_tables(lib_path, bench.cell.name)
     study = net_study(bench, model, points, header, netlist, sink_cap_ff, tables, resistive_nets(cases_dir),
-                      ladders=False)
+                      ladders=False, layer_fields=manifest_layers(cases_dir), wire_t_nets=FAULT_WIRE_T_NETS)
     return {
         "cell": bench.cell.name, "pin": pin, "corner": bench.corner.name, "nets": "fault",
         "header": str(header), "netlist": str(netlist), "liberty": str(lib_path),
@@ -1229,7 +1372,7 @@ def run_fault_bench(bench: characterize.Bench, pin: str, header: Path, netlist: 
                   "c_miller_ff": model.fit.c_miller * 1e15, "fit_residual": model.fit.residual},
         "net_study": study_report(study, points),
         "figures": (solver_figures(study["rows"]) | ceff_figures(study["ceff_rows"], FAULT_CEFF_QUANTITIES)
-                    | {"runs": bench.counts["runs"] + 1}),
+                    | wire_t_figures(study["wire_t"]) | {"runs": bench.counts["runs"] + 1}),
         "runs": bench.counts["runs"] + 1, "cpu_s": _cpu_s() - cpu_started, "wall_s": time.time() - wall_started,
     }
 
@@ -1258,7 +1401,10 @@ GATING = (("delay", "delay_ratio", "worst delay error of the played-back model o
           ("solver_net_delay", "solver_net_delay_ratio",
            "worst net delay error of our solver, driver pin to sink, over 5 percent of the net delay or 2 ps"),
           ("solver_slew", "solver_slew_ratio",
-           "worst 10 to 90 percent sink slew error of our solver over its 5 percent or 2 ps bound"))
+           "worst 10 to 90 percent sink slew error of our solver over its 5 percent or 2 ps bound"),
+          ("solver_wire_t_delay", "solver_wire_t_delay_ratio",
+           "worst sink delay error of our solver with the wires scaled to the corner's temperature, against ngspice "
+           "applying TC1 to the nominal wires, over its 5 percent or 2 ps bound"))
 # The Ceff and reduced-load ratios gate at max = 1, except a row that signoff/pending lists as a
 # miss under MISS_KEY, which is printed as a stretch row until it passes. The pi alone is printed.
 MISS_KEY = "plan:part:miss-{row}"
@@ -1307,7 +1453,16 @@ STRETCH = (("delay_error_pct", "%", "worst delay error against ngspice"),
            ("pi_delay_error_ps", "ps", "worst driver delay error into the pi"),
            ("pi_slew_error_pct", "%", "worst 10 to 90 percent driver slew error into the pi, over references of "
                                       "40 ps or more"),
-           ("pi_slew_error_ps", "ps", "worst 10 to 90 percent driver slew error into the pi"))
+           ("pi_slew_error_ps", "ps", "worst 10 to 90 percent driver slew error into the pi"),
+           ("solver_wire_t_delay_error_pct", "%", "worst sink delay error of our solver with the wires at the "
+                                                  "corner's temperature, over references of 40 ps or more"),
+           ("solver_wire_t_delay_error_ps", "ps", "worst sink delay error of our solver with the wires at the "
+                                                  "corner's temperature"),
+           ("wire_t_delay_shift_ps", "ps", "largest change of the ngspice sink delay from the nominal wires to the "
+                                           "wires at the corner's temperature, with its sign"),
+           ("wire_t_nets", "nets", "sample nets in the wire temperature row"),
+           ("wire_t_nets_held", "nets", "sample nets held at nominal wire resistance, since a resistor's layer is "
+                                        "not known, and left out of the wire temperature row"))
 _NAME = re.compile(r"[^a-z0-9]+")
 
 

@@ -10,6 +10,7 @@ from __future__ import annotations
 
 import os
 import re
+import subprocess
 from dataclasses import dataclass, fields
 from pathlib import Path
 
@@ -755,3 +756,225 @@ def read_itf_metals(path) -> dict[str, MetalLayer]:
     if not layers:
         raise _error(path, "no CONDUCTOR line")
     return layers
+
+
+# metal temperature coefficients of the process specification
+
+METAL_TC1_SECTION = "2.13 Resistances, Line Width Deltas, Temperature Coefficients"
+METAL_TC1_NAMES = {"TC1RSMET1": "Metal1", "TC1RSMET2": "Metal2", "TC1RSMET3": "Metal3", "TC1RSMET4": "Metal4",
+                   "TC1RSMET5": "Metal5", "TC1RSTM1": "TopMetal1", "TC1RSTM2": "TopMetal2"}
+PDFTOTEXT_TIMEOUT_S = 60
+
+
+@dataclass(frozen=True)
+class MetalTc1:
+    layer: str
+    name: str
+    ppm_per_k: float
+    page: int
+
+    @property
+    def per_k(self) -> float:
+        return self.ppm_per_k * 1e-6
+
+
+def process_spec_text(path) -> str:
+    """The specification as pdftotext -layout gives it, pages parted by form feeds."""
+    if not Path(path).is_file():
+        raise _error(path, "file not found")
+    try:
+        done = subprocess.run(["pdftotext", "-layout", str(path), "-"], stdin=subprocess.DEVNULL,
+                              capture_output=True, timeout=PDFTOTEXT_TIMEOUT_S)
+    except FileNotFoundError:
+        raise _error(path, "pdftotext is not installed (Debian's poppler-utils)") from None
+    except subprocess.TimeoutExpired:
+        raise _error(path, f"pdftotext did not end within {PDFTOTEXT_TIMEOUT_S} s") from None
+    if done.returncode != 0:
+        raise _error(path, f"pdftotext failed: {done.stderr.decode(errors='replace').strip()}")
+    return done.stdout.decode("utf-8", errors="replace")
+
+
+def parse_metal_tc1(text: str, source="process specification") -> dict[str, MetalTc1]:
+    """TC1 of every metal layer from the section on resistances and temperature coefficients,
+    with the page (counted by form feeds) that each value stands on."""
+    lines = text.split("\n")
+    heading = re.compile(r"\s*" + re.escape(METAL_TC1_SECTION) + r"\s*$")
+    starts = [k for k, line in enumerate(lines) if heading.fullmatch(line.replace("\f", ""))]
+    if len(starts) != 1:
+        raise _error(source, f"section {METAL_TC1_SECTION!r} found {len(starts)} times, not once "
+                             f"(a line of the contents ends in dots and a page number)")
+    first = starts[0]
+    end = next((k for k in range(first + 1, len(lines)) if re.match(r"\s*2\.14\s", lines[k].replace("\f", ""))),
+               None)
+    if end is None:
+        raise _error(source, "section 2.13 has no end: section 2.14 not found", first + 1)
+    page_of_first = text[:sum(len(line) + 1 for line in lines[:first])].count("\f") + 1
+
+    found: dict[str, MetalTc1] = {}
+    page = page_of_first
+    for k in range(first, end):
+        line = lines[k]
+        page += line.count("\f")
+        for match in re.finditer(r"\bTC1RS\w*", line):
+            name = match[0]
+            if name not in METAL_TC1_NAMES:
+                raise _error(source, f"unknown metal coefficient {name}", k + 1)
+            value = re.match(r"\s+ppm/K\s+(-?\d+(?:\.\d+)?)(?:\s|$)", line[match.end():])
+            if value is None:
+                raise _error(source, f"cannot read the value of {name}: {line.strip()!r} is not "
+                                     f"'{name} ppm/K value'", k + 1)
+            layer = METAL_TC1_NAMES[name]
+            if layer in found:
+                raise _error(source, f"{name} is given twice", k + 1)
+            found[layer] = MetalTc1(layer, name, float(value[1]), page)
+    missing = [layer for layer in METAL_TC1_NAMES.values() if layer not in found]
+    if missing:
+        raise _error(source, f"section 2.13 gives no TC1 for {', '.join(missing)}", first + 1)
+    return {layer: found[layer] for layer in METAL_TC1_NAMES.values()}
+
+
+def read_metal_tc1(path) -> dict[str, MetalTc1]:
+    return parse_metal_tc1(process_spec_text(path), path)
+
+
+# routing layers of a technology LEF
+
+FLOW_TECH_LEF = Path("platforms") / KIT_NAME / "lef" / "sg13g2_tech.lef"
+ROUTING_DIRECTIONS = ("HORIZONTAL", "VERTICAL")
+_LEF_TOKEN = re.compile(r'"[^"]*"|#.*|;|[^\s;"#]+')
+
+
+@dataclass(frozen=True)
+class RoutingLayer:
+    name: str
+    direction: str
+    width_um: float
+    rpersq_ohm: float
+    line: int
+
+    @property
+    def ohm_per_um(self) -> float:
+        """Resistance of a wire of the layer's default width."""
+        return self.rpersq_ohm / self.width_um
+
+
+def flow_tech_lef(flow_home: str | None = None) -> Path:
+    """The technology LEF of the kit in the OpenROAD flow under FLOW_HOME."""
+    flow_home = flow_home or os.environ.get("FLOW_HOME")
+    if not flow_home:
+        raise KitError("FLOW_HOME is not set, so the flow's technology LEF cannot be found")
+    return Path(flow_home) / FLOW_TECH_LEF
+
+
+def _lef_statements(path) -> list[tuple[int, list[str], bool]]:
+    """Statements with the line each begins on and whether a ';' ends them. A statement ends at
+    ';', except a LAYER head and an END line, which stand alone when no statement is open."""
+    statements: list[tuple[int, list[str], bool]] = []
+    open_words: list[str] = []
+    start = 0
+    for number, line in enumerate(_read_lines(path), 1):
+        words = []
+        for token in _LEF_TOKEN.findall(line):
+            if token.startswith("#"):
+                break
+            words.append(token)
+        if not words:
+            continue
+        if not open_words and ";" not in words and (words[0] == "END" or (words[0] == "LAYER" and len(words) == 2)):
+            statements.append((number, words, False))
+            continue
+        if open_words and words[0] == "END" and ";" not in words:
+            raise _error(path, f"statement {' '.join(open_words[:3])} ... has no ';' before this END", number)
+        for word in words:
+            if not open_words:
+                start = number
+            if word == ";":
+                statements.append((start, open_words, True))
+                open_words = []
+            else:
+                open_words.append(word)
+    if open_words:
+        raise _error(path, f"statement {' '.join(open_words[:3])} ... has no ';'", start)
+    return statements
+
+
+def _lef_number(path, layer: str, key: str, text: str, number: int) -> float:
+    try:
+        value = float(text)
+    except ValueError:
+        raise _error(path, f"{key} of layer {layer} is not a number: {text!r}", number) from None
+    if not 0 < value < float("inf"):
+        raise _error(path, f"{key} of layer {layer} must be positive and finite, not {text}", number)
+    return value
+
+
+def read_lef_routing(path) -> dict[str, RoutingLayer]:
+    """DIRECTION, WIDTH (um) and RESISTANCE RPERSQ (ohm) of every ROUTING layer of a LEF."""
+    layers: dict[str, RoutingLayer] = {}
+    seen: set[str] = set()
+    layer, body, start = None, [], 0
+    for number, words, closed in _lef_statements(path):
+        head = not closed and words[0] == "LAYER"
+        if head and layer is None:
+            layer, body, start = words[1], [], number
+            if layer in seen:
+                raise _error(path, f"LAYER {layer} is defined twice", number)
+            seen.add(layer)
+            continue
+        if layer is None:
+            continue
+        if head:
+            raise _error(path, f"LAYER {words[1]} inside LAYER {layer}, which has no END", number)
+        if not closed:
+            if words[1:] != [layer]:
+                raise _error(path, f"{' '.join(words)} inside LAYER {layer}", number)
+            found = _routing_layer(path, layer, start, body)
+            if found is not None:
+                layers[layer] = found
+            layer = None
+            continue
+        body.append((number, words))
+    if layer is not None:
+        raise _error(path, f"LAYER {layer} has no END", start)
+    if not layers:
+        raise _error(path, "no LAYER of TYPE ROUTING")
+    return layers
+
+
+def _routing_layer(path, layer: str, start: int, body: list[tuple[int, list[str]]]) -> RoutingLayer | None:
+    """The layer's fields if its TYPE is ROUTING, else None; each field once, in its own form."""
+    fields_: dict[str, tuple[int, list[str]]] = {}
+    for number, words in body:
+        if words[0] in ("TYPE", "DIRECTION", "WIDTH", "RESISTANCE"):
+            if words[0] in fields_:
+                raise _error(path, f"{words[0]} of layer {layer} is given twice (first at line "
+                                   f"{fields_[words[0]][0]})", number)
+            fields_[words[0]] = (number, words)
+    if "TYPE" not in fields_:
+        raise _error(path, f"layer {layer} has no TYPE", start)
+    number, words = fields_["TYPE"]
+    if len(words) != 2:
+        raise _error(path, f"TYPE of layer {layer} is not 'TYPE name ;'", number)
+    if words[1] != "ROUTING":
+        return None
+
+    # the form of each field first, since a lost ';' joins a field to the next
+    values = {}
+    for key, (number, words) in fields_.items():
+        if key == "DIRECTION":
+            if len(words) != 2 or words[1] not in ROUTING_DIRECTIONS:
+                raise _error(path, f"DIRECTION of layer {layer} is {' '.join(words[1:])!r}, not "
+                                   f"{' or '.join(ROUTING_DIRECTIONS)}", number)
+            values[key] = words[1]
+        elif key == "WIDTH":
+            if len(words) != 2:
+                raise _error(path, f"WIDTH of layer {layer} is not 'WIDTH value ;'", number)
+            values[key] = _lef_number(path, layer, "WIDTH", words[1], number)
+        elif key == "RESISTANCE":
+            if len(words) != 3 or words[1] != "RPERSQ":
+                raise _error(path, f"RESISTANCE of layer {layer} is not 'RESISTANCE RPERSQ value ;'", number)
+            values[key] = _lef_number(path, layer, "RESISTANCE RPERSQ", words[2], number)
+    for key in ("DIRECTION", "WIDTH", "RESISTANCE"):
+        if key not in values:
+            raise _error(path, f"routing layer {layer} has no {key}", start)
+    return RoutingLayer(layer, values["DIRECTION"], values["WIDTH"], values["RESISTANCE"], start)

@@ -47,7 +47,9 @@ class RCTree:
     """One net: nodes in order from the driver, each after its parent.
 
     cells maps a pin (driver or sink) to its cell from *D; coupling_count and coupling_ff are
-    the coupling capacitors of the net and their sum, already grounded into c_ff."""
+    the coupling capacitors of the net and their sum, already grounded into c_ff. coordinates
+    holds x and y of each node that *N or a connection's *C places, as the SPEF gives them
+    (microns from OpenROAD's write_spef -coordinates)."""
 
     name: str
     driver: str
@@ -60,6 +62,7 @@ class RCTree:
     cells: dict[str, str] = field(default_factory=dict)
     coupling_count: int = 0
     coupling_ff: float = 0.0
+    coordinates: dict[str, tuple[float, float]] = field(default_factory=dict)
 
     def __post_init__(self):
         count = len(self.nodes)
@@ -90,6 +93,12 @@ class RCTree:
             raise SpefError(f"net {self.name}: coupling count {self.coupling_count!r} is not a whole number >= 0")
         if not math.isfinite(self.coupling_ff) or self.coupling_ff < 0:
             raise SpefError(f"net {self.name}: coupling capacitance {self.coupling_ff} is not a finite value >= 0")
+        known = set(self.nodes)
+        for node, place in self.coordinates.items():
+            if node not in known:
+                raise SpefError(f"net {self.name}: coordinates are given for {node}, which is not a node of the tree")
+            if len(place) != 2 or not all(type(x) in (int, float) and math.isfinite(x) for x in place):
+                raise SpefError(f"net {self.name}: coordinates {place!r} of {node} are not two finite numbers")
 
     @property
     def total_cap_ff(self) -> float:
@@ -116,7 +125,7 @@ class RCTree:
         """The same tree with every resistance multiplied by factor."""
         return RCTree(self.name, self.driver, list(self.nodes), list(self.parent),
                       [r * factor for r in self.r_ohm], list(self.c_ff), dict(self.sinks), list(self.comments),
-                      dict(self.cells), self.coupling_count, self.coupling_ff)
+                      dict(self.cells), self.coupling_count, self.coupling_ff, dict(self.coordinates))
 
 
 # writing
@@ -196,6 +205,7 @@ class _Net:
     caps: dict[str, float] = field(default_factory=dict)
     res: list[tuple[str, str, float, int]] = field(default_factory=list)
     first_seen: dict[str, int] = field(default_factory=dict)
+    coordinates: dict[str, tuple[float, float, int]] = field(default_factory=dict)   # x, y, line
     section: str = ""
     coupling_count: int = 0
     coupling_ff: float = 0.0
@@ -285,7 +295,8 @@ def _parse(path) -> _File:
         return _unescape(word)
 
     def attributes(words, line, what):
-        """The *C, *L, *S and *D of a connection or port, checked for their fields; the cell or None."""
+        """The *C, *L, *S and *D of a connection or port, checked for their fields; the cell and
+        the *C coordinates, each or None."""
         counts = {"*C": (2,), "*L": (1,), "*S": (2, 4), "*D": (1,)}
         found: dict[str, list[str]] = {}
         k = 0
@@ -308,7 +319,14 @@ def _parse(path) -> _File:
                 par_value(value, line)
             found[key] = values
             k = end
-        return expand(found["*D"][0], line) if "*D" in found else None
+        cell = expand(found["*D"][0], line) if "*D" in found else None
+        place = tuple(float(value) for value in found["*C"]) if "*C" in found else None
+        return cell, place
+
+    def place_node(name, place, line):
+        if name in net.coordinates:
+            raise fail(line, f"coordinates of {name} are given twice (first at line {net.coordinates[name][2]})")
+        net.coordinates[name] = (*place, line)
 
     def node(word, line):
         name = expand(word, line)
@@ -360,15 +378,14 @@ def _parse(path) -> _File:
                 name = expand(words[1], line_number)
                 if not _internal(name, net, delimiter):
                     raise fail(line_number, f"{name} is not an internal node {net.name}{delimiter}N")
-                number(words[3], line_number)
-                number(words[4], line_number)
+                place_node(name, (number(words[3], line_number), number(words[4], line_number)), line_number)
             elif net.section == "*CONN":
                 if not keyword or len(words) < 3:
                     raise fail(line_number, f"cannot read connection {line!r}")
                 name, direction = expand(words[1], line_number), words[2].upper()
                 if direction not in ("I", "O", "B"):
                     raise fail(line_number, f"direction {words[2]!r} of {name} is not I, O or B")
-                cell = attributes(words[3:], line_number, f"connection {name}")
+                cell, place = attributes(words[3:], line_number, f"connection {name}")
                 if keyword == "*P" and ports is not None:
                     if name not in ports:
                         raise fail(line_number, f"*P {name} is not a port of the *PORTS section")
@@ -381,6 +398,8 @@ def _parse(path) -> _File:
                 net.conns.append((name, keyword, direction, line_number))
                 if cell is not None:
                     net.cells[name] = cell
+                if place is not None:
+                    place_node(name, place, line_number)
             elif net.section == "*CAP":
                 if len(words) not in (3, 4):
                     raise fail(line_number, f"cannot read capacitor {line!r}: a *CAP line has 3 fields "
@@ -603,8 +622,10 @@ def _build(net: _Net, path, delimiter: str) -> RCTree:
         line, node = floating[0]
         raise fail(line, f"node {node} of net {net.name} has no resistive path to the driver {driver}")
     c_ff = [net.caps.get(node, 0.0) for node in nodes]
+    # an *N node that no capacitor or resistor names is not in the tree, and its place is dropped
+    coordinates = {node: (x, y) for node, (x, y, _) in net.coordinates.items() if node in position}
     return RCTree(net.name, driver, nodes, parent, r_ohm, c_ff, {pin: position[pin] for pin in sinks},
-                  list(net.comments), dict(net.cells), net.coupling_count, net.coupling_ff)
+                  list(net.comments), dict(net.cells), net.coupling_count, net.coupling_ff, coordinates)
 
 
 def _find(parent_of: dict[str, str], node: str) -> str:

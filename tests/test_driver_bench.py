@@ -174,6 +174,56 @@ def test_tree_with_a_zero_ohm_branch():
     assert float(lines["cwsink1"][2]) == pytest.approx(2e-15) and lines["cwsink1"][0] == "w3"
 
 
+def test_wire_tc1_goes_on_its_resistors_with_t0_at_300_k():
+    tree = rc.RCTree("n", "drv:Q", ["drv:Q", "n:1", "s0:D", "s1:D"], [-1, 0, 1, 1],
+                     [0.0, 100.0, 50.0, 0.0], [1.0, 2.0, 3.0, 4.0], {"s0:D": 2, "s1:D": 3})
+    text, _ = driver_bench.net_lines(tree, "out", 2.0, tc1={1: 3.4e-3, 2: 3.5e-3})
+    lines = {line.split()[0]: line.split()[1:] for line in text.splitlines()}
+    assert lines[".model"] == ["rwirew", "r(tnom=26.850000000000023)"]
+    assert lines["rw1"] == ["out", "w1", "100.0", "rwirew", "tc1=0.0034"]
+    assert lines["rw2"] == ["w1", "w2", "50.0", "rwirew", "tc1=0.0035"]
+    plain, _ = driver_bench.net_lines(tree, "out", 2.0)
+    assert ".model" not in plain and "tc1" not in plain
+    with pytest.raises(driver_bench.DriverBenchError, match=r"nodes \[3\], which have no resistor"):
+        driver_bench.net_lines(tree, "out", 2.0, tc1={1: 3.4e-3, 3: 3.4e-3})
+
+
+def test_reference_tc1_is_the_specification_table():
+    from ipora import kit
+    read = kit.read_metal_tc1(kit.kit_paths().process_spec)
+    assert {layer: value.ppm_per_k for layer, value in read.items()} == driver_bench.REFERENCE_TC1_PPM
+
+
+WIRE_ROWS = [{"net": "a", "ratio": 0.2, "error_pct": 1.0, "error_ps": 0.5, "reference_ps": 80.0},
+             {"net": "b", "ratio": 0.7, "error_pct": -2.5, "error_ps": -1.4, "reference_ps": 56.0},
+             {"net": "b", "ratio": 0.4, "error_pct": 3.0, "error_ps": 0.6, "reference_ps": 20.0}]
+WIRE_SHIFTS = [{"shift_ps": 3.0}, {"shift_ps": -4.5}, {"shift_ps": 4.0}]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_wire_t_figures_take_the_worst_in_both_orders(order):
+    found = driver_bench.wire_t_figures({"rows": WIRE_ROWS[::order], "shifts": WIRE_SHIFTS[::order],
+                                         "held": {"gcd_net72": ["held"]}})
+    # the 3 percent row has a 20 ps reference, below the 40 ps from which percent is judged
+    assert found == {"solver_wire_t_delay_ratio": 0.7, "solver_wire_t_delay_error_pct": 2.5,
+                     "solver_wire_t_delay_error_ps": 1.4, "wire_t_delay_shift_ps": -4.5,
+                     "wire_t_nets": 2, "wire_t_nets_held": 1}
+
+
+def test_wire_t_figures_of_nothing_fail():
+    with pytest.raises(driver_bench.DriverBenchError, match="nothing to judge"):
+        driver_bench.wire_t_figures({"rows": [], "shifts": [], "held": {"gcd_net72": ["held"]}})
+    with pytest.raises(driver_bench.DriverBenchError, match="reaches 40 ps"):
+        driver_bench.wire_t_figures({"rows": WIRE_ROWS[2:], "shifts": WIRE_SHIFTS, "held": {}})
+
+
+def test_wire_t_nets_of_the_sample():
+    cases = ROOT / "tests" / "cases"
+    # of the 20 sample nets at tt, the two lumped nets have no resistor
+    assert driver_bench.wire_t_net_count(cases, driver_bench.sample_nets(cases, "tt_1p20V_25C")) == 18
+    assert driver_bench.wire_t_net_count(cases, ["lumped_01", "resistive_line_01"]) == 1
+
+
 def test_netlist_ports_follow_continuation_lines(tmp_path):
     path = tmp_path / "cell.sp"
     path.write_text("* cells\n.subckt other A Y VDD VSS\n.ends\n.subckt sg13g2_dfrbpq_1 CLK D\n+ Q RESET_B VDD VSS\n"
@@ -200,8 +250,9 @@ def test_development_nets_take_v_in_at_their_total_capacitance():
 # the benches of signoff/ipora.toml
 
 # each kept model's cell has two arcs; the kit's delay index has seven slews; 20 sample nets at tt
-# sg13g2_dfrbpq_1 Q also runs four routed gcd nets and six charge decks of each of nine receiver pins
-BUDGETS = {"sg13g2_dfrbpq_1/Q": 202, "sg13g2_dfrbp_2/Q": 152, "sg13g2_dfrbp_2/Q_N": 152}
+# sg13g2_dfrbpq_1 Q also runs four routed gcd nets and six charge decks of each of nine receiver pins;
+# 18 of the sample nets have wires, each with a reference at the corner's temperature
+BUDGETS = {"sg13g2_dfrbpq_1/Q": 220, "sg13g2_dfrbp_2/Q": 170, "sg13g2_dfrbp_2/Q_N": 170}
 OTHERS = {"sg13g2_dfrbpq_1/Q": 0, "sg13g2_dfrbp_2/Q": 1, "sg13g2_dfrbp_2/Q_N": 1}
 SHARES = {"ceff_over_ctotal": 1, "ceff_over_ctotal_resistive": 0.999}
 
@@ -218,11 +269,13 @@ def test_run_budget_counts_what_the_points_need():
     # and with another output, the Ceff reference of each net with that output loaded
     assert driver_bench.runs_budget(2, 7, 20, 1) == 132 + 20
     assert driver_bench.runs_budget(2, 7, 20, 2) == 132 + 20
-    assert driver_bench.FAULT_RUNS_BUDGET == 13
+    assert driver_bench.FAULT_RUNS_BUDGET == 14
     # four routed nets as four more sample nets, and nine receiver pins at the settings' slew and five more
     assert driver_bench.runs_budget(2, 7, 20, 0, 4, 9) == 132 + 16 + 54 == 202
+    # and a reference of each net with its wires at the corner's temperature
+    assert driver_bench.runs_budget(2, 7, 20, 0, 4, 9, 18) == 220
     for bad in ((0, 7, 20), (2, 7, 0), (2, 7.0, 20), (True, 7, 20), (2, 7, 20, -1), (2, 7, 20, True),
-                (2, 7, 20, 0, -1), (2, 7, 20, 0, 4, 1.5)):
+                (2, 7, 20, 0, -1), (2, 7, 20, 0, 4, 1.5), (2, 7, 20, 0, 4, 9, -1)):
         with pytest.raises(driver_bench.DriverBenchError, match="run budget"):
             driver_bench.runs_budget(*bad)
 
@@ -252,8 +305,9 @@ def specs_by_bench(text):
     return {bench["name"]: found.get(bench["name"], {}) for bench in data["bench"]}
 
 
-GATING_SUFFIXES = ("delay", "slew", "solver_delay", "solver_net_delay", "solver_slew")
-GATING_FIGURES = {"delay_ratio", "slew_ratio", "solver_delay_ratio", "solver_net_delay_ratio", "solver_slew_ratio"}
+GATING_SUFFIXES = ("delay", "slew", "solver_delay", "solver_net_delay", "solver_slew", "solver_wire_t_delay")
+GATING_FIGURES = {"delay_ratio", "slew_ratio", "solver_delay_ratio", "solver_net_delay_ratio", "solver_slew_ratio",
+                  "solver_wire_t_delay_ratio"}
 CEFF_FIGURES = {"ceff_delay_ratio", "ladder_delay_ratio"}
 
 
@@ -261,7 +315,7 @@ def expected_gating(bench, listed):
     """The rows of a kept bench that gate: the fixed ones, and each Ceff or ladder ratio not listed as a miss."""
     ceff = {f"{bench}_{figure}": 1 for figure in CEFF_FIGURES
             if not pending.covers(listed, f"plan:part:miss-{bench}_{figure}")}
-    budget = 202 if bench == "driver_dfrbpq_1_q" else 152
+    budget = {"driver_dfrbpq_1_q": 220, "driver_dfrbp_2_q": 170, "driver_dfrbp_2_q_n": 170}[bench]
     return ({f"{bench}_{suffix}": 1 for suffix in GATING_SUFFIXES} | {f"{bench}_runs": budget}
             | {f"{bench}_{figure}": bound for figure, bound in SHARES.items()} | ceff)
 
@@ -409,3 +463,20 @@ def test_reference_runs_of_one_net_keep_their_own_folders(make_bench, kit_facts,
     assert alone.job.folder != loaded.job.folder
     assert loaded.job.folder.name == "lumped_01_other_loaded"
     assert "cload_q_n" in alone.job.deck and "cload_q_n" not in loaded.job.deck
+
+
+# the wire-temperature reference in ngspice
+
+def test_ngspice_applies_tc1_from_300_k(tmp_path):
+    import subprocess
+    tree = rc.RCTree("n", "drv:Q", ["drv:Q", "s0:D"], [-1, 0], [0.0, 100.0], [0.0, 0.0], {"s0:D": 1})
+    lines, sinks = driver_bench.net_lines(tree, "q", 0.0, tc1={1: 3.4e-3})
+    deck = tmp_path / "tc1.sp"
+    deck.write_text(f"tc1 at 125 C\nvq q 0 1\n{lines}\nvs {sinks['s0:D']} 0 0\n.temp 125\n"
+                    f".control\nop\nprint -1/i(vq)\n.endc\n.end\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    printed = [line for line in done.stdout.splitlines() if line.strip().startswith("-1/i(vq)")]
+    assert len(printed) == 1, done.stdout
+    # 100 ohm times 1 + 3400e-6 * (398.15 - 300), where ngspice's own TNOM of 27 C would give 133.320
+    assert float(printed[0].split("=")[1]) == pytest.approx(133.371, abs=1e-3)

@@ -5,8 +5,8 @@ import re
 import pytest
 
 from ipora.kit import (
-    DRIVERS, Device, KitError, cell_area, check_drivers, kit_paths, output_stage_input,
-    read_cdl, read_lef_sizes, read_liberty_header, read_subckt, read_verilog_function,
+    DRIVERS, Device, KitError, cell_area, check_drivers, flow_tech_lef, kit_paths, output_stage_input,
+    read_cdl, read_lef_routing, read_lef_sizes, read_liberty_header, read_subckt, read_verilog_function,
 )
 
 
@@ -154,6 +154,113 @@ def test_lef_missing_file_and_cell(tmp_path):
         read_lef_sizes(tmp_path / "none.lef")
     with pytest.raises(KitError, match="cell_b"):
         cell_area({"cell_a": (1.0, 2.0)}, "cell_b")
+
+
+# routing layers of a technology LEF
+
+TECH_LEF = """VERSION 5.7 ;
+UNITS
+  DATABASE MICRONS 1000 ;
+END UNITS
+
+PROPERTYDEFINITIONS
+  LAYER routingPitch REAL ;
+END PROPERTYDEFINITIONS
+
+LAYER Cont
+  TYPE CUT ;
+  RESISTANCE 22.0 ;
+END Cont
+
+LAYER Metal1
+  TYPE ROUTING ;
+  DIRECTION HORIZONTAL ;
+  WIDTH 0.16 ;
+  SPACINGTABLE
+  PARALLELRUNLENGTH 0.00 1.00
+  WIDTH 0.00 0.18 0.18
+  WIDTH 0.30 0.18 0.22 ;
+  MINIMUMCUT 2 WIDTH 1.4 ;
+  RESISTANCE RPERSQ 0.135 ; # sheet resistance
+END Metal1
+
+LAYER Metal2
+  TYPE ROUTING ;
+  DIRECTION VERTICAL ;
+  WIDTH 0.20 ;
+  RESISTANCE RPERSQ 0.103 ;
+END Metal2
+
+VIA Via1_XX DEFAULT
+  RESISTANCE 20.00 ;
+  LAYER Metal1 ;
+    RECT -0.145 -0.105 0.145 0.105 ;
+END Via1_XX
+
+END LIBRARY
+"""
+
+
+def test_lef_routing_reads_tiny_file(tmp_path):
+    layers = read_lef_routing(write(tmp_path, "tech.lef", TECH_LEF))
+    assert list(layers) == ["Metal1", "Metal2"]
+    first = layers["Metal1"]
+    assert (first.direction, first.width_um, first.rpersq_ohm, first.line) == ("HORIZONTAL", 0.16, 0.135, 15)
+    assert first.ohm_per_um == pytest.approx(0.84375)
+    assert layers["Metal2"].direction == "VERTICAL"
+
+
+@pytest.mark.parametrize("old, new, line, message", [
+    ("  WIDTH 0.20 ;", "  WIDTH 0.2O ;", 30, "WIDTH of layer Metal2 is not a number"),
+    ("  WIDTH 0.20 ;", "  WIDTH 0.20 0.3 ;", 30, "not 'WIDTH value ;'"),
+    ("  WIDTH 0.20 ;", "  WIDTH 0 ;", 30, "must be positive"),
+    ("  RESISTANCE RPERSQ 0.103 ;", "  RESISTANCE 0.103 ;", 31, "not 'RESISTANCE RPERSQ value ;'"),
+    ("  DIRECTION VERTICAL ;", "  DIRECTION DIAG45 ;", 29, "DIRECTION of layer Metal2 is 'DIAG45'"),
+    ("  DIRECTION VERTICAL ;", "  DIRECTION VERTICAL ;\n  DIRECTION VERTICAL ;", 30, "given twice"),
+    ("  DIRECTION VERTICAL ;\n", "", 27, "routing layer Metal2 has no DIRECTION"),
+    ("  RESISTANCE RPERSQ 0.103 ;\n", "", 27, "routing layer Metal2 has no RESISTANCE"),
+    ("  TYPE ROUTING ;\n  DIRECTION VERTICAL", "  DIRECTION VERTICAL", 27, "layer Metal2 has no TYPE"),
+    ("  WIDTH 0.20 ;", "  WIDTH 0.20", 30, "WIDTH of layer Metal2 is not 'WIDTH value ;'"),
+    ("  RESISTANCE RPERSQ 0.103 ;", "  RESISTANCE RPERSQ 0.103", 32, "has no ';' before this END"),
+    ("END Metal2", "END Metal3", 32, "END Metal3 inside LAYER Metal2"),
+])
+def test_lef_routing_garbled(tmp_path, old, new, line, message):
+    assert TECH_LEF.count(old) == 1
+    path = write(tmp_path, "tech.lef", TECH_LEF.replace(old, new))
+    with pytest.raises(KitError, match=re.escape(f"{path}:{line}:") + ".*" + re.escape(message)):
+        read_lef_routing(path)
+
+
+def test_lef_routing_without_end_or_routing_layer_fails(tmp_path):
+    path = write(tmp_path, "tech.lef", TECH_LEF.replace("END Metal2\n", ""))
+    with pytest.raises(KitError, match=re.escape(f"{path}:37: END Via1_XX inside LAYER Metal2")):
+        read_lef_routing(path)
+    path = write(tmp_path, "open.lef", "LAYER Metal1\n  TYPE ROUTING ;\n")
+    with pytest.raises(KitError, match=re.escape(f"{path}:1: LAYER Metal1 has no END")):
+        read_lef_routing(path)
+    path = write(tmp_path, "cut.lef", "LAYER Cont\n  TYPE CUT ;\nEND Cont\n")
+    with pytest.raises(KitError, match="no LAYER of TYPE ROUTING"):
+        read_lef_routing(path)
+
+
+def test_lef_routing_missing_file(tmp_path):
+    with raises_naming(tmp_path / "none.lef"):
+        read_lef_routing(tmp_path / "none.lef")
+
+
+def test_flow_tech_lef_needs_flow_home(monkeypatch):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(KitError, match="FLOW_HOME is not set"):
+        flow_tech_lef()
+
+
+def test_flow_tech_lef_routing_layers():
+    layers = read_lef_routing(flow_tech_lef())
+    assert list(layers) == ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+    assert [layers[name].direction for name in ("Metal1", "Metal2", "TopMetal2")] == ["HORIZONTAL", "VERTICAL",
+                                                                                       "HORIZONTAL"]
+    assert (layers["Metal1"].width_um, layers["Metal1"].rpersq_ohm) == (0.16, 0.135)
+    assert (layers["TopMetal1"].width_um, layers["TopMetal1"].rpersq_ohm) == (1.64, 0.021)
 
 
 # SPICE netlist and output stage

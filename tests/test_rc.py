@@ -281,6 +281,35 @@ def test_writer_keeps_cells_ports_and_escaped_names(tmp_path):
     assert [(t.nodes, t.sinks, t.cells) for t in again] == [(t.nodes, t.sinks, t.cells) for t in trees]
 
 
+# coordinates
+
+def test_coordinates_come_from_n_lines_and_connection_attributes():
+    first, second = read_spef(TWO_NETS)
+    assert first.coordinates == {"in": (0.0, 0.0), "u.buf:A": (1.5, 2.0), "a:1": (0.5, 1.0)}
+    assert second.coordinates == {}
+
+
+def test_coordinates_are_kept_when_the_resistors_are_scaled():
+    first = read_spef(TWO_NETS, net="a")[0]
+    assert first.scaled(2.0).coordinates == first.coordinates
+
+
+def test_coordinates_given_twice_fail_with_the_second_line(tmp_path):
+    text = TWO_NETS.read_text().replace("*N *1:1 *C 0.5 1", "*N *1:1 *C 0.5 1\n*N *1:1 *C 0.5 2")
+    fails_at(tmp_path, text, line_of(text, "*N *1:1 *C 0.5 2"), "coordinates of a:1 are given twice")
+
+
+def test_coordinates_of_a_node_outside_the_tree_are_refused():
+    with pytest.raises(SpefError, match="coordinates are given for x:1"):
+        RCTree("n", "d:Q", ["d:Q", "s:D"], [-1, 0], [0, 1], [0, 1], {"s:D": 1}, coordinates={"x:1": (0.0, 0.0)})
+    with pytest.raises(SpefError, match="are not two finite numbers"):
+        RCTree("n", "d:Q", ["d:Q", "s:D"], [-1, 0], [0, 1], [0, 1], {"s:D": 1}, coordinates={"s:D": (0.0,)})
+
+
+def test_gcd_nets_have_no_coordinates():
+    assert not any(tree.coordinates for tree in read_spef(GCD))
+
+
 # the routed gcd of the OpenROAD flow
 
 def test_every_gcd_net_builds_as_a_tree():

@@ -43,8 +43,9 @@ def test_committed_settings_load():
 def test_sweep_holds_the_ci_sample():
     ci, sweep = load_settings(CI), load_settings(CI.parent / "sweep.toml")
     assert set(sweep.cells) == set(ci.cells) | {"sg13g2_sdfbbp_1"}
-    assert sweep.corners == ci.corners
-    assert replace(sweep, cells=ci.cells, budget_edges=ci.budget_edges, left_out=ci.left_out,
+    # the kit corners, then the other three supplies at which the kit ships tables
+    assert sweep.corners == ci.corners + ("ff_1p65V_m40C", "tt_1p50V_25C", "ss_1p35V_125C")
+    assert replace(sweep, cells=ci.cells, corners=ci.corners, budget_edges=ci.budget_edges, left_out=ci.left_out,
                    cell_corners=ci.cell_corners) == ci
     assert ci.cell_corners == (("sg13g2_dfrbpq_1", "tt_0p90V_m40C"),)
     assert sweep.left_out == ()
@@ -466,10 +467,14 @@ def test_cell_corners_join_the_tasks_after_every_cell_at_every_corner(tmp_path):
     assert len(tasks) == len(settings.corners) * len(settings.cells) + 1
 
 
-def test_sweep_tt_holds_the_eight_corners_of_the_section():
-    settings = load_settings(CI.parent / "sweep_tt.toml")
-    assert sorted(settings.corners) == sorted(f"tt_{v}V_{t}C" for v in ("1p20", "1p08", "0p90")
-                                              for t in ("m40", "25", "125") if (v, t) != ("1p20", "25"))
+@pytest.mark.parametrize("section, kit_corner", [("tt", ("1p20", "25")), ("ss", ("1p08", "125")), ("ff", None)])
+def test_each_section_holds_its_corners_beside_the_kit_corner(section, kit_corner):
+    settings = load_settings(CI.parent / f"sweep_{section}.toml")
+    assert sorted(settings.corners) == sorted(f"{section}_{v}V_{t}C" for v in ("1p20", "1p08", "0p90")
+                                              for t in ("m40", "25", "125") if (v, t) != kit_corner)
+    # the sections differ from the kit corners' settings only in their corners and budget
+    sweep = load_settings(CI.parent / "sweep.toml")
+    assert replace(settings, corners=sweep.corners, budget_edges=sweep.budget_edges) == sweep
 
 
 @pytest.mark.parametrize("table, words", [('{sg13g2_sdfbbp_1 = ["tt_0p90V_m40C"]}', "not a cell of the sample"),

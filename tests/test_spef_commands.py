@@ -2,7 +2,7 @@
 import pytest
 
 from conftest import ROOT
-from ipora import cli
+from ipora import cli, rc
 
 GCD = ROOT / "tests" / "fixtures" / "gcd" / "gcd.spef"
 LIB = ROOT / "liberty" / "ipora_sg13g2_tt_1p20V_25C.lib"
@@ -50,3 +50,15 @@ def test_dcalc_on_one_gcd_net_binds_the_driver_to_our_library(capsys, tmp_path):
     out = capsys.readouterr().out
     assert "timed with ipora_sg13g2_tt_1p20V_25C" in out
     assert "_165_/_117_:B sg13g2_xor2_1" in out
+
+
+def test_spef_of_one_gcd_net_holds_every_resistor_at_nominal(capsys, tmp_path):
+    assert cli.main(["spef", str(GCD), "--net", "net72", "--corner", "ss_1p08V_125C", "--out", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].startswith("net net72: 412.107 ohm at 300 K, 412.107 ohm at 125 C, ratio 1; "
+                               "12 of 12 resistors held at nominal")
+    held = [line for line in lines if line.startswith("  net72: resistor ")]
+    assert len(held) == 12 and all("held at nominal: no coordinates for " in line for line in held)
+    written = rc.read_spef(tmp_path / "gcd_ss_1p08V_125C.spef")
+    assert [tree.name for tree in written] == ["net72"]
+    assert written[0].r_ohm == rc.pick_net(GCD, "net72").r_ohm

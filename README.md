@@ -7,10 +7,12 @@ and Yosys read. Every number in a written library comes from our own ngspice run
 This version characterises sg13g2_dfrbpq_1, sg13g2_dfrbp_2, sg13g2_dlhq_1 and sg13g2_slgcp_1 in
 CI, and sg13g2_sdfbbp_1 as well with `make sweep`, at the three kit corners `ff_1p32V_m40C`,
 `tt_1p20V_25C` and `ss_1p08V_125C`: clock to output, asynchronous clear and preset, the latch's
-data path, the clock gate, and input pin capacitance. `make sweep-tt` adds the five cells at the
-eight other corners of the typical section (1.20, 1.08 and 0.90 V at -40, 25 and 125 C), and CI
-keeps one of them, sg13g2_dfrbpq_1 at `tt_0p90V_m40C`. What is not built yet is listed in
-`signoff/pending`.
+data path, the clock gate, and input pin capacitance. `make sweep` also takes the five cells to
+`tt_1p50V_25C`, `ff_1p65V_m40C` and `ss_1p35V_125C`, where the kit ships tables too.
+`make sweep-tt`, `make sweep-ss` and `make sweep-ff` add the five cells at the other corners of
+each process section (1.20, 1.08 and 0.90 V at -40, 25 and 125 C), and CI keeps one of them,
+sg13g2_dfrbpq_1 at `tt_0p90V_m40C`. Wire resistance follows each metal's temperature
+coefficient. What is not built yet is listed in `signoff/pending`.
 
 ## Tools the project needs
 
@@ -37,8 +39,10 @@ The Makefile uses `build/venv/bin/python` unless `PYTHON` is given.
 make run      # characterise the CI sample (config/ci.toml) and write build/lib/<corner>/*.lib
 make test     # pending list, unit tests, make run, make map, then signoff/ipora.toml and signoff/ci_sweep.toml
 make map      # map yosys/bank.v onto the written library of each kit corner with Yosys
-make sweep    # all five cells at the kit corners (config/sweep.toml), outside CI, and their sign-off
+make sweep    # all five cells at the six corners where the kit ships tables (config/sweep.toml), outside CI
 make sweep-tt # the typical section at 1.20, 1.08 and 0.90 V and -40, 25 and 125 C, outside CI
+make sweep-ss # the slow section at the same supplies and temperatures, outside CI
+make sweep-ff # the fast section, outside CI
 ```
 
 `ipora run` characterises every cell and corner of its configuration side by side over one pool
@@ -66,6 +70,9 @@ ipora report BENCH.json ... --scaling build/reports/scaling.json --run TEXT --sc
 ipora report worst-sink BENCH.json ... --run TEXT --out build/reports
                                                 # slowest and fastest sink per net, edge and engine, text and CSV
 ipora benches                                   # write the driver benches into signoff/ipora.toml
+ipora spef tests/cases/resistive_line_01.spef --corner ss_1p08V_125C
+                                                # the net with its wires at the corner's temperature,
+                                                # under build/spef/CORNER/, and the resistors held at nominal
 ```
 
 `moments`, `solve`, `ceff` and `dcalc` take one net: the only net of the file, or the one that
@@ -74,6 +81,14 @@ capacitors are grounded at their full value, and their count is printed. `dcalc`
 that has a `*D` cell from a copy of the kit's Liberty that holds the receiver cells alone, and a
 sink without one as a D pin of sg13g2_dfrbpq_1 from our Liberty. OpenSTA's warnings and errors
 fail it, as do lines that its parser does not know.
+
+`ipora spef` scales each wire resistor by `1 + TC1 * (T - 300 K)` with the TC1 of its layer, which
+`ipora/kit.py` reads from section 2.13 of the kit's process specification through `pdftotext`.
+The layer comes from the `layer` column of `tests/cases/nets.csv` for a generated net, and for a
+routed SPEF from its `*N` coordinates with the flow's technology LEF. A resistor whose layer
+cannot be known keeps its nominal value and is listed. The routed gcd of `tests/fixtures/gcd`
+has no coordinates, so all its resistors are held. OpenSTA is given the SPEF of its corner by
+running `ipora dcalc` on the file that `ipora spef` wrote.
 
 `ipora bench driver --cell CELL --pin PIN` is the driver bench that `signoff` runs at each kit
 corner: the output stage's current table, its recorded input and fitted capacitances played back
