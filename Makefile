@@ -2,7 +2,7 @@ PYTHON ?= build/venv/bin/python
 IPORA = $(PYTHON) -m ipora.cli
 CONFIG ?= config/ci.toml
 
-.PHONY: setup run unit map signoff pending test sweep sweep-tt sweep-ss sweep-ff clean
+.PHONY: setup run unit map crossover-ci signoff pending test sweep sweep-tt sweep-ss sweep-ff clean
 
 setup:
 	python3.11 -m venv build/venv
@@ -21,6 +21,14 @@ KIT_CORNERS = ff_1p32V_m40C tt_1p20V_25C ss_1p08V_125C
 map:
 	$(IPORA) map $(foreach corner,$(KIT_CORNERS),build/lib/$(corner)/*.lib)
 
+# the crossover of one edge at the typical section, as CI's check that the search closes
+CROSSOVER_RUN ?= make crossover-ci
+
+crossover-ci:
+	$(IPORA) crossover --config config/ci.toml --cells sg13g2_dfrbpq_1 --sections tt --outputs Q --edges rise \
+		--out build/reports/crossover_ci.md --plots build/reports/crossover_ci --build build/crossover \
+		--run "$(CROSSOVER_RUN)"
+
 signoff:
 	mkdir -p build
 	signoff run signoff/ipora.toml | tee build/signoff.txt
@@ -31,7 +39,7 @@ signoff:
 pending:
 	$(IPORA) pending signoff/pending
 
-test: pending unit run map signoff
+test: pending unit run map crossover-ci signoff
 
 # the five cells at the six corners where the kit ships tables, outside CI
 SWEEP_KIT_CORNERS = ff_1p32V_m40C tt_1p20V_25C ss_1p08V_125C ff_1p65V_m40C tt_1p50V_25C ss_1p35V_125C

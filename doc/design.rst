@@ -628,6 +628,84 @@ tree that became commit 3009aa4 (2026-12-23) came to:
 
 The slew is the closest of them to its bound, and every gcd net ended at a two-section ladder.
 
+Wire resistance over temperature
+--------------------------------
+
+Metal resistance rises with temperature as ``R(T) = R(T0) * (1 + TC1 * (T - T0))`` with T0 =
+300 K, and each layer has its own TC1. ``kit.read_metal_tc1`` reads them from section 2.13 of the
+kit's process specification (SG13G2 Process Specification Rev. 1.2, through ``pdftotext
+-layout``), and the run stops if the section, a value or a layer is missing. Each value comes with
+the page it stands on:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 18 12
+
+   * - layer
+     - name in the specification
+     - TC1, ppm/K
+     - page
+   * - Metal1
+     - TC1RSMET1
+     - 3400
+     - 14
+   * - Metal2
+     - TC1RSMET2
+     - 3500
+     - 14
+   * - Metal3 to Metal5
+     - TC1RSMET3 to TC1RSMET5
+     - 3500
+     - 15
+   * - TopMetal1
+     - TC1RSTM1
+     - 3700
+     - 15
+   * - TopMetal2
+     - TC1RSTM2
+     - 3800
+     - 15
+
+At 125 C a Metal1 wire is 1.33371 times its value at T0, and at -40 C 0.77271 times.
+``ipora/wires.py`` scales each resistor by its own layer. For a generated net the layer comes
+from the ``layer`` column of ``tests/cases/nets.csv``, which names the net's layers but not the
+layer of each resistor. A net of one layer is exact, and so is a net of several layers that share
+one TC1 (the branching trees use Metal2 to Metal5, all at 3500 ppm/K). A net whose layers differ
+in TC1 would have every resistor held at nominal, and no net of the sample does. For a routed
+SPEF the layer comes from the ``*N`` coordinates with the flow's technology LEF. A straight
+segment whose resistance per micron is within 5 percent of a routing layer's RPERSQ over WIDTH,
+in that layer's direction, takes its TC1. A via, a bend, a wire wider than the default and a
+resistor without coordinates keep their nominal value and are listed, never scaled by a guess.
+The gcd fixture's SPEF has no coordinates, so all of its resistors are held and the four gcd
+nets stay at nominal resistance at every corner (``plan:part:routed-wire-layers``).
+
+``ipora spef FILE --corner NAME`` writes the nets of a file at the corner's temperature, with a
+comment line that says so, and prints each net's resistance ratio and every resistor it held.
+OpenSTA applies no temperature to SPEF resistance, so it is given the file of its corner.
+``tests/test_wires.py`` reads the file of ``single_rc_00`` at ``ss_1p08V_125C`` in OpenSTA with no
+warning, and its ``dmp_ceff_elmore`` wire delay over that of the nominal file is the resistance
+ratio, 1.343525, within 0.3 percent (the calculator's driver waveform moves a little with R).
+
+The solver's gate
+~~~~~~~~~~~~~~~~~
+
+Each driver bench runs every sample net that has wire resistance of known layer a second time
+with its wires at the corner's temperature. The ngspice reference writes each resistor with its
+nominal value and a ``tc1`` from ``REFERENCE_TC1_PPM`` in ``ipora/driver_bench.py``, a copy of the
+table above, and lets ngspice apply ``.temp``. The resistors take a model with ``tnom=26.85``,
+because ngspice's own TNOM is 27 C and would put T0 0.15 K off (133.320 against 133.371 ohm for
+100 ohm of Metal1 at 125 C, ``tests/test_driver_bench.py::test_ngspice_applies_tc1_from_300_k``).
+Our solver runs on the net scaled by our reader. The reference therefore uses neither our reader
+nor our scaling, and a separate test holds the reader to the constant. The row
+``solver_wire_t_delay`` holds the worst sink delay error to 5 percent or 2 ps at all three kit
+corners, and the bench prints the largest change of the reference's sink delay from the nominal
+wires, with its sign.
+
+The fault bench runs resistive_line_01, a 1,929 ohm Metal1 line, the same way. Two deliberate
+bugs name its row ``solver_fault_dfrbpq_1_q_wire_t_delay``: ``wire_tc1_sign`` inverts the sign of
+TC1 in our scaling, and ``wire_tc1_reader_sign`` inverts it in the reader, which the reference
+does not use.
+
 OpenSTA beside our engines
 --------------------------
 

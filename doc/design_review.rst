@@ -69,7 +69,11 @@ only.
      - OpenSTA applies no temperature coefficient to SPEF resistance.
      - medium
      - A SPEF per corner with resistance scaled to the corner's temperature.
-     - Not built yet: ``plan:part:wire-temperature``.
+     - ``ipora spef --corner`` writes it (``ipora/wires.py``). ``tests/test_wires.py`` has
+       OpenSTA read the file of single_rc_00 at ss_1p08V_125C with no warning, and its
+       ``dmp_ceff_elmore`` wire delay over the nominal file's is the resistance ratio 1.343525
+       within 0.3 percent. The routed gcd SPEF has no coordinates, so its resistors stay at
+       nominal: ``plan:part:routed-wire-layers``.
    * - 6
      - The pi reduction divides zero by zero on a lumped net.
      - medium
@@ -94,9 +98,14 @@ only.
      - A TC1 reader with the wrong sign would also feed the reference deck, so the fault would
        pass.
      - medium
-     - The reference deck is to take ``tc1`` from a constant in the test, and the reader is held
-       to that constant separately.
-     - Not built yet: ``plan:part:wire-temperature``, ``plan:fault:wire_tc1_sign``.
+     - The reference deck takes ``tc1`` from ``REFERENCE_TC1_PPM`` in
+       ``ipora/driver_bench.py``, copied from section 2.13, and the reader is held to that
+       constant separately.
+     - ``tests/test_driver_bench.py::test_reference_tc1_is_the_specification_table`` holds the
+       reader to the constant, and ``tests/test_wires.py`` checks the hand calculation (Metal1 at
+       125 C is 1.33371 times its value at 300 K). The faults ``wire_tc1_sign`` (the scaling) and
+       ``wire_tc1_reader_sign`` (the reader) each name the row
+       ``solver_fault_dfrbpq_1_q_wire_t_delay``, which both must fail in ``signoff run``.
    * - 9
      - A cell left out at one corner would break the studies and let the worst-corner report
        pick a worst among the remaining corners.

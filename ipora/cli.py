@@ -9,8 +9,9 @@ import sys
 import time
 from pathlib import Path
 
-from . import (arcs, cases, ceff, characterize, dcalc, driver, driver_bench, kit, liberty, mapping, moments, pending,
-               joblist, playback, rc, receivers, reports, spice, tcq, transient, wires, worst_sink)
+from . import (arcs, cases, ceff, characterize, corner_ratios, dcalc, driver, driver_bench, kit, liberty, mapping,
+               moments, pending, joblist, playback, rc, receivers, reports, spice, tcq, transient, wires, worst_corner,
+               worst_sink)
 from .corners import parse
 
 SIGNOFF_VARIABLES = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
@@ -217,6 +218,57 @@ def driver_bench_command(args) -> int:
     return 0
 
 
+def ratios_bench_command(args) -> int:
+    """Corner ratios of one cell: our tables at the corner that signoff gives over those at
+    tt_1p20V_25C, against ngspice at both corners."""
+    try:
+        return _ratios_bench(args)
+    except corner_ratios.RatioError as error:
+        print(f"ipora: {error}", file=sys.stderr)
+        return 1
+
+
+def _ratios_bench(args) -> int:
+    env = signoff_environment()
+    corner = parse(env["SIGNOFF_CORNER"])
+    for name, value in (("SIGNOFF_VDD", corner.vdd), ("SIGNOFF_TEMP", corner.temp)):
+        given = os.environ.get(name)
+        try:
+            matches = given is None or abs(float(given) - value) <= 1e-9
+        except ValueError:
+            matches = False
+        if not matches:
+            raise corner_ratios.RatioError(f"{name}={given} does not match corner {corner.name}")
+    work = Path(env["SIGNOFF_DIR"]).resolve()
+    paths, view = kit_cell(args.cell)
+    corner_ratios.check_header(Path(env["SIGNOFF_HEADER"]), corner, paths.corner_mos_lib)
+    corner_ratios.check_netlist(Path(env["SIGNOFF_NETLIST"]), view)
+    libraries = [corner_ratios.library_path(args.libs, c) for c in (corner, corner_ratios.REFERENCE)]
+
+    settings = characterize.load_settings(Path(args.config))
+    header = kit.read_liberty_header(paths.typical_lib)
+    benches = [characterize.Bench(view, c, header, settings, paths, work / "runs")
+               for c in (corner, corner_ratios.REFERENCE)]
+    report = corner_ratios.compare(*benches, *libraries)
+    out = Path(args.out).resolve() if args.out else work / f"ratios_{args.cell}.json"
+    corner_ratios.write_report(report, out)
+
+    if corner == corner_ratios.REFERENCE:
+        print(f"ipora: {args.cell} at {corner.name}, the reference corner itself: both ratios are 1 at each of "
+              f"{len(report['rows'])} points, so the error is zero and no run is made; report {out}", file=sys.stderr)
+    else:
+        spent = ", ".join(f"{name} {report['runs'][name]} runs, {report['cpu_s'][name]:.0f} core-seconds"
+                          for name in report["runs"])
+        print(f"ipora: corner ratios of {args.cell} at {corner.name} over {corner_ratios.REFERENCE.name}: {spent}; "
+              f"report {out}", file=sys.stderr)
+        for row in corner_ratios.worst_rows(report["rows"]):
+            print(f"ipora:   {row['table']} at {row['slew_ns'] * 1e3:.1f} ps, {row['load_pf'] * 1e3:.1f} fF: table "
+                  f"ratio {row['ratio_table']:.4f}, ngspice {row['ratio_ngspice']:.4f}, error {row['error_ps']:+.2f} ps "
+                  f"of {row['allowed_ps']:.2f} allowed", file=sys.stderr)
+    print("\n".join(corner_ratios.figure_lines(report["figures"])))
+    return 0
+
+
 def model_for_nets(bench: characterize.Bench, pin: str, trees, slew_ns: float, sink_cap_ff: float):
     """The driver model that the nets need, each taken at its total capacitance with its sink pins."""
     characterize.size_settle(bench)
@@ -278,6 +330,8 @@ def scaling_command(args) -> int:
 def report_command(args) -> int:
     if args.benches[0] == "worst-sink":
         return worst_sink_command(args)
+    if args.benches[0] == "worst-corner":
+        return worst_corner_command(args)
     if not args.scaling or not args.scaling_run:
         raise reports.ReportError("the solver and driver-model reports need --scaling and --scaling-run")
     written = reports.write([Path(path) for path in args.benches], Path(args.scaling), args.run, args.scaling_run,
@@ -298,6 +352,30 @@ def worst_sink_command(args) -> int:
     written[0].write_text(worst_sink.text(found, args.run))
     written[1].write_text(worst_sink.csv_text(found))
     print(f"ipora: wrote {', '.join(str(path) for path in written)}, {len(found)} rows")
+    return 0
+
+
+def worst_corner_command(args) -> int:
+    """The slowest and fastest corner of every cell and delay table at the reference point, from
+    our written libraries, as text and CSV, with the corners that each cell leaves out."""
+    try:
+        if args.benches[1:]:
+            raise worst_corner.WorstCornerError(f"the worst-corner report reads libraries, not {args.benches[1]}")
+        if not args.libs:
+            raise worst_corner.WorstCornerError("the worst-corner report needs --libs")
+        found = worst_corner.libraries(args.libs)
+        rows = worst_corner.report(found, pending.read(Path(args.pending)))
+        texts = {"worst_corner.txt": worst_corner.text(rows, args.run),
+                 "worst_corner.csv": worst_corner.csv_text(rows, args.run)}
+    except worst_corner.WorstCornerError as error:
+        print(f"ipora: {error}", file=sys.stderr)
+        return 1
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name, content in texts.items():
+        (out / name).write_text(content)
+    print(f"ipora: wrote {', '.join(str(out / name) for name in texts)}, {len(rows)} rows over "
+          f"{len(found)} libraries")
     return 0
 
 
@@ -426,6 +504,40 @@ def tcq_command(args) -> int:
         print(f"ipora: {row['cell']} {row['output']} {row['edge']} at {row['corner']}: table {row['table_ps']:.1f} ps "
               f"against the run's {row['run_ps']:.1f} ps, past 5 percent or 2 ps", file=sys.stderr)
     return 1 if missed else 0
+
+
+def crossover_command(args) -> int:
+    """The supply at which clock-to-Q at 125 C equals that at -40 C, for every cell, section and
+    output edge asked for, its report and a plot per cell."""
+    from . import crossover
+
+    if not args.run.strip():
+        raise crossover.CrossoverError("name the run that makes the figures")
+    settings = characterize.load_settings(Path(args.config))
+    cells = args.cells if args.cells is not None else list(settings.cells)
+    unknown = [name for name in cells if name not in kit.DRIVERS]
+    if unknown:
+        raise crossover.CrossoverError(f"{', '.join(unknown)} is not one of the drivers {', '.join(kit.DRIVERS)}")
+    paths = kit.kit_paths()
+    cdl = kit.read_cdl(paths.cdl)
+    missing = [name for name in dict.fromkeys(cells) if name not in cdl]
+    if missing:
+        raise kit.KitError(f"{', '.join(missing)} is not in the kit's CDL")
+    sizes, header = kit.read_lef_sizes(paths.lef), kit.read_liberty_header(paths.typical_lib)
+    views = {name: characterize.cell_view(paths, cdl, sizes, name) for name in dict.fromkeys(cells)}
+    tasks = crossover.plan(views, cells, args.sections, args.outputs, args.edges)
+    runs = crossover.Runs(views, header, settings, paths, Path(args.build) / "runs")
+    found, failed = crossover.searches(runs, tasks)
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(crossover.text(found, runs, args.run, args.config, failed))
+    written = crossover.plots(found, Path(args.plots), args.run) if found else []
+    print(out.read_text(), end="")
+    print(f"ipora: wrote {out}" + "".join(f", {path}" for path in written), file=sys.stderr)
+    if failed:
+        print(f"ipora: {len(failed)} of {len(tasks)} crossover searches failed; first: {failed[0]}", file=sys.stderr)
+        return 1
+    return 0
 
 
 def _safe(name: str) -> str:
@@ -570,6 +682,14 @@ def main(argv=None) -> int:
     driver_parser.add_argument("--nets", choices=("sample", "fault"), default="sample",
                                help="sample: the whole bench; fault: the solver alone on the fault bench's two nets")
     driver_parser.set_defaults(handler=driver_bench_command)
+    ratios_parser = bench_commands.add_parser("ratios", help="corner ratios of our tables against ngspice at the "
+                                                              "corner and at tt_1p20V_25C")
+    ratios_parser.add_argument("--cell", required=True)
+    ratios_parser.add_argument("--libs", default="build/lib/{corner}/*.lib",
+                               help="the written library of a corner, with {corner} for its name")
+    ratios_parser.add_argument("--config", default="config/ci.toml")
+    ratios_parser.add_argument("--out", help="the JSON report (default in SIGNOFF_DIR)")
+    ratios_parser.set_defaults(handler=ratios_bench_command)
     solve_parser = commands.add_parser("solve", help="per-sink delay and slew of each net of a SPEF from our solver")
     _net_arguments(solve_parser)
     solve_parser.add_argument("--config", default="config/ci.toml")
@@ -597,6 +717,7 @@ def main(argv=None) -> int:
     report_parser.add_argument("--out", default="reports")
     report_parser.add_argument("--plots", default="build/reports", help="the folder of the PNG histograms")
     report_parser.add_argument("--pending", default="signoff/pending")
+    report_parser.add_argument("--libs", nargs="+", help="globs of our written libraries, for worst-corner")
     report_parser.set_defaults(handler=report_command)
     ceff_parser = commands.add_parser("ceff", help="pi model and effective capacitance of each net of a SPEF")
     _net_arguments(ceff_parser)
@@ -628,6 +749,18 @@ def main(argv=None) -> int:
     tcq_parser.add_argument("--build", default="build/tcq")
     tcq_parser.add_argument("--run", required=True, help="the run that makes the figures")
     tcq_parser.set_defaults(handler=tcq_command)
+    crossover_parser = commands.add_parser("crossover", help="the supply where clock-to-Q at 125 C equals that at "
+                                                             "-40 C, by bisection")
+    crossover_parser.add_argument("--config", default="config/sweep.toml")
+    crossover_parser.add_argument("--cells", nargs="+", help="default the cells of the configuration")
+    crossover_parser.add_argument("--sections", nargs="+", default=["tt", "ss", "ff"])
+    crossover_parser.add_argument("--outputs", nargs="+", help="default every output of each cell's clock arc")
+    crossover_parser.add_argument("--edges", nargs="+", default=["rise", "fall"])
+    crossover_parser.add_argument("--out", default="reports/crossover.md")
+    crossover_parser.add_argument("--plots", default="build/reports")
+    crossover_parser.add_argument("--build", default="build/crossover")
+    crossover_parser.add_argument("--run", required=True, help="the run that makes the figures")
+    crossover_parser.set_defaults(handler=crossover_command)
     benches_parser = commands.add_parser("benches", help="write the driver benches into the signoff configuration")
     benches_parser.add_argument("--config", default="config/ci.toml")
     benches_parser.add_argument("--pending", default="signoff/pending")

@@ -270,12 +270,17 @@ def read_library(path: Path) -> Group:
         position += 1
         return token
 
+    def peek():
+        if position >= len(tokens):
+            raise LibertyError(f"{path}: file ends inside a statement")
+        return tokens[position][0]
+
     def arguments():
         take("(")
         values = []
-        while tokens[position][0] != ")":
+        while peek() != ")":
             values.append(take("word", "string")[1])
-            if tokens[position][0] == ",":
+            if peek() == ",":
                 take(",")
         take(")")
         return values
@@ -284,18 +289,18 @@ def read_library(path: Path) -> Group:
         take("{")
         while position < len(tokens) and tokens[position][0] != "}":
             kind, name, line = take("word")
-            if tokens[position][0] == ":":
+            if peek() == ":":
                 take(":")
                 group.attributes[name] = take("word", "string")[1]
                 take(";")
                 continue
             args = arguments()
-            if tokens[position][0] == "{":
+            if peek() == "{":
                 child = Group(name, args, line)
                 body(child)
                 group.groups.append(child)
             else:
-                if tokens[position][0] == ";":
+                if peek() == ";":
                     take(";")
                 group.complex.setdefault(name, []).append(args)
         take("}")

@@ -321,7 +321,8 @@ def expected_gating(bench, listed):
 
 
 def test_committed_benches_gate_every_kept_model():
-    specs = specs_by_bench(TOML.read_text())
+    # the corner-ratio benches are held by tests/test_corner_ratios.py
+    specs = {name: rows for name, rows in specs_by_bench(TOML.read_text()).items() if not name.startswith("ratios_")}
     listed = pending.read(ROOT / "signoff" / "pending")
     assert set(specs) == {"driver_dfrbpq_1_q", "driver_dfrbp_2_q", "driver_dfrbp_2_q_n", "solver_fault_dfrbpq_1_q"}
     del specs["solver_fault_dfrbpq_1_q"]

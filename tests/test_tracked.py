@@ -41,6 +41,7 @@ READ = [
     "tests/faults/ceff_at_ctotal.patch",
     "tests/faults/pi_swapped.patch",
     "tests/faults/wire_tc1_sign.patch",
+    "tests/faults/wire_tc1_reader_sign.patch",
     "tests/fixtures/gcd/gcd.spef",
     "tests/fixtures/gcd/gcd.v",
     "tests/fixtures/gcd/gcd.sdc",

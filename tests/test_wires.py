@@ -342,12 +342,21 @@ def test_wire_tc1_sign_patch_makes_a_hot_wire_less_resistive(tmp_path, monkeypat
         1 + 3400e-6 * 98.15, rel=1e-12)
 
 
-def test_wire_tc1_sign_names_the_gating_row_of_the_fault_bench():
+def test_wire_tc1_reader_sign_patch_reads_negative_coefficients(tmp_path, monkeypatch):
+    from conftest import patched_module
+    bad = patched_module(ROOT / "tests" / "faults" / "wire_tc1_reader_sign.patch", "kit", tmp_path, monkeypatch)
+    read = bad.read_metal_tc1(kit.kit_paths().process_spec)
+    assert {layer: value.ppm_per_k for layer, value in read.items()} == {
+        layer: -ppm for layer, (ppm, _) in SPEC_TC1.items()}
+
+
+@pytest.mark.parametrize("name", ["wire_tc1_sign", "wire_tc1_reader_sign"])
+def test_wire_faults_name_the_gating_row_of_the_fault_bench(name):
     import tomllib
     data = tomllib.loads((ROOT / "signoff" / "ipora.toml").read_text())
     specs = {entry["name"]: entry for entry in data["spec"]}
-    fault = next(entry for entry in data["fault"] if entry["name"] == "wire_tc1_sign")
+    fault = next(entry for entry in data["fault"] if entry["name"] == name)
     row = "solver_fault_dfrbpq_1_q_wire_t_delay"
-    assert fault["patch"] == "tests/faults/wire_tc1_sign.patch" and fault["fails"] == f"spec:{row}"
+    assert fault["patch"] == f"tests/faults/{name}.patch" and fault["fails"] == f"spec:{row}"
     assert specs[row]["figure"] == "solver_fault_dfrbpq_1_q.solver_wire_t_delay_ratio" and specs[row]["max"] == 1
     assert not specs[row].get("stretch")
