@@ -207,6 +207,211 @@ clock-to-Q (489.1 ps rising). ``make run`` writes it as a library of that one ce
 ``signoff/ci_sweep.toml`` signs it off beside ``signoff/ipora.toml``, because signoff judges every
 cell of a configuration at every one of its corners.
 
+The kit's other supplies and the slow and fast sections
+-------------------------------------------------------
+
+``make sweep`` takes the five cells to the three other corners at which the kit ships tables
+(``tt_1p50V_25C``, ``ff_1p65V_m40C`` and ``ss_1p35V_125C``) beside the three kit corners, so that
+signoff's reference check compares us with the kit at six corners. ``make sweep-ss`` and ``make
+sweep-ff`` characterise the slow and fast sections at 1.20, 1.08 and 0.90 V and -40, 25 and 125
+C (``config/sweep_ss.toml`` and ``config/sweep_ff.toml``) beside the kit corner of each section,
+with the settings of ``config/sweep.toml``. All run on the one job list and its resumable run
+folders, and all write into ``build/sweep``.
+
+``make sweep`` on commit d7aab99 (2026-12-23, ``IPORA_JOBS=6`` on six cores) made 14,852 runs and
+timed 20,991 edges in 13,691 core-seconds, 3.8 core-hours, in 42 minutes of wall time, and
+``signoff run signoff/sweep.toml`` ended in SIGNOFF PASS, both with that commit's configuration
+and again with that of commit 1e38fd7, which adds the corner-ratio benches (14.5 minutes on two
+cores). The median error of our delays and slews
+against the kit's own tables, from signoff's reference check, was:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - corner
+     - runs
+     - core-seconds
+     - core-s per edge
+     - kit median error
+     - bound
+   * - ff_1p32V_m40C
+     - 2,240
+     - 1,854
+     - 0.60
+     - 2.47 %
+     - 25 %
+   * - tt_1p20V_25C
+     - 3,013
+     - 2,863
+     - 0.66
+     - 2.37 %
+     - 25 %
+   * - ss_1p08V_125C
+     - 2,387
+     - 2,512
+     - 0.70
+     - 2.17 %
+     - 25 %
+   * - ff_1p65V_m40C
+     - 2,105
+     - 1,844
+     - 0.64
+     - 2.64 %
+     - 25 %
+   * - tt_1p50V_25C
+     - 2,145
+     - 1,834
+     - 0.63
+     - 2.08 %
+     - 25 %
+   * - ss_1p35V_125C
+     - 2,962
+     - 2,784
+     - 0.66
+     - 2.04 %
+     - 25 %
+
+``make sweep-ss`` on the same tree, with signoff's configuration of commit 1e38fd7, which adds
+the corner-ratio benches, made 16,693 runs and 24,263 edges in 18,608 core-seconds (5.2
+core-hours, 62 minutes of characterisation while ``ipora crossover`` shared the cores), 1,901 to
+2,836 core-seconds a corner, and ``signoff run signoff/sweep_ss.toml`` ended in SIGNOFF PASS.
+``make sweep-ff`` on the same trees made 23,486 runs and 32,322 edges in 20,350 core-seconds (5.7
+core-hours, 57 minutes of characterisation), 1,787 to 2,622 core-seconds a corner, and ``signoff
+run signoff/sweep_ff.toml`` ended in SIGNOFF PASS. The kit ships no tables in these sections, so
+their reference check has nothing to compare there. The fast section used 32,322 of its 36,000
+edges of budget.
+
+The temperature-inversion crossover
+-----------------------------------
+
+Below some supply clock-to-Q falls with temperature, and above it the delay rises.
+``ipora crossover`` (``ipora/crossover.py``) finds that supply for each cell, process section and
+output edge at the reference point of ``ipora tcq`` (96.6 ps and 23.4 fF, slowest side state).
+The test is the sign of d = tcq(125 C) - tcq(-40 C). A scan at 0.80, 0.90, 1.08, 1.20 and 1.32 V
+must find exactly one interval where d changes sign, and no sign change or more than one fails
+and names the supplies and signs. A d of exactly 0 counts as positive. Eight bisection steps on
+each edge then narrow that interval, and the crossover is the middle of the last bracket. After
+the scan the bracket is 120 mV wide, so the last bracket is 0.47 mV (0.70 mV where it starts at
+0.90 to 1.08 V).
+
+The bisection is made again from the same bracket with ``reltol`` tightened by ten and the largest
+time step halved (20 to 10 ps, and the step of a run made again finer from 18 to 9 ps). The print
+step stays at 1 ps, because with error-controlled stepping it sets little beyond the first step.
+The resolution is the larger of the last bracket and the shift of the crossover under the tight
+settings. Since both searches land on the same grid of midpoints, the shift is zero or a whole
+number of last brackets.
+
+``reports/crossover.md`` holds the whole table, from ``ipora crossover --config
+config/sweep.toml --sections tt ss ff`` on commit 1e38fd7 (2026-12-23, ``IPORA_JOBS=2``). Every
+one of the 42 searches found a single sign change. The resolution is 0.47 mV everywhere except
+sg13g2_slgcp_1 GCLK fall at ss (0.70 mV), and the tight settings moved four crossovers by one
+last bracket and the rest not at all. The run took 2,626 runs and 3,001 core-seconds, 67 percent
+of them for sg13g2_sdfbbp_1. In volts:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 12 12 12 12 12
+
+   * - cell, output
+     - tt rise
+     - tt fall
+     - ss rise
+     - ss fall
+     - ff rise
+     - ff fall
+   * - sg13g2_dfrbpq_1 Q
+     - 1.1623
+     - 1.1243
+     - 1.1252
+     - 1.0990
+     - 1.1679
+     - 1.1051
+   * - sg13g2_dfrbp_2 Q
+     - 1.2195
+     - 1.1552
+     - 1.1735
+     - 1.1238
+     - 1.2180
+     - 1.1421
+   * - sg13g2_dfrbp_2 Q_N
+     - 1.1538
+     - 1.2476
+     - 1.1191
+     - 1.1885
+     - 1.1515
+     - 1.2443
+   * - sg13g2_sdfbbp_1 Q
+     - 1.1332
+     - 1.1234
+     - 1.1126
+     - 1.1041
+     - 1.1229
+     - 1.0990
+   * - sg13g2_sdfbbp_1 Q_N
+     - 1.1130
+     - 1.1271
+     - 1.0948
+     - 1.1070
+     - 1.0999
+     - 1.1088
+   * - sg13g2_dlhq_1 Q
+     - 1.1501
+     - 1.1149
+     - 1.1088
+     - 1.0873
+     - 1.1618
+     - 1.0952
+   * - sg13g2_slgcp_1 GCLK
+     - 1.1440
+     - 1.1065
+     - 1.0990
+     - 1.0789
+     - 1.1599
+     - 1.1070
+
+The plan expected sg13g2_dfrbpq_1 at tt near 1.164 V rising and 1.127 V falling. We find 1.1623
+and 1.1243 V, 1.7 and 2.7 mV lower, which is more than our resolution. The plan's figures came
+from an earlier run whose settings we do not have, and we have not found the cause. The two
+edges of sg13g2_dfrbp_2 that still fall with temperature at 1.20 V in ``reports/temperature.md``,
+Q rising and Q_N falling, cross at 1.2195 and 1.2476 V at tt.
+
+``make crossover-ci`` runs sg13g2_dfrbpq_1 Q rise at tt in CI (46 runs, 43 core-seconds on one
+core), so that the scan and the bisection run on every landing, and
+``tests/test_crossover.py`` runs fresh ngspice at that crossover plus and minus twice its
+resolution, where d must have opposite signs.
+
+Corner ratios
+-------------
+
+A corner ratio is the delay at a corner over the delay at ``tt_1p20V_25C``. ``ipora bench ratios``
+(``ipora/corner_ratios.py``) reads every delay table of a cell from our written libraries at two
+points off both grids, the geometric middle of the third interval of the kit's delay index in
+each axis (239.4 ps and 50.3 fF) and the geometric middle of the last interval of both tables'
+indices (1779.6 ps and 1224.7 fF), and refuses a point on either grid. Fresh ngspice runs at both
+corners, in every side state with the slowest kept, give the same ratio. The error is taken on
+the delay that the ratio implies at the corner, (ratio of the tables - ratio of the runs) times
+the run at tt, against 5 percent of the run at the corner or 2 ps. At ``tt_1p20V_25C`` itself both
+ratios are 1 and no run is made.
+
+In CI the benches ``ratios_dfrbpq_1`` and ``ratios_dfrbp_2`` of ``signoff/ipora.toml`` hold the worst
+ratio to at most 1 at the kit corners, 80 runs in all. Each section of the sweep holds all five
+cells at every one of its corners through the same bench in ``signoff/sweep*.toml``. In the sign-off
+of the six kit corners above the worst was 0.190 (sg13g2_dfrbp_2 Q_N preset rise at
+``ff_1p32V_m40C``, 2.6 ps against 13.7 ps allowed), and in that of the slow section 0.153
+(sg13g2_slgcp_1 at ``ss_0p90V_m40C``), and in that of the fast section 0.103 (sg13g2_dfrbpq_1 at
+``ff_0p90V_m40C``). The typical section's sign-off has not run with these benches yet.
+
+The worst-corner report
+-----------------------
+
+``ipora report worst-corner`` (``ipora/worst_corner.py``) reads the delay of every table of every
+cell at 96.6 ps and 23.4 fF from each written library and writes the slowest and the fastest
+corner of each, as text and CSV. A corner that ``signoff/pending`` keeps out (a
+``plan:corner`` row, or a cell left out of a corner's library) or whose library lacks the cell is
+named beside the cell's rows as not included, so a worst is never picked among the rest without
+saying so. A cell with no corner left fails the report.
+
 Nets and moments
 ----------------
 
@@ -701,10 +906,43 @@ nor our scaling, and a separate test holds the reader to the constant. The row
 corners, and the bench prints the largest change of the reference's sink delay from the nominal
 wires, with its sign.
 
+``.ci/run`` on a clean clone of commit 3ec10e5 (2026-12-23) gave these worst ratios of error to
+bound, with the largest change of the ngspice sink delay from the nominal wires:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - bench
+     - ff_1p32V_m40C
+     - tt_1p20V_25C
+     - ss_1p08V_125C
+   * - sg13g2_dfrbpq_1 Q
+     - 0.106 (-66.6 ps)
+     - 0.024 (-11.6 ps)
+     - 0.018 (+88.6 ps)
+   * - sg13g2_dfrbp_2 Q
+     - 0.154 (-75.3 ps)
+     - 0.071 (-13.4 ps)
+     - 0.075 (+95.0 ps)
+   * - sg13g2_dfrbp_2 Q_N
+     - 0.153 (-75.0 ps)
+     - 0.144 (-13.4 ps)
+     - 0.150 (+95.0 ps)
+
+The row holds 18 nets at ``tt_1p20V_25C`` and 7 at the other corners, where the sample is the
+subset of eight nets less the lumped one. The four gcd nets of the sg13g2_dfrbpq_1 bench are held
+at nominal and left out of the row.
+
 The fault bench runs resistive_line_01, a 1,929 ohm Metal1 line, the same way. Two deliberate
 bugs name its row ``solver_fault_dfrbpq_1_q_wire_t_delay``: ``wire_tc1_sign`` inverts the sign of
 TC1 in our scaling, and ``wire_tc1_reader_sign`` inverts it in the reader, which the reference
-does not use.
+does not use. In the same run the clean bench's sink delay on the line was within 0.5 ps of
+ngspice at ``ss_1p08V_125C``, where the wires add 88.6 ps. With ``wire_tc1_sign`` our sink delay
+there was 2,463.1 ps against the reference's 2,621.9 ps (-158.8 ps, ratio 1.21), and at
+``ff_1p32V_m40C`` 126.2 ps long (ratio 2.23), so the row failed at both corners. At
+``tt_1p20V_25C`` the line is 0.6 percent below its 300 K value and the fault moves it by 4.1 ps
+only (ratio 0.04).
 
 OpenSTA beside our engines
 --------------------------

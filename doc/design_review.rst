@@ -113,15 +113,18 @@ only.
      - A cell, arc or corner that misses its bound is left out of the written library and listed
        by name with its measured error. ``ipora pending`` fails CI if an accuracy gate is listed.
      - ``tests/test_pending.py`` covers the gate rule. ``left_out`` in the settings keeps a
-       missed cell out of a corner's library; sg13g2_sdfbbp_1 at ss_1p08V_125C is left out of the
-       sweep library with its error in ``signoff/pending``. The studies and the reports are not
-       built yet: ``plan:part:worst-corner-report``.
+       missed cell out of a corner's library. ``ipora report worst-corner`` names every corner
+       that ``signoff/pending`` keeps out, or whose library lacks the cell, and
+       ``tests/test_worst_corner.py`` holds a report with one corner missing, which names it and
+       picks no worst without saying so.
    * - 10
      - The crossover was bisected to 0.13 mV while the definition supports about 2 mV.
      - low
      - Eight bisection steps per edge after a coarse scan that rejects a bracket with no sign
        change or more than one.
-     - Not built yet: ``plan:part:crossover``.
+     - ``make crossover-ci`` runs sg13g2_dfrbpq_1 Q rise at tt in CI, and
+       ``tests/test_crossover.py`` fails a made-up curve with two sign changes and one with none.
+       ``reports/crossover.md`` holds all five cells, three sections and every edge.
    * - R1
      - Setup, hold and recovery found by capture alone converge where clock-to-Q has grown
        steeply, so a path at zero slack starts the next stage late.
@@ -235,8 +238,11 @@ of the part not built yet.
      - The crossover report is to give the shift when ``reltol`` is tightened by ten and the
        largest step halved, and the resolution as the larger of that shift and the bisection
        step.
-     - Not built yet. The rule stands in ``plan:part:crossover``. The same two variants are the
-       step check of every characterisation run (``tests/test_ngspice.py::test_step_check_at_the_fast_corner``).
+     - ``reports/crossover.md`` gives the last bracket, the tight-settings shift and the
+       resolution for each cell, section and edge, and ``tests/test_crossover.py`` checks that
+       the tight runs halve the runs' real largest step in folders of their own. The same two
+       variants are the step check of every characterisation run
+       (``tests/test_ngspice.py::test_step_check_at_the_fast_corner``).
 
 Review of the Ceff plan
 -----------------------

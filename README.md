@@ -45,6 +45,17 @@ make sweep-ss # the slow section at the same supplies and temperatures, outside 
 make sweep-ff # the fast section, outside CI
 ```
 
+`ipora crossover --sections tt ss ff --run TEXT` finds, for each cell, process section and output
+edge, the supply at which clock-to-Q at 125 C equals that at -40 C (96.6 ps and 23.4 fF): a scan
+at 0.80, 0.90, 1.08, 1.20 and 1.32 V, then 8 bisection steps in the one bracket that changes
+sign, and again with `reltol` tightened by ten and the largest step halved for the resolution. It
+writes `reports/crossover.md` and a plot per cell under `build/reports`; `make crossover-ci` runs
+sg13g2_dfrbpq_1 Q rise at tt in CI. `ipora bench ratios --cell CELL` is the corner-ratio bench
+that `signoff` runs at each corner: our tables' delay over that at `tt_1p20V_25C`, at two points
+off both grids, against fresh ngspice runs at both corners. `ipora report worst-corner --libs
+'build/sweep/lib/*/*.lib' --run TEXT` writes the slowest and fastest corner of each cell and arc
+at 96.6 ps and 23.4 fF, and names every corner that `signoff/pending` keeps out.
+
 `ipora run` characterises every cell and corner of its configuration side by side over one pool
 of `IPORA_JOBS` ngspice slots. A run folder whose deck, files and includes are unchanged and
 whose measures parsed is reused, so a stopped run starts again where it stopped.
