@@ -280,7 +280,10 @@ core-hours, 62 minutes of characterisation while ``ipora crossover`` shared the 
 core-hours, 57 minutes of characterisation), 1,787 to 2,622 core-seconds a corner, and ``signoff
 run signoff/sweep_ff.toml`` ended in SIGNOFF PASS. The kit ships no tables in these sections, so
 their reference check has nothing to compare there. The fast section used 32,322 of its 36,000
-edges of budget.
+edges of budget. The typical section's libraries were lost with an earlier machine, and ``make
+sweep-tt`` made them again on the same trees: 18,099 runs and 25,652 edges in 16,771
+core-seconds (47 minutes of characterisation), the same counts as its first run, and ``signoff
+run signoff/sweep_tt.toml`` ended in SIGNOFF PASS with the corner-ratio benches.
 
 The temperature-inversion crossover
 -----------------------------------
@@ -400,7 +403,8 @@ cells at every one of its corners through the same bench in ``signoff/sweep*.tom
 of the six kit corners above the worst was 0.190 (sg13g2_dfrbp_2 Q_N preset rise at
 ``ff_1p32V_m40C``, 2.6 ps against 13.7 ps allowed), and in that of the slow section 0.153
 (sg13g2_slgcp_1 at ``ss_0p90V_m40C``), and in that of the fast section 0.103 (sg13g2_dfrbpq_1 at
-``ff_0p90V_m40C``). The typical section's sign-off has not run with these benches yet.
+``ff_0p90V_m40C``), and in that of the typical section 0.131 (sg13g2_sdfbbp_1 at
+``tt_0p90V_m40C``).
 
 The worst-corner report
 -----------------------
