@@ -251,7 +251,7 @@ def _ratios_bench(args) -> int:
                for c in (corner, corner_ratios.REFERENCE)]
     report = corner_ratios.compare(*benches, *libraries)
     out = Path(args.out).resolve() if args.out else work / f"ratios_{args.cell}.json"
-    corner_ratios.write_report(report, out)
+    driver_bench.write_report(report, out)
 
     if corner == corner_ratios.REFERENCE:
         print(f"ipora: {args.cell} at {corner.name}, the reference corner itself: both ratios are 1 at each of "

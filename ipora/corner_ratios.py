@@ -12,7 +12,6 @@ corner, within 5 percent or 2 ps.
 from __future__ import annotations
 
 import glob
-import json
 import math
 from collections.abc import Iterable, Mapping, Sequence
 from pathlib import Path
@@ -315,13 +314,6 @@ def check_netlist(path: Path, cell: characterize.CellView) -> None:
         raise RatioError(str(error)) from None
     if device_lines(given) != device_lines(cell.subckt):
         raise RatioError(f"{path}: {cell.name} differs from the kit's subcircuit that the bench simulates")
-
-
-def write_report(report: Mapping, path: Path) -> Path:
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(report, indent=1) + "\n")
-    return path
 
 
 def worst_rows(rows: Iterable[Mapping], count: int = 3) -> list[Mapping]:

@@ -1,4 +1,5 @@
-# Corner ratios: the ratio by hand, the off-grid points, the worst row, the limits, bad libraries
+# Corner ratios: the ratio from two table values worked out in the test, the off-grid points, the worst row,
+# the limits, bad libraries
 import math
 import shutil
 import tomllib
