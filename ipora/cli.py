@@ -9,10 +9,16 @@ import sys
 import time
 from pathlib import Path
 
-from . import (arcs, cases, ceff, characterize, corner_ratios, dcalc, driver, driver_bench, kit, liberty, mapping,
-               moments, pending, joblist, playback, rc, receivers, reports, spice, tcq, transient, wires, worst_corner,
-               worst_sink)
-from .corners import parse
+from ipora import kit, pending
+from ipora.benches import bench_points, corner_ratios, driver_bench, recordings, scoring, signoff_rows, solver_check
+from ipora.cells import arcs, characterize, liberty, mapping
+from ipora.corners import parse
+from ipora.drivers import driver, playback
+from ipora.nets import cases, ceff, moments, rc, receivers, spef, transient, wires
+from ipora.opensta import dcalc
+from ipora.reports import bench_reports, engine_reports, worst_corner, worst_sink
+from ipora.run import joblist, spice
+from ipora.studies import tcq
 
 SIGNOFF_VARIABLES = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
 
@@ -148,7 +154,7 @@ def moments_command(args) -> int:
 def spef_nets(args) -> list:
     """The net that --net names, or the only net of the file; a file of several nets needs --net.
     Coupling capacitors are grounded at their full value, and their count is printed."""
-    return [rc.pick_net(Path(args.spef), args.net)]
+    return [spef.pick_net(Path(args.spef), args.net)]
 
 
 def coupling_words(tree) -> str:
@@ -159,7 +165,7 @@ def signoff_environment() -> dict[str, str]:
     """The variables that signoff sets for a command bench; each must be there."""
     missing = [name for name in SIGNOFF_VARIABLES if not os.environ.get(name)]
     if missing:
-        raise driver_bench.DriverBenchError(f"{', '.join(missing)} not set; a bench runs under signoff, "
+        raise scoring.DriverBenchError(f"{', '.join(missing)} not set; a bench runs under signoff, "
                                             f"which sets {', '.join(SIGNOFF_VARIABLES)}")
     return {name: os.environ[name] for name in SIGNOFF_VARIABLES}
 
@@ -167,7 +173,7 @@ def signoff_environment() -> dict[str, str]:
 def _one_file(pattern: str) -> Path:
     found = sorted(Path().glob(pattern))
     if len(found) != 1:
-        raise driver_bench.DriverBenchError(f"{pattern} matches {len(found)} files, not one")
+        raise scoring.DriverBenchError(f"{pattern} matches {len(found)} files, not one")
     return found[0]
 
 
@@ -192,11 +198,11 @@ def driver_bench_command(args) -> int:
     for name, value in (("SIGNOFF_VDD", corner.vdd), ("SIGNOFF_TEMP", corner.temp)):
         given = os.environ.get(name)
         if given is not None and abs(float(given) - value) > 1e-9:
-            raise driver_bench.DriverBenchError(f"{name}={given} does not match corner {corner.name}")
+            raise scoring.DriverBenchError(f"{name}={given} does not match corner {corner.name}")
     header, netlist = Path(env["SIGNOFF_HEADER"]).resolve(), Path(env["SIGNOFF_NETLIST"]).resolve()
     for path in (header, netlist):
         if not path.is_file():
-            raise driver_bench.DriverBenchError(f"{path} is missing")
+            raise scoring.DriverBenchError(f"{path} is missing")
     lib_path = _one_file(args.lib or f"build/lib/{corner.name}/*.lib").resolve()
     work = Path(env["SIGNOFF_DIR"]).resolve()
     stem = "driver" if args.nets == "sample" else "solver_fault"
@@ -273,13 +279,13 @@ def model_for_nets(bench: characterize.Bench, pin: str, trees, slew_ns: float, s
     """The driver model that the nets need, each taken at its total capacitance with its sink pins."""
     characterize.size_settle(bench)
     loads = [(tree.total_cap_ff + sink_cap_ff * len(tree.sinks)) * 1e-3 for tree in trees]
-    slews, recorded = driver_bench.needed_recordings(bench.header.delay_index_1, [(slew_ns, load) for load in loads])
-    return driver_bench.build_model(bench, pin, slews, recorded)
+    slews, recorded = recordings.needed_recordings(bench.header.delay_index_1, [(slew_ns, load) for load in loads])
+    return recordings.build_model(bench, pin, slews, recorded)
 
 
 def solve_command(args) -> int:
     if args.sink_cap_ff < 0:
-        raise driver_bench.DriverBenchError(f"--sink-cap-ff {args.sink_cap_ff} must not be negative")
+        raise scoring.DriverBenchError(f"--sink-cap-ff {args.sink_cap_ff} must not be negative")
     corner = parse(args.corner)
     trees = spef_nets(args)
     settings = characterize.load_settings(Path(args.config))
@@ -288,19 +294,19 @@ def solve_command(args) -> int:
     print(f"ipora: driver model of {args.cell} {args.pin} at {corner.name} from {bench.counts['runs'] + 1} runs, "
           f"{bench.counts['cpu_s']:.0f} core-seconds", file=sys.stderr)
     for tree in trees:
-        solved = driver_bench.solve_net(model, tree, args.slew, args.sink_cap_ff, bench.vdd)
+        solved = solver_check.solve_net(model, tree, args.slew, args.sink_cap_ff, bench.vdd)
         print(f"net {tree.name}: {args.cell} {args.pin} at {corner.name}, clock slew {args.slew * 1e3:g} ps, "
               f"{len(tree.sinks)} sinks with {args.sink_cap_ff:g} fF pin capacitance each, {coupling_words(tree)}")
-        print("\n".join(driver_bench.solution_lines(solved)))
+        print("\n".join(solver_check.solution_lines(solved)))
     return 0
 
 
 def scaling_command(args) -> int:
     """The solver's CPU time on generated nets of growing size, with one driver model."""
     if args.repeat < 1:
-        raise driver_bench.DriverBenchError(f"--repeat {args.repeat} must be at least 1")
+        raise scoring.DriverBenchError(f"--repeat {args.repeat} must be at least 1")
     if args.sink_cap_ff < 0:
-        raise driver_bench.DriverBenchError(f"--sink-cap-ff {args.sink_cap_ff} must not be negative")
+        raise scoring.DriverBenchError(f"--sink-cap-ff {args.sink_cap_ff} must not be negative")
     corner = parse(args.corner)
     metals = kit.read_itf_metals(kit.kit_paths().itf)
     trees = [cases.scaling_net(count, metals) for count in args.nodes]
@@ -308,21 +314,21 @@ def scaling_command(args) -> int:
     bench = cell_bench(args.cell, corner, settings, Path(args.build) / "scaling")
     model = model_for_nets(bench, args.pin, trees, args.slew, args.sink_cap_ff)
     print(f"solver CPU seconds per net, both edges, least of {args.repeat} runs; {args.cell} {args.pin} at "
-          f"{corner.name}, clock slew {args.slew * 1e3:g} ps, step {driver_bench.SOLVER_STEP_S * 1e12:g} ps")
+          f"{corner.name}, clock slew {args.slew * 1e3:g} ps, step {solver_check.SOLVER_STEP_S * 1e12:g} ps")
     print(f"{'net':<14} {'nodes':>6} {'sinks':>6} {'cpu_s':>9}")
     rows = []
     for tree in trees:
         times = []
         for _ in range(args.repeat):
             started = time.process_time()
-            driver_bench.solve_net(model, tree, args.slew, args.sink_cap_ff, bench.vdd)
+            solver_check.solve_net(model, tree, args.slew, args.sink_cap_ff, bench.vdd)
             times.append(time.process_time() - started)
         rows.append({"net": tree.name, "nodes": len(tree.nodes) - 1, "sinks": len(tree.sinks),
                      "cpu_s": min(times)})
         print(f"{tree.name:<14} {len(tree.nodes) - 1:>6} {len(tree.sinks):>6} {min(times):>9.3f}")
     if args.out:
         driver_bench.write_report({"cell": args.cell, "pin": args.pin, "corner": corner.name, "slew_ns": args.slew,
-                                   "repeat": args.repeat, "solver_step_ps": driver_bench.SOLVER_STEP_S * 1e12,
+                                   "repeat": args.repeat, "solver_step_ps": solver_check.SOLVER_STEP_S * 1e12,
                                    "rows": rows}, Path(args.out))
     return 0
 
@@ -333,8 +339,8 @@ def report_command(args) -> int:
     if args.benches[0] == "worst-corner":
         return worst_corner_command(args)
     if not args.scaling or not args.scaling_run:
-        raise reports.ReportError("the solver and driver-model reports need --scaling and --scaling-run")
-    written = reports.write([Path(path) for path in args.benches], Path(args.scaling), args.run, args.scaling_run,
+        raise bench_reports.ReportError("the solver and driver-model reports need --scaling and --scaling-run")
+    written = engine_reports.write([Path(path) for path in args.benches], Path(args.scaling), args.run, args.scaling_run,
                             Path(args.out), pending.read(Path(args.pending)), Path(args.plots))
     print(f"ipora: wrote {', '.join(str(path) for path in written)}")
     return 0
@@ -344,8 +350,8 @@ def worst_sink_command(args) -> int:
     """The slowest and fastest sink of every net, edge and engine, as text and CSV."""
     paths = [Path(path) for path in args.benches[1:]]
     if not args.run.strip():
-        raise reports.ReportError("name the run that made the figures")
-    found = worst_sink.rows(reports.read_benches(paths))
+        raise bench_reports.ReportError("name the run that made the figures")
+    found = worst_sink.rows(bench_reports.read_benches(paths))
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     written = [out / "worst-sink.txt", out / "worst-sink.csv"]
@@ -393,8 +399,8 @@ def dcalc_command(args) -> int:
     if cells:
         libraries.insert(0, receivers.library_subset(kit.kit_paths().liberty(corner.name), cells,
                                                      folder / "kit_receivers.lib"))
-    found = {sink: dcalc.Receiver(tree.cells.get(sink, driver_bench.SINK_CELL),
-                                  receivers.split_pin(sink)[1] if sink in tree.cells else driver_bench.SINK_PIN)
+    found = {sink: dcalc.Receiver(tree.cells.get(sink, bench_points.SINK_CELL),
+                                  receivers.split_pin(sink)[1] if sink in tree.cells else bench_points.SINK_PIN)
              for sink in tree.sinks}
     ours = liberty.read_library(lib_path).args[0]
     print(f"net {tree.name}: {args.cell} {args.pin} at {corner.name}, clock slew {args.slew * 1e3:g} ps, "
@@ -424,25 +430,25 @@ def spef_command(args) -> int:
     one SPEF. Layers come from the manifest for a file beside it, and otherwise from the
     coordinates with the LEF's routing layers; TC1 comes from the process specification."""
     corner = parse(args.corner)
-    spef = Path(args.spef)
-    trees = rc.read_spef(spef, args.net)
+    spef_path = Path(args.spef)
+    trees = spef.read_spef(spef_path, args.net)
     paths = kit.kit_paths()
     tc1 = {layer: value.per_k for layer, value in kit.read_metal_tc1(paths.process_spec).items()}
     manifest = Path(args.manifest)
-    if spef.resolve().parent == manifest.resolve().parent:
-        rows = [row for row in cases.read_manifest(manifest) if row["file"] == spef.name]
+    if spef_path.resolve().parent == manifest.resolve().parent:
+        rows = [row for row in cases.read_manifest(manifest) if row["file"] == spef_path.name]
         if len(rows) != 1:
-            raise wires.WireError(f"{manifest} has {len(rows)} rows for {spef.name}, not one")
+            raise wires.WireError(f"{manifest} has {len(rows)} rows for {spef_path.name}, not one")
         for tree in trees:
             if tree.name != rows[0]["name"]:
-                raise wires.WireError(f"{manifest} gives {spef.name} the net {rows[0]['name']}, "
+                raise wires.WireError(f"{manifest} gives {spef_path.name} the net {rows[0]['name']}, "
                                       f"but the file holds {tree.name}")
         source = str(manifest)
         layers = [wires.from_manifest(tree, rows[0]["layer"], tc1, source) for tree in trees]
     else:
         lef = Path(args.lef) if args.lef else kit.flow_tech_lef()
         routing = kit.read_lef_routing(lef)
-        source = f"the coordinates of {spef} with {lef}"
+        source = f"the coordinates of {spef_path} with {lef}"
         layers = [wires.from_coordinates(tree, routing, tc1, source) for tree in trees]
     scaled = [wires.at_temperature(tree, found, corner.temp) for tree, found in zip(trees, layers)]
 
@@ -465,7 +471,7 @@ def spef_command(args) -> int:
                           f"process specification, layers from {source}; {held} resistors held at nominal",
                           *scaled[0].comments]
     out = Path(args.out) if args.out else Path("build") / "spef" / corner.name
-    path = rc.write_spef(out / f"{spef.stem}_{corner.name}.spef", scaled, spef.stem, "ipora spef")
+    path = spef.write_spef(out / f"{spef_path.stem}_{corner.name}.spef", scaled, spef_path.stem, "ipora spef")
     print(f"ipora: wrote {path}: {len(scaled)} of the file's nets, layers from {source}, {held} resistors held "
           f"at nominal")
     return 0
@@ -487,7 +493,7 @@ def tcq_command(args) -> int:
         if not found:
             raise tcq.TcqError(f"{pattern} matches no written library")
         for path in found:
-            libraries[tcq.library_corner(path).name] = path
+            libraries[liberty.library_corner(path).name] = path
     points = tcq.sweep(views, args.process, header, settings, paths, Path(args.build) / "runs")
     found = tcq.complete(points)
     checks = tcq.table_checks(points, libraries)
@@ -509,7 +515,7 @@ def tcq_command(args) -> int:
 def crossover_command(args) -> int:
     """The supply at which clock-to-Q at 125 C equals that at -40 C, for every cell, section and
     output edge asked for, its report and a plot per cell."""
-    from . import crossover
+    from ipora.studies import crossover
 
     if not args.run.strip():
         raise crossover.CrossoverError("name the run that makes the figures")
@@ -601,9 +607,9 @@ def benches_command(args) -> int:
     paths = kit.kit_paths()
     cdl = kit.read_cdl(paths.cdl)
     sizes, header = kit.read_lef_sizes(paths.lef), kit.read_liberty_header(paths.typical_lib)
-    full_sample = driver_bench.sample_nets(Path(args.cases), driver_bench.FULL_SAMPLE_CORNER)
+    full_sample = bench_points.sample_nets(Path(args.cases), bench_points.FULL_SAMPLE_CORNER)
     sample = len(full_sample)
-    wire_t_nets = driver_bench.wire_t_net_count(Path(args.cases), full_sample)
+    wire_t_nets = bench_points.wire_t_net_count(Path(args.cases), full_sample)
     budgets, others = {}, {}
     for model in settings.driver_models:
         cell, _, pin = model.partition("/")
@@ -612,8 +618,8 @@ def benches_command(args) -> int:
         view = characterize.cell_view(paths, cdl, sizes, cell)
         others[model] = len([out for out in view.outputs if out != pin])
         routed_nets = receiver_pins = routed_wire_t_nets = 0
-        if (cell, pin) == driver_bench.ROUTED_DRIVER:
-            chosen = receivers.routed_sample(rc.read_spef(Path(args.routed)), cell, pin)
+        if (cell, pin) == bench_points.ROUTED_DRIVER:
+            chosen = receivers.routed_sample(spef.read_spef(Path(args.routed)), cell, pin)
             routed_nets = len(chosen)
             # a routed net without coordinates is held at nominal and runs no wire reference
             routed_wire_t_nets = sum(1 for tree in chosen if tree.coordinates)
@@ -622,9 +628,9 @@ def benches_command(args) -> int:
         budgets[model] = driver_bench.runs_budget(len(arcs.cell_arcs(view)), len(header.delay_index_1), sample,
                                                   others[model], routed_nets, receiver_pins,
                                                   wire_t_nets + routed_wire_t_nets)
-    block = driver_bench.benches_text(settings, pending.read(Path(args.pending)), budgets, others)
+    block = signoff_rows.benches_text(settings, pending.read(Path(args.pending)), budgets, others)
     path = Path(args.toml)
-    path.write_text(driver_bench.with_benches(path.read_text(), block))
+    path.write_text(signoff_rows.with_benches(path.read_text(), block))
     kept = len(settings.driver_models) - len(settings.driver_models_left_out)
     print(f"ipora: wrote {len(settings.driver_models)} driver benches into {path}, {kept} of them gating")
     return 0
@@ -774,8 +780,8 @@ def main(argv=None) -> int:
         return args.handler(args)
     except (kit.KitError, characterize.CharacterizeError, pending.PendingError, arcs.ArcError,
             mapping.MappingError, rc.SpefError, moments.MomentError, cases.CaseError, driver.DriverError,
-            driver_bench.DriverBenchError, playback.PlaybackError, transient.TransientError,
-            reports.ReportError, ceff.CeffError, dcalc.DcalcError, receivers.ReceiverError, joblist.JobListError,
+            scoring.DriverBenchError, playback.PlaybackError, transient.TransientError,
+            bench_reports.ReportError, ceff.CeffError, dcalc.DcalcError, receivers.ReceiverError, joblist.JobListError,
             tcq.TcqError, wires.WireError) as error:
         print(f"ipora: {error}", file=sys.stderr)
         return 1

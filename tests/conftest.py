@@ -7,8 +7,10 @@ from pathlib import Path
 
 import pytest
 
-from ipora import characterize, kit, spice
+from ipora import kit
+from ipora.cells import characterize
 from ipora.corners import parse
+from ipora.run import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -48,15 +50,17 @@ def reference_files(paths, bench, folder: Path) -> tuple[Path, Path]:
 
 
 def patched_module(patch: Path, module: str, folder: Path, monkeypatch):
-    """ipora/MODULE.py of a copy of ipora with a deliberate-bug patch applied, imported under its own name."""
+    """ipora/MODULE.py (MODULE with its stage, as nets/ceff) of a copy of ipora with a deliberate-bug patch
+    applied, imported under its own name."""
     assert patch.read_text().splitlines()[0].startswith("Deliberate test bug")
     shutil.copytree(ROOT / "ipora", folder / "ipora")
     for dry in (True, False):
         done = subprocess.run(["patch", "-p1", *(["--dry-run"] if dry else []), "-i", str(patch)], cwd=folder,
                               capture_output=True, text=True)
         assert done.returncode == 0, done.stdout + done.stderr
-    # under the ipora package, so that its relative imports find the unpatched modules
-    spec = importlib.util.spec_from_file_location(f"ipora.patched_{module}", folder / "ipora" / f"{module}.py")
+    # under the ipora package, beside the unpatched modules that it imports
+    spec = importlib.util.spec_from_file_location(f"ipora.patched_{module.replace('/', '_')}",
+                                                  folder / "ipora" / f"{module}.py")
     loaded = importlib.util.module_from_spec(spec)
     # dataclasses look their module up by name
     monkeypatch.setitem(sys.modules, spec.name, loaded)

@@ -2,8 +2,9 @@
 import pytest
 
 from conftest import ROOT
-from ipora import cases, kit
-from ipora.rc import read_spef
+from ipora import kit
+from ipora.nets import cases
+from ipora.nets.spef import read_spef
 
 CASES = ROOT / "tests" / "cases"
 

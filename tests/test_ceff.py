@@ -10,11 +10,13 @@ from scipy.integrate import solve_ivp
 from scipy.optimize import brentq
 
 from conftest import ROOT, patched_module
+from ipora.cells import characterize, liberty
+from ipora.cells.arcs import Measured
+from ipora.cells.table import Table, TableError
+from ipora.nets import ceff, moments
+from ipora.nets.rc import RCTree
+from ipora.nets.spef import read_spef
 from test_moments import random_tree
-from ipora import ceff, characterize, liberty, moments
-from ipora.arcs import Measured
-from ipora.rc import RCTree, read_spef
-from ipora.table import Table, TableError
 
 CASES = ROOT / "tests" / "cases"
 VDD = 1.2
@@ -496,7 +498,7 @@ def test_command_refuses_a_missing_liberty_and_a_garbled_spef(capsys, tmp_path):
 # the deliberate bugs of the Ceff loop and the pi model
 
 def patched_ceff(tmp_path, monkeypatch, name: str):
-    return patched_module(ROOT / "tests" / "faults" / f"{name}.patch", "ceff", tmp_path, monkeypatch)
+    return patched_module(ROOT / "tests" / "faults" / f"{name}.patch", "nets/ceff", tmp_path, monkeypatch)
 
 
 def test_ceff_at_ctotal_patch_looks_the_delay_up_at_ctotal(tmp_path, monkeypatch):

@@ -5,7 +5,10 @@ from dataclasses import dataclass
 import pytest
 
 from conftest import ROOT, reference_files
-from ipora import arcs, ceff, characterize, driver, driver_bench, liberty, rc
+from ipora.benches import bench_points, reference_decks
+from ipora.cells import arcs, characterize, liberty
+from ipora.drivers import driver
+from ipora.nets import ceff, spef
 
 CELL, PIN, CORNER = "sg13g2_dfrbpq_1", "Q", "tt_1p20V_25C"
 NET = "resistive_line_00"
@@ -91,15 +94,15 @@ def test_bisection_outside_the_bracket_fails(ends, target_ps):
 
 def rise_delays(bench, stage, points, header, netlist, ports, sink_ff) -> list[float]:
     """Clock-to-Q of the rising edge at the driver pin, one ngspice run per point, all at once."""
-    references = [driver_bench.reference_job(bench, stage, point, header, netlist, ports, sink_ff)
+    references = [reference_decks.reference_job(bench, stage, point, header, netlist, ports, sink_ff)
                   for point in points]
     results = bench.run([reference.job for reference in references], 2)
-    return [driver_bench.reference_edges(reference, values, bench.vdd)["rise"]["pin"].t50
+    return [reference_decks.reference_edges(reference, values, bench.vdd)["rise"]["pin"].t50
             for reference, values in zip(references, results)]
 
 
-def lumped(load_ff: float) -> driver_bench.Point:
-    return driver_bench.Point(f"lumped_{load_ff:.4f}fF", SLEW_NS, load_ff * 1e-3)
+def lumped(load_ff: float) -> bench_points.Point:
+    return bench_points.Point(f"lumped_{load_ff:.4f}fF", SLEW_NS, load_ff * 1e-3)
 
 
 @pytest.mark.ngspice
@@ -107,13 +110,13 @@ def test_ceff_against_the_lumped_load_of_equal_delay(make_bench, kit_facts, tmp_
     assert shutil.which("ngspice"), "ngspice is not on the PATH"
 
     # our Ceff
-    sink_ff = driver_bench.sink_capacitance_ff(LIB)
+    sink_ff = bench_points.sink_capacitance_ff(LIB)
     tables = liberty.read_tables(LIB)[CELL]
     edges = [ceff.table_lookups(tables, characterize.table_keys(arcs.Measured(PIN, rise, "CLK", "rising_edge",
                                                                              "positive_unate")), SLEW_NS)
              for rise in (True, False)]
     delay, slew = edges[0]
-    tree = rc.read_spef(ROOT / "tests" / "cases" / f"{NET}.spef")[0]
+    tree = spef.read_spef(ROOT / "tests" / "cases" / f"{NET}.spef")[0]
     pi = ceff.driven_pi(tree, {pin: sink_ff for pin in tree.sinks}, [lookup for lookup, _ in edges])
     found = ceff.effective_capacitance(pi, delay, slew, VDD, NET)
 
@@ -121,12 +124,12 @@ def test_ceff_against_the_lumped_load_of_equal_delay(make_bench, kit_facts, tmp_
     paths = kit_facts["paths"]
     bench = make_bench(cell=CELL, corner=CORNER)
     header, netlist = reference_files(paths, bench, tmp_path)
-    ports = driver_bench.checked_ports(bench, netlist)
+    ports = reference_decks.checked_ports(bench, netlist)
     stage = driver.cut_stage(paths.spice, CELL, PIN)
 
     # the full tree and the two ends of the bracket in one batch
     ends = (pi.c1_ff, pi.total_ff)
-    points = [driver_bench.Point(NET, SLEW_NS, pi.total_ff * 1e-3, tree)] + [lumped(c) for c in ends]
+    points = [bench_points.Point(NET, SLEW_NS, pi.total_ff * 1e-3, tree)] + [lumped(c) for c in ends]
     tree_s, *end_delays = rise_delays(bench, stage, points, header, netlist, ports, sink_ff)
     known = dict(zip(ends, end_delays))
 

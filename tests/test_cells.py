@@ -5,11 +5,9 @@ import stat
 
 import pytest
 
-from ipora import arcs, characterize, liberty, logic, spice
-from ipora.characterize import (
-    ArcRun, equivalent_states, same_delay, slowest_and_fastest, time_constant_per_pf,
-)
-
+from ipora.cells import arcs, characterize, liberty, logic
+from ipora.cells.characterize import ArcRun, equivalent_states, same_delay, slowest_and_fastest, time_constant_per_pf
+from ipora.run import spice
 from test_liberty import fake_result
 
 

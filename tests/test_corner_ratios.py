@@ -7,9 +7,13 @@ import tomllib
 import pytest
 
 from conftest import ROOT
-from ipora import characterize, cli, corner_ratios, driver, kit, liberty, spice
+from ipora import cli, kit
+from ipora.benches import corner_ratios
+from ipora.cells import characterize, liberty
+from ipora.cells.table import Table
 from ipora.corners import parse
-from ipora.table import Table
+from ipora.drivers import driver
+from ipora.run import spice
 
 SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3, 0.6, 1.0, 1.5)

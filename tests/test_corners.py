@@ -2,7 +2,7 @@
 
 import pytest
 
-from ipora.corners import KIT_CORNERS, Corner, CornerError, parse
+from ipora.corners import Corner, CornerError, KIT_CORNERS, parse
 
 
 def test_typical_corner():

@@ -4,8 +4,12 @@ from pathlib import Path
 import pytest
 
 from conftest import ROOT
-from ipora import characterize, cli, crossover, driver, spice, tcq
-from ipora.crossover import SCAN_V, CrossoverError
+from ipora import cli
+from ipora.cells import characterize
+from ipora.drivers import driver
+from ipora.run import spice
+from ipora.studies import crossover, tcq
+from ipora.studies.crossover import CrossoverError, SCAN_V
 
 CELL = "sg13g2_dfrbpq_1"
 SETTINGS = characterize.load_settings(ROOT / "config" / "ci.toml")

@@ -5,8 +5,11 @@ import subprocess
 import pytest
 
 from conftest import ROOT
-from ipora import dcalc, kit, rc, spice
-from ipora.receivers import library_subset
+from ipora import kit
+from ipora.nets import rc, spef
+from ipora.nets.receivers import library_subset
+from ipora.opensta import dcalc
+from ipora.run import spice
 
 FIXTURE = ROOT / "tests" / "fixtures" / "dcalc" / "single_rc_00_dmp_ceff_elmore.log"
 OURS = ROOT / "liberty" / "ipora_sg13g2_tt_1p20V_25C.lib"
@@ -20,7 +23,7 @@ WIRE_TOLERANCE = 0.15
 
 
 def single_rc() -> rc.RCTree:
-    return rc.read_spef(ROOT / "tests" / "cases" / "single_rc_00.spef")[0]
+    return spef.read_spef(ROOT / "tests" / "cases" / "single_rc_00.spef")[0]
 
 
 def receivers(tree: rc.RCTree) -> dict[str, dcalc.Receiver]:
@@ -181,9 +184,9 @@ def test_driver_after_the_kit_is_timed_with_our_library(tmp_path):
 def test_driver_binds_to_our_library_beside_the_kits_receiver_cells(tmp_path):
     kit_liberty = kit.kit_paths().liberty("tt_1p20V_25C")
     receivers_only = library_subset(kit_liberty, ["sg13g2_buf_1"], tmp_path / "kit_receivers.lib")
-    spef = tmp_path / "buffered.spef"
-    spef.write_text((ROOT / "tests" / "cases" / "single_rc_00.spef").read_text().replace(SINK, "u1:A"))
-    tree = rc.read_spef(spef)[0]
+    spef_path = tmp_path / "buffered.spef"
+    spef_path.write_text((ROOT / "tests" / "cases" / "single_rc_00.spef").read_text().replace(SINK, "u1:A"))
+    tree = spef.read_spef(spef_path)[0]
     result = dcalc.run_dcalc(tree, CELL, "Q", {"u1:A": dcalc.Receiver("sg13g2_buf_1", "A")}, [receivers_only, OURS],
                              SLEW_NS, "dmp_ceff_elmore", tmp_path / "run", expect_library="ipora_sg13g2_tt_1p20V_25C")
     assert result.driver_library == "ipora_sg13g2_tt_1p20V_25C"
@@ -251,7 +254,7 @@ def test_elmore_wire_delay_against_ngspice(tmp_path):
 # a routed net of the gcd fixture
 
 def test_gcd_net_total_load_is_the_spef_total_plus_the_printed_pin_capacitances(tmp_path):
-    tree = rc.pick_net(ROOT / "tests" / "fixtures" / "gcd" / "gcd.spef", "_029_")
+    tree = spef.pick_net(ROOT / "tests" / "fixtures" / "gcd" / "gcd.spef", "_029_")
     cells = sorted({tree.cells[sink] for sink in tree.sinks})
     receivers_only = library_subset(kit.kit_paths().liberty("tt_1p20V_25C"), cells, tmp_path / "kit_receivers.lib")
     found = {sink: dcalc.Receiver(tree.cells[sink], sink.rpartition(":")[2]) for sink in tree.sinks}

@@ -5,9 +5,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ipora import driver, spice
+from ipora.cells.table import Table, TableError
 from ipora.corners import parse
-from ipora.table import Table, TableError
+from ipora.drivers import driver
+from ipora.run import spice
 
 CORNER = "tt_1p20V_25C"
 

@@ -6,9 +6,14 @@ import numpy as np
 import pytest
 
 from conftest import reference_files
-from ipora import characterize, driver, driver_bench, pending, rc
-from ipora.characterize import CharacterizeError, load_settings
+from ipora import pending
+from ipora.benches import (bench_points, ceff_check, driver_bench, playback_check, recordings, reference_decks, scoring,
+                           signoff_rows, wire_check)
+from ipora.cells import characterize
+from ipora.cells.characterize import CharacterizeError, load_settings
 from ipora.corners import parse
+from ipora.drivers import driver
+from ipora.nets import rc, spef
 from test_settings import variant
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -23,44 +28,44 @@ TOML = ROOT / "signoff" / "ipora.toml"
     [("pin", 0.9), ("far", 1.3), ("near", 0.4)],
 ])
 def test_worst_point_in_both_orders(entries):
-    assert driver_bench.worst(entries) == ("far", 1.3)
+    assert scoring.worst(entries) == ("far", 1.3)
 
 
 def test_worst_point_tie_goes_to_the_first():
-    assert driver_bench.worst([("a", 2.0), ("b", 2.0)]) == ("a", 2.0)
-    assert driver_bench.worst([("b", 2.0), ("a", 2.0)]) == ("b", 2.0)
+    assert scoring.worst([("a", 2.0), ("b", 2.0)]) == ("a", 2.0)
+    assert scoring.worst([("b", 2.0), ("a", 2.0)]) == ("b", 2.0)
 
 
 @pytest.mark.parametrize("entries, message", [([], "no point"), ([("a", 1.0), ("b", float("nan"))], "b has no finite")])
 def test_worst_point_of_nothing_or_nan_fails(entries, message):
-    with pytest.raises(driver_bench.DriverBenchError, match=message):
-        driver_bench.worst(entries)
+    with pytest.raises(scoring.DriverBenchError, match=message):
+        scoring.worst(entries)
 
 
 def test_allowed_error_is_5_percent_or_2_ps():
-    slow = driver_bench.compare(300e-12, 309e-12)
+    slow = scoring.compare(300e-12, 309e-12)
     assert slow["allowed_ps"] == pytest.approx(15.0)
     assert slow["ratio"] == pytest.approx(0.6)
     assert slow["error_pct"] == pytest.approx(3.0)
-    fast = driver_bench.compare(20e-12, 19e-12)
+    fast = scoring.compare(20e-12, 19e-12)
     assert fast["allowed_ps"] == pytest.approx(2.0)
     assert fast["error_ps"] == pytest.approx(-1.0)
     assert fast["ratio"] == pytest.approx(0.5)
 
 
 def test_figures_take_the_worst_magnitude():
-    rows = [{"quantity": "delay", **driver_bench.compare(300e-12, 290e-12)},
-            {"quantity": "delay", **driver_bench.compare(30e-12, 33e-12)},
-            {"quantity": "slew", **driver_bench.compare(100e-12, 101e-12)}]
+    rows = [{"quantity": "delay", **scoring.compare(300e-12, 290e-12)},
+            {"quantity": "delay", **scoring.compare(30e-12, 33e-12)},
+            {"quantity": "slew", **scoring.compare(100e-12, 101e-12)}]
     fit = driver.CapacitanceFit(2.5e-15, 0.8e-15, 0.012, 100)
-    found = driver_bench.figures(rows, {("rise", 0.0186): -4.0, ("fall", 0.0186): 3.0}, fit)
+    found = playback_check.figures(rows, {("rise", 0.0186): -4.0, ("fall", 0.0186): 3.0}, fit)
     assert found["delay_ratio"] == pytest.approx(1.5)
     assert found["delay_error_ps"] == pytest.approx(10.0)
     assert found["delay_error_pct"] == pytest.approx(10.0)
     assert found["slew_ratio"] == pytest.approx(0.2)
     assert found["vin_shift_ps"] == pytest.approx(4.0)
     assert (found["c_out_ff"], found["c_miller_ff"], found["fit_residual_pct"]) == pytest.approx((2.5, 0.8, 1.2))
-    assert list(found) == list(driver_bench.FIGURES)
+    assert list(found) == list(playback_check.FIGURES)
 
 
 # V(in) between recordings
@@ -109,7 +114,7 @@ def test_made_up_corners_all_differ():
     (0.1, 0.11),      # and in load only
 ])
 def test_vin_between_recordings_lies_at_the_interpolated_half_time(slew, load):
-    axis, volts = driver_bench.interpolate_vin(made_up_recordings(), "rise", slew, load)
+    axis, volts = recordings.interpolate_vin(made_up_recordings(), "rise", slew, load)
     assert np.all(np.diff(axis) > 0)
     # the same shape at every recording, so the result is that shape at the bilinear 50 percent time
     # inside every recording's own span; outside it each holds its end value
@@ -121,7 +126,7 @@ def test_vin_between_recordings_lies_at_the_interpolated_half_time(slew, load):
 
 def test_vin_on_a_recording_is_that_recording():
     recs = made_up_recordings()
-    axis, volts = driver_bench.interpolate_vin(recs, "rise", 0.1, 0.02)
+    axis, volts = recordings.interpolate_vin(recs, "rise", 0.1, 0.02)
     assert np.allclose(axis, recs[("rise", 0.1, 0.02)].t, rtol=0, atol=1e-24)
     assert np.allclose(volts, recs[("rise", 0.1, 0.02)].v_in, rtol=0, atol=1e-12)
 
@@ -129,7 +134,7 @@ def test_vin_on_a_recording_is_that_recording():
 def test_pointwise_blend_would_leave_a_shelf():
     # two edges 40 ps apart averaged on one time axis pass VDD/2 with a flat step; the aligned
     # blend keeps the shape's own slope there
-    axis, volts = driver_bench.interpolate_vin(made_up_recordings(clipped=True), "rise", 0.2, 0.001)
+    axis, volts = recordings.interpolate_vin(made_up_recordings(clipped=True), "rise", 0.2, 0.001)
     slope = np.gradient(volts, axis)[np.argmin(abs(volts - VDD / 2))]
     assert slope == pytest.approx(-VDD / WIDTH, rel=1e-3)
 
@@ -138,22 +143,22 @@ def test_pointwise_blend_would_leave_a_shelf():
     (0.0186, 0.01, "slew"), (0.31, 0.01, "slew"), (0.05, 0.0005, "load"), (0.05, 0.25, "load"),
 ])
 def test_vin_outside_the_recordings_fails(slew, load, message):
-    with pytest.raises(driver_bench.DriverBenchError, match=f"{message} .* is outside the recorded"):
-        driver_bench.interpolate_vin(made_up_recordings(), "rise", slew, load)
+    with pytest.raises(scoring.DriverBenchError, match=f"{message} .* is outside the recorded"):
+        recordings.interpolate_vin(made_up_recordings(), "rise", slew, load)
 
 
 def test_vin_with_a_recording_missing_fails():
     recs = made_up_recordings()
     del recs[("rise", 0.1, 0.2)]
-    with pytest.raises(driver_bench.DriverBenchError, match="no recording at 0.1 ns and 0.2 pF"):
-        driver_bench.interpolate_vin(recs, "rise", 0.05, 0.01)
+    with pytest.raises(scoring.DriverBenchError, match="no recording at 0.1 ns and 0.2 pF"):
+        recordings.interpolate_vin(recs, "rise", 0.05, 0.01)
 
 
 # nets as SPICE
 
 def test_zero_ohm_resistors_merge_their_nodes():
-    tree = rc.read_spef(ROOT / "tests" / "cases" / "lumped_00.spef")[0]
-    text, sinks = driver_bench.net_lines(tree, "q", 1.5)
+    tree = spef.read_spef(ROOT / "tests" / "cases" / "lumped_00.spef")[0]
+    text, sinks = bench_points.net_lines(tree, "q", 1.5)
     assert set(sinks.values()) == {"q"}
     assert not [line for line in text.splitlines() if line.startswith("r")]
     caps = [line.split() for line in text.splitlines()]
@@ -163,7 +168,7 @@ def test_zero_ohm_resistors_merge_their_nodes():
 def test_tree_with_a_zero_ohm_branch():
     tree = rc.RCTree("n", "drv:Q", ["drv:Q", "n:1", "n:2", "s0:D", "s1:D"], [-1, 0, 1, 2, 1],
                      [0.0, 100.0, 0.0, 50.0, 0.0], [1.0, 2.0, 3.0, 4.0, 5.0], {"s0:D": 3, "s1:D": 4})
-    text, sinks = driver_bench.net_lines(tree, "out", 2.0)
+    text, sinks = bench_points.net_lines(tree, "out", 2.0)
     lines = {line.split()[0]: line.split()[1:] for line in text.splitlines()}
     assert sinks == {"s0:D": "w3", "s1:D": "w1"}
     assert lines["rw1"] == ["out", "w1", "100.0"]
@@ -177,21 +182,21 @@ def test_tree_with_a_zero_ohm_branch():
 def test_wire_tc1_goes_on_its_resistors_with_t0_at_300_k():
     tree = rc.RCTree("n", "drv:Q", ["drv:Q", "n:1", "s0:D", "s1:D"], [-1, 0, 1, 1],
                      [0.0, 100.0, 50.0, 0.0], [1.0, 2.0, 3.0, 4.0], {"s0:D": 2, "s1:D": 3})
-    text, _ = driver_bench.net_lines(tree, "out", 2.0, tc1={1: 3.4e-3, 2: 3.5e-3})
+    text, _ = bench_points.net_lines(tree, "out", 2.0, tc1={1: 3.4e-3, 2: 3.5e-3})
     lines = {line.split()[0]: line.split()[1:] for line in text.splitlines()}
     assert lines[".model"] == ["rwirew", "r(tnom=26.850000000000023)"]
     assert lines["rw1"] == ["out", "w1", "100.0", "rwirew", "tc1=0.0034"]
     assert lines["rw2"] == ["w1", "w2", "50.0", "rwirew", "tc1=0.0035"]
-    plain, _ = driver_bench.net_lines(tree, "out", 2.0)
+    plain, _ = bench_points.net_lines(tree, "out", 2.0)
     assert ".model" not in plain and "tc1" not in plain
-    with pytest.raises(driver_bench.DriverBenchError, match=r"nodes \[3\], which have no resistor"):
-        driver_bench.net_lines(tree, "out", 2.0, tc1={1: 3.4e-3, 3: 3.4e-3})
+    with pytest.raises(scoring.DriverBenchError, match=r"nodes \[3\], which have no resistor"):
+        bench_points.net_lines(tree, "out", 2.0, tc1={1: 3.4e-3, 3: 3.4e-3})
 
 
 def test_reference_tc1_is_the_specification_table():
     from ipora import kit
     read = kit.read_metal_tc1(kit.kit_paths().process_spec)
-    assert {layer: value.ppm_per_k for layer, value in read.items()} == driver_bench.REFERENCE_TC1_PPM
+    assert {layer: value.ppm_per_k for layer, value in read.items()} == bench_points.REFERENCE_TC1_PPM
 
 
 WIRE_ROWS = [{"net": "a", "ratio": 0.2, "error_pct": 1.0, "error_ps": 0.5, "reference_ps": 80.0},
@@ -202,7 +207,7 @@ WIRE_SHIFTS = [{"shift_ps": 3.0}, {"shift_ps": -4.5}, {"shift_ps": 4.0}]
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_wire_t_figures_take_the_worst_in_both_orders(order):
-    found = driver_bench.wire_t_figures({"rows": WIRE_ROWS[::order], "shifts": WIRE_SHIFTS[::order],
+    found = wire_check.wire_t_figures({"rows": WIRE_ROWS[::order], "shifts": WIRE_SHIFTS[::order],
                                          "held": {"gcd_net72": ["held"]}})
     # the 3 percent row has a 20 ps reference, below the 40 ps from which percent is judged
     assert found == {"solver_wire_t_delay_ratio": 0.7, "solver_wire_t_delay_error_pct": 2.5,
@@ -211,40 +216,40 @@ def test_wire_t_figures_take_the_worst_in_both_orders(order):
 
 
 def test_wire_t_figures_of_nothing_fail():
-    with pytest.raises(driver_bench.DriverBenchError, match="nothing to judge"):
-        driver_bench.wire_t_figures({"rows": [], "shifts": [], "held": {"gcd_net72": ["held"]}})
-    with pytest.raises(driver_bench.DriverBenchError, match="reaches 40 ps"):
-        driver_bench.wire_t_figures({"rows": WIRE_ROWS[2:], "shifts": WIRE_SHIFTS, "held": {}})
+    with pytest.raises(scoring.DriverBenchError, match="nothing to judge"):
+        wire_check.wire_t_figures({"rows": [], "shifts": [], "held": {"gcd_net72": ["held"]}})
+    with pytest.raises(scoring.DriverBenchError, match="reaches 40 ps"):
+        wire_check.wire_t_figures({"rows": WIRE_ROWS[2:], "shifts": WIRE_SHIFTS, "held": {}})
 
 
 def test_wire_t_nets_of_the_sample():
     cases = ROOT / "tests" / "cases"
     # of the 20 sample nets at tt, the two lumped nets have no resistor
-    assert driver_bench.wire_t_net_count(cases, driver_bench.sample_nets(cases, "tt_1p20V_25C")) == 18
-    assert driver_bench.wire_t_net_count(cases, ["lumped_01", "resistive_line_01"]) == 1
+    assert bench_points.wire_t_net_count(cases, bench_points.sample_nets(cases, "tt_1p20V_25C")) == 18
+    assert bench_points.wire_t_net_count(cases, ["lumped_01", "resistive_line_01"]) == 1
 
 
 def test_netlist_ports_follow_continuation_lines(tmp_path):
     path = tmp_path / "cell.sp"
     path.write_text("* cells\n.subckt other A Y VDD VSS\n.ends\n.subckt sg13g2_dfrbpq_1 CLK D\n+ Q RESET_B VDD VSS\n"
                     "XN1 a b c d sg13_lv_nmos\n.ends\n")
-    assert driver_bench.netlist_ports(path, "sg13g2_dfrbpq_1") == ["CLK", "D", "Q", "RESET_B", "VDD", "VSS"]
-    with pytest.raises(driver_bench.DriverBenchError, match="no .subckt sg13g2_dlhq_1"):
-        driver_bench.netlist_ports(path, "sg13g2_dlhq_1")
+    assert reference_decks.netlist_ports(path, "sg13g2_dfrbpq_1") == ["CLK", "D", "Q", "RESET_B", "VDD", "VSS"]
+    with pytest.raises(scoring.DriverBenchError, match="no .subckt sg13g2_dlhq_1"):
+        reference_decks.netlist_ports(path, "sg13g2_dlhq_1")
 
 
 def test_sink_capacitance_from_the_committed_liberty():
-    value = driver_bench.sink_capacitance_ff(ROOT / "liberty" / "ipora_sg13g2_tt_1p20V_25C.lib")
+    value = bench_points.sink_capacitance_ff(ROOT / "liberty" / "ipora_sg13g2_tt_1p20V_25C.lib")
     assert value == pytest.approx(1.72043, rel=1e-5)
 
 
 def test_development_nets_take_v_in_at_their_total_capacitance():
-    points = driver_bench.net_points(ROOT / "tests" / "cases", ["single_rc_00", "lumped_00"], 0.0576, 1.5)
+    points = bench_points.net_points(ROOT / "tests" / "cases", ["single_rc_00", "lumped_00"], 0.0576, 1.5)
     assert [p.name for p in points] == ["single_rc_00", "lumped_00"]
     assert points[0].vin_load_pf == pytest.approx((99.4751 + 1.5) * 1e-3)
     assert points[1].vin_load_pf == pytest.approx((42.7429 + 3.0) * 1e-3)
-    with pytest.raises(driver_bench.DriverBenchError, match="for use sample"):
-        driver_bench.net_points(ROOT / "tests" / "cases", ["lumped_01"], 0.0576, 1.5)
+    with pytest.raises(scoring.DriverBenchError, match="for use sample"):
+        bench_points.net_points(ROOT / "tests" / "cases", ["lumped_01"], 0.0576, 1.5)
 
 
 # the benches of signoff/ipora.toml
@@ -258,7 +263,7 @@ SHARES = {"ceff_over_ctotal": 1, "ceff_over_ctotal_resistive": 0.999}
 
 
 def generated(settings, rows, text):
-    return driver_bench.with_benches(text, driver_bench.benches_text(settings, rows, BUDGETS, OTHERS))
+    return signoff_rows.with_benches(text, signoff_rows.benches_text(settings, rows, BUDGETS, OTHERS))
 
 
 def test_run_budget_counts_what_the_points_need():
@@ -276,7 +281,7 @@ def test_run_budget_counts_what_the_points_need():
     assert driver_bench.runs_budget(2, 7, 20, 0, 4, 9, 18) == 220
     for bad in ((0, 7, 20), (2, 7, 0), (2, 7.0, 20), (True, 7, 20), (2, 7, 20, -1), (2, 7, 20, True),
                 (2, 7, 20, 0, -1), (2, 7, 20, 0, 4, 1.5), (2, 7, 20, 0, 4, 9, -1)):
-        with pytest.raises(driver_bench.DriverBenchError, match="run budget"):
+        with pytest.raises(scoring.DriverBenchError, match="run budget"):
             driver_bench.runs_budget(*bad)
 
 
@@ -287,8 +292,8 @@ def test_fault_bench_budget_row_matches_its_count():
 
 def test_model_without_a_budget_fails():
     settings = load_settings(CI)
-    with pytest.raises(driver_bench.DriverBenchError, match="has no run budget"):
-        driver_bench.benches_text(settings, [], {})
+    with pytest.raises(scoring.DriverBenchError, match="has no run budget"):
+        signoff_rows.benches_text(settings, [], {})
 
 
 def test_committed_configuration_holds_the_generated_benches():
@@ -332,7 +337,7 @@ def test_committed_benches_gate_every_kept_model():
         figures = {rows[name]["figure"].split(".")[1] for name in gating}
         assert GATING_FIGURES | {"runs"} | set(SHARES) <= figures <= GATING_FIGURES | {"runs"} | set(SHARES) | CEFF_FIGURES
         stretched = {row["figure"].split(".")[1] for row in rows.values() if row.get("stretch")}
-        offsets = set(driver_bench.OFFSET_FIGURES) if bench.startswith("driver_dfrbp_2") else set()
+        offsets = set(ceff_check.OFFSET_FIGURES) if bench.startswith("driver_dfrbp_2") else set()
         assert stretched == set(driver_bench.BENCH_FIGURES) - figures | offsets
         assert {"pi_delay_ratio", "pi_slew_ratio"} <= stretched
 
@@ -364,7 +369,7 @@ def test_left_out_model_keeps_only_stretch_rows(tmp_path, key):
     specs = specs_by_bench(generated(settings, rows, TOML.read_text()))
 
     left = specs["driver_dfrbp_2_q_n"]
-    assert len(left) == len(driver_bench.BENCH_FIGURES) + len(driver_bench.OFFSET_FIGURES)
+    assert len(left) == len(driver_bench.BENCH_FIGURES) + len(ceff_check.OFFSET_FIGURES)
     assert all(row.get("stretch") is True and "max" not in row for row in left.values())
     for kept in ("driver_dfrbpq_1_q", "driver_dfrbp_2_q"):
         gating = {name: row["max"] for name, row in specs[kept].items() if not row.get("stretch")}
@@ -376,23 +381,23 @@ def test_left_out_model_needs_its_pending_row(tmp_path):
                                      'driver_models_left_out = ["sg13g2_dfrbp_2/Q_N"]'))
     listed = tmp_path / "pending"
     listed.write_text("plan:part:driver-model-sg13g2_dfrbp_2-Q  another output\n")
-    with pytest.raises(driver_bench.DriverBenchError, match="plan:part:driver-model-sg13g2_dfrbp_2-Q_N"):
-        driver_bench.benches_text(settings, pending.read(listed), BUDGETS)
+    with pytest.raises(scoring.DriverBenchError, match="plan:part:driver-model-sg13g2_dfrbp_2-Q_N"):
+        signoff_rows.benches_text(settings, pending.read(listed), BUDGETS)
 
 
 def test_benches_go_between_the_marks():
-    block = driver_bench.BEGIN_MARK + "\nnew\n" + driver_bench.END_MARK + "\n"
-    text = "a = 1\n\n" + driver_bench.BEGIN_MARK + "\nold\n" + driver_bench.END_MARK + "\n\n[[fault]]\n"
-    assert driver_bench.with_benches(text, block) == "a = 1\n\n" + block + "\n[[fault]]\n"
-    assert driver_bench.with_benches("a = 1\n", block) == "a = 1\n\n" + block
-    for broken in (text + driver_bench.END_MARK + "\n", "a = 1\n" + driver_bench.BEGIN_MARK + "\n"):
-        with pytest.raises(driver_bench.DriverBenchError, match="must each stand once"):
-            driver_bench.with_benches(broken, block)
+    block = signoff_rows.BEGIN_MARK + "\nnew\n" + signoff_rows.END_MARK + "\n"
+    text = "a = 1\n\n" + signoff_rows.BEGIN_MARK + "\nold\n" + signoff_rows.END_MARK + "\n\n[[fault]]\n"
+    assert signoff_rows.with_benches(text, block) == "a = 1\n\n" + block + "\n[[fault]]\n"
+    assert signoff_rows.with_benches("a = 1\n", block) == "a = 1\n\n" + block
+    for broken in (text + signoff_rows.END_MARK + "\n", "a = 1\n" + signoff_rows.BEGIN_MARK + "\n"):
+        with pytest.raises(scoring.DriverBenchError, match="must each stand once"):
+            signoff_rows.with_benches(broken, block)
 
 
 def test_bench_names():
-    assert driver_bench.bench_name("sg13g2_dfrbpq_1/Q") == "driver_dfrbpq_1_q"
-    assert driver_bench.bench_name("sg13g2_dfrbp_2/Q_N") == "driver_dfrbp_2_q_n"
+    assert signoff_rows.bench_name("sg13g2_dfrbpq_1/Q") == "driver_dfrbpq_1_q"
+    assert signoff_rows.bench_name("sg13g2_dfrbp_2/Q_N") == "driver_dfrbp_2_q_n"
 
 
 # settings of the driver models
@@ -433,9 +438,9 @@ def test_left_out_model_of_the_list_loads(tmp_path):
 def test_reference_and_playback_agree_at_one_lumped_point(make_bench, kit_facts, tmp_path):
     bench = make_bench()
     header, netlist = reference_files(kit_facts["paths"], bench, tmp_path)
-    model = driver_bench.build_model(bench, "Q", slews=(0.0186, 0.0966), loads=(0.001, 0.0234))
-    point = driver_bench.Point("lumped", 0.0576, 0.012)
-    rows, runs = driver_bench.check_points(bench, model, [point], header, netlist, 1.7)
+    model = recordings.build_model(bench, "Q", slews=(0.0186, 0.0966), loads=(0.001, 0.0234))
+    point = bench_points.Point("lumped", 0.0576, 0.012)
+    rows, runs = playback_check.check_points(bench, model, [point], header, netlist, 1.7)
     assert runs == 3
     assert {(row["edge"], row["node"], row["quantity"]) for row in rows} == {
         (edge, "pin", quantity) for edge in ("rise", "fall") for quantity in ("delay", "slew")}
@@ -455,12 +460,12 @@ def test_reference_and_playback_agree_at_one_lumped_point(make_bench, kit_facts,
 def test_reference_runs_of_one_net_keep_their_own_folders(make_bench, kit_facts, tmp_path):
     bench = make_bench(cell="sg13g2_dfrbp_2")
     header, netlist = reference_files(kit_facts["paths"], bench, tmp_path)
-    ports = driver_bench.checked_ports(bench, netlist)
+    ports = reference_decks.checked_ports(bench, netlist)
     stage = driver.cut_stage(kit_facts["paths"].spice, "sg13g2_dfrbp_2", "Q")
-    tree = rc.read_spef(Path(__file__).parent / "cases" / "lumped_01.spef")[0]
-    point = driver_bench.Point("lumped_01", 0.0576, 0.012, tree)
-    alone = driver_bench.reference_job(bench, stage, point, header, netlist, ports, 1.7)
-    loaded = driver_bench.reference_job(bench, stage, point, header, netlist, ports, 1.7, point, "_other_loaded")
+    tree = spef.read_spef(Path(__file__).parent / "cases" / "lumped_01.spef")[0]
+    point = bench_points.Point("lumped_01", 0.0576, 0.012, tree)
+    alone = reference_decks.reference_job(bench, stage, point, header, netlist, ports, 1.7)
+    loaded = reference_decks.reference_job(bench, stage, point, header, netlist, ports, 1.7, point, "_other_loaded")
     assert alone.job.folder != loaded.job.folder
     assert loaded.job.folder.name == "lumped_01_other_loaded"
     assert "cload_q_n" in alone.job.deck and "cload_q_n" not in loaded.job.deck
@@ -471,7 +476,7 @@ def test_reference_runs_of_one_net_keep_their_own_folders(make_bench, kit_facts,
 def test_ngspice_applies_tc1_from_300_k(tmp_path):
     import subprocess
     tree = rc.RCTree("n", "drv:Q", ["drv:Q", "s0:D"], [-1, 0], [0.0, 100.0], [0.0, 0.0], {"s0:D": 1})
-    lines, sinks = driver_bench.net_lines(tree, "q", 0.0, tc1={1: 3.4e-3})
+    lines, sinks = bench_points.net_lines(tree, "q", 0.0, tc1={1: 3.4e-3})
     deck = tmp_path / "tc1.sp"
     deck.write_text(f"tc1 at 125 C\nvq q 0 1\n{lines}\nvs {sinks['s0:D']} 0 0\n.temp 125\n"
                     f".control\nop\nprint -1/i(vq)\n.endc\n.end\n")

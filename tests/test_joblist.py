@@ -3,7 +3,7 @@ import os
 
 import pytest
 
-from ipora import joblist, spice
+from ipora.run import joblist, spice
 
 LOGGING = """
 name=$(head -1 deck.sp | cut -c3-)

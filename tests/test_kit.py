@@ -4,10 +4,9 @@ import re
 
 import pytest
 
-from ipora.kit import (
-    DRIVERS, Device, KitError, cell_area, check_drivers, flow_tech_lef, kit_paths, output_stage_input,
-    read_cdl, read_lef_routing, read_lef_sizes, read_liberty_header, read_subckt, read_verilog_function,
-)
+from ipora.kit import (DRIVERS, Device, KitError, cell_area, check_drivers, flow_tech_lef, kit_paths,
+                       output_stage_input, read_cdl, read_lef_routing, read_lef_sizes, read_liberty_header, read_subckt,
+                       read_verilog_function)
 
 
 def raises_naming(path, line=None):

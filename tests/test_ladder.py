@@ -6,9 +6,10 @@ import pytest
 from scipy.integrate import solve_ivp
 
 from conftest import ROOT
+from ipora.nets import ceff
+from ipora.nets.rc import RCTree
+from ipora.nets.spef import read_spef
 from test_ceff import DRIVER_OHM, linear_lookups, lumped
-from ipora import ceff
-from ipora.rc import RCTree, read_spef
 
 CASES = ROOT / "tests" / "cases"
 VDD = 1.2

@@ -7,9 +7,10 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from ipora import ceff, driver_bench
-from ipora.rc import read_spef
-from ipora.table import Table
+from ipora.benches import bench_points, ceff_check
+from ipora.cells.table import Table
+from ipora.nets import ceff
+from ipora.nets.spef import read_spef
 
 pytestmark = pytest.mark.ngspice
 
@@ -23,7 +24,7 @@ STEP_PS = 0.5
 
 def deck(tree, pin_ff: float, stop_ps: float) -> str:
     """A unit ramp of RAMP_PS through SOURCE_OHM into the tree, with pin_ff at each sink."""
-    load, _ = driver_bench.net_lines(tree, "pin", pin_ff, "w")
+    load, _ = bench_points.net_lines(tree, "pin", pin_ff, "w")
     return "\n".join([
         f"ramp through {SOURCE_OHM:g} ohm into {tree.name}",
         f"vsource src 0 pwl(0 0 {RAMP_PS:g}p 1)",
@@ -85,7 +86,7 @@ def test_pi_misses_and_the_chosen_ladder_holds_behind_760_ohm(tmp_path):
     found = {}
     for name, ladder in (("pi", pi.ladder), ("ladder", chosen.ladder)):
         # the reduced loads hold the pin capacitance already
-        spice_ps = simulated_t50_ps(driver_bench.ladder_tree(ladder, NET, name), 0.0, tmp_path / name) - RAMP_PS / 2
+        spice_ps = simulated_t50_ps(ceff_check.ladder_tree(ladder, NET, name), 0.0, tmp_path / name) - RAMP_PS / 2
         ours_ps = closed_form_t50_ps(ladder) - RAMP_PS / 2
         # our closed form against ngspice on the same ladder
         assert ours_ps == pytest.approx(spice_ps, rel=5e-3), name

@@ -5,14 +5,14 @@ import subprocess
 import numpy as np
 import pytest
 
-from ipora import arcs, characterize, liberty
-from ipora.corners import parse
-from ipora.table import Table
-
 from conftest import ROOT
+from ipora.cells import arcs, characterize, liberty
+from ipora.cells.table import Table
+from ipora.corners import parse
 
 LOADS = (0.001, 0.0234, 0.3, 0.6, 1.0, 1.5)
 SLEWS = (0.0186, 0.0966, 2.5074)
+OURS = ROOT / "liberty" / "ipora_sg13g2_tt_1p20V_25C.lib"
 
 
 def fake_result(kit_facts, cell, corner_name):
@@ -178,3 +178,19 @@ def test_cell_tables_of_a_cell_the_library_lacks_fail():
     assert sorted(liberty.cell_tables(path, "sg13g2_dfrbpq_1")) == sorted(liberty.read_tables(path)["sg13g2_dfrbpq_1"])
     with pytest.raises(liberty.LibertyError, match="holds no cell sg13g2_inv_1"):
         liberty.cell_tables(path, "sg13g2_inv_1")
+
+
+def test_our_library_states_its_corner():
+    assert liberty.library_corner(OURS).name == "tt_1p20V_25C"
+
+
+@pytest.mark.parametrize("old, new", [("nom_voltage : 1.2;", "nom_voltage : 1.08;"),
+                                      ("    temperature : 25;", "    temperature : 125;"),
+                                      ("nom_temperature : 25;", "")])
+def test_a_header_that_does_not_state_the_corner_fails(tmp_path, old, new):
+    text = OURS.read_text()
+    assert old in text
+    path = tmp_path / "ours.lib"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(liberty.LibertyError, match="tt_1p20V_25C"):
+        liberty.library_corner(path)

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from ipora import cli, mapping
+from ipora import cli
+from ipora.cells import mapping
 
 FIXTURE = Path(__file__).parent / "fixtures" / "mapping_five_cells.lib"
 

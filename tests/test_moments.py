@@ -6,8 +6,9 @@ import pytest
 import sympy
 
 from conftest import ROOT
-from ipora import moments
-from ipora.rc import RCTree, read_spef
+from ipora.nets import moments
+from ipora.nets.rc import RCTree
+from ipora.nets.spef import read_spef
 
 CASES = ROOT / "tests" / "cases"
 

@@ -5,9 +5,9 @@ import subprocess
 
 import pytest
 
-from ipora import spice
-from ipora.moments import sink_moments
-from ipora.rc import RCTree
+from ipora.nets.moments import sink_moments
+from ipora.nets.rc import RCTree
+from ipora.run import spice
 
 SINK = "load:A"
 START_PS = 10.0

@@ -1,7 +1,8 @@
 # Measurements that run ngspice on the kit netlists
 import pytest
 
-from ipora import arcs, characterize, spice
+from ipora.cells import arcs, characterize
+from ipora.run import spice
 
 
 def arc_named(bench, name):

@@ -8,8 +8,10 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from ipora import kit, playback, spice
-from ipora.table import Table
+from ipora import kit
+from ipora.cells.table import Table
+from ipora.drivers import playback
+from ipora.run import spice
 
 VDD = 1.2
 V_OUT = (-0.2, 0.15, 0.5, 0.95, 1.4)

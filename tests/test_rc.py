@@ -4,7 +4,8 @@ import re
 import pytest
 
 from conftest import ROOT
-from ipora.rc import TOTAL_CAP_TOLERANCE, RCTree, SpefError, pick_net, read_spef, spef_text
+from ipora.nets.rc import RCTree, SpefError, TOTAL_CAP_TOLERANCE
+from ipora.nets.spef import pick_net, read_spef, spef_text
 
 CASES = ROOT / "tests" / "cases"
 TWO_NETS = ROOT / "tests" / "fixtures" / "spef" / "two_nets_mapped.spef"

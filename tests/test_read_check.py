@@ -2,9 +2,10 @@
 import pytest
 
 from conftest import ROOT
-from ipora import liberty, read_check
-from ipora.cases import read_manifest
-from ipora.rc import read_spef
+from ipora.cells import liberty
+from ipora.nets.cases import read_manifest
+from ipora.nets.spef import read_spef
+from ipora.opensta import read_check
 
 CASES = ROOT / "tests" / "cases"
 LIBERTY = ROOT / "liberty" / "ipora_sg13g2_tt_1p20V_25C.lib"

@@ -1,7 +1,8 @@
 import pytest
 
-from ipora import receivers, spice
-from ipora.rc import RCTree
+from ipora.nets import receivers, spef
+from ipora.nets.rc import RCTree
+from ipora.run import spice
 
 NAND2B = {"inputs": ["A_N", "B"], "outputs": {"Y": "!(!A_N&B)"}}
 MUX2 = {"inputs": ["A0", "A1", "S"], "outputs": {"X": "(!S*A0)+(S*A1)"}}
@@ -161,10 +162,10 @@ def test_bands_of_unsorted_slews_fail():
 
 def test_the_gcd_fixture_gives_the_four_nets_that_its_readme_names():
     from conftest import ROOT
-    from ipora import rc
+    from ipora.nets import spef
 
     folder = ROOT / "tests" / "fixtures" / "gcd"
-    chosen = receivers.routed_sample(rc.read_spef(folder / "gcd.spef"), "sg13g2_dfrbpq_1", "Q")
+    chosen = receivers.routed_sample(spef.read_spef(folder / "gcd.spef"), "sg13g2_dfrbpq_1", "Q")
     assert [tree.name for tree in chosen] == ["net72", "_029_", "_023_", "_003_"]
     readme = (folder / "README.md").read_text()
     assert all(f"| {tree.name} | " in readme for tree in chosen)

@@ -2,7 +2,8 @@ import json
 
 import pytest
 
-from ipora import opensta_report, pending, reports
+from ipora import pending
+from ipora.reports import bench_reports, engine_reports, opensta_report
 
 
 def bench(cell="sg13g2_dfrbpq_1", pin="Q", corner="tt_1p20V_25C", ratios=(0.2, 0.7), reference_cpu=2.0,
@@ -46,13 +47,13 @@ def ceff_rows(shares=(0.6, 0.3, 0.45)):
 
 @pytest.mark.parametrize("shares", [(0.6, 0.3, 0.45), (0.45, 0.6, 0.3)])
 def test_least_share_in_either_order(shares):
-    found = reports.least_share(ceff_rows(shares))
+    found = engine_reports.least_share(ceff_rows(shares))
     assert found["ceff_ff"] / found["ctotal_ff"] == pytest.approx(0.3) and found["net"] == f"line_{shares.index(0.3)}"
 
 
 def test_least_share_without_a_resistive_row_fails():
-    with pytest.raises(reports.ReportError, match="no Ceff row of a resistive net"):
-        reports.least_share([row for row in ceff_rows() if not row["resistive"]])
+    with pytest.raises(bench_reports.ReportError, match="no Ceff row of a resistive net"):
+        engine_reports.least_share([row for row in ceff_rows() if not row["resistive"]])
 
 
 def write(tmp_path, name, value):
@@ -69,18 +70,18 @@ SCALING = {"cell": "sg13g2_dfrbpq_1", "pin": "Q", "corner": "tt_1p20V_25C", "sle
 @pytest.mark.parametrize("ratios", [(0.2, 0.7), (0.7, 0.2)])
 def test_worst_row_in_either_order(ratios):
     rows = bench(ratios=ratios)["rows"]
-    found = reports.worst_row(rows, edge="fall", quantity="slew")
+    found = engine_reports.worst_row(rows, edge="fall", quantity="slew")
     assert found["ratio"] == 0.7 and found["point"] == f"p{ratios.index(0.7)}"
 
 
 def test_worst_row_without_a_match_fails():
-    with pytest.raises(reports.ReportError, match="no row"):
-        reports.worst_row(bench()["rows"], edge="up")
+    with pytest.raises(bench_reports.ReportError, match="no row"):
+        engine_reports.worst_row(bench()["rows"], edge="up")
 
 
 def test_reports_hold_the_figures_and_the_speed_ratio(tmp_path):
     paths = [write(tmp_path, "a.json", bench(corner="ss_1p08V_125C")), write(tmp_path, "b.json", bench())]
-    written = reports.write(paths, write(tmp_path, "s.json", SCALING), "run A", "run B", tmp_path)
+    written = engine_reports.write(paths, write(tmp_path, "s.json", SCALING), "run A", "run B", tmp_path)
     driver_md, solver_md, opensta_md = (path.read_text() for path in written[:3])
     assert [path.name for path in written[3:]] == ["opensta_driver_delay.png", "opensta_sink_delay.png",
                                                    "opensta_sink_slew.png"]
@@ -101,34 +102,34 @@ def test_other_output_offset_table(tmp_path):
     two["figures"] |= {"other_output_offset_rise_ps": -12.8, "other_output_offset_rise_pct": -3.9,
                        "other_output_offset_fall_ps": -6.7, "other_output_offset_fall_pct": -2.5}
     paths = [write(tmp_path, "a.json", bench()), write(tmp_path, "b.json", two)]
-    solver_md = reports.write(paths, write(tmp_path, "s.json", SCALING), "run A", "run B", tmp_path)[1].read_text()
+    solver_md = engine_reports.write(paths, write(tmp_path, "s.json", SCALING), "run A", "run B", tmp_path)[1].read_text()
     assert "| sg13g2_dfrbp_2 | Q | tt_1p20V_25C | -12.8 | -3.9 | -6.7 | -2.5 |" in solver_md
     assert "| sg13g2_dfrbpq_1 | Q | tt_1p20V_25C | -" not in solver_md
 
 
 def test_missing_garbled_or_doubled_report_fails(tmp_path):
     scaling = write(tmp_path, "s.json", SCALING)
-    with pytest.raises(reports.ReportError, match="missing"):
-        reports.write([tmp_path / "none.json"], scaling, "r", "r", tmp_path)
+    with pytest.raises(bench_reports.ReportError, match="missing"):
+        engine_reports.write([tmp_path / "none.json"], scaling, "r", "r", tmp_path)
     garbled = tmp_path / "g.json"
     garbled.write_text("{not json")
-    with pytest.raises(reports.ReportError, match="garbled"):
-        reports.write([garbled], scaling, "r", "r", tmp_path)
+    with pytest.raises(bench_reports.ReportError, match="garbled"):
+        engine_reports.write([garbled], scaling, "r", "r", tmp_path)
     one = write(tmp_path, "a.json", bench())
-    with pytest.raises(reports.ReportError, match="both report"):
-        reports.write([one, write(tmp_path, "b.json", bench())], scaling, "r", "r", tmp_path)
+    with pytest.raises(bench_reports.ReportError, match="both report"):
+        engine_reports.write([one, write(tmp_path, "b.json", bench())], scaling, "r", "r", tmp_path)
     lacking = bench()
     del lacking["net_study"]
-    with pytest.raises(reports.ReportError, match="net_study"):
-        reports.write([write(tmp_path, "c.json", lacking)], scaling, "r", "r", tmp_path)
-    with pytest.raises(reports.ReportError, match="name the run"):
-        reports.write([one], scaling, " ", "r", tmp_path)
+    with pytest.raises(bench_reports.ReportError, match="net_study"):
+        engine_reports.write([write(tmp_path, "c.json", lacking)], scaling, "r", "r", tmp_path)
+    with pytest.raises(bench_reports.ReportError, match="name the run"):
+        engine_reports.write([one], scaling, " ", "r", tmp_path)
 
 
 def test_zero_solver_time_fails(tmp_path):
     path = write(tmp_path, "a.json", bench(solver_cpu=0.0))
-    with pytest.raises(reports.ReportError, match="positive"):
-        reports.write([path], write(tmp_path, "s.json", SCALING), "r", "r", tmp_path)
+    with pytest.raises(bench_reports.ReportError, match="positive"):
+        engine_reports.write([path], write(tmp_path, "s.json", SCALING), "r", "r", tmp_path)
 
 
 # a listed miss that now passes
@@ -141,7 +142,7 @@ def listed(tmp_path, text):
 
 def corners(ratio_at_tt):
     found = []
-    for corner in reports.CORNERS:
+    for corner in engine_reports.CORNERS:
         report = bench(corner=corner)
         report["figures"]["ladder_delay_ratio"] = ratio_at_tt if corner == "tt_1p20V_25C" else 0.5
         found.append(report)
@@ -151,25 +152,25 @@ def corners(ratio_at_tt):
 @pytest.mark.parametrize("ratio, stale", [(1.0, True), (1.001, False)])
 def test_a_listed_miss_that_passes_everywhere_is_stale(tmp_path, ratio, stale):
     rows = listed(tmp_path, "plan:part:miss-driver_dfrbpq_1_q_ladder_delay_ratio  5.3 percent at tt\n")
-    found = reports.stale_misses(corners(ratio), rows)
+    found = engine_reports.stale_misses(corners(ratio), rows)
     assert found == (["driver_dfrbpq_1_q_ladder_delay_ratio"] if stale else [])
     # a row of another output or figure is left alone
     other = listed(tmp_path, "plan:part:miss-driver_dfrbp_2_q_ladder_delay_ratio  listed for another output\n")
-    assert reports.stale_misses(corners(ratio), other) == []
+    assert engine_reports.stale_misses(corners(ratio), other) == []
 
 
 def test_a_listed_miss_without_every_corner_cannot_be_judged(tmp_path):
     rows = listed(tmp_path, "plan:part:miss-driver_dfrbpq_1_q_ladder_delay_ratio  5.3 percent at tt\n")
-    with pytest.raises(reports.ReportError, match="no report at ss_1p08V_125C"):
-        reports.stale_misses(corners(0.5)[:2], rows)
+    with pytest.raises(bench_reports.ReportError, match="no report at ss_1p08V_125C"):
+        engine_reports.stale_misses(corners(0.5)[:2], rows)
 
 
 def test_write_refuses_a_stale_miss(tmp_path):
     rows = listed(tmp_path, "plan:part:miss-driver_dfrbpq_1_q_ladder_delay_ratio  5.3 percent at tt\n")
     paths = [write(tmp_path, f"{k}.json", report) for k, report in enumerate(corners(0.9))]
-    with pytest.raises(reports.ReportError, match="remove their rows and run ipora benches"):
-        reports.write(paths, write(tmp_path, "s.json", SCALING), "run A", "run B", tmp_path, rows)
-    assert reports.write(paths, write(tmp_path, "s.json", SCALING), "run A", "run B", tmp_path, [])
+    with pytest.raises(bench_reports.ReportError, match="remove their rows and run ipora benches"):
+        engine_reports.write(paths, write(tmp_path, "s.json", SCALING), "run A", "run B", tmp_path, rows)
+    assert engine_reports.write(paths, write(tmp_path, "s.json", SCALING), "run A", "run B", tmp_path, [])
 
 
 # OpenSTA beside our engines
@@ -182,14 +183,14 @@ def test_histogram_bins_in_both_directions_and_the_open_ends():
 
 
 def test_histogram_of_nothing_fails():
-    with pytest.raises(reports.ReportError, match="no error to bin"):
+    with pytest.raises(bench_reports.ReportError, match="no error to bin"):
         opensta_report.histogram([])
 
 
 def test_a_report_without_opensta_rows_fails():
     report = bench()
     report["net_study"]["opensta_rows"] = []
-    with pytest.raises(reports.ReportError, match="no OpenSTA rows"):
+    with pytest.raises(bench_reports.ReportError, match="no OpenSTA rows"):
         opensta_report.engine_errors(report)
 
 

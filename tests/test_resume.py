@@ -4,7 +4,7 @@ import os
 
 import pytest
 
-from ipora import spice
+from ipora.run import spice
 
 COUNTING = """
 echo run >> ../calls

@@ -9,13 +9,11 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from ipora import arcs, characterize
-from ipora.characterize import (
-    Bench, CharacterizeError, Waves, choose_max_step, figure_moves, load_settings, measure_grid, point_tag, refine,
-    slowest, slowest_rows, state_change_checks,
-)
+from ipora.cells import arcs, characterize
+from ipora.cells.characterize import (Bench, CharacterizeError, Waves, choose_max_step, figure_moves, load_settings,
+                                      measure_grid, point_tag, refine, slowest, slowest_rows, state_change_checks)
+from ipora.cells.table import ARC_PCT, SharedCheck, Table, within_bound
 from ipora.corners import CornerError, parse
-from ipora.table import ARC_PCT, SharedCheck, Table, within_bound
 
 CI = Path(__file__).resolve().parents[1] / "config" / "ci.toml"
 

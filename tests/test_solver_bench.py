@@ -6,10 +6,13 @@ import numpy as np
 import pytest
 
 from conftest import patched_module
-from ipora import characterize, driver_bench, moments, rc, transient
-from ipora.cases import read_manifest
+from ipora.benches import (bench_points, ceff_check, moment_check, playback_check, recordings, scoring, signoff_rows,
+                           solver_check)
+from ipora.benches.reference_decks import Crossings
+from ipora.cells import characterize
 from ipora.corners import parse
-from ipora.driver_bench import Crossings
+from ipora.nets import moments, rc, spef, transient
+from ipora.nets.cases import read_manifest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -20,7 +23,7 @@ PATCH = ROOT / "tests" / "faults" / "sinks_swapped.patch"
 # the sample and its subset
 
 def test_every_sample_net_at_tt_and_no_development_net():
-    names = driver_bench.sample_nets(CASES, "tt_1p20V_25C")
+    names = bench_points.sample_nets(CASES, "tt_1p20V_25C")
     rows = {row["name"]: row for row in read_manifest(CASES / "nets.csv")}
     assert len(names) == 20
     assert all(rows[name]["use"] == "sample" for name in names)
@@ -31,7 +34,7 @@ def test_subset_at_the_other_corners_follows_the_rule():
     expected = ["lumped_01", "single_rc_01", "pi_chain_01", "branching_tree_01", "branching_tree_03",
                 "branching_tree_04", "branching_tree_06", "resistive_line_01"]
     for corner in ("ss_1p08V_125C", "ff_1p32V_m40C"):
-        assert driver_bench.sample_nets(CASES, corner) == expected
+        assert bench_points.sample_nets(CASES, corner) == expected
 
 
 def rows_of(*spec):
@@ -41,31 +44,31 @@ def rows_of(*spec):
 def test_subset_takes_first_of_each_family_then_most_sinks_with_ties_in_order():
     rows = rows_of(("t1", "tree", 3), ("l1", "line", 1), ("t2", "tree", 9), ("l2", "line", 2), ("t3", "tree", 9),
                    ("t4", "tree", 4), ("l3", "line", 9))
-    assert driver_bench.sample_subset(rows, 4) == ["t1", "l1", "t2", "t3"]
-    assert driver_bench.sample_subset(rows, 5) == ["t1", "l1", "t2", "t3", "l3"]
+    assert bench_points.sample_subset(rows, 4) == ["t1", "l1", "t2", "t3"]
+    assert bench_points.sample_subset(rows, 5) == ["t1", "l1", "t2", "t3", "l3"]
     # the first of a family is kept even where it has the fewest sinks
-    assert driver_bench.sample_subset(rows, 2) == ["t1", "l1"]
+    assert bench_points.sample_subset(rows, 2) == ["t1", "l1"]
 
 
 def test_subset_with_more_families_than_places_fails():
     rows = rows_of(("a", "one", 1), ("b", "two", 1), ("c", "three", 1))
-    with pytest.raises(driver_bench.DriverBenchError, match="3 families do not fit in a subset of 2"):
-        driver_bench.sample_subset(rows, 2)
+    with pytest.raises(scoring.DriverBenchError, match="3 families do not fit in a subset of 2"):
+        bench_points.sample_subset(rows, 2)
 
 
 def test_recordings_that_v_in_needs():
     index = (0.0186, 0.0966, 0.174, 0.3294)
-    slews, loads = driver_bench.needed_recordings(index, [(0.0576, 0.149), (0.0576, 0.563)])
+    slews, loads = recordings.needed_recordings(index, [(0.0576, 0.149), (0.0576, 0.563)])
     assert slews == (0.0186, 0.0966)
     assert loads == (0.001, 0.0234, 0.18, 1.5)
-    with pytest.raises(driver_bench.DriverBenchError, match="load \\(pF\\) 1.6 is outside"):
-        driver_bench.needed_recordings(index, [(0.0576, 1.6)])
+    with pytest.raises(scoring.DriverBenchError, match="load \\(pF\\) 1.6 is outside"):
+        recordings.needed_recordings(index, [(0.0576, 1.6)])
 
 
 # the worst point of the bench
 
 def solver_row(quantity, reference_ps, model_ps, sink):
-    return {"net": "n", "edge": "rise", "sink": sink, "quantity": quantity} | driver_bench.compare(
+    return {"net": "n", "edge": "rise", "sink": sink, "quantity": quantity} | scoring.compare(
         reference_ps * 1e-12, model_ps * 1e-12, "solver")
 
 
@@ -78,8 +81,8 @@ def solver_rows():
 @pytest.mark.parametrize("reverse", [False, True])
 def test_solver_figures_take_the_worst_in_either_order(reverse):
     rows = solver_rows()
-    found = driver_bench.solver_figures(rows[::-1] if reverse else rows)
-    assert list(found) == list(driver_bench.SOLVER_FIGURES)
+    found = solver_check.solver_figures(rows[::-1] if reverse else rows)
+    assert list(found) == list(solver_check.SOLVER_FIGURES)
     assert found["solver_delay_ratio"] == pytest.approx(1.0)
     assert found["solver_delay_error_pct"] == pytest.approx(5.0)
     assert found["solver_delay_error_ps"] == pytest.approx(20.0)
@@ -94,18 +97,18 @@ def test_solver_figures_take_the_worst_in_either_order(reverse):
 def test_solver_percent_without_a_long_reference_fails():
     rows = [solver_row("delay", 300.0, 309.0, "a"), solver_row("net_delay", 10.0, 13.0, "a"),
             solver_row("slew", 60.0, 61.0, "a")]
-    with pytest.raises(driver_bench.DriverBenchError, match="no net_delay reference reaches 40 ps"):
-        driver_bench.solver_figures(rows)
+    with pytest.raises(scoring.DriverBenchError, match="no net_delay reference reaches 40 ps"):
+        solver_check.solver_figures(rows)
 
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_moment_figures_worst_and_median_in_either_order(reverse):
     rows = []
     for k, (reference, moment) in enumerate(((100.0, 110.0), (200.0, 190.0), (300.0, 390.0))):
-        rows.append({"quantity": "delay"} | driver_bench.compare(reference * 1e-12, moment * 1e-12, "moment"))
+        rows.append({"quantity": "delay"} | scoring.compare(reference * 1e-12, moment * 1e-12, "moment"))
     for reference, moment in ((50.0, 51.0), (80.0, 76.0)):
-        rows.append({"quantity": "slew_20_80"} | driver_bench.compare(reference * 1e-12, moment * 1e-12, "moment"))
-    found = driver_bench.moment_figures(rows[::-1] if reverse else rows)
+        rows.append({"quantity": "slew_20_80"} | scoring.compare(reference * 1e-12, moment * 1e-12, "moment"))
+    found = moment_check.moment_figures(rows[::-1] if reverse else rows)
     assert found == pytest.approx({"moment_delay_error_pct_worst": 30.0, "moment_delay_error_pct_median": 10.0,
                                    "moment_slew_error_pct_worst": 5.0, "moment_slew_error_pct_median": 3.5})
 
@@ -116,7 +119,7 @@ def test_moment_figures_worst_and_median_in_either_order(reverse):
 def test_sink_marks_in_either_order(order):
     rise = {"a": 10.0, "b": 50.0, "c": 30.0}
     fall = {"a": 40.0, "b": 20.0, "c": 5.0}
-    marks = driver_bench.sink_marks({"rise": {pin: rise[pin] for pin in order},
+    marks = solver_check.sink_marks({"rise": {pin: rise[pin] for pin in order},
                                      "fall": {pin: fall[pin] for pin in order}})
     assert marks == {"b": "slowest rise", "a": "fastest rise, slowest fall", "c": "fastest fall"}
 
@@ -128,7 +131,7 @@ def crossing(t50, slew):
 def test_solution_lines_give_each_sink_in_ps():
     solved = {edge: {"pin": crossing(100e-12 + shift, 40e-12), "s0:D": crossing(130e-12 + shift, 60e-12),
                      "s1:D": crossing(110e-12 + shift, 44e-12)} for edge, shift in (("rise", 0.0), ("fall", 20e-12))}
-    lines = driver_bench.solution_lines(solved)
+    lines = solver_check.solution_lines(solved)
     assert lines[0].split()[:3] == ["sink", "rise_delay_ps", "rise_net_ps"]
     first = lines[1].split()
     assert first[0] == "s0:D"
@@ -151,19 +154,19 @@ def test_fault_bench_gates_and_names_its_net_delay_row():
 
     # outside the generated block, so the generator leaves it alone
     text = TOML.read_text()
-    block = text[text.index(driver_bench.BEGIN_MARK):text.index(driver_bench.END_MARK)]
+    block = text[text.index(signoff_rows.BEGIN_MARK):text.index(signoff_rows.END_MARK)]
     assert "solver_fault" not in block and "sinks_swapped" not in block
 
 
 def test_fault_nets_are_a_resistive_line_and_a_tree_with_several_sinks():
     rows = {row["name"]: row for row in read_manifest(CASES / "nets.csv")}
-    line, tree = (rows[name] for name in driver_bench.FAULT_NETS)
+    line, tree = (rows[name] for name in bench_points.FAULT_NETS)
     assert (line["family"], line["use"]) == ("resistive_line", "sample")
     assert (tree["family"], tree["use"]) == ("branching_tree", "sample") and int(tree["sinks"]) >= 3
 
 
 def test_fault_patch_applies_to_a_copy_and_reverses_the_sinks(tmp_path, monkeypatch):
-    patched = patched_module(PATCH, "transient", tmp_path, monkeypatch)
+    patched = patched_module(PATCH, "nets/transient", tmp_path, monkeypatch)
     tree = rc.RCTree("b", "drv:Q", ["drv:Q", "b:1", "a:D", "c:D"], [-1, 0, 1, 1], [0.0, 100.0, 50.0, 900.0],
                      [5.0, 10.0, 20.0, 30.0], {"a:D": 2, "c:D": 3})
     source = [[0.0, 10e-12, 40e-12], [0.0, 0.0, 1.2]]
@@ -185,9 +188,9 @@ def single_rc(kit_facts, tmp_path_factory):
     root = tmp_path_factory.mktemp("solver")
     bench = characterize.Bench(view, parse("tt_1p20V_25C"), facts["header"], facts["settings"], facts["paths"],
                                root / "runs")
-    point = driver_bench.net_points(CASES, ["single_rc_01"], 0.0576, SINK_CAP_FF, "sample")[0]
-    slews, loads = driver_bench.needed_recordings(bench.header.delay_index_1, [(point.slew_ns, point.vin_load_pf)])
-    model = driver_bench.build_model(bench, "Q", slews, loads)
+    point = bench_points.net_points(CASES, ["single_rc_01"], 0.0576, SINK_CAP_FF, "sample")[0]
+    slews, loads = recordings.needed_recordings(bench.header.delay_index_1, [(point.slew_ns, point.vin_load_pf)])
+    model = recordings.build_model(bench, "Q", slews, loads)
     return bench, model, point, root
 
 
@@ -198,11 +201,11 @@ def net_delays(found):
 @pytest.mark.ngspice
 def test_solver_net_delay_against_playback_and_elmore(single_rc):
     bench, model, point, root = single_rc
-    ours = net_delays(driver_bench.solve_net(model, point.tree, point.slew_ns, SINK_CAP_FF, bench.vdd))
+    ours = net_delays(solver_check.solve_net(model, point.tree, point.slew_ns, SINK_CAP_FF, bench.vdd))
     elmore = moments.sink_moments(point.tree, {"single_rc_01_s0:D": SINK_CAP_FF})["single_rc_01_s0:D"].m1_fs * 1e-15
     assert elmore == pytest.approx(323.742 * (147.155 + SINK_CAP_FF) * 1e-15, rel=1e-9)
     for edge in ("rise", "fall"):
-        played = driver_bench.play(root / "playback" / edge, model, point, edge, bench.vdd, SINK_CAP_FF)
+        played = playback_check.play(root / "playback" / edge, model, point, edge, bench.vdd, SINK_CAP_FF)
         theirs = played["single_rc_01_s0:D"].t50 - played["pin"].t50
         assert ours[edge] == pytest.approx(theirs, rel=0.02, abs=0.5e-12), (edge, ours[edge], theirs)
         # the net delay of one RC lies near its time constant, which is its Elmore delay
@@ -212,8 +215,8 @@ def test_solver_net_delay_against_playback_and_elmore(single_rc):
 @pytest.mark.ngspice
 def test_halving_the_solver_step_moves_no_delay_by_0p2_percent(single_rc):
     bench, model, point, _ = single_rc
-    step = driver_bench.SOLVER_STEP_S
-    found = [driver_bench.solve_net(model, point.tree, point.slew_ns, SINK_CAP_FF, bench.vdd, s)
+    step = solver_check.SOLVER_STEP_S
+    found = [solver_check.solve_net(model, point.tree, point.slew_ns, SINK_CAP_FF, bench.vdd, s)
              for s in (step, step / 2)]
     for edge in ("rise", "fall"):
         for probe, coarse in found[0][edge].items():
@@ -225,10 +228,10 @@ def test_halving_the_solver_step_moves_no_delay_by_0p2_percent(single_rc):
 # Ceff and the pi model in the bench
 
 def test_pi_of_the_pi_net_is_the_pi_itself():
-    from ipora import ceff
-    tree = rc.read_spef(CASES / "resistive_line_01.spef")[0]
+    from ipora.nets import ceff
+    tree = spef.read_spef(CASES / "resistive_line_01.spef")[0]
     pi = ceff.pi_model(tree, {pin: 1.7 for pin in tree.sinks}, driver_ohm=2000.0)
-    again = ceff.pi_model(driver_bench.pi_tree(pi, tree.name), driver_ohm=2000.0)
+    again = ceff.pi_model(ceff_check.pi_tree(pi, tree.name), driver_ohm=2000.0)
     for ours, theirs in ((again.c1_ff, pi.c1_ff), (again.r_ohm, pi.r_ohm), (again.c2_ff, pi.c2_ff)):
         assert ours == pytest.approx(theirs, rel=1e-9)
 
@@ -242,62 +245,62 @@ def ceff_row(quantity, ratio, ceff_ff, resistive, reference_ps=100.0, sections=1
 @pytest.mark.parametrize("reverse", [False, True])
 def test_ceff_figures_take_the_worst_in_either_order(reverse):
     rows = []
-    for quantity in driver_bench.CEFF_QUANTITIES:
+    for quantity in ceff_check.CEFF_QUANTITIES:
         rows += [ceff_row(quantity, 0.3, 90.0, True, sections=3), ceff_row(quantity, 0.8, 99.0, False, sections=0)]
-    found = driver_bench.ceff_figures(rows[::-1] if reverse else rows)
+    found = ceff_check.ceff_figures(rows[::-1] if reverse else rows)
     assert found["ceff_delay_ratio"] == 0.8 and found["pi_slew_error_ps"] == 4.0
     assert found["ladder_delay_ratio"] == 0.8 and found["ladder_sections_most"] == 3
     assert found["ceff_over_ctotal"] == pytest.approx(0.99)
     assert found["ceff_over_ctotal_resistive"] == pytest.approx(0.90)
-    assert list(found) == list(driver_bench.CEFF_FIGURES)
+    assert list(found) == list(ceff_check.CEFF_FIGURES)
 
 
 def test_fault_bench_ceff_figures_have_no_ladder():
-    rows = [ceff_row(quantity, 0.3, 90.0, True) for quantity in driver_bench.FAULT_CEFF_QUANTITIES]
-    found = driver_bench.ceff_figures(rows, driver_bench.FAULT_CEFF_QUANTITIES)
-    assert list(found) == list(driver_bench.FAULT_CEFF_FIGURES)
+    rows = [ceff_row(quantity, 0.3, 90.0, True) for quantity in ceff_check.FAULT_CEFF_QUANTITIES]
+    found = ceff_check.ceff_figures(rows, ceff_check.FAULT_CEFF_QUANTITIES)
+    assert list(found) == list(ceff_check.FAULT_CEFF_FIGURES)
     assert not any("ladder" in name for name in found)
 
 
 def test_ceff_figures_without_a_resistive_net_or_a_quantity_fail():
-    rows = [ceff_row(quantity, 0.3, 90.0, False) for quantity in driver_bench.CEFF_QUANTITIES]
-    with pytest.raises(driver_bench.DriverBenchError, match="no resistive net"):
-        driver_bench.ceff_figures(rows)
-    with pytest.raises(driver_bench.DriverBenchError, match="no pi_slew row"):
-        driver_bench.ceff_figures([row for row in rows if row["quantity"] != "pi_slew"])
-    with pytest.raises(driver_bench.DriverBenchError, match="no ladder_delay row"):
-        driver_bench.ceff_figures([row for row in rows if row["quantity"] != "ladder_delay"])
+    rows = [ceff_row(quantity, 0.3, 90.0, False) for quantity in ceff_check.CEFF_QUANTITIES]
+    with pytest.raises(scoring.DriverBenchError, match="no resistive net"):
+        ceff_check.ceff_figures(rows)
+    with pytest.raises(scoring.DriverBenchError, match="no pi_slew row"):
+        ceff_check.ceff_figures([row for row in rows if row["quantity"] != "pi_slew"])
+    with pytest.raises(scoring.DriverBenchError, match="no ladder_delay row"):
+        ceff_check.ceff_figures([row for row in rows if row["quantity"] != "ladder_delay"])
 
 
 @pytest.mark.parametrize("order", [("rise", "fall"), ("fall", "rise")])
 def test_offset_figures_are_table_minus_cell(order):
     offsets = {"rise": {"table_s": 312.3e-12, "cell_s": 326.4e-12}, "fall": {"table_s": 300.0e-12, "cell_s": 290.0e-12}}
-    found = driver_bench.offset_figures("lumped_01", {edge: offsets[edge] for edge in order})
+    found = ceff_check.offset_figures("lumped_01", {edge: offsets[edge] for edge in order})
     assert found["other_output_offset_rise_ps"] == pytest.approx(-14.1)
     assert found["other_output_offset_rise_pct"] == pytest.approx(-14.1 / 326.4 * 100)
     assert found["other_output_offset_fall_ps"] == pytest.approx(10.0)
-    assert list(found) == list(driver_bench.OFFSET_FIGURES)
+    assert list(found) == list(ceff_check.OFFSET_FIGURES)
 
 
 def test_offset_figures_refuse_a_missing_edge_or_a_zero_delay():
-    with pytest.raises(driver_bench.DriverBenchError, match="not both"):
-        driver_bench.offset_figures("lumped_01", {"rise": {"table_s": 1e-10, "cell_s": 1e-10}})
-    with pytest.raises(driver_bench.DriverBenchError, match="no offset has a percent"):
-        driver_bench.offset_figures("lumped_01", {edge: {"table_s": 1e-10, "cell_s": 0.0} for edge in ("rise", "fall")})
+    with pytest.raises(scoring.DriverBenchError, match="not both"):
+        ceff_check.offset_figures("lumped_01", {"rise": {"table_s": 1e-10, "cell_s": 1e-10}})
+    with pytest.raises(scoring.DriverBenchError, match="no offset has a percent"):
+        ceff_check.offset_figures("lumped_01", {edge: {"table_s": 1e-10, "cell_s": 0.0} for edge in ("rise", "fall")})
 
 
 def test_section_figures_name_each_net_and_edge():
     rows = [ceff_row("ceff_delay", 0.1, 50.0, True, sections=2) | {"net": "line", "edge": "fall"},
             ceff_row("pi_delay", 0.1, 50.0, True, sections=2) | {"net": "line", "edge": "fall"},
             ceff_row("ceff_delay", 0.1, 50.0, False, sections=0) | {"net": "lumped_01", "edge": "rise"}]
-    assert driver_bench.section_figures(rows) == {"ladder_sections_line_fall": 2, "ladder_sections_lumped_01_rise": 0}
+    assert ceff_check.section_figures(rows) == {"ladder_sections_line_fall": 2, "ladder_sections_lumped_01_rise": 0}
 
 
 def test_ladder_tree_is_the_ladder_again():
-    from ipora import ceff
+    from ipora.nets import ceff
     ladder = ceff.Ladder((94.6, 421.9, 843.1), (925.3, 1965.4), (1.0,))
-    tree = driver_bench.ladder_tree(ladder, "line")
+    tree = ceff_check.ladder_tree(ladder, "line")
     assert tree.c_ff == [94.6, 421.9, 843.1] and tree.r_ohm == [0.0, 925.3, 1965.4] and tree.parent == [-1, 0, 1]
     assert list(tree.sinks.values()) == [2]
-    lumped = driver_bench.ladder_tree(ceff.Ladder((40.0,), (), (40.0,)), "lumped")
+    lumped = ceff_check.ladder_tree(ceff.Ladder((40.0,), (), (40.0,)), "lumped")
     assert lumped.total_cap_ff == 40.0 and lumped.total_res_ohm == 0.0

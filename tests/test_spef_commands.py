@@ -2,7 +2,8 @@
 import pytest
 
 from conftest import ROOT
-from ipora import cli, rc
+from ipora import cli
+from ipora.nets import spef
 
 GCD = ROOT / "tests" / "fixtures" / "gcd" / "gcd.spef"
 LIB = ROOT / "liberty" / "ipora_sg13g2_tt_1p20V_25C.lib"
@@ -59,6 +60,6 @@ def test_spef_of_one_gcd_net_holds_every_resistor_at_nominal(capsys, tmp_path):
                                "12 of 12 resistors held at nominal")
     held = [line for line in lines if line.startswith("  net72: resistor ")]
     assert len(held) == 12 and all("held at nominal: no coordinates for " in line for line in held)
-    written = rc.read_spef(tmp_path / "gcd_ss_1p08V_125C.spef")
+    written = spef.read_spef(tmp_path / "gcd_ss_1p08V_125C.spef")
     assert [tree.name for tree in written] == ["net72"]
-    assert written[0].r_ohm == rc.pick_net(GCD, "net72").r_ohm
+    assert written[0].r_ohm == spef.pick_net(GCD, "net72").r_ohm

@@ -2,7 +2,7 @@
 
 import pytest
 
-from ipora.spice import SpiceError, parse_measures, render, subckt_text, workers
+from ipora.run.spice import SpiceError, parse_measures, render, subckt_text, workers
 
 FOLDER = "build/runs/tt_1p20V_25C/sg13g2_dfrbpq_1/CLK-clk/s18.00ps_l5.00fF"
 EXPECTED = ("e1_q_start", "tcq_r", "e1_q_slew")

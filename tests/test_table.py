@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from ipora.table import Table, TableError, midpoints, predicted_checks, shared_checks, within_bound
+from ipora.cells.table import Table, TableError, midpoints, predicted_checks, shared_checks, within_bound
 
 # f = x1**2 + x1*x2 + x2 + 1 on a 3x4 grid
 INDEX_1 = (0.0, 1.0, 3.0)
@@ -260,7 +260,7 @@ def test_share_out_of_range_raises(table, share):
 def test_bend_rule_selects_the_point_that_the_first_sweep_missed():
     # Q_N rise of sg13g2_sdfbbp_1 at ss_1p08V_125C in its slowest side state, in ns, from ngspice
     # runs with the 0.3 ns set-up gap of the first sweep; signoff missed at the cell centre
-    from ipora.table import shared_checks
+    from ipora.cells.table import shared_checks
 
     table = Table((0.0186, 0.0966, 0.174), (0.039, 0.0648),
                   [[0.58040, 0.69288], [0.53534, 0.64732], [0.56418, 0.67613]])
@@ -271,7 +271,7 @@ def test_bend_rule_selects_the_point_that_the_first_sweep_missed():
 
 
 def test_shared_check_keeps_each_tables_own_axes():
-    from ipora.table import shared_checks
+    from ipora.cells.table import shared_checks
 
     slews, loads = (0.0, 1.0, 2.0), (0.0, 1.0, 2.0)
     load_only = grid_table(slews, loads, lambda a, b: 0.01 * b * b + 0.1)

@@ -2,8 +2,8 @@
 import pytest
 
 from conftest import ROOT
-from ipora import tcq
 from ipora.corners import CornerError, parse
+from ipora.studies import tcq
 
 OURS = ROOT / "liberty" / "ipora_sg13g2_tt_1p20V_25C.lib"
 
@@ -65,26 +65,10 @@ def test_the_plot_holds_one_curve_per_supply(tmp_path, monkeypatch):
     assert curves == [[3]]
 
 
-def test_our_library_states_its_corner():
-    assert tcq.library_corner(OURS).name == "tt_1p20V_25C"
-
-
-@pytest.mark.parametrize("old, new", [("nom_voltage : 1.2;", "nom_voltage : 1.08;"),
-                                      ("    temperature : 25;", "    temperature : 125;"),
-                                      ("nom_temperature : 25;", "")])
-def test_a_header_that_does_not_state_the_corner_fails(tmp_path, old, new):
-    text = OURS.read_text()
-    assert old in text
-    path = tmp_path / "ours.lib"
-    path.write_text(text.replace(old, new, 1))
-    with pytest.raises(tcq.TcqError, match="tt_1p20V_25C"):
-        tcq.library_corner(path)
-
-
 def test_the_table_check_reads_our_table_at_the_point():
     run = tcq.Point("sg13g2_dfrbpq_1", "Q", "rise", "CLK", 1.2, 25.0, 250.0)
     (row,) = tcq.table_checks([run], {"tt_1p20V_25C": OURS})
-    from ipora import liberty
+    from ipora.cells import liberty
 
     tables = liberty.cell_tables(OURS, "sg13g2_dfrbpq_1")
     expected = tables[("Q", "CLK", "rising_edge", "cell_rise")].lookup(0.0966, 0.0234) * 1e3

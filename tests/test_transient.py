@@ -6,9 +6,9 @@ import pytest
 from scipy.linalg import expm
 from scipy.optimize import brentq
 
-from ipora import transient
-from ipora.rc import RCTree
-from ipora.table import Table, TableError
+from ipora.cells.table import Table, TableError
+from ipora.nets import transient
+from ipora.nets.rc import RCTree
 
 VDD = 1.2
 

@@ -4,7 +4,10 @@ import re
 import pytest
 
 from conftest import ROOT
-from ipora import cli, dcalc, kit, liberty, rc, wires
+from ipora import cli, kit
+from ipora.cells import liberty
+from ipora.nets import rc, spef, wires
+from ipora.opensta import dcalc
 
 CASES = ROOT / "tests" / "cases"
 MANIFEST = CASES / "nets.csv"
@@ -194,13 +197,13 @@ def test_a_resistor_of_unknown_layer_is_held_at_nominal():
 # layers from the manifest
 
 def test_one_layer_gives_every_resistor_its_tc1(spec_tc1):
-    tree = rc.pick_net(CASES / "single_rc_00.spef")
+    tree = spef.pick_net(CASES / "single_rc_00.spef")
     found = wires.from_manifest(tree, "Metal4", spec_tc1)
     assert found.layer == {1: "Metal4"} and found.tc1_per_k == {1: pytest.approx(3500e-6)} and not found.unknown
 
 
 def test_several_layers_of_one_tc1_give_it(spec_tc1):
-    tree = rc.pick_net(CASES / "branching_tree_08.spef")
+    tree = spef.pick_net(CASES / "branching_tree_08.spef")
     found = wires.from_manifest(tree, "Metal3+Metal4", spec_tc1)
     assert list(set(found.tc1_per_k.values())) == [pytest.approx(3500e-6)] and not found.unknown
     assert set(found.layer.values()) == {"one of Metal3, Metal4"}
@@ -208,7 +211,7 @@ def test_several_layers_of_one_tc1_give_it(spec_tc1):
 
 @pytest.mark.parametrize("field", ["Metal1+Metal3", "Metal3+Metal1"])
 def test_several_layers_of_different_tc1_leave_every_resistor_unknown(spec_tc1, field):
-    tree = rc.pick_net(CASES / "branching_tree_08.spef")
+    tree = spef.pick_net(CASES / "branching_tree_08.spef")
     found = wires.from_manifest(tree, field, spec_tc1)
     assert not found.tc1_per_k and len(found.unknown) == len(wires.resistors(tree))
     assert "whose TC1 differ" in found.unknown[1]
@@ -216,11 +219,11 @@ def test_several_layers_of_different_tc1_leave_every_resistor_unknown(spec_tc1, 
 
 def test_an_unknown_layer_name_fails(spec_tc1):
     with pytest.raises(wires.WireError, match="layer 'Metal9' of tests/cases/nets.csv has no TC1"):
-        wires.from_manifest(rc.pick_net(CASES / "single_rc_00.spef"), "Metal9", spec_tc1)
+        wires.from_manifest(spef.pick_net(CASES / "single_rc_00.spef"), "Metal9", spec_tc1)
 
 
 def test_none_on_a_net_with_resistors_leaves_them_unknown(spec_tc1):
-    found = wires.from_manifest(rc.pick_net(CASES / "single_rc_00.spef"), "none", spec_tc1)
+    found = wires.from_manifest(spef.pick_net(CASES / "single_rc_00.spef"), "none", spec_tc1)
     assert not found.tc1_per_k and found.unknown == {1: "tests/cases/nets.csv gives the net no layer"}
 
 
@@ -237,7 +240,7 @@ def test_spef_of_a_generated_net_scales_by_its_layer(capsys, tmp_path):
     code, out, _ = spef_command(capsys, source, "--corner", CORNER, "--out", tmp_path, "--manifest", MANIFEST)
     assert code == 0
     written = tmp_path / f"resistive_line_01_{CORNER}.spef"
-    ratio = rc.pick_net(written).total_res_ohm / rc.pick_net(source).total_res_ohm
+    ratio = spef.pick_net(written).total_res_ohm / spef.pick_net(source).total_res_ohm
     # Metal1, 1 + 3400e-6 * 98.15, to the six digits of the written values
     assert f"{ratio:.6g}" == f"{1 + 3400e-6 * 98.15:.6g}" == "1.33371"
     assert "ratio 1.33371; 0 of 20 resistors held at nominal" in out
@@ -246,13 +249,13 @@ def test_spef_of_a_generated_net_scales_by_its_layer(capsys, tmp_path):
 
 
 def test_spef_from_coordinates_holds_the_bend_at_nominal(capsys, tmp_path):
-    spef = tmp_path / "placed.spef"
-    spef.write_text(PLACED)
+    spef_path = tmp_path / "placed.spef"
+    spef_path.write_text(PLACED)
     lef = tmp_path / "tech.lef"
     lef.write_text(LEF)
-    code, out, _ = spef_command(capsys, spef, "--corner", CORNER, "--out", tmp_path / "out", "--lef", lef)
+    code, out, _ = spef_command(capsys, spef_path, "--corner", CORNER, "--out", tmp_path / "out", "--lef", lef)
     assert code == 0
-    hot = rc.pick_net(tmp_path / "out" / f"placed_{CORNER}.spef")
+    hot = spef.pick_net(tmp_path / "out" / f"placed_{CORNER}.spef")
     assert hot.r_ohm == [0.0, pytest.approx(8.4375 * 1.33371, rel=1e-5), 20.0]
     assert "1 of 2 resistors held at nominal" in out
     assert "  w: resistor w:1 to s:D, 20 ohm, held at nominal: (10, 0) to (12, 5) bends" in out
@@ -263,7 +266,7 @@ def test_spef_of_several_nets_without_a_name_writes_them_all(capsys, tmp_path):
     lef.write_text(LEF)
     code, out, _ = spef_command(capsys, TWO_NETS, "--corner", CORNER, "--out", tmp_path, "--lef", lef)
     assert code == 0
-    assert [tree.name for tree in rc.read_spef(tmp_path / f"two_nets_mapped_{CORNER}.spef")] == ["a", "b"]
+    assert [tree.name for tree in spef.read_spef(tmp_path / f"two_nets_mapped_{CORNER}.spef")] == ["a", "b"]
     assert "2 of 2 resistors held at nominal" in out and "3 of 3 resistors held at nominal" in out
 
 
@@ -294,11 +297,11 @@ def test_spef_beside_the_manifest_without_a_row_fails(capsys, tmp_path):
 
 # the written SPEF in OpenSTA
 
-def opensta_wire_delays(spef, folder) -> dict[str, float]:
+def opensta_wire_delays(spef_path, folder) -> dict[str, float]:
     """dmp_ceff_elmore's wire delay to the one sink of a net of tests/cases, per edge, with OpenSTA
     reading the file itself under the net's own names."""
     folder.mkdir(parents=True)
-    tree = rc.pick_net(spef)
+    tree = spef.pick_net(spef_path)
     cells = {cell.args[0]: {pin.args[0]: pin.attributes.get("direction", "") for pin in cell.find("pin")}
              for cell in liberty.read_library(SLOW).find("cell") if cell.args[0] == CELL}
     receivers = {sink: dcalc.Receiver(CELL, "D") for sink in tree.sinks}
@@ -306,7 +309,7 @@ def opensta_wire_delays(spef, folder) -> dict[str, float]:
     (folder / "liberty.list").write_text(f"{SLOW}\n")
     instance = tree.driver.partition(dcalc.DELIMITER)[0]
     env = {"IPORA_LIBERTY_LIST": str(folder / "liberty.list"), "IPORA_VERILOG": str(folder / "dcalc.v"),
-           "IPORA_TOP": dcalc.TOP, "IPORA_SPEF": str(spef), "IPORA_NET": tree.name, "IPORA_DRIVER": instance,
+           "IPORA_TOP": dcalc.TOP, "IPORA_SPEF": str(spef_path), "IPORA_NET": tree.name, "IPORA_DRIVER": instance,
            "IPORA_DRIVER_PIN": "Q", "IPORA_CLOCK_PIN": "CLK", "IPORA_CLOCK_PORT": f"{instance}_CLK",
            "IPORA_CLOCK_SLEW_NS": f"{SLEW_NS}", "IPORA_CALCULATOR": "dmp_ceff_elmore"}
     output, returncode = dcalc.run_script(env, folder)
@@ -333,8 +336,8 @@ def test_opensta_reads_the_written_spef_with_its_resistance_at_125_c(capsys, tmp
 
 def test_wire_tc1_sign_patch_makes_a_hot_wire_less_resistive(tmp_path, monkeypatch):
     from conftest import patched_module
-    bad = patched_module(ROOT / "tests" / "faults" / "wire_tc1_sign.patch", "wires", tmp_path, monkeypatch)
-    tree = rc.pick_net(ROOT / "tests" / "cases" / "resistive_line_01.spef")
+    bad = patched_module(ROOT / "tests" / "faults" / "wire_tc1_sign.patch", "nets/wires", tmp_path, monkeypatch)
+    tree = spef.pick_net(ROOT / "tests" / "cases" / "resistive_line_01.spef")
     layers = wires.from_manifest(tree, "Metal1", {"Metal1": 3400e-6})
     hot = bad.at_temperature(tree, layers, 125.0)
     assert hot.total_res_ohm / tree.total_res_ohm == pytest.approx(1 - 3400e-6 * 98.15, rel=1e-12)

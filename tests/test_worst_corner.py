@@ -1,9 +1,11 @@
 # The worst-corner report: slowest and fastest corner, ties, corners left out, bad inputs
 import pytest
 
-from ipora import cli, liberty, pending, worst_corner
+from ipora import cli, pending
+from ipora.cells import liberty
+from ipora.cells.table import Table
 from ipora.corners import parse
-from ipora.table import Table
+from ipora.reports import worst_corner
 
 CELL = "sg13g2_dfrbpq_1"
 KEY = ("Q", "CLK", "rising_edge", "cell_rise")

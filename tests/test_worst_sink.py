@@ -2,8 +2,9 @@ import json
 
 import pytest
 
-from ipora import cli, worst_sink
-from ipora.reports import ReportError
+from ipora import cli
+from ipora.reports.bench_reports import ReportError
+from ipora.reports import worst_sink
 
 
 def report(delays, engine_delays=None):
