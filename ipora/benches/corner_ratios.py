@@ -20,7 +20,6 @@ from ipora.cells import arcs, characterize, liberty
 from ipora.cells.table import ARC_PCT, ARC_PS, Table
 from ipora.corners import Corner, parse
 from ipora.run import joblist, spice
-from ipora.studies import tcq
 
 REFERENCE = parse("tt_1p20V_25C")
 DELAY_KINDS = ("cell_rise", "cell_fall")
@@ -47,10 +46,7 @@ def library_path(pattern: str, corner: Corner) -> Path:
     if len(found) != 1:
         raise RatioError(f"{wanted} matches {len(found)} libraries, not one")
     path = Path(found[0])
-    try:
-        stated = liberty.library_corner(path)
-    except tcq.TcqError as error:
-        raise RatioError(str(error)) from None
+    stated = liberty.library_corner(path)
     if stated != corner:
         raise RatioError(f"{path} is the library of {stated.name}, not {corner.name}")
     return path

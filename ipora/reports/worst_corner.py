@@ -49,10 +49,7 @@ def libraries(patterns: Iterable[str]) -> dict[str, Path]:
         if not paths:
             raise WorstCornerError(f"{pattern} matches no written library")
         for path in map(Path, paths):
-            try:
-                corner = liberty.library_corner(path).name
-            except tcq.TcqError as error:
-                raise WorstCornerError(str(error)) from None
+            corner = liberty.library_corner(path).name
             if corner in found and found[corner].resolve() != path.resolve():
                 raise WorstCornerError(f"{found[corner]} and {path} are both libraries of {corner}")
             found[corner] = path
