@@ -7,6 +7,27 @@ page describes the decks, the side states, the grid and its refinement as built 
 drivers: the flip-flops sg13g2_dfrbpq_1, sg13g2_dfrbp_2 and sg13g2_sdfbbp_1, the latch
 sg13g2_dlhq_1 and the clock gate sg13g2_slgcp_1.
 
+Package layout
+--------------
+
+The package is laid out by stage, in the order in which data moves: the kit readers, corners and
+the pending list at the top, then ``run/`` (decks, run folders, ngspice and the job list),
+``cells/`` (tables, arcs, characterisation, Liberty), ``nets/`` (RC trees, SPEF, the generator,
+moments, the solver, Ceff, wire temperature, receivers and the sinks' loads), ``drivers/`` (the
+driver model and its playback), ``opensta/``, ``studies/`` (clock-to-Q against temperature and
+the crossover), ``benches/`` and ``reports/``, with ``cli.py`` last. A module imports from its own
+stage and the stages above it, never from one below, and ``tests/test_layers.py`` reads every
+import with ``ast`` and fails on one that points down, which a planted import in a copy of the
+package shows.
+
+The driver bench is split into its jobs: ``bench_points.py`` turns a net into bench points,
+``reference_decks.py`` writes the transistor-level decks and reads their crossings,
+``recordings.py`` builds the driver model at the bench's corner, one module per engine
+(``playback_check.py``, ``solver_check.py``, ``moment_check.py``, ``ceff_check.py``,
+``opensta_check.py``, ``wire_check.py``) compares it with the reference, ``driver_bench.py`` runs
+them, and ``signoff_rows.py`` writes the ``[[bench]]`` and ``[[spec]]`` rows. The SPEF reader has
+one function per section of the file. Each module has its own test file, ``tests/test_NAME.py``.
+
 Kit facts
 ---------
 
@@ -24,8 +45,8 @@ Decks
 
 Each run folder under ``build/runs/CORNER/CELL/ARC/`` holds the rendered deck, the cell's
 ``.subckt`` block cut from the kit netlist unchanged, and the kit's ``.spiceinit`` with
-``set num_threads=1`` appended. The templates are ``ipora/decks/arc.sp`` for delay and slew and
-``ipora/decks/pin_cap.sp`` for capacitance. All use ``autostop``, which ends a run once its last
+``set num_threads=1`` appended. The templates are ``ipora/run/decks/arc.sp`` for delay and slew and
+``ipora/run/decks/pin_cap.sp`` for capacitance. All use ``autostop``, which ends a run once its last
 measure is taken, and the step control described under "Step control and budget".
 
 The measured input is a full-swing linear ramp of ``slew / 0.6``, so that its 20 to 80 percent
@@ -62,7 +83,7 @@ output transition there gives the output's time constant, and the window holds
 Side states
 -----------
 
-Each arc is a set of side states, and each state a pin sequence (``ipora/arcs.py``). The clock
+Each arc is a set of side states, and each state a pin sequence (``ipora/cells/arcs.py``). The clock
 arc of a flip-flop takes every pair of data assignments that make ``next_state`` rise and then
 fall, which is one pair for D alone and four for the scan inputs of sg13g2_sdfbbp_1. The clear and
 preset arcs take every level of CLK and the data inputs, 4 states on sg13g2_dfrbp_2 and 16 on
@@ -116,7 +137,7 @@ same state measured 592.8 ps and the settled delay was 568.8 ps.
 
 Every gap after a set-up edge is now 1 ns. With it, all four side states of the clock arc give
 the same Q_N rise delay within 0.1 ps at 18.6 ps and 39 fF
-(``tests/test_ngspice.py::test_scan_flop_side_states_agree_once_the_data_has_settled``). The
+(``tests/test_characterize.py::test_scan_flop_side_states_agree_once_the_data_has_settled``). The
 bend rule selects both slew midpoints and the centre of that cell on the first sweep's values
 (``tests/test_table.py::test_bend_rule_selects_the_point_that_the_first_sweep_missed``), at a
 predicted error of 0.33 of the bound. That is why the rule's share is a quarter of the bound,
@@ -156,9 +177,9 @@ The job list and resumable runs
 -------------------------------
 
 ``ipora run`` hands every cell and corner of its configuration to one job list
-(``ipora/joblist.py``). Each cell at a corner runs its own steps, the pilot, the step check, the
+(``ipora/run/joblist.py``). Each cell at a corner runs its own steps, the pilot, the step check, the
 screening and the grid, in a thread of its own, and every ngspice run of every cell takes a slot
-of one pool of ``IPORA_JOBS`` slots (``ipora/spice.py``), so that a core that one cell leaves
+of one pool of ``IPORA_JOBS`` slots (``ipora/run/spice.py``), so that a core that one cell leaves
 idle between its steps runs another cell's decks. The edge budget is booked before each batch,
 since all cells draw on it at once. A cell's core-seconds are the CPU time of its own ngspice
 runs, read from each process's wait status, because the Python process is shared by every cell.
@@ -192,7 +213,7 @@ core-seconds. ``reports/characterisation-cost.md`` gives the cost per corner.
 
 ``ipora tcq`` runs each cell's clock arc (the latch's enable) at 96.6 ps and 23.4 fF at -40, 0,
 25, 85 and 125 C and each supply of the section, in every side state, and keeps the slowest as our
-tables do (``ipora/tcq.py``). ``reports/temperature.md`` holds the table and ``build/reports`` a
+tables do (``ipora/studies/tcq.py``). ``reports/temperature.md`` holds the table and ``build/reports`` a
 plot per cell. From -40 to 125 C clock-to-Q changes by -1.4 to +3.4 percent at 1.20 V, by -5.7
 to -1.0 percent at 1.08 V and by -16.4 to -11.6 percent at 0.90 V, so every cell and edge falls
 with temperature at 1.08 V and below. At 1.20 V all but two rise with it. The two are sg13g2_dfrbp_2
@@ -289,7 +310,7 @@ The temperature-inversion crossover
 -----------------------------------
 
 Below some supply clock-to-Q falls with temperature, and above it the delay rises.
-``ipora crossover`` (``ipora/crossover.py``) finds that supply for each cell, process section and
+``ipora crossover`` (``ipora/studies/crossover.py``) finds that supply for each cell, process section and
 output edge at the reference point of ``ipora tcq`` (96.6 ps and 23.4 fF, slowest side state).
 The test is the sign of d = tcq(125 C) - tcq(-40 C). A scan at 0.80, 0.90, 1.08, 1.20 and 1.32 V
 must find exactly one interval where d changes sign, and no sign change or more than one fails
@@ -388,7 +409,7 @@ Corner ratios
 -------------
 
 A corner ratio is the delay at a corner over the delay at ``tt_1p20V_25C``. ``ipora bench ratios``
-(``ipora/corner_ratios.py``) reads every delay table of a cell from our written libraries at two
+(``ipora/benches/corner_ratios.py``) reads every delay table of a cell from our written libraries at two
 points off both grids, the geometric middle of the third interval of the kit's delay index in
 each axis (239.4 ps and 50.3 fF) and the geometric middle of the last interval of both tables'
 indices (1779.6 ps and 1224.7 fF), and refuses a point on either grid. Fresh ngspice runs at both
@@ -409,17 +430,20 @@ of the six kit corners above the worst was 0.190 (sg13g2_dfrbp_2 Q_N preset rise
 The worst-corner report
 -----------------------
 
-``ipora report worst-corner`` (``ipora/worst_corner.py``) reads the delay of every table of every
-cell at 96.6 ps and 23.4 fF from each written library and writes the slowest and the fastest
-corner of each, as text and CSV. A corner that ``signoff/pending`` keeps out (a
-``plan:corner`` row, or a cell left out of a corner's library) or whose library lacks the cell is
-named beside the cell's rows as not included, so a worst is never picked among the rest without
-saying so. A cell with no corner left fails the report.
+``ipora report worst-corner`` (``ipora/reports/worst_corner.py``) reads the delay of every table of
+every cell at 96.6 ps and 23.4 fF from each written library and writes the slowest and the
+fastest corner of each, as text and CSV. The corners that it must cover come from the sweep
+configurations (``config/sweep.toml`` and the three sections, 31 corners). A corner that
+``signoff/pending`` keeps out (a ``plan:corner`` row, or a cell left out of a corner's library),
+whose library lacks the cell, or whose library was not given is named beside the cell's rows as
+not included, and the report's first line says how many configured corners had no library. A
+worst is therefore never picked among the rest without saying so. A library of a corner that no
+configuration holds fails the report, and so does a cell with no corner left.
 
 Nets and moments
 ----------------
 
-A net is an RC tree rooted at its driver pin (``ipora/rc.py``), with a resistor on the edge to
+A net is an RC tree rooted at its driver pin (``ipora/nets/rc.py``), with a resistor on the edge to
 each node's parent and a grounded capacitor at each node, in ohm and fF at 300 K. The SPEF reader
 takes what our generator writes and what OpenROAD writes: ``*D_NET`` with ``*CONN``, ``*CAP``
 and ``*RES``, in PS or NS, FF or PF and OHM or KOHM, a name map, ports, many nets in one file,
@@ -437,6 +461,17 @@ without ``--net`` is an error that lists the first five names.
 ``nets.csv``. Wire resistance is ``RPSQ / WMIN`` of the layer from the kit's ITF (0.6875 ohm per
 micron on Metal1) and wire capacitance 0.2 fF per micron. The SPEF holds the wire alone, because
 OpenSTA adds the pin capacitance of each sink from the Liberty.
+
+The net commands ``moments``, ``solve`` and ``ceff`` add the pin capacitance themselves, by one
+rule in ``ipora/nets/loads.py``. A sink with a ``*D`` entry is loaded with that cell pin's
+capacitance from the receivers' charge deck at the command's corner, the charge up to the pin's
+50 percent point averaged over both edges, as the driver bench loads the routed gcd nets. The
+value is measured once per cell, pin and corner and kept as JSON under ``build/pin_caps/`` with
+the deck's hash, so a changed deck is measured again and a garbled file fails. A sink without a
+``*D`` entry is the D pin of sg13g2_dfrbpq_1 at its capacitance in our written Liberty, which is
+the value of the driver benches on the generated nets. ``--sink-cap-ff`` replaces the rule at
+every sink. Each command prints one line per sink with its source and value, and the total of
+wire and pins.
 
 .. list-table::
    :header-rows: 1
@@ -476,7 +511,7 @@ resistors to their sinks, because OpenSTA reads a net without ``*RES`` as one wh
 already holds the pin capacitance. ``tests/cases/elmore_example.spef`` is the worked example of
 "Interconnect Delay & RC Parasitics", section "Elmore Delay: The Intuition Behind RC Trees".
 
-``ipora/moments.py`` computes the first and second moments of every node in two passes. The
+``ipora/nets/moments.py`` computes the first and second moments of every node in two passes. The
 capacitance downstream of each node is summed from the leaves up, and the Elmore delay is summed
 from the driver down as the resistance times that capacitance. The second moment repeats the same
 with each capacitor weighted by its node's Elmore delay. The step-response slew between
@@ -487,11 +522,11 @@ row per sink and marks the near and the far sink.
 The driver model
 ----------------
 
-The driver of each output is the inverter that drives it (``ipora/driver.py``). Its two devices
+The driver of each output is the inverter that drives it (``ipora/drivers/driver.py``). Its two devices
 are cut out of the kit netlist with their lines unchanged, as a subcircuit whose ports are the
 kit's own node names, so the stage input is whatever node the tracing finds (net1, net5, pre_qb,
 pre_q or qint_b in kit 0.3.0). ngspice sweeps the stage alone with a nested ``.dc`` on V(out) and
-V(in), each from -0.2 V to VDD + 0.2 V in 49 points (``ipora/decks/driver_dc.sp``), and the
+V(in), each from -0.2 V to VDD + 0.2 V in 49 points (``ipora/run/decks/driver_dc.sp``), and the
 current that the stage drives into its output becomes a table over V(out) by V(in). A lookup
 outside it is an error.
 
@@ -524,7 +559,7 @@ loads the stage less than its total, so V(in) at Ctotal is taken at too large a 
 whole range of loads moves V(in) by at most 2.6 ps, and the solver's rows pass at every corner
 with this choice (``reports/solver.md``).
 
-The playback deck (``driver_playback.sp``, ``ipora/playback.py``) drives the load with an XSPICE
+The playback deck (``driver_playback.sp``, ``ipora/drivers/playback.py``) drives the load with an XSPICE
 ``table2d`` current source that reads the table, the interpolated V(in) as a PWL source, and the
 two capacitances. ``table2d`` interpolates bilinearly and holds its edge value outside the table,
 so the playback refuses a V(in) outside the table and checks that V(out) stayed inside it.
@@ -544,7 +579,7 @@ bench with stretch rows only and must stand in ``signoff/pending``.
 The solver's gate
 -----------------
 
-The same bench also holds our transient solver (``ipora/transient.py``) and the moment engine
+The same bench also holds our transient solver (``ipora/nets/transient.py``) and the moment engine
 to ngspice on nets that no fit has seen. These are the nets of ``tests/cases`` with use
 ``sample``, at a clock slew of 57.6 ps, which lies between the points of the delay index. At
 ``tt_1p20V_25C`` the bench runs all 20 of them. At the other corners it runs 8, chosen by a fixed
@@ -612,7 +647,7 @@ capacitance at every sink, as for ``ipora moments``.
 Effective capacitance and the pi model
 --------------------------------------
 
-``ipora/ceff.py`` reduces a net to an RC ladder that matches the first moments of its
+``ipora/nets/ceff.py`` reduces a net to an RC ladder that matches the first moments of its
 driving-point admittance ``Y(s) = y1 s + y2 s^2 + y3 s^3 + ...``. The moments come from the tree
 by path tracing: with ``m_k(i)`` the k-th moment of the voltage at node i for a unit step at the
 driver, ``y(k+1) = (-1)^k * sum of C_i m_k(i)``, and each ``m_k`` follows from ``m_(k-1)`` by
@@ -669,7 +704,7 @@ unseen for that choice.
 
 The pi alone was not enough behind the strong sg13g2_dfrbp_2 outputs. The cell into the pi of
 resistive_line_04 put the driver pin's 50 percent point 7.5 to 8.0 percent late at tt_1p20V_25C,
-and Ceff inherited that error. A linear source shows the same: ``tests/test_ladder_spice.py``
+and Ceff inherited that error. A linear source shows the same: ``tests/test_ceff.py``
 drives resistive_line_04, its pi and the ladder that the loop picks behind 760 ohm with a 50 ps
 ramp in ngspice, and the pi is more than 30 percent late while the ladder and our closed form
 agree with the line within 5 and 0.5 percent.
@@ -766,7 +801,7 @@ gcd_029, gcd_023 and gcd_003.
 
 Their sinks are logic inputs (sg13g2_mux2_1 A0 and A1, sg13g2_nor4_1, sg13g2_xor2_1 B,
 sg13g2_buf_1 A, sg13g2_nand2b_1 A_N and sg13g2_a21oi_1 A2), so each sink's cell comes from the
-SPEF's ``*D`` entry (``ipora/receivers.py``). The other inputs of the cell are held at the first
+SPEF's ``*D`` entry (``ipora/nets/receivers.py``). The other inputs of the cell are held at the first
 levels, counting in binary over them sorted by name, under which the pin switches the output in
 the kit's Liberty function (for sg13g2_mux2_1 A1 that is A0 = 0 and S = 1). The ngspice reference
 drives the transistor netlist of every receiver with its output left open. The receivers'
@@ -782,7 +817,7 @@ fF for that pin) gave the reference's driver delay to 0.1 and 0.3 percent. Most 
 charge flows in the upper half of its swing, where the output switches and its Miller
 capacitance turns over.
 
-The charge deck (``ipora/decks/receiver_cap.sp``) therefore reads the charge into the pin in ten
+The charge deck (``ipora/run/decks/receiver_cap.sp``) therefore reads the charge into the pin in ten
 bands of the swing. It drives the pin as a net does, with a ramp of a tenth of the slew into
 20 fF through the resistance that gives the slew, and integrates the pin current on a 1 fF
 capacitor, so that the charge that flows while the output finishes switching falls in the band
@@ -790,7 +825,7 @@ where the pin then is. It runs at five slews from 10 to 400 ps for each edge. A 
 out below zero (sg13g2_xor2_1 B returns charge near the top of a rising swing) is averaged with
 the bands before it until their mean is positive, which keeps the charge of the swing. In our
 solver each sink's capacitance steps from band to band as its node passes each tenth of VDD
-(``ipora/transient.py``, with a backward-Euler step after each change), with the bands taken at
+(``ipora/nets/transient.py``, with a backward-Euler step after each change), with the bands taken at
 the sink's own 20 to 80 percent slew. The edge is solved again at the slews it gives until no
 sink's slew moves by more than 0.5 percent, within six solutions. Ceff, the ladder and the moment
 engine take each pin at its charge up to 50 percent, the mean of the two edges.
@@ -876,7 +911,7 @@ the page it stands on:
      - 15
 
 At 125 C a Metal1 wire is 1.33371 times its value at T0, and at -40 C 0.77271 times.
-``ipora/wires.py`` scales each resistor by its own layer. For a generated net the layer comes
+``ipora/nets/wires.py`` scales each resistor by its own layer. For a generated net the layer comes
 from the ``layer`` column of ``tests/cases/nets.csv``, which names the net's layers but not the
 layer of each resistor. A net of one layer is exact, and so is a net of several layers that share
 one TC1 (the branching trees use Metal2 to Metal5, all at 3500 ppm/K). A net whose layers differ
@@ -900,10 +935,10 @@ The solver's gate
 
 Each driver bench runs every sample net that has wire resistance of known layer a second time
 with its wires at the corner's temperature. The ngspice reference writes each resistor with its
-nominal value and a ``tc1`` from ``REFERENCE_TC1_PPM`` in ``ipora/driver_bench.py``, a copy of the
+nominal value and a ``tc1`` from ``REFERENCE_TC1_PPM`` in ``ipora/benches/bench_points.py``, a copy of the
 table above, and lets ngspice apply ``.temp``. The resistors take a model with ``tnom=26.85``,
 because ngspice's own TNOM is 27 C and would put T0 0.15 K off (133.320 against 133.371 ohm for
-100 ohm of Metal1 at 125 C, ``tests/test_driver_bench.py::test_ngspice_applies_tc1_from_300_k``).
+100 ohm of Metal1 at 125 C, ``tests/test_bench_points.py::test_ngspice_applies_tc1_from_300_k``).
 Our solver runs on the net scaled by our reader. The reference therefore uses neither our reader
 nor our scaling, and a separate test holds the reader to the constant. The row
 ``solver_wire_t_delay`` holds the worst sink delay error to 5 percent or 2 ps at all three kit
@@ -952,7 +987,7 @@ OpenSTA beside our engines
 --------------------------
 
 ``ipora dcalc FILE.spef --net NAME`` and the driver bench run OpenSTA 3.1.0 on one net at a time
-(``ipora/dcalc.py``, ``sta/dcalc.tcl``). OpenSTA reads our Liberty of the corner, a wrapper
+(``ipora/opensta/dcalc.py``, ``sta/dcalc.tcl``). OpenSTA reads our Liberty of the corner, a wrapper
 netlist of the driver and a receiver on every sink, and the net's SPEF, and the clock port gets
 the bench's clock slew with a propagated clock, since OpenSTA gives an ideal clock no slew. The
 driver's delay and slew come from ``report_dcalc`` and the timing graph, and each sink's arrival

@@ -28,7 +28,7 @@ only.
      - high
      - Units and thresholds come from the kit's typical header; ``nom_voltage``,
        ``nom_temperature``, ``operating_conditions`` and ``default_operating_conditions`` are the
-       corner's own (``ipora/liberty.py``).
+       corner's own (``ipora/cells/liberty.py``).
      - ``tests/test_liberty.py::test_slow_header_states_its_own_corner`` writes the ss header and
        reads back 1.08 V and 125 C. ``signoff run signoff/ipora.toml`` judges the libraries of
        all three kit corners, whose headers state their own supply and temperature.
@@ -39,7 +39,7 @@ only.
        midpoints per table, and the run is bounded by ``budget_edges`` in ``config/ci.toml``,
        counted in measured edges.
      - ``reports/characterisation-cost.md`` gives edges and core-seconds per cell and corner from
-       the runs. ``tests/test_ngspice.py::test_budget_is_counted_in_edges`` holds the bound. The
+       the runs. ``tests/test_characterize.py::test_budget_is_counted_in_edges`` holds the bound. The
        five cells at the three kit corners took 175 core-minutes, so the CI sample leaves out
        sg13g2_sdfbbp_1, which ``make sweep`` characterises (``plan:part:ci-sample``). Constraints
        and the other corners are not built yet: ``plan:part:constraints``, ``plan:part:sweep``.
@@ -51,7 +51,7 @@ only.
        ``Table.lookup`` raises outside its index.
      - ``tests/test_table.py`` asks past the last index point of each axis and fails.
        ``tests/test_liberty.py::test_committed_sample_reaches_1p5_pf`` reads the committed sample.
-       ``ipora/ceff.py`` looks up only inside the written index, and
+       ``ipora/nets/ceff.py`` looks up only inside the written index, and
        ``tests/test_ceff.py::test_load_outside_the_table_propagates`` shows an out-of-index error
        reaching the caller. The fault ``ceff_at_ctotal`` looks every delay up at Ctotal and is
        caught by the Ceff delay row of the fault bench, on resistive_line_01. The Ceff rows of the
@@ -59,7 +59,7 @@ only.
    * - 4
      - Sink pin capacitance in the SPEF would be counted again by OpenSTA.
      - medium
-     - The SPEF holds wire R and C only (``ipora/cases.py``). OpenSTA adds the pin capacitance
+     - The SPEF holds wire R and C only (``ipora/nets/cases.py``). OpenSTA adds the pin capacitance
        from the Liberty, and our engines add the same value at each sink.
      - ``tests/test_read_check.py`` has OpenSTA read every net of ``tests/cases`` with no warning,
        and on branching_tree_01 (11 sinks) its total load equals the SPEF's 601.939 fF plus
@@ -69,7 +69,7 @@ only.
      - OpenSTA applies no temperature coefficient to SPEF resistance.
      - medium
      - A SPEF per corner with resistance scaled to the corner's temperature.
-     - ``ipora spef --corner`` writes it (``ipora/wires.py``). ``tests/test_wires.py`` has
+     - ``ipora spef --corner`` writes it (``ipora/nets/wires.py``). ``tests/test_wires.py`` has
        OpenSTA read the file of single_rc_00 at ss_1p08V_125C with no warning, and its
        ``dmp_ceff_elmore`` wire delay over the nominal file's is the resistance ratio 1.343525
        within 0.3 percent. The routed gcd SPEF has no coordinates, so its resistors stay at
@@ -78,7 +78,7 @@ only.
      - The pi reduction divides zero by zero on a lumped net.
      - medium
      - Below a relative threshold on y2 the pi model is the lumped capacitance.
-     - ``ipora/ceff.py`` treats a net as lumped where ``|y2|`` is at most 1e-6 of y1 times the
+     - ``ipora/nets/ceff.py`` treats a net as lumped where ``|y2|`` is at most 1e-6 of y1 times the
        driver's output time constant, Ctotal times the least delay slope of the driver's edges
        in our Liberty. ``tests/test_ceff.py`` holds the lumped net, lines just either side of the
        bound, the same line lumped for one driver and not for a stronger one, a line whose y3
@@ -88,7 +88,7 @@ only.
        from 0 to VDD.
      - medium
      - Both axes of the driver current table are swept from -0.2 V to VDD + 0.2 V in 49 points
-       (``ipora/decks/driver_dc.sp``), and a lookup outside is an error. The playback refuses a
+       (``ipora/run/decks/driver_dc.sp``), and a lookup outside is an error. The playback refuses a
        V(in) outside the table and checks that V(out) stayed inside it, because XSPICE
        ``table2d`` holds its edge value outside its grid without an error.
      - ``tests/test_driver.py::test_lookup_outside_the_sweep_fails`` and
@@ -99,9 +99,9 @@ only.
        pass.
      - medium
      - The reference deck takes ``tc1`` from ``REFERENCE_TC1_PPM`` in
-       ``ipora/driver_bench.py``, copied from section 2.13, and the reader is held to that
+       ``ipora/benches/bench_points.py``, copied from section 2.13, and the reader is held to that
        constant separately.
-     - ``tests/test_driver_bench.py::test_reference_tc1_is_the_specification_table`` holds the
+     - ``tests/test_bench_points.py::test_reference_tc1_is_the_specification_table`` holds the
        reader to the constant, and ``tests/test_wires.py`` checks the hand calculation (Metal1 at
        125 C is 1.33371 times its value at 300 K). The faults ``wire_tc1_sign`` (the scaling) and
        ``wire_tc1_reader_sign`` (the reader) each name the row
@@ -138,13 +138,13 @@ only.
      - high
      - Fixed in the writer: the reset arc to an inverted output is ``preset`` with
        ``negative_unate`` and holds ``cell_rise`` and ``rise_transition`` only.
-     - ``tests/test_ngspice.py::test_reset_clears_q_and_presets_q_n`` shows Q falling and Q_N
+     - ``tests/test_characterize.py::test_reset_clears_q_and_presets_q_n`` shows Q falling and Q_N
        rising in ngspice. ``tests/test_liberty.py::test_reset_arcs_name_the_output_edge`` reads the
        groups back, and ``tests/test_liberty.py::test_opensta_reports_the_reset_edges`` has
        OpenSTA report RESET_B falling to Q falling and to Q_N rising. SET_B to Q_N of
        sg13g2_sdfbbp_1 is ``clear`` and falls
-       (``tests/test_cells.py::test_scan_flop_async_arcs_name_the_output_edge``,
-       ``tests/test_cells.py::test_scan_flop_group_reads_back``).
+       (``tests/test_arcs.py::test_scan_flop_async_arcs_name_the_output_edge``,
+       ``tests/test_liberty.py::test_scan_flop_group_reads_back``).
    * - R3
      - The sink-delay bound applies to clock-to-Q plus net delay, so a solver that swaps two
        sinks can pass.
@@ -155,7 +155,7 @@ only.
        ngspice at 5 percent of the net delay or 2 ps (``solver_net_delay_ratio``, gating at the
        three kit corners), and a fault bench on resistive_line_01 and branching_tree_02 catches the
        deliberate bug ``sinks_swapped`` by that row (``signoff run``, faults).
-       ``tests/test_solver_bench.py`` applies the patch to a copy and checks the reversed sinks.
+       ``tests/test_solver_check.py`` applies the patch to a copy and checks the reversed sinks.
    * - R4
      - The moment engine's slew is that of a step at the root, zero on a lumped net, and is never
        compared with ngspice.
@@ -164,7 +164,7 @@ only.
        thresholds, and a row is to compare it with ngspice.
      - Elmore delay, the second moment and the step estimate are built and held to the worked
        example, to sympy and to an ngspice step response (``tests/test_moments.py``,
-       ``tests/test_moments_spice.py``). The driver bench combines the Liberty transition with
+       ``tests/test_moments.py``). The driver bench combines the Liberty transition with
        the 20 to 80 percent step estimate as a root sum of squares and compares it, with the
        moment engine's delay, against ngspice's 20 to 80 percent time at every sink of the sample
        nets; the worst and median errors are stretch rows (reports/solver.md).
@@ -213,7 +213,7 @@ of the part not built yet.
        gating rows at all corners and keeps its figures as stretch rows.
      - ``tests/test_pending.py::test_accuracy_gate_reported`` with ``ipora:spec`` keys.
        ``ipora benches`` generates the driver benches from ``driver_models`` in
-       ``config/ci.toml``, and ``tests/test_driver_bench.py`` shows that a model left out keeps
+       ``config/ci.toml``, and ``tests/test_signoff_rows.py`` shows that a model left out keeps
        only stretch rows while the others keep their gating rows.
    * - 13
      - The moment engine's slew mixed the Liberty's 20 to 80 percent transition with a 10 to 90
@@ -242,7 +242,7 @@ of the part not built yet.
        resolution for each cell, section and edge, and ``tests/test_crossover.py`` checks that
        the tight runs halve the runs' real largest step in folders of their own. The same two
        variants are the step check of every characterisation run
-       (``tests/test_ngspice.py::test_step_check_at_the_fast_corner``).
+       (``tests/test_characterize.py::test_step_check_at_the_fast_corner``).
 
 Review of the Ceff plan
 -----------------------
@@ -269,7 +269,7 @@ the plan and of our own references. Each fix is built, and the table gives its t
      - Growth stops at the net's own order (its capacitive nodes behind a resistor, zero-ohm
        edges merged) and where the scaled Hankel pivot falls below 1e-10 of its scale, since
        the ladder before that step is exact.
-     - ``tests/test_ladder.py``: ``test_single_rc_stays_one_section_behind_a_strong_driver``,
+     - ``tests/test_ceff.py``: ``test_single_rc_stays_one_section_behind_a_strong_driver``,
        ``test_two_section_chain_stops_at_two_behind_a_strong_driver``,
        ``test_zero_farad_via_node_has_one_pole_fewer``,
        ``test_hankel_pivot_just_either_side_of_its_floor`` and
@@ -283,9 +283,9 @@ the plan and of our own references. Each fix is built, and the table gives its t
      - The n-section ladder is the continued-fraction realisation of the [n/n] Padé
        approximant of Y(s)/s, every element recomputed at each order. Only the one-section
        ladder equals the pi, which keeps its own function.
-     - ``tests/test_ladder.py::test_two_section_ladder_of_resistive_line_04_reproduces_five_moments``
+     - ``tests/test_ceff.py::test_two_section_ladder_of_resistive_line_04_reproduces_five_moments``
        (y1 to y5 to 1e-9), ``test_higher_ladders_of_resistive_line_04_reproduce_their_moments``,
-       and ``tests/test_ladder_spice.py``, where the pi misses behind 760 ohm in ngspice and the
+       and ``tests/test_ceff.py``, where the pi misses behind 760 ohm in ngspice and the
        ladder that the loop picks holds. The ladder delay rows of the driver benches gate at
        every kit corner, worst ratio 0.030.
    * - 18
@@ -296,7 +296,7 @@ the plan and of our own references. Each fix is built, and the table gives its t
      - The Ceff and ladder references load the other output with a copy of the net, the bench
        prints the signed offset (table minus the cell with the other output at 1 fF) per corner
        and edge, and the README states it with its sign as a margin.
-     - ``tests/test_solver_bench.py::test_offset_figures_are_table_minus_cell``. In the spec run
+     - ``tests/test_ceff_check.py::test_offset_figures_are_table_minus_cell``. In the spec run
        named on the design page the Q offset on lumped_01 is negative at every kit corner
        (-9.7 to -29.8 ps). The Q_N offset is positive at ss_1p08V_125C (+0.2 ps rise, +0.3 ps
        fall), where Q's load barely moves Q_N.
@@ -343,6 +343,94 @@ found a second one in our own load model.
        ``tests/test_receivers.py::test_charge_deck_reads_a_plain_capacitor_in_every_band`` and
        the solver rows of the driver bench on the gcd nets (worst slew error 4.30 percent).
 
+Review of the landing up to commit b0cf172
+------------------------------------------
+
+A review of what had landed ran a clean clone, ran the net commands on a routed design that the
+project had not seen, and read the import graph. Its findings are fixed, and the table gives the
+test of each. Three more rows come from a random draw of mutants (seed 20261223, one changed
+operator, comparison or constant in each copy), which is a score and gates nothing: 20 of 24
+were killed, and the three that changed behaviour unseen now each have a test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 6 30 34
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - test or run, and status
+   * - 20
+     - ``ipora/`` held 33 modules side by side, the driver bench 1,559 lines of eight jobs, the
+       two report modules imported each other, and the SPEF parse was one function of 283
+       lines. A newcomer could not see where a new engine or study goes.
+     - medium
+     - The package is laid out by stage (design page, "Package layout"), the driver bench is
+       split into its jobs, the shared report reading has a module of its own, and the SPEF
+       reader has one function per section. The move changed no bound, figure or check.
+     - ``tests/test_layers.py``, which also fails on a planted upward import in a copy of the
+       package. ``signoff run signoff/ipora.toml`` gives the same figures before and after the
+       move (closing note of the issue).
+   * - 21
+     - ``ipora solve --net`` on a routed block added 0 fF at each of seven logic-input sinks,
+       while ``ipora dcalc`` let OpenSTA load them from Liberty: 26.2 fF of wire and 26.4 fF of
+       pins, so our load was short by half.
+     - high
+     - ``moments``, ``solve`` and ``ceff`` load every sink by one rule (``ipora/nets/loads.py``):
+       a ``*D`` pin from our charge deck at the corner, kept under ``build/pin_caps/``, any other
+       sink as the D pin of sg13g2_dfrbpq_1. Each prints its per-sink value and source, and
+       ``dcalc`` prints OpenSTA's value beside ours.
+     - ``tests/test_cli.py`` runs the three commands on the gcd net ``_029_`` and holds their
+       lines equal and the total to a hand sum within 0.01 fF; ``tests/test_loads.py`` covers a
+       made-up cell, the override and kept files that are missing or garbled.
+   * - 22
+     - ``ipora report worst-corner`` said "not included: none" while the eight corners of the
+       typical section were not given, and picked a worst among the rest.
+     - medium
+     - The corners come from the sweep configurations, and every configured corner without a
+       library is named as not included, in each cell's line and in the report's first line.
+     - ``tests/test_worst_corner.py::test_a_configured_corner_without_a_library_is_named`` and
+       the case of the review itself through the command.
+   * - 23
+     - ``ipora ceff`` before ``make run`` said only that a glob matched no file.
+     - low
+     - ``ceff`` and ``dcalc`` name what is missing, ``make run`` and ``--lib FILE``; a missing
+       ``--lib`` fails with its path.
+     - ``tests/test_cli.py``.
+   * - 24
+     - A clean-clone ``.ci/run`` without ``FLOW_HOME`` failed two unit tests, and the README
+       named no such need.
+     - low
+     - ``.ci/run`` checks ``PDK_ROOT`` and ``FLOW_HOME`` and the flow's technology LEF before it
+       installs anything, and the README lists the flow among the tools.
+     - Run by hand on a clean clone with ``FLOW_HOME`` unset: the script stops at once with its
+       message (closing note of the issue).
+   * - 29
+     - The first draft of the layout put ``pending.py`` last, the receivers above the trees that
+       they take, and the corner-ratio bench above the study whose reader it called.
+     - medium
+     - ``pending.py`` sits beside ``kit.py``, the receivers in ``nets/``, and the corner of a
+       written library in the Liberty reader, so the corner-ratio bench needs no study.
+     - ``tests/test_layers.py``.
+   * - own
+     - Doubling the factor that scales the step slew that ``moments.table`` prints to ps passed
+       every test.
+     - medium
+     - None needed in the code.
+     - ``tests/test_moments.py::test_table_prints_the_step_slew_of_a_single_rc_in_ps`` against
+       ln(9) RC by hand.
+   * - own
+     - Refusing a pin capacitance of exactly 0 fF in ``moments.node_moments`` passed every test.
+     - low
+     - None needed in the code.
+     - ``tests/test_moments.py::test_zero_pin_capacitance_is_no_extra``.
+   * - own
+     - An index error in ``worst_corner._parts`` on a pending key of two parts passed every test.
+     - low
+     - None needed in the code.
+     - ``tests/test_worst_corner.py::test_a_pending_key_of_two_parts_has_no_item``.
+
 Found while building
 --------------------
 
@@ -362,7 +450,7 @@ Further faults came up in the characterisation runs. All are fixed.
      - high
      - Each table takes its own worst over the side states that screening kept, so the delay and
        the transition are both the largest measured and both continuous.
-     - ``tests/test_settings.py`` (``slowest_rows``). The refinement log of the CI run shows no
+     - ``tests/test_characterize.py`` (``slowest_rows``). The refinement log of the CI run shows no
        miss left on that arc.
    * - The other output's load moves the measured output's delay. On sg13g2_dfrbp_2 at
        96.6 ps and 23.4 fF on Q, the Q rise delay is 293 ps with 1 fF on Q_N and 272 ps with
@@ -381,21 +469,21 @@ Further faults came up in the characterisation runs. All are fixed.
      - A pilot run per arc at the largest load measures the slowest output transition, and the
        settling window is seven time constants of it (``size_settle``). A measured edge fails
        unless its outputs start within 1 percent of the rail.
-     - ``tests/test_ngspice.py::test_unsettled_output_fails``;
-       ``tests/test_cells.py::test_time_constant_of_a_single_pole`` against RC ln 4.
+     - ``tests/test_characterize.py::test_unsettled_output_fails``;
+       ``tests/test_characterize.py::test_time_constant_of_a_single_pole`` against RC ln 4.
    * - At ff_1p32V_m40C halving the print step of the first runs moved the Q rise transition of
        sg13g2_dfrbpq_1 at 18.6 ps and 1 fF by 0.59 percent, past 0.5.
      - high
      - The print step grows with the fastest output's time constant from the pilot, from 0.6 ps
        up to 4 ps, and the halving check runs at every corner before a cell is measured.
-     - ``tests/test_ngspice.py::test_print_step_halving_at_the_fast_corner``; the halving
+     - ``tests/test_characterize.py::test_step_check_at_the_fast_corner``; the halving
        record in each cell's report.
    * - Side states of sg13g2_slgcp_1 and sg13g2_sdfbbp_1 that differ by a few femtoseconds took
        turns as the slowest, so up to three identical states were measured over the whole grid.
      - low
      - States whose screened delays agree within 0.05 ps or 0.02 percent at every grid corner
        are one state, and the first stands for the group.
-     - ``tests/test_cells.py::test_screening_resolution`` and
+     - ``tests/test_characterize.py::test_screening_resolution`` and
        ``test_screening_keeps_the_slowest_states``.
    * - OpenSTA reads a ``*D_NET`` without a ``*RES`` section as a lumped net whose stated total
        already holds the pin capacitance. A 20 fF net with one D pin gave a total load of
@@ -403,13 +491,13 @@ Further faults came up in the characterisation runs. All are fixed.
      - medium
      - Lumped nets are written with 0 ohm resistors from the driver to each sink, and our reader
        refuses a pin with no resistive path to the driver.
-     - ``tests/test_rc.py::test_lumped_net_without_resistors_is_refused``; the OpenSTA read
+     - ``tests/test_spef.py::test_lumped_net_without_resistors_is_refused``; the OpenSTA read
        check covers the two lumped nets of the sample.
    * - ngspice stopped with a time step too small at the end of a 1.885 ns clock ramp on
        sg13g2_dfrbpq_1 at 1.5 pF.
      - medium
      - Such a run is made once more at 0.9 of its print step; any other failure still fails.
-     - ``tests/test_cells.py::test_time_step_too_small_runs_the_finer_deck``.
+     - ``tests/test_spice.py::test_time_step_too_small_runs_the_finer_deck``.
    * - The Ceff loop drove the pi with a ramp and no resistance, so on the heavy Metal1 lines
        little charge reached the far capacitance by the 50 percent point and Ceff settled low:
        the delay at Ceff was up to 18.9 percent short for sg13g2_dfrbpq_1 Q.
@@ -418,6 +506,6 @@ Further faults came up in the characterisation runs. All are fixed.
        table's 20 and 50 percent points into that Ceff (design page, "Effective capacitance and
        the pi model").
      - ``tests/test_ceff.py`` checks the pi's closed-form response against an ODE solution and the
-       settled Ceff against the charge that the ODE gives. ``tests/test_ceff_spice.py`` holds Ceff
+       settled Ceff against the charge that the ODE gives. ``tests/test_ceff.py`` holds Ceff
        on resistive_line_00 within 5 percent of the lumped load that gives ngspice the tree's
        delay. The driver benches give the figures per output and corner.

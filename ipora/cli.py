@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import math
 import os
 import sys
 import time
@@ -14,7 +15,7 @@ from ipora.benches import bench_points, corner_ratios, driver_bench, recordings,
 from ipora.cells import arcs, characterize, liberty, mapping
 from ipora.corners import parse
 from ipora.drivers import driver, playback
-from ipora.nets import cases, ceff, moments, rc, receivers, spef, transient, wires
+from ipora.nets import cases, ceff, loads, moments, rc, receivers, spef, transient, wires
 from ipora.opensta import dcalc
 from ipora.reports import bench_reports, engine_reports, worst_corner, worst_sink
 from ipora.run import joblist, spice
@@ -142,13 +143,44 @@ def cases_command(args) -> int:
 
 
 def moments_command(args) -> int:
-    if args.sink_cap_ff < 0:
-        raise moments.MomentError(f"--sink-cap-ff {args.sink_cap_ff} must not be negative")
-    for tree in spef_nets(args):
-        extra = {pin: args.sink_cap_ff for pin in tree.sinks}
-        print(f"net {tree.name}: sink pin capacitance {args.sink_cap_ff:g} fF each, {coupling_words(tree)}")
-        print("\n".join(moments.table(tree, extra)))
+    overridden = given_override(args)
+    trees = spef_nets(args)
+    if overridden is None and args.corner is None:
+        raise loads.LoadError("moments needs --corner for the pin capacitances of the load rule, or --sink-cap-ff "
+                              "for one value at every sink")
+    corner = None if args.corner is None else parse(args.corner)
+    for tree in trees:
+        found = sink_loads(args, tree, corner)
+        words = (f"sink pin capacitance {overridden:g} fF each" if overridden is not None
+                 else f"sink pin capacitances by the load rule at {corner.name}")
+        print(f"net {tree.name}: {words}, {coupling_words(tree)}")
+        print("\n".join(moments.table(tree, found.extra)))
+        print("\n".join(loads.lines(found)))
     return 0
+
+
+def given_override(args) -> float | None:
+    """The value of --sink-cap-ff, checked, or None when the load rule holds."""
+    return None if args.sink_cap_ff is None else loads.checked_override(args.sink_cap_ff)
+
+
+def sink_loads(args, tree, corner, library=None) -> loads.NetLoads:
+    """The sinks' loads of a net: the value of --sink-cap-ff at every sink where it is given, and the
+    load rule otherwise, with our Liberty of --lib or build/lib for the D pins of sinks without *D."""
+    if args.sink_cap_ff is not None:
+        return loads.override(tree, args.sink_cap_ff)
+    settings = characterize.load_settings(Path(args.config))
+
+    def written():
+        return loads.our_library(args.lib, corner)
+
+    return loads.rule(tree, corner, settings, Path(args.build), library or written)
+
+
+def sink_words(found: loads.NetLoads, overridden: float | None) -> str:
+    if overridden is not None:
+        return f"{len(found.sinks)} sinks with {overridden:g} fF pin capacitance each"
+    return f"{len(found.sinks)} sinks loaded by the load rule"
 
 
 def spef_nets(args) -> list:
@@ -275,29 +307,33 @@ def _ratios_bench(args) -> int:
     return 0
 
 
-def model_for_nets(bench: characterize.Bench, pin: str, trees, slew_ns: float, sink_cap_ff: float):
-    """The driver model that the nets need, each taken at its total capacitance with its sink pins."""
+def model_for_nets(bench: characterize.Bench, pin: str, trees, slew_ns: float, sink_caps) -> tuple:
+    """The driver model that the nets need, and the total capacitance of each net in fF with the pin
+    capacitances of its sinks (one mapping of sink to fF per net), at which the model is taken."""
     characterize.size_settle(bench)
-    loads = [(tree.total_cap_ff + sink_cap_ff * len(tree.sinks)) * 1e-3 for tree in trees]
-    slews, recorded = recordings.needed_recordings(bench.header.delay_index_1, [(slew_ns, load) for load in loads])
-    return recordings.build_model(bench, pin, slews, recorded)
+    totals = [tree.total_cap_ff + math.fsum(pins.values()) for tree, pins in zip(trees, sink_caps, strict=True)]
+    slews, recorded = recordings.needed_recordings(bench.header.delay_index_1,
+                                                   [(slew_ns, total * 1e-3) for total in totals])
+    return recordings.build_model(bench, pin, slews, recorded), totals
 
 
 def solve_command(args) -> int:
-    if args.sink_cap_ff < 0:
-        raise scoring.DriverBenchError(f"--sink-cap-ff {args.sink_cap_ff} must not be negative")
+    overridden = given_override(args)
     corner = parse(args.corner)
     trees = spef_nets(args)
+    found = [sink_loads(args, tree, corner) for tree in trees]
     settings = characterize.load_settings(Path(args.config))
     bench = cell_bench(args.cell, corner, settings, Path(args.build) / "solve")
-    model = model_for_nets(bench, args.pin, trees, args.slew, args.sink_cap_ff)
+    model, totals = model_for_nets(bench, args.pin, trees, args.slew, [net.extra for net in found])
     print(f"ipora: driver model of {args.cell} {args.pin} at {corner.name} from {bench.counts['runs'] + 1} runs, "
           f"{bench.counts['cpu_s']:.0f} core-seconds", file=sys.stderr)
-    for tree in trees:
-        solved = solver_check.solve_net(model, tree, args.slew, args.sink_cap_ff, bench.vdd)
+    for tree, net, total in zip(trees, found, totals):
+        solved = solver_check.solve_net(model, tree, args.slew, net.extra, bench.vdd)
         print(f"net {tree.name}: {args.cell} {args.pin} at {corner.name}, clock slew {args.slew * 1e3:g} ps, "
-              f"{len(tree.sinks)} sinks with {args.sink_cap_ff:g} fF pin capacitance each, {coupling_words(tree)}")
+              f"{sink_words(net, overridden)}, {coupling_words(tree)}")
         print("\n".join(solver_check.solution_lines(solved)))
+        print("\n".join(loads.lines(net)))
+        print(f"the driver model is taken at the net's total load of {total:.4f} fF")
     return 0
 
 
@@ -312,7 +348,8 @@ def scaling_command(args) -> int:
     trees = [cases.scaling_net(count, metals) for count in args.nodes]
     settings = characterize.load_settings(Path(args.config))
     bench = cell_bench(args.cell, corner, settings, Path(args.build) / "scaling")
-    model = model_for_nets(bench, args.pin, trees, args.slew, args.sink_cap_ff)
+    model, _ = model_for_nets(bench, args.pin, trees, args.slew,
+                              [{pin: args.sink_cap_ff for pin in tree.sinks} for tree in trees])
     print(f"solver CPU seconds per net, both edges, least of {args.repeat} runs; {args.cell} {args.pin} at "
           f"{corner.name}, clock slew {args.slew * 1e3:g} ps, step {solver_check.SOLVER_STEP_S * 1e12:g} ps")
     print(f"{'net':<14} {'nodes':>6} {'sinks':>6} {'cpu_s':>9}")
@@ -363,14 +400,15 @@ def worst_sink_command(args) -> int:
 
 def worst_corner_command(args) -> int:
     """The slowest and fastest corner of every cell and delay table at the reference point, from
-    our written libraries, as text and CSV, with the corners that each cell leaves out."""
+    our written libraries, as text and CSV, with the configured corners that each cell leaves out."""
     try:
         if args.benches[1:]:
             raise worst_corner.WorstCornerError(f"the worst-corner report reads libraries, not {args.benches[1]}")
         if not args.libs:
             raise worst_corner.WorstCornerError("the worst-corner report needs --libs")
+        configured = worst_corner.configured_corners(args.configs)
         found = worst_corner.libraries(args.libs)
-        rows = worst_corner.report(found, pending.read(Path(args.pending)))
+        rows = worst_corner.report(found, pending.read(Path(args.pending)), configured)
         texts = {"worst_corner.txt": worst_corner.text(rows, args.run),
                  "worst_corner.csv": worst_corner.csv_text(rows, args.run)}
     except worst_corner.WorstCornerError as error:
@@ -381,17 +419,20 @@ def worst_corner_command(args) -> int:
     for name, content in texts.items():
         (out / name).write_text(content)
     print(f"ipora: wrote {', '.join(str(out / name) for name in texts)}, {len(rows)} rows over "
-          f"{len(found)} libraries")
+          f"{len(found)} libraries of {len(configured)} configured corners")
     return 0
 
 
 def dcalc_command(args) -> int:
     """OpenSTA's delay calculators on one net with our Liberty of the corner: the driver's delay and
     slew, and each sink's wire delay and slew. Sinks with a *D cell are linked from a copy of the
-    kit's Liberty that holds those cells alone; sinks without one are D pins of sg13g2_dfrbpq_1."""
+    kit's Liberty that holds those cells alone; sinks without one are D pins of sg13g2_dfrbpq_1. The
+    pin capacitance that OpenSTA used at each sink is printed with its library, beside our load rule's."""
     corner = parse(args.corner)
     tree = spef_nets(args)[0]
-    lib_path = Path(args.lib) if args.lib else _one_file(f"build/lib/{corner.name}/*.lib")
+    lib_path = loads.our_library(args.lib, corner)
+    ours_loaded = loads.rule(tree, corner, characterize.load_settings(Path(args.config)), Path(args.build),
+                             lambda: lib_path)
     calculators = dcalc.CALCULATORS if args.calculator == "all" else (args.calculator,)
     folder = Path(args.build) / "dcalc" / corner.name / _safe(tree.name)
     cells = {tree.cells[sink] for sink in tree.sinks if sink in tree.cells}
@@ -399,15 +440,17 @@ def dcalc_command(args) -> int:
     if cells:
         libraries.insert(0, receivers.library_subset(kit.kit_paths().liberty(corner.name), cells,
                                                      folder / "kit_receivers.lib"))
-    found = {sink: dcalc.Receiver(tree.cells.get(sink, bench_points.SINK_CELL),
-                                  receivers.split_pin(sink)[1] if sink in tree.cells else bench_points.SINK_PIN)
+    found = {sink: dcalc.Receiver(tree.cells.get(sink, loads.SINK_CELL),
+                                  receivers.split_pin(sink)[1] if sink in tree.cells else loads.SINK_PIN)
              for sink in tree.sinks}
     ours = liberty.read_library(lib_path).args[0]
     print(f"net {tree.name}: {args.cell} {args.pin} at {corner.name}, clock slew {args.slew * 1e3:g} ps, "
           f"{len(tree.sinks)} sinks, {coupling_words(tree)}; libraries {', '.join(str(path) for path in libraries)}")
+    used = {}
     for calculator in calculators:
         result = dcalc.run_dcalc(tree, args.cell, args.pin, found, libraries, args.slew, calculator,
                                  folder / calculator, expect_library=ours)
+        used = used or {sink: (result.pin_cap_ff[sink]["rise"], result.pin_library[sink]) for sink in tree.sinks}
         driver = result.driver
         print(f"{calculator}: driver delay {driver['rise']['delay_ps']:.2f} / {driver['fall']['delay_ps']:.2f} ps, "
               f"slew {driver['rise']['slew_ps']:.2f} / {driver['fall']['slew_ps']:.2f} ps (rise / fall, 20 to 80 "
@@ -422,6 +465,8 @@ def dcalc_command(args) -> int:
             print(f"  {sink:<{width}} {found[sink].cell:<18} {result.pin_cap_ff[sink]['rise']:>10.4f} {shown}")
         for note in result.notes:
             print(f"  note: {note}")
+    # OpenSTA adds each pin from the Liberty that it links, so ours is printed and not added to the SPEF
+    print("\n".join(loads.beside_lines(ours_loaded, used)))
     return 0
 
 
@@ -564,25 +609,22 @@ def clock_arc_keys(view, pin: str) -> dict[str, tuple[tuple, tuple]]:
 
 
 def ceff_command(args) -> int:
-    if args.sink_cap_ff < 0:
-        raise ceff.CeffError(f"--sink-cap-ff {args.sink_cap_ff} must not be negative")
+    overridden = given_override(args)
     corner = parse(args.corner)
     trees = spef_nets(args)
-    lib_path = Path(args.lib) if args.lib else _one_file(f"build/lib/{corner.name}/*.lib")
-    if not lib_path.is_file():
-        raise ceff.CeffError(f"Liberty {lib_path} is missing")
+    lib_path = loads.our_library(args.lib, corner)
+    found = [sink_loads(args, tree, corner, lambda: lib_path) for tree in trees]
     tables = liberty.cell_tables(lib_path, args.cell)
     _, view = kit_cell(args.cell)
     keys = clock_arc_keys(view, args.pin)
 
     lookups = {edge: ceff.table_lookups(tables, pair, args.slew) for edge, pair in keys.items()}
-    for tree in trees:
-        extra = {pin: args.sink_cap_ff for pin in tree.sinks}
+    for tree, net in zip(trees, found):
+        extra = net.extra
         driver_ohm = ceff.driver_resistance(tree, extra, [delay for delay, _ in lookups.values()])
         pi = ceff.pi_model(tree, extra, driver_ohm=driver_ohm)
         print(f"net {tree.name}: {args.cell} {args.pin} at {corner.name}, clock slew {args.slew * 1e3:g} ps, "
-              f"{len(tree.sinks)} sinks with {args.sink_cap_ff:g} fF pin capacitance each, {coupling_words(tree)}, "
-              f"{lib_path}")
+              f"{sink_words(net, overridden)}, {coupling_words(tree)}, {lib_path}")
         print(f"Ctotal {pi.total_ff:.4f} fF  pi: C1 {pi.c1_ff:.4f} fF, R {pi.r_ohm:.4f} ohm, C2 {pi.c2_ff:.4f} fF")
         print(f"{'edge':<5} {'ceff_ff':>10} {'ceff/ctotal':>12} {'iterations':>10} {'delay_ps':>10} {'slew_ps':>10} "
               f"{'rd_ohm':>10} {'sections':>8}  pin_t50_ps by sections")
@@ -599,6 +641,7 @@ def ceff_command(args) -> int:
             for k, r in enumerate(ladder.r_ohm):
                 elements += [f"R{k + 1} {r:.4f} ohm", f"C{k + 2} {ladder.c_ff[k + 1]:.4f} fF"]
             print(f"ladder of {sections} sections: {', '.join(elements)}")
+        print("\n".join(loads.lines(net)))
     return 0
 
 
@@ -636,18 +679,31 @@ def benches_command(args) -> int:
     return 0
 
 
+LIB_HELP = ("our written Liberty of the corner, such as one of make sweep under build/sweep/lib "
+            "(default build/lib/CORNER/*.lib, which make run writes)")
+LOAD_RULE_HELP = ("pin capacitance added at every sink, in fF, in place of the load rule (a sink with a *D entry "
+                  "at its cell pin's capacitance from our charge deck, any other as the D pin of sg13g2_dfrbpq_1)")
+
+
 def _net_arguments(command, sink_cap: bool = True) -> None:
-    """A SPEF and its driver: the cell, output pin, corner and clock slew, and unless the sinks'
-    cells load them, the sink pin capacitance."""
+    """A SPEF and its driver: the cell, output pin, corner and clock slew, what the sinks' loads need,
+    and unless the sinks' cells load them, the value that replaces the load rule."""
     command.add_argument("spef")
     command.add_argument("--net", help="the net to take from a SPEF file of several nets")
     command.add_argument("--cell", required=True)
     command.add_argument("--pin", required=True)
     command.add_argument("--corner", required=True)
     command.add_argument("--slew", type=float, required=True, help="clock slew, 20 to 80 percent, in ns")
+    _load_arguments(command, sink_cap)
+
+
+def _load_arguments(command, sink_cap: bool = True) -> None:
+    """The settings and build folder of the charge deck, our Liberty for D pins, and --sink-cap-ff."""
+    command.add_argument("--config", default="config/ci.toml", help="the settings of the charge deck")
+    command.add_argument("--build", default="build", help="the build folder, which keeps the pin capacitances")
+    command.add_argument("--lib", help=LIB_HELP)
     if sink_cap:
-        command.add_argument("--sink-cap-ff", type=float, default=0.0,
-                             help="pin capacitance added at every sink, in fF")
+        command.add_argument("--sink-cap-ff", type=float, help=LOAD_RULE_HELP)
 
 
 def main(argv=None) -> int:
@@ -671,8 +727,8 @@ def main(argv=None) -> int:
     moments_parser = commands.add_parser("moments", help="Elmore delay, second moment and step slew per sink")
     moments_parser.add_argument("spef")
     moments_parser.add_argument("--net", help="the net to take from a SPEF file of several nets")
-    moments_parser.add_argument("--sink-cap-ff", type=float, default=0.0,
-                                help="pin capacitance added at every sink, in fF")
+    moments_parser.add_argument("--corner", help="the corner of the load rule's pin capacitances")
+    _load_arguments(moments_parser)
     moments_parser.set_defaults(handler=moments_command)
     bench_parser = commands.add_parser("bench", help="one of our own signoff benches, at the corner signoff gives")
     bench_commands = bench_parser.add_subparsers(dest="bench", required=True)
@@ -698,8 +754,6 @@ def main(argv=None) -> int:
     ratios_parser.set_defaults(handler=ratios_bench_command)
     solve_parser = commands.add_parser("solve", help="per-sink delay and slew of each net of a SPEF from our solver")
     _net_arguments(solve_parser)
-    solve_parser.add_argument("--config", default="config/ci.toml")
-    solve_parser.add_argument("--build", default="build")
     solve_parser.set_defaults(handler=solve_command)
     scaling_parser = commands.add_parser("scaling", help="the solver's CPU time on generated nets of growing size")
     scaling_parser.add_argument("--cell", default="sg13g2_dfrbpq_1")
@@ -724,16 +778,15 @@ def main(argv=None) -> int:
     report_parser.add_argument("--plots", default="build/reports", help="the folder of the PNG histograms")
     report_parser.add_argument("--pending", default="signoff/pending")
     report_parser.add_argument("--libs", nargs="+", help="globs of our written libraries, for worst-corner")
+    report_parser.add_argument("--configs", nargs="+", default=list(worst_corner.CONFIGS),
+                               help="the sweep configurations whose corners worst-corner reports on")
     report_parser.set_defaults(handler=report_command)
     ceff_parser = commands.add_parser("ceff", help="pi model and effective capacitance of each net of a SPEF")
     _net_arguments(ceff_parser)
-    ceff_parser.add_argument("--lib", help="the written Liberty of the corner (default build/lib/CORNER/*.lib)")
     ceff_parser.set_defaults(handler=ceff_command)
     dcalc_parser = commands.add_parser("dcalc", help="OpenSTA's delay calculators on one net with our Liberty")
     _net_arguments(dcalc_parser, sink_cap=False)
     dcalc_parser.add_argument("--calculator", default="all", choices=("all",) + dcalc.CALCULATORS)
-    dcalc_parser.add_argument("--lib", help="our Liberty of the corner (default build/lib/CORNER/*.lib)")
-    dcalc_parser.add_argument("--build", default="build")
     dcalc_parser.set_defaults(handler=dcalc_command)
     spef_parser = commands.add_parser("spef", help="the nets of a SPEF with their wire resistance at a corner's "
                                                    "temperature")
@@ -782,7 +835,7 @@ def main(argv=None) -> int:
             mapping.MappingError, rc.SpefError, moments.MomentError, cases.CaseError, driver.DriverError,
             scoring.DriverBenchError, playback.PlaybackError, transient.TransientError,
             bench_reports.ReportError, ceff.CeffError, dcalc.DcalcError, receivers.ReceiverError, joblist.JobListError,
-            tcq.TcqError, wires.WireError) as error:
+            tcq.TcqError, wires.WireError, loads.LoadError) as error:
         print(f"ipora: {error}", file=sys.stderr)
         return 1
     except Exception as error:

@@ -1,6 +1,10 @@
-# Pi model from admittance moments, the ramp charge, and the Ceff loop
+# Pi model and RC ladder from admittance moments, their ramp response, and the Ceff loop against the ODE and ngspice
 import math
+import re
+import shutil
+import subprocess
 import tomllib
+from dataclasses import dataclass
 
 import mpmath
 import numpy as np
@@ -9,11 +13,14 @@ import sympy
 from scipy.integrate import solve_ivp
 from scipy.optimize import brentq
 
-from conftest import ROOT, patched_module
-from ipora.cells import characterize, liberty
+from conftest import ROOT, patched_module, reference_files
+from ipora import cli
+from ipora.benches import bench_points, ceff_check, reference_decks
+from ipora.cells import arcs, characterize, liberty
 from ipora.cells.arcs import Measured
 from ipora.cells.table import Table, TableError
-from ipora.nets import ceff, moments
+from ipora.drivers.driver import cut_stage
+from ipora.nets import ceff, moments, spef
 from ipora.nets.rc import RCTree
 from ipora.nets.spef import read_spef
 from test_moments import random_tree
@@ -495,6 +502,16 @@ def test_command_refuses_a_missing_liberty_and_a_garbled_spef(capsys, tmp_path):
     assert code == 1 and "garbled.spef" in err
 
 
+GCD = ROOT / "tests" / "fixtures" / "gcd" / "gcd.spef"
+DRIVER = ["--cell", "sg13g2_dfrbpq_1", "--pin", "Q", "--corner", "tt_1p20V_25C", "--slew", "0.0576"]
+
+
+def test_ceff_of_one_gcd_net(capsys):
+    assert cli.main(["ceff", str(GCD), "--net", "net72", *DRIVER, "--lib", str(LIB), "--sink-cap-ff", "3.0"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].startswith("net net72: ") and "coupling capacitors grounded" in lines[0]
+
+
 # the deliberate bugs of the Ceff loop and the pi model
 
 def patched_ceff(tmp_path, monkeypatch, name: str):
@@ -526,3 +543,503 @@ def test_faults_name_gating_rows_of_the_fault_bench():
         assert fault["patch"] == f"tests/faults/{name}.patch" and fault["fails"] == f"spec:{row}"
         assert specs[row]["figure"] == f"solver_fault_dfrbpq_1_q.{figure}" and specs[row]["max"] == 1
         assert not specs[row].get("stretch")
+
+
+# the RC ladder of the driving-point admittance
+
+def uniform(r_ohm: float, c_ff: float, sections: int, name: str = "line") -> RCTree:
+    """A uniform line of C/2-R-C/2 sections with its sink at the far end."""
+    nodes = ["drv:Q"] + [f"{name}:{k}" for k in range(1, sections)] + ["s0:D"]
+    caps = [c_ff / sections] * (sections + 1)
+    caps[0] = caps[-1] = c_ff / sections / 2
+    return RCTree(name, "drv:Q", nodes, [-1] + list(range(sections)), [0.0] + [r_ohm / sections] * sections, caps,
+                  {"s0:D": sections})
+
+
+def chain(name: str, r_ohm: list[float], c_ff: list[float]) -> RCTree:
+    """Resistors in series from the driver, each followed by its node's capacitance."""
+    nodes = ["drv:Q"] + [f"{name}:{k}" for k in range(1, len(r_ohm))] + ["s0:D"]
+    return RCTree(name, "drv:Q", nodes, list(range(-1, len(r_ohm))), [0.0, *r_ohm], c_ff, {"s0:D": len(r_ohm)})
+
+
+def driver(slope_ohm: float):
+    """Linear delay and transition lookups whose delay slope is slope_ohm."""
+    _, transition = linear_lookups()
+
+    def delay(load_ff):
+        return 10e-12 + slope_ohm * load_ff * 1e-15
+
+    delay.least_ff, delay.most_ff = transition.least_ff, transition.most_ff
+    return delay, transition
+
+
+def ladder_as_tree(ladder: ceff.Ladder) -> RCTree:
+    return chain("again", list(ladder.r_ohm), list(ladder.c_ff))
+
+
+def test_pi_of_a_uniform_line_by_hand():
+    # C1 = C / 6, R = 12 R / 25, C2 = 5 C / 6 of the line's own R and C
+    pi = ceff.pi_model(uniform(1000.0, 600.0, 200), driver_ohm=100.0)
+    assert pi.c1_ff == pytest.approx(600.0 / 6, rel=5e-3)
+    assert pi.r_ohm == pytest.approx(12 * 1000.0 / 25, rel=5e-3)
+    assert pi.c2_ff == pytest.approx(5 * 600.0 / 6, rel=5e-3)
+    # and the one-section ladder is that pi
+    one = ceff.pade_ladder(ceff.admittance_series(uniform(1000.0, 600.0, 200), None, 3), 1, "line")
+    assert one.c_ff == pytest.approx((pi.c1_ff, pi.c2_ff), rel=1e-9) and one.r_ohm == pytest.approx((pi.r_ohm,), rel=1e-9)
+
+
+def test_two_section_ladder_reduced_again_gives_its_own_elements():
+    tree = chain("ladder", [300.0, 700.0], [20.0, 50.0, 80.0])
+    found = ceff.pade_ladder(ceff.admittance_series(tree, None, 5), 2, tree.name)
+    assert found.c_ff == pytest.approx((20.0, 50.0, 80.0), rel=1e-6)
+    assert found.r_ohm == pytest.approx((300.0, 700.0), rel=1e-6)
+
+
+def test_series_by_path_tracing_against_the_admittance_recursion():
+    # Y / (1 + R Y) of each subtree behind its resistor, leaves to the driver, as power series
+    tree = read_spef(CASES / "branching_tree_03.spef")[0]
+    extra = {pin: 1.72 for pin in tree.sinks}
+    caps = list(tree.c_ff)
+    for pin, node in tree.sinks.items():
+        caps[node] += extra[pin]
+    count = 7
+    series = [np.zeros(count + 1) for _ in caps]
+    for k, c in enumerate(caps):
+        series[k][1] = c
+    for k in range(len(caps) - 1, 0, -1):
+        y = series[k]
+        # 1 / (1 + R Y) as a series, times Y
+        inverse = np.zeros(count + 1)
+        inverse[0] = 1.0
+        for j in range(1, count + 1):
+            inverse[j] = -tree.r_ohm[k] * sum(y[i] * inverse[j - i] for i in range(1, j + 1))
+        behind = np.array([sum(y[i] * inverse[j - i] for i in range(1, j + 1)) for j in range(count + 1)])
+        series[tree.parent[k]] += behind
+    found = ceff.admittance_series(tree, extra, count)
+    assert found == pytest.approx(list(series[0][1:]), rel=1e-9)
+
+
+def test_two_section_ladder_of_resistive_line_04_reproduces_five_moments():
+    tree = read_spef(CASES / "resistive_line_04.spef")[0]
+    extra = {pin: 1.72 for pin in tree.sinks}
+    y = ceff.admittance_series(tree, extra, 5)
+    ladder = ceff.pade_ladder(y, 2, tree.name)
+    assert ceff.admittance_series(ladder_as_tree(ladder), None, 5) == pytest.approx(y, rel=1e-9)
+    # the near capacitor shrinks from the pi's
+    assert ladder.c_ff[0] == pytest.approx(94.57, abs=0.01)
+    assert ceff.pi_model(tree, extra, driver_ohm=DRIVER_OHM).c1_ff == pytest.approx(228.01, abs=0.01)
+
+
+@pytest.mark.parametrize("sections", [3, 4])
+def test_higher_ladders_of_resistive_line_04_reproduce_their_moments(sections):
+    tree = read_spef(CASES / "resistive_line_04.spef")[0]
+    y = ceff.admittance_series(tree, None, 2 * sections + 1)
+    ladder = ceff.pade_ladder(y, sections, tree.name)
+    assert ceff.admittance_series(ladder_as_tree(ladder), None, 2 * sections + 1) == pytest.approx(y, rel=1e-7)
+
+
+def test_a_negative_element_fails_and_names_the_net():
+    # y3 too small for y2: C2 = y2^2 / y3 exceeds y1, so C1 is negative
+    with pytest.raises(ceff.CeffError, match=r"net bad_net: the 1-section ladder has C1 = -1 fF"):
+        ceff.pade_ladder([1.0, -1.0, 0.5], 1, "bad_net")
+    # y2 of the wrong sign is no RC load
+    with pytest.raises(ceff.CeffError, match="net bad_net: y1 = 1 and y2 = 1"):
+        ceff.pade_ladder([1.0, 1.0, 0.5], 1, "bad_net")
+    with pytest.raises(ceff.CeffError, match="net bad_net: a ladder of 2 sections needs 5 moments, not 3"):
+        ceff.pade_ladder([1.0, -1.0, 2.0], 2, "bad_net")
+    with pytest.raises(ceff.CeffError, match="bad_net: admittance moment y3 is nan"):
+        ceff.pade_ladder([1.0, -1.0, float("nan")], 1, "bad_net")
+
+
+@pytest.mark.parametrize("fields, says", [
+    (((10.0, 20.0), (), (1.0,)), "needs 1 capacitors"),
+    (((-1.0, 20.0), (100.0,), (1.0,)), "ladder C1 is -1"),
+    (((1.0, 0.0), (100.0,), (1.0,)), "ladder C2 is 0"),
+    (((1.0, 20.0), (0.0,), (1.0,)), "ladder R1 is 0"),
+    (((1.0, 20.0), (float("inf"),), (1.0,)), "ladder R1 is inf"),
+    (((0.0,), (), (1.0,)), "without capacitance"),
+])
+def test_ladder_refuses_garbled_elements(fields, says):
+    with pytest.raises(ceff.CeffError, match=says):
+        ceff.Ladder(*fields)
+
+
+# the net's own order
+
+def test_zero_farad_via_node_has_one_pole_fewer():
+    with_via = chain("via", [200.0, 300.0], [5.0, 0.0, 40.0])
+    without = chain("plain", [200.0, 300.0], [5.0, 10.0, 40.0])
+    assert ceff.net_order(with_via) == 1 and ceff.net_order(without) == 2
+    # a pin on the via's node makes it a pole again
+    assert ceff.net_order(RCTree("pinned", "drv:Q", ["drv:Q", "via:1", "s0:D", "s1:D"], [-1, 0, 1, 1],
+                                 [0.0, 200.0, 300.0, 0.0], [5.0, 0.0, 40.0, 0.0], {"s0:D": 2, "s1:D": 3}),
+                          {"s1:D": 1.72}) == 2
+    assert ceff.ladder_orders(with_via)[1:3] == (1, "the net's own order (1)")
+
+
+def test_zero_ohm_edges_merge_their_nodes():
+    tree = RCTree("merged", "drv:Q", ["drv:Q", "a", "b", "s0:D"], [-1, 0, 1, 2], [0.0, 100.0, 0.0, 200.0],
+                  [1.0, 10.0, 10.0, 20.0], {"s0:D": 3})
+    assert ceff.net_order(tree) == 2
+
+
+def test_hankel_pivot_just_either_side_of_its_floor(monkeypatch):
+    tree = chain("pc", [300.0, 700.0], [20.0, 50.0, 80.0])
+    y = ceff.admittance_series(tree, None, 9)
+    tau = -y[1] / y[0]
+    scaled = [(-1) ** k * y[k] / (y[0] * tau ** k) for k in range(9)]
+    second = ceff.hankel_pivots(scaled, 2)[1]
+    assert second > 0
+    monkeypatch.setattr(ceff, "HANKEL_FLOOR", second * (1 + 1e-9))
+    assert ceff.ladder_orders(tree)[1] == 1
+    monkeypatch.setattr(ceff, "HANKEL_FLOOR", second * (1 - 1e-9))
+    assert ceff.ladder_orders(tree)[1] == 2
+
+
+def test_hankel_pivots_of_a_net_past_its_order_vanish():
+    # a single RC has one pole, so its two-section Hankel matrix is singular
+    tree = read_spef(CASES / "single_rc_01.spef")[0]
+    y = ceff.admittance_series(tree, {pin: 1.72 for pin in tree.sinks}, 5)
+    tau = -y[1] / y[0]
+    pivots = ceff.hankel_pivots([(-1) ** k * y[k] / (y[0] * tau ** k) for k in range(5)], 2)
+    assert pivots[0] == pytest.approx(1.0) and abs(pivots[1]) < 1e-10
+
+
+# the ramp response of a ladder
+
+def ladder_by_ode(ladder: ceff.Ladder, rd_ohm: float, t_end: float):
+    """Node voltages under a unit ramp through rd, by integration; C1 must be positive."""
+    c, r = np.array(ladder.c_ff), list(ladder.r_ohm)
+
+    def rates(t, v):
+        current = np.zeros(len(c))
+        current[0] += (t - v[0]) / rd_ohm
+        for k, rk in enumerate(r):
+            flow = (v[k] - v[k + 1]) / rk
+            current[k] -= flow
+            current[k + 1] += flow
+        return current / c
+
+    return solve_ivp(rates, (0.0, t_end), np.zeros(len(c)), method="Radau", rtol=1e-10, atol=1e-12,
+                     dense_output=True)
+
+
+@pytest.mark.parametrize("rd_ohm", [50.0, 760.0, 5000.0])
+def test_three_section_ladder_response_against_the_ode(rd_ohm):
+    ladder = ceff.Ladder((56.0, 233.1, 382.9, 687.6), (522.9, 1067.7, 1619.5), (1.0,))
+    response = ceff.LadderResponse(ladder, rd_ohm)
+    solved = ladder_by_ode(ladder, rd_ohm, 4e6)
+    for t in (1e3, 3e4, 5e5, 4e6):
+        exact = solved.sol(t)
+        assert response.near(t) == pytest.approx(exact[0], rel=1e-6, abs=1e-6 * t)
+        assert response.far(t) == pytest.approx(exact[-1], rel=1e-6, abs=1e-6 * t)
+        assert response.charge(t) == pytest.approx(float(np.dot(ladder.c_ff, exact)), rel=1e-6)
+
+
+def test_ladder_without_a_near_capacitor_puts_r1_in_series():
+    # C1 = 0 is the limit of a tiny C1, whose node then follows the divider of rd and R1
+    ladder = ceff.Ladder((0.0, 100.0, 50.0), (400.0, 600.0), (1.0,))
+    tiny = ceff.Ladder((1e-6, 100.0, 50.0), (400.0, 600.0), (1.0,))
+    for t in (1e3, 1e4, 1e5):
+        assert ceff.LadderResponse(ladder, 300.0).near(t) == pytest.approx(ceff.LadderResponse(tiny, 300.0).near(t),
+                                                                           rel=1e-5)
+        assert ceff.LadderResponse(ladder, 300.0).charge(t) == pytest.approx(
+            ceff.LadderResponse(tiny, 300.0).charge(t), rel=1e-5)
+
+
+def test_ladder_behind_no_resistance_follows_the_ramp():
+    ladder = ceff.Ladder((10.0, 100.0), (400.0,), (1.0,))
+    response = ceff.LadderResponse(ladder, 0.0)
+    # the far node is a single RC of 400 ohm and 100 fF behind the ramp
+    for t in (1e3, 4e4, 2e5):
+        assert response.near(t) == t
+        assert response.far(t) == pytest.approx(t - 4e4 * (1 - math.exp(-t / 4e4)), rel=1e-9)
+
+
+# the order rule
+
+def test_net_that_settles_at_four_sections_passes():
+    delay, transition = driver(2000.0)
+    found = ceff.ladder_ceff(uniform(10e3, 800.0, 100), {}, delay, transition, VDD, 2000.0)
+    assert found.sections == 4 and len(found.pin_t50_s) == 4
+    assert abs(found.pin_t50_s[3] / found.pin_t50_s[2] - 1) <= ceff.LADDER_MOVE
+    assert abs(found.pin_t50_s[2] / found.pin_t50_s[1] - 1) > ceff.LADDER_MOVE
+
+
+def test_net_that_would_need_a_fifth_section_fails_and_names_it():
+    delay, transition = driver(2000.0)
+    with pytest.raises(ceff.CeffError, match=r"net long_line: the pin's 50 percent time still moves 1\.\d+ percent "
+                                             r"from 3 to 4 sections"):
+        ceff.ladder_ceff(uniform(20e3, 800.0, 100, "long_line"), {}, delay, transition, VDD, 2000.0)
+
+
+def test_lumped_net_stays_lumped():
+    delay, transition = driver(50.0)
+    found = ceff.ladder_ceff(lumped(40.0), {"s0:D": 1.5}, delay, transition, VDD, 50.0)
+    assert found.sections == 0 and found.result.ceff_ff == 41.5 and found.stopped == "a lumped net"
+
+
+def test_single_rc_stays_one_section_behind_a_strong_driver():
+    tree = read_spef(CASES / "single_rc_01.spef")[0]
+    delay, transition = driver(50.0)
+    found = ceff.ladder_ceff(tree, {pin: 1.72 for pin in tree.sinks}, delay, transition, VDD, 50.0)
+    assert found.sections == 1 and found.stopped == "the net's own order (1)"
+
+
+def test_two_section_chain_stops_at_two_behind_a_strong_driver():
+    # two poles far apart, which the pi cannot follow
+    tree = chain("pc2", [2000.0, 8000.0], [5.0, 500.0, 500.0])
+    delay, transition = driver(200.0)
+    found = ceff.ladder_ceff(tree, {}, delay, transition, VDD, 200.0)
+    # the second section moved the pin by more than the rule allows, and the net has no third
+    assert abs(found.pin_t50_s[1] / found.pin_t50_s[0] - 1) > 0.5
+    assert found.sections == 2 and found.stopped == "the net's own order (2)"
+    assert found.ladder.c_ff == pytest.approx((5.0, 500.0, 500.0), rel=1e-6)
+    assert found.ladder.r_ohm == pytest.approx((2000.0, 8000.0), rel=1e-6)
+
+
+def test_growth_just_either_side_of_the_move_limit(monkeypatch):
+    delay, transition = driver(2000.0)
+    tree = uniform(5e3, 800.0, 100)
+    times = ceff.ladder_ceff(tree, {}, delay, transition, VDD, 2000.0).pin_t50_s
+    moved = abs(times[1] / times[0] - 1)
+    monkeypatch.setattr(ceff, "LADDER_MOVE", moved * (1 + 1e-6))
+    assert ceff.ladder_ceff(tree, {}, delay, transition, VDD, 2000.0).sections == 2
+    monkeypatch.setattr(ceff, "LADDER_MOVE", moved * (1 - 1e-6))
+    assert ceff.ladder_ceff(tree, {}, delay, transition, VDD, 2000.0).sections == 3
+
+
+def test_ceff_on_the_ladder_stays_between_c1_and_ctotal():
+    tree = read_spef(CASES / "resistive_line_04.spef")[0]
+    extra = {pin: 1.72 for pin in tree.sinks}
+    delay, transition = driver(760.0)
+    found = ceff.ladder_ceff(tree, extra, delay, transition, VDD, 760.0)
+    assert found.sections >= 2
+    assert found.ladder.c1_ff < found.result.ceff_ff < found.ladder.total_ff
+
+
+# the pin's 50 percent time behind a linear ramp source, in ngspice and in our closed form
+
+NET = "resistive_line_04"
+SOURCE_OHM = 760.0
+RAMP_PS = 50.0
+PIN_FF = 1.72
+STEP_PS = 0.5
+
+
+def deck(tree, pin_ff: float, stop_ps: float) -> str:
+    """A unit ramp of RAMP_PS through SOURCE_OHM into the tree, with pin_ff at each sink."""
+    load, _ = bench_points.net_lines(tree, "pin", pin_ff, "w")
+    return "\n".join([
+        f"ramp through {SOURCE_OHM:g} ohm into {tree.name}",
+        f"vsource src 0 pwl(0 0 {RAMP_PS:g}p 1)",
+        f"rsource src pin {SOURCE_OHM!r}",
+        load,
+        ".option reltol=1e-6 abstol=1e-15 vntol=1e-9",
+        f".tran {STEP_PS:g}p {stop_ps:g}p 0 {STEP_PS:g}p",
+        ".meas tran t50 when v(pin)=0.5 rise=1",
+        ".end",
+    ]) + "\n"
+
+
+def simulated_t50_ps(tree, pin_ff: float, folder) -> float:
+    assert shutil.which("ngspice"), "ngspice is not on the PATH"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck(tree, pin_ff, 40000.0))
+    done = subprocess.run(["ngspice", "-b", "-o", "run.log", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          timeout=300)
+    log = (folder / "run.log").read_text()
+    assert done.returncode == 0, log[-2000:]
+    found = re.search(r"^t50\s*=\s*(\S+)", log, re.M)
+    assert found, f"no t50 in {folder / 'run.log'}"
+    return float(found.group(1)) * 1e12
+
+
+def source_tables():
+    """Delay and 20 to 80 percent transition of the same source into lumped loads, from 1 fF to 1.5 pF,
+    so that the loop's driver is fitted to that source."""
+    source = ceff.Thevenin(0.0, RAMP_PS * 1e3, SOURCE_OHM)
+    loads_ff = (1.0, 10.0, 50.0, 100.0, 200.0, 300.0, 450.0, 600.0, 800.0, 1000.0, 1250.0, 1500.0)
+    delay, transition = [], []
+    for c in loads_ff:
+        wave = lambda t: source.saturated(lambda x: ceff._unit_ramp_rc(x, SOURCE_OHM * c), t)
+        t20, t50, t80 = (ceff._crossing(wave, level, 0.0, 1e7, "lumped") for level in (0.2, 0.5, 0.8))
+        delay.append((t50 - RAMP_PS * 1e3 / 2) * 1e-6)
+        transition.append((t80 - t20) * 1e-6)
+    slews, loads_pf = (0.01, 0.1), tuple(c * 1e-3 for c in loads_ff)
+    tables = {("delay",): Table(slews, loads_pf, np.array([delay, delay])),
+              ("transition",): Table(slews, loads_pf, np.array([transition, transition]))}
+    return ceff.table_lookups(tables, (("delay",), ("transition",)), 0.05)
+
+
+def closed_form_t50_ps(ladder: ceff.Ladder) -> float:
+    source = ceff.Thevenin(0.0, RAMP_PS * 1e3, SOURCE_OHM)
+    response = ceff.LadderResponse(ladder, SOURCE_OHM)
+    return ceff._crossing(lambda t: source.saturated(response.near, t), 0.5, 0.0, 1e6, NET) * 1e-3
+
+
+@pytest.mark.ngspice
+def test_pi_misses_and_the_chosen_ladder_holds_behind_760_ohm(tmp_path):
+    tree = read_spef(ROOT / "tests" / "cases" / f"{NET}.spef")[0]
+    extra = {pin: PIN_FF for pin in tree.sinks}
+    delay, transition = source_tables()
+    driver_ohm = ceff.driver_resistance(tree, extra, [delay])
+    chosen = ceff.ladder_ceff(tree, extra, delay, transition, VDD, driver_ohm)
+    pi = ceff.pi_model(tree, extra, driver_ohm=driver_ohm)
+    assert chosen.sections == 3
+
+    full = simulated_t50_ps(tree, PIN_FF, tmp_path / "net") - RAMP_PS / 2
+    found = {}
+    for name, ladder in (("pi", pi.ladder), ("ladder", chosen.ladder)):
+        # the reduced loads hold the pin capacitance already
+        spice_ps = simulated_t50_ps(ceff_check.ladder_tree(ladder, NET, name), 0.0, tmp_path / name) - RAMP_PS / 2
+        ours_ps = closed_form_t50_ps(ladder) - RAMP_PS / 2
+        # our closed form against ngspice on the same ladder
+        assert ours_ps == pytest.approx(spice_ps, rel=5e-3), name
+        found[name] = spice_ps
+
+    # from the source's 50 percent point: the pi misses the full net, the ladder holds
+    assert found["pi"] / full - 1 > 0.30
+    assert found["ladder"] == pytest.approx(full, rel=0.05)
+
+
+# Ceff of one resistive line against the lumped load that gives ngspice the same driver delay
+
+CELL, PIN, CORNER = "sg13g2_dfrbpq_1", "Q", "tt_1p20V_25C"
+BISECTED_NET = "resistive_line_00"
+SLEW_NS = 0.0576
+LIB = ROOT / "liberty" / f"ipora_sg13g2_{CORNER}.lib"
+# Ctotal lies 11 percent above the bisected load on this line
+CEFF_TOLERANCE = 0.05
+BRACKET_SHARE = 0.01
+MOST_RUNS = 10
+
+
+@dataclass(frozen=True)
+class Bisection:
+    """The load at the middle of the last bracket, the bracket, and every load tried with its delay."""
+
+    load_ff: float
+    bracket_ff: tuple[float, float]
+    delays_s: dict[float, float]
+
+    @property
+    def runs(self) -> int:
+        return len(self.delays_s)
+
+
+def bisect_load(delay_at, target_s: float, ends_ff: tuple[float, float], width_ff: float,
+                most_runs: int = MOST_RUNS) -> Bisection:
+    """The load whose delay is target_s, halving the bracket between the two ends until it is
+    within width_ff or most_runs loads have been tried, the two ends included. The delay may rise
+    or fall with the load, and the ends may come in either order."""
+    a, b = ends_ff
+    delays = {a: delay_at(a), b: delay_at(b)}
+    if not min(delays[a], delays[b]) <= target_s <= max(delays[a], delays[b]):
+        raise AssertionError(f"target delay {target_s * 1e12:.2f} ps is not bracketed by {delays[a] * 1e12:.2f} ps "
+                             f"at {a:.2f} fF and {delays[b] * 1e12:.2f} ps at {b:.2f} fF")
+
+    while abs(b - a) > width_ff and len(delays) < most_runs:
+        middle = 0.5 * (a + b)
+        delays[middle] = delay_at(middle)
+        if (delays[middle] - target_s) * (delays[a] - target_s) > 0:
+            a = middle
+        else:
+            b = middle
+    return Bisection(0.5 * (a + b), (a, b), delays)
+
+
+# the bisection on made-up delays
+
+def linear_delay(increasing: bool):
+    def delay_at(load_ff):
+        return (100.0 + (3.0 if increasing else -3.0) * load_ff) * 1e-12
+    return delay_at
+
+
+@pytest.mark.parametrize("increasing", [True, False])
+@pytest.mark.parametrize("ends", [(50.0, 300.0), (300.0, 50.0)])
+def test_bisection_finds_the_load_of_the_target_delay(ends, increasing):
+    delay_at = linear_delay(increasing)
+    target = delay_at(171.3)
+    found = bisect_load(delay_at, target, ends, 3.0)
+    assert abs(found.bracket_ff[1] - found.bracket_ff[0]) <= 3.0
+    assert min(found.bracket_ff) <= 171.3 <= max(found.bracket_ff)
+    assert found.load_ff == pytest.approx(171.3, abs=1.5)
+    assert found.runs == 2 + 7
+
+
+@pytest.mark.parametrize("ends", [(50.0, 300.0), (300.0, 50.0)])
+def test_bisection_stops_at_its_run_limit(ends):
+    found = bisect_load(linear_delay(True), linear_delay(True)(171.3), ends, 1e-6, most_runs=5)
+    assert found.runs == 5
+    assert min(found.bracket_ff) <= 171.3 <= max(found.bracket_ff)
+    assert abs(found.bracket_ff[1] - found.bracket_ff[0]) == pytest.approx(250.0 / 8)
+
+
+@pytest.mark.parametrize("ends", [(50.0, 300.0), (300.0, 50.0)])
+@pytest.mark.parametrize("target_ps", [99.0, 1001.0])
+def test_bisection_outside_the_bracket_fails(ends, target_ps):
+    with pytest.raises(AssertionError, match=rf"target delay {target_ps:.2f} ps is not bracketed by"):
+        bisect_load(linear_delay(True), target_ps * 1e-12, ends, 3.0)
+
+
+# Ceff against ngspice
+
+def rise_delays(bench, stage, points, header, netlist, ports, sink_ff) -> list[float]:
+    """Clock-to-Q of the rising edge at the driver pin, one ngspice run per point, all at once."""
+    references = [reference_decks.reference_job(bench, stage, point, header, netlist, ports, sink_ff)
+                  for point in points]
+    results = bench.run([reference.job for reference in references], 2)
+    return [reference_decks.reference_edges(reference, values, bench.vdd)["rise"]["pin"].t50
+            for reference, values in zip(references, results)]
+
+
+def lumped_point(load_ff: float) -> bench_points.Point:
+    return bench_points.Point(f"lumped_{load_ff:.4f}fF", SLEW_NS, load_ff * 1e-3)
+
+
+@pytest.mark.ngspice
+def test_ceff_against_the_lumped_load_of_equal_delay(make_bench, kit_facts, tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on the PATH"
+
+    # our Ceff
+    sink_ff = bench_points.sink_capacitance_ff(LIB)
+    tables = liberty.read_tables(LIB)[CELL]
+    edges = [ceff.table_lookups(tables, characterize.table_keys(arcs.Measured(PIN, rise, "CLK", "rising_edge",
+                                                                             "positive_unate")), SLEW_NS)
+             for rise in (True, False)]
+    delay, slew = edges[0]
+    tree = spef.read_spef(ROOT / "tests" / "cases" / f"{BISECTED_NET}.spef")[0]
+    pi = ceff.driven_pi(tree, {pin: sink_ff for pin in tree.sinks}, [lookup for lookup, _ in edges])
+    found = ceff.effective_capacitance(pi, delay, slew, VDD, BISECTED_NET)
+
+    # the cell and its corner models for ngspice
+    paths = kit_facts["paths"]
+    bench = make_bench(cell=CELL, corner=CORNER)
+    header, netlist = reference_files(paths, bench, tmp_path)
+    ports = reference_decks.checked_ports(bench, netlist)
+    stage = cut_stage(paths.spice, CELL, PIN)
+
+    # the full tree and the two ends of the bracket in one batch
+    ends = (pi.c1_ff, pi.total_ff)
+    points = [bench_points.Point(BISECTED_NET, SLEW_NS, pi.total_ff * 1e-3, tree)] + [lumped_point(c) for c in ends]
+    tree_s, *end_delays = rise_delays(bench, stage, points, header, netlist, ports, sink_ff)
+    known = dict(zip(ends, end_delays))
+
+    def delay_at(load_ff):
+        if load_ff in known:
+            return known[load_ff]
+        return rise_delays(bench, stage, [lumped_point(load_ff)], header, netlist, ports, sink_ff)[0]
+
+    # bisection on the rising edge
+    bisected = bisect_load(delay_at, tree_s, ends, BRACKET_SHARE * pi.total_ff)
+    tried = ", ".join(f"{c:.1f} fF {d * 1e12:.1f} ps" for c, d in bisected.delays_s.items())
+    figures = (f"Ceff {found.ceff_ff:.1f} fF, bisected {bisected.load_ff:.1f} fF, Ctotal {pi.total_ff:.1f} fF, "
+               f"C1 {pi.c1_ff:.1f} fF, tree delay {tree_s * 1e12:.1f} ps, lumped {tried}, "
+               f"{bench.counts['runs']} runs")
+
+    assert bisected.runs <= MOST_RUNS and bench.counts["runs"] == 1 + bisected.runs, figures
+    assert found.ceff_ff == pytest.approx(bisected.load_ff, rel=CEFF_TOLERANCE), figures
+    # Ctotal itself must miss the same bound, or the check above could not tell Ceff from Ctotal
+    assert abs(pi.total_ff - bisected.load_ff) > CEFF_TOLERANCE * bisected.load_ff, figures

@@ -272,3 +272,65 @@ def test_a_net_written_for_q_runs_behind_q_n(tmp_path):
                              tmp_path, other_outputs={"Q": tree})
     assert set(result.sinks) == {SINK}
     assert ".Q(single_rc_00_Q), .Q_N(single_rc_00)" in (tmp_path / "dcalc.v").read_text()
+
+
+# the command: OpenSTA's pin capacitances beside our load rule
+
+GCD = ROOT / "tests" / "fixtures" / "gcd" / "gcd.spef"
+DRIVER = ["--cell", CELL, "--pin", "Q", "--corner", "tt_1p20V_25C", "--slew", "0.0576", "--config",
+          str(ROOT / "config" / "ci.toml")]
+
+
+def test_parser_names_the_library_of_each_pin_capacitance():
+    assert dcalc.parse_output(fixture_text(), single_rc()).pin_library == {SINK: "ipora_sg13g2_tt_1p20V_25C"}
+
+
+def beside_rows(out: str) -> dict[str, list[str]]:
+    lines = out.splitlines()
+    start = lines.index(next(line for line in lines if line.startswith("sink loads of net ") and "OpenSTA" in line))
+    rows = {}
+    for line in lines[start + 1:]:
+        if not line.startswith("  "):
+            break
+        if line.startswith("  sink "):
+            words = line.split()
+            rows[words[1]] = words[2:]
+    return rows
+
+
+def dcalc_command(spef_path, tmp_path, *extra) -> None:
+    from ipora import cli
+    assert cli.main(["dcalc", str(spef_path), *DRIVER, "--lib", str(OURS), "--calculator", "dmp_ceff_elmore",
+                     "--build", str(tmp_path), *extra]) == 0
+
+
+def test_command_prints_openstas_d_pin_beside_ours(tmp_path, capsys):
+    dcalc_command(ROOT / "tests" / "cases" / "single_rc_00.spef", tmp_path)
+    rows = beside_rows(capsys.readouterr().out)
+    # OpenSTA's is the greatest of the rising range, 1.72043 fF, ours the pin's capacitance, 1.72043 fF
+    assert rows == {SINK: ["1.7204", "ipora_sg13g2_tt_1p20V_25C", "1.7204", "D", "pin", "of", CELL, "+0.0000"]}
+
+
+@pytest.mark.ngspice
+def test_command_prints_openstas_receiver_pins_beside_our_charge_deck(tmp_path, capsys):
+    from ipora import cli
+    dcalc_command(GCD, tmp_path, "--net", "_029_")
+    out = capsys.readouterr().out
+    rows = beside_rows(out)
+    assert cli.main(["moments", str(GCD), "--net", "_029_", "--corner", "tt_1p20V_25C", "--build", str(tmp_path)]) == 0
+    ours = {line.split()[1]: line.split()[2:] for line in capsys.readouterr().out.splitlines()
+            if line.startswith("  sink ")}
+    tree = spef.pick_net(GCD, "_029_")
+    assert list(rows) == list(tree.sinks) == list(ours)
+    table = {}
+    for line in out.splitlines():
+        words = line.split()
+        if words and words[0] in tree.sinks:
+            table[words[0]] = words
+    for sink, (theirs, library, value, source, difference) in rows.items():
+        # OpenSTA's value is the one its own table printed, from the kit's receivers beside our driver
+        assert theirs == table[sink][2] and library == "sg13g2_stdcell_typ_1p20V_25C"
+        assert [source, value] == ours[sink]
+        assert float(difference) == pytest.approx(float(theirs) - float(value), abs=2e-4)
+        # the kit's Liberty holds more than our deck's first half of the swing on each of these pins
+        assert float(difference) > 0

@@ -194,3 +194,53 @@ def test_a_header_that_does_not_state_the_corner_fails(tmp_path, old, new):
     path.write_text(text.replace(old, new, 1))
     with pytest.raises(liberty.LibertyError, match="tt_1p20V_25C"):
         liberty.library_corner(path)
+
+
+# Liberty groups of the new cells
+
+@pytest.fixture
+def new_cells(kit_facts, tmp_path):
+    cells = ("sg13g2_sdfbbp_1", "sg13g2_dlhq_1", "sg13g2_slgcp_1")
+    results = [fake_result(kit_facts, cell, "ff_1p32V_m40C") for cell in cells]
+    path = tmp_path / "ff.lib"
+    liberty.write_library(path, results[0].corner, kit_facts["header"], results, "pytest")
+    return liberty.read_library(path)
+
+
+def test_scan_flop_group_reads_back(new_cells):
+    cell = new_cells.one("cell", "sg13g2_sdfbbp_1")
+    assert cell.one("ff").attributes == {
+        "clocked_on": "CLK", "next_state": "(D&!SCE)|(SCD&SCE)", "clear": "!RESET_B", "preset": "!SET_B",
+        "clear_preset_var1": "H", "clear_preset_var2": "L",
+    }
+    for pin in ("CLK", "D", "SCD", "SCE", "SET_B", "RESET_B"):
+        assert cell.one("pin", pin).attributes["direction"] == "input"
+    types = {(t.attributes["related_pin"], t.attributes["timing_type"])
+             for t in cell.one("pin", "Q_N").find("timing")}
+    assert types == {("CLK", "rising_edge"), ("RESET_B", "preset"), ("SET_B", "clear")}
+
+
+def test_latch_group_reads_back(new_cells):
+    cell = new_cells.one("cell", "sg13g2_dlhq_1")
+    latch = cell.one("latch")
+    assert latch.args == ["IQ", "IQN"]
+    assert latch.attributes == {"enable": "GATE", "data_in": "D"}
+    assert cell.one("pin", "Q").attributes["function"] == "IQ"
+    timings = {t.attributes["related_pin"]: t.attributes for t in cell.one("pin", "Q").find("timing")}
+    assert timings["GATE"]["timing_type"] == "rising_edge"
+    assert (timings["D"]["timing_type"], timings["D"]["timing_sense"]) == ("combinational", "positive_unate")
+
+
+def test_clock_gate_group_reads_back(new_cells):
+    cell = new_cells.one("cell", "sg13g2_slgcp_1")
+    assert cell.attributes["clock_gating_integrated_cell"] == "latch_posedge_precontrol"
+    assert cell.one("latch").attributes == {"enable": "!CLK", "data_in": "GATE|SCE"}
+    assert cell.one("pin", "CLK").attributes["clock_gate_clock_pin"] == "true"
+    assert cell.one("pin", "GATE").attributes["clock_gate_enable_pin"] == "true"
+    assert cell.one("pin", "SCE").attributes["clock_gate_test_pin"] == "true"
+    out = cell.one("pin", "GCLK")
+    assert out.attributes["clock_gate_out_pin"] == "true"
+    assert out.attributes["function"] == "CLK&IQ"
+    (timing,) = out.find("timing")
+    assert timing.attributes["related_pin"] == "CLK"
+    assert timing.attributes["timing_sense"] == "positive_unate"

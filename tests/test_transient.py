@@ -6,11 +6,13 @@ import pytest
 from scipy.linalg import expm
 from scipy.optimize import brentq
 
+from conftest import ROOT, patched_module
 from ipora.cells.table import Table, TableError
-from ipora.nets import transient
+from ipora.nets import rc, transient
 from ipora.nets.rc import RCTree
 
 VDD = 1.2
+PATCH = ROOT / "tests" / "faults" / "sinks_swapped.patch"
 
 
 def chain(r_ohm, c_ff, sink="load:D"):
@@ -299,3 +301,16 @@ def test_three_bands_against_hand_calculation(rising):
     measured = transient.crossing(found.t, found.sinks["load:D"], 0.96 if rising else 0.24, rising)
     expected = 10e-12 * math.log(1.2 / 0.9) + 20e-12 * math.log(0.9 / 0.6) + 40e-12 * math.log(0.6 / 0.24)
     assert measured == pytest.approx(expected, rel=2e-3)
+
+
+# the deliberate bug of the fault bench, which swaps the sinks
+
+def test_fault_patch_applies_to_a_copy_and_reverses_the_sinks(tmp_path, monkeypatch):
+    patched = patched_module(PATCH, "nets/transient", tmp_path, monkeypatch)
+    tree = rc.RCTree("b", "drv:Q", ["drv:Q", "b:1", "a:D", "c:D"], [-1, 0, 1, 1], [0.0, 100.0, 50.0, 900.0],
+                     [5.0, 10.0, 20.0, 30.0], {"a:D": 2, "c:D": 3})
+    source = [[0.0, 10e-12, 40e-12], [0.0, 0.0, 1.2]]
+    clean = transient.simulate(transient.network(tree), transient.SourceDriver(*source, 200.0), 0.5e-12, 200e-12)
+    bad = patched.simulate(patched.network(tree), patched.SourceDriver(*source, 200.0), 0.5e-12, 200e-12)
+    np.testing.assert_array_equal(bad.sinks["a:D"], clean.sinks["c:D"])
+    np.testing.assert_array_equal(bad.sinks["c:D"], clean.sinks["a:D"])

@@ -12,6 +12,7 @@ from ipora.opensta import dcalc
 CASES = ROOT / "tests" / "cases"
 MANIFEST = CASES / "nets.csv"
 TWO_NETS = ROOT / "tests" / "fixtures" / "spef" / "two_nets_mapped.spef"
+GCD = ROOT / "tests" / "fixtures" / "gcd" / "gcd.spef"
 SLOW = ROOT / "liberty" / "ipora_sg13g2_ss_1p08V_125C.lib"
 CORNER = "ss_1p08V_125C"
 CELL = "sg13g2_dfrbpq_1"
@@ -293,6 +294,18 @@ def test_spef_beside_the_manifest_without_a_row_fails(capsys, tmp_path):
     code, _, err = spef_command(capsys, tmp_path / "other.spef", "--corner", CORNER, "--out", tmp_path / "out",
                                 "--manifest", tmp_path / "nets.csv")
     assert code == 1 and "has 0 rows for other.spef, not one" in err
+
+
+def test_spef_of_one_gcd_net_holds_every_resistor_at_nominal(capsys, tmp_path):
+    assert cli.main(["spef", str(GCD), "--net", "net72", "--corner", "ss_1p08V_125C", "--out", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].startswith("net net72: 412.107 ohm at 300 K, 412.107 ohm at 125 C, ratio 1; "
+                               "12 of 12 resistors held at nominal")
+    held = [line for line in lines if line.startswith("  net72: resistor ")]
+    assert len(held) == 12 and all("held at nominal: no coordinates for " in line for line in held)
+    written = spef.read_spef(tmp_path / "gcd_ss_1p08V_125C.spef")
+    assert [tree.name for tree in written] == ["net72"]
+    assert written[0].r_ohm == spef.pick_net(GCD, "net72").r_ohm
 
 
 # the written SPEF in OpenSTA

@@ -9,16 +9,16 @@ from pathlib import Path
 
 from ipora import kit
 from ipora.benches.scoring import DriverBenchError, NAME_UNSAFE
-from ipora.cells import characterize, liberty
+from ipora.cells import characterize
 from ipora.drivers import playback
-from ipora.nets import rc, receivers, spef, wires
+from ipora.nets import loads, rc, receivers, spef, wires
 from ipora.nets.cases import RESISTIVE_ELMORE_FS, far_elmore_fs, read_manifest
 
 # (slew ns, load pF), off both indexes of the recordings
 LUMPED_POINTS = ((0.0576, 0.040), (0.25, 0.15), (0.98, 0.7))
 NETS = ("lumped_00", "single_rc_00", "branching_tree_00", "resistive_line_00")
 NET_SLEW_NS = 0.0576
-SINK_CELL, SINK_PIN = "sg13g2_dfrbpq_1", "D"
+SINK_CELL, SINK_PIN = loads.SINK_CELL, loads.SINK_PIN
 
 # a net settles within this many times its total R by total C after the driver
 NET_SETTLE_RC = 5.0
@@ -166,8 +166,7 @@ def routed_points(bench: characterize.Bench, spef_path: Path, pin: str, slew_ns:
         bands = {sink: {edge: [(slew, [value * 1e3 for value in values])
                                for slew, values in caps[item.key]["by_slew"][edge]] for edge in playback.EDGES}
                  for sink, item in found[tree.name].items()}
-        pins = {sink: 0.5e3 * (caps[item.key]["rise_capacitance_1"] + caps[item.key]["fall_capacitance_1"])
-                for sink, item in found[tree.name].items()}
+        pins = {sink: loads.deck_pin_ff(caps[item.key]) for sink, item in found[tree.name].items()}
         name = routed_name(tree.name)
         points.append(Point(name, slew_ns, (tree.total_cap_ff + math.fsum(pins.values())) * 1e-3, tree,
                             pins, found[tree.name], bands))
@@ -188,22 +187,11 @@ def lumped_points(pairs: Iterable[tuple[float, float]]) -> list[Point]:
 
 
 def sink_capacitance_ff(lib_path: Path) -> float:
-    """The D pin capacitance of the sink cell in a written Liberty, in fF."""
-    library = liberty.read_library(lib_path)
-    unit = library.complex.get("capacitive_load_unit")
-    scale = {"pf": 1e3, "ff": 1.0}
-    if not unit or len(unit[0]) != 2 or unit[0][1].lower() not in scale:
-        raise DriverBenchError(f"{lib_path}: capacitive_load_unit {unit} is not in pf or ff")
+    """The D pin capacitance of the sink cell in a written Liberty, in fF, as the net commands take it."""
     try:
-        pin = library.one("cell", SINK_CELL).one("pin", SINK_PIN)
-        value = float(pin.attributes["capacitance"]) * float(unit[0][0]) * scale[unit[0][1].lower()]
-    except liberty.LibertyError as error:
-        raise DriverBenchError(f"{lib_path}: {error}") from None
-    except (KeyError, ValueError):
-        raise DriverBenchError(f"{lib_path}: pin {SINK_PIN} of {SINK_CELL} has no capacitance") from None
-    if not value > 0:
-        raise DriverBenchError(f"{lib_path}: pin {SINK_PIN} of {SINK_CELL} has capacitance {value}")
-    return value
+        return loads.liberty_pin_ff(lib_path, SINK_CELL, SINK_PIN)
+    except loads.LoadError as error:
+        raise DriverBenchError(str(error)) from None
 
 
 FULL_SAMPLE_CORNER = "tt_1p20V_25C"

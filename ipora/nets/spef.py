@@ -128,6 +128,35 @@ class _File:
     nets: dict[str, _Net]
 
 
+@dataclass
+class _Reader:
+    """What one pass over a SPEF file has read so far, and the line at hand."""
+
+    path: Path
+    units: dict[str, float] = field(default_factory=dict)
+    delimiter: str = ":"
+    divider: str = "/"
+    seen: set[str] = field(default_factory=set)
+    comments: list[str] = field(default_factory=list)    # // lines for the next *D_NET
+    name_map: dict[int, str] = field(default_factory=dict)
+    ports: dict[str, str] | None = None
+    nets: dict[str, _Net] = field(default_factory=dict)
+    net: _Net | None = None
+    section: str = ""                   # the top-level section whose entries follow
+    line_number: int = 0
+    line: str = ""
+    words: list[str] = field(default_factory=list)
+    keyword: str = ""
+
+    def fail(self, message: str, line_number: int | None = None) -> SpefError:
+        return SpefError(f"{self.path}:{self.line_number if line_number is None else line_number}: {message}")
+
+    def number(self, word: str) -> float:
+        if not _NUMBER.match(word):
+            raise self.fail(f"{word!r} is not a number")
+        return float(word)
+
+
 def _is_keyword(word: str) -> bool:
     return len(word) > 1 and word[0] == "*" and (word[1].isalpha() or word[1] == "_")
 
@@ -166,279 +195,364 @@ def _parse(path) -> _File:
     except (OSError, UnicodeDecodeError) as error:
         raise SpefError(f"{path}: cannot read ({error})") from None
 
-    def fail(number, message):
-        return SpefError(f"{path}:{number}: {message}")
-
-    units: dict[str, float] = {}
-    delimiter, divider = ":", "/"
-    seen: set[str] = set()
-    comments: list[str] = []
-    name_map: dict[int, str] = {}
-    ports: dict[str, str] | None = None
-    nets: dict[str, _Net] = {}
-    net: _Net | None = None
-    section = ""                      # the top-level section whose entries follow
-
-    def number(word, line):
-        if not _NUMBER.match(word):
-            raise fail(line, f"{word!r} is not a number")
-        return float(word)
-
-    def par_value(word, line):
-        """A number or a triplet min:typ:max, read for its form only."""
-        for part in (word.split(":") if word.count(":") == 2 else [word]):
-            number(part, line)
-
-    def expand(word, line):
-        """A name as written, *N and *N:suffix through the name map, escapes removed."""
-        found = _MAPPED.match(word)
-        if found:
-            index, rest = int(found.group(1)), found.group(2)
-            if rest and rest[0] not in (delimiter, divider):
-                raise fail(line, f"cannot read name {word!r}")
-            if index not in name_map:
-                where = "the *NAME_MAP" if "*NAME_MAP" in seen else "a *NAME_MAP, which the file does not have"
-                raise fail(line, f"name *{index} of {word} is not in {where}")
-            word = name_map[index] + rest
-        elif word.startswith("*"):
-            raise fail(line, f"cannot read name {word!r}")
-        return _unescape(word)
-
-    def attributes(words, line, what):
-        """The *C, *L, *S and *D of a connection or port, checked for their fields; the cell and
-        the *C coordinates, each or None."""
-        counts = {"*C": (2,), "*L": (1,), "*S": (2, 4), "*D": (1,)}
-        found: dict[str, list[str]] = {}
-        k = 0
-        while k < len(words):
-            key = words[k].upper()
-            if key not in counts:
-                raise fail(line, f"cannot read {words[k]!r} in {what}: attributes are *C, *L, *S and *D")
-            if key in found:
-                raise fail(line, f"{words[k]} is given twice in {what}")
-            end = k + 1
-            while end < len(words) and not _is_keyword(words[end]):
-                end += 1
-            values = words[k + 1:end]
-            if len(values) not in counts[key]:
-                wanted = " or ".join(str(n) for n in counts[key])
-                raise fail(line, f"{words[k]} takes {wanted} values in {what}, not {len(values)}")
-            for value in values if key == "*C" else []:
-                number(value, line)
-            for value in values if key in ("*L", "*S") else []:
-                par_value(value, line)
-            found[key] = values
-            k = end
-        cell = expand(found["*D"][0], line) if "*D" in found else None
-        place = tuple(float(value) for value in found["*C"]) if "*C" in found else None
-        return cell, place
-
-    def place_node(name, place, line):
-        if name in net.coordinates:
-            raise fail(line, f"coordinates of {name} are given twice (first at line {net.coordinates[name][2]})")
-        net.coordinates[name] = (*place, line)
-
-    def node(word, line):
-        name = expand(word, line)
-        if not _belongs(name, net, delimiter):
-            raise fail(line, f"node {name} is neither a connected pin nor an internal node {net.name}{delimiter}N")
-        return name
-
+    reader = _Reader(path)
     for line_number, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
         if line.startswith("//"):
-            comments.append(line[2:].strip())
+            reader.comments.append(line[2:].strip())
             continue
         line = _strip_comment(line).strip()
         if not line:
             continue
         words = line.split()
         keyword = words[0].upper() if _is_keyword(words[0]) else ""
+        reader.line_number, reader.line, reader.words, reader.keyword = line_number, line, words, keyword
 
         if keyword in _UNSUPPORTED:
-            raise fail(line_number, f"{words[0]} is not supported by this reader")
+            raise reader.fail(f"{words[0]} is not supported by this reader")
         if keyword and keyword not in _KNOWN:
-            raise fail(line_number, f"unknown keyword {words[0]}")
-
-        if net is not None:
-            if keyword in ("*CONN", "*CAP", "*RES"):
-                order = ("", "*CONN", "*CAP", "*RES")
-                if len(words) != 1 or order.index(keyword) <= order.index(net.section):
-                    raise fail(line_number, f"{words[0]} out of place in net {net.name}")
-                if keyword != "*CONN" and net.section == "":
-                    raise fail(line_number, f"net {net.name} has no *CONN section")
-                net.section = keyword
-                continue
-            if keyword == "*END":
-                if len(words) != 1:
-                    raise fail(line_number, "*END takes nothing")
-                nets[net.name] = net
-                net = None
-                continue
-            if keyword == "*D_NET":
-                raise fail(line_number, f"net {net.name} of line {net.line} has no *END before this *D_NET")
-            if keyword in _HEADER_STRINGS + _HEADER_WORDS + _UNIT_WORDS + _SECTIONS:
-                raise fail(line_number, f"{words[0]} inside net {net.name} of line {net.line}, which has no *END")
-            if keyword and (keyword not in ("*I", "*P", "*N") or net.section != "*CONN"):
-                raise fail(line_number, f"{words[0]} out of place in net {net.name}")
-
-            if keyword == "*N":
-                if len(words) != 5 or words[2].upper() != "*C":
-                    raise fail(line_number, f"cannot read internal node {line!r}: *N takes a node and *C x y")
-                name = expand(words[1], line_number)
-                if not _internal(name, net, delimiter):
-                    raise fail(line_number, f"{name} is not an internal node {net.name}{delimiter}N")
-                place_node(name, (number(words[3], line_number), number(words[4], line_number)), line_number)
-            elif net.section == "*CONN":
-                if not keyword or len(words) < 3:
-                    raise fail(line_number, f"cannot read connection {line!r}")
-                name, direction = expand(words[1], line_number), words[2].upper()
-                if direction not in ("I", "O", "B"):
-                    raise fail(line_number, f"direction {words[2]!r} of {name} is not I, O or B")
-                cell, place = attributes(words[3:], line_number, f"connection {name}")
-                if keyword == "*P" and ports is not None:
-                    if name not in ports:
-                        raise fail(line_number, f"*P {name} is not a port of the *PORTS section")
-                    if ports[name] != direction:
-                        raise fail(line_number, f"*P {name} is {direction} but its port is {ports[name]}")
-                if name in net.pins:
-                    raise fail(line_number, f"pin {name} is connected twice")
-                net.pins[name] = line_number
-                net.first_seen[name] = line_number
-                net.conns.append((name, keyword, direction, line_number))
-                if cell is not None:
-                    net.cells[name] = cell
-                if place is not None:
-                    place_node(name, place, line_number)
-            elif net.section == "*CAP":
-                if len(words) not in (3, 4):
-                    raise fail(line_number, f"cannot read capacitor {line!r}: a *CAP line has 3 fields "
-                                            f"(grounded) or 4 (coupling), not {len(words)}")
-                if not words[0].isdigit():
-                    raise fail(line_number, f"cannot read capacitor {line!r}: {words[0]!r} is not its number")
-                value = number(words[-1], line_number)
-                if value < 0:
-                    raise fail(line_number, f"capacitance {value} is negative")
-                value *= units["*C_UNIT"]
-                if len(words) == 3:
-                    here = node(words[1], line_number)
-                else:
-                    a, b = expand(words[1], line_number), expand(words[2], line_number)
-                    in_a, in_b = _belongs(a, net, delimiter), _belongs(b, net, delimiter)
-                    if in_a == in_b:
-                        which = "both" if in_a else "neither of"
-                        raise fail(line_number, f"coupling capacitor {words[0]}: {which} {a} and {b} "
-                                                f"{'are nodes' if in_a else 'is a node'} of net {net.name}")
-                    here = a if in_a else b
-                    net.coupling_count += 1
-                    net.coupling_ff += value
-                net.first_seen.setdefault(here, line_number)
-                net.caps[here] = net.caps.get(here, 0.0) + value
-            elif net.section == "*RES":
-                if len(words) != 4 or not words[0].isdigit():
-                    raise fail(line_number, f"cannot read resistor {line!r}")
-                a, b = node(words[1], line_number), node(words[2], line_number)
-                value = number(words[3], line_number)
-                if value < 0:
-                    raise fail(line_number, f"resistance {value} is negative")
-                if a == b:
-                    raise fail(line_number, f"resistor {words[0]} connects {a} to itself")
-                net.first_seen.setdefault(a, line_number)
-                net.first_seen.setdefault(b, line_number)
-                net.res.append((a, b, value * units["*R_UNIT"], line_number))
-            else:
-                raise fail(line_number, f"cannot read {line!r} before *CONN")
-            continue
-
-        # outside a net
-        if keyword in _HEADER_STRINGS + _HEADER_WORDS + _UNIT_WORDS:
-            if section or nets:
-                raise fail(line_number, f"{words[0]} after the header")
-            if keyword in seen:
-                raise fail(line_number, f"{words[0]} is given twice")
-            seen.add(keyword)
-        if keyword in _HEADER_STRINGS:
-            strings = line[len(words[0]):].strip()
-            count = len(_QUOTED.findall(strings))
-            if _QUOTED.sub("", strings).strip() or count == 0 or (count > 1 and keyword != "*DESIGN_FLOW"):
-                wanted = "quoted strings" if keyword == "*DESIGN_FLOW" else "one quoted string"
-                raise fail(line_number, f"{words[0]} takes {wanted}")
-        elif keyword in ("*DIVIDER", "*DELIMITER"):
-            if len(words) != 2 or len(words[1]) != 1:
-                raise fail(line_number, f"{words[0]} takes one character")
-            if keyword == "*DELIMITER":
-                delimiter = words[1]
-            else:
-                divider = words[1]
-        elif keyword == "*BUS_DELIMITER":
-            if len(words) not in (2, 3) or len("".join(words[1:])) not in (1, 2):
-                raise fail(line_number, "*BUS_DELIMITER takes one or two characters")
-        elif keyword in _UNIT_WORDS:
-            table = {"*T_UNIT": T_UNITS, "*C_UNIT": C_UNITS, "*R_UNIT": R_UNITS, "*L_UNIT": L_UNITS}[keyword]
-            if len(words) != 3 or words[2].upper() not in table:
-                raise fail(line_number, f"unit {' '.join(words[1:])!r} of {words[0]} is not supported "
-                                        f"(one of {', '.join(table)})")
-            units[keyword] = number(words[1], line_number) * table[words[2].upper()]
-            if units[keyword] <= 0:
-                raise fail(line_number, f"{words[0]} must be positive")
-        elif keyword in _SECTIONS:
-            if keyword in seen:
-                raise fail(line_number, f"{words[0]} is given twice")
-            if nets:
-                raise fail(line_number, f"{words[0]} after the first *D_NET")
-            seen.add(keyword)
-            section = keyword
-            if keyword in ("*PORTS", "*PHYSICAL_PORTS") and ports is None:
-                ports = {}
-            if len(words) > 1 and keyword not in ("*POWER_NETS", "*GROUND_NETS"):
-                raise fail(line_number, f"{words[0]} takes its entries on the lines that follow")
-            for word in words[1:]:
-                expand(word, line_number)
-        elif keyword == "*D_NET":
-            section = "*D_NET"
-            missing = [unit for unit in ("*T_UNIT", "*C_UNIT", "*R_UNIT") if unit not in units]
-            if missing:
-                raise fail(line_number, f"*D_NET before {', '.join(missing)}")
-            if len(words) == 5 and words[3].upper() == "*V":
-                number(words[4], line_number)
-            elif len(words) != 3:
-                raise fail(line_number, "*D_NET takes a net name and its total capacitance")
-            name = expand(words[1], line_number)
-            if name in nets:
-                raise fail(line_number, f"net {name} is given twice (first at line {nets[name].line})")
-            net = _Net(name, line_number, number(words[2], line_number) * units["*C_UNIT"], comments)
-            comments = []
-        elif keyword:
-            raise fail(line_number, f"{words[0]} outside a *D_NET")
-        elif section == "*NAME_MAP":
-            found = _MAPPED.match(words[0])
-            if len(words) != 2 or not found or found.group(2) or words[1].startswith("*"):
-                raise fail(line_number, f"cannot read name map entry {line!r}")
-            index = int(found.group(1))
-            if index in name_map:
-                raise fail(line_number, f"name *{index} is mapped twice")
-            name_map[index] = words[1]
-        elif section in ("*PORTS", "*PHYSICAL_PORTS"):
-            if len(words) < 2:
-                raise fail(line_number, f"cannot read port {line!r}")
-            name, direction = expand(words[0], line_number), words[1].upper()
-            if direction not in ("I", "O", "B"):
-                raise fail(line_number, f"direction {words[1]!r} of port {name} is not I, O or B")
-            if name in ports:
-                raise fail(line_number, f"port {name} is given twice")
-            attributes(words[2:], line_number, f"port {name}")
-            ports[name] = direction
-        elif section in ("*POWER_NETS", "*GROUND_NETS"):
-            for word in words:
-                expand(word, line_number)
+            raise reader.fail(f"unknown keyword {words[0]}")
+        if reader.net is not None:
+            _net_line(reader)
         else:
-            raise fail(line_number, f"cannot read {line!r} outside a *D_NET")
+            _top_line(reader)
 
-    if net is not None:
-        raise fail(net.line, f"net {net.name} has no *END")
-    if not nets:
+    if reader.net is not None:
+        raise reader.fail(f"net {reader.net.name} has no *END", reader.net.line)
+    if not reader.nets:
         raise SpefError(f"{path}: no *D_NET")
-    return _File(path, delimiter, nets)
+    return _File(path, reader.delimiter, reader.nets)
+
+
+# names and attributes
+
+def _par_value(reader: _Reader, word: str) -> None:
+    """A number or a triplet min:typ:max, read for its form only."""
+    for part in (word.split(":") if word.count(":") == 2 else [word]):
+        reader.number(part)
+
+
+def _expand(reader: _Reader, word: str) -> str:
+    """A name as written, *N and *N:suffix through the name map, escapes removed."""
+    found = _MAPPED.match(word)
+    if found:
+        index, rest = int(found.group(1)), found.group(2)
+        if rest and rest[0] not in (reader.delimiter, reader.divider):
+            raise reader.fail(f"cannot read name {word!r}")
+        if index not in reader.name_map:
+            where = "the *NAME_MAP" if "*NAME_MAP" in reader.seen else "a *NAME_MAP, which the file does not have"
+            raise reader.fail(f"name *{index} of {word} is not in {where}")
+        word = reader.name_map[index] + rest
+    elif word.startswith("*"):
+        raise reader.fail(f"cannot read name {word!r}")
+    return _unescape(word)
+
+
+def _attributes(reader: _Reader, words: list[str], what: str):
+    """The *C, *L, *S and *D of a connection or port, checked for their fields; the cell and
+    the *C coordinates, each or None."""
+    counts = {"*C": (2,), "*L": (1,), "*S": (2, 4), "*D": (1,)}
+    found: dict[str, list[str]] = {}
+    k = 0
+    while k < len(words):
+        key = words[k].upper()
+        if key not in counts:
+            raise reader.fail(f"cannot read {words[k]!r} in {what}: attributes are *C, *L, *S and *D")
+        if key in found:
+            raise reader.fail(f"{words[k]} is given twice in {what}")
+        end = k + 1
+        while end < len(words) and not _is_keyword(words[end]):
+            end += 1
+        values = words[k + 1:end]
+        if len(values) not in counts[key]:
+            wanted = " or ".join(str(n) for n in counts[key])
+            raise reader.fail(f"{words[k]} takes {wanted} values in {what}, not {len(values)}")
+        for value in values if key == "*C" else []:
+            reader.number(value)
+        for value in values if key in ("*L", "*S") else []:
+            _par_value(reader, value)
+        found[key] = values
+        k = end
+
+    cell = _expand(reader, found["*D"][0]) if "*D" in found else None
+    place = tuple(float(value) for value in found["*C"]) if "*C" in found else None
+    return cell, place
+
+
+# header and top-level sections
+
+def _top_line(reader: _Reader) -> None:
+    """A line outside any *D_NET: the header, a section keyword or an entry of the section."""
+    keyword, section = reader.keyword, reader.section
+    if keyword in _HEADER_STRINGS + _HEADER_WORDS + _UNIT_WORDS:
+        _header(reader)
+    elif keyword in _SECTIONS:
+        _section(reader)
+    elif keyword == "*D_NET":
+        _d_net(reader)
+    elif keyword:
+        raise reader.fail(f"{reader.words[0]} outside a *D_NET")
+    elif section == "*NAME_MAP":
+        _name_map_entry(reader)
+    elif section in ("*PORTS", "*PHYSICAL_PORTS"):
+        _port(reader)
+    elif section in ("*POWER_NETS", "*GROUND_NETS"):
+        _supply_nets(reader)
+    else:
+        raise reader.fail(f"cannot read {reader.line!r} outside a *D_NET")
+
+
+def _header(reader: _Reader) -> None:
+    keyword, words = reader.keyword, reader.words
+    if reader.section or reader.nets:
+        raise reader.fail(f"{words[0]} after the header")
+    if keyword in reader.seen:
+        raise reader.fail(f"{words[0]} is given twice")
+    reader.seen.add(keyword)
+
+    if keyword in _HEADER_STRINGS:
+        strings = reader.line[len(words[0]):].strip()
+        count = len(_QUOTED.findall(strings))
+        if _QUOTED.sub("", strings).strip() or count == 0 or (count > 1 and keyword != "*DESIGN_FLOW"):
+            wanted = "quoted strings" if keyword == "*DESIGN_FLOW" else "one quoted string"
+            raise reader.fail(f"{words[0]} takes {wanted}")
+    elif keyword in ("*DIVIDER", "*DELIMITER"):
+        if len(words) != 2 or len(words[1]) != 1:
+            raise reader.fail(f"{words[0]} takes one character")
+        if keyword == "*DELIMITER":
+            reader.delimiter = words[1]
+        else:
+            reader.divider = words[1]
+    elif keyword == "*BUS_DELIMITER":
+        if len(words) not in (2, 3) or len("".join(words[1:])) not in (1, 2):
+            raise reader.fail("*BUS_DELIMITER takes one or two characters")
+    else:
+        _unit(reader)
+
+
+def _unit(reader: _Reader) -> None:
+    keyword, words = reader.keyword, reader.words
+    table = {"*T_UNIT": T_UNITS, "*C_UNIT": C_UNITS, "*R_UNIT": R_UNITS, "*L_UNIT": L_UNITS}[keyword]
+    if len(words) != 3 or words[2].upper() not in table:
+        raise reader.fail(f"unit {' '.join(words[1:])!r} of {words[0]} is not supported "
+                          f"(one of {', '.join(table)})")
+    reader.units[keyword] = reader.number(words[1]) * table[words[2].upper()]
+    if reader.units[keyword] <= 0:
+        raise reader.fail(f"{words[0]} must be positive")
+
+
+def _section(reader: _Reader) -> None:
+    """*NAME_MAP, *PORTS, *PHYSICAL_PORTS, *POWER_NETS or *GROUND_NETS, whose entries follow."""
+    keyword, words = reader.keyword, reader.words
+    if keyword in reader.seen:
+        raise reader.fail(f"{words[0]} is given twice")
+    if reader.nets:
+        raise reader.fail(f"{words[0]} after the first *D_NET")
+    reader.seen.add(keyword)
+    reader.section = keyword
+    if keyword in ("*PORTS", "*PHYSICAL_PORTS") and reader.ports is None:
+        reader.ports = {}
+
+    # only the supply nets may start on the keyword's line
+    if len(words) > 1 and keyword not in ("*POWER_NETS", "*GROUND_NETS"):
+        raise reader.fail(f"{words[0]} takes its entries on the lines that follow")
+    for word in words[1:]:
+        _expand(reader, word)
+
+
+def _name_map_entry(reader: _Reader) -> None:
+    words = reader.words
+    found = _MAPPED.match(words[0])
+    if len(words) != 2 or not found or found.group(2) or words[1].startswith("*"):
+        raise reader.fail(f"cannot read name map entry {reader.line!r}")
+    index = int(found.group(1))
+    if index in reader.name_map:
+        raise reader.fail(f"name *{index} is mapped twice")
+    reader.name_map[index] = words[1]
+
+
+def _port(reader: _Reader) -> None:
+    words = reader.words
+    if len(words) < 2:
+        raise reader.fail(f"cannot read port {reader.line!r}")
+    name, direction = _expand(reader, words[0]), words[1].upper()
+    if direction not in ("I", "O", "B"):
+        raise reader.fail(f"direction {words[1]!r} of port {name} is not I, O or B")
+    if name in reader.ports:
+        raise reader.fail(f"port {name} is given twice")
+    _attributes(reader, words[2:], f"port {name}")
+    reader.ports[name] = direction
+
+
+def _supply_nets(reader: _Reader) -> None:
+    for word in reader.words:
+        _expand(reader, word)
+
+
+# one *D_NET
+
+def _d_net(reader: _Reader) -> None:
+    """The *D_NET line, which opens the net."""
+    words = reader.words
+    reader.section = "*D_NET"
+    missing = [unit for unit in ("*T_UNIT", "*C_UNIT", "*R_UNIT") if unit not in reader.units]
+    if missing:
+        raise reader.fail(f"*D_NET before {', '.join(missing)}")
+    if len(words) == 5 and words[3].upper() == "*V":
+        reader.number(words[4])
+    elif len(words) != 3:
+        raise reader.fail("*D_NET takes a net name and its total capacitance")
+
+    name = _expand(reader, words[1])
+    if name in reader.nets:
+        raise reader.fail(f"net {name} is given twice (first at line {reader.nets[name].line})")
+    total = reader.number(words[2]) * reader.units["*C_UNIT"]
+    reader.net = _Net(name, reader.line_number, total, reader.comments)
+    reader.comments = []
+
+
+def _net_line(reader: _Reader) -> None:
+    """A line of the open net: *CONN, *CAP, *RES, *END or an entry of the net's section."""
+    net, keyword, words = reader.net, reader.keyword, reader.words
+    if keyword in ("*CONN", "*CAP", "*RES"):
+        _net_section(reader)
+        return
+    if keyword == "*END":
+        if len(words) != 1:
+            raise reader.fail("*END takes nothing")
+        reader.nets[net.name] = net
+        reader.net = None
+        return
+
+    # keywords that do not belong here
+    if keyword == "*D_NET":
+        raise reader.fail(f"net {net.name} of line {net.line} has no *END before this *D_NET")
+    if keyword in _HEADER_STRINGS + _HEADER_WORDS + _UNIT_WORDS + _SECTIONS:
+        raise reader.fail(f"{words[0]} inside net {net.name} of line {net.line}, which has no *END")
+    if keyword and (keyword not in ("*I", "*P", "*N") or net.section != "*CONN"):
+        raise reader.fail(f"{words[0]} out of place in net {net.name}")
+
+    if keyword == "*N":
+        _internal_node(reader)
+    elif net.section == "*CONN":
+        _connection(reader)
+    elif net.section == "*CAP":
+        _capacitor(reader)
+    elif net.section == "*RES":
+        _resistor(reader)
+    else:
+        raise reader.fail(f"cannot read {reader.line!r} before *CONN")
+
+
+def _net_section(reader: _Reader) -> None:
+    """*CONN, *CAP or *RES, each once and in that order, *CONN first."""
+    net, keyword, words = reader.net, reader.keyword, reader.words
+    order = ("", "*CONN", "*CAP", "*RES")
+    if len(words) != 1 or order.index(keyword) <= order.index(net.section):
+        raise reader.fail(f"{words[0]} out of place in net {net.name}")
+    if keyword != "*CONN" and net.section == "":
+        raise reader.fail(f"net {net.name} has no *CONN section")
+    net.section = keyword
+
+
+def _node(reader: _Reader, word: str) -> str:
+    name = _expand(reader, word)
+    if not _belongs(name, reader.net, reader.delimiter):
+        raise reader.fail(f"node {name} is neither a connected pin nor an internal node "
+                          f"{reader.net.name}{reader.delimiter}N")
+    return name
+
+
+def _place(reader: _Reader, name: str, place: tuple[float, float]) -> None:
+    coordinates = reader.net.coordinates
+    if name in coordinates:
+        raise reader.fail(f"coordinates of {name} are given twice (first at line {coordinates[name][2]})")
+    coordinates[name] = (*place, reader.line_number)
+
+
+def _connection(reader: _Reader) -> None:
+    """An *I pin or *P port of *CONN with its direction and attributes."""
+    net, keyword, words, line_number = reader.net, reader.keyword, reader.words, reader.line_number
+    if not keyword or len(words) < 3:
+        raise reader.fail(f"cannot read connection {reader.line!r}")
+    name, direction = _expand(reader, words[1]), words[2].upper()
+    if direction not in ("I", "O", "B"):
+        raise reader.fail(f"direction {words[2]!r} of {name} is not I, O or B")
+    cell, place = _attributes(reader, words[3:], f"connection {name}")
+
+    # a port must agree with *PORTS when the file has one
+    ports = reader.ports
+    if keyword == "*P" and ports is not None:
+        if name not in ports:
+            raise reader.fail(f"*P {name} is not a port of the *PORTS section")
+        if ports[name] != direction:
+            raise reader.fail(f"*P {name} is {direction} but its port is {ports[name]}")
+    if name in net.pins:
+        raise reader.fail(f"pin {name} is connected twice")
+
+    net.pins[name] = line_number
+    net.first_seen[name] = line_number
+    net.conns.append((name, keyword, direction, line_number))
+    if cell is not None:
+        net.cells[name] = cell
+    if place is not None:
+        _place(reader, name, place)
+
+
+def _internal_node(reader: _Reader) -> None:
+    """An *N entry of *CONN: an internal node and its *C x y."""
+    net, words = reader.net, reader.words
+    if len(words) != 5 or words[2].upper() != "*C":
+        raise reader.fail(f"cannot read internal node {reader.line!r}: *N takes a node and *C x y")
+    name = _expand(reader, words[1])
+    if not _internal(name, net, reader.delimiter):
+        raise reader.fail(f"{name} is not an internal node {net.name}{reader.delimiter}N")
+    _place(reader, name, (reader.number(words[3]), reader.number(words[4])))
+
+
+def _capacitor(reader: _Reader) -> None:
+    """A *CAP entry, grounded or coupling; a coupling one counts in full on this net's side."""
+    net, words = reader.net, reader.words
+    if len(words) not in (3, 4):
+        raise reader.fail(f"cannot read capacitor {reader.line!r}: a *CAP line has 3 fields "
+                          f"(grounded) or 4 (coupling), not {len(words)}")
+    if not words[0].isdigit():
+        raise reader.fail(f"cannot read capacitor {reader.line!r}: {words[0]!r} is not its number")
+    value = reader.number(words[-1])
+    if value < 0:
+        raise reader.fail(f"capacitance {value} is negative")
+    value *= reader.units["*C_UNIT"]
+
+    if len(words) == 3:
+        here = _node(reader, words[1])
+    else:
+        a, b = _expand(reader, words[1]), _expand(reader, words[2])
+        in_a, in_b = _belongs(a, net, reader.delimiter), _belongs(b, net, reader.delimiter)
+        if in_a == in_b:
+            which = "both" if in_a else "neither of"
+            raise reader.fail(f"coupling capacitor {words[0]}: {which} {a} and {b} "
+                              f"{'are nodes' if in_a else 'is a node'} of net {net.name}")
+        here = a if in_a else b
+        net.coupling_count += 1
+        net.coupling_ff += value
+    net.first_seen.setdefault(here, reader.line_number)
+    net.caps[here] = net.caps.get(here, 0.0) + value
+
+
+def _resistor(reader: _Reader) -> None:
+    net, words, line_number = reader.net, reader.words, reader.line_number
+    if len(words) != 4 or not words[0].isdigit():
+        raise reader.fail(f"cannot read resistor {reader.line!r}")
+    a, b = _node(reader, words[1]), _node(reader, words[2])
+    value = reader.number(words[3])
+    if value < 0:
+        raise reader.fail(f"resistance {value} is negative")
+    if a == b:
+        raise reader.fail(f"resistor {words[0]} connects {a} to itself")
+
+    net.first_seen.setdefault(a, line_number)
+    net.first_seen.setdefault(b, line_number)
+    net.res.append((a, b, value * reader.units["*R_UNIT"], line_number))
 
 
 def _internal(name: str, net: _Net, delimiter: str) -> bool:

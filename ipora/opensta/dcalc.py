@@ -117,6 +117,7 @@ class DcalcResult:
     {"min": ..., "max": ..., "rise": ...}: the least and greatest capacitance of the pin over both
     edges, ranges included, and the pin's capacitance property, the greatest of its rising range,
     which is what report_net adds up into the net's greatest total. driver_library is the library whose tables OpenSTA timed the driver with.
+    pin_library[sink] names the library whose cell gave OpenSTA that pin's capacitance.
     """
 
     calculator: str
@@ -126,6 +127,7 @@ class DcalcResult:
     net_cap_ff: dict
     driver_library: str
     notes: list[str] = field(default_factory=list)
+    pin_library: dict = field(default_factory=dict)
 
 
 # Liberty facts
@@ -396,6 +398,7 @@ def run_dcalc(tree: RCTree, driver_cell: str, driver_pin: str, receivers: Mappin
     _check_tables(found, timed, driver_cell, clocks[0], driver_pin)
     result.sinks = {names[sink]: values for sink, values in result.sinks.items()}
     result.pin_cap_ff = {names[sink]: values for sink, values in result.pin_cap_ff.items()}
+    result.pin_library = {names[sink]: library for sink, library in result.pin_library.items()}
     return result
 
 
@@ -618,7 +621,7 @@ def _result(found: _Output, tree: RCTree, expect_library: str | None) -> DcalcRe
     loads = set(found.loads)
     _expect(loads == set(expected), f"OpenSTA's loads of net {tree.name} are {sorted(loads)}, "
                                     f"the tree's sinks {sorted(expected)}")
-    sinks, pin_cap, zeros, missing = {}, {}, [], []
+    sinks, pin_cap, pin_library, zeros, missing = {}, {}, {}, [], []
     for pin, sink in expected.items():
         _expect(pin in found.pins and set(found.pins[pin]) == set(EDGES), f"the output has no arrival of sink {pin}")
         resistive = sum(tree.r_ohm[node] for node in tree.path(tree.sinks[sink])) > 0
@@ -633,11 +636,12 @@ def _result(found: _Output, tree: RCTree, expect_library: str | None) -> DcalcRe
             if wire == 0.0 and resistive:
                 zeros.append(f"{sink} {edge}")
             sinks[sink][edge] = {"arrival_ps": arrival, "wire_delay_ps": round(wire, 6), "slew_ps": slew}
-        _, _, rise, low, high = found.loads[pin]
+        _, library, rise, low, high = found.loads[pin]
         # the property comes with six decimals, the range with nine
         _expect(0 < low and low - 1e-6 <= rise <= high + 1e-6,
                 f"the capacitance of {pin} ({rise} fF) is not within {low} to {high} fF")
         pin_cap[sink] = {"min": low, "max": high, "rise": rise}
+        pin_library[sink] = library
     if zeros:
         known = f": {TWO_POLE_FAULT}" if calculator == "dmp_ceff_two_pole" else ""
         notes.append(f"{calculator} gives a wire delay of exactly zero on resistive net {tree.name} at "
@@ -652,7 +656,7 @@ def _result(found: _Output, tree: RCTree, expect_library: str | None) -> DcalcRe
     wire = found.net_caps["wire"]
     _expect(abs(wire[0] - tree.total_cap_ff) <= 1e-4 * max(1.0, tree.total_cap_ff),
             f"OpenSTA sees {wire[0]} fF of wire on {tree.name}, the SPEF holds {tree.total_cap_ff:.6g} fF")
-    return DcalcResult(calculator, driver, sinks, pin_cap, dict(found.net_caps), driver_library, notes)
+    return DcalcResult(calculator, driver, sinks, pin_cap, dict(found.net_caps), driver_library, notes, pin_library)
 
 
 def parse_output(text: str, tree: RCTree, expect_library: str | None = None, returncode: int = 0) -> DcalcResult:

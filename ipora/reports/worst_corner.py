@@ -1,9 +1,11 @@
 """The worst-corner report: for each cell and delay table, the slowest and the fastest corner at
 the reference point of ipora.tcq, read from our written libraries.
 
-A corner that the pending list holds, as a corner not characterised yet or as a cell left out of
-a corner's library, and a corner whose library lacks the cell, is named beside the cell's rows as
-not included. Corners whose delays print the same at 0.01 ps are a tie and are all named.
+The corners are those of the sweep configurations. A configured corner with no library given, a
+corner that the pending list holds (not characterised yet, or a cell left out of its library) and
+a corner whose library lacks the cell are named beside the cell's rows as not included, and the
+header says when the slowest and fastest were picked without some configured corners. Corners
+whose delays print the same at 0.01 ps are a tie and are all named.
 """
 
 from __future__ import annotations
@@ -11,6 +13,7 @@ from __future__ import annotations
 import csv
 import glob
 import io
+import tomllib
 from collections.abc import Iterable, Mapping, Sequence
 from dataclasses import dataclass
 from fnmatch import fnmatchcase
@@ -26,6 +29,8 @@ LOAD_PF = tcq.LOAD_PF
 DELAY_KINDS = ("cell_rise", "cell_fall")
 DIGITS = 2
 COMMAND = "ipora report worst-corner"
+CONFIGS = ("config/sweep.toml", "config/sweep_tt.toml", "config/sweep_ss.toml", "config/sweep_ff.toml")
+NO_LIBRARY = "no library given"
 COLUMNS = ("cell", "output", "related_pin", "timing_type", "table", "slowest", "slowest_ps", "fastest", "fastest_ps",
            "included", "not_included")
 
@@ -56,6 +61,32 @@ def libraries(patterns: Iterable[str]) -> dict[str, Path]:
     if not found:
         raise WorstCornerError("no written library given")
     return found
+
+
+def configured_corners(paths: Iterable[str | Path]) -> list[str]:
+    """The corners that the sweep configurations list, in their order; a configuration that is
+    missing, unreadable or without a list of corners fails."""
+    found: dict[str, None] = {}
+    for path in map(Path, paths):
+        try:
+            with path.open("rb") as handle:
+                config = tomllib.load(handle)
+        except OSError as error:
+            raise WorstCornerError(f"{path}: {error.strerror}") from None
+        except tomllib.TOMLDecodeError as error:
+            raise WorstCornerError(f"{path}: {error}") from None
+        corners = config.get("corners")
+        if not isinstance(corners, list) or not corners or not all(isinstance(name, str) for name in corners):
+            raise WorstCornerError(f"{path} has no list of corners")
+        for name in corners:
+            try:
+                parse(name)
+            except CornerError as error:
+                raise WorstCornerError(f"{path}: {error}") from None
+            found[name] = None
+    if not found:
+        raise WorstCornerError("no sweep configuration given")
+    return list(found)
 
 
 def _parts(row: pending.Row) -> tuple[str, str, str]:
@@ -116,16 +147,16 @@ def extremes(delays: Mapping[str, float]) -> tuple[list[str], float, list[str], 
 
 
 def cell_corners(found: Mapping[str, Path], rows: Sequence[pending.Row], cell: str,
-                 holds: Mapping[str, Mapping]) -> tuple[list[str], list[LeftOut]]:
+                 holds: Mapping[str, Mapping], configured: Sequence[str]) -> tuple[list[str], list[LeftOut]]:
     """The corners included for a cell and those left out, each with its reason."""
-    corners = sorted(set(found) | set(pending_corners(rows)))
+    corners = sorted(set(configured) | set(pending_corners(rows)))
     included, left_out = [], []
     for corner in corners:
         row = pending_row(rows, cell, corner)
         if row is not None:
             left_out.append(LeftOut(corner, f"pending {row.key}"))
         elif corner not in found:
-            left_out.append(LeftOut(corner, "no library"))
+            left_out.append(LeftOut(corner, NO_LIBRARY))
         elif cell not in holds[corner]:
             left_out.append(LeftOut(corner, f"not in {found[corner]}"))
         else:
@@ -133,13 +164,17 @@ def cell_corners(found: Mapping[str, Path], rows: Sequence[pending.Row], cell: s
     return included, left_out
 
 
-def report(found: Mapping[str, Path], rows: Sequence[pending.Row]) -> list[dict]:
-    """One row per cell and delay table, cells and tables in name order."""
+def report(found: Mapping[str, Path], rows: Sequence[pending.Row], configured: Sequence[str]) -> list[dict]:
+    """One row per cell and delay table, cells and tables in name order, over the configured
+    corners; a library of a corner that no configuration lists fails."""
+    for corner, path in sorted(found.items()):
+        if corner not in configured:
+            raise WorstCornerError(f"{path}: {corner} is a corner of no sweep configuration")
     holds = {corner: liberty.read_tables(path) for corner, path in found.items()}
     cells = sorted(set().union(*holds.values()))
     out = []
     for cell in cells:
-        included, left_out = cell_corners(found, rows, cell, holds)
+        included, left_out = cell_corners(found, rows, cell, holds, configured)
         if not included:
             raise WorstCornerError(f"{cell}: no corner is included; left out "
                                    + ", ".join(f"{item.corner} ({item.reason})" for item in left_out))
@@ -168,21 +203,30 @@ def _cell(row: Mapping, column: str) -> str:
     return f"{value:.{DIGITS}f}" if isinstance(value, float) else str(value)
 
 
-def banner(run: str) -> str:
+def banner(run: str, found: Sequence[Mapping]) -> str:
     if not run.strip():
         raise WorstCornerError("name the run that made the libraries")
+    missing = sorted({item.corner for row in found for item in row["not_included"] if item.reason == NO_LIBRARY})
+    if missing:
+        counted = "configured corner" if len(missing) == 1 else f"{len(missing)} configured corners"
+        corners = (f"No library was given for the {counted} {', '.join(missing)}, so the slowest and fastest are "
+                   f"picked among the rest.")
+    else:
+        corners = "A library was given for every configured corner."
     return (f"Generated by {COMMAND}; do not edit. Run: {run}. Delay in ps of each table of our written "
-            f"libraries at {SLEW_NS * 1e3:g} ps input slew and {LOAD_PF * 1e3:g} fF.")
+            f"libraries at {SLEW_NS * 1e3:g} ps input slew and {LOAD_PF * 1e3:g} fF. {corners}")
 
 
 def text(found: Sequence[Mapping], run: str) -> str:
     """A fixed-width table per cell, headed by the corners that it left out."""
     shown = [column for column in COLUMNS if column not in ("cell", "not_included")]
-    lines = [f"# {banner(run)}"]
+    lines = [f"# {banner(run, found)}"]
     for cell in dict.fromkeys(row["cell"] for row in found):
         rows = [row for row in found if row["cell"] == cell]
         widths = {column: max(len(column), *(len(_cell(row, column)) for row in rows)) for column in shown}
-        lines += ["", f"{cell}: {rows[0]['included']} corners included; not included: {_cell(rows[0], 'not_included')}",
+        counted = rows[0]["included"] + len(rows[0]["not_included"])
+        lines += ["", f"{cell}: {rows[0]['included']} of {counted} corners included; not included: "
+                      f"{_cell(rows[0], 'not_included')}",
                   "  ".join(f"{column:<{widths[column]}}" for column in shown).rstrip()]
         lines += ["  ".join(f"{_cell(row, column):<{widths[column]}}" for column in shown).rstrip() for row in rows]
     return "\n".join(lines) + "\n"
@@ -190,7 +234,7 @@ def text(found: Sequence[Mapping], run: str) -> str:
 
 def csv_text(found: Sequence[Mapping], run: str) -> str:
     buffer = io.StringIO()
-    buffer.write(f"# {banner(run)}\n")
+    buffer.write(f"# {banner(run, found)}\n")
     writer = csv.DictWriter(buffer, fieldnames=COLUMNS, lineterminator="\n")
     writer.writeheader()
     for row in found:

@@ -1,4 +1,4 @@
-"""Settings, the slowest pick, stimulus waves and table refinement, without ngspice."""
+# Characterization: settings, the slowest state, stimulus, refinement, step control, screening and ngspice runs
 
 import math
 import re
@@ -10,10 +10,12 @@ import numpy as np
 import pytest
 
 from ipora.cells import arcs, characterize
-from ipora.cells.characterize import (Bench, CharacterizeError, Waves, choose_max_step, figure_moves, load_settings,
-                                      measure_grid, point_tag, refine, slowest, slowest_rows, state_change_checks)
+from ipora.cells.characterize import (ArcRun, Bench, CharacterizeError, Waves, choose_max_step, equivalent_states,
+                                      figure_moves, load_settings, measure_grid, point_tag, refine, same_delay, slowest,
+                                      slowest_and_fastest, slowest_rows, state_change_checks, time_constant_per_pf)
 from ipora.cells.table import ARC_PCT, SharedCheck, Table, within_bound
 from ipora.corners import CornerError, parse
+from ipora.run import spice
 
 CI = Path(__file__).resolve().parents[1] / "config" / "ci.toml"
 
@@ -152,6 +154,38 @@ def test_bad_corner_raises(tmp_path, name):
     path = variant(tmp_path, '"tt_1p20V_25C"', f'"{name}"')
     with pytest.raises(CornerError, match=name):
         load_settings(path)
+
+
+# settings of the driver models
+
+def test_committed_driver_models():
+    settings = load_settings(CI)
+    assert settings.driver_models == ("sg13g2_dfrbpq_1/Q", "sg13g2_dfrbp_2/Q", "sg13g2_dfrbp_2/Q_N")
+    assert settings.driver_models_left_out == ()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('"sg13g2_dfrbp_2/Q_N"]', '"nokit_dff/Q"]', "driver_models entry 'nokit_dff/Q' is not CELL/PIN"),
+    ('"sg13g2_dfrbp_2/Q_N"]', '"sg13g2_dfrbp_2"]', "driver_models entry 'sg13g2_dfrbp_2' is not CELL/PIN"),
+    ('"sg13g2_dfrbp_2/Q_N"]', '"sg13g2_dfrbp_2/Q N"]', "is not CELL/PIN"),
+    ('"sg13g2_dfrbp_2/Q_N"]', '"sg13g2_dfrbp_2/Q"]', "driver_models lists sg13g2_dfrbp_2/Q twice"),
+    ('"sg13g2_dfrbp_2/Q_N"]', '3]', "driver_models holds 3, of the wrong type"),
+    ("driver_models_left_out = []", 'driver_models_left_out = ["sg13g2_dlhq_1/Q"]', "is not in driver_models"),
+    ("driver_models_left_out = []", 'driver_models_left_out = ["sg13g2_dfrbp_2/Q", "sg13g2_dfrbp_2/Q"]',
+     "driver_models_left_out lists sg13g2_dfrbp_2/Q twice"),
+    ("driver_models_left_out = []", 'driver_models_left_out = "sg13g2_dfrbp_2/Q"',
+     "key driver_models_left_out has the wrong type"),
+    ("driver_models_left_out = []\n", "", "key driver_models_left_out is missing"),
+])
+def test_driver_model_settings_are_checked(tmp_path, old, new, message):
+    with pytest.raises(CharacterizeError, match=message):
+        load_settings(variant(tmp_path, old, new))
+
+
+def test_left_out_model_of_the_list_loads(tmp_path):
+    settings = load_settings(variant(tmp_path, "driver_models_left_out = []",
+                                     'driver_models_left_out = ["sg13g2_dfrbp_2/Q"]'))
+    assert settings.driver_models_left_out == ("sg13g2_dfrbp_2/Q",)
 
 
 # slowest pick
@@ -488,3 +522,243 @@ def test_bad_cell_corners_fail(tmp_path, table, words):
 def test_a_garbled_cell_corner_fails(tmp_path):
     with pytest.raises(CornerError):
         load_settings(with_cell_corners(tmp_path, '{sg13g2_dfrbpq_1 = ["tt_0p9V_m40C"]}'))
+
+
+# screening of clear and preset side states
+
+def view(kit_facts, cell):
+    return characterize.cell_view(kit_facts["paths"], kit_facts["cdl"], kit_facts["sizes"], cell)
+
+
+def fake_rows(arc, delays):
+    """One row per (corner, state), as measure_states returns them, from per-state delays."""
+    def rows(points, states):
+        out = []
+        for n, _ in enumerate(points):
+            for state in states:
+                value = delays[arc.tag(state)][n]
+                out.append({("Q", arc.related, "t", "cell_fall"): value,
+                            ("Q", arc.related, "t", "fall_transition"): 0.01})
+        return out
+    return rows
+
+
+@pytest.mark.parametrize("control", ["RESET_B", "SET_B"])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_screening_keeps_the_slowest_states(kit_facts, control, reverse):
+    arc = arcs.flop_async_arc(view(kit_facts, "sg13g2_sdfbbp_1"), control)
+    if reverse:
+        arc.states = arc.states[::-1]
+    tags = [arc.tag(s) for s in arc.states]
+    delays = {tag: [0.200, 0.300] for tag in tags}
+    slow_first, slow_second = "clk0d1scd0sce0", "clk1d0scd1sce1"
+    delays[slow_first] = [0.210, 0.300]
+    delays[slow_second] = [0.200, 0.320]
+    run = ArcRun(None, arc)
+    run.measure_states = fake_rows(arc, delays)
+    report = run.screen([(0.0186, 0.001), (2.5074, 1.5)])
+    assert sorted(arc.tag(s) for s in run.chosen) == sorted([slow_first, slow_second])
+    assert len(report["equivalent"]) == 1 and len(report["equivalent"][0]) == 14
+
+
+def test_equal_states_keep_the_first_listed(kit_facts):
+    arc = arcs.flop_async_arc(view(kit_facts, "sg13g2_sdfbbp_1"), "RESET_B")
+    delays = {arc.tag(s): [0.2, 0.3] for s in arc.states}
+    run = ArcRun(None, arc)
+    run.measure_states = fake_rows(arc, delays)
+    run.screen([(0.0186, 0.001), (2.5074, 1.5)])
+    assert run.chosen == arc.states[:1]
+
+
+@pytest.mark.parametrize("a, b, same", [
+    (0.2000, 0.20004, True),          # 0.04 ps apart, under 0.05 ps
+    (0.2000, 0.20006, False),         # 0.06 ps apart
+    (3.0000, 3.0006, True),           # 0.02 percent
+    (3.0000, 3.0007, False),          # just past 0.02 percent
+])
+def test_screening_resolution(a, b, same):
+    assert same_delay(a, b) is same
+    assert same_delay(b, a) is same
+
+
+def test_equivalent_states_group_in_order():
+    key = ("Q", "CLK", "t", "cell_rise")
+    rows = [[{key: v}] for v in (0.3, 0.2, 0.30001, 0.2)]
+    assert equivalent_states(rows) == [[0, 2], [1, 3]]
+    assert equivalent_states(rows[::-1]) == [[0, 2], [1, 3]]
+
+
+# settling window from the pilot, and the step control of the decks
+
+def test_time_constant_of_a_single_pole():
+    # 20 to 80 percent of a single RC pole lasts RC ln 4; 2 kohm and 1.5 pF give 3 ns
+    transition = 3.0 * math.log(4)
+    header = type("H", (), {"thresholds": {"slew_lower_threshold_pct_rise": 20, "slew_upper_threshold_pct_rise": 80}})
+    assert time_constant_per_pf(transition, 1.5, header) == pytest.approx(2.0, rel=1e-12)
+    with pytest.raises(characterize.CharacterizeError):
+        time_constant_per_pf(0.0, 1.5, header)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slowest_and_fastest_transition(order):
+    values = {"Q/rise_transition": 3.0, "Q_N/fall_transition": 2.0, "Q/fall_transition": 2.5}
+    picked = slowest_and_fastest(dict(list(values.items())[::order]))
+    assert picked == ("Q/rise_transition", "Q_N/fall_transition")
+    with pytest.raises(characterize.CharacterizeError):
+        slowest_and_fastest({})
+
+
+def test_step_is_fixed_and_settle_follows_the_time_constants(make_bench):
+    bench = make_bench()
+    settings = bench.settings
+    assert bench.step_ps == settings.max_step_ps
+    assert bench.settle_ns_per_pf == settings.pilot_settle_ns_per_pf
+    bench.slow_tau_ns_per_pf, bench.fast_tau_ns_per_pf = 2.0, 1.0
+    assert bench.step_ps == settings.max_step_ps
+    assert bench.settle_ns_per_pf == pytest.approx(settings.settle_time_constants * 2.0)
+    assert bench.settle(0.0186, 1.0) == pytest.approx(0.0186e-9 / 0.6 + 1e-9 + 14e-9)
+    bench.max_step_ps = 5.0
+    assert bench.step_ps == 5.0
+
+
+# the print step never exceeds the largest step, in the first deck or in the finer one
+@pytest.mark.parametrize("step_scale, reltol_scale, reltol, tran, finer_tran", [
+    (1.0, 1.0, "0.0001", ("1p", "20p"), ("1p", "18p")),
+    (0.5, 0.1, "1e-05", ("1p", "10p"), ("1p", "9p")),
+    (0.025, 1.0, "0.0001", ("0.5p", "0.5p"), ("0.45p", "0.45p")),
+])
+def test_deck_takes_the_step_control(make_bench, step_scale, reltol_scale, reltol, tran, finer_tran):
+    bench = make_bench(step_scale=step_scale, reltol_scale=reltol_scale)
+    arc = arcs.cell_arcs(bench.cell)[0]
+    job, _ = bench.sequence_job(arc.sequence(arc.states[0]), 0.0186, 0.001, "deck")
+    assert f".option method=trap reltol={reltol} chgtol=1e-17 trtol=1 autostop" in job.deck.splitlines()
+    for deck, (print_step, max_step) in ((job.deck, tran), (job.finer.deck, finer_tran)):
+        (line,) = [line for line in deck.splitlines() if line.startswith(".tran ")]
+        words = line.split()
+        assert (words[1], words[3], words[4]) == (print_step, "0", max_step)
+
+
+def test_extra_settling_follows_every_measured_edge(make_bench):
+    bench = make_bench()
+    arc = arcs.cell_arcs(bench.cell)[0]
+    seq = arc.sequence(arc.states[0])
+    _, plain, stop = bench.timeline(seq, 0.0576, 0.1)
+    _, later, stop_later = bench.timeline(seq, 0.0576, 0.1, 3e-9)
+    measured_before = 0
+    for (step, t), (_, t_later) in zip(plain, later):
+        assert t_later == pytest.approx(t + 3e-9 * measured_before)
+        measured_before += bool(step.measured)
+    assert measured_before >= 2
+    assert stop_later == pytest.approx(stop + 3e-9 * measured_before)
+    for bad in (-1e-12, float("nan")):
+        with pytest.raises(characterize.CharacterizeError, match="extra settling time"):
+            bench.timeline(seq, 0.0576, 0.1, bad)
+
+
+# measurements that run ngspice on the kit netlists
+
+def arc_named(bench, name):
+    return next(arc for arc in arcs.cell_arcs(bench.cell) if arc.name == name)
+
+
+@pytest.mark.parametrize("cell", ["sg13g2_dfrbpq_1", "sg13g2_dlhq_1", "sg13g2_slgcp_1"])
+def test_step_check_at_the_fast_corner(make_bench, cell):
+    # at ff the first try may fail and tighten reltol; the last try must pass every arc
+    bench = make_bench(cell, "ff_1p32V_m40C")
+    characterize.size_settle(bench)
+    found = characterize.choose_max_step(bench)
+    last = found["tries"][-1]
+    for check in last["arcs"].values():
+        assert check["passed"], check
+        assert check["points"] == [(0.0186, 0.001), (2.5074, 1.5)]
+    assert found["max_step_ps"] == bench.step_ps and found["reltol"] <= bench.settings.reltol
+
+
+def test_capacitance_step_check_at_the_fast_corner(make_bench):
+    bench = make_bench(corner="ff_1p32V_m40C")
+    values, check = characterize.checked_capacitance(bench, "CLK")
+    assert check["passed"], check
+    assert 0.5e-3 < values["capacitance"] < 10e-3
+
+
+@pytest.mark.parametrize("cell, pin", [
+    ("sg13g2_dfrbpq_1", "CLK"), ("sg13g2_dfrbpq_1", "D"), ("sg13g2_dfrbpq_1", "RESET_B"),
+    ("sg13g2_sdfbbp_1", "SET_B"), ("sg13g2_sdfbbp_1", "SCE"), ("sg13g2_dlhq_1", "GATE"),
+    ("sg13g2_slgcp_1", "CLK"), ("sg13g2_slgcp_1", "GATE"),
+])
+def test_capacitance_against_another_edge_rate(make_bench, cell, pin):
+    bench = make_bench(cell)
+    usual = characterize.capacitance(bench, pin)
+    slow = characterize.capacitance(bench, pin, slew_ns=0.6408)
+    assert usual["capacitance"] == pytest.approx(slow["capacitance"], rel=0.15)
+    assert 0.5e-3 < usual["capacitance"] < 10e-3
+
+
+def test_capacitance_sees_a_known_capacitor(make_bench):
+    bench = make_bench()
+    plain = characterize.capacitance(bench, "D")
+    bench.cell.subckt = bench.cell.subckt.replace(".ends", "cextra D VSS 2f\n.ends", 1)
+    loaded = characterize.capacitance(bench, "D")
+    for key in ("rise_capacitance", "fall_capacitance"):
+        assert loaded[key] - plain[key] == pytest.approx(2e-3, rel=0.01)
+
+
+def test_clock_edges_rise_then_fall(make_bench):
+    bench = make_bench("sg13g2_dfrbp_2")
+    row = characterize.ArcRun(bench, arc_named(bench, "CLK-rising_edge")).measure([(0.0966, 0.0234)])[0]
+    assert set(row) == {
+        ("Q", "CLK", "rising_edge", "cell_rise"), ("Q", "CLK", "rising_edge", "rise_transition"),
+        ("Q", "CLK", "rising_edge", "cell_fall"), ("Q", "CLK", "rising_edge", "fall_transition"),
+        ("Q_N", "CLK", "rising_edge", "cell_rise"), ("Q_N", "CLK", "rising_edge", "rise_transition"),
+        ("Q_N", "CLK", "rising_edge", "cell_fall"), ("Q_N", "CLK", "rising_edge", "fall_transition"),
+    }
+    assert all(0.005 < value < 1.0 for value in row.values())
+
+
+def test_reset_clears_q_and_presets_q_n(make_bench):
+    bench = make_bench("sg13g2_dfrbp_2")
+    arc = arc_named(bench, "RESET_B-clear")
+    row = characterize.ArcRun(bench, arc).measure_states([(0.0966, 0.0234)], [{"CLK": 0, "D": 0}])[0]
+    assert set(row) == {
+        ("Q", "RESET_B", "clear", "cell_fall"), ("Q", "RESET_B", "clear", "fall_transition"),
+        ("Q_N", "RESET_B", "preset", "cell_rise"), ("Q_N", "RESET_B", "preset", "rise_transition"),
+    }
+
+
+def test_unsettled_output_fails(make_bench):
+    bench = make_bench()
+    bench.slow_tau_ns_per_pf, bench.fast_tau_ns_per_pf = 0.0, 1.0
+    with pytest.raises(spice.SpiceError, match="not settled|failed"):
+        characterize.ArcRun(bench, arc_named(bench, "CLK-rising_edge")).measure([(2.5074, 1.5)])
+
+
+def test_ngspice_error_names_the_run_folder(make_bench):
+    bench = make_bench()
+    arc = arc_named(bench, "CLK-rising_edge")
+    job, _ = bench.sequence_job(arc.sequence(arc.states[0]), 0.0186, 0.001, "broken")
+    job.deck = job.deck.replace("sg13g2_dfrbpq_1\n", "nokit_cell\n")
+    with pytest.raises(spice.SpiceError, match=str(job.folder)):
+        bench.run([job], 2)
+
+
+def test_budget_is_counted_in_edges(make_bench):
+    bench = make_bench()
+    budget = bench.settings.budget_edges
+    bench.ledger["edges"] = budget - 2
+    arc = arc_named(bench, "CLK-rising_edge")
+    job, _ = bench.sequence_job(arc.sequence(arc.states[0]), 0.0186, 0.001, "budget")
+    with pytest.raises(characterize.CharacterizeError, match=f"reach {budget + 1} edges, past the budget"):
+        bench.run([job], 3)
+    bench.run([job], 2)
+    assert bench.ledger["edges"] == budget
+
+
+def test_scan_flop_side_states_agree_once_the_data_has_settled(make_bench):
+    # At 0.3 ns of set-up gap the scan-data state pushed Q_N rise out by 85 ps here
+    bench = make_bench("sg13g2_sdfbbp_1", "ss_1p08V_125C")
+    run = characterize.ArcRun(bench, arc_named(bench, "CLK-rising_edge"))
+    rows = run.measure_states([(0.0186, 0.039)], run.arc.states)
+    key = ("Q_N", "CLK", "rising_edge", "cell_rise")
+    delays = [row[key] for row in rows]
+    assert len(delays) == 4
+    assert max(delays) - min(delays) <= 0.002 * min(delays), [f"{d * 1e3:.1f} ps" for d in delays]

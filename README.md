@@ -18,6 +18,8 @@ coefficient. What is not built yet is listed in `signoff/pending`.
 
 - ngspice 45, OpenSTA (`sta`) and Yosys on `PATH`
 - the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`
+- the OpenROAD flow under `$FLOW_HOME`, whose `platforms/ihp-sg13g2/lef/sg13g2_tech.lef` gives
+  the routing layers that `ipora spef` matches coordinates with. Two unit tests read it too.
 - Python 3.11
 - `signoff`, the sign-off command installed on the machine. Only a last line of `SIGNOFF PASS`
   is signed off. `SIGNOFF OPEN` means that all that failed is on the pending list.
@@ -54,7 +56,9 @@ sg13g2_dfrbpq_1 Q rise at tt in CI. `ipora bench ratios --cell CELL` is the corn
 that `signoff` runs at each corner: our tables' delay over that at `tt_1p20V_25C`, at two points
 off both grids, against fresh ngspice runs at both corners. `ipora report worst-corner --libs
 'build/sweep/lib/*/*.lib' --run TEXT` writes the slowest and fastest corner of each cell and arc
-at 96.6 ps and 23.4 fF, and names every corner that `signoff/pending` keeps out.
+at 96.6 ps and 23.4 fF. It takes the corners from the sweep configurations (`--configs`,
+`config/sweep*.toml` by default) and names every corner that is not included, because
+`signoff/pending` keeps it out, its library lacks the cell, or no library of it was given.
 
 `ipora run` characterises every cell and corner of its configuration side by side over one pool
 of `IPORA_JOBS` ngspice slots. A run folder whose deck, files and includes are unchanged and
@@ -67,7 +71,8 @@ The net engine works on SPEF files:
 
 ```
 ipora cases                                     # write the generated nets and tests/cases/nets.csv
-ipora moments tests/cases/elmore_example.spef   # Elmore delay, second moment and step slew per sink
+ipora moments tests/cases/elmore_example.spef --corner tt_1p20V_25C
+                                                # Elmore delay, second moment and step slew per sink
 ipora solve tests/cases/single_rc_01.spef --cell sg13g2_dfrbpq_1 --pin Q --corner tt_1p20V_25C --slew 0.0576
                                                 # our transient solver with the driver model, per sink
 ipora ceff tests/cases/resistive_line_01.spef --cell sg13g2_dfrbpq_1 --pin Q --corner tt_1p20V_25C --slew 0.0576
@@ -92,6 +97,20 @@ capacitors are grounded at their full value, and their count is printed. `dcalc`
 that has a `*D` cell from a copy of the kit's Liberty that holds the receiver cells alone, and a
 sink without one as a D pin of sg13g2_dfrbpq_1 from our Liberty. OpenSTA's warnings and errors
 fail it, as do lines that its parser does not know.
+
+An extracted SPEF holds wire parasitics only, so `moments`, `solve` and `ceff` load every sink by
+one rule. A sink with a `*D` entry gets the capacitance of that cell's pin from our own charge
+deck at the command's corner, measured once per cell, pin and corner and kept under
+`build/pin_caps/`. A sink without one is the D pin of sg13g2_dfrbpq_1 at its capacitance in our
+written Liberty, as in the driver benches. `--sink-cap-ff` replaces the rule at every sink, and
+the command says so. Each command prints the capacitance that it added at each sink and where it
+came from, in one format, so that two commands on the same net can be compared line by line. On
+the gcd net `_029_` at `tt_1p20V_25C` all three print 9.5829 fF of wire and 12.1780 fF of pins
+(`tests/test_cli.py`). `dcalc` leaves the pins to OpenSTA, which takes them from the Liberty that
+it links, and prints per sink the value that OpenSTA used, its library and its difference from
+our deck. There the kit's Liberty carries 15.4237 fF, 3.2457 fF more than our deck. `ceff` and
+`dcalc` read our library of the corner under `build/lib`, which `make run` writes, or the one that
+`--lib FILE` names, such as a library of `make sweep` under `build/sweep/lib`.
 
 `ipora spef` scales each wire resistor by `1 + TC1 * (T - 300 K)` with the TC1 of its layer, which
 `ipora/kit.py` reads from section 2.13 of the kit's process specification through `pdftotext`.
@@ -133,13 +152,27 @@ parallel ngspice processes, which defaults to one per core.
 
 ## Layout
 
+The package is laid out by stage, from the kit down to the reports. A module imports from its own
+stage and the stages above it in this table, never from one below, and `tests/test_layers.py`
+holds that rule.
+
 | path | contents |
 |---|---|
-| `ipora/` | the package: kit readers, ngspice runner, deck templates, characterisation, tables, Liberty |
-| `config/ci.toml` | the CI sample: cells, corners, extra loads, print step, refinement and edge budget |
-| `signoff/` | `ipora.toml`, the locked limits, and `pending` |
+| `ipora/kit.py`, `corners.py`, `pending.py` | kit paths, the CDL check, Liberty header facts, LEF areas, metal TC1; corner names and sets; the pending list |
+| `ipora/run/` | deck rendering, run folders, the ngspice runner and its parsing (`spice.py`), the one job list (`joblist.py`), and `decks/`, the SPICE deck templates |
+| `ipora/cells/` | tables, Liberty logic, arcs as pin sequences, characterisation, the Liberty writer and reader, the Yosys mapping check |
+| `ipora/nets/` | RC trees (`rc.py`), the SPEF reader and writer (`spef.py`), the net generator, moments, the transient solver, Ceff and the ladder, wire temperature, the receiver cells and the sink loads of the net commands (`loads.py`) |
+| `ipora/drivers/` | the driver model (output stage, current table, input waveform) and its ngspice playback |
+| `ipora/opensta/` | OpenSTA runs: the SPEF read check and `report_dcalc` on one net |
+| `ipora/studies/` | clock-to-Q against temperature and the crossover search |
+| `ipora/benches/` | the signoff benches: bench points, the reference decks, the driver model, one check per engine, the driver bench that runs them, the corner-ratio bench, and the rows they write |
+| `ipora/reports/` | the driver-model, solver and OpenSTA reports, the worst-sink and worst-corner reports |
+| `ipora/cli.py` | the `ipora` command |
+| `config/` | the CI sample (`ci.toml`), `sweep.toml` and the three sweep sections |
+| `signoff/` | `ipora.toml` and the other sign-off configurations, the locked limits, and `pending` |
 | `liberty/` | the committed Liberty sample, written by `make run` and compared with the rebuilt one by signoff |
-| `sta/` | OpenSTA Tcl, among them the SPEF read check |
-| `tests/` | pytest; `tests/cases` holds the generated nets, `tests/fixtures/gcd` the routed gcd, `tests/faults` the deliberate-bug patches |
+| `sta/` | OpenSTA Tcl, among them the SPEF read check and the `report_dcalc` script |
+| `yosys/` | the mapping script and the design it maps |
+| `tests/` | pytest, one test file per module; `tests/cases` holds the generated nets, `tests/fixtures/gcd` the routed gcd, `tests/faults` the deliberate-bug patches |
 | `doc/` | design notes and the project's table of design-review findings |
 | `reports/` | short committed reports, each naming the run that made it |
