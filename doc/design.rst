@@ -530,9 +530,20 @@ V(in), each from -0.2 V to VDD + 0.2 V in 49 points (``ipora/run/decks/driver_dc
 current that the stage drives into its output becomes a table over V(out) by V(in). A lookup
 outside it is an error.
 
-V(in) comes from transients of the whole cell on its clock arc (``driver_record.sp``), at every
-slew of the delay index and at 1 fF, 23.4 fF, 180 fF and 1.5 pF on the driven output, with the
-other outputs at 1 fF. Each recording runs from the 50 percent point of the clock input. The
+V(in) comes from transients of the whole cell on the arc that drives the output
+(``driver_record.sp``), at every slew of the delay index and at 1 fF, 23.4 fF, 180 fF and 1.5 pF
+on the driven output, with the other outputs at 1 fF. Each recording runs from the 50 percent
+point of the arc's input. The flip-flops are recorded on CLK in the first side state of their
+clock arc. The clock gate is recorded on CLK with GATE high and SCE low from the start of the
+run, so that its latch holds the gate open before the clock edge, and a run with both enables low
+moves no output and fails with the cell and the arc named. The latch drives Q through two arcs
+whose stage input waveforms differ (qint_b follows GATE_B on one and the transmission gate from D
+on the other), so it has a model on each. Its GATE model is recorded on GATE rising with D set
+before it, and its D model on D switching while GATE is held high. A driver model is named
+``CELL/PIN`` in ``driver_models``, or ``CELL/PIN/RELATED`` where the cell drives the output
+through more than one arc, and its bench is ``driver_dlhq_1_q_gate`` or ``driver_dlhq_1_q_d``.
+Each bench's reference decks and playback run on the arc that its model was recorded on, and the
+Liberty tables that its Ceff and moment rows read are those of that arc. The
 stage's own output capacitance C_out and its Miller capacitance C_m to V(in) are fitted by least
 squares on KCL at the output node, over both edges of the 1 fF recording at the fastest slew.
 The pair is an effective one: C_out plus C_m is well determined, while the split between them
@@ -999,6 +1010,16 @@ names and a bench drives one net from either output of sg13g2_dfrbp_2. The SPEF 
 ``-reduce``, with which ``dmp_ceff_two_pole`` and ``arnoldi`` gave every sink the driver pin's
 arrival. Our Liberty and the kit's declare 20 and 80 percent slew thresholds, so OpenSTA's slews
 are compared with the reference's 20 to 80 percent slew.
+
+A sink's delay is its arrival less the arrival of the input edge that launched the driver's
+output, which is the driver pin's arrival less the arc's delay. For a flip-flop that is the
+rising clock at time zero. The clock gate's falling GCLK follows the falling clock, which OpenSTA
+places half of the 10 ns period later, so its sinks' falling arrivals were 5 ns late (an error of
+about 1,500 percent in the first bench at tt_1p20V_25C) until the launch was taken off. The
+latch's data arc has no clock edge to start from, so for it the enable is held high by
+``set_case_analysis``, the clock has no source, and D gets an input delay of zero and the bench's
+slew. ``tests/test_dcalc.py`` holds both cases: the latch's driver delay at a lumped load is the
+D table's, not the GATE table's, and the clock gate's falling sinks are timed from 5 ns.
 
 The calculators are ``dmp_ceff_elmore``, ``dmp_ceff_two_pole`` and ``arnoldi``. ``ccs_ceff`` and
 ``prima`` need current-source tables, which our Liberty does not carry yet (without them

@@ -235,22 +235,26 @@ def driver_bench_command(args) -> int:
     for path in (header, netlist):
         if not path.is_file():
             raise scoring.DriverBenchError(f"{path} is missing")
-    lib_path = _one_file(args.lib or f"build/lib/{corner.name}/*.lib").resolve()
+    lib_path = _one_file((args.lib or "build/lib/{corner}/*.lib").replace("{corner}", corner.name)).resolve()
     work = Path(env["SIGNOFF_DIR"]).resolve()
     stem = "driver" if args.nets == "sample" else "solver_fault"
-    out = Path(args.out).resolve() if args.out else work / f"{stem}_{args.cell}_{args.pin}.json"
+    if args.arc and args.nets != "sample":
+        raise scoring.DriverBenchError("the fault bench runs on the cell's first arc, so it takes no --arc")
+    arc = f"_{args.arc}" if args.arc else ""
+    out = Path(args.out).resolve() if args.out else work / f"{stem}_{args.cell}_{args.pin}{arc}.json"
 
     settings = characterize.load_settings(Path(args.config))
     bench = cell_bench(args.cell, corner, settings, work / "runs")
     if args.nets == "sample":
         report = driver_bench.run_bench(bench, args.pin, header, netlist, lib_path, Path(args.cases).resolve(),
-                                        Path(args.routed).resolve())
+                                        Path(args.routed).resolve(), related=args.arc)
         names = driver_bench.BENCH_FIGURES
     else:
         report = driver_bench.run_fault_bench(bench, args.pin, header, netlist, lib_path, Path(args.cases).resolve())
         names = driver_bench.FAULT_FIGURES
     driver_bench.write_report(report, out)
-    print(f"ipora: {stem} bench of {args.cell} {args.pin} at {corner.name}: {report['runs']} runs, "
+    print(f"ipora: {stem} bench of {args.cell} {args.pin}{' on ' + args.arc if args.arc else ''} at {corner.name}: "
+          f"{report['runs']} runs, "
           f"{report['cpu_s']:.0f} core-seconds; report {out}", file=sys.stderr)
     print("\n".join(driver_bench.figure_lines(report["figures"], names)))
     return 0
@@ -388,13 +392,18 @@ def worst_sink_command(args) -> int:
     paths = [Path(path) for path in args.benches[1:]]
     if not args.run.strip():
         raise bench_reports.ReportError("name the run that made the figures")
-    found = worst_sink.rows(bench_reports.read_benches(paths))
+    reports = bench_reports.read_benches(paths)
+    found = worst_sink.rows(reports)
+    settings = characterize.load_settings(Path(args.config))
+    models = [characterize.model_parts(model) for model in settings.driver_models]
+    missing = worst_sink.not_run(reports, models, args.corners)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     written = [out / "worst-sink.txt", out / "worst-sink.csv"]
-    written[0].write_text(worst_sink.text(found, args.run))
-    written[1].write_text(worst_sink.csv_text(found))
-    print(f"ipora: wrote {', '.join(str(path) for path in written)}, {len(found)} rows")
+    written[0].write_text(worst_sink.text(found, args.run, missing))
+    written[1].write_text(worst_sink.csv_text(found, missing))
+    print(f"ipora: wrote {', '.join(str(path) for path in written)}, {len(found)} rows, "
+          f"{len(missing)} benches of {args.config} not run")
     return 0
 
 
@@ -655,10 +664,12 @@ def benches_command(args) -> int:
     wire_t_nets = bench_points.wire_t_net_count(Path(args.cases), full_sample)
     budgets, others = {}, {}
     for model in settings.driver_models:
-        cell, _, pin = model.partition("/")
+        cell, pin, related = characterize.model_parts(model)
         if (pin, "O") not in cdl.get(cell, []):
             raise kit.KitError(f"driver model {model}: the kit's CDL has no output {pin} on {cell}")
         view = characterize.cell_view(paths, cdl, sizes, cell)
+        if related:
+            driver.driving_arc(view, related)
         others[model] = len([out for out in view.outputs if out != pin])
         routed_nets = receiver_pins = routed_wire_t_nets = 0
         if (cell, pin) == bench_points.ROUTED_DRIVER:
@@ -671,7 +682,10 @@ def benches_command(args) -> int:
         budgets[model] = driver_bench.runs_budget(len(arcs.cell_arcs(view)), len(header.delay_index_1), sample,
                                                   others[model], routed_nets, receiver_pins,
                                                   wire_t_nets + routed_wire_t_nets)
-    block = signoff_rows.benches_text(settings, pending.read(Path(args.pending)), budgets, others)
+    options = [] if args.config == "config/ci.toml" else [f"--config {args.config}"]
+    if args.lib:
+        options.append(f"--lib '{args.lib}'")
+    block = signoff_rows.benches_text(settings, pending.read(Path(args.pending)), budgets, others, " ".join(options))
     path = Path(args.toml)
     path.write_text(signoff_rows.with_benches(path.read_text(), block))
     kept = len(settings.driver_models) - len(settings.driver_models_left_out)
@@ -735,8 +749,11 @@ def main(argv=None) -> int:
     driver_parser = bench_commands.add_parser("driver", help="driver model played back against the cell in ngspice")
     driver_parser.add_argument("--cell", required=True)
     driver_parser.add_argument("--pin", required=True)
+    driver_parser.add_argument("--arc", help="the related pin of the arc that the model is recorded on, for a cell that "
+                                             "drives the output through more than one (default the cell's first arc)")
     driver_parser.add_argument("--config", default="config/ci.toml")
-    driver_parser.add_argument("--lib", help="the written Liberty of the corner (default build/lib/CORNER/*.lib)")
+    driver_parser.add_argument("--lib", help="the written Liberty of the corner, where {corner} stands for the "
+                                             "corner's name (default build/lib/{corner}/*.lib)")
     driver_parser.add_argument("--cases", default="tests/cases")
     driver_parser.add_argument("--routed", default="tests/fixtures/gcd/gcd.spef",
                                help="a routed design's SPEF whose nets driven by the bench's output join the sample")
@@ -780,6 +797,10 @@ def main(argv=None) -> int:
     report_parser.add_argument("--libs", nargs="+", help="globs of our written libraries, for worst-corner")
     report_parser.add_argument("--configs", nargs="+", default=list(worst_corner.CONFIGS),
                                help="the sweep configurations whose corners worst-corner reports on")
+    report_parser.add_argument("--config", default="config/ci.toml",
+                               help="the configuration whose driver models worst-sink expects a bench of")
+    report_parser.add_argument("--corners", nargs="+", default=["ff_1p32V_m40C", "tt_1p20V_25C", "ss_1p08V_125C"],
+                               help="the corners at which worst-sink expects a bench of every driver model")
     report_parser.set_defaults(handler=report_command)
     ceff_parser = commands.add_parser("ceff", help="pi model and effective capacitance of each net of a SPEF")
     _net_arguments(ceff_parser)
@@ -827,6 +848,8 @@ def main(argv=None) -> int:
     benches_parser.add_argument("--cases", default="tests/cases")
     benches_parser.add_argument("--routed", default="tests/fixtures/gcd/gcd.spef",
                                 help="the routed design's SPEF whose nets join the sample of their driver's bench")
+    benches_parser.add_argument("--lib", help="the library pattern that each bench reads, with {corner} for the "
+                                              "corner's name (default build/lib/{corner}/*.lib)")
     benches_parser.set_defaults(handler=benches_command)
     args = parser.parse_args(argv)
     try:

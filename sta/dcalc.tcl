@@ -1,6 +1,6 @@
 # OpenSTA delay calculation of one net: the driver's clock arc and the arrival and slew of every sink
 foreach name {IPORA_LIBERTY_LIST IPORA_VERILOG IPORA_TOP IPORA_SPEF IPORA_NET IPORA_DRIVER IPORA_DRIVER_PIN
-              IPORA_CLOCK_PIN IPORA_CLOCK_PORT IPORA_CLOCK_SLEW_NS IPORA_CALCULATOR} {
+              IPORA_CLOCK_PIN IPORA_CLOCK_PORT IPORA_CLOCK_SLEW_NS IPORA_CALCULATOR IPORA_ENABLE_PORT} {
   if {![info exists ::env($name)] || [string trim $::env($name)] eq ""} {
     puts "Error: environment variable $name is not set"
     exit 1
@@ -41,11 +41,19 @@ read_spef $::env(IPORA_SPEF)
 
 # clock and calculator, in the units of the tables
 set_cmd_units -time ns -capacitance pF -resistance kohm
-create_clock -name clock -period 10 [get_ports $::env(IPORA_CLOCK_PORT)]
-set_input_transition $::env(IPORA_CLOCK_SLEW_NS) [get_ports $::env(IPORA_CLOCK_PORT)]
-# An ideal clock ignores the input transition and reaches the clock pin with a zero slew, so the
-# clock is propagated.
-set_propagated_clock [all_clocks]
+if {$::env(IPORA_ENABLE_PORT) eq "none"} {
+  create_clock -name clock -period 10 [get_ports $::env(IPORA_CLOCK_PORT)]
+  set_input_transition $::env(IPORA_CLOCK_SLEW_NS) [get_ports $::env(IPORA_CLOCK_PORT)]
+  # An ideal clock ignores the input transition and reaches the clock pin with a zero slew, so the
+  # clock is propagated.
+  set_propagated_clock [all_clocks]
+} else {
+  # a latch's data arc: the enable held open, and the data edge at time zero
+  create_clock -name clock -period 10
+  set_case_analysis 1 [get_ports $::env(IPORA_ENABLE_PORT)]
+  set_input_delay 0 -clock clock [get_ports $::env(IPORA_CLOCK_PORT)]
+  set_input_transition $::env(IPORA_CLOCK_SLEW_NS) [get_ports $::env(IPORA_CLOCK_PORT)]
+}
 set_delay_calculator $::env(IPORA_CALCULATOR)
 report_units
 

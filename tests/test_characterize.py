@@ -46,7 +46,9 @@ def test_sweep_holds_the_ci_sample():
     # the kit corners, then the other three supplies at which the kit ships tables
     assert sweep.corners == ci.corners + ("ff_1p65V_m40C", "tt_1p50V_25C", "ss_1p35V_125C")
     assert replace(sweep, cells=ci.cells, corners=ci.corners, budget_edges=ci.budget_edges, left_out=ci.left_out,
-                   cell_corners=ci.cell_corners) == ci
+                   cell_corners=ci.cell_corners, driver_models=ci.driver_models) == ci
+    # every output of the five cells, those of the CI sample among them
+    assert set(sweep.driver_models) == set(ci.driver_models) | {"sg13g2_sdfbbp_1/Q", "sg13g2_sdfbbp_1/Q_N"}
     assert ci.cell_corners == (("sg13g2_dfrbpq_1", "tt_0p90V_m40C"),)
     assert sweep.left_out == ()
 
@@ -160,16 +162,17 @@ def test_bad_corner_raises(tmp_path, name):
 
 def test_committed_driver_models():
     settings = load_settings(CI)
-    assert settings.driver_models == ("sg13g2_dfrbpq_1/Q", "sg13g2_dfrbp_2/Q", "sg13g2_dfrbp_2/Q_N")
+    assert settings.driver_models == ("sg13g2_dfrbpq_1/Q", "sg13g2_dfrbp_2/Q", "sg13g2_dfrbp_2/Q_N",
+                                      "sg13g2_dlhq_1/Q/GATE", "sg13g2_dlhq_1/Q/D", "sg13g2_slgcp_1/GCLK")
     assert settings.driver_models_left_out == ()
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ('"sg13g2_dfrbp_2/Q_N"]', '"nokit_dff/Q"]', "driver_models entry 'nokit_dff/Q' is not CELL/PIN"),
-    ('"sg13g2_dfrbp_2/Q_N"]', '"sg13g2_dfrbp_2"]', "driver_models entry 'sg13g2_dfrbp_2' is not CELL/PIN"),
-    ('"sg13g2_dfrbp_2/Q_N"]', '"sg13g2_dfrbp_2/Q N"]', "is not CELL/PIN"),
-    ('"sg13g2_dfrbp_2/Q_N"]', '"sg13g2_dfrbp_2/Q"]', "driver_models lists sg13g2_dfrbp_2/Q twice"),
-    ('"sg13g2_dfrbp_2/Q_N"]', '3]', "driver_models holds 3, of the wrong type"),
+    ('"sg13g2_slgcp_1/GCLK"]', '"nokit_dff/Q"]', "driver_models entry 'nokit_dff/Q' is not CELL/PIN"),
+    ('"sg13g2_slgcp_1/GCLK"]', '"sg13g2_dfrbp_2"]', "driver_models entry 'sg13g2_dfrbp_2' is not CELL/PIN"),
+    ('"sg13g2_slgcp_1/GCLK"]', '"sg13g2_dfrbp_2/Q N"]', "is not CELL/PIN"),
+    ('"sg13g2_slgcp_1/GCLK"]', '"sg13g2_dfrbp_2/Q"]', "driver_models lists sg13g2_dfrbp_2/Q twice"),
+    ('"sg13g2_slgcp_1/GCLK"]', '3]', "driver_models holds 3, of the wrong type"),
     ("driver_models_left_out = []", 'driver_models_left_out = ["sg13g2_dlhq_1/Q"]', "is not in driver_models"),
     ("driver_models_left_out = []", 'driver_models_left_out = ["sg13g2_dfrbp_2/Q", "sg13g2_dfrbp_2/Q"]',
      "driver_models_left_out lists sg13g2_dfrbp_2/Q twice"),
@@ -186,6 +189,37 @@ def test_left_out_model_of_the_list_loads(tmp_path):
     settings = load_settings(variant(tmp_path, "driver_models_left_out = []",
                                      'driver_models_left_out = ["sg13g2_dfrbp_2/Q"]'))
     assert settings.driver_models_left_out == ("sg13g2_dfrbp_2/Q",)
+
+
+@pytest.mark.parametrize("model, parts", [
+    ("sg13g2_dfrbp_2/Q_N", ("sg13g2_dfrbp_2", "Q_N", None)),
+    ("sg13g2_slgcp_1/GCLK", ("sg13g2_slgcp_1", "GCLK", None)),
+    ("sg13g2_dlhq_1/Q/GATE", ("sg13g2_dlhq_1", "Q", "GATE")),
+    ("sg13g2_dlhq_1/Q/D", ("sg13g2_dlhq_1", "Q", "D")),
+])
+def test_model_parts(model, parts):
+    assert characterize.model_parts(model) == parts
+
+
+@pytest.mark.parametrize("model", ["sg13g2_dlhq_1", "sg13g2_dlhq_1/Q/GATE/D", "sg13g2_dlhq_1//GATE", "/Q",
+                                   "sg13g2_dlhq_1/Q/", ""])
+def test_model_of_another_form_fails(model):
+    with pytest.raises(CharacterizeError, match=re.escape(f"driver model {model!r} is not CELL/PIN or CELL/PIN/RELATED")):
+        characterize.model_parts(model)
+
+
+def test_model_on_a_named_arc_loads(tmp_path):
+    settings = load_settings(variant(tmp_path, '"sg13g2_slgcp_1/GCLK"]', '"sg13g2_slgcp_1/GCLK/CLK"]'))
+    assert settings.driver_models[-1] == "sg13g2_slgcp_1/GCLK/CLK"
+    assert characterize.model_parts(settings.driver_models[-1]) == ("sg13g2_slgcp_1", "GCLK", "CLK")
+
+
+@pytest.mark.parametrize("entry", ["sg13g2_slgcp_1/GCLK/CLK/GATE", "sg13g2_slgcp_1/GCLK/", "sg13g2_slgcp_1//CLK",
+                                   "sg13g2_slgcp_1/GCLK/C K"])
+def test_model_of_four_parts_or_an_empty_part_fails(tmp_path, entry):
+    path = variant(tmp_path, '"sg13g2_slgcp_1/GCLK"]', f'"{entry}"]')
+    with pytest.raises(CharacterizeError, match=re.escape(f"driver_models entry {entry!r} is not CELL/PIN or CELL/PIN/")):
+        load_settings(path)
 
 
 # slowest pick

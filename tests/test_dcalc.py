@@ -111,7 +111,8 @@ def test_zero_wire_delay_of_another_calculator_is_kept_with_its_own_note():
 def test_a_sink_without_a_finite_arrival_has_no_figure_and_a_note():
     text = fixture_text().replace("single_rc_00_s0/D rise arrival 459.570343", "single_rc_00_s0/D rise arrival -inf")
     result = dcalc.parse_output(text, single_rc())
-    assert result.sinks[SINK]["rise"] == {"arrival_ps": None, "wire_delay_ps": None, "slew_ps": None}
+    assert result.sinks[SINK]["rise"] == {"arrival_ps": None, "from_launch_ps": None, "wire_delay_ps": None,
+                                          "slew_ps": None}
     assert result.sinks[SINK]["fall"]["arrival_ps"] == 399.44519
     assert "no finite figure at single_rc_00_s0:D rise" in result.notes[0]
 
@@ -157,7 +158,7 @@ def test_missing_liberty_fails_in_the_script(tmp_path):
     env = {"IPORA_LIBERTY_LIST": str(listing), "IPORA_VERILOG": "dcalc.v", "IPORA_TOP": "dcalc",
            "IPORA_SPEF": "dcalc.spef", "IPORA_NET": "single_rc_00", "IPORA_DRIVER": "single_rc_00_drv",
            "IPORA_DRIVER_PIN": "Q", "IPORA_CLOCK_PIN": "CLK", "IPORA_CLOCK_PORT": "single_rc_00_drv_CLK",
-           "IPORA_CLOCK_SLEW_NS": "0.0576", "IPORA_CALCULATOR": "dmp_ceff_elmore"}
+           "IPORA_CLOCK_SLEW_NS": "0.0576", "IPORA_CALCULATOR": "dmp_ceff_elmore", "IPORA_ENABLE_PORT": "none"}
     output, returncode = dcalc.run_script(env, tmp_path)
     with pytest.raises(dcalc.DcalcError, match="absent.lib is missing"):
         dcalc.judge(output, returncode)
@@ -334,3 +335,44 @@ def test_command_prints_openstas_receiver_pins_beside_our_charge_deck(tmp_path, 
         assert float(difference) == pytest.approx(float(theirs) - float(value), abs=2e-4)
         # the kit's Liberty holds more than our deck's first half of the swing on each of these pins
         assert float(difference) > 0
+
+
+# a latch's data arc
+
+LATCH = "sg13g2_dlhq_1"
+
+
+def test_latch_data_arc_is_the_d_table_at_the_lumped_load(tmp_path):
+    from ipora.cells import liberty
+
+    tree = spef.read_spef(ROOT / "tests" / "cases" / "lumped_00.spef")[0]
+    result = dcalc.run_dcalc(tree, LATCH, "Q", receivers(tree), [OURS], SLEW_NS, "dmp_ceff_elmore", tmp_path,
+                             related_pin="D")
+    tables = liberty.cell_tables(OURS, LATCH)
+    load_pf = (tree.total_cap_ff + sum(pin["rise"] for pin in result.pin_cap_ff.values())) * 1e-3
+    for edge in ("rise", "fall"):
+        data = tables[("Q", "D", "combinational", f"cell_{edge}")].lookup(SLEW_NS, load_pf) * 1e3
+        enable = tables[("Q", "GATE", "rising_edge", f"cell_{edge}")].lookup(SLEW_NS, load_pf) * 1e3
+        # the two arcs differ by several times the tolerance, so the wrong arc fails
+        assert abs(data - enable) > 4 * 0.005 * data
+        assert result.driver[edge]["delay_ps"] == pytest.approx(data, rel=0.005)
+
+
+def test_a_data_arc_of_a_flip_flop_fails(tmp_path):
+    with pytest.raises(dcalc.DcalcError, match="no latch enabled by CLK"):
+        run(tmp_path, related_pin="D")
+
+
+def test_clock_gate_sinks_are_timed_from_the_clock_edge_that_launched_them(tmp_path):
+    tree = spef.read_spef(ROOT / "tests" / "cases" / "lumped_00.spef")[0]
+    nodes = ["lumped_00_drv:GCLK", *tree.nodes[1:]]
+    tree = rc.RCTree(**{**tree.__dict__, "driver": nodes[0], "nodes": nodes})
+    result = dcalc.run_dcalc(tree, "sg13g2_slgcp_1", "GCLK", receivers(tree), [OURS], SLEW_NS, "dmp_ceff_elmore",
+                             tmp_path)
+    # the falling output follows the clock's falling edge, half of the 10 ns period after the rising one
+    assert result.driver["rise"]["launch_ps"] == pytest.approx(0.0, abs=1e-3)
+    assert result.driver["fall"]["launch_ps"] == pytest.approx(5000.0, abs=1e-3)
+    for sink in tree.sinks:
+        for edge in ("rise", "fall"):
+            got = result.sinks[sink][edge]
+            assert got["from_launch_ps"] == pytest.approx(result.driver[edge]["delay_ps"], abs=1e-3)

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from ipora.cells import liberty
 from ipora.cells.table import Table, TableError
 from ipora.corners import parse
 from ipora.drivers import driver
@@ -56,6 +57,40 @@ def test_output_that_is_not_an_inverter_fails(tmp_path):
         driver.cut_stage(netlist, "nokit_nand2", "Y")
     with pytest.raises(driver.DriverError, match="nokit_nand2 has no pin Z"):
         driver.cut_stage(netlist, "nokit_nand2", "Z")
+
+
+@pytest.mark.parametrize("cell, pin, node", [
+    ("sg13g2_dlhq_1", "Q", "qint_b"),
+    ("sg13g2_slgcp_1", "GCLK", "net5"),
+    ("sg13g2_sdfbbp_1", "Q", "pre_qb"),
+    ("sg13g2_sdfbbp_1", "Q_N", "pre_q"),
+])
+def test_stage_cut_of_each_new_output(kit_facts, cell, pin, node):
+    spice_path = kit_facts["paths"].spice
+    stage = driver.cut_stage(spice_path, cell, pin)
+    assert stage.input == node
+    assert stage.ports == (pin, node, "VDD", "VSS")
+
+    # the kit's two lines on the output, unchanged
+    on_output = [line for line in cell_lines(spice_path, cell) if line.split()[1] == pin]
+    assert sorted(stage.lines) == sorted(on_output) and len(on_output) == 2
+    assert {line.split()[2] for line in stage.lines} == {node}
+    assert sorted(line.split()[5] for line in stage.lines) == ["sg13_lv_nmos", "sg13_lv_pmos"]
+
+
+def test_output_with_a_second_driver_fails(kit_facts, tmp_path):
+    # a second inverter from qint onto Q, beside the kit's own from qint_b
+    block = spice.subckt_text(kit_facts["paths"].spice, "sg13g2_dlhq_1").splitlines()
+    end = block.index(".ends")
+    block[end:end] = [
+        "XP9 Q qint VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1",
+        "XN9 Q qint VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1",
+    ]
+    netlist = tmp_path / "two_drivers.spice"
+    netlist.write_text("\n".join(block) + "\n")
+    with pytest.raises(driver.DriverError,
+                       match=r"sg13g2_dlhq_1: output Q is not driven by one CMOS inverter, found .*XP8.*XN8.*XN9"):
+        driver.cut_stage(netlist, "sg13g2_dlhq_1", "Q")
 
 
 # table lookup
@@ -307,6 +342,164 @@ def test_cut_short_recording_fails(tmp_path):
     path.write_text(path.read_text()[:-20])
     with pytest.raises(driver.DriverError, match=re.escape(f"{tmp_path}: {driver.RECORD_FILE} is truncated")):
         driver.read_recording(tmp_path, COLUMNS)
+
+
+# the arc that each recording drives
+
+PWL_SOURCE = re.compile(r"^v\w+\s+(\w+)\s+0\s+pwl\(([^)]*)\)\s*$", re.MULTILINE)
+DELAY_MEASURE = re.compile(r"^\.meas tran (\w+)_delay trig v\((\w+)\) val=\S+ td=(\S+) (rise|fall)=1"
+                           r" targ v\((\w+)\) val=\S+ td=\S+ (rise|fall)=1\s*$", re.MULTILINE)
+TRAN_STOP = re.compile(r"^\.tran \S+ (\S+) ", re.MULTILINE)
+# the window of a measured edge opens this long before it
+QUIET_LEAD_S = 0.5e-9
+LIBERTY = Path(__file__).resolve().parents[1] / "liberty" / "ipora_sg13g2_tt_1p20V_25C.lib"
+
+
+def pwl_sources(deck):
+    """Each PWL source of a deck as its node and its (time, volts) points."""
+    found = {}
+    for node, body in PWL_SOURCE.findall(deck):
+        numbers = [float(word) for word in body.split()]
+        assert len(numbers) % 2 == 0, body
+        found[node] = list(zip(numbers[0::2], numbers[1::2]))
+    return found
+
+
+def delay_measures(deck):
+    """Each delay .meas of a deck: trigger node, trigger time, trigger direction, target node and direction."""
+    return [{"name": name, "trig": trig, "t": float(t), "trig_sense": trig_sense, "targ": targ,
+             "targ_sense": targ_sense}
+            for name, trig, t, trig_sense, targ, targ_sense in DELAY_MEASURE.findall(deck)]
+
+
+def edge_starts(points):
+    return [t0 for (t0, v0), (_, v1) in zip(points, points[1:]) if v0 != v1]
+
+
+def moves_within(points, start, end):
+    """Whether a PWL waveform changes anywhere between start and end."""
+    return any(v0 != v1 and t0 < end and t1 > start for (t0, v0), (t1, v1) in zip(points, points[1:]))
+
+
+def level_at(points, t):
+    times, volts = zip(*points)
+    return float(np.interp(t, times, volts))
+
+
+@pytest.fixture
+def latch_decks(make_bench, kit_facts):
+    bench = make_bench("sg13g2_dlhq_1")
+    stage = driver.cut_stage(kit_facts["paths"].spice, "sg13g2_dlhq_1", "Q")
+    return bench, {related: driver._record_job(bench, stage, 0.0966, 0.0234, 0.001,
+                                               driver.driving_arc(bench.cell, related))
+                   for related in ("GATE", "D")}
+
+
+@pytest.mark.parametrize("related", ["GATE", "D"])
+def test_latch_recording_times_the_pin_its_arc_names(latch_decks, related):
+    bench, pending = latch_decks
+    deck = pending[related].job.deck
+    sources = pwl_sources(deck)
+    measures = delay_measures(deck)
+    assert len(measures) == len(pending[related].edges) == 2
+    assert sorted(measure["targ_sense"] for measure in measures) == ["fall", "rise"]
+    assert all(measure["trig"] == related.lower() and measure["targ"] == "q" for measure in measures)
+
+    # each trigger sits on an edge of that pin's own source, in the direction it is timed
+    for measure in measures:
+        points = sources[related.lower()]
+        assert any(abs(start - measure["t"]) < 1e-15 for start in edge_starts(points)), measure
+        before, after = level_at(points, measure["t"]), level_at(points, measure["t"] + 1e-9)
+        assert (after > before) == (measure["trig_sense"] == "rise"), measure
+
+
+def test_latch_data_arc_holds_the_enable_high(latch_decks):
+    bench, pending = latch_decks
+    gate = pwl_sources(pending["D"].job.deck)["gate"]
+    assert {volts for _, volts in gate} == {bench.vdd}
+
+
+def test_latch_enable_arc_holds_the_data_through_each_edge(latch_decks):
+    bench, pending = latch_decks
+    deck = pending["GATE"].job.deck
+    sources = pwl_sources(deck)
+    stop = float(TRAN_STOP.search(deck).group(1))
+    starts = sorted(t for points in sources.values() for t in edge_starts(points))
+    for measure in delay_measures(deck):
+        end = min([t for t in starts if t > measure["t"]] + [stop])
+        assert not moves_within(sources["d"], measure["t"] - QUIET_LEAD_S, end), (measure, sources["d"])
+
+        # D already holds the level that Q goes to
+        wanted = bench.vdd if measure["targ_sense"] == "rise" else 0.0
+        assert level_at(sources["d"], measure["t"] - QUIET_LEAD_S) == wanted
+
+
+def test_latch_arcs_record_into_their_own_folders(latch_decks):
+    _, pending = latch_decks
+    folders = {related: found.job.folder for related, found in pending.items()}
+    assert folders["GATE"] != folders["D"]
+    assert folders["GATE"].parent != folders["D"].parent
+    assert folders["GATE"].name == folders["D"].name
+
+
+def test_clock_gate_is_recorded_with_gate_high_and_sce_low(make_bench, kit_facts):
+    bench = make_bench("sg13g2_slgcp_1")
+    drive = driver.driving_arc(bench.cell)
+    assert drive.arc.name == "CLK-combinational"
+    assert drive.levels == {"GATE": 1, "SCE": 0}
+
+    stage = driver.cut_stage(kit_facts["paths"].spice, "sg13g2_slgcp_1", "GCLK")
+    deck = driver._record_job(bench, stage, 0.0966, 0.0234, 0.001).job.deck
+    sources = pwl_sources(deck)
+    assert {volts for _, volts in sources["gate"]} == {bench.vdd}
+    assert {volts for _, volts in sources["sce"]} == {0.0}
+    measures = delay_measures(deck)
+    assert len(measures) == 2 and all(measure["trig"] == "clk" for measure in measures)
+
+
+def test_a_given_side_state_is_taken_as_it_is(make_bench):
+    bench = make_bench("sg13g2_slgcp_1")
+    assert driver.driving_arc(bench.cell, state={"GATE": 0, "SCE": 0}).levels == {"GATE": 0, "SCE": 0}
+    assert driver.driving_arc(bench.cell, "CLK", {"GATE": 1, "SCE": 1}).levels == {"GATE": 1, "SCE": 1}
+
+
+@pytest.mark.parametrize("cell, related, arcs", [
+    ("sg13g2_slgcp_1", "GATE", "CLK-combinational"),
+    ("sg13g2_dlhq_1", "CLK", "GATE-rising_edge, D-combinational"),
+])
+def test_unknown_related_pin_names_the_arcs(make_bench, cell, related, arcs):
+    bench = make_bench(cell)
+    with pytest.raises(driver.DriverError, match=re.escape(f"{cell} has no arc on {related}; its arcs are {arcs}")):
+        driver.driving_arc(bench.cell, related)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("related, timing_type", [("GATE", "rising_edge"), ("D", "combinational")])
+def test_latch_recording_delay_matches_its_liberty_table(make_bench, kit_facts, related, timing_type):
+    slew, load = 0.0966, 0.0234
+    bench = make_bench("sg13g2_dlhq_1")
+    stage = driver.cut_stage(kit_facts["paths"].spice, "sg13g2_dlhq_1", "Q")
+    tables = liberty.cell_tables(LIBERTY, "sg13g2_dlhq_1")
+    recorded = driver.record(bench, stage, slew, load, drive=driver.driving_arc(bench.cell, related))
+    assert [recording.edge for recording in recorded] == ["rise", "fall"]
+    half = 0.5 * bench.vdd
+    for recording in recorded:
+        # time zero is the 50 percent point of the arc's own pin, and the delay runs from there to Q's
+        assert np.interp(0.0, recording.t, recording.v_clock) == pytest.approx(half, abs=1e-9)
+        assert driver.crossing(recording.t, recording.v_out, half, recording.edge == "rise") == pytest.approx(
+            recording.delay_ns * 1e-9, abs=1e-13)
+
+        expected = tables[("Q", related, timing_type, f"cell_{recording.edge}")].lookup(slew, load)
+        assert abs(recording.delay_ns - expected) <= max(0.05 * expected, 0.002), (recording.edge, expected)
+
+
+@pytest.mark.ngspice
+def test_clock_gate_held_shut_gives_no_edge_to_record(make_bench, kit_facts):
+    bench = make_bench("sg13g2_slgcp_1")
+    stage = driver.cut_stage(kit_facts["paths"].spice, "sg13g2_slgcp_1", "GCLK")
+    shut = driver.driving_arc(bench.cell, state={"GATE": 0, "SCE": 0})
+    with pytest.raises(driver.DriverError, match=r"sg13g2_slgcp_1: arc CLK-combinational with GATE=0 SCE=0"):
+        driver.record(bench, stage, 0.0966, 0.0234, drive=shut)
 
 
 # the fit on a synthetic edge

@@ -1,4 +1,7 @@
 # The played-back model against its ngspice reference: the bench's figures and one lumped point
+import re
+from pathlib import Path
+
 import pytest
 
 from conftest import reference_files
@@ -44,3 +47,78 @@ def test_reference_and_playback_agree_at_one_lumped_point(make_bench, kit_facts,
     assert f".include {header}" in deck and f".include {netlist}" in deck
     assert "cornerMOSlv" not in deck and "cell.sp" not in deck
     assert "cwload q 0 1.2e-14" in deck
+
+
+# each new output on lumped_01, read from the two ngspice logs
+
+ROOT = Path(__file__).resolve().parents[1]
+LIBERTY = ROOT / "liberty" / "ipora_sg13g2_tt_1p20V_25C.lib"
+MEASURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?\d[\d.]*(?:e[-+]?\d+)?)", re.IGNORECASE | re.MULTILINE)
+REFERENCE_T50 = re.compile(r"^\.meas tran (e\d+)_t50_0 when v\(\w+\)=\S+ td=\S+ (rise|fall)=1\s*$", re.MULTILINE)
+
+
+def log_measures(log_path):
+    found = MEASURE_LINE.findall(log_path.read_text(errors="replace"))
+    names = [name.lower() for name, _ in found]
+    assert len(names) == len(set(names)), f"{log_path}: a measure is printed twice"
+    return {name: float(value) for name, (_, value) in zip(names, found)}
+
+
+def only_folder(root, stem, pin):
+    """The one run folder of the pin's bench step, on its first arc or on a tagged one (never Q_N for Q)."""
+    found = sorted({*root.glob(f"{stem}_{pin}/lumped_01"), *root.glob(f"{stem}_{pin}_[a-z]*/lumped_01")})
+    assert len(found) == 1, (stem, pin, found)
+    return found[0]
+
+
+def reference_delays_ps(folder):
+    """Driver pin 50 percent delay per output edge from the reference run's deck and log, in ps."""
+    # the finer deck runs only after the first one stopped, and then holds the measures
+    run = folder / "finer_step" if (folder / "finer_step" / "run.log").exists() else folder
+    values = log_measures(run / "run.log")
+    return {edge: (values[f"{label}_t50_0"] - values[f"{label}_clock"]) * 1e12
+            for label, edge in REFERENCE_T50.findall((run / "deck.sp").read_text())}
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("cell, pin, related", [
+    ("sg13g2_dlhq_1", "Q", "GATE"),
+    ("sg13g2_dlhq_1", "Q", "D"),
+    ("sg13g2_slgcp_1", "GCLK", None),
+    ("sg13g2_sdfbbp_1", "Q", None),
+    ("sg13g2_sdfbbp_1", "Q_N", None),
+])
+def test_new_output_played_back_against_the_cell(make_bench, kit_facts, tmp_path, cell, pin, related):
+    bench = make_bench(cell)
+    header, netlist = reference_files(kit_facts["paths"], bench, tmp_path)
+    sink_cap_ff = bench_points.sink_capacitance_ff(LIBERTY)
+    [point] = bench_points.net_points(ROOT / "tests" / "cases", ["lumped_01"], bench_points.NET_SLEW_NS, sink_cap_ff,
+                                     use="sample")
+    slews, loads = recordings.needed_recordings(bench.header.delay_index_1, [(point.slew_ns, point.vin_load_pf)])
+    model = recordings.build_model(bench, pin, slews, loads, related=related)
+    rows, _ = playback_check.check_points(bench, model, [point], header, netlist, sink_cap_ff)
+
+    cell_root = bench.run_root / bench.corner.name / cell
+    reference = reference_delays_ps(only_folder(cell_root, "driver_reference", pin))
+    played_root = only_folder(cell_root, "driver_playback", pin)
+    played = {}
+    for edge in ("rise", "fall"):
+        # the playback deck's time zero is where its V(in) begins, axis[0] from the input's 50 percent point
+        axis, _ = recordings.interpolate_vin(model.recordings, edge, point.slew_ns, point.vin_load_pf)
+        played[edge] = (log_measures(played_root / edge / "run.log")["t50_pin"] + axis[0]) * 1e12
+
+    assert sorted(reference) == ["fall", "rise"]
+    tolerance = {edge: max(0.05 * abs(reference[edge]), 2.0) for edge in reference}
+    for edge in reference:
+        assert abs(played[edge] - reference[edge]) <= tolerance[edge], (edge, played, reference)
+
+    # a playback of the other edge would miss
+    assert abs(reference["rise"] - reference["fall"]) > max(tolerance.values()), reference
+    assert abs(played["rise"] - reference["fall"]) > tolerance["fall"], (played, reference)
+    assert abs(played["fall"] - reference["rise"]) > tolerance["rise"], (played, reference)
+
+    # the bench's own rows agree with the logs
+    pin_rows = {row["edge"]: row for row in rows if (row["node"], row["quantity"]) == ("pin", "delay")}
+    for edge in ("rise", "fall"):
+        assert pin_rows[edge]["reference_ps"] == pytest.approx(reference[edge], abs=1e-3)
+        assert pin_rows[edge]["playback_ps"] == pytest.approx(played[edge], abs=1e-3)

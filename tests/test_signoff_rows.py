@@ -14,11 +14,13 @@ CI = ROOT / "config" / "ci.toml"
 TOML = ROOT / "signoff" / "ipora.toml"
 
 
-# each kept model's cell has two arcs; the kit's delay index has seven slews; 20 sample nets at tt
-# sg13g2_dfrbpq_1 Q also runs four routed gcd nets and six charge decks of each of nine receiver pins;
-# 18 of the sample nets have wires, each with a reference at the corner's temperature
-BUDGETS = {"sg13g2_dfrbpq_1/Q": 220, "sg13g2_dfrbp_2/Q": 170, "sg13g2_dfrbp_2/Q_N": 170}
-OTHERS = {"sg13g2_dfrbpq_1/Q": 0, "sg13g2_dfrbp_2/Q": 1, "sg13g2_dfrbp_2/Q_N": 1}
+# each kept model's cell has two arcs (the clock gate one); the kit's delay index has seven slews; 20
+# sample nets at tt; sg13g2_dfrbpq_1 Q also runs four routed gcd nets and six charge decks of each of
+# nine receiver pins; 18 of the sample nets have wires, each with a reference at the corner's temperature
+BUDGETS = {"sg13g2_dfrbpq_1/Q": 220, "sg13g2_dfrbp_2/Q": 170, "sg13g2_dfrbp_2/Q_N": 170,
+           "sg13g2_dlhq_1/Q/GATE": 150, "sg13g2_dlhq_1/Q/D": 150, "sg13g2_slgcp_1/GCLK": 149}
+OTHERS = {"sg13g2_dfrbpq_1/Q": 0, "sg13g2_dfrbp_2/Q": 1, "sg13g2_dfrbp_2/Q_N": 1, "sg13g2_dlhq_1/Q/GATE": 0,
+          "sg13g2_dlhq_1/Q/D": 0, "sg13g2_slgcp_1/GCLK": 0}
 SHARES = {"ceff_over_ctotal": 1, "ceff_over_ctotal_resistive": 0.999}
 
 
@@ -56,7 +58,8 @@ def expected_gating(bench, listed):
     """The rows of a kept bench that gate: the fixed ones, and each Ceff or ladder ratio not listed as a miss."""
     ceff = {f"{bench}_{figure}": 1 for figure in CEFF_FIGURES
             if not pending.covers(listed, f"plan:part:miss-{bench}_{figure}")}
-    budget = {"driver_dfrbpq_1_q": 220, "driver_dfrbp_2_q": 170, "driver_dfrbp_2_q_n": 170}[bench]
+    budget = {"driver_dfrbpq_1_q": 220, "driver_dfrbp_2_q": 170, "driver_dfrbp_2_q_n": 170, "driver_dlhq_1_q_gate": 150,
+              "driver_dlhq_1_q_d": 150, "driver_slgcp_1_gclk": 149}[bench]
     return ({f"{bench}_{suffix}": 1 for suffix in GATING_SUFFIXES} | {f"{bench}_runs": budget}
             | {f"{bench}_{figure}": bound for figure, bound in SHARES.items()} | ceff)
 
@@ -65,7 +68,8 @@ def test_committed_benches_gate_every_kept_model():
     # the corner-ratio benches are held by tests/test_corner_ratios.py
     specs = {name: rows for name, rows in specs_by_bench(TOML.read_text()).items() if not name.startswith("ratios_")}
     listed = pending.read(ROOT / "signoff" / "pending")
-    assert set(specs) == {"driver_dfrbpq_1_q", "driver_dfrbp_2_q", "driver_dfrbp_2_q_n", "solver_fault_dfrbpq_1_q"}
+    assert set(specs) == {"driver_dfrbpq_1_q", "driver_dfrbp_2_q", "driver_dfrbp_2_q_n", "driver_dlhq_1_q_gate",
+                          "driver_dlhq_1_q_d", "driver_slgcp_1_gclk", "solver_fault_dfrbpq_1_q"}
     del specs["solver_fault_dfrbpq_1_q"]
     for bench, rows in specs.items():
         gating = {name: row["max"] for name, row in rows.items() if not row.get("stretch")}
@@ -88,7 +92,8 @@ def test_a_listed_miss_turns_only_its_row_to_stretch(tmp_path):
     missed = specs["driver_dfrbp_2_q"]["driver_dfrbp_2_q_ladder_delay_ratio"]
     assert missed["stretch"] is True and "max" not in missed
     assert "# listed as a miss in signoff/pending (plan:part:miss-driver_dfrbp_2_q_ladder_delay_ratio)" in text
-    for bench in ("driver_dfrbpq_1_q", "driver_dfrbp_2_q", "driver_dfrbp_2_q_n"):
+    for bench in ("driver_dfrbpq_1_q", "driver_dfrbp_2_q", "driver_dfrbp_2_q_n", "driver_dlhq_1_q_gate",
+                  "driver_dlhq_1_q_d", "driver_slgcp_1_gclk"):
         gating = {name: row["max"] for name, row in specs[bench].items() if not row.get("stretch")}
         assert gating == expected_gating(bench, rows)
     assert "driver_dfrbp_2_q_ladder_delay_ratio" not in expected_gating("driver_dfrbp_2_q", rows)
@@ -134,3 +139,36 @@ def test_benches_go_between_the_marks():
 def test_bench_names():
     assert signoff_rows.bench_name("sg13g2_dfrbpq_1/Q") == "driver_dfrbpq_1_q"
     assert signoff_rows.bench_name("sg13g2_dfrbp_2/Q_N") == "driver_dfrbp_2_q_n"
+
+
+NEW_BENCHES = [
+    ("sg13g2_dlhq_1/Q/GATE", "driver_dlhq_1_q_gate",
+     "build/venv/bin/python -m ipora.cli bench driver --cell sg13g2_dlhq_1 --pin Q --arc GATE"),
+    ("sg13g2_dlhq_1/Q/D", "driver_dlhq_1_q_d",
+     "build/venv/bin/python -m ipora.cli bench driver --cell sg13g2_dlhq_1 --pin Q --arc D"),
+    ("sg13g2_slgcp_1/GCLK", "driver_slgcp_1_gclk",
+     "build/venv/bin/python -m ipora.cli bench driver --cell sg13g2_slgcp_1 --pin GCLK"),
+]
+
+
+@pytest.mark.parametrize("model, name, command", NEW_BENCHES)
+def test_bench_name_and_command_of_each_arc(model, name, command):
+    assert signoff_rows.bench_name(model) == name
+    assert signoff_rows.bench_command(model) == command
+    options = "--config config/sweep.toml --lib 'build/sweep/{corner}/*.lib'"
+    assert signoff_rows.bench_command(model, options) == f"{command} {options}"
+
+
+def test_benches_of_the_ci_models_in_order():
+    settings = load_settings(CI)
+    budgets = {model: 100 for model in settings.driver_models}
+    block = signoff_rows.benches_text(settings, [], budgets, options="--config config/other.toml")
+    benches = tomllib.loads(block)["bench"]
+    assert [bench["name"] for bench in benches] == [
+        "driver_dfrbpq_1_q", "driver_dfrbp_2_q", "driver_dfrbp_2_q_n", "driver_dlhq_1_q_gate", "driver_dlhq_1_q_d",
+        "driver_slgcp_1_gclk"]
+    assert [bench["cell"] for bench in benches] == [
+        "sg13g2_dfrbpq_1", "sg13g2_dfrbp_2", "sg13g2_dfrbp_2", "sg13g2_dlhq_1", "sg13g2_dlhq_1", "sg13g2_slgcp_1"]
+    assert benches[3]["command"].endswith("--cell sg13g2_dlhq_1 --pin Q --arc GATE --config config/other.toml")
+    assert benches[4]["command"].endswith("--cell sg13g2_dlhq_1 --pin Q --arc D --config config/other.toml")
+    assert benches[5]["command"].endswith("--cell sg13g2_slgcp_1 --pin GCLK --config config/other.toml")

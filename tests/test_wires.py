@@ -324,7 +324,8 @@ def opensta_wire_delays(spef_path, folder) -> dict[str, float]:
     env = {"IPORA_LIBERTY_LIST": str(folder / "liberty.list"), "IPORA_VERILOG": str(folder / "dcalc.v"),
            "IPORA_TOP": dcalc.TOP, "IPORA_SPEF": str(spef_path), "IPORA_NET": tree.name, "IPORA_DRIVER": instance,
            "IPORA_DRIVER_PIN": "Q", "IPORA_CLOCK_PIN": "CLK", "IPORA_CLOCK_PORT": f"{instance}_CLK",
-           "IPORA_CLOCK_SLEW_NS": f"{SLEW_NS}", "IPORA_CALCULATOR": "dmp_ceff_elmore"}
+           "IPORA_CLOCK_SLEW_NS": f"{SLEW_NS}", "IPORA_CALCULATOR": "dmp_ceff_elmore",
+           "IPORA_ENABLE_PORT": "none"}
     output, returncode = dcalc.run_script(env, folder)
     result = dcalc.parse_output(output, tree, returncode=returncode)
     (sink,) = tree.sinks

@@ -176,11 +176,11 @@ def ceff_study(bench: characterize.Bench, model: Model, points: Sequence[Point],
         for kind, tree in loads.items():
             where[(n, kind)] = len(jobs)
             jobs.append(reference_job(bench, model.stage, Point(tree.name, point.slew_ns, point.vin_load_pf, tree),
-                                      header, netlist, ports, 0.0, other))
+                                      header, netlist, ports, 0.0, other, drive=model.drive))
         if others:
             where[(n, "net")] = len(jobs)
             jobs.append(reference_job(bench, model.stage, point, header, netlist, ports, sink_cap_ff, other,
-                                      "_other_loaded"))
+                                      "_other_loaded", drive=model.drive))
     results = bench.run([job.job for job in jobs], 2)
     measured = [reference_edges(job, values, bench.vdd) for job, values in zip(jobs, results)]
 

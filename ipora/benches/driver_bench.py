@@ -18,15 +18,20 @@ import time
 from collections.abc import Mapping, Sequence
 from pathlib import Path
 
-from ipora.benches.bench_points import FAULT_NETS, FAULT_WIRE_T_NETS, LUMPED_POINTS, NETS, NET_SLEW_NS, Point, ROUTED_DRIVER, SINK_CELL, SINK_PIN, SUBSET_RULE, ZERO_OHM_RULE, lumped_points, manifest_layers, net_points, resistive_nets, routed_points, sample_nets, sink_capacitance_ff
-from ipora.benches.ceff_check import CEFF_FIGURES, FAULT_CEFF_FIGURES, FAULT_CEFF_QUANTITIES, OFFSET_NET, ceff_figures, ceff_study, offset_figures, section_figures
+from ipora.benches.bench_points import (FAULT_NETS, FAULT_WIRE_T_NETS, LUMPED_POINTS, NETS, NET_SLEW_NS, Point,
+                                        ROUTED_DRIVER, SINK_CELL, SINK_PIN, SUBSET_RULE, ZERO_OHM_RULE, lumped_points,
+                                        manifest_layers, net_points, resistive_nets, routed_points, sample_nets,
+                                        sink_capacitance_ff)
+from ipora.benches.ceff_check import (CEFF_FIGURES, FAULT_CEFF_FIGURES, FAULT_CEFF_QUANTITIES, OFFSET_NET, ceff_figures,
+                                      ceff_study, offset_figures, section_figures)
 from ipora.benches.moment_check import MOMENT_FIGURES, moment_figures, moment_rows
 from ipora.benches.opensta_check import OPENSTA_FIGURES, opensta_about, opensta_figures, opensta_study
 from ipora.benches.playback_check import FIGURES, check_points, figures
 from ipora.benches.recordings import Model, RECORD_LOADS_PF, VIN_LOAD_RULE, build_model, needed_recordings
 from ipora.benches.reference_decks import OTHER_OUTPUTS_PF, checked_ports, reference_edges, reference_job
 from ipora.benches.scoring import DriverBenchError
-from ipora.benches.solver_check import SOLVER_FIGURES, SOLVER_STEP_S, VIN_CORNER_RULE, solve_net, solver_figures, solver_rows
+from ipora.benches.solver_check import (SOLVER_FIGURES, SOLVER_STEP_S, VIN_CORNER_RULE, solve_net, solver_figures,
+                                        solver_rows)
 from ipora.benches.wire_check import WIRE_T_FIGURES, wire_t_figures, wire_t_study
 from ipora.cells import characterize, liberty
 from ipora.cells.table import Table
@@ -82,7 +87,8 @@ def net_study(bench: characterize.Bench, model: Model, points: Sequence[Point], 
     with layer_fields the wire temperature on the nets of wire_t_nets (all when None); the rows
     and the CPU seconds of each."""
     ports = checked_ports(bench, netlist)
-    references = [reference_job(bench, model.stage, point, header, netlist, ports, sink_cap_ff) for point in points]
+    references = [reference_job(bench, model.stage, point, header, netlist, ports, sink_cap_ff, drive=model.drive)
+                  for point in points]
     cpu_before = bench.counts["cpu_s"]
     results = bench.run([reference.job for reference in references], 2)
     reference_cpu_s = bench.counts["cpu_s"] - cpu_before
@@ -103,7 +109,8 @@ def net_study(bench: characterize.Bench, model: Model, points: Sequence[Point], 
                                                           sink_cap_ff, tables, references[0].tables, resistive,
                                                           ladders)
         if lib_path is not None:
-            opensta_found, opensta_about = opensta_study(bench, model.stage.pin, points, used, lib_path, sink_cap_ff)
+            opensta_found, opensta_about = opensta_study(bench, model.stage.pin, points, used, lib_path, sink_cap_ff,
+                                                         related=model.drive.arc.related)
     wire_t = None
     if layer_fields is not None:
         taken = [(point, measured) for point, measured in zip(points, all_measured)
@@ -121,9 +128,10 @@ def net_study(bench: characterize.Bench, model: Model, points: Sequence[Point], 
 
 
 def run_bench(bench: characterize.Bench, pin: str, header: Path, netlist: Path, lib_path: Path,
-              cases_dir: Path, routed_spef: Path | None = None) -> dict:
-    """The whole bench for one output at the bench's corner: the report with its figures. The
-    routed nets of routed_spef join the sample where the bench drives them."""
+              cases_dir: Path, routed_spef: Path | None = None, related: str | None = None) -> dict:
+    """The whole bench for one output at the bench's corner, on the arc of the related pin (the
+    cell's first arc when None): the report with its figures. The routed nets of routed_spef join
+    the sample where the bench drives them."""
     cpu_started, wall_started = _cpu_s(), time.time()
     sink_cap_ff = sink_capacitance_ff(lib_path)
     points = lumped_points(LUMPED_POINTS) + net_points(cases_dir, NETS, NET_SLEW_NS, sink_cap_ff)
@@ -137,7 +145,7 @@ def run_bench(bench: characterize.Bench, pin: str, header: Path, netlist: Path, 
     tables = liberty.cell_tables(lib_path, bench.cell.name)
 
     settle = characterize.size_settle(bench)
-    model = build_model(bench, pin)
+    model = build_model(bench, pin, related=related)
     rows, checks = check_points(bench, model, points, header, netlist, sink_cap_ff)
     study = net_study(bench, model, sample, header, netlist, sink_cap_ff, tables, resistive, lib_path=lib_path,
                       layer_fields=manifest_layers(cases_dir))
@@ -152,6 +160,7 @@ def run_bench(bench: characterize.Bench, pin: str, header: Path, netlist: Path, 
     found["runs"] = runs
     return {
         "cell": bench.cell.name, "pin": pin, "corner": bench.corner.name,
+        "arc": model.drive.arc.name, "related": related or "", "side_state": model.drive.arc.label(model.drive.levels),
         "header": str(header), "netlist": str(netlist), "liberty": str(lib_path),
         "sink_pin": f"{SINK_CELL}/{SINK_PIN}", "sink_pin_capacitance_ff": sink_cap_ff,
         "vin_load": VIN_LOAD_RULE, "zero_ohm": ZERO_OHM_RULE, "other_outputs_pf": OTHER_OUTPUTS_PF,

@@ -48,21 +48,21 @@ def opensta_rows(net: str, calculator: str, reference: Mapping[str, Mapping[str,
             if got["arrival_ps"] is None:
                 continue
             rows.append(base | {"sink": sink, "quantity": "sink_delay"}
-                        | compare(ref.t50, got["arrival_ps"] * 1e-12, "opensta"))
+                        | compare(ref.t50, got["from_launch_ps"] * 1e-12, "opensta"))
             rows.append(base | {"sink": sink, "quantity": "sink_slew"}
                         | compare(ref.slew_20_80, got["slew_ps"] * 1e-12, "opensta"))
     return rows
 
 
 def opensta_study(bench: characterize.Bench, pin: str, points: Sequence[Point], references: Sequence[Mapping],
-                  lib_path: Path, sink_cap_ff: float) -> tuple[list[dict], dict]:
+                  lib_path: Path, sink_cap_ff: float, related: str | None = None) -> tuple[list[dict], dict]:
     """Every calculator on every net, against the reference of the Ceff rows; a cell's other outputs
     drive a copy of the net there, and so they do in OpenSTA. A routed net's receivers are linked
     from a copy of the kit's Liberty of the corner that holds the receiver cells alone, read before
     ours, so that the driver binds to our library and no cell is in both."""
     others = [out for out in bench.cell.outputs if out != pin]
     ours = liberty.read_library(lib_path).args[0]
-    root = bench.run_root / bench.corner.name / bench.cell.name / f"opensta_{pin}"
+    root = bench.run_root / bench.corner.name / bench.cell.name / f"opensta_{pin}{'_' + related if related else ''}"
     cells = sorted({found.cell for point in points if point.receivers for found in point.receivers.values()})
     kit_lib = None
     if cells:
@@ -79,7 +79,7 @@ def opensta_study(bench: characterize.Bench, pin: str, points: Sequence[Point], 
         point = points[n]
         return dcalc.run_dcalc(point.tree, bench.cell.name, pin, opensta_receivers(point), libraries, point.slew_ns,
                                calculator, root / point.name / calculator, {out: point.tree for out in others},
-                               expect_library=ours)
+                               expect_library=ours, related_pin=related)
 
     with ThreadPoolExecutor(max_workers=spice.workers()) as pool:
         results = list(pool.map(run, tasks))

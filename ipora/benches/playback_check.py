@@ -61,11 +61,13 @@ def check_points(bench: characterize.Bench, model: Model, points: Sequence[Point
                  sink_cap_ff: float) -> tuple[list[dict], int]:
     """Reference and playback at every point and edge, compared at every node; returns the rows and the runs."""
     ports = checked_ports(bench, netlist)
-    references = [reference_job(bench, model.stage, point, header, netlist, ports, sink_cap_ff) for point in points]
+    references = [reference_job(bench, model.stage, point, header, netlist, ports, sink_cap_ff, drive=model.drive)
+                  for point in points]
     results = bench.run([reference.job for reference in references], 2)
     measured = [reference_edges(reference, values, bench.vdd) for reference, values in zip(references, results)]
 
-    root = bench.run_root / bench.corner.name / bench.cell.name / f"driver_playback_{model.stage.pin}"
+    arc_tag = driver.record_tag(bench.cell, model.drive)
+    root = bench.run_root / bench.corner.name / bench.cell.name / f"driver_playback_{model.stage.pin}{arc_tag}"
     tasks = [(n, edge) for n in range(len(points)) for edge in playback.EDGES]
     with ThreadPoolExecutor(max_workers=spice.workers()) as pool:
         futures = [pool.submit(play, root / points[n].name / edge, model, points[n], edge, bench.vdd, sink_cap_ff)

@@ -78,19 +78,21 @@ class Model:
     recordings: dict
     fit: driver.CapacitanceFit
     shifts_ps: dict
+    drive: driver.Drive
 
 
 def build_model(bench: characterize.Bench, pin: str, slews: Sequence[float] | None = None,
-                loads: Sequence[float] = RECORD_LOADS_PF) -> Model:
-    """Table, recordings in one batch with the other outputs at 1 fF, and the joint fit of the
-    two edges at the fastest slew and least load."""
+                loads: Sequence[float] = RECORD_LOADS_PF, related: str | None = None) -> Model:
+    """Table, recordings on the arc of the related pin (the cell's first arc when None) in one batch
+    with the other outputs at 1 fF, and the joint fit of the two edges at the fastest slew and least load."""
     slews = tuple(bench.header.delay_index_1 if slews is None else slews)
     stage = driver.cut_stage(bench.paths.spice, bench.cell.name, pin)
+    drive = driver.driving_arc(bench.cell, related)
     table = driver.dc_table(stage, bench.corner, bench.run_root, bench.paths)
-    recs = driver.recordings(bench, stage, slews, loads, others_pf=OTHER_OUTPUTS_PF)
+    recs = driver.recordings(bench, stage, slews, loads, others_pf=OTHER_OUTPUTS_PF, drive=drive)
     fastest, least = min(slews), min(loads)
     fit = driver.fit_capacitances(table, [recs[(edge, fastest, least)] for edge in playback.EDGES])
-    return Model(stage, table, recs, fit, driver.vin_shift_ps(recs))
+    return Model(stage, table, recs, fit, driver.vin_shift_ps(recs), drive)
 
 
 def needed_recordings(slew_index: Sequence[float], points: Iterable[tuple[float, float]]) -> tuple[tuple, tuple]:

@@ -60,12 +60,14 @@ def netlist_ports(path: Path, cell: str) -> list[str]:
 
 def reference_job(bench: characterize.Bench, stage: driver.Stage, point: Point, header: Path, netlist: Path,
                   ports: Sequence[str], sink_cap_ff: float, other: Point | None = None,
-                  tag: str = "") -> Reference:
-    """The cell on its clock arc at the point's slew, into the point's load, with the other outputs
-    at 1 fF or, where other is given, each driving its own copy of that net with its sink pins."""
-    arc = driver.clock_arc(bench.cell)
+                  tag: str = "", drive: driver.Drive | None = None) -> Reference:
+    """The cell on the arc that its model was recorded on (the cell's first arc when drive is None)
+    at the point's slew, into the point's load, with the other outputs at 1 fF or, where other is
+    given, each driving its own copy of that net with its sink pins."""
+    drive = drive or driver.driving_arc(bench.cell)
+    arc = drive.arc
     settle_s = max(point.settle_s, 0.0 if other is None else other.settle_s)
-    waves, timed, stop = bench.timeline(arc.sequence(arc.states[0]), point.slew_ns, point.vin_load_pf, settle_s)
+    waves, timed, stop = bench.timeline(drive.sequence, point.slew_ns, point.vin_load_pf, settle_s)
     root = stage.pin.lower()
     load, sinks = point.load(root, sink_cap_ff, "w")
     others = []
@@ -108,7 +110,8 @@ def reference_job(bench: characterize.Bench, stage: driver.Stage, point: Point, 
     extra = {"header": str(header), "netlist": str(netlist), "ports": " ".join(port.lower() for port in ports)}
     files = receiver_files(bench, [point] + ([] if other is None else [other]))
     includes = [f".include {name}" for name in files]
-    job = bench.job(f"driver_reference_{stage.pin}/{point.name}{tag}", waves, [], point.vin_load_pf, stop,
+    arc_tag = driver.record_tag(bench.cell, drive)
+    job = bench.job(f"driver_reference_{stage.pin}{arc_tag}/{point.name}{tag}", waves, [], point.vin_load_pf, stop,
                     template="driver_reference.sp", extra=extra, measures=measures,
                     load_lines="\n".join(includes + others + [load]))
     for run in (job, job.finer):

@@ -86,13 +86,21 @@ STRETCH = (("delay_error_pct", "%", "worst delay error against ngspice"),
 
 
 def bench_name(model: str) -> str:
-    cell, _, pin = model.partition("/")
-    return "driver_" + NAME_UNSAFE.sub("_", f"{cell.removeprefix('sg13g2_')}_{pin}".lower()).strip("_")
+    cell, pin, related = characterize.model_parts(model)
+    words = f"{cell.removeprefix('sg13g2_')}_{pin}" + (f"_{related}" if related else "")
+    return "driver_" + NAME_UNSAFE.sub("_", words.lower()).strip("_")
 
 
 def pending_keys(model: str) -> tuple[str, str]:
-    cell, _, pin = model.partition("/")
+    cell, pin, _ = characterize.model_parts(model)
     return f"plan:part:driver-model-{cell}-{pin}", f"plan:part:driver-{cell}-{pin}"
+
+
+def bench_command(model: str, options: str = "") -> str:
+    """The command of a model's bench; options are added as they are, such as another configuration."""
+    cell, pin, related = characterize.model_parts(model)
+    command = COMMAND.format(cell=cell, pin=pin) + (f" --arc {related}" if related else "")
+    return command + (f" {options}" if options else "")
 
 
 def _string(text: str) -> str:
@@ -106,13 +114,14 @@ def _spec_row(name: str, figure: str, body: Sequence[str], about: str) -> list[s
 
 
 def benches_text(settings: characterize.Settings, rows: list[pending.Row], budgets: Mapping[str, int],
-                 others: Mapping[str, int] | None = None) -> str:
+                 others: Mapping[str, int] | None = None, options: str = "") -> str:
     """The marked block of benches and spec rows, one bench per driver model, each with its run
-    budget; others gives per model the count of the cell's other outputs."""
+    budget; others gives per model the count of the cell's other outputs, and options what each
+    bench's command adds."""
     others = others or {}
     lines = [BEGIN_MARK]
     for model in settings.driver_models:
-        cell, _, pin = model.partition("/")
+        cell, pin, _ = characterize.model_parts(model)
         name = bench_name(model)
         left_out = model in settings.driver_models_left_out
         if left_out and not any(pending.covers(rows, key) for key in pending_keys(model)):
@@ -121,7 +130,7 @@ def benches_text(settings: characterize.Settings, rows: list[pending.Row], budge
         if model not in budgets:
             raise DriverBenchError(f"driver model {model} has no run budget")
         lines += ["", "[[bench]]", f"name = {_string(name)}", f"cell = {_string(cell)}",
-                  f"command = {_string(COMMAND.format(cell=cell, pin=pin))}"]
+                  f"command = {_string(bench_command(model, options))}"]
         if left_out:
             lines.append(f"# {model} is left out: its ratios are printed and gate nothing")
         bounded = [(suffix, figure, 1, about) for suffix, figure, about in GATING]

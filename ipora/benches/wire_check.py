@@ -64,7 +64,8 @@ def wire_t_study(bench: characterize.Bench, model: Model, points: Sequence[Point
             raise DriverBenchError(f"net {point.name}: the reference and our scaling know different resistors")
         factor = max(wires.resistance_factor(tc1, temp) for tc1 in theirs.tc1_per_k.values())
         played = replace(point, wire_tc1=dict(theirs.tc1_per_k), wire_factor=factor)
-        jobs.append(reference_job(bench, model.stage, played, header, netlist, ports, sink_cap_ff, tag="_wire_t"))
+        jobs.append(reference_job(bench, model.stage, played, header, netlist, ports, sink_cap_ff, tag="_wire_t",
+                                  drive=model.drive))
         chosen.append((point, ours, measured))
     results = bench.run([reference.job for reference in jobs], 2) if jobs else []
 

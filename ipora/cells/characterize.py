@@ -100,6 +100,15 @@ class Settings:
         return found + [(corner, cell) for cell, corner in self.cell_corners]
 
 
+def model_parts(model: str) -> tuple[str, str, str | None]:
+    """The cell, the output and the related pin of the recorded arc of a driver model named
+    CELL/PIN, or CELL/PIN/RELATED for a cell that drives its output through more than one arc."""
+    parts = model.split("/")
+    if len(parts) not in (2, 3) or not all(parts):
+        raise CharacterizeError(f"driver model {model!r} is not CELL/PIN or CELL/PIN/RELATED")
+    return parts[0], parts[1], parts[2] if len(parts) == 3 else None
+
+
 def load_settings(path: Path) -> Settings:
     try:
         with open(path, "rb") as handle:
@@ -145,9 +154,11 @@ def load_settings(path: Path) -> Settings:
         if doubles:
             raise CharacterizeError(f"{path}: {key} lists {', '.join(doubles)} twice")
     for entry in data["driver_models"]:
-        cell, _, pin = entry.partition("/")
-        if cell not in data["cells"] or not _PIN.match(pin):
-            raise CharacterizeError(f"{path}: driver_models entry {entry!r} is not CELL/PIN of the sample")
+        parts = entry.split("/")
+        if (len(parts) not in (2, 3) or parts[0] not in data["cells"]
+                or not all(_PIN.match(part) for part in parts[1:])):
+            raise CharacterizeError(f"{path}: driver_models entry {entry!r} is not CELL/PIN or CELL/PIN/ARC_PIN "
+                                    f"of the sample")
     for entry in data["driver_models_left_out"]:
         if entry not in data["driver_models"]:
             raise CharacterizeError(f"{path}: driver_models_left_out entry {entry!r} is not in driver_models")

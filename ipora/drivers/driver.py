@@ -10,7 +10,7 @@ stage's own and Miller capacitances are fitted against the table.
 from __future__ import annotations
 
 import math
-from collections.abc import Iterable
+from collections.abc import Iterable, Mapping
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -220,6 +220,7 @@ class _Pending:
     edges: list
     ends: list[float]
     columns: tuple[str, ...]
+    drive: Drive
 
 
 def clock_arc(cell) -> arcs.Arc:
@@ -228,6 +229,54 @@ def clock_arc(cell) -> arcs.Arc:
     if arc.edges_per_run != 2:
         raise DriverError(f"{cell.name}: arc {arc.name} measures {arc.edges_per_run} edges in a run, not 2")
     return arc
+
+
+@dataclass(frozen=True)
+class Drive:
+    """The arc whose run records a stage's input, and the side state of that run."""
+
+    arc: arcs.Arc
+    state: tuple[tuple[str, int], ...]
+
+    @property
+    def levels(self) -> dict[str, int]:
+        return dict(self.state)
+
+    @property
+    def sequence(self):
+        return self.arc.sequence(self.levels)
+
+
+def driving_arc(cell, related: str | None = None, state: Mapping[str, int] | None = None) -> Drive:
+    """The arc on the related pin (the cell's first arc when none is named) and its side state.
+
+    A latch drives its output through its enable arc and its data arc alike, so each is named.
+    A clock gate is recorded with its first enable (GATE) high and the others low, so that the
+    latch inside it holds the gate open from before the clock edge. Any other arc takes its
+    first side state. A state that is given is taken as it is.
+    """
+    found = arcs.cell_arcs(cell)
+    if related is None:
+        arc = found[0]
+    else:
+        named = [arc for arc in found if arc.related == related]
+        if len(named) != 1:
+            raise DriverError(f"{cell.name} has no arc on {related}; its arcs are "
+                              f"{', '.join(arc.name for arc in found)}")
+        arc = named[0]
+    if arc.edges_per_run != 2:
+        raise DriverError(f"{cell.name}: arc {arc.name} measures {arc.edges_per_run} edges in a run, not 2")
+
+    if state is None:
+        if cell.function.kind == "clock_gate":
+            _, enables, _, _ = arcs.gate_pins(cell)
+            wanted = {pin: int(k == 0) for k, pin in enumerate(enables)}
+            if wanted not in arc.states:
+                raise DriverError(f"{cell.name}: arc {arc.name} has no side state {arc.label(wanted)}")
+            state = wanted
+        else:
+            state = arc.states[0]
+    return Drive(arc, tuple(state.items()))
 
 
 def record_columns(stage: Stage, clock: str) -> tuple[str, ...]:
@@ -244,11 +293,12 @@ def load_lines(cell: characterize.CellView, pin: str, load_pf: float, others_pf:
 
 
 def _record_job(bench: characterize.Bench, stage: Stage, slew_ns: float, load_pf: float,
-                others_pf: float | None = None) -> _Pending:
+                others_pf: float | None = None, drive: Drive | None = None) -> _Pending:
     if stage.cell != bench.cell.name:
         raise DriverError(f"the stage of {stage.cell} {stage.pin} is not on the bench of {bench.cell.name}")
-    arc = clock_arc(bench.cell)
-    waves, timed, stop = bench.timeline(arc.sequence(arc.states[0]), slew_ns, load_pf)
+    drive = drive or driving_arc(bench.cell)
+    arc = drive.arc
+    waves, timed, stop = bench.timeline(drive.sequence, slew_ns, load_pf)
 
     # each measured edge's window ends where the next input edge, or the run, begins
     starts = [t for _, t in timed] + [stop]
@@ -266,11 +316,20 @@ def _record_job(bench: characterize.Bench, stage: Stage, slew_ns: float, load_pf
     measures = {f"{pin}_end": f".meas tran {pin}_end find v({pin}) at={stop:.6e}"}
     columns = record_columns(stage, arc.related)
     extra = {"data": RECORD_FILE, "probes": " ".join(columns[1:]), "end": f"{stop:.6e}"}
-    folder = f"driver_record_{stage.pin}/{characterize.point_tag(slew_ns, load_pf)}"
+    folder = f"driver_record_{stage.pin}{record_tag(bench.cell, drive)}/{characterize.point_tag(slew_ns, load_pf)}"
     loads = None if others_pf is None else load_lines(bench.cell, stage.pin, load_pf, others_pf)
     job = bench.job(folder, waves, edges, load_pf, stop + RECORD_TAIL_S, template="driver_record.sp",
                     extra=extra, measures=measures, load_lines=loads)
-    return _Pending(stage, slew_ns, load_pf, job, edges, ends, columns)
+    return _Pending(stage, slew_ns, load_pf, job, edges, ends, columns, drive)
+
+
+def record_tag(cell, drive: Drive) -> str:
+    """What a recording's folder adds to its pin's name: nothing on the cell's first arc in its
+    first state, else the arc's pin and the state."""
+    first = arcs.cell_arcs(cell)[0]
+    if drive.arc.name == first.name and drive.levels == first.states[0]:
+        return ""
+    return f"_{drive.arc.related.lower()}_{drive.arc.tag(drive.levels)}"
 
 
 def _data_folder(job: spice.Job) -> Path:
@@ -352,25 +411,35 @@ def read_recording(folder, columns: tuple[str, ...]) -> np.ndarray:
 
 
 def record(bench: characterize.Bench, stage: Stage, slew_ns: float, load_pf: float,
-           others_pf: float | None = None) -> tuple[Recording, ...]:
+           others_pf: float | None = None, drive: Drive | None = None) -> tuple[Recording, ...]:
     """The stage's two output edges on the clock arc at one slew and lumped load, in the order of the run.
 
     With others_pf, only the stage's own output carries the load and the cell's other outputs
     carry others_pf; without it, every output carries the load.
     """
-    pending = _record_job(bench, stage, slew_ns, load_pf, others_pf)
-    values = bench.run([pending.job], len(pending.edges))[0]
+    pending = _record_job(bench, stage, slew_ns, load_pf, others_pf, drive)
+    values = _run(bench, [pending])[0]
     return _finish(bench, pending, values)
 
 
+def _run(bench: characterize.Bench, batch: list[_Pending]) -> list[dict]:
+    """The batch's measures; a run whose output edge gave no measure fails with its cell and arc."""
+    try:
+        return bench.run([pending.job for pending in batch], len(batch[0].edges))
+    except spice.SpiceError as error:
+        drive = batch[0].drive
+        raise DriverError(f"{bench.cell.name}: arc {drive.arc.name} with {drive.arc.label(drive.levels)} "
+                          f"gave no {batch[0].stage.pin} edge to record ({error})") from None
+
+
 def recordings(bench: characterize.Bench, stage: Stage, slews: Iterable[float], loads: Iterable[float],
-               others_pf: float | None = None) -> dict[tuple[str, float, float], Recording]:
+               others_pf: float | None = None, drive: Drive | None = None) -> dict[tuple[str, float, float], Recording]:
     """Recordings at every slew and load, run as one batch and keyed by (edge, slew, load)."""
     loads = list(loads)
-    batch = [_record_job(bench, stage, slew, load, others_pf) for slew in slews for load in loads]
+    batch = [_record_job(bench, stage, slew, load, others_pf, drive) for slew in slews for load in loads]
     if not batch:
         return {}
-    results = bench.run([pending.job for pending in batch], len(batch[0].edges))
+    results = _run(bench, batch)
     found = {}
     for pending, values in zip(batch, results):
         for recording in _finish(bench, pending, values):

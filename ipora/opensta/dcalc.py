@@ -112,7 +112,8 @@ class DcalcResult:
     """One calculator's figures for one net, in ps and fF.
 
     driver[edge] holds delay_ps and slew_ps, the clock arc's delay and the driver pin's slew in OpenSTA's
-    timing graph, arrival_ps of the driver pin, and report_delay_ps, report_slew_ps and ceff_ff as
+    timing graph, arrival_ps of the driver pin, launch_ps of the related pin's edge that launched it
+    (arrival less delay), and report_delay_ps, report_slew_ps and ceff_ff as
     report_dcalc printed them (ceff_ff is None where the calculator prints no Ceff). pin_cap_ff[sink] is
     {"min": ..., "max": ..., "rise": ...}: the least and greatest capacitance of the pin over both
     edges, ranges included, and the pin's capacitance property, the greatest of its rising range,
@@ -139,16 +140,22 @@ class _Library:
     pins: dict[str, dict[str, str]]
     clocks: dict[str, list[str]]
     attributes: dict[str, str]
+    # the enable pin of each latch cell whose latch is open while that pin is high
+    latch_enables: dict[str, str] = field(default_factory=dict)
 
 
 @functools.lru_cache(maxsize=16)
 def _library_cached(path: str, mtime_ns: int) -> _Library:
     group = liberty.read_library(Path(path))
-    pins, clocks = {}, {}
+    pins, clocks, enables = {}, {}, {}
     for cell in group.find("cell"):
         pins[cell.args[0]] = {pin.args[0]: pin.attributes.get("direction", "") for pin in cell.find("pin")}
         clocks[cell.args[0]] = [pin.args[0] for pin in cell.find("pin") if pin.attributes.get("clock") == "true"]
-    return _Library(group.args[0], Path(path), pins, clocks, dict(group.attributes))
+        for latch in cell.find("latch"):
+            enable = latch.attributes.get("enable", "").strip('"')
+            if enable in pins[cell.args[0]]:
+                enables[cell.args[0]] = enable
+    return _Library(group.args[0], Path(path), pins, clocks, dict(group.attributes), enables)
 
 
 def _library(path: Path) -> _Library:
@@ -310,8 +317,13 @@ def judge(output: str, returncode: int, where: str = "") -> None:
 def run_dcalc(tree: RCTree, driver_cell: str, driver_pin: str, receivers: Mapping[str, Receiver],
               libraries: Sequence[Path], clock_slew_ns: float, calculator: str, folder: Path,
               other_outputs: Mapping[str, RCTree | None] | None = None,
-              expect_library: str | None = None, timeout_s: float = HANG_GUARD_S) -> DcalcResult:
-    """OpenSTA's figures for tree driven by driver_cell's driver_pin, clocked with a ramp of clock_slew_ns."""
+              expect_library: str | None = None, timeout_s: float = HANG_GUARD_S,
+              related_pin: str | None = None) -> DcalcResult:
+    """OpenSTA's figures for tree driven by driver_cell's driver_pin, clocked with a ramp of clock_slew_ns.
+
+    With related_pin the data input of a latch, the arc is the latch's data arc: its enable is held
+    high by case analysis, and the ramp of clock_slew_ns is on the data input, with an input delay
+    of zero against a clock of no source, so that every arrival is counted from the data edge."""
     if calculator in NOT_YET:
         raise DcalcError(f"delay calculator {calculator} is not run yet: it {NOT_YET[calculator]}")
     if calculator not in CALCULATORS:
@@ -342,6 +354,14 @@ def run_dcalc(tree: RCTree, driver_cell: str, driver_pin: str, receivers: Mappin
     clocks = linked.clocks[driver_cell]
     if len(clocks) != 1:
         raise DcalcError(f"{driver_cell} has {len(clocks)} clock pins in {linked.path}, not one")
+    from_pin, held = clocks[0], ""
+    if related_pin is not None and related_pin != clocks[0]:
+        if linked.latch_enables.get(driver_cell) != clocks[0]:
+            raise DcalcError(f"{driver_cell} is no latch enabled by {clocks[0]} in {linked.path}, so only its "
+                             f"clock arc is timed, not one from {related_pin}")
+        if pins.get(related_pin) != "input":
+            raise DcalcError(f"{related_pin} is not an input of {driver_cell} in {linked.path}")
+        from_pin, held = related_pin, clocks[0]
     instance, pin = _split(tree.driver, tree.name)
     if pin != driver_pin:
         raise DcalcError(f"net {tree.name} is driven by {tree.driver}, not by a {driver_pin} pin")
@@ -384,9 +404,9 @@ def run_dcalc(tree: RCTree, driver_cell: str, driver_pin: str, receivers: Mappin
     liberty_list.write_text("".join(f"{Path(path).resolve()}\n" for path in libraries))
     env = {"IPORA_LIBERTY_LIST": str(liberty_list), "IPORA_VERILOG": str(verilog), "IPORA_TOP": TOP,
            "IPORA_SPEF": str(spef), "IPORA_NET": tree.name, "IPORA_DRIVER": instance,
-           "IPORA_DRIVER_PIN": driver_pin, "IPORA_CLOCK_PIN": clocks[0],
-           "IPORA_CLOCK_PORT": f"{instance}_{clocks[0]}", "IPORA_CLOCK_SLEW_NS": f"{clock_slew_ns:.9g}",
-           "IPORA_CALCULATOR": calculator}
+           "IPORA_DRIVER_PIN": driver_pin, "IPORA_CLOCK_PIN": from_pin,
+           "IPORA_CLOCK_PORT": f"{instance}_{from_pin}", "IPORA_CLOCK_SLEW_NS": f"{clock_slew_ns:.9g}",
+           "IPORA_CALCULATOR": calculator, "IPORA_ENABLE_PORT": f"{instance}_{held}" if held else "none"}
 
     output, returncode = run_script(env, folder, timeout_s)
     judge(output, returncode, str(folder))
@@ -395,7 +415,7 @@ def run_dcalc(tree: RCTree, driver_cell: str, driver_pin: str, receivers: Mappin
     if result.driver_library != timed.name:
         raise DcalcError(f"OpenSTA lists the libraries so that {result.driver_library} times {driver_cell}, "
                          f"where their order gives {timed.name}")
-    _check_tables(found, timed, driver_cell, clocks[0], driver_pin)
+    _check_tables(found, timed, driver_cell, from_pin, driver_pin)
     result.sinks = {names[sink]: values for sink, values in result.sinks.items()}
     result.pin_cap_ff = {names[sink]: values for sink, values in result.pin_cap_ff.items()}
     result.pin_library = {names[sink]: library for sink, library in result.pin_library.items()}
@@ -611,7 +631,10 @@ def _result(found: _Output, tree: RCTree, expect_library: str | None) -> DcalcRe
                 f"report_dcalc's {edge} arc is {arc.cell} {arc.from_pin} to {arc.to_pin}, not {' '.join(names)}")
         _expect({"Delay", "Slew"} <= set(arc.results), f"report_dcalc's {edge} arc lacks its delay or slew")
         arrival, slew = found.pins[driver_pin][edge]
+        # the related pin's edge that launched this one: a clock gate's falling output comes from the
+        # clock's falling edge, half a period after the rising one
         driver[edge] = {"delay_ps": found.arc_delays[edge], "slew_ps": slew, "arrival_ps": arrival,
+                        "launch_ps": arrival - found.arc_delays[edge],
                         "report_delay_ps": _scaled(arc.results["Delay"]),
                         "report_slew_ps": _scaled(arc.results["Slew"]),
                         "ceff_ff": None if arc.ceff_pf is None else _scaled(arc.ceff_pf)}
@@ -630,12 +653,14 @@ def _result(found: _Output, tree: RCTree, expect_library: str | None) -> DcalcRe
             arrival, slew = found.pins[pin][edge]
             if not (math.isfinite(arrival) and math.isfinite(slew)):
                 missing.append(f"{sink} {edge} (arrival {arrival}, slew {slew})")
-                sinks[sink][edge] = {"arrival_ps": None, "wire_delay_ps": None, "slew_ps": None}
+                sinks[sink][edge] = {"arrival_ps": None, "from_launch_ps": None, "wire_delay_ps": None,
+                                     "slew_ps": None}
                 continue
             wire = arrival - driver[edge]["arrival_ps"]
             if wire == 0.0 and resistive:
                 zeros.append(f"{sink} {edge}")
-            sinks[sink][edge] = {"arrival_ps": arrival, "wire_delay_ps": round(wire, 6), "slew_ps": slew}
+            sinks[sink][edge] = {"arrival_ps": arrival, "from_launch_ps": arrival - driver[edge]["launch_ps"],
+                                 "wire_delay_ps": round(wire, 6), "slew_ps": slew}
         _, library, rise, low, high = found.loads[pin]
         # the property comes with six decimals, the range with nine
         _expect(0 < low and low - 1e-6 <= rise <= high + 1e-6,

@@ -3,7 +3,8 @@
 Delays are clock to sink, from the JSON reports of the driver benches. ngspice is the reference
 run of the transistor-level cell into the net; the engines are our solver, the moment engine and
 each OpenSTA delay calculator that the bench ran. Sinks whose delays print the same at 0.01 ps
-are a tie and are all named.
+are a tie and are all named. A configured driver model without a bench report at a corner is
+named as not run, so that no output is left out without a word.
 """
 
 from __future__ import annotations
@@ -16,7 +17,9 @@ from ipora.reports.bench_reports import ReportError
 
 EDGES = ("rise", "fall")
 DIGITS = 2
-COLUMNS = ("cell", "pin", "corner", "net", "edge", "engine", "slowest", "slowest_ps", "fastest", "fastest_ps")
+COLUMNS = ("cell", "pin", "arc", "corner", "net", "edge", "engine", "slowest", "slowest_ps", "fastest",
+           "fastest_ps")
+NOT_RUN = "not run"
 
 
 def sink_delays(report: Mapping) -> dict[tuple[str, str], dict[str, dict[str, float]]]:
@@ -68,26 +71,52 @@ def rows(reports: Iterable[Mapping]) -> list[dict]:
                     raise ReportError(f"{net} {edge}: {engine} gives sinks {sorted(engines[engine])}, ngspice "
                                       f"{sorted(sinks)}")
                 slowest, high, fastest, low = extremes(engines[engine])
-                found.append({"cell": report["cell"], "pin": report["pin"], "corner": report["corner"], "net": net,
+                found.append({"cell": report["cell"], "pin": report["pin"], "arc": report_arc(report),
+                              "corner": report["corner"], "net": net,
                               "edge": edge, "engine": engine, "slowest": " = ".join(slowest), "slowest_ps": high,
                               "fastest": " = ".join(fastest), "fastest_ps": low})
     return found
 
 
-def text(found: Sequence[Mapping], run: str) -> str:
-    """A fixed-width table of the rows, headed by the run that made them."""
-    widths = {column: max(len(column), *(len(_cell(row, column)) for row in found)) for column in COLUMNS}
+def report_arc(report: Mapping) -> str:
+    """The related pin of the arc that a bench ran, which a report before the latch's two arcs
+    does not name: that was the cell's first arc."""
+    return str(report.get("related", "") or "")
+
+
+def not_run(reports: Iterable[Mapping], models: Sequence[tuple[str, str, str | None]],
+            corners: Sequence[str]) -> list[dict]:
+    """A row for each driver model (cell, pin, related pin or None) and corner that no report covers."""
+    have = {(report["cell"], report["pin"], report_arc(report), report["corner"]) for report in reports}
+    missing = []
+    for cell, pin, related in models:
+        for corner in corners:
+            if not any(key[:2] == (cell, pin) and key[3] == corner and (related is None or key[2] == related)
+                       for key in have):
+                missing.append({"cell": cell, "pin": pin, "arc": related or "", "corner": corner, "net": "",
+                                "edge": "", "engine": NOT_RUN, "slowest": "", "slowest_ps": "", "fastest": "",
+                                "fastest_ps": ""})
+    return missing
+
+
+def text(found: Sequence[Mapping], run: str, missing: Sequence[Mapping] = ()) -> str:
+    """A fixed-width table of the rows, headed by the run that made them and the benches not run."""
+    every = [*found, *missing]
+    widths = {column: max(len(column), *(len(_cell(row, column)) for row in every)) for column in COLUMNS}
+    names = [f"{row['cell']} {row['pin']}{' on ' + row['arc'] if row['arc'] else ''} at {row['corner']}"
+             for row in missing]
     lines = [f"# worst sinks, clock to sink delay in ps; run: {run}",
+             f"# benches not run: {', '.join(names) if names else 'none'}",
              "  ".join(f"{column:<{widths[column]}}" for column in COLUMNS)]
-    lines += ["  ".join(f"{_cell(row, column):<{widths[column]}}" for column in COLUMNS).rstrip() for row in found]
+    lines += ["  ".join(f"{_cell(row, column):<{widths[column]}}" for column in COLUMNS).rstrip() for row in every]
     return "\n".join(lines) + "\n"
 
 
-def csv_text(found: Sequence[Mapping]) -> str:
+def csv_text(found: Sequence[Mapping], missing: Sequence[Mapping] = ()) -> str:
     buffer = io.StringIO()
     writer = csv.DictWriter(buffer, fieldnames=COLUMNS, lineterminator="\n")
     writer.writeheader()
-    for row in found:
+    for row in [*found, *missing]:
         writer.writerow({column: _cell(row, column) for column in COLUMNS})
     return buffer.getvalue()
 

@@ -131,6 +131,16 @@ lists as `plan:part:miss-ROW`, which it writes as a stretch row until it passes.
 refuses to write the reports while such a row is within its bound at all three kit corners, so a
 miss that has been cured is removed and its row gates again.
 
+Every driven output of the five cells has a bench: sg13g2_dfrbpq_1 Q, sg13g2_dfrbp_2 Q and Q_N,
+sg13g2_sdfbbp_1 Q and Q_N, sg13g2_dlhq_1 Q and sg13g2_slgcp_1 GCLK. The latch drives Q through its
+GATE arc and its D arc, which give different waveforms at its output stage, so it has a model and
+a bench on each (`--arc GATE`, `--arc D`). The clock gate is recorded on CLK with GATE held high.
+`signoff/ipora.toml` holds the benches of the four CI cells at the three kit corners, and
+`signoff/sweep.toml` all eight benches at the six kit corners; `ipora benches --config
+config/sweep.toml --toml signoff/sweep.toml --lib 'build/sweep/lib/{corner}/*.lib'` writes the
+latter. `ipora report worst-sink` names every bench of `--config` that did not run at one of
+`--corners`.
+
 Our tables of two-output cells (sg13g2_dfrbp_2, sg13g2_sdfbbp_1) assume both outputs at the same
 load, as they were characterised. A design that leaves Q_N open or much lighter than Q must add a
 margin to Q: the cell with Q_N at 1 fF is slower than our Q table, by 14.2, 20.4 and 29.8 ps on
