@@ -406,6 +406,16 @@ were killed, and the three that changed behaviour unseen now each have a test.
        installs anything, and the README lists the flow among the tools.
      - Run by hand on a clean clone with ``FLOW_HOME`` unset: the script stops at once with its
        message (closing note of the issue).
+   * - 25
+     - The latch drives Q through its GATE arc and through its D arc, whose stage input waveforms
+       differ, and a model recorded on GATE alone would have been played back for both.
+     - medium
+     - The latch has a model and a bench on each arc (``sg13g2_dlhq_1/Q/GATE`` and
+       ``sg13g2_dlhq_1/Q/D``), each with its own rows, reference decks and Liberty tables, and
+       OpenSTA times the D arc with the enable held high.
+     - ``tests/test_driver.py`` reads the two recording decks and finds each switching the pin of
+       its arc and holding the other, and holds each recording's delay to its Liberty table;
+       ``tests/test_dcalc.py::test_latch_data_arc_is_the_d_table_at_the_lumped_load``.
    * - 29
      - The first draft of the layout put ``pending.py`` last, the receivers above the trees that
        they take, and the corner-ratio bench above the study whose reader it called.

@@ -174,6 +174,7 @@ def test_committed_driver_models():
     ('"sg13g2_slgcp_1/GCLK"]', '"sg13g2_dfrbp_2/Q"]', "driver_models lists sg13g2_dfrbp_2/Q twice"),
     ('"sg13g2_slgcp_1/GCLK"]', '3]', "driver_models holds 3, of the wrong type"),
     ("driver_models_left_out = []", 'driver_models_left_out = ["sg13g2_dlhq_1/Q"]', "is not in driver_models"),
+    ('"sg13g2_slgcp_1/GCLK"]', '"sg13g2_slgcp_1/GCLK", "sg13g2_dlhq_1/Q"]', "beside models of its arcs"),
     ("driver_models_left_out = []", 'driver_models_left_out = ["sg13g2_dfrbp_2/Q", "sg13g2_dfrbp_2/Q"]',
      "driver_models_left_out lists sg13g2_dfrbp_2/Q twice"),
     ("driver_models_left_out = []", 'driver_models_left_out = "sg13g2_dfrbp_2/Q"',

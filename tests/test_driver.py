@@ -498,7 +498,9 @@ def test_clock_gate_held_shut_gives_no_edge_to_record(make_bench, kit_facts):
     bench = make_bench("sg13g2_slgcp_1")
     stage = driver.cut_stage(kit_facts["paths"].spice, "sg13g2_slgcp_1", "GCLK")
     shut = driver.driving_arc(bench.cell, state={"GATE": 0, "SCE": 0})
-    with pytest.raises(driver.DriverError, match=r"sg13g2_slgcp_1: arc CLK-combinational with GATE=0 SCE=0"):
+    shut_words = ("sg13g2_slgcp_1: a recording run of arc CLK-combinational with GATE=0 SCE=0 failed, as one "
+                  "whose arc moves no GCLK edge")
+    with pytest.raises(driver.DriverError, match=re.escape(shut_words)):
         driver.record(bench, stage, 0.0966, 0.0234, drive=shut)
 
 

@@ -172,3 +172,10 @@ def test_benches_of_the_ci_models_in_order():
     assert benches[3]["command"].endswith("--cell sg13g2_dlhq_1 --pin Q --arc GATE --config config/other.toml")
     assert benches[4]["command"].endswith("--cell sg13g2_dlhq_1 --pin Q --arc D --config config/other.toml")
     assert benches[5]["command"].endswith("--cell sg13g2_slgcp_1 --pin GCLK --config config/other.toml")
+
+
+def test_each_arc_of_the_latch_has_its_own_pending_rows():
+    assert signoff_rows.pending_keys("sg13g2_dlhq_1/Q/GATE") == ("plan:part:driver-model-sg13g2_dlhq_1-Q-GATE",
+                                                               "plan:part:driver-sg13g2_dlhq_1-Q-GATE")
+    assert signoff_rows.pending_keys("sg13g2_dlhq_1/Q/D")[0] == "plan:part:driver-model-sg13g2_dlhq_1-Q-D"
+    assert signoff_rows.pending_keys("sg13g2_dfrbp_2/Q_N")[0] == "plan:part:driver-model-sg13g2_dfrbp_2-Q_N"

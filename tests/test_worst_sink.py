@@ -174,3 +174,9 @@ def test_the_command_names_the_benches_of_the_configuration_not_run(tmp_path):
     assert header == ("# benches not run: sg13g2_dfrbpq_1 Q at tt_1p20V_25C, sg13g2_dfrbp_2 Q at tt_1p20V_25C, "
                       "sg13g2_dfrbp_2 Q_N at tt_1p20V_25C, sg13g2_dlhq_1 Q on GATE at tt_1p20V_25C, "
                       "sg13g2_slgcp_1 GCLK at tt_1p20V_25C")
+
+
+def test_a_latch_report_without_its_related_pin_counts_by_its_arc():
+    report = {"cell": "sg13g2_dlhq_1", "pin": "Q", "corner": TT, "related": "", "arc": "GATE-rising_edge"}
+    assert worst_sink.not_run([report], [("sg13g2_dlhq_1", "Q", "GATE")], [TT]) == []
+    assert [row["arc"] for row in worst_sink.not_run([report], [("sg13g2_dlhq_1", "Q", "D")], [TT])] == ["D"]

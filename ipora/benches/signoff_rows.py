@@ -92,8 +92,10 @@ def bench_name(model: str) -> str:
 
 
 def pending_keys(model: str) -> tuple[str, str]:
-    cell, pin, _ = characterize.model_parts(model)
-    return f"plan:part:driver-model-{cell}-{pin}", f"plan:part:driver-{cell}-{pin}"
+    """The pending rows that may hold a model left out; a model of one arc of its output has rows of its own."""
+    cell, pin, related = characterize.model_parts(model)
+    name = f"{cell}-{pin}" + (f"-{related}" if related else "")
+    return f"plan:part:driver-model-{name}", f"plan:part:driver-{name}"
 
 
 def bench_command(model: str, options: str = "") -> str:

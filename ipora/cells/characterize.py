@@ -157,8 +157,13 @@ def load_settings(path: Path) -> Settings:
         parts = entry.split("/")
         if (len(parts) not in (2, 3) or parts[0] not in data["cells"]
                 or not all(_PIN.match(part) for part in parts[1:])):
-            raise CharacterizeError(f"{path}: driver_models entry {entry!r} is not CELL/PIN or CELL/PIN/ARC_PIN "
+            raise CharacterizeError(f"{path}: driver_models entry {entry!r} is not CELL/PIN or CELL/PIN/RELATED "
                                     f"of the sample")
+    outputs = {"/".join(entry.split("/")[:2]) for entry in data["driver_models"] if entry.count("/") == 2}
+    for entry in data["driver_models"]:
+        if entry in outputs:
+            raise CharacterizeError(f"{path}: driver_models lists {entry} beside models of its arcs "
+                                    f"({entry}/RELATED), which would bench one arc twice")
     for entry in data["driver_models_left_out"]:
         if entry not in data["driver_models"]:
             raise CharacterizeError(f"{path}: driver_models_left_out entry {entry!r} is not in driver_models")

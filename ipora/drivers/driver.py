@@ -428,8 +428,9 @@ def _run(bench: characterize.Bench, batch: list[_Pending]) -> list[dict]:
         return bench.run([pending.job for pending in batch], len(batch[0].edges))
     except spice.SpiceError as error:
         drive = batch[0].drive
-        raise DriverError(f"{bench.cell.name}: arc {drive.arc.name} with {drive.arc.label(drive.levels)} "
-                          f"gave no {batch[0].stage.pin} edge to record ({error})") from None
+        raise DriverError(f"{bench.cell.name}: a recording run of arc {drive.arc.name} with "
+                          f"{drive.arc.label(drive.levels)} failed, as one whose arc moves no {batch[0].stage.pin} "
+                          f"edge does ({error})") from None
 
 
 def recordings(bench: characterize.Bench, stage: Stage, slews: Iterable[float], loads: Iterable[float],

@@ -79,9 +79,10 @@ def rows(reports: Iterable[Mapping]) -> list[dict]:
 
 
 def report_arc(report: Mapping) -> str:
-    """The related pin of the arc that a bench ran, which a report before the latch's two arcs
-    does not name: that was the cell's first arc."""
-    return str(report.get("related", "") or "")
+    """The related pin of the arc that a bench ran: the one its command named, else the input of
+    the arc that its report names, else nothing for a report that names no arc."""
+    related = str(report.get("related", "") or "")
+    return related or str(report.get("arc", "") or "").partition("-")[0]
 
 
 def not_run(reports: Iterable[Mapping], models: Sequence[tuple[str, str, str | None]],
