@@ -693,6 +693,22 @@ def benches_command(args) -> int:
     return 0
 
 
+def constraints_dry_run_command(args) -> int:
+    """The runs of one cell's constraint searches counted on the kit's tables and priced; fails if
+    any search did not end on the kit's value."""
+    from ipora.cells import constraint_plan, constraints
+
+    try:
+        lines, ok = constraint_plan.dry_run_command(args.cell, args.corner, cost_s_per_run=args.cost_s_per_run,
+                                                    report=args.report, build=Path(args.build), order=args.order,
+                                                    core_use=args.core_use, every_point=args.points)
+    except (constraint_plan.PlanError, constraints.ConstraintError) as error:
+        print(f"ipora: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0 if ok else 1
+
+
 LIB_HELP = ("our written Liberty of the corner, such as one of make sweep under build/sweep/lib "
             "(default build/lib/CORNER/*.lib, which make run writes)")
 LOAD_RULE_HELP = ("pin capacitance added at every sink, in fF, in place of the load rule (a sink with a *D entry "
@@ -851,6 +867,23 @@ def main(argv=None) -> int:
     benches_parser.add_argument("--lib", help="the library pattern that each bench reads, with {corner} for the "
                                               "corner's name (default build/lib/{corner}/*.lib)")
     benches_parser.set_defaults(handler=benches_command)
+    constraints_parser = commands.add_parser("constraints", help="constraint searches")
+    constraints_commands = constraints_parser.add_subparsers(dest="constraints", required=True)
+    dry_run_parser = constraints_commands.add_parser("dry-run", help="count and price one cell's constraint runs, "
+                                                                     "with the kit's tables in place of ngspice")
+    dry_run_parser.add_argument("--cell", required=True)
+    dry_run_parser.add_argument("--corner", required=True)
+    price_arguments = dry_run_parser.add_mutually_exclusive_group()
+    price_arguments.add_argument("--cost-s-per-run", type=float, help="the price of a run in core-seconds")
+    price_arguments.add_argument("--report", help="the cell's characterisation report that gives the price "
+                                                  "(default BUILD/reports/CORNER/CELL.json, which ipora run writes)")
+    dry_run_parser.add_argument("--build", default="build")
+    dry_run_parser.add_argument("--order", choices=("slowest-first", "fastest-first"), default="slowest-first",
+                                help="the grid corner that a two-dimensional table is measured from")
+    dry_run_parser.add_argument("--core-use", type=float,
+                                help="the fraction of the two cores kept busy (default 0.86, the last two-core run)")
+    dry_run_parser.add_argument("--points", action="store_true", help="list every point")
+    dry_run_parser.set_defaults(handler=constraints_dry_run_command)
     args = parser.parse_args(argv)
     try:
         return args.handler(args)

@@ -46,7 +46,8 @@ def test_sweep_holds_the_ci_sample():
     # the kit corners, then the other three supplies at which the kit ships tables
     assert sweep.corners == ci.corners + ("ff_1p65V_m40C", "tt_1p50V_25C", "ss_1p35V_125C")
     assert replace(sweep, cells=ci.cells, corners=ci.corners, budget_edges=ci.budget_edges, left_out=ci.left_out,
-                   cell_corners=ci.cell_corners, driver_models=ci.driver_models) == ci
+                   cell_corners=ci.cell_corners, driver_models=ci.driver_models,
+                   driver_models_left_out=ci.driver_models_left_out) == ci
     # every output of the five cells, those of the CI sample among them
     assert set(sweep.driver_models) == set(ci.driver_models) | {"sg13g2_sdfbbp_1/Q", "sg13g2_sdfbbp_1/Q_N"}
     assert ci.cell_corners == (("sg13g2_dfrbpq_1", "tt_0p90V_m40C"),)
@@ -541,7 +542,10 @@ def test_each_section_holds_its_corners_beside_the_kit_corner(section, kit_corne
                                               for t in ("m40", "25", "125") if (v, t) != kit_corner)
     # the sections differ from the kit corners' settings only in their corners and budget
     sweep = load_settings(CI.parent / "sweep.toml")
-    assert replace(settings, corners=sweep.corners, budget_edges=sweep.budget_edges) == sweep
+    # the sections run no driver bench, so no model is left out of one
+    assert settings.driver_models_left_out == ()
+    assert replace(settings, corners=sweep.corners, budget_edges=sweep.budget_edges,
+                   driver_models_left_out=sweep.driver_models_left_out) == sweep
 
 
 @pytest.mark.parametrize("table, words", [('{sg13g2_sdfbbp_1 = ["tt_0p90V_m40C"]}', "not a cell of the sample"),
