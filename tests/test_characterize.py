@@ -49,7 +49,8 @@ def test_sweep_holds_the_ci_sample():
                    cell_corners=ci.cell_corners, driver_models=ci.driver_models,
                    driver_models_left_out=ci.driver_models_left_out) == ci
     # every output of the five cells, those of the CI sample among them
-    assert set(sweep.driver_models) == set(ci.driver_models) | {"sg13g2_sdfbbp_1/Q", "sg13g2_sdfbbp_1/Q_N"}
+    assert set(sweep.driver_models) == set(ci.driver_models) | {"sg13g2_sdfbbp_1/Q", "sg13g2_sdfbbp_1/Q_N",
+                                                                "sg13g2_dlhq_1/Q/D", "sg13g2_slgcp_1/GCLK"}
     assert ci.cell_corners == (("sg13g2_dfrbpq_1", "tt_0p90V_m40C"),)
     assert sweep.left_out == ()
 
@@ -164,18 +165,18 @@ def test_bad_corner_raises(tmp_path, name):
 def test_committed_driver_models():
     settings = load_settings(CI)
     assert settings.driver_models == ("sg13g2_dfrbpq_1/Q", "sg13g2_dfrbp_2/Q", "sg13g2_dfrbp_2/Q_N",
-                                      "sg13g2_dlhq_1/Q/GATE", "sg13g2_dlhq_1/Q/D", "sg13g2_slgcp_1/GCLK")
+                                      "sg13g2_dlhq_1/Q/GATE")
     assert settings.driver_models_left_out == ()
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ('"sg13g2_slgcp_1/GCLK"]', '"nokit_dff/Q"]', "driver_models entry 'nokit_dff/Q' is not CELL/PIN"),
-    ('"sg13g2_slgcp_1/GCLK"]', '"sg13g2_dfrbp_2"]', "driver_models entry 'sg13g2_dfrbp_2' is not CELL/PIN"),
-    ('"sg13g2_slgcp_1/GCLK"]', '"sg13g2_dfrbp_2/Q N"]', "is not CELL/PIN"),
-    ('"sg13g2_slgcp_1/GCLK"]', '"sg13g2_dfrbp_2/Q"]', "driver_models lists sg13g2_dfrbp_2/Q twice"),
-    ('"sg13g2_slgcp_1/GCLK"]', '3]', "driver_models holds 3, of the wrong type"),
+    ('"sg13g2_dlhq_1/Q/GATE"]', '"nokit_dff/Q"]', "driver_models entry 'nokit_dff/Q' is not CELL/PIN"),
+    ('"sg13g2_dlhq_1/Q/GATE"]', '"sg13g2_dfrbp_2"]', "driver_models entry 'sg13g2_dfrbp_2' is not CELL/PIN"),
+    ('"sg13g2_dlhq_1/Q/GATE"]', '"sg13g2_dfrbp_2/Q N"]', "is not CELL/PIN"),
+    ('"sg13g2_dlhq_1/Q/GATE"]', '"sg13g2_dfrbp_2/Q"]', "driver_models lists sg13g2_dfrbp_2/Q twice"),
+    ('"sg13g2_dlhq_1/Q/GATE"]', '3]', "driver_models holds 3, of the wrong type"),
     ("driver_models_left_out = []", 'driver_models_left_out = ["sg13g2_dlhq_1/Q"]', "is not in driver_models"),
-    ('"sg13g2_slgcp_1/GCLK"]', '"sg13g2_slgcp_1/GCLK", "sg13g2_dlhq_1/Q"]', "beside models of its arcs"),
+    ('"sg13g2_dlhq_1/Q/GATE"]', '"sg13g2_dlhq_1/Q/GATE", "sg13g2_dlhq_1/Q"]', "beside models of its arcs"),
     ("driver_models_left_out = []", 'driver_models_left_out = ["sg13g2_dfrbp_2/Q", "sg13g2_dfrbp_2/Q"]',
      "driver_models_left_out lists sg13g2_dfrbp_2/Q twice"),
     ("driver_models_left_out = []", 'driver_models_left_out = "sg13g2_dfrbp_2/Q"',
@@ -211,7 +212,7 @@ def test_model_of_another_form_fails(model):
 
 
 def test_model_on_a_named_arc_loads(tmp_path):
-    settings = load_settings(variant(tmp_path, '"sg13g2_slgcp_1/GCLK"]', '"sg13g2_slgcp_1/GCLK/CLK"]'))
+    settings = load_settings(variant(tmp_path, '"sg13g2_dlhq_1/Q/GATE"]', '"sg13g2_dlhq_1/Q/GATE", "sg13g2_slgcp_1/GCLK/CLK"]'))
     assert settings.driver_models[-1] == "sg13g2_slgcp_1/GCLK/CLK"
     assert characterize.model_parts(settings.driver_models[-1]) == ("sg13g2_slgcp_1", "GCLK", "CLK")
 
@@ -219,7 +220,7 @@ def test_model_on_a_named_arc_loads(tmp_path):
 @pytest.mark.parametrize("entry", ["sg13g2_slgcp_1/GCLK/CLK/GATE", "sg13g2_slgcp_1/GCLK/", "sg13g2_slgcp_1//CLK",
                                    "sg13g2_slgcp_1/GCLK/C K"])
 def test_model_of_four_parts_or_an_empty_part_fails(tmp_path, entry):
-    path = variant(tmp_path, '"sg13g2_slgcp_1/GCLK"]', f'"{entry}"]')
+    path = variant(tmp_path, '"sg13g2_dlhq_1/Q/GATE"]', f'"sg13g2_dlhq_1/Q/GATE", "{entry}"]')
     with pytest.raises(CharacterizeError, match=re.escape(f"driver_models entry {entry!r} is not CELL/PIN or CELL/PIN/")):
         load_settings(path)
 

@@ -1,5 +1,6 @@
 # The driver benches of signoff/ipora.toml, as the generator writes them
 import tomllib
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -69,7 +70,7 @@ def test_committed_benches_gate_every_kept_model():
     specs = {name: rows for name, rows in specs_by_bench(TOML.read_text()).items() if not name.startswith("ratios_")}
     listed = pending.read(ROOT / "signoff" / "pending")
     assert set(specs) == {"driver_dfrbpq_1_q", "driver_dfrbp_2_q", "driver_dfrbp_2_q_n", "driver_dlhq_1_q_gate",
-                          "driver_dlhq_1_q_d", "driver_slgcp_1_gclk", "solver_fault_dfrbpq_1_q"}
+                          "solver_fault_dfrbpq_1_q"}
     del specs["solver_fault_dfrbpq_1_q"]
     for bench, rows in specs.items():
         gating = {name: row["max"] for name, row in rows.items() if not row.get("stretch")}
@@ -92,8 +93,7 @@ def test_a_listed_miss_turns_only_its_row_to_stretch(tmp_path):
     missed = specs["driver_dfrbp_2_q"]["driver_dfrbp_2_q_ladder_delay_ratio"]
     assert missed["stretch"] is True and "max" not in missed
     assert "# listed as a miss in signoff/pending (plan:part:miss-driver_dfrbp_2_q_ladder_delay_ratio)" in text
-    for bench in ("driver_dfrbpq_1_q", "driver_dfrbp_2_q", "driver_dfrbp_2_q_n", "driver_dlhq_1_q_gate",
-                  "driver_dlhq_1_q_d", "driver_slgcp_1_gclk"):
+    for bench in ("driver_dfrbpq_1_q", "driver_dfrbp_2_q", "driver_dfrbp_2_q_n", "driver_dlhq_1_q_gate"):
         gating = {name: row["max"] for name, row in specs[bench].items() if not row.get("stretch")}
         assert gating == expected_gating(bench, rows)
     assert "driver_dfrbp_2_q_ladder_delay_ratio" not in expected_gating("driver_dfrbp_2_q", rows)
@@ -159,19 +159,20 @@ def test_bench_name_and_command_of_each_arc(model, name, command):
     assert signoff_rows.bench_command(model, options) == f"{command} {options}"
 
 
-def test_benches_of_the_ci_models_in_order():
-    settings = load_settings(CI)
+def test_benches_of_the_sweep_models_in_order():
+    settings = replace(load_settings(CI.parent / "sweep.toml"), driver_models_left_out=())
     budgets = {model: 100 for model in settings.driver_models}
     block = signoff_rows.benches_text(settings, [], budgets, options="--config config/other.toml")
     benches = tomllib.loads(block)["bench"]
     assert [bench["name"] for bench in benches] == [
-        "driver_dfrbpq_1_q", "driver_dfrbp_2_q", "driver_dfrbp_2_q_n", "driver_dlhq_1_q_gate", "driver_dlhq_1_q_d",
-        "driver_slgcp_1_gclk"]
+        "driver_dfrbpq_1_q", "driver_dfrbp_2_q", "driver_dfrbp_2_q_n", "driver_sdfbbp_1_q", "driver_sdfbbp_1_q_n",
+        "driver_dlhq_1_q_gate", "driver_dlhq_1_q_d", "driver_slgcp_1_gclk"]
     assert [bench["cell"] for bench in benches] == [
-        "sg13g2_dfrbpq_1", "sg13g2_dfrbp_2", "sg13g2_dfrbp_2", "sg13g2_dlhq_1", "sg13g2_dlhq_1", "sg13g2_slgcp_1"]
-    assert benches[3]["command"].endswith("--cell sg13g2_dlhq_1 --pin Q --arc GATE --config config/other.toml")
-    assert benches[4]["command"].endswith("--cell sg13g2_dlhq_1 --pin Q --arc D --config config/other.toml")
-    assert benches[5]["command"].endswith("--cell sg13g2_slgcp_1 --pin GCLK --config config/other.toml")
+        "sg13g2_dfrbpq_1", "sg13g2_dfrbp_2", "sg13g2_dfrbp_2", "sg13g2_sdfbbp_1", "sg13g2_sdfbbp_1", "sg13g2_dlhq_1",
+        "sg13g2_dlhq_1", "sg13g2_slgcp_1"]
+    assert benches[5]["command"].endswith("--cell sg13g2_dlhq_1 --pin Q --arc GATE --config config/other.toml")
+    assert benches[6]["command"].endswith("--cell sg13g2_dlhq_1 --pin Q --arc D --config config/other.toml")
+    assert benches[7]["command"].endswith("--cell sg13g2_slgcp_1 --pin GCLK --config config/other.toml")
 
 
 def test_each_arc_of_the_latch_has_its_own_pending_rows():

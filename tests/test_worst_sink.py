@@ -169,10 +169,11 @@ def test_the_command_names_the_benches_of_the_configuration_not_run(tmp_path):
     bench |= {"rows": [], "figures": {}, "model": {}, "runs": 1, "cpu_s": 1.0}
     path.write_text(json.dumps(bench))
     assert cli.main(["report", "worst-sink", str(path), "--run", "r", "--out", str(tmp_path / "out"),
-                     "--config", str(CI), "--corners", TT]) == 0
+                     "--config", str(CI.parent / "sweep.toml"), "--corners", TT]) == 0
     header = (tmp_path / "out" / "worst-sink.txt").read_text().splitlines()[1]
     assert header == ("# benches not run: sg13g2_dfrbpq_1 Q at tt_1p20V_25C, sg13g2_dfrbp_2 Q at tt_1p20V_25C, "
-                      "sg13g2_dfrbp_2 Q_N at tt_1p20V_25C, sg13g2_dlhq_1 Q on GATE at tt_1p20V_25C, "
+                      "sg13g2_dfrbp_2 Q_N at tt_1p20V_25C, sg13g2_sdfbbp_1 Q at tt_1p20V_25C, "
+                      "sg13g2_sdfbbp_1 Q_N at tt_1p20V_25C, sg13g2_dlhq_1 Q on GATE at tt_1p20V_25C, "
                       "sg13g2_slgcp_1 GCLK at tt_1p20V_25C")
 
 

@@ -32,6 +32,7 @@ PS = 1.0e-12
 PAIR_STEP_S = 32 * PS
 WIDE_STEP_S = 64 * PS
 START_OFFSET_S = 0.0
+# float rounding of halved brackets
 _SLACK = 1.0e-9
 
 CORES = 2
@@ -54,7 +55,8 @@ _FLIP_FLOP = (("D", "setup_rising", BOTH), ("D", "hold_rising", BOTH), ("RESET_B
 PLANNED = {
     "sg13g2_dfrbpq_1": _FLIP_FLOP,
     "sg13g2_dfrbp_2": _FLIP_FLOP,
-    "sg13g2_sdfbbp_1": tuple((pin, f"{group}_rising", BOTH) for pin in ("D", "SCD", "SCE") for group in ("setup", "hold"))
+    "sg13g2_sdfbbp_1": tuple((pin, f"{group}_rising", BOTH) for pin in ("D", "SCD", "SCE")
+                             for group in ("setup", "hold"))
     + tuple((pin, f"{group}_rising", (RISE,)) for pin in ("RESET_B", "SET_B") for group in ("recovery", "removal"))
     + (("CLK", PULSE, BOTH), ("RESET_B", PULSE, (FALL,)), ("SET_B", PULSE, (FALL,))),
     "sg13g2_dlhq_1": (("D", "setup_falling", BOTH), ("D", "hold_falling", BOTH), ("GATE", PULSE, (RISE,))),

@@ -38,9 +38,9 @@ def read_benches(paths: Iterable[Path]) -> list[dict]:
     found, seen = [], {}
     for path in paths:
         report = load_json(path)
-        key = tuple(_field(report, name, path) for name in ("cell", "pin", "corner"))
+        key = tuple(str(_field(report, name, path)) for name in ("cell", "pin", "corner")) + (output_arc(report),)
         if key in seen:
-            raise ReportError(f"{path} and {seen[key]} both report {' '.join(key)}")
+            raise ReportError(f"{path} and {seen[key]} both report {' '.join(part for part in key if part)}")
         seen[key] = path
         for name in ("rows", "figures", "model", "net_study", "runs", "cpu_s"):
             _field(report, name, path)
@@ -50,9 +50,21 @@ def read_benches(paths: Iterable[Path]) -> list[dict]:
     return found
 
 
+def output_arc(report: Mapping) -> str:
+    """The related pin of a bench that its command named (the latch's GATE or D), else nothing."""
+    return str(report.get("related", "") or "")
+
+
+def output_name(report: Mapping) -> str:
+    """The output as the reports print it: the pin, and the arc where the bench named one."""
+    related = output_arc(report)
+    return f"{report['pin']} on {related}" if related else str(report["pin"])
+
+
 def report_order(report: Mapping) -> tuple:
     corner = report["corner"]
-    return (report["cell"], report["pin"], CORNERS.index(corner) if corner in CORNERS else len(CORNERS), corner)
+    return (report["cell"], report["pin"], output_arc(report),
+            CORNERS.index(corner) if corner in CORNERS else len(CORNERS), corner)
 
 
 def median(values: Sequence[float]) -> float:

@@ -13,7 +13,8 @@ from typing import Iterable, Mapping, Sequence
 
 from ipora import pending
 from ipora.benches import ceff_check, signoff_rows
-from ipora.reports.bench_reports import CORNERS, ReportError, load_json, report_order, read_benches
+from ipora.reports.bench_reports import (CORNERS, ReportError, load_json, output_arc, output_name, read_benches,
+                                         report_order)
 
 EDGES = ("rise", "fall")
 
@@ -65,7 +66,7 @@ def driver_text(reports: Sequence[Mapping], run: str) -> str:
         for edge in EDGES:
             delay = worst_row(report["rows"], edge=edge, quantity="delay")
             slew = worst_row(report["rows"], edge=edge, quantity="slew")
-            lines.append(f"| {report['cell']} | {report['pin']} | {report['corner']} | {edge} "
+            lines.append(f"| {report['cell']} | {output_name(report)} | {report['corner']} | {edge} "
                          f"| {delay['ratio']:.2f} | {delay['error_ps']:+.2f} | {_where(delay)} "
                          f"| {slew['ratio']:.2f} | {slew['error_ps']:+.2f} | {_where(slew)} |")
     lines += [
@@ -82,7 +83,7 @@ def driver_text(reports: Sequence[Mapping], run: str) -> str:
     ]
     for report in reports:
         model, found = report["model"], report["figures"]
-        lines.append(f"| {report['cell']} | {report['pin']} | {report['corner']} | {model['stage_input']} "
+        lines.append(f"| {report['cell']} | {output_name(report)} | {report['corner']} | {model['stage_input']} "
                      f"| {model['c_out_ff']:.3f} | {model['c_miller_ff']:.3f} | {found['fit_residual_pct']:.2f} "
                      f"| {found['vin_shift_ps']:.1f} | {report['runs']} | {report['cpu_s']:.0f} |")
     return "\n".join(lines) + "\n"
@@ -106,7 +107,7 @@ def solver_text(reports: Sequence[Mapping], scaling: Mapping, run: str, scaling_
     ]
     for report in reports:
         found, study = report["figures"], report["net_study"]
-        lines.append(f"| {report['cell']} | {report['pin']} | {report['corner']} | {len(study['nets'])} "
+        lines.append(f"| {report['cell']} | {output_name(report)} | {report['corner']} | {len(study['nets'])} "
                      f"| {found['solver_delay_ratio']:.3f} | {found['solver_delay_error_ps']:.2f} "
                      f"| {found['solver_net_delay_ratio']:.3f} | {found['solver_net_delay_error_ps']:.2f} "
                      f"| {found['solver_slew_ratio']:.3f} | {found['solver_slew_error_ps']:.2f} |")
@@ -123,7 +124,7 @@ def solver_text(reports: Sequence[Mapping], scaling: Mapping, run: str, scaling_
     ]
     for report in reports:
         found = report["figures"]
-        lines.append(f"| {report['cell']} | {report['pin']} | {report['corner']} "
+        lines.append(f"| {report['cell']} | {output_name(report)} | {report['corner']} "
                      f"| {found['moment_delay_error_pct_worst']:.1f} | {found['moment_delay_error_pct_median']:.1f} "
                      f"| {found['moment_slew_error_pct_worst']:.1f} | {found['moment_slew_error_pct_median']:.1f} |")
     lines += [
@@ -143,7 +144,7 @@ def solver_text(reports: Sequence[Mapping], scaling: Mapping, run: str, scaling_
     for report in reports:
         found = report["figures"]
         least = least_share(report["net_study"].get("ceff_rows", []))
-        lines.append(f"| {report['cell']} | {report['pin']} | {report['corner']} | {found['ceff_delay_ratio']:.2f} "
+        lines.append(f"| {report['cell']} | {output_name(report)} | {report['corner']} | {found['ceff_delay_ratio']:.2f} "
                      f"| {found['ceff_delay_error_pct']:.1f} | {found['ladder_delay_ratio']:.2f} "
                      f"| {found['ladder_sections_most']:.0f} | {found['pi_delay_ratio']:.2f} "
                      f"| {found['pi_slew_ratio']:.2f} | {found['ceff_over_ctotal']:.3f} "
@@ -162,7 +163,7 @@ def solver_text(reports: Sequence[Mapping], scaling: Mapping, run: str, scaling_
         ]
         for report in offsets:
             found = report["figures"]
-            lines.append(f"| {report['cell']} | {report['pin']} | {report['corner']} "
+            lines.append(f"| {report['cell']} | {output_name(report)} | {report['corner']} "
                          f"| {found['other_output_offset_rise_ps']:.1f} | {found['other_output_offset_rise_pct']:.1f} "
                          f"| {found['other_output_offset_fall_ps']:.1f} | {found['other_output_offset_fall_pct']:.1f} |")
     lines += [
@@ -180,7 +181,7 @@ def solver_text(reports: Sequence[Mapping], scaling: Mapping, run: str, scaling_
         reference, solver = study["reference_cpu_s_per_net"], study["solver_cpu_s_per_net"]
         if solver <= 0 or reference <= 0:
             raise ReportError(f"{report['path']}: CPU time per net {reference} and {solver} must both be positive")
-        lines.append(f"| {report['cell']} | {report['pin']} | {report['corner']} | {len(study['nets'])} "
+        lines.append(f"| {report['cell']} | {output_name(report)} | {report['corner']} | {len(study['nets'])} "
                      f"| {reference:.2f} | {solver:.3f} | {reference / solver:.1f} |")
     rows = scaling.get("rows")
     if not rows:
@@ -205,11 +206,11 @@ def solver_text(reports: Sequence[Mapping], scaling: Mapping, run: str, scaling_
 def stale_misses(reports: Sequence[Mapping], rows: Sequence[pending.Row]) -> list[str]:
     """Ceff and ladder rows listed as misses in the pending list whose ratio is at most 1 at every kit corner."""
     stale = []
-    models = sorted({(report["cell"], report["pin"]) for report in reports})
-    for cell, pin in models:
-        name = signoff_rows.bench_name(f"{cell}/{pin}")
+    models = sorted({(report["cell"], report["pin"], output_arc(report)) for report in reports})
+    for cell, pin, related in models:
+        name = signoff_rows.bench_name(f"{cell}/{pin}" + (f"/{related}" if related else ""))
         found = {report["corner"]: report["figures"] for report in reports
-                 if (report["cell"], report["pin"]) == (cell, pin)}
+                 if (report["cell"], report["pin"], output_arc(report)) == (cell, pin, related)}
         for figure, _ in signoff_rows.CEFF_RATIOS:
             row = f"{name}_{figure}"
             if not pending.covers(rows, signoff_rows.MISS_KEY.format(row=row)):

@@ -13,7 +13,7 @@ import math
 from collections.abc import Mapping, Sequence
 from pathlib import Path
 
-from ipora.reports.bench_reports import ReportError, median
+from ipora.reports.bench_reports import ReportError, median, output_name
 
 QUANTITIES = {"driver_delay": "driver delay", "sink_delay": "clock to sink delay",
               "sink_slew": "sink slew, 20 to 80 percent"}
@@ -87,7 +87,7 @@ def pooled(reports: Sequence[Mapping]) -> dict[tuple[str, str], list[float]]:
 
 
 def text(reports: Sequence[Mapping], run: str) -> str:
-    reports = sorted(reports, key=lambda report: (report["cell"], report["pin"], report["corner"]))
+    reports = sorted(reports, key=lambda report: (report["cell"], report["pin"], output_name(report), report["corner"]))
     lines = [
         "# OpenSTA beside our engines",
         "",
@@ -106,7 +106,7 @@ def text(reports: Sequence[Mapping], run: str) -> str:
     for report in reports:
         for (engine, quantity), values in sorted(engine_errors(report).items(), key=lambda item: (item[0][1], item[0][0])):
             magnitudes = [abs(value) for value in values]
-            lines.append(f"| {report['cell']} | {report['pin']} | {report['corner']} | {engine} | {QUANTITIES[quantity]} "
+            lines.append(f"| {report['cell']} | {output_name(report)} | {report['corner']} | {engine} | {QUANTITIES[quantity]} "
                          f"| {len(values)} | {max(magnitudes):.2f} | {median(magnitudes):.2f} |")
     lines += ["", "## Sinks without a figure", ""]
     missing = [(report, net, calculator, entry["sinks_without_figure"])
@@ -114,7 +114,7 @@ def text(reports: Sequence[Mapping], run: str) -> str:
                for calculator, entry in about["calculators"].items() if entry["sinks_without_figure"]]
     if missing:
         lines += ["| cell | pin | corner | net | calculator | sink edges |", "|---|---|---|---|---|---|"]
-        lines += [f"| {r['cell']} | {r['pin']} | {r['corner']} | {net} | {calculator} | {', '.join(sinks)} |"
+        lines += [f"| {r['cell']} | {output_name(r)} | {r['corner']} | {net} | {calculator} | {', '.join(sinks)} |"
                   for r, net, calculator, sinks in missing]
     else:
         lines.append("Every calculator gave a finite figure at every sink.")

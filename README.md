@@ -135,10 +135,13 @@ Every driven output of the five cells has a bench: sg13g2_dfrbpq_1 Q, sg13g2_dfr
 sg13g2_sdfbbp_1 Q and Q_N, sg13g2_dlhq_1 Q and sg13g2_slgcp_1 GCLK. The latch drives Q through its
 GATE arc and its D arc, which give different waveforms at its output stage, so it has a model and
 a bench on each (`--arc GATE`, `--arc D`). The clock gate is recorded on CLK with GATE held high.
-`signoff/ipora.toml` holds the benches of the four CI cells at the three kit corners, and
-`signoff/sweep.toml` all eight benches at the six kit corners; `ipora benches --config
-config/sweep.toml --toml signoff/sweep.toml --lib 'build/sweep/lib/{corner}/*.lib'` writes the
-latter. `ipora report worst-sink` names every bench of `--config` that did not run at one of
+`signoff/ipora.toml` holds the benches of sg13g2_dfrbpq_1 Q, sg13g2_dfrbp_2 Q and Q_N and the
+latch on its GATE arc at the three kit corners. The latch's D arc and the clock gate left CI for
+its time budget (`config/ci.toml` gives the figure), and `signoff/sweep.toml` holds all eight
+benches at the six kit corners, written by `ipora benches --config config/sweep.toml --toml
+signoff/sweep.toml --lib 'build/sweep/lib/{corner}/*.lib'`. There the five newer benches gate,
+and the three older ones print stretch rows, because they miss a row at `ff_1p65V_m40C` or
+`ss_1p35V_125C`, which `signoff/pending` lists with the errors. `ipora report worst-sink` names every bench of `--config` that did not run at one of
 `--corners`.
 
 Our tables of two-output cells (sg13g2_dfrbp_2, sg13g2_sdfbbp_1) assume both outputs at the same
