@@ -404,8 +404,8 @@ were killed, and the three that changed behaviour unseen now each have a test.
      - low
      - ``.ci/run`` checks ``PDK_ROOT`` and ``FLOW_HOME`` and the flow's technology LEF before it
        installs anything, and the README lists the flow among the tools.
-     - Run by hand on a clean clone with ``FLOW_HOME`` unset: the script stops at once with its
-       message (closing note of the issue).
+     - ``.ci/run`` on a clean clone with ``FLOW_HOME`` unset stops at once with its message
+       (closing note of the issue).
    * - 25
      - The latch drives Q through its GATE arc and through its D arc, whose stage input waveforms
        differ, and a model recorded on GATE alone would have been played back for both.
@@ -429,7 +429,7 @@ were killed, and the three that changed behaviour unseen now each have a test.
      - medium
      - None needed in the code.
      - ``tests/test_moments.py::test_table_prints_the_step_slew_of_a_single_rc_in_ps`` against
-       ln(9) RC by hand.
+       the closed form ln(9) RC.
    * - own
      - Refusing a pin capacitance of exactly 0 fF in ``moments.node_moments`` passed every test.
      - low

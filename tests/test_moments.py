@@ -1,4 +1,4 @@
-# Elmore delay, second moment and step slew, by hand, against sympy and against ngspice
+# Elmore delay, second moment and step slew against closed forms, sympy and ngspice
 import math
 import re
 import shutil
