@@ -49,6 +49,9 @@ sweep:
 	$(IPORA) map --build build/sweep $(foreach corner,$(SWEEP_KIT_CORNERS),build/sweep/lib/$(corner)/*.lib)
 	signoff run signoff/sweep.toml | tee build/sweep/signoff.txt
 	@tail -n 1 build/sweep/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "signoff did not pass" >&2; exit 1; }
+	$(PYTHON) -m pytest -q -m sweep tests/test_whole_kit.py
+	$(PYTHON) -m ipora.reports.constraint_report --libs 'build/sweep/lib/*/*.lib' --reports build/sweep/reports \
+		--out build/sweep/reports/constraints.md
 
 # the typical section of the supply and temperature sweep, outside CI; a stopped run starts again
 # where it stopped, since finished runs are reused

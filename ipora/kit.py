@@ -223,7 +223,13 @@ def _liberty_header_lines(path) -> list[str]:
     return text.splitlines()
 
 
-def read_liberty_header(path, template="TIMING_DELAY_7x7ds1") -> LibertyHeader:
+DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+CONSTRAINT_VARIABLES = ("constrained_pin_transition", "related_pin_transition")
+
+
+def read_liberty_header(path, template="TIMING_DELAY_7x7ds1", variables=DELAY_VARIABLES) -> LibertyHeader:
+    """The library header with the index of one two-dimensional template, whose two variables
+    must be those given."""
     path = Path(path)
     library: dict[str, list[tuple[str, int]]] = {}
     table: dict[str, list[tuple[str, int]]] = {}
@@ -296,9 +302,8 @@ def read_liberty_header(path, template="TIMING_DELAY_7x7ds1") -> LibertyHeader:
             raise _error(path, f"{key} of {where} is not increasing", line)
         return values
 
-    # delay template axes
-    axes = (("variable_1", "input_net_transition"), ("variable_2", "total_output_net_capacitance"))
-    for key, expected in axes:
+    # template axes
+    for key, expected in zip(("variable_1", "variable_2"), variables):
         text, line = entry(table, key, f"lu_table_template ({template})")
         if text != expected:
             raise _error(path, f"{key} of {template} is {text}, expected {expected}", line)

@@ -47,7 +47,11 @@ def test_sweep_holds_the_ci_sample():
     assert sweep.corners == ci.corners + ("ff_1p65V_m40C", "tt_1p50V_25C", "ss_1p35V_125C")
     assert replace(sweep, cells=ci.cells, corners=ci.corners, budget_edges=ci.budget_edges, left_out=ci.left_out,
                    cell_corners=ci.cell_corners, driver_models=ci.driver_models,
-                   driver_models_left_out=ci.driver_models_left_out) == ci
+                   driver_models_left_out=ci.driver_models_left_out, constraint_cells=ci.constraint_cells,
+                   constraint_corners=ci.constraint_corners, constraint_budget_runs=ci.constraint_budget_runs) == ci
+    # CI measures the constraints of one cell at tt, the sweep every cell's at its six corners
+    assert (ci.constraint_cells, ci.constraint_corners) == (("sg13g2_dfrbpq_1",), ("tt_1p20V_25C",))
+    assert (sweep.constraint_cells, sweep.constraint_corners) == (sweep.cells, sweep.corners)
     # every output of the five cells, those of the CI sample among them
     assert set(sweep.driver_models) == set(ci.driver_models) | {"sg13g2_sdfbbp_1/Q", "sg13g2_sdfbbp_1/Q_N",
                                                                 "sg13g2_dlhq_1/Q/D", "sg13g2_slgcp_1/GCLK"}
@@ -155,7 +159,8 @@ def test_largest_step_may_equal_the_print_step(tmp_path):
 
 @pytest.mark.parametrize("name", ["tt_1p2V_25C", "nokit_1p20V_25C"])
 def test_bad_corner_raises(tmp_path, name):
-    path = variant(tmp_path, '"tt_1p20V_25C"', f'"{name}"')
+    corners = '"ff_1p32V_m40C", "tt_1p20V_25C", "ss_1p08V_125C"'
+    path = variant(tmp_path, corners, corners.replace("tt_1p20V_25C", name))
     with pytest.raises(CornerError, match=name):
         load_settings(path)
 
@@ -541,12 +546,16 @@ def test_each_section_holds_its_corners_beside_the_kit_corner(section, kit_corne
     settings = load_settings(CI.parent / f"sweep_{section}.toml")
     assert sorted(settings.corners) == sorted(f"{section}_{v}V_{t}C" for v in ("1p20", "1p08", "0p90")
                                               for t in ("m40", "25", "125") if (v, t) != kit_corner)
-    # the sections differ from the kit corners' settings only in their corners and budget
+    # the sections differ from the kit corners' settings only in their corners and budget, and
+    # measure no constraint
     sweep = load_settings(CI.parent / "sweep.toml")
     # the sections run no driver bench, so no model is left out of one
     assert settings.driver_models_left_out == ()
+    assert settings.constraint_cells == settings.constraint_corners == ()
     assert replace(settings, corners=sweep.corners, budget_edges=sweep.budget_edges,
-                   driver_models_left_out=sweep.driver_models_left_out) == sweep
+                   driver_models_left_out=sweep.driver_models_left_out, constraint_cells=sweep.constraint_cells,
+                   constraint_corners=sweep.constraint_corners,
+                   constraint_budget_runs=sweep.constraint_budget_runs) == sweep
 
 
 @pytest.mark.parametrize("table, words", [('{sg13g2_sdfbbp_1 = ["tt_0p90V_m40C"]}', "not a cell of the sample"),
@@ -802,3 +811,41 @@ def test_scan_flop_side_states_agree_once_the_data_has_settled(make_bench):
     delays = [row[key] for row in rows]
     assert len(delays) == 4
     assert max(delays) - min(delays) <= 0.002 * min(delays), [f"{d * 1e3:.1f} ps" for d in delays]
+
+
+# the constraint keys
+
+CONSTRAINT_LINES = ('constraint_cells = ["sg13g2_dfrbpq_1"]\nconstraint_corners = ["tt_1p20V_25C"]\n'
+                    'constraint_budget_runs = 1500')
+
+
+@pytest.mark.parametrize("lines, words", [
+    ('constraint_cells = ["sg13g2_sdfbbp_1"]\nconstraint_corners = ["tt_1p20V_25C"]\nconstraint_budget_runs = 1',
+     "not one of the sample's"),
+    ('constraint_cells = ["sg13g2_dfrbpq_1"]\nconstraint_corners = ["tt_1p50V_25C"]\nconstraint_budget_runs = 1',
+     "not one of the sample's"),
+    ('constraint_cells = ["sg13g2_dfrbpq_1", "sg13g2_dfrbpq_1"]\nconstraint_corners = ["tt_1p20V_25C"]\n'
+     'constraint_budget_runs = 1', "twice"),
+    ('constraint_cells = ["sg13g2_dfrbpq_1"]\nconstraint_corners = []\nconstraint_budget_runs = 1', "both"),
+    ('constraint_cells = ["sg13g2_dfrbpq_1"]\nconstraint_corners = ["tt_1p20V_25C"]\nconstraint_budget_runs = 0',
+     "at least 1"),
+    ('constraint_cells = []\nconstraint_corners = []\nconstraint_budget_runs = -1', "negative"),
+    ('constraint_cells = ["sg13g2_dfrbpq_1"]\nconstraint_corners = ["tt_1p20V_25C"]\nconstraint_budget_runs = 1.5',
+     "wrong type")])
+def test_bad_constraint_keys_fail(tmp_path, lines, words):
+    with pytest.raises(CharacterizeError, match=words):
+        load_settings(variant(tmp_path, CONSTRAINT_LINES, lines))
+
+
+def test_a_cell_corner_may_measure_constraints(tmp_path):
+    path = variant(tmp_path, CONSTRAINT_LINES, 'constraint_cells = ["sg13g2_dfrbpq_1"]\n'
+                   'constraint_corners = ["tt_0p90V_m40C"]\nconstraint_budget_runs = 1')
+    settings = load_settings(path)
+    assert settings.measures_constraints("sg13g2_dfrbpq_1", "tt_0p90V_m40C")
+    assert not settings.measures_constraints("sg13g2_dfrbpq_1", "tt_1p20V_25C")
+    assert not settings.measures_constraints("sg13g2_dfrbp_2", "tt_0p90V_m40C")
+
+
+def test_settings_without_constraint_keys_measure_none(tmp_path):
+    settings = load_settings(variant(tmp_path, CONSTRAINT_LINES, ""))
+    assert (settings.constraint_cells, settings.constraint_corners, settings.constraint_budget_runs) == ((), (), 0)

@@ -198,9 +198,35 @@ def test_driver_binds_to_our_library_beside_the_kits_receiver_cells(tmp_path):
                                          "rise": pytest.approx(2.45048, abs=1e-6)}
 
 
+def without_constraints(path, out):
+    """A copy of one of our libraries without its setup, hold, recovery, removal and pulse-width groups."""
+    kept, group, depth = [], [], 0
+    for line in path.read_text().splitlines(keepends=True):
+        if not group and line.strip() == "timing () {":
+            group, depth = [line], 1
+            continue
+        if group:
+            group.append(line)
+            depth += line.count("{") - line.count("}")
+            if depth == 0:
+                text = "".join(group)
+                if not any(f"timing_type : {kind}" in text for kind in ("setup_", "hold_", "recovery_", "removal_",
+                                                                          "min_pulse_width")):
+                    kept.extend(group)
+                group = []
+            continue
+        kept.append(line)
+    out.write_text("".join(kept))
+    return out
+
+
 def test_driver_is_timed_with_the_last_library_that_holds_it(tmp_path):
     alone = run(tmp_path / "alone")
-    after_slow = run(tmp_path / "after_slow", libraries=(SLOW, OURS))
+    # CI's ss library carries no constraints, and OpenSTA would warn of every group that the tt one
+    # adds, so the tt library is read here without them
+    ours = without_constraints(OURS, tmp_path / "ours.lib")
+    assert "setup_rising" in OURS.read_text() and "setup_rising" not in ours.read_text()
+    after_slow = run(tmp_path / "after_slow", libraries=(SLOW, ours))
     assert after_slow.driver_library == "ipora_sg13g2_tt_1p20V_25C"
     assert after_slow.driver == alone.driver
     assert "names ipora_sg13g2_ss_1p08V_125C" in after_slow.notes[0]

@@ -22,7 +22,7 @@ from pathlib import Path
 import numpy as np
 
 from ipora import kit
-from ipora.cells import arcs
+from ipora.cells import arcs, constraint_runs
 from ipora.cells.table import SharedCheck, Table, shared_checks, within_bound
 from ipora.corners import Corner, parse
 from ipora.run import spice
@@ -48,9 +48,12 @@ SETTINGS_KEYS = {
     "driver_models": list,
     "driver_models_left_out": list,
     "cell_corners": dict,
+    "constraint_cells": list,
+    "constraint_corners": list,
+    "constraint_budget_runs": int,
 }
 # keys that a settings file may leave out, with their values then
-OPTIONAL_SETTINGS = {"cell_corners": {}}
+OPTIONAL_SETTINGS = {"cell_corners": {}, "constraint_cells": [], "constraint_corners": [], "constraint_budget_runs": 0}
 
 
 INTEGRATION_METHODS = ("trap", "gear")
@@ -64,6 +67,8 @@ CHARGE_TAIL_S = 0.02e-9
 FINER_STEP = 0.9
 # an output must be this close to its rail, as a fraction of VDD, when a measured edge starts
 SETTLED_FRACTION = 0.01
+# the kit's template of setup, hold, recovery and removal, whose index the pulse widths share
+CONSTRAINT_TEMPLATE = "CONSTRAINT_4x4"
 
 
 class CharacterizeError(RuntimeError):
@@ -93,6 +98,13 @@ class Settings:
     driver_models_left_out: tuple[str, ...]
     # corners that only some cells run at, beside every cell's corners
     cell_corners: tuple[tuple[str, str], ...] = ()
+    # the constraints are measured for every one of these cells at every one of these corners
+    constraint_cells: tuple[str, ...] = ()
+    constraint_corners: tuple[str, ...] = ()
+    constraint_budget_runs: int = 0
+
+    def measures_constraints(self, cell: str, corner: str) -> bool:
+        return cell in self.constraint_cells and corner in self.constraint_corners
 
     def tasks(self) -> list[tuple[str, str]]:
         """(corner, cell) of every cell at every corner, then those of cell_corners, in order."""
@@ -189,6 +201,19 @@ def load_settings(path: Path) -> Settings:
             raise CharacterizeError(f"{path}: {key} must be positive")
     if data["budget_edges"] < 1:
         raise CharacterizeError(f"{path}: budget_edges must be at least 1")
+    task_corners = set(data["corners"]) | {corner for _, corner in cell_corners}
+    for key, known in (("constraint_cells", set(data["cells"])), ("constraint_corners", task_corners)):
+        for entry in data[key]:
+            if entry not in known:
+                raise CharacterizeError(f"{path}: {key} entry {entry!r} is not one of the sample's")
+        if len(set(data[key])) != len(data[key]):
+            raise CharacterizeError(f"{path}: {key} lists an entry twice")
+    if bool(data["constraint_cells"]) != bool(data["constraint_corners"]):
+        raise CharacterizeError(f"{path}: constraint_cells and constraint_corners must both be given or both empty")
+    if data["constraint_cells"] and data["constraint_budget_runs"] < 1:
+        raise CharacterizeError(f"{path}: constraint_budget_runs must be at least 1 when constraints are measured")
+    if data["constraint_budget_runs"] < 0:
+        raise CharacterizeError(f"{path}: constraint_budget_runs must not be negative")
     return Settings(
         cells=tuple(data["cells"]),
         corners=tuple(data["corners"]),
@@ -210,6 +235,9 @@ def load_settings(path: Path) -> Settings:
         driver_models=tuple(data["driver_models"]),
         driver_models_left_out=tuple(data["driver_models_left_out"]),
         cell_corners=tuple(cell_corners),
+        constraint_cells=tuple(data["constraint_cells"]),
+        constraint_corners=tuple(data["constraint_corners"]),
+        constraint_budget_runs=data["constraint_budget_runs"],
     )
 
 
@@ -941,6 +969,8 @@ class CellResult:
     capacitance: dict[str, dict[str, float]]
     report: dict
     senses: dict[tuple, str]
+    # measured constraint tables by (pin, related_pin, timing_type, quantity)
+    constraints: dict = field(default_factory=dict)
 
 
 def characterize_cell(cell: CellView, corner: Corner, header, settings: Settings, paths, run_root: Path,
@@ -979,7 +1009,14 @@ def characterize_cell(cell: CellView, corner: Corner, header, settings: Settings
         raise CharacterizeError(f"{cell.name} at {corner.name}: the capacitance of {pin} moves by "
                                 f"{check['worst_move_pct']:.3f} percent with {check['variant']}, past {STEP_MOVE_PCT}")
     report["counts"] = dict(bench.counts)
-    return CellResult(cell, corner, tables, caps, report, senses)
+
+    constraints = {}
+    if settings.measures_constraints(cell.name, corner.name):
+        index = kit.read_liberty_header(paths.typical_lib, CONSTRAINT_TEMPLATE, kit.CONSTRAINT_VARIABLES)
+        searches = constraint_runs.CellConstraints(bench, index.delay_index_1, index.delay_index_2,
+                                                   settings.constraint_budget_runs, ledger, _LEDGER_LOCK)
+        constraints, report["constraints"] = searches.measure()
+    return CellResult(cell, corner, tables, caps, report, senses, constraints)
 
 
 def write_report(result: CellResult, path: Path):

@@ -237,7 +237,7 @@ def measuring_order(shape: tuple[int, ...], order: str = "slowest-first") -> lis
     return points[::-1] if order == "slowest-first" else points
 
 
-def _has_pair(measured: np.ndarray, point: tuple[int, ...]) -> bool:
+def has_pair(measured: np.ndarray, point: tuple[int, ...]) -> bool:
     """Whether a row or column through the point holds two measured values to extrapolate from."""
     for axis in range(measured.ndim):
         line = tuple(slice(None) if a == axis else point[a] for a in range(measured.ndim))
@@ -293,7 +293,7 @@ def _dry_run_point(table: KitTable, point: tuple[int, ...], measured: np.ndarray
     start = pulse_floor(slews[0]) if table.pulse else START_OFFSET_S
     seed = seed_from_neighbours(measured, point, start=start, index_1=axes[0],
                                 index_2=axes[1] if len(axes) == 2 else None)
-    step = PAIR_STEP_S if _has_pair(measured, point) else WIDE_STEP_S
+    step = PAIR_STEP_S if has_pair(measured, point) else WIDE_STEP_S
     label = Label(table.cell, table.timing_type, table.edge, slews)
     try:
         if table.pulse:

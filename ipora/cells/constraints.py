@@ -49,6 +49,60 @@ def liberty_value(group: str, offset_s: float) -> float:
     return offset_s if LARGER_OFFSET_PASSES[group] else -offset_s
 
 
+# measured tables
+
+CONSTRAINT_GROUPS = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "setup_falling",
+                     "hold_falling", "min_pulse_width")
+QUANTITIES = ("rise_constraint", "fall_constraint")
+
+
+@dataclass(frozen=True, eq=False)
+class ConstraintTable:
+    """One measured constraint table as Liberty writes it, in ns: index_1 the constrained pin's
+    slew, index_2 the related pin's, none for a pulse width over the pin's own slew. Beside each
+    value stand its search's runs, its last bracket and its runs' CPU time."""
+
+    pin: str
+    related: str
+    timing_type: str
+    quantity: str
+    index_1: tuple[float, ...]
+    index_2: tuple[float, ...] | None
+    values: np.ndarray
+    runs: np.ndarray
+    resolution_ns: np.ndarray
+    cpu_s: np.ndarray
+
+    def __post_init__(self):
+        if self.timing_type not in CONSTRAINT_GROUPS:
+            raise ConstraintError(f"{self.pin}: timing_type {self.timing_type!r} is not one of "
+                                  f"{', '.join(CONSTRAINT_GROUPS)}")
+        if self.quantity not in QUANTITIES:
+            raise ConstraintError(f"{self.pin} {self.timing_type}: {self.quantity!r} is not one of "
+                                  f"{', '.join(QUANTITIES)}")
+        pulse = self.timing_type == "min_pulse_width"
+        if pulse != (self.index_2 is None):
+            raise ConstraintError(f"{self.pin} {self.timing_type}: a pulse width has one index, every other "
+                                  f"constraint two")
+        axes = (self.index_1,) if pulse else (self.index_1, self.index_2)
+        for axis in axes:
+            if not axis or not all(math.isfinite(x) and x > 0 for x in axis) or any(
+                    b <= a for a, b in zip(axis, axis[1:])):
+                raise ConstraintError(f"{self.pin} {self.timing_type}: index {list(axis)} is not a positive, "
+                                      f"strictly increasing slew index")
+        shape = tuple(len(axis) for axis in axes)
+        for name in ("values", "runs", "resolution_ns", "cpu_s"):
+            array = np.asarray(getattr(self, name), dtype=float)
+            if array.shape != shape or not np.all(np.isfinite(array)):
+                raise ConstraintError(f"{self.pin} {self.timing_type} {self.quantity}: {name} must be {shape} "
+                                      f"finite numbers")
+            object.__setattr__(self, name, array)
+
+    @property
+    def key(self) -> tuple[str, str, str, str]:
+        return (self.pin, self.related, self.timing_type, self.quantity)
+
+
 # recordings and verdicts
 
 @dataclass(frozen=True)
@@ -183,6 +237,26 @@ def _new_state(recording: Recording, pin: str, rises: bool, edge_s: float, end_s
     if left is not None:
         return f"{pin} leaves its new state at {left[0]:.6g} s, at {left[1]:.4g} V against the {rail:g} V rail"
     return None
+
+
+def edge_delay(recording: Recording, *, start: str, start_rises: bool, end: str, end_rises: bool,
+               after_s: float) -> float:
+    """The time from start's first 50 percent crossing after after_s to end's first one after it,
+    as a relaxed run gives it; a wave that does not cross fails naming the run folder."""
+    problem = _garbled(recording, (start, end), 1.0, "delay", after_s)
+    if problem is not None:
+        raise ConstraintError(f"{recording.folder}: {problem}")
+    time, vdd = np.asarray(recording.time, dtype=float), float(recording.vdd)
+    half, last = DELAY_FRACTION * vdd, float(time[-1])
+    t_start = _crossing(time, np.asarray(recording.waves[start], dtype=float), half, start_rises, after_s, last)
+    if t_start is None:
+        raise ConstraintError(f"{recording.folder}: {start} does not {_sense(start_rises)} through 50 percent "
+                              f"after {after_s:.6g} s")
+    t_end = _crossing(time, np.asarray(recording.waves[end], dtype=float), half, end_rises, t_start, last)
+    if t_end is None:
+        raise ConstraintError(f"{recording.folder}: {end} does not {_sense(end_rises)} after {start} at "
+                              f"{t_start:.6g} s")
+    return t_end - t_start
 
 
 # pass rules

@@ -1,14 +1,27 @@
-"""The Liberty writer: one library per corner from measured tables."""
+"""The Liberty writer, one library per corner from measured tables, and our reader of what it writes."""
 
 from __future__ import annotations
 
 from pathlib import Path
 
+import numpy as np
+
+from ipora.cells import logic
+from ipora.cells.constraints import CONSTRAINT_GROUPS, QUANTITIES
 from ipora.cells.table import Table
 from ipora.corners import Corner, parse
 
 TEMPLATE = "ipora_delay"
 TIMING_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+# constraint templates under the kit's names
+CONSTRAINT_TEMPLATE = "CONSTRAINT_4x4"
+PULSE_TEMPLATE = "mpw_CONSTRAINT_4x4"
+PULSE = "min_pulse_width"
+# groups of an input pin in the kit's order: hold before setup, recovery before removal, pulse width last
+CONSTRAINT_ORDER = ("hold_rising", "setup_rising", "recovery_rising", "removal_rising", "hold_falling",
+                    "setup_falling", PULSE)
+INTERNAL_NODE = "int_GATE"
 
 
 class LibertyError(ValueError):
@@ -23,12 +36,11 @@ def _index(values) -> str:
     return '"' + ", ".join(_number(v) for v in values) + '"'
 
 
-def _table(name: str, table: Table, indent: str) -> list[str]:
-    rows = [", ".join(_number(v) for v in row) for row in table.values]
-    lines = [f"{indent}{name} ({TEMPLATE}) {{",
-             f"{indent}  index_1 ({_index(table.index_1)});",
-             f"{indent}  index_2 ({_index(table.index_2)});",
-             f"{indent}  values ( \\"]
+def _lookup_table(name: str, template: str, indexes, rows, indent: str) -> list[str]:
+    lines = [f"{indent}{name} ({template}) {{"]
+    lines += [f"{indent}  index_{n} ({_index(index)});" for n, index in enumerate(indexes, 1)]
+    lines.append(f"{indent}  values ( \\")
+    rows = [", ".join(_number(v) for v in row) for row in rows]
     for n, row in enumerate(rows):
         end = ", \\" if n < len(rows) - 1 else " \\"
         lines.append(f'{indent}    "{row}"{end}')
@@ -36,11 +48,24 @@ def _table(name: str, table: Table, indent: str) -> list[str]:
     return lines
 
 
+def _table(name: str, table: Table, indent: str) -> list[str]:
+    return _lookup_table(name, TEMPLATE, (table.index_1, table.index_2), table.values, indent)
+
+
+def _constraint_table(table, indent: str) -> list[str]:
+    """Rows over index_1, the constrained pin's slew, and columns over index_2, the related pin's."""
+    if table.index_2 is None:
+        return _lookup_table(table.quantity, PULSE_TEMPLATE, (table.index_1,), [table.values], indent)
+    return _lookup_table(table.quantity, CONSTRAINT_TEMPLATE, (table.index_1, table.index_2), table.values,
+                         indent)
+
+
 def library_name(corner: Corner) -> str:
     return f"ipora_sg13g2_{corner.name}"
 
 
-def header_lines(corner: Corner, header, generator: str) -> list[str]:
+def header_lines(corner: Corner, header, generator: str, templates: dict | None = None) -> list[str]:
+    """The library header; templates, as constraint_templates gives them, follow the delay template."""
     t = header.thresholds
     scale, unit = header.capacitive_load_unit
     name = library_name(corner)
@@ -77,11 +102,82 @@ def header_lines(corner: Corner, header, generator: str) -> list[str]:
         f"    index_2 ({_index(header.delay_index_2)});",
         "  }",
     ]
+    variables = ("constrained_pin_transition", "related_pin_transition")
+    for name, indexes in (templates or {}).items():
+        lines.append(f"  lu_table_template ({name}) {{")
+        lines += [f"    variable_{n} : {variable};" for n, variable in enumerate(variables[:len(indexes)], 1)]
+        lines += [f"    index_{n} ({_index(index)});" for n, index in enumerate(indexes, 1)]
+        lines.append("  }")
+    return lines
+
+
+def constraint_groups(result) -> dict[str, list[tuple[str, str, list]]]:
+    """Per input pin, its constraint groups as (related pin, timing_type, tables in rise, fall order),
+    in CONSTRAINT_ORDER and then by related pin."""
+    cell = result.cell
+    groups: dict[tuple[str, str, str], dict] = {}
+    for key, table in result.constraints.items():
+        where = f"{cell.name}: pin {table.pin} {table.timing_type} {table.quantity}"
+        if key != table.key:
+            raise LibertyError(f"{where} is filed under {key}")
+        if table.timing_type not in CONSTRAINT_ORDER or table.quantity not in QUANTITIES:
+            raise LibertyError(f"{where}: the writer has no place for this group")
+        if table.pin not in cell.inputs:
+            raise LibertyError(f"{where}: {table.pin} is not an input of the cell (inputs {', '.join(cell.inputs)})")
+        if table.related not in cell.inputs:
+            raise LibertyError(f"{where}: related pin {table.related} is not an input of the cell")
+        if table.timing_type == PULSE and table.related != table.pin:
+            raise LibertyError(f"{where}: a pulse width is related to its own pin, not {table.related}")
+        groups.setdefault((table.pin, table.related, table.timing_type), {})[table.quantity] = table
+
+    found: dict[str, list] = {}
+    for (pin, related, timing_type), tables in sorted(
+            groups.items(), key=lambda item: (CONSTRAINT_ORDER.index(item[0][2]), item[0][1])):
+        found.setdefault(pin, []).append((related, timing_type, [tables[q] for q in QUANTITIES if q in tables]))
+    return found
+
+
+def constraint_templates(results) -> dict[str, tuple]:
+    """The constraint templates of a library with the one index_1 and index_2 that all its constraint
+    tables share; empty for a library without constraints."""
+    shared: dict[str, tuple[tuple, str]] = {}
+    kinds = set()
+    for result in results:
+        for pin, groups in constraint_groups(result).items():
+            for related, timing_type, tables in groups:
+                for table in tables:
+                    where = f"{result.cell.name} pin {pin} {timing_type} {table.quantity}"
+                    axes = {"index_1": table.index_1, "index_2": table.index_2}
+                    for name, index in axes.items():
+                        if index is None:
+                            continue
+                        index = tuple(float(x) for x in index)
+                        first = shared.setdefault(name, (index, where))
+                        if first[0] != index:
+                            raise LibertyError(f"{result.cell.name}: pin {pin} {timing_type} {table.quantity} has "
+                                               f"{name} {list(index)}, but {first[1]} has {list(first[0])}; every "
+                                               f"constraint table of a library must share one index")
+                    kinds.add(PULSE_TEMPLATE if table.index_2 is None else CONSTRAINT_TEMPLATE)
+    templates = {}
+    if CONSTRAINT_TEMPLATE in kinds:
+        templates[CONSTRAINT_TEMPLATE] = (shared["index_1"][0], shared["index_2"][0])
+    if PULSE_TEMPLATE in kinds:
+        templates[PULSE_TEMPLATE] = (shared["index_1"][0],)
+    return templates
+
+
+def constraint_lines(groups) -> list[str]:
+    lines = []
+    for related, timing_type, tables in groups:
+        lines += ["      timing () {", f'        related_pin : "{related}";', f"        timing_type : {timing_type};"]
+        for table in tables:
+            lines += _constraint_table(table, "        ")
+        lines.append("      }")
     return lines
 
 
 def state_lines(function) -> list[str]:
-    """The ff or latch group of a cell; a clock gate is its latch, open while the clock is low."""
+    """The ff or latch group of a cell, or the statetable and its internal node for a clock gate."""
     q, qn = function.state
     if function.kind == "ff":
         lines = [f"    ff ({q},{qn}) {{", f'      clocked_on : "{function.clocked_on}";',
@@ -93,10 +189,61 @@ def state_lines(function) -> list[str]:
             if getattr(function, key) is not None:
                 lines.append(f"      {key} : {getattr(function, key)};")
         return lines + ["    }"]
-    if function.kind in ("latch", "clock_gate"):
+    if function.kind == "latch":
         return [f"    latch ({q},{qn}) {{", f'      enable : "{function.enable}";',
                 f'      data_in : "{function.data_in}";', "    }"]
+    if function.kind == "clock_gate":
+        return statetable_lines(function) + [f"    pin ({INTERNAL_NODE}) {{", "      direction : internal;",
+                                             f'      internal_node : "{INTERNAL_NODE}";', "    }"]
     raise LibertyError(f"the writer has no group for kind {function.kind!r}")
+
+
+def statetable_lines(function) -> list[str]:
+    """The clock gate's latch as a statetable: the node follows data_in while enable holds and keeps
+    its level (N) otherwise, one row per level of the enable pins and, while open, of the data pins."""
+    enables, data = logic.pins(function.enable), logic.pins(function.data_in)
+    if set(enables) & set(data):
+        raise LibertyError(f"enable {function.enable!r} and data_in {function.data_in!r} share a pin")
+    rows = []
+    for levels in logic.assignments(enables):
+        clock = [("L", "H")[levels[pin]] for pin in enables]
+        if not logic.evaluate(function.enable, levels):
+            rows.append(" ".join(clock + ["-"] * len(data)) + " : - : N")
+            continue
+        for more in logic.assignments(data):
+            entries = clock + [("L", "H")[more[pin]] for pin in data]
+            state = ("L", "H")[logic.evaluate(function.data_in, levels | more)]
+            rows.append(" ".join(entries) + f" : - : {state}")
+    lead = '      table : "'
+    lines = [f'    statetable ("{" ".join(enables + data)}", "{INTERNAL_NODE}") {{']
+    for n, row in enumerate(rows):
+        start = lead if n == 0 else " " * len(lead)
+        lines.append(f"{start}{row},\\" if n < len(rows) - 1 else f'{start}{row}";')
+    return lines + ["    }"]
+
+
+_OPERATORS = {"and": " * ", "or": " + ", "xor": " ^ "}
+
+
+def _spelled(node, names: dict[str, str]) -> str:
+    kind = node[0]
+    if kind == "const":
+        return str(node[1])
+    if kind == "pin":
+        return names.get(node[1], node[1])
+    if kind == "not":
+        inner = _spelled(node[1], names)
+        return f"!{inner}" if node[1][0] in ("pin", "const") else f"!({inner})"
+    parts = [_spelled(child, names) for child in node[1:]]
+    parts = [f"({part})" if child[0] in _OPERATORS and child[0] != kind else part
+             for child, part in zip(node[1:], parts)]
+    return _OPERATORS[kind].join(parts)
+
+
+def gate_function(function, pin: str) -> str:
+    """A clock gate output's state_function, over the statetable's node in the kit's notation."""
+    q, qn = function.state
+    return _spelled(logic.parse(function.outputs[pin]), {q: INTERNAL_NODE, qn: f"!{INTERNAL_NODE}"})
 
 
 def clock_pin(function) -> str:
@@ -133,6 +280,7 @@ def cell_lines(result) -> list[str]:
         lines.append('    clock_gating_integrated_cell : "latch_posedge_precontrol";')
         roles = gate_roles(cell)
     lines += state_lines(function)
+    constraints = constraint_groups(result)
 
     for pin in cell.inputs:
         caps = result.capacitance.get(pin)
@@ -145,12 +293,17 @@ def cell_lines(result) -> list[str]:
             lines.append(f"      {roles[pin]} : true;")
         for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
             lines.append(f"      {key} : {_number(caps[key])};")
-        lines += [f"      max_transition : {_number(max_slew(result))};", "    }"]
+        lines.append(f"      max_transition : {_number(max_slew(result))};")
+        lines += constraint_lines(constraints.get(pin, []))
+        lines.append("    }")
 
     for pin in cell.outputs:
-        lines += [f"    pin ({pin}) {{", "      direction : output;",
-                  f'      function : "{function.outputs[pin]}";',
-                  f"      max_capacitance : {_number(max_load(result, pin))};"]
+        lines += [f"    pin ({pin}) {{", "      direction : output;"]
+        if function.kind == "clock_gate":
+            lines.append(f'      state_function : "{gate_function(function, pin)}";')
+        else:
+            lines.append(f'      function : "{function.outputs[pin]}";')
+        lines.append(f"      max_capacitance : {_number(max_load(result, pin))};")
         if function.kind == "clock_gate":
             lines.append("      clock_gate_out_pin : true;")
         arcs = sorted({(key[1], key[2]) for key in result.tables if key[0] == pin},
@@ -187,7 +340,7 @@ def write_library(path: Path, corner: Corner, header, results, generator: str) -
     for result in results:
         if result.corner != corner:
             raise LibertyError(f"{result.cell.name} was measured at {result.corner.name}, not {corner.name}")
-    lines = header_lines(corner, header, generator)
+    lines = header_lines(corner, header, generator, constraint_templates(results))
     for result in results:
         lines += cell_lines(result)
     lines.append("}")
@@ -323,13 +476,18 @@ def _numbers(values: list[str], path, group: Group) -> list[float]:
         raise LibertyError(f"{path}:{group.line}: {group.kind} holds a value that is not a number") from None
 
 
-def read_tables(path: Path) -> dict[str, dict[tuple, Table]]:
-    """Every delay and transition table of every cell, keyed like the characterisation, in ns and pF."""
+def _library_in_ns(path: Path) -> Group:
     library = read_library(path)
     time_unit = library.attributes.get("time_unit")
-    load_unit = library.complex.get("capacitive_load_unit")
     if time_unit != "1ns":
         raise LibertyError(f"{path}:{library.line}: time_unit is {time_unit!r}; the tables are read in 1ns")
+    return library
+
+
+def read_tables(path: Path) -> dict[str, dict[tuple, Table]]:
+    """Every delay and transition table of every cell, keyed like the characterisation, in ns and pF."""
+    library = _library_in_ns(path)
+    load_unit = library.complex.get("capacitive_load_unit")
     if not load_unit or [word.strip().lower() for word in load_unit[0]] not in (["1", "pf"], ["1.0", "pf"]):
         raise LibertyError(f"{path}:{library.line}: capacitive_load_unit is {load_unit}; the tables are read in "
                            f"(1,pf)")
@@ -353,6 +511,50 @@ def read_tables(path: Path) -> dict[str, dict[tuple, Table]]:
                         values = [flat[k * len(index_2) : (k + 1) * len(index_2)] for k in range(len(index_1))]
                         tables[(pin.args[0], related, timing_type, quantity)] = Table(tuple(index_1), tuple(index_2),
                                                                                      values)
+        cells[cell.args[0]] = tables
+    return cells
+
+
+def _index_of(table: Group, name: str, path) -> tuple[float, ...]:
+    found = table.complex.get(name)
+    if not found:
+        raise LibertyError(f"{path}:{table.line}: {table.kind} has no {name}")
+    index = _numbers(found[0], path, table)
+    if not index:
+        raise LibertyError(f"{path}:{table.line}: {table.kind} has an empty {name}")
+    return tuple(index)
+
+
+def read_constraints(path: Path) -> dict[str, dict[tuple, tuple]]:
+    """Every constraint table of every cell, keyed like ConstraintTable.key, as (index_1, index_2 or None
+    for a pulse width, values) in ns; values are index_1 by index_2, or over index_1 for a pulse width."""
+    library = _library_in_ns(path)
+    cells = {}
+    for cell in library.find("cell"):
+        tables = {}
+        for pin in cell.find("pin"):
+            for timing in pin.find("timing"):
+                timing_type = timing.attributes.get("timing_type")
+                if timing_type not in CONSTRAINT_GROUPS:
+                    continue
+                related = timing.attributes.get("related_pin")
+                if related is None:
+                    raise LibertyError(f"{path}:{timing.line}: timing group without related_pin")
+                for quantity in QUANTITIES:
+                    for table in timing.find(quantity):
+                        index_1 = _index_of(table, "index_1", path)
+                        index_2 = None if timing_type == PULSE else _index_of(table, "index_2", path)
+                        if index_2 is None and "index_2" in table.complex:
+                            raise LibertyError(f"{path}:{table.line}: a {PULSE} {quantity} has an index_2")
+                        shape = (len(index_1),) if index_2 is None else (len(index_1), len(index_2))
+                        flat = _numbers(table.complex.get("values", [[]])[0], path, table)
+                        if len(flat) != int(np.prod(shape)):
+                            raise LibertyError(f"{path}:{table.line}: {quantity} has {len(flat)} values for "
+                                               f"{' by '.join(map(str, shape))} index points")
+                        key = (pin.args[0], related, timing_type, quantity)
+                        if key in tables:
+                            raise LibertyError(f"{path}:{table.line}: {cell.args[0]} has a second {key}")
+                        tables[key] = (index_1, index_2, np.array(flat).reshape(shape))
         cells[cell.args[0]] = tables
     return cells
 

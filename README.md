@@ -7,7 +7,9 @@ and Yosys read. Every number in a written library comes from our own ngspice run
 This version characterises sg13g2_dfrbpq_1, sg13g2_dfrbp_2, sg13g2_dlhq_1 and sg13g2_slgcp_1 in
 CI, and sg13g2_sdfbbp_1 as well with `make sweep`, at the three kit corners `ff_1p32V_m40C`,
 `tt_1p20V_25C` and `ss_1p08V_125C`: clock to output, asynchronous clear and preset, the latch's
-data path, the clock gate, and input pin capacitance. `make sweep` also takes the five cells to
+data path, the clock gate, and input pin capacitance. Setup, hold, recovery, removal and minimum
+pulse width are measured for sg13g2_dfrbpq_1 at `tt_1p20V_25C` in CI and for all five cells at
+the six kit corners of `make sweep`. `make sweep` also takes the five cells to
 `tt_1p50V_25C`, `ff_1p65V_m40C` and `ss_1p35V_125C`, where the kit ships tables too.
 `make sweep-tt`, `make sweep-ss` and `make sweep-ff` add the five cells at the other corners of
 each process section (1.20, 1.08 and 0.90 V at -40, 25 and 125 C), and CI keeps one of them,
@@ -154,6 +156,22 @@ optimistic). These figures come from `signoff run signoff/ipora.toml --only spec
 that became commit 94d30fe. For Q_N with Q open the offset is within 1.5 ps, and at
 `ss_1p08V_125C` it is positive (+0.2 ps on the rise and +0.3 ps on the fall).
 
+The constraints are searched by bisection on the offset between the constrained pin's edge and
+its clock's, or on a pulse's width, with one ngspice run a trial (`ipora/cells/constraint_runs.py`).
+A flip-flop trial passes when the output takes its new state with clock-to-output within 10
+percent of a relaxed run's, a trial in which the output must not move passes when it stays within
+10 percent of its rail, and the latch's setup is timed from its D edge. Each point is seeded from
+its measured neighbours and resolved to 1 ps in at most 14 steps. The tables go on the kit's
+`CONSTRAINT_4x4` and `mpw_CONSTRAINT_4x4` templates, `index_1` the constrained pin's slew. Each
+cell's run report gives every point's runs, last bracket and CPU time. `make sweep` then checks
+that OpenSTA reads the kit's whole Liberty and ours with no warning at each kit corner
+(`python -m ipora.opensta.whole_kit`) and writes the comparison with the kit's tables
+(`python -m ipora.reports.constraint_report`, committed as `reports/constraints.md`).
+`python -m ipora.opensta.whole_kit gcd --lib FILE` times the routed gcd's flip-flops with the
+kit's Liberty alone and with ours read after it, and prints the worst setup and hold slack of
+each. `ipora constraints dry-run --cell CELL --corner CORNER` counts and prices a sample's runs on
+the kit's tables before it goes into CI (`reports/constraint-dry-run.md`).
+
 `make test` is what CI runs (`.ci/run`). Its sign-off step runs `signoff/ipora.toml` and then
 `signoff/ci_sweep.toml`, the one sweep corner of the CI sample. It prints `signoff/pending` and fails if that list holds
 an accuracy gate. It also fails when the last line of either sign-off is neither `SIGNOFF PASS`
@@ -173,13 +191,13 @@ holds that rule.
 |---|---|
 | `ipora/kit.py`, `corners.py`, `pending.py` | kit paths, the CDL check, Liberty header facts, LEF areas, metal TC1; corner names and sets; the pending list |
 | `ipora/run/` | deck rendering, run folders, the ngspice runner and its parsing (`spice.py`), the one job list (`joblist.py`), and `decks/`, the SPICE deck templates |
-| `ipora/cells/` | tables, Liberty logic, arcs as pin sequences, characterisation, the Liberty writer and reader, the Yosys mapping check |
+| `ipora/cells/` | tables, Liberty logic, arcs as pin sequences, characterisation, the constraint pass rules, trials and searches and their dry run, the Liberty writer and reader, the Yosys mapping check |
 | `ipora/nets/` | RC trees (`rc.py`), the SPEF reader and writer (`spef.py`), the net generator, moments, the transient solver, Ceff and the ladder, wire temperature, the receiver cells and the sink loads of the net commands (`loads.py`) |
 | `ipora/drivers/` | the driver model (output stage, current table, input waveform) and its ngspice playback |
-| `ipora/opensta/` | OpenSTA runs: the SPEF read check and `report_dcalc` on one net |
+| `ipora/opensta/` | OpenSTA runs: the SPEF read check, `report_dcalc` on one net, the read of the kit's whole Liberty beside ours and the gcd's setup and hold checks |
 | `ipora/studies/` | clock-to-Q against temperature and the crossover search |
 | `ipora/benches/` | the signoff benches: bench points, the reference decks, the driver model, one check per engine, the driver bench that runs them, the corner-ratio bench, and the rows they write |
-| `ipora/reports/` | the driver-model, solver and OpenSTA reports, the worst-sink and worst-corner reports |
+| `ipora/reports/` | the driver-model, solver and OpenSTA reports, the worst-sink and worst-corner reports, and our constraint tables against the kit's |
 | `ipora/cli.py` | the `ipora` command |
 | `config/` | the CI sample (`ci.toml`), `sweep.toml` and the three sweep sections |
 | `signoff/` | `ipora.toml` and the other sign-off configurations, the locked limits, and `pending` |
