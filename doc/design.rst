@@ -195,6 +195,83 @@ whose ``done.json`` is cut short or holds other measures. ``done.json`` is writt
 renamed, so a run stopped while writing leaves no record. A killed ``make sweep-tt`` therefore
 loses no finished run.
 
+Setup, hold, recovery, removal and pulse width
+-----------------------------------------------
+
+The constraints are searched one grid point at a time (``ipora/cells/constraint_runs.py``). A
+trial is one ngspice run of the whole cell with 1 fF on each output. Fast edges first bring the
+cell to a known state, one every nanosecond, and then the constrained pin and its clock switch at
+a given offset between their 50 percent points, or the pin makes a pulse of a given width at its
+50 percent points. The run records the two pins and the judged output, the trial is judged by its
+group's rule (``ipora/cells/constraints.py``), and the waveform is deleted once the verdict is
+written to the run folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - used for
+     - passes when
+   * - output
+     - flip-flop setup, hold and recovery; a clock-gate hold that lets GCLK pulse; every pulse width
+     - the output crosses 50 percent within 10 percent of its relaxed delay after the edge that
+       moves it, then reaches and holds its new rail to three relaxed delays after the last edge
+   * - quiet
+     - removal, the latch's hold, a clock-gate setup or hold in which GCLK must stay low
+     - the output stays within 10 percent of its rail from the first edge to three relaxed delays
+       after the last
+   * - latch
+     - the latch's setup
+     - D to Q stays within 10 percent of its relaxed value and Q holds its new level to three
+       relaxed D-to-Q delays after GATE falls
+
+The clock gate's CLK high pulse is the one exception to the output rule's window. GCLK follows CLK
+back down, so GCLK must reach its rail before CLK falls through 50 percent.
+
+The relaxed delay of a table comes from the same trial with the constrained edge 2 ns clear of the
+clock's ramp, or with the pulse 2 ns wider, at each slew of the axis that it depends on: the
+clock's for the output rule, the D pin's for the latch. A quiet table takes the relaxed delay of
+its partner, the table whose trial does make the output switch (a removal that of its recovery).
+A flip-flop hold trial starts with Q at the level opposite to the one the clock captures, so that
+Q must switch on the clock and the late data edge must not disturb it. Where the constrained pin
+decides the next state under more than one level of the other inputs that matter, as SCE of
+sg13g2_sdfbbp_1 does with D and SCD opposite, each is searched and the larger value is written.
+A pulse width is searched with the output moving either way, and a clear or preset pulse with the
+clock low and high. The first CI library, which had the reset pulse with CLK low alone, wrote
+84 ps for sg13g2_dfrbpq_1 at 18.6 ps, and ``signoff``'s arcs check found the cell still failing
+at 90.2 ps from CLK high, D high and Q high. With both clock levels the table gives 111 ps there,
+and the check passes (``signoff run signoff/ipora.toml --only arcs,liberty,reference`` on the
+tree of commit ec7aea1).
+
+Each table is measured from its slowest corner (both slews 2.507 ns) toward the fastest, and a
+pulse width from its fastest slew up. A point is seeded by a straight line through its two
+nearest measured neighbours on its row or column, and its bracket opens 32 ps wide, or 64 ps with
+fewer than two neighbours. A bracket that does not change sign is doubled at most four times, and
+the search then bisects to 1 ps in at most 14 steps. The value written is the passing end of the
+last bracket, and a search that finds no sign change fails and names the cell, group, edge and
+slews. No pulse is tried below its own full ramp (slew / 0.6), and a pulse that passes there is
+written at it, as at every slew above 18.6 ps. Each trial has its own run folder whose name holds
+its offset in fs, and a later run with the same deck reuses its verdict, so a stopped run resumes.
+The run report of each cell gives every point's runs, last bracket, CPU time and the search of
+each side state.
+
+The first CI sample measured all 108 points of sg13g2_dfrbpq_1 at ``tt_1p20V_25C``. In the
+two-core ``.ci/run`` of commit ec7aea1 (a clean clone with an empty HOME, pinned to cores 0 and 1
+while ``make sweep`` ran on the other six) they took 962 runs, 44 of them relaxed runs, and
+1,356 core-seconds, 1.41 core-seconds a run at ``reltol = 3.16e-5``. The dry run on the kit's
+tables had counted 879 runs. That ``.ci/run`` passed, with both sign-offs at SIGNOFF PASS, in
+101.6 minutes, past the 60 of the budget, so CI was narrowed as the architecture's budget says:
+``config/ci.toml`` keeps setup and hold (``constraint_groups``), 64 points and 594 runs, and the
+recovery, removal and pulse widths of sg13g2_dfrbpq_1 are measured by ``make sweep`` alone.
+
+Against the kit's tables at tt the 108 values lay 4.5 percent off at the median (``signoff``'s
+``kit_median_error_tt_1p20V_25C_constraints_pct`` on commit ec7aea1's tree). At D 2.507 ns and
+CLK 18.6 ps the setup of D rising is 569.3 ps against the kit's 517.3.
+``tests/test_constraint_second_simulation.py`` holds that point with a deck of its own: 2 ps past
+the written setup the flip-flop captures within the push-out, and 30 percent short it does not.
+``signoff``'s arcs check simulates each written constraint at one grid point, where the cell must
+work just past the value and fail 30 percent short of it.
+
 The typical section of the sweep
 --------------------------------
 

@@ -48,10 +48,13 @@ def test_sweep_holds_the_ci_sample():
     assert replace(sweep, cells=ci.cells, corners=ci.corners, budget_edges=ci.budget_edges, left_out=ci.left_out,
                    cell_corners=ci.cell_corners, driver_models=ci.driver_models,
                    driver_models_left_out=ci.driver_models_left_out, constraint_cells=ci.constraint_cells,
-                   constraint_corners=ci.constraint_corners, constraint_budget_runs=ci.constraint_budget_runs) == ci
+                   constraint_corners=ci.constraint_corners, constraint_budget_runs=ci.constraint_budget_runs,
+                   constraint_groups=ci.constraint_groups) == ci
     # CI measures the constraints of one cell at tt, the sweep every cell's at its six corners
     assert (ci.constraint_cells, ci.constraint_corners) == (("sg13g2_dfrbpq_1",), ("tt_1p20V_25C",))
     assert (sweep.constraint_cells, sweep.constraint_corners) == (sweep.cells, sweep.corners)
+    # CI narrowed to setup and hold for its time budget
+    assert ci.constraint_groups == ("setup", "hold")
     # every output of the five cells, those of the CI sample among them
     assert set(sweep.driver_models) == set(ci.driver_models) | {"sg13g2_sdfbbp_1/Q", "sg13g2_sdfbbp_1/Q_N",
                                                                 "sg13g2_dlhq_1/Q/D", "sg13g2_slgcp_1/GCLK"}
@@ -555,7 +558,8 @@ def test_each_section_holds_its_corners_beside_the_kit_corner(section, kit_corne
     assert replace(settings, corners=sweep.corners, budget_edges=sweep.budget_edges,
                    driver_models_left_out=sweep.driver_models_left_out, constraint_cells=sweep.constraint_cells,
                    constraint_corners=sweep.constraint_corners,
-                   constraint_budget_runs=sweep.constraint_budget_runs) == sweep
+                   constraint_budget_runs=sweep.constraint_budget_runs,
+                   constraint_groups=sweep.constraint_groups) == sweep
 
 
 @pytest.mark.parametrize("table, words", [('{sg13g2_sdfbbp_1 = ["tt_0p90V_m40C"]}', "not a cell of the sample"),
@@ -849,3 +853,15 @@ def test_a_cell_corner_may_measure_constraints(tmp_path):
 def test_settings_without_constraint_keys_measure_none(tmp_path):
     settings = load_settings(variant(tmp_path, CONSTRAINT_LINES, ""))
     assert (settings.constraint_cells, settings.constraint_corners, settings.constraint_budget_runs) == ((), (), 0)
+
+
+@pytest.mark.parametrize("groups, words", [('["setup", "skew"]', "not one of"), ("[]", "at least one"),
+                                           ('["setup", "setup"]', "each group once")])
+def test_bad_constraint_groups_fail(tmp_path, groups, words):
+    with pytest.raises(CharacterizeError, match=words):
+        load_settings(variant(tmp_path, 'constraint_groups = ["setup", "hold"]', f"constraint_groups = {groups}"))
+
+
+def test_constraint_groups_default_to_every_group():
+    assert load_settings(CI.parent / "sweep.toml").constraint_groups == (
+        "setup", "hold", "recovery", "removal", "min_pulse_width")

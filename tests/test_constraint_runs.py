@@ -396,3 +396,21 @@ def test_relaxed_run_and_trials_of_setup(make_bench):
     assert again.passed
     assert (searches.counts.runs, searches.counts.reused) == (4, 1)
     assert searches.ledger["constraint_runs"] == 4
+
+
+# narrowing to some groups
+
+def test_groups_narrow_the_tables_and_keep_a_partners_relaxed_runs(make_bench):
+    bench = make_bench("sg13g2_dfrbpq_1", "tt_1p20V_25C")
+    searches = CellConstraints(bench, SLEWS, SLEWS, 10, {}, threading.Lock(), ("setup", "hold"))
+    assert {key[2] for key in searches.specs} == {"setup_rising", "hold_rising"}
+    removal = CellConstraints(bench, SLEWS, SLEWS, 10, {}, threading.Lock(), ("removal",))
+    assert {key[2] for key in removal.specs} == {"removal_rising"}
+    (spec,) = next(iter(removal.specs.values()))
+    assert removal._partner(spec).timing_type == "recovery_rising"
+
+
+def test_an_unknown_group_fails(make_bench):
+    with pytest.raises(ConstraintError, match="no constraint group"):
+        CellConstraints(make_bench("sg13g2_dfrbpq_1", "tt_1p20V_25C"), SLEWS, SLEWS, 10, {}, threading.Lock(),
+                        ("skew",))

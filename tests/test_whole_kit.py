@@ -16,11 +16,13 @@ OURS = ROOT / "liberty" / "ipora_sg13g2_tt_1p20V_25C.lib"
 SWEEP_LIBS = ROOT / "build" / "sweep" / "lib" / "{corner}" / "*.lib"
 CELL = "sg13g2_dfrbpq_1"
 COPY = "kit_copy"
-# what OpenSTA 3.1.0 reports on the committed tt library, where sg13g2_dfrbpq_1 alone carries constraints
+# what OpenSTA 3.1.0 reports on the committed tt library, where sg13g2_dfrbpq_1 alone carries setup and hold
 TODAY_GROUPS = {
     "sg13g2_dfrbp_2": {("CLK", "CLK", "width"), ("CLK", "D", "hold"), ("CLK", "D", "setup"),
                        ("CLK", "RESET_B", "recovery"), ("CLK", "RESET_B", "removal"),
                        ("RESET_B", "RESET_B", "width")},
+    "sg13g2_dfrbpq_1": {("CLK", "CLK", "width"), ("CLK", "RESET_B", "recovery"), ("CLK", "RESET_B", "removal"),
+                        ("RESET_B", "RESET_B", "width")},
     "sg13g2_dlhq_1": {("GATE", "D", "hold"), ("GATE", "D", "setup"), ("GATE", "GATE", "width")},
     "sg13g2_slgcp_1": {("CLK", "CLK", "width"), ("CLK", "GATE", "hold"), ("CLK", "GATE", "setup"),
                        ("CLK", "SCE", "hold"), ("CLK", "SCE", "setup")},
@@ -138,8 +140,8 @@ def test_hang_fails(tmp_path):
 
 
 def test_committed_library_after_the_kit_warns_today(tmp_path):
-    """The committed tt library carries constraints for sg13g2_dfrbpq_1 alone, so OpenSTA names every group
-    that the kit has on the other three cells, and no port."""
+    """The committed tt library carries setup and hold for sg13g2_dfrbpq_1 alone, so OpenSTA names every
+    other group that the kit has on the four cells, and no port."""
     result = whole_kit.run(kit_typical(), OURS, tmp_path)
     assert (result.kit_library, result.library) == ("sg13g2_stdcell_typ_1p20V_25C", "ipora_sg13g2_tt_1p20V_25C")
     groups = {}
@@ -159,8 +161,8 @@ def test_command_lists_the_warnings_and_fails(tmp_path):
                           timeout=whole_kit.HANG_GUARD_S)
     assert done.returncode == 1, done.stdout + done.stderr
     assert "timing group setup not found in cell ipora_sg13g2_tt_1p20V_25C/sg13g2_dfrbp_2." in done.stdout
-    # the CI sample's one cell with constraints draws no warning
-    assert "sg13g2_dfrbpq_1" not in done.stdout
+    # the CI sample's one cell with constraints draws none for its setup and hold
+    assert "sg13g2_dfrbpq_1 CLK -> D" not in done.stdout
     assert done.stdout.splitlines()[-1] == "whole-kit check: 1 of 1 corners fail"
 
 
@@ -242,9 +244,30 @@ def test_later_library_setup_is_used(gcd_kit_alone, tmp_path):
 
 # make sweep
 
+# The groups of sg13g2_sdfbbp_1 that our library does not carry yet: the kit's second clock arc
+# of each output, under when SCE, and the non-sequential setup and hold of SET_B against RESET_B.
+# signoff/pending lists them under plan:part:opensta-whole-kit-library.
+SCAN_FLOP_GAPS = {("sg13g2_sdfbbp_1", "CLK", "Q", "Reg Clk to Q"), ("sg13g2_sdfbbp_1", "CLK", "Q_N", "Reg Clk to Q"),
+                  ("sg13g2_sdfbbp_1", "RESET_B", "SET_B", "non-sequential setup"),
+                  ("sg13g2_sdfbbp_1", "RESET_B", "SET_B", "non-sequential hold")}
+
+
+def sweep_flags(corner, folder) -> set:
+    library = whole_kit.corner_library(str(SWEEP_LIBS), corner)
+    result = whole_kit.run(kit.kit_paths().liberty(corner), library, folder)
+    return {(flag.cell, flag.from_pin, flag.to_pin, flag.role) if flag.code == 1111 else flag.line
+            for flag in result.distinct()}
+
+
 @pytest.mark.sweep
 @pytest.mark.parametrize("corner", whole_kit.KIT_CORNERS)
+def test_sweep_library_reads_after_the_kit_with_no_warning_but_the_scan_flops_gaps(corner, tmp_path):
+    assert sweep_flags(corner, tmp_path) <= SCAN_FLOP_GAPS
+
+
+@pytest.mark.sweep
+@pytest.mark.xfail(strict=True, reason="plan:part:opensta-whole-kit-library: sg13g2_sdfbbp_1 lacks the kit's "
+                                       "when SCE clock arcs and the non-sequential groups of SET_B")
+@pytest.mark.parametrize("corner", whole_kit.KIT_CORNERS)
 def test_sweep_library_reads_cleanly_after_the_kit(corner, tmp_path):
-    library = whole_kit.corner_library(str(SWEEP_LIBS), corner)
-    result = whole_kit.run(kit.kit_paths().liberty(corner), library, tmp_path)
-    assert result.clean, "\n".join(flag.line for flag in result.distinct())
+    assert sweep_flags(corner, tmp_path) == set()

@@ -51,9 +51,13 @@ SETTINGS_KEYS = {
     "constraint_cells": list,
     "constraint_corners": list,
     "constraint_budget_runs": int,
+    "constraint_groups": list,
 }
+# the groups of a constraint table's timing_type, all measured unless constraint_groups narrows them
+CONSTRAINT_GROUP_NAMES = ("setup", "hold", "recovery", "removal", "min_pulse_width")
 # keys that a settings file may leave out, with their values then
-OPTIONAL_SETTINGS = {"cell_corners": {}, "constraint_cells": [], "constraint_corners": [], "constraint_budget_runs": 0}
+OPTIONAL_SETTINGS = {"cell_corners": {}, "constraint_cells": [], "constraint_corners": [], "constraint_budget_runs": 0,
+                     "constraint_groups": list(CONSTRAINT_GROUP_NAMES)}
 
 
 INTEGRATION_METHODS = ("trap", "gear")
@@ -102,6 +106,7 @@ class Settings:
     constraint_cells: tuple[str, ...] = ()
     constraint_corners: tuple[str, ...] = ()
     constraint_budget_runs: int = 0
+    constraint_groups: tuple[str, ...] = CONSTRAINT_GROUP_NAMES
 
     def measures_constraints(self, cell: str, corner: str) -> bool:
         return cell in self.constraint_cells and corner in self.constraint_corners
@@ -212,6 +217,12 @@ def load_settings(path: Path) -> Settings:
         raise CharacterizeError(f"{path}: constraint_cells and constraint_corners must both be given or both empty")
     if data["constraint_cells"] and data["constraint_budget_runs"] < 1:
         raise CharacterizeError(f"{path}: constraint_budget_runs must be at least 1 when constraints are measured")
+    for entry in data["constraint_groups"]:
+        if entry not in CONSTRAINT_GROUP_NAMES:
+            raise CharacterizeError(f"{path}: constraint_groups entry {entry!r} is not one of "
+                                    f"{', '.join(CONSTRAINT_GROUP_NAMES)}")
+    if not data["constraint_groups"] or len(set(data["constraint_groups"])) != len(data["constraint_groups"]):
+        raise CharacterizeError(f"{path}: constraint_groups must list each group once, and at least one")
     if data["constraint_budget_runs"] < 0:
         raise CharacterizeError(f"{path}: constraint_budget_runs must not be negative")
     return Settings(
@@ -238,6 +249,7 @@ def load_settings(path: Path) -> Settings:
         constraint_cells=tuple(data["constraint_cells"]),
         constraint_corners=tuple(data["constraint_corners"]),
         constraint_budget_runs=data["constraint_budget_runs"],
+        constraint_groups=tuple(data["constraint_groups"]),
     )
 
 
@@ -1014,7 +1026,8 @@ def characterize_cell(cell: CellView, corner: Corner, header, settings: Settings
     if settings.measures_constraints(cell.name, corner.name):
         index = kit.read_liberty_header(paths.typical_lib, CONSTRAINT_TEMPLATE, kit.CONSTRAINT_VARIABLES)
         searches = constraint_runs.CellConstraints(bench, index.delay_index_1, index.delay_index_2,
-                                                   settings.constraint_budget_runs, ledger, _LEDGER_LOCK)
+                                                   settings.constraint_budget_runs, ledger, _LEDGER_LOCK,
+                                                   settings.constraint_groups)
         constraints, report["constraints"] = searches.measure()
     return CellResult(cell, corner, tables, caps, report, senses, constraints)
 

@@ -347,7 +347,8 @@ class Outcome:
 class CellConstraints:
     """The constraint searches of one cell on a characterisation bench."""
 
-    def __init__(self, bench, index_1, index_2, budget_runs: int, ledger: dict, ledger_lock: threading.Lock):
+    def __init__(self, bench, index_1, index_2, budget_runs: int, ledger: dict, ledger_lock: threading.Lock,
+                 groups: tuple[str, ...] | None = None):
         self.bench = bench
         self.cell = bench.cell
         self.index_1 = tuple(float(x) for x in index_1)
@@ -355,7 +356,13 @@ class CellConstraints:
         self.budget_runs = budget_runs
         self.ledger, self.ledger_lock = ledger, ledger_lock
         self.counts = Ledger()
-        self.specs = cell_specs(self.cell)
+        self.specs = self.all_specs = cell_specs(self.cell)
+        if groups is not None:
+            unknown = sorted(set(groups) - {specs[0].group for specs in self.specs.values()} - {
+                "setup", "hold", "recovery", "removal", PULSE})
+            if unknown:
+                raise ConstraintError(f"{self.cell.name}: no constraint group {', '.join(unknown)}")
+            self.specs = {key: specs for key, specs in self.specs.items() if specs[0].group in groups}
         self.load_pf = bench.header.delay_index_2[0]
         self.spiceinit = spice.spiceinit_text(bench.paths.spiceinit)
         self.relaxed: dict[tuple, float] = {}
@@ -475,7 +482,7 @@ class CellConstraints:
     def _partner(self, spec: TrialSpec) -> TrialSpec:
         if spec.partner is None:
             return spec
-        for specs in self.specs.values():
+        for specs in self.all_specs.values():
             for candidate in specs:
                 if candidate.name == spec.partner:
                     return candidate
@@ -586,19 +593,16 @@ class CellConstraints:
     def measure(self) -> tuple[dict, dict]:
         """Every table of the cell: the relaxed runs first, side by side, then one search per table
         in a thread of its own, each trial taking a slot of the one pool of runs."""
+        # a quiet table's relaxed runs are its partner's, measured even where the partner's own
+        # table is left out
         wanted = {}
         for specs in self.specs.values():
             for spec in specs:
-                if spec.partner is not None:
-                    continue
+                source = self._partner(spec)
                 shape = (len(self.index_1),) if spec.pulse else (len(self.index_1), len(self.index_2))
                 for point in np.ndindex(*shape):
-                    key = self._relaxed_key(spec, self._slews(spec, point))
-                    wanted.setdefault(key, spec)
-        for specs in self.specs.values():
-            for spec in specs:
-                if spec.partner is not None:
-                    self._partner(spec)
+                    key = self._relaxed_key(source, self._slews(spec, point))
+                    wanted.setdefault(key, source)
 
         keys = list(wanted)
         with ThreadPoolExecutor(max_workers=max(1, min(len(keys), spice.workers()))) as pool:

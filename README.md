@@ -7,9 +7,10 @@ and Yosys read. Every number in a written library comes from our own ngspice run
 This version characterises sg13g2_dfrbpq_1, sg13g2_dfrbp_2, sg13g2_dlhq_1 and sg13g2_slgcp_1 in
 CI, and sg13g2_sdfbbp_1 as well with `make sweep`, at the three kit corners `ff_1p32V_m40C`,
 `tt_1p20V_25C` and `ss_1p08V_125C`: clock to output, asynchronous clear and preset, the latch's
-data path, the clock gate, and input pin capacitance. Setup, hold, recovery, removal and minimum
-pulse width are measured for sg13g2_dfrbpq_1 at `tt_1p20V_25C` in CI and for all five cells at
-the six kit corners of `make sweep`. `make sweep` also takes the five cells to
+data path, the clock gate, and input pin capacitance. Setup and hold are measured for
+sg13g2_dfrbpq_1 at `tt_1p20V_25C` in CI, and setup, hold, recovery, removal and minimum pulse
+width for all five cells at the six kit corners of `make sweep` (`config/ci.toml` says why CI
+keeps the two). `make sweep` also takes the five cells to
 `tt_1p50V_25C`, `ff_1p65V_m40C` and `ss_1p35V_125C`, where the kit ships tables too.
 `make sweep-tt`, `make sweep-ss` and `make sweep-ff` add the five cells at the other corners of
 each process section (1.20, 1.08 and 0.90 V at -40, 25 and 125 C), and CI keeps one of them,
