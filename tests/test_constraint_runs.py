@@ -1,4 +1,5 @@
 # Constraint trials: the specs of the five cells, the stimulus and its timeline, run folders and the table search
+import json
 import re
 import threading
 from pathlib import Path
@@ -392,9 +393,15 @@ def test_relaxed_run_and_trials_of_setup(make_bench):
     assert searches.trial(spec, slews, 1 * NS).passed
     failed = searches.trial(spec, slews, -1 * NS)
     assert not failed.passed, str(failed)
+    made = searches.counts.cpu_s
+    assert made > 0
     again = searches.trial(spec, slews, 1 * NS)
     assert again.passed
     assert (searches.counts.runs, searches.counts.reused) == (4, 1)
+    # the reused run costs nothing now and keeps the CPU time it took when made
+    assert searches.counts.cpu_s == made
+    first = json.loads((again.folder / VERDICT_FILE).read_text())["cpu_s"]
+    assert first > 0 and searches.counts.made_cpu_s == pytest.approx(made + first)
     assert searches.ledger["constraint_runs"] == 4
 
 

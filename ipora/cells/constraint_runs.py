@@ -334,7 +334,9 @@ def timeline(spec: TrialSpec, vdd: float, x: float, pin_ramp: float, related_ram
 class Ledger:
     runs: int = 0
     reused: int = 0
+    # CPU seconds of the runs made now, and of every run as it was made, reused ones included
     cpu_s: float = 0.0
+    made_cpu_s: float = 0.0
     lock: threading.Lock = field(default_factory=threading.Lock)
 
 
@@ -416,10 +418,14 @@ class CellConstraints:
         kept = _read_record(job.folder / VERDICT_FILE, key)
         self._book(1)
         if kept is not None:
+            # a reused run costs nothing now, but its point keeps the CPU time that it took when made
+            made = float(kept.get("cpu_s", 0.0))
             with self.counts.lock:
                 self.counts.runs += 1
                 self.counts.reused += 1
-            return kept["result"], 0.0
+                self.counts.made_cpu_s += made
+            self._local.cpu_s = getattr(self._local, "cpu_s", 0.0) + made
+            return kept["result"], made
         (job.folder / spice.DONE).unlink(missing_ok=True)
         used = {}
         spice.run_all([job], self.spiceinit, self.bench.paths.root.parent, used)
@@ -431,6 +437,7 @@ class CellConstraints:
         with self.counts.lock:
             self.counts.runs += 1
             self.counts.cpu_s += cpu
+            self.counts.made_cpu_s += cpu
         self._local.cpu_s = getattr(self._local, "cpu_s", 0.0) + cpu
         return result, cpu
 
@@ -627,7 +634,7 @@ class CellConstraints:
                   "relaxed_ps": {"/".join(str(part) for part in key): delay / PS for key, delay in self.relaxed.items()},
                   "tables": report_tables,
                   "counts": {"runs": self.counts.runs, "reused": self.counts.reused, "cpu_s": self.counts.cpu_s,
-                             "relaxed_runs": self.relaxed_runs}}
+                             "made_cpu_s": self.counts.made_cpu_s, "relaxed_runs": self.relaxed_runs}}
         return written, report
 
 
