@@ -421,3 +421,22 @@ def test_an_unknown_group_fails(make_bench):
     with pytest.raises(ConstraintError, match="no constraint group"):
         CellConstraints(make_bench("sg13g2_dfrbpq_1", "tt_1p20V_25C"), SLEWS, SLEWS, 10, {}, threading.Lock(),
                         ("skew",))
+
+
+# a relaxed delay too long for its first record
+
+@pytest.mark.parametrize("delay_ps, tags", [(900, ["relaxed"]), (1100, ["relaxed", "relaxed_6300ps"])])
+def test_a_long_relaxed_delay_is_measured_again_in_a_window_that_holds_it(monkeypatch, delay_ps, tags):
+    searches = object.__new__(CellConstraints)
+    searches.relaxed_runs = 0
+    searches.cell = SimpleNamespace(name="sg13g2_dfrbp_2")
+    calls = []
+
+    def run(spec, slews, x, tag, window_s):
+        calls.append(tag)
+        return delay_ps * PS
+
+    monkeypatch.setattr(searches, "_relaxed_run", run)
+    monkeypatch.setattr(searches, "_relaxed_x", lambda spec, slews: 0.0)
+    assert searches._measure_relaxed(SimpleNamespace(name="RESET_B_min_pulse_width"), ("key", 2.5074)) == delay_ps * PS
+    assert calls == tags

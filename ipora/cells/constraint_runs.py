@@ -458,9 +458,24 @@ class CellConstraints:
         return clear if spec.larger_passes else -clear
 
     def _measure_relaxed(self, spec: TrialSpec, key: tuple) -> float:
+        """The relaxed delay, from a run that records RELAXED_WINDOW_S past its last edge; where
+        three such delays reach past that, as a slow clear at ss does, once more with a window
+        that holds them."""
         slews = key[1:]
         x = self._relaxed_x(spec, slews)
-        job, line = self._job(spec, slews, x, "relaxed", RELAXED_WINDOW_S)
+        delay = self._relaxed_run(spec, slews, x, "relaxed", RELAXED_WINDOW_S)
+        # autostop ends the record half a tail past the window
+        if HOLD_DELAYS * delay > RELAXED_WINDOW_S + TAIL_S / 2:
+            window = HOLD_DELAYS * delay + RELAXED_WINDOW_S
+            delay = self._relaxed_run(spec, slews, x, f"relaxed_{window / PS:.0f}ps", window)
+            if HOLD_DELAYS * delay > window + TAIL_S / 2:
+                raise ConstraintError(f"{self.cell.name} {spec.name}: the relaxed delay {delay / PS:.4g} ps still "
+                                      f"does not fit a window of {window / PS:.0f} ps")
+        self.relaxed_runs += 1
+        return delay
+
+    def _relaxed_run(self, spec: TrialSpec, slews: tuple, x: float, tag: str, window_s: float) -> float:
+        job, line = self._job(spec, slews, x, tag, window_s)
 
         def judge(recording):
             if spec.rule == "latch":
@@ -472,6 +487,9 @@ class CellConstraints:
                                    end_rises=bool(spec.output_level), after_s=after)
             if not delay > 0:
                 raise ConstraintError(f"{recording.folder}: the relaxed delay {delay / PS:.4g} ps is not positive")
+            if HOLD_DELAYS * delay > window_s + TAIL_S / 2:
+                # judged once a run with a long enough window exists
+                return {"delay_s": delay, "window_short": True}
             verdict = self._judge(spec, recording, line, delay)
             if not verdict.passed:
                 raise ConstraintError(f"{recording.folder}: the relaxed run of {self.cell.name} {spec.name} fails its "
@@ -479,7 +497,6 @@ class CellConstraints:
             return {"delay_s": delay}
 
         result, _ = self._run(job, spec, judge)
-        self.relaxed_runs += 1
         return float(result["delay_s"])
 
     def relaxed_for(self, spec: TrialSpec, slews: tuple) -> float:
