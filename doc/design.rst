@@ -272,6 +272,31 @@ the written setup the flip-flop captures within the push-out, and 30 percent sho
 ``signoff``'s arcs check simulates each written constraint at one grid point, where the cell must
 work just past the value and fail 30 percent short of it.
 
+``make sweep`` measures all five cells at the six kit corners, 4,152 points. The run that made
+``reports/constraints.md`` took 36,822 search runs and 56,720 core-seconds (15.8 core-hours,
+13.7 core-seconds a point) by the CPU time that each run booked when it was made. It was stopped
+and resumed twice, once to take all eight cores and once after a relaxed run of sg13g2_dfrbp_2
+at ``ss_1p08V_125C`` had stopped it. That run, the clear pulse with CLK high at 2.507 ns, has a
+relaxed delay of 1.10 ns, so three delays did not fit its 3 ns record, and such a run is now
+measured again in a window that holds them. Per cell the searches took 8.1 runs and 10.9
+core-seconds a point on sg13g2_dfrbpq_1, 8.1 and 12.4 on sg13g2_dfrbp_2, 10.2 and 22.0 on
+sg13g2_sdfbbp_1, 7.8 and 4.5 on sg13g2_dlhq_1, and 8.0 and 4.8 on sg13g2_slgcp_1.
+
+Against the kit's tables the median relative difference is 4.7 percent at ``tt_1p20V_25C``,
+5.4 at ``ss_1p08V_125C``, 6.6 at ``ff_1p32V_m40C``, 7.5 at ``tt_1p50V_25C``, 7.1 at
+``ff_1p65V_m40C`` and 8.1 at ``ss_1p35V_125C``. The largest differences all sit at
+``ss_1p08V_125C``: setup -177.8 ps and pulse width -225.8 ps on sg13g2_slgcp_1, hold +332.9 ps,
+recovery -281.8 ps and removal -36.5 ps on sg13g2_sdfbbp_1, our value minus the kit's. At
+``tt_1p20V_25C`` the pulse widths of sg13g2_dfrbpq_1 at 516 ps and slower lie 8.5 to 40.8 ps above
+the kit's, because no pulse is tried below its own full ramp. ``reports/constraints.md`` gives every cell, group and corner.
+
+The routed gcd's 35 flip-flops, timed with the tt library of that run read after the kit's whole
+Liberty, report a worst setup slack of 0.389 ns and a worst hold slack of 0.268 ns, against 0.381
+and 0.295 ns with the kit's tables alone (``python -m ipora.opensta.whole_kit gcd``). OpenSTA then
+prints four warnings, all for groups of sg13g2_sdfbbp_1 that our library does not carry yet (the
+kit's second clock arc of Q and Q_N under ``when : SCE``, and the non-sequential setup and hold of
+SET_B against RESET_B), and the same four at every kit corner. ``signoff/pending`` lists them.
+
 The typical section of the sweep
 --------------------------------
 

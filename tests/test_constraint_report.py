@@ -242,6 +242,17 @@ def test_main_writes_markdown_and_csv(tmp_path, monkeypatch):
     assert rows[-1] == f"{CORNER},{CELL},min_pulse_width,GATE,GATE,min_pulse_width,fall_constraint,4,,,10.000,12.000,not in the kit"
 
 
+def test_main_names_the_run_under_the_banner(tmp_path, monkeypatch):
+    case = write_case(tmp_path)
+    monkeypatch.setattr(kit, "kit_paths", lambda: SimpleNamespace(liberty=case.kit))
+    out = tmp_path / "constraints.md"
+    assert constraint_report.main(["--libs", *case.libs, "--reports", str(case.reports), "--out", str(out),
+                                   "--run", "make sweep on commit 0000000"]) == 0
+    lines = out.read_text().splitlines()
+    assert lines[3:5] == ["The libraries and reports come from make sweep on commit 0000000.", ""]
+    assert lines[:3] + lines[5:] == lines_of(case)
+
+
 # bad inputs
 
 def test_a_missing_report_fails_naming_it(tmp_path):

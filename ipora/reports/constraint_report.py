@@ -414,6 +414,7 @@ def main(argv: Sequence[str] | None = None) -> int:
                         help="the folder of the characterisation reports, CORNER/CELL.json under it")
     parser.add_argument("--out", help="the Markdown report (default the standard output)")
     parser.add_argument("--csv", help="also write the per-table rows to this CSV file")
+    parser.add_argument("--run", help="the run that made the libraries, named under the report's first line")
     args = parser.parse_args(argv)
     try:
         results = compare(args.libs, args.reports)
@@ -421,7 +422,10 @@ def main(argv: Sequence[str] | None = None) -> int:
         print(f"constraint_report: {error}", file=sys.stderr)
         return 1
 
-    text = "\n".join(markdown_lines(results, args.reports)) + "\n"
+    lines = markdown_lines(results, args.reports)
+    if args.run:
+        lines[3:3] = [f"The libraries and reports come from {args.run}.", ""]
+    text = "\n".join(lines) + "\n"
     if args.out:
         Path(args.out).parent.mkdir(parents=True, exist_ok=True)
         Path(args.out).write_text(text)
