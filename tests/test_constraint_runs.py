@@ -220,7 +220,7 @@ def test_offset_is_between_the_50_percent_points(kit_facts, x):
     assert ramps(points["D"])[-1][1] == pytest.approx(pin_ramp, abs=1e-18)
     assert ramps(points["CLK"])[-1][1] == pytest.approx(clock_ramp, abs=1e-18)
 
-    # the prelude releases RESET_B, then one gap and the lead to the first trial ramp
+    # the prelude releases RESET_B, then one gap and the quiet time (LEAD_S) before the first trial ramp
     (reset_start, reset_ramp), = ramps(points["RESET_B"])
     assert line.after_s == pytest.approx(reset_start + reset_ramp + PRELUDE_GAP_S, abs=1e-18)
     first = min(ramps(points["D"])[-1][0], ramps(points["CLK"])[-1][0])

@@ -1,6 +1,6 @@
 # The written setup of sg13g2_dfrbpq_1 against a second simulation off the table's diagonal
 #
-# The deck here is written out by hand, apart from the constraint machinery, so that a table
+# The deck here is written in this file, apart from the constraint machinery, so that a table
 # written transposed, or a trial that swaps the two slews, is caught: at D 2.507 ns and CLK
 # 18.6 ps the kit's setup is about 517 ps and at the transposed point about -37 ps.
 from pathlib import Path
