@@ -255,6 +255,39 @@ its offset in fs, and a later run with the same deck reuses its verdict, so a st
 The run report of each cell gives every point's runs, last bracket, CPU time and the search of
 each side state.
 
+Each table then gains index points where it bends, by the delay tables' rule (see "Grid and
+refinement"), applied to each table on its own. The written values predict, from their second
+differences, the interpolation error at every interval midpoint and cell centre. Each point whose
+prediction passes a quarter of the 5 percent or 2 ps bound is searched directly, seeded by the
+lookup of each side state's own table, with a first step of 8 ps (for a pulse, one whose four
+doublings reach its floor, and a search that finds no sign change is made again with the 64 ps
+step). A point that misses the lookup by more than the bound adds its midpoint to the table's
+index, and the new row or column is measured as the grid was, reusing the direct search where it
+lands on the grid. After three rounds the checks run once more, and a table that still misses
+fails the run. A direct search that does not become a grid point is kept out of the table and
+priced in the report as ``check_runs``. Since the tables of one cell now differ in index, the
+``CONSTRAINT_4x4`` template carries the kit's four values, which every table holds, and each
+table writes its own ``index_1`` and ``index_2``.
+
+The setup and hold of sg13g2_dfrbpq_1 at ``tt_1p20V_25C`` bend most at fast slews. In the CI
+sample the refinement took setup of D rising from 4 by 4 points to 6 by 10, setup falling to 9 by
+10, hold rising to 9 by 10 and hold falling to 12 by 11, in three rounds and a last round with no
+miss. The worst first-round misses were 20 ps on setup falling at 18.6 by 267.5 ps and 15 ps on
+hold falling at 267.5 by 516.4 ps. The four tables took 4,795 runs, 78 of them relaxed runs, and
+3,055 core-seconds as the runs booked them, with other runs sharing the machine (``ipora run
+--config config/ci.toml`` on the tree that added refinement). ``ipora bench constraints``, run
+by ``signoff`` at ``tt_1p20V_25C`` (row ``constraints_dfrbpq_1_error``), looks each written table
+up at four points: the centres of the kit grid's two end cells off its diagonal, and the points a
+third and two thirds of the way into them, which refinement never checks because it only halves
+intervals. On the library of commit 9e352d5 its worst ratio was 6.5 (hold of D rising at 267.5
+by 1,885.2 ps, -19.5 ps written against -32.5 ps searched, and setup of D rising there 54.2 ps
+against 65.2 ps), and on the refined library 0.50 in 16 points and 96 runs. Its largest error
+there is 8.0 ps of the 23 ps allowed (setup of D falling at 1,885.2 by 267.5 ps). Both were
+``signoff run --only spec`` on a configuration holding this bench alone. ``signoff``'s ``kit_median_error_tt_1p20V_25C_constraints_pct`` went from 4.92 to 8.35
+percent with the refined tables (``signoff run signoff/ipora.toml --only
+rebuilt,liberty,arcs,reference``). We did not look into how ``signoff`` pairs the added points
+with the kit's coarser tables.
+
 The first CI sample measured all 108 points of sg13g2_dfrbpq_1 at ``tt_1p20V_25C``. In the
 two-core ``.ci/run`` of commit ec7aea1 (a clean clone with an empty HOME, pinned to cores 0 and 1
 while ``make sweep`` ran on the other six) they took 962 runs, 44 of them relaxed runs, and

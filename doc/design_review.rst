@@ -519,3 +519,8 @@ Further faults came up in the characterisation runs. All are fixed.
        settled Ceff against the charge that the ODE gives. ``tests/test_ceff.py`` holds Ceff
        on resistive_line_00 within 5 percent of the lumped load that gives ngspice the tree's
        delay. The driver benches give the figures per output and corner.
+   * - Constraint tables kept the kit's 4 by 4 index. sg13g2_dfrbpq_1's setup of D rising at tt
+       read 54.2 ps between grid points where a direct search needs 65.2 ps.
+     - high
+     - Constraint tables are refined as the delay tables are.
+     - ``signoff`` row ``constraints_dfrbpq_1_error``.

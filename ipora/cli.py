@@ -11,7 +11,7 @@ import time
 from pathlib import Path
 
 from ipora import kit, pending
-from ipora.benches import bench_points, corner_ratios, driver_bench, recordings, scoring, signoff_rows, solver_check
+from ipora.benches import bench_points, constraint_check, corner_ratios, driver_bench, recordings, scoring, signoff_rows, solver_check
 from ipora.cells import arcs, characterize, liberty, mapping
 from ipora.corners import parse
 from ipora.drivers import driver, playback
@@ -308,6 +308,54 @@ def _ratios_bench(args) -> int:
                   f"ratio {row['ratio_table']:.4f}, ngspice {row['ratio_ngspice']:.4f}, error {row['error_ps']:+.2f} ps "
                   f"of {row['allowed_ps']:.2f} allowed", file=sys.stderr)
     print("\n".join(corner_ratios.figure_lines(report["figures"])))
+    return 0
+
+
+def constraints_bench_command(args) -> int:
+    """The written constraint tables of one cell at the corner that signoff gives, against direct
+    searches between their grid points."""
+    from ipora.cells import constraints
+
+    try:
+        return _constraints_bench(args)
+    except (constraints.ConstraintError, corner_ratios.RatioError, liberty.LibertyError, spice.SpiceError,
+            scoring.DriverBenchError) as error:
+        print(f"ipora: {error}", file=sys.stderr)
+        return 1
+
+
+def _constraints_bench(args) -> int:
+    env = signoff_environment()
+    corner = parse(env["SIGNOFF_CORNER"])
+    for name, value in (("SIGNOFF_VDD", corner.vdd), ("SIGNOFF_TEMP", corner.temp)):
+        given = os.environ.get(name)
+        try:
+            matches = given is None or abs(float(given) - value) <= 1e-9
+        except ValueError:
+            matches = False
+        if not matches:
+            raise corner_ratios.RatioError(f"{name}={given} does not match corner {corner.name}")
+    work = Path(env["SIGNOFF_DIR"]).resolve()
+    paths, view = kit_cell(args.cell)
+    corner_ratios.check_header(Path(env["SIGNOFF_HEADER"]), corner, paths.corner_mos_lib)
+    corner_ratios.check_netlist(Path(env["SIGNOFF_NETLIST"]), view)
+    library = corner_ratios.library_path(args.libs, corner)
+
+    settings = characterize.load_settings(Path(args.config))
+    bench = characterize.Bench(view, corner, kit.read_liberty_header(paths.typical_lib), settings, paths,
+                               work / "runs")
+    index = kit.read_liberty_header(paths.typical_lib, characterize.CONSTRAINT_TEMPLATE, kit.CONSTRAINT_VARIABLES)
+    report = constraint_check.compare(bench, library, (index.delay_index_1, index.delay_index_2), settings)
+    out = Path(args.out).resolve() if args.out else work / f"constraints_{args.cell}.json"
+    driver_bench.write_report(report, out)
+    print(f"ipora: constraints of {args.cell} at {corner.name} between grid points: {report['runs']} runs "
+          f"({report['reused']} reused), {report['cpu_s']:.0f} core-seconds; report {out}", file=sys.stderr)
+    for row in sorted(report["rows"], key=lambda row: -row["ratio"])[:4]:
+        slews = " by ".join(f"{slew * 1e3:.1f} ps" for slew in row["slews_ns"])
+        print(f"ipora:   {row['pin']} {row['timing_type']} {row['quantity']} at {slews}: table "
+              f"{row['table_ns'] * 1e3:.1f} ps, direct {row['direct_ns'] * 1e3:.1f} ps, error {row['error_ps']:+.2f} ps "
+              f"of {row['allowed_ps']:.2f} allowed", file=sys.stderr)
+    print("\n".join(constraint_check.figure_lines(report["figures"])))
     return 0
 
 
@@ -785,6 +833,14 @@ def main(argv=None) -> int:
     ratios_parser.add_argument("--config", default="config/ci.toml")
     ratios_parser.add_argument("--out", help="the JSON report (default in SIGNOFF_DIR)")
     ratios_parser.set_defaults(handler=ratios_bench_command)
+    constraints_bench_parser = bench_commands.add_parser(
+        "constraints", help="written constraint tables against direct searches between their grid points")
+    constraints_bench_parser.add_argument("--cell", required=True)
+    constraints_bench_parser.add_argument("--libs", default="build/lib/{corner}/*.lib",
+                                          help="the written library of a corner, with {corner} for its name")
+    constraints_bench_parser.add_argument("--config", default="config/ci.toml")
+    constraints_bench_parser.add_argument("--out", help="the JSON report (default in SIGNOFF_DIR)")
+    constraints_bench_parser.set_defaults(handler=constraints_bench_command)
     solve_parser = commands.add_parser("solve", help="per-sink delay and slew of each net of a SPEF from our solver")
     _net_arguments(solve_parser)
     solve_parser.set_defaults(handler=solve_command)

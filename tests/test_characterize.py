@@ -820,7 +820,7 @@ def test_scan_flop_side_states_agree_once_the_data_has_settled(make_bench):
 # the constraint keys
 
 CONSTRAINT_LINES = ('constraint_cells = ["sg13g2_dfrbpq_1"]\nconstraint_corners = ["tt_1p20V_25C"]\n'
-                    'constraint_budget_runs = 1500')
+                    'constraint_budget_runs = 6000')
 
 
 @pytest.mark.parametrize("lines, words", [

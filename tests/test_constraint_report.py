@@ -1,5 +1,6 @@
 # Our constraint tables against the kit's: differences, worst and median, cost per point, bad inputs
 import json
+import re
 from types import SimpleNamespace
 
 import numpy as np
@@ -15,6 +16,9 @@ from ipora.reports.constraint_report import ConstraintReportError, median, worst
 CELL = "sg13g2_dlhq_1"
 CORNER = "tt_1p20V_25C"
 INDEX = (0.0186, 0.51636, 1.263, 2.5074)
+# a refinement's midpoints added to the index, the second row and the fourth column
+REFINED_1 = (0.0186, 0.26748, 0.51636, 1.263, 2.5074)
+REFINED_2 = (0.0186, 0.51636, 1.263, 1.8852, 2.5074)
 SETUP_RISE = ("D", "setup_falling", "rise_constraint")
 SETUP_FALL = ("D", "setup_falling", "fall_constraint")
 HOLD_RISE = ("D", "hold_falling", "rise_constraint")
@@ -46,9 +50,15 @@ OURS = {SETUP_RISE: shifted(KIT[SETUP_RISE], OFFSETS_PS), SETUP_FALL: shifted(KI
         GATE_HIGH: shifted(KIT[GATE_HIGH], PULSE_OFFSETS_PS), GATE_LOW: [0.0911, 0.8437, 2.071, 4.1205]}
 
 
-def library_text(header: list[str], tables: dict) -> str:
-    """A library holding the constraint tables of CELL, all related to GATE, on the kit's templates."""
-    index = '"' + ", ".join(f"{x:g}" for x in INDEX) + '"'
+def index_text(values) -> str:
+    return '"' + ", ".join(f"{x:g}" for x in values) + '"'
+
+
+def library_text(header: list[str], tables: dict, indexes: dict | None = None) -> str:
+    """A library holding the constraint tables of CELL, all related to GATE, on the kit's templates;
+    a table of indexes writes its own index_1 and index_2, every other one INDEX."""
+    indexes = indexes or {}
+    index = index_text(INDEX)
     lines = header + ['  time_unit : "1ns";',
                       "  lu_table_template (CONSTRAINT_4x4) {", "    variable_1 : constrained_pin_transition;",
                       "    variable_2 : related_pin_transition;", f"    index_1 ({index});", f"    index_2 ({index});",
@@ -66,9 +76,10 @@ def library_text(header: list[str], tables: dict) -> str:
                 if key[:2] != (pin, timing_type):
                     continue
                 rows = [values] if pulse else values
-                lines += [f"        {key[2]} ({template}) {{", f"          index_1 ({index});"]
+                index_1, index_2 = indexes.get(key, (INDEX, None if pulse else INDEX))
+                lines += [f"        {key[2]} ({template}) {{", f"          index_1 ({index_text(index_1)});"]
                 if not pulse:
-                    lines.append(f"          index_2 ({index});")
+                    lines.append(f"          index_2 ({index_text(index_2)});")
                 lines.append("          values ( \\")
                 lines += [f'            "{", ".join(f"{x:.6f}" for x in row)}"{"," if n < len(rows) - 1 else ""} \\'
                           for n, row in enumerate(rows)]
@@ -85,11 +96,11 @@ def our_header(corner: str) -> list[str]:
             f"    temperature : {found.temp:g};", f"    voltage : {found.vdd:g};", "  }"]
 
 
-def cost_entry(key, values, runs=None):
+def cost_entry(key, values, runs=None, index_1=INDEX, index_2=INDEX):
     shape = np.array(values).shape
     runs = np.full(shape, 10) if runs is None else np.array(runs)
     return {"pin": key[0], "related": "GATE", "timing_type": key[1], "quantity": key[2],
-            "index_1": list(INDEX), "index_2": None if len(shape) == 1 else list(INDEX), "values_ns": values,
+            "index_1": list(index_1), "index_2": None if len(shape) == 1 else list(index_2), "values_ns": values,
             "runs": runs.tolist(), "resolution_ps": np.full(shape, 1.0).tolist(),
             "cpu_s": (1.2 * runs).tolist(), "at_low_end": np.full(shape, False).tolist()}
 
@@ -98,9 +109,12 @@ def cost_entry(key, values, runs=None):
 SETUP_RISE_RUNS = [[13, 9, 9, 9], [9, 9, 9, 9], [9, 9, 13, 9], [9, 9, 9, 9]]
 
 
-def write_case(folder, ours=None, kit_tables=None, corners=(CORNER,), report=None):
-    """Our libraries, the kit's and our reports under the folder; the kit's one file serves every corner."""
+def write_case(folder, ours=None, kit_tables=None, corners=(CORNER,), report=None, our_indexes=None, runs=None):
+    """Our libraries, the kit's and our reports under the folder; the kit's one file serves every corner.
+    our_indexes gives a table of ours its own index_1 and index_2, runs a table its runs per point."""
     ours = OURS if ours is None else ours
+    our_indexes = our_indexes or {}
+    runs = {SETUP_RISE: SETUP_RISE_RUNS} if runs is None else runs
     kit_path = folder / "kit" / "sg13g2_stdcell_typ_1p20V_25C.lib"
     kit_path.parent.mkdir(parents=True)
     kit_path.write_text(library_text(["library (sg13g2_stdcell_typ_1p20V_25C) {"], KIT if kit_tables is None
@@ -108,8 +122,8 @@ def write_case(folder, ours=None, kit_tables=None, corners=(CORNER,), report=Non
     for corner in corners:
         lib = folder / "lib" / corner / f"ipora_sg13g2_{corner}.lib"
         lib.parent.mkdir(parents=True)
-        lib.write_text(library_text(our_header(corner), ours))
-        entries = [cost_entry(key, values, SETUP_RISE_RUNS if key == SETUP_RISE else None)
+        lib.write_text(library_text(our_header(corner), ours, our_indexes))
+        entries = [cost_entry(key, values, runs.get(key), *our_indexes.get(key, (INDEX, INDEX)))
                    for key, values in ours.items()]
         body = {"cell": CELL, "corner": corner, "constraints": {"tables": entries, "counts": {
             "runs": sum(int(np.sum(entry["runs"])) for entry in entries), "cpu_s": 1.0, "relaxed_runs": 0}}}
@@ -127,6 +141,24 @@ def compared(case):
 
 def lines_of(case):
     return constraint_report.report_lines(case.libs, case.reports, case.kit)
+
+
+def edit_entry(case, key, **fields):
+    """Sets fields in the report entry of one of our tables."""
+    path = case.reports / CORNER / f"{CELL}.json"
+    report = json.loads(path.read_text())
+    [entry] = [entry for entry in report["constraints"]["tables"]
+               if (entry["pin"], entry["timing_type"], entry["quantity"]) == key]
+    entry.update(fields)
+    path.write_text(json.dumps(report))
+
+
+def refined(values):
+    """A 5 by 5 table on REFINED_1 and REFINED_2 with the given 4 by 4 values at the kit's points and
+    0.7 ns and more, 1 ps a point, in the added row and column."""
+    table = np.array([[0.7 + 0.001 * (5 * i + j) for j in range(5)] for i in range(5)])
+    table[np.ix_([0, 2, 3, 4], [0, 1, 2, 4])] = values
+    return table.tolist()
 
 
 # differences, worst and median
@@ -162,6 +194,24 @@ def test_index_1_is_compared_with_index_1(tmp_path):
     # D at 18.6 ps against GATE at 2.507 ns: our 161 ps of the transposed point against the kit's 91 ps
     assert tables[SETUP_RISE].diffs_ps[0, 3] == pytest.approx((0.160 + 0.001 - 0.091) * 1e3)
     assert tables[SETUP_RISE].diffs_ps[0, 3] != pytest.approx(5.0)
+
+
+def test_a_refined_table_is_compared_at_the_kits_points_alone(tmp_path):
+    ours = {**OURS, SETUP_RISE: refined(OURS[SETUP_RISE])}
+    case = write_case(tmp_path / "refined", ours=ours, our_indexes={SETUP_RISE: (REFINED_1, REFINED_2)}, runs={})
+    result, tables = compared(case)
+    table = tables[SETUP_RISE]
+    assert table.ours.values.shape == (5, 5) and table.cost.points == 25
+    at_kit = np.array(ours[SETUP_RISE])[np.ix_([0, 2, 3, 4], [0, 1, 2, 4])]
+    np.testing.assert_allclose(table.diffs_ps, (at_kit - np.array(KIT[SETUP_RISE])) * 1e3, rtol=0, atol=1e-9)
+    assert table.diffs_ps == pytest.approx(np.array(OFFSETS_PS, dtype=float))
+
+    # the median and the worst are those of the plain table, the cost that of 25 points at 10 runs
+    lines = lines_of(case)
+    assert (f"| {CELL} | {CORNER} | D | GATE | setup_falling | rise_constraint | 25 | +1.5 | -9.0 | 10.00 | 12.00 |"
+            in lines)
+    plain, _ = compared(write_case(tmp_path / "plain"))
+    assert constraint_report.corner_line(result) == constraint_report.corner_line(plain)
 
 
 def test_a_pulse_width_table_has_one_index(tmp_path):
@@ -292,6 +342,29 @@ def test_a_point_at_no_cpu_time_fails(tmp_path):
         lines_of(case)
 
 
+def test_the_checks_of_a_refinement_are_added_to_the_cost(tmp_path):
+    case = write_case(tmp_path)
+    edit_entry(case, SETUP_RISE, check_runs=24, check_cpu_s=30.5)
+    _, tables = compared(case)
+    # 152 runs at 1.2 s on the 16 points, and 24 check runs in 30.5 s
+    cost = tables[SETUP_RISE].cost
+    assert (cost.points, cost.runs) == (16, 176)
+    assert cost.cpu_s == pytest.approx(212.9)
+    assert tables[SETUP_FALL].cost == constraint_report.Cost(16, 160, pytest.approx(192.0))
+    assert (f"| {CELL} | {CORNER} | D | GATE | setup_falling | rise_constraint | 16 | +1.5 | -9.0 | 11.00 | 13.31 |"
+            in lines_of(case))
+
+
+@pytest.mark.parametrize("field, value", [("check_runs", "x"), ("check_runs", -1), ("check_runs", 2.5),
+                                          ("check_runs", None), ("check_cpu_s", -0.5), ("check_cpu_s", "1.0")])
+def test_a_garbled_check_cost_fails(tmp_path, field, value):
+    case = write_case(tmp_path)
+    edit_entry(case, SETUP_RISE, **{field: value})
+    with pytest.raises(ConstraintReportError, match=re.escape(f"D setup_falling rise_constraint books {field} "
+                                                              f"{value!r}, not a")):
+        lines_of(case)
+
+
 def test_a_garbled_library_fails_with_its_line(tmp_path):
     case = write_case(tmp_path)
     lib = tmp_path / "lib" / CORNER / f"ipora_sg13g2_{CORNER}.lib"
@@ -313,14 +386,15 @@ def test_a_kit_table_missing_for_one_of_ours_fails(tmp_path):
         lines_of(case)
 
 
-def test_a_table_on_another_grid_fails(tmp_path):
-    case = write_case(tmp_path)
+@pytest.mark.parametrize("index_1, index_2, axis, missing", [
+    (INDEX, (0.0186, 0.51636, 1.263, 2.6), "index_2", 2.5074),
+    ((0.0186, 0.26748, 1.263, 1.8852), INDEX, "index_1", 0.51636),
+], ids=["moved", "refined"])
+def test_a_table_that_lacks_one_of_the_kits_index_values_fails(tmp_path, index_1, index_2, axis, missing):
+    case = write_case(tmp_path, our_indexes={SETUP_RISE: (index_1, index_2)})
     lib = tmp_path / "lib" / CORNER / f"ipora_sg13g2_{CORNER}.lib"
-    text = lib.read_text()
-    at = text.index("setup_falling")
-    at = text.index("index_2 (", at)
-    lib.write_text(text[:at] + text[at:].replace("2.5074", "2.6", 1))
-    with pytest.raises(ConstraintReportError, match="setup_falling rise_constraint: index_2 .* is not the kit's"):
+    with pytest.raises(ConstraintReportError, match=rf"{lib}:\d+: {CELL} D setup_falling rise_constraint: {axis} "
+                                                    rf".* ns lacks the kit's value {missing} ns"):
         lines_of(case)
 
 

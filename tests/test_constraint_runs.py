@@ -303,6 +303,7 @@ def bare_searches(cell: str = "sg13g2_sdfbbp_1", index=SLEWS[:3]) -> CellConstra
     searches.cell = SimpleNamespace(name=cell)
     searches.index_1 = searches.index_2 = tuple(index)
     searches._local = threading.local()
+    searches.share, searches.rounds = 0.25, 3
     return searches
 
 
@@ -324,7 +325,8 @@ def test_the_more_demanding_side_is_written(kit_facts, monkeypatch, reverse):
     setup = {"d0scd1": 100 * PS, "d1scd0": 150 * PS}
     calls = boundary_trial(monkeypatch, lambda spec, x: x >= setup[spec.side])
 
-    table, points, _ = bare_searches().search_table(specs[::-1] if reverse else specs)
+    found = bare_searches().search_table(specs[::-1] if reverse else specs)
+    table, points = found.table, found.points
     assert np.all(table.values * NS >= 150 * PS) and np.all(table.values * NS <= 151 * PS)
     for point in points:
         assert point["written_side"] == "d1scd0"
@@ -338,21 +340,89 @@ def test_hold_is_written_as_the_negated_offset(kit_facts, monkeypatch):
     specs = only(specs_of(kit_facts, "sg13g2_dfrbpq_1"), "D", "hold_rising", RISE)
     # the clock may come up to 40 ps after D
     boundary_trial(monkeypatch, lambda spec, x: x <= -40 * PS)
-    table, _, _ = bare_searches("sg13g2_dfrbpq_1").search_table(specs)
+    table = bare_searches("sg13g2_dfrbpq_1").search_table(specs).table
     assert np.all(table.values * NS >= 40 * PS) and np.all(table.values * NS <= 41 * PS)
 
 
 def test_pulse_width_is_written_and_never_tried_below_its_floor(kit_facts, monkeypatch):
     specs = only(specs_of(kit_facts, "sg13g2_dfrbpq_1"), "CLK", PULSE, RISE)
     calls = boundary_trial(monkeypatch, lambda spec, x: x >= 100 * PS)
-    table, _, low_end = bare_searches("sg13g2_dfrbpq_1", SLEWS).search_table(specs)
+    searches = bare_searches("sg13g2_dfrbpq_1", SLEWS)
+    # the kink where the floor meets 100 ps takes more halvings of its interval than the default
+    searches.rounds = 6
+    found = searches.search_table(specs)
+    table, low_end = found.table, found.low_end
 
     for _, (slew,), width in calls:
         assert width >= pulse_floor(slew * NS)
-    assert 100 * PS <= table.values[0] * NS <= 101 * PS and not low_end[0]
+    at_kit = [table.index_1.index(slew) for slew in SLEWS]
+    assert 100 * PS <= table.values[at_kit[0]] * NS <= 101 * PS and not low_end[at_kit[0]]
     # the slower pulses cannot be shorter than their own ramps, which already pass
     floors = [pulse_floor(slew * NS) for slew in SLEWS[1:]]
-    assert table.values[1:] * NS == pytest.approx(floors, rel=1e-12) and np.all(low_end[1:])
+    assert table.values[at_kit[1:]] * NS == pytest.approx(floors, rel=1e-12) and np.all(low_end[at_kit[1:]])
+    # the kink at 60 ps of slew gained index points around it, and none beyond the first interval
+    added = sorted(set(table.index_1) - set(SLEWS))
+    assert added and all(SLEWS[0] < slew < SLEWS[1] for slew in added)
+
+
+def bent_setup(spec, x, slews):
+    """A made-up setup boundary that bends along the constrained pin's slew, flat along the clock's."""
+    return x >= (20 + 200 * np.sqrt(slews[0] / SLEWS[-1])) * PS
+
+
+def test_a_bent_table_gains_points_until_interpolation_holds(kit_facts, monkeypatch):
+    specs = only(specs_of(kit_facts, "sg13g2_dfrbpq_1"), "D", "setup_rising", RISE)
+    calls = []
+
+    def trial(self, spec, slews, x):
+        calls.append(slews)
+        return Verdict(bent_setup(spec, x, slews), Path("made-up"), "made up")
+
+    monkeypatch.setattr(CellConstraints, "trial", trial)
+    searches = bare_searches("sg13g2_dfrbpq_1", SLEWS)
+    found = searches.search_table(specs)
+    table = found.table
+
+    # points joined index_1 only, the axis along which the boundary bends
+    assert table.index_2 == SLEWS and len(table.index_1) > len(SLEWS) and set(SLEWS) <= set(table.index_1)
+    assert found.refinement[0]["missed"] and not found.refinement[-1]["missed"]
+    # every point that the last round checked is within 5 percent or 2 ps of its direct search
+    for slews in found.refinement[-1]["checked"]:
+        written = characterize_lookup(table, slews)
+        direct = 20 + 200 * np.sqrt(slews[0] / SLEWS[-1])
+        assert abs(written * 1e3 - direct) <= max(0.05 * direct, 2) + 1
+    # the checks that did not become grid points are priced apart from the table's points
+    assert found.check_runs + int(table.runs.sum()) == len(calls)
+
+
+def characterize_lookup(table, slews) -> float:
+    from ipora.cells.table import Table
+    return Table(table.index_1, table.index_2, table.values).lookup(*slews)
+
+
+def test_a_table_that_still_misses_after_the_last_round_fails(kit_facts, monkeypatch):
+    specs = only(specs_of(kit_facts, "sg13g2_dfrbpq_1"), "D", "setup_rising", RISE)
+    boundary_trial(monkeypatch, lambda spec, x: False)
+    monkeypatch.setattr(CellConstraints, "trial",
+                        lambda self, spec, slews, x: Verdict(bent_setup(spec, x, slews), Path("made-up"), "made up"))
+    searches = bare_searches("sg13g2_dfrbpq_1", SLEWS)
+    searches.rounds = 0
+    with pytest.raises(ConstraintError, match="D setup_rising rise_constraint: interpolation still misses a direct "
+                                              "search after 0 rounds"):
+        searches.search_table(specs)
+
+
+def test_a_relaxed_delay_at_an_added_slew_is_measured_once(monkeypatch):
+    searches = object.__new__(CellConstraints)
+    searches.relaxed, searches.relaxed_runs = {}, 0
+    searches._relaxed_lock, searches._relaxed_locks = threading.Lock(), {}
+    searches.index_1 = searches.index_2 = SLEWS
+    made = []
+    monkeypatch.setattr(searches, "_measure_relaxed", lambda spec, key: made.append(key) or 300 * PS)
+    spec = SimpleNamespace(name="D_setup_rising_rise_constraint", partner=None, pulse=False, rule="output")
+    for _ in range(3):
+        assert searches.relaxed_for(spec, (1.0, 0.7)) == 300 * PS
+    assert made == [("D_setup_rising_rise_constraint", SLEWS[0], 0.7)]
 
 
 # the run budget
@@ -429,6 +499,7 @@ def test_an_unknown_group_fails(make_bench):
 def test_a_long_relaxed_delay_is_measured_again_in_a_window_that_holds_it(monkeypatch, delay_ps, tags):
     searches = object.__new__(CellConstraints)
     searches.relaxed_runs = 0
+    searches._relaxed_lock = threading.Lock()
     searches.cell = SimpleNamespace(name="sg13g2_dfrbp_2")
     calls = []
 
@@ -440,3 +511,23 @@ def test_a_long_relaxed_delay_is_measured_again_in_a_window_that_holds_it(monkey
     monkeypatch.setattr(searches, "_relaxed_x", lambda spec, slews: 0.0)
     assert searches._measure_relaxed(SimpleNamespace(name="RESET_B_min_pulse_width"), ("key", 2.5074)) == delay_ps * PS
     assert calls == tags
+
+
+def test_a_check_far_off_its_lookup_is_searched_again_with_the_wide_step(kit_facts, monkeypatch):
+    specs = only(specs_of(kit_facts, "sg13g2_dfrbpq_1"), "D", "setup_rising", RISE)
+    calls = boundary_trial(monkeypatch, lambda spec, x: x >= 400 * PS)
+    searches = bare_searches("sg13g2_dfrbpq_1", SLEWS)
+    found = searches.search_between(specs, (0.3, 0.3), {specs[0].name: 0.0})
+    # 8 ps doubled four times reaches 128 ps; the wide step's reach 1 ns
+    assert 400 * PS <= found["written_s"] <= 401 * PS
+    assert max(x for _, _, x in calls) >= 400 * PS
+
+
+def test_a_pulse_check_reaches_its_floor(kit_facts, monkeypatch):
+    specs = only(specs_of(kit_facts, "sg13g2_dfrbpq_1"), "CLK", PULSE, RISE)
+    boundary_trial(monkeypatch, lambda spec, x: x >= 50 * PS)
+    searches = bare_searches("sg13g2_dfrbpq_1", SLEWS)
+    floor = pulse_floor(0.1845 * NS)
+    found = searches.search_between(specs, (0.1845,), {spec.name: floor + 140 * PS for spec in specs})
+    assert found["written_s"] == pytest.approx(floor) and found["at_low_end"]
+    assert found["runs"] <= 6 * len(specs)

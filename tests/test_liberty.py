@@ -1,5 +1,6 @@
 # The Liberty writer and our own reader of what it writes
 import os
+import re
 import shutil
 import subprocess
 from dataclasses import replace
@@ -418,20 +419,71 @@ def test_header_without_constraints_is_unchanged(constrained, written):
     assert with_constraints[len(plain):].count("lu_table_template") == 2
 
 
-@pytest.mark.parametrize("cell, key, axis, where", [
-    ("sg13g2_slgcp_1", ("SCE", "CLK", "hold_rising", "fall_constraint"), "index_2",
-     "sg13g2_slgcp_1: pin SCE hold_rising fall_constraint has index_2"),
-    ("sg13g2_dlhq_1", ("GATE", "GATE", "min_pulse_width", "rise_constraint"), "index_1",
-     "sg13g2_dlhq_1: pin GATE min_pulse_width rise_constraint has index_1"),
-])
-def test_a_table_with_another_index_fails(constrained, cell, key, axis, where):
-    def edit(results):
-        result = next(r for r in results if r.cell.name == cell)
-        other = {"index_1": (0.02, 0.4, 1.2, 2.5)} if axis == "index_1" else {"index_2": (0.03, 0.6, 1.5, 2.8)}
-        result.constraints[key] = constraint_table(*key, **other)
+# the kit's CONSTRAINT_4x4 slews and the midpoints that a refinement adds, in ns
+KIT_INDEX = (0.0186, 0.5164, 1.2633, 2.507)
+REFINED_1 = (0.0186, 0.2675, 0.5164, 1.2633, 2.507)
+REFINED_2 = (0.0186, 0.5164, 1.2633, 1.8852, 2.507)
 
-    with pytest.raises(liberty.LibertyError, match=where):
-        constrained(edit=edit)
+
+def two_tables(kit_facts, index_1, index_2):
+    """A setup table of sg13g2_dfrbpq_1 on the kit's index and one of sg13g2_dlhq_1 on the given one."""
+    flop = fake_result(kit_facts, "sg13g2_dfrbpq_1", "tt_1p20V_25C")
+    latch = fake_result(kit_facts, "sg13g2_dlhq_1", "tt_1p20V_25C")
+    plain = constraint_table("D", "CLK", "setup_rising", "rise_constraint", BASE, KIT_INDEX, KIT_INDEX)
+    refined = constraint_table("D", "GATE", "setup_falling", "rise_constraint", BASE + 1.0, index_1, index_2)
+    return replace(flop, constraints={plain.key: plain}), replace(latch, constraints={refined.key: refined})
+
+
+def test_the_template_holds_the_common_index_and_each_table_its_own(kit_facts, tmp_path):
+    flop, latch = two_tables(kit_facts, REFINED_1, REFINED_2)
+    path = tmp_path / "refined.lib"
+    liberty.write_library(path, parse("tt_1p20V_25C"), kit_facts["header"], [flop, latch], "pytest")
+
+    library = liberty.read_library(path)
+    kit_index = [["0.0186, 0.5164, 1.2633, 2.507"]]
+    assert library.one("lu_table_template", "CONSTRAINT_4x4").complex == {"index_1": kit_index, "index_2": kit_index}
+    refined = library.one("cell", "sg13g2_dlhq_1").one("pin", "D").one("timing").one("rise_constraint")
+    assert refined.complex["index_1"] == [["0.0186, 0.2675, 0.5164, 1.2633, 2.507"]]
+    assert refined.complex["index_2"] == [["0.0186, 0.5164, 1.2633, 1.8852, 2.507"]]
+
+    read = liberty.read_constraints(path)
+    for result in (flop, latch):
+        [(key, table)] = result.constraints.items()
+        index_1, index_2, values = read[result.cell.name][key]
+        assert (index_1, index_2) == (table.index_1, table.index_2)
+        assert values.shape == table.values.shape
+        np.testing.assert_allclose(values, table.values, rtol=1e-6)
+
+
+def test_the_template_does_not_depend_on_the_order_of_the_tables(kit_facts):
+    flop, latch = two_tables(kit_facts, REFINED_1, REFINED_2)
+    templates = liberty.constraint_templates([flop, latch])
+    assert templates == {"CONSTRAINT_4x4": (KIT_INDEX, KIT_INDEX)}
+    assert liberty.constraint_templates([latch, flop]) == templates
+
+
+def test_the_pulse_width_template_takes_the_pulse_width_tables_alone(kit_facts):
+    flop = fake_result(kit_facts, "sg13g2_dfrbpq_1", "tt_1p20V_25C")
+    setup = constraint_table("D", "CLK", "setup_rising", "rise_constraint", 0.0, REFINED_1, KIT_INDEX)
+    pulses = [constraint_table("CLK", "CLK", "min_pulse_width", quantity, 0.5, index)
+              for quantity, index in (("rise_constraint", REFINED_2), ("fall_constraint", KIT_INDEX))]
+    flop = replace(flop, constraints={table.key: table for table in [setup, *pulses]})
+    assert liberty.constraint_templates([flop]) == {"CONSTRAINT_4x4": (REFINED_1, KIT_INDEX),
+                                                    "mpw_CONSTRAINT_4x4": (KIT_INDEX,)}
+
+
+@pytest.mark.parametrize("axis, index_1, index_2", [
+    ("index_1", (0.0186, 0.2675, 0.3), KIT_INDEX),
+    ("index_2", KIT_INDEX, (0.3, 1.8852, 2.507)),
+])
+def test_tables_with_one_common_index_value_fail(kit_facts, axis, index_1, index_2):
+    flop, latch = two_tables(kit_facts, index_1, index_2)
+    theirs = list(index_1 if axis == "index_1" else index_2)
+    where = (f"sg13g2_dlhq_1 pin D setup_falling rise_constraint has {axis} {theirs}, but sg13g2_dfrbpq_1 pin D "
+             f"setup_rising rise_constraint has {list(KIT_INDEX)}; the CONSTRAINT_4x4 tables have fewer than two "
+             f"{axis} values in common")
+    with pytest.raises(liberty.LibertyError, match=re.escape(where)):
+        liberty.constraint_templates([flop, latch])
 
 
 def test_a_constraint_on_a_pin_that_is_not_an_input_fails(constrained):

@@ -66,8 +66,10 @@ def expected_gating(bench, listed):
 
 
 def test_committed_benches_gate_every_kept_model():
-    # the corner-ratio benches are held by tests/test_corner_ratios.py
-    specs = {name: rows for name, rows in specs_by_bench(TOML.read_text()).items() if not name.startswith("ratios_")}
+    # the corner-ratio benches are held by tests/test_corner_ratios.py, the constraint bench by
+    # tests/test_constraint_check.py
+    specs = {name: rows for name, rows in specs_by_bench(TOML.read_text()).items()
+             if not name.startswith(("ratios_", "constraints_"))}
     listed = pending.read(ROOT / "signoff" / "pending")
     assert set(specs) == {"driver_dfrbpq_1_q", "driver_dfrbp_2_q", "driver_dfrbp_2_q_n", "driver_dlhq_1_q_gate",
                           "solver_fault_dfrbpq_1_q"}

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from ipora.cells.table import Table, TableError, midpoints, predicted_checks, shared_checks, within_bound
+from ipora.cells.table import Table, TableError, line_checks, midpoints, predicted_checks, shared_checks, within_bound
 
 # f = x1**2 + x1*x2 + x2 + 1 on a 3x4 grid
 INDEX_1 = (0.0, 1.0, 3.0)
@@ -281,3 +281,27 @@ def test_shared_check_keeps_each_tables_own_axes():
         centre = next(c for c in shared_checks(tables) if c.point == (0.5, 0.5))
         assert centre.adds("load_only") == (None, 0.5)
         assert centre.adds("both") == (0.5, 0.5)
+
+
+# one-dimensional checks, as on a pulse width
+
+def test_line_checks_select_the_bent_interval():
+    index = (0.0186, 0.51636, 1.263, 2.5074)
+    # a kink at the second point, straight beyond it
+    values = np.array([0.1, 0.86, 2.105, 4.179])
+    found = line_checks(index, values, 0.25)
+    assert found[0] == pytest.approx(0.5 * (index[0] + index[1]))
+    straight = line_checks(index, 0.1 + 1.6 * np.array(index), 0.25)
+    assert straight == []
+
+
+@pytest.mark.parametrize("values", [[1.0, 2.0], [1.0, np.nan, 2.0, 3.0]], ids=["short", "not_finite"])
+def test_line_checks_of_a_garbled_line_fail(values):
+    with pytest.raises(TableError):
+        line_checks((0.0186, 0.51636, 1.263, 2.5074), values)
+
+
+@pytest.mark.parametrize("share", [-0.01, 1.01])
+def test_line_checks_share_just_outside_fails(share):
+    with pytest.raises(TableError):
+        line_checks((0.0186, 0.51636, 1.263), [0.1, 0.2, 0.5], share)

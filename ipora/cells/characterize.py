@@ -1027,7 +1027,8 @@ def characterize_cell(cell: CellView, corner: Corner, header, settings: Settings
         index = kit.read_liberty_header(paths.typical_lib, CONSTRAINT_TEMPLATE, kit.CONSTRAINT_VARIABLES)
         searches = constraint_runs.CellConstraints(bench, index.delay_index_1, index.delay_index_2,
                                                    settings.constraint_budget_runs, ledger, _LEDGER_LOCK,
-                                                   settings.constraint_groups)
+                                                   settings.constraint_groups, settings.refinement_share,
+                                                   settings.refinement_rounds)
         constraints, report["constraints"] = searches.measure()
     return CellResult(cell, corner, tables, caps, report, senses, constraints)
 

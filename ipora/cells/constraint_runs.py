@@ -22,9 +22,10 @@ from ipora.cells import arcs, logic
 from ipora.cells.constraint_plan import (PAIR_STEP_S, PLANNED, PULSE, RISE, START_OFFSET_S, WIDE_STEP_S, has_pair,
                                          measuring_order)
 from ipora.cells.constraints import (HOLD_DELAYS, LARGER_OFFSET_PASSES, ConstraintError, ConstraintTable, Label,
-                                     Recording, Verdict, edge_delay, latch_setup_verdict, liberty_value,
+                                     NoSignChange, Recording, Verdict, edge_delay, latch_setup_verdict, liberty_value,
                                      no_output_edge_verdict, output_edge_verdict, pulse_floor, search_offset,
                                      search_pulse_width, seed_from_neighbours)
+from ipora.cells.table import ARC_PCT, ARC_PS, CHECK_SHARE, Table, line_checks, predicted_checks, within_bound
 from ipora.run import spice
 
 NS = 1.0e-9
@@ -39,6 +40,9 @@ LONGEST_TRIAL_S = 200e-9
 # by this much, and records this long after its last edge
 RELAXED_CLEAR_S = 2.0e-9
 RELAXED_WINDOW_S = 3.0e-9
+# the first step of a search between grid points, seeded by interpolation
+CHECK_STEP_S = 8 * PS
+REFINEMENT_ROUNDS = 3
 WAVE_FILE = "trial.txt"
 VERDICT_FILE = "verdict.json"
 
@@ -346,11 +350,130 @@ class Outcome:
     cpu_s: float
 
 
+# refinement
+
+def check_step(spec: TrialSpec, seed_s: float, slews: tuple) -> float:
+    """The first step of a search between grid points. A pulse seeded above its floor takes a step
+    whose four doublings reach the floor, because interpolation across the slew where a table meets
+    its floor can lie far above it."""
+    if spec.pulse:
+        return max(CHECK_STEP_S, (seed_s - pulse_floor(slews[0] * NS)) / 16)
+    return CHECK_STEP_S
+
+
+@dataclass
+class TableGrid:
+    """The measured points of one table, keyed by their slews in ns, on an index that refinement
+    widens, and the direct searches made between them."""
+
+    index_1: list[float]
+    index_2: list[float] | None
+    points: dict = field(default_factory=dict)
+    checks: dict = field(default_factory=dict)
+
+    @property
+    def shape(self) -> tuple[int, ...]:
+        return (len(self.index_1),) if self.index_2 is None else (len(self.index_1), len(self.index_2))
+
+    def slews(self, point: tuple[int, ...]) -> tuple:
+        if self.index_2 is None:
+            return (self.index_1[point[0]],)
+        return (self.index_1[point[0]], self.index_2[point[1]])
+
+    def axes_s(self) -> dict:
+        return dict(index_1=np.array(self.index_1) * NS,
+                    index_2=None if self.index_2 is None else np.array(self.index_2) * NS)
+
+    def _array(self, value) -> np.ndarray:
+        found = np.full(self.shape, np.nan)
+        for point in np.ndindex(*self.shape):
+            entry = self.points.get(self.slews(point))
+            if entry is not None:
+                found[point] = value(entry)
+        return found
+
+    def raw_array(self, name: str) -> np.ndarray:
+        """One side's searched offsets or widths in s, NaN where not yet measured."""
+        return self._array(lambda entry: entry["raw"][name])
+
+    def _lookup(self, values: np.ndarray, slews: tuple) -> float:
+        if self.index_2 is None:
+            (slew,) = slews
+            if not self.index_1[0] <= slew <= self.index_1[-1]:
+                raise ConstraintError(f"{slew} ns lies outside the index {self.index_1}; tables are never "
+                                      f"extrapolated")
+            return float(np.interp(slew, self.index_1, values))
+        return Table(tuple(self.index_1), tuple(self.index_2), values).lookup(*slews)
+
+    def raw_lookup(self, name: str, slews: tuple) -> float:
+        return self._lookup(self.raw_array(name), slews)
+
+    def written(self) -> np.ndarray:
+        return self._array(lambda entry: entry["written_s"])
+
+    def written_lookup(self, slews: tuple) -> float:
+        return self._lookup(self.written(), slews)
+
+    def checks_due(self, share: float) -> list[dict]:
+        """The points between the grid's where the bend of the written values predicts an
+        interpolation error above share of the 5 percent or 2 ps bound, with the index values
+        that a miss there adds."""
+        values = self.written() / NS
+        if self.index_2 is None:
+            return [{"slews": (middle,), "new_1": middle, "new_2": None}
+                    for middle in line_checks(tuple(self.index_1), values, share)]
+        return [{"slews": check.point, "new_1": check.new_slew, "new_2": check.new_load}
+                for check in predicted_checks(Table(tuple(self.index_1), tuple(self.index_2), values), share)]
+
+    def widen(self, new_1: set, new_2: set):
+        """Adds index values; a direct search already made at a new grid point becomes that point."""
+        self.index_1 = sorted(set(self.index_1) | set(new_1))
+        if self.index_2 is not None:
+            self.index_2 = sorted(set(self.index_2) | set(new_2))
+        elif new_2:
+            raise ConstraintError(f"a pulse width has one index, but refinement adds index_2 values {sorted(new_2)}")
+        for point in np.ndindex(*self.shape):
+            slews = self.slews(point)
+            if slews not in self.points and slews in self.checks:
+                self.points[slews] = self.checks.pop(slews)
+
+    def result(self, first: TrialSpec, log: list) -> "TableSearch":
+        shape = self.shape
+        missing = [self.slews(point) for point in np.ndindex(*shape) if self.slews(point) not in self.points]
+        if missing:
+            raise ConstraintError(f"{first.name}: grid points {missing} were never measured")
+        arrays = {name: self._array(lambda entry, name=name: entry[name])
+                  for name in ("written_s", "runs", "resolution_s", "cpu_s")}
+        low_end = self._array(lambda entry: entry["at_low_end"]).astype(bool)
+        table = ConstraintTable(first.pin, first.related, first.timing_type, first.quantity, tuple(self.index_1),
+                                None if self.index_2 is None else tuple(self.index_2), arrays["written_s"] / NS,
+                                arrays["runs"], arrays["resolution_s"] / NS, arrays["cpu_s"])
+        points = []
+        for point in np.ndindex(*shape):
+            entry = self.points[self.slews(point)]
+            points.append({"point": list(point), "slews_ns": list(self.slews(point)), "written_side": entry["side"],
+                           "searches": entry["searches"]})
+        return TableSearch(table, points, low_end, log, int(sum(entry["runs"] for entry in self.checks.values())),
+                           float(sum(entry["cpu_s"] for entry in self.checks.values())))
+
+
+@dataclass(frozen=True)
+class TableSearch:
+    table: ConstraintTable
+    points: list
+    low_end: np.ndarray
+    refinement: list
+    # the direct searches between grid points that did not become grid points
+    check_runs: int
+    check_cpu_s: float
+
+
 class CellConstraints:
     """The constraint searches of one cell on a characterisation bench."""
 
     def __init__(self, bench, index_1, index_2, budget_runs: int, ledger: dict, ledger_lock: threading.Lock,
-                 groups: tuple[str, ...] | None = None):
+                 groups: tuple[str, ...] | None = None, share: float = CHECK_SHARE,
+                 rounds: int = REFINEMENT_ROUNDS):
         self.bench = bench
         self.cell = bench.cell
         self.index_1 = tuple(float(x) for x in index_1)
@@ -367,8 +490,12 @@ class CellConstraints:
             self.specs = {key: specs for key, specs in self.specs.items() if specs[0].group in groups}
         self.load_pf = bench.header.delay_index_2[0]
         self.spiceinit = spice.spiceinit_text(bench.paths.spiceinit)
+        self.share, self.rounds = share, rounds
         self.relaxed: dict[tuple, float] = {}
         self.relaxed_runs = 0
+        # a relaxed delay at a slew that refinement adds is measured once, by the first search to need it
+        self._relaxed_locks: dict[tuple, threading.Lock] = {}
+        self._relaxed_lock = threading.Lock()
         # the CPU seconds of the runs made on each search's thread
         self._local = threading.local()
 
@@ -471,7 +598,8 @@ class CellConstraints:
             if HOLD_DELAYS * delay > window + TAIL_S / 2:
                 raise ConstraintError(f"{self.cell.name} {spec.name}: the relaxed delay {delay / PS:.4g} ps still "
                                       f"does not fit a window of {window / PS:.0f} ps")
-        self.relaxed_runs += 1
+        with self._relaxed_lock:
+            self.relaxed_runs += 1
         return delay
 
     def _relaxed_run(self, spec: TrialSpec, slews: tuple, x: float, tag: str, window_s: float) -> float:
@@ -501,7 +629,15 @@ class CellConstraints:
 
     def relaxed_for(self, spec: TrialSpec, slews: tuple) -> float:
         source = spec if spec.partner is None else self._partner(spec)
-        return self.relaxed[self._relaxed_key(source, slews)]
+        key = self._relaxed_key(source, slews)
+        if key in self.relaxed:
+            return self.relaxed[key]
+        with self._relaxed_lock:
+            lock = self._relaxed_locks.setdefault(key, threading.Lock())
+        with lock:
+            if key not in self.relaxed:
+                self.relaxed[key] = self._measure_relaxed(source, key)
+        return self.relaxed[key]
 
     def _partner(self, spec: TrialSpec) -> TrialSpec:
         if spec.partner is None:
@@ -561,58 +697,118 @@ class CellConstraints:
             return (self.index_1[point[0]],)
         return (self.index_1[point[0]], self.index_2[point[1]])
 
-    def search_table(self, specs: list[TrialSpec]) -> tuple[ConstraintTable, list[dict], np.ndarray]:
-        """Every point of one table in its measuring order; with several side states the most
-        demanding value of each point is written."""
-        first = specs[0]
-        shape = (len(self.index_1),) if first.pulse else (len(self.index_1), len(self.index_2))
-        values = np.full(shape, np.nan)
-        runs, resolution, cpu = np.zeros(shape), np.zeros(shape), np.zeros(shape)
-        low_end = np.zeros(shape, dtype=bool)
-        measured = {spec.name: np.full(shape, np.nan) for spec in specs}
-        points = []
-        for point in measuring_order(shape):
-            slews = self._slews(first, point)
-            best, entries = None, []
+    def search_point(self, specs: list[TrialSpec], slews: tuple, seeds: dict, steps: dict) -> dict:
+        """One point of a table, searched under each side state from its seed and step; the most
+        demanding value is the one written."""
+        best, entries, runs, cpu, raw = None, [], 0, 0.0, {}
+        slews_s = tuple(slew * NS for slew in slews)
+        for spec in specs:
+            label = Label(self.cell.name, spec.timing_type, spec.edge + (f" with {spec.side}" if spec.side else ""),
+                          slews_s)
+            before = getattr(self._local, "cpu_s", 0.0)
+
+            def trial(x, spec=spec):
+                return self.trial(spec, slews, x)
+
+            if spec.pulse:
+                result = search_pulse_width(trial, seed_s=seeds[spec.name], step_s=steps[spec.name],
+                                            slew_s=slews_s[0], label=label)
+                written = result.value_s
+            else:
+                result = search_offset(trial, seed_s=seeds[spec.name], step_s=steps[spec.name],
+                                       larger_passes=spec.larger_passes, label=label)
+                written = liberty_value(spec.group, result.value_s)
+            raw[spec.name] = result.value_s
+            runs += result.runs
+            cpu += getattr(self._local, "cpu_s", 0.0) - before
+            entry = {"side": spec.side, "written_ns": written / NS, "runs": result.runs,
+                     "resolution_ps": result.resolution_s / PS, "doublings": result.doublings,
+                     "steps": result.steps, "at_low_end": result.at_low_end}
+            entries.append(entry)
+            if best is None or written > best[0]:
+                best = (written, result, entry)
+        return {"raw": raw, "written_s": best[0], "resolution_s": best[1].resolution_s,
+                "at_low_end": best[1].at_low_end, "runs": runs, "cpu_s": cpu, "side": best[2]["side"],
+                "searches": entries}
+
+    def search_between(self, specs: list[TrialSpec], slews: tuple, seeds: dict) -> dict:
+        """A point between grid points, seeded by interpolation. Where the first step's doublings
+        find no sign change the search starts again from the same seed with the grid's wide step,
+        whose doublings reach 1 ns, so that a lookup far off the cell is measured and not lost."""
+        steps = {spec.name: check_step(spec, seeds[spec.name], slews) for spec in specs}
+        try:
+            return self.search_point(specs, slews, seeds, steps)
+        except NoSignChange:
+            wide = {name: max(step, WIDE_STEP_S) for name, step in steps.items()}
+            return self.search_point(specs, slews, seeds, wide)
+
+    def _measure_grid(self, specs: list[TrialSpec], grid: "TableGrid"):
+        """Every point of the grid not yet measured, in measuring order, each seeded from its
+        measured neighbours."""
+        for point in measuring_order(grid.shape):
+            slews = grid.slews(point)
+            if slews in grid.points:
+                continue
+            seeds, steps = {}, {}
             for spec in specs:
-                found = measured[spec.name]
+                found = grid.raw_array(spec.name)
                 start = pulse_floor(slews[0] * NS) if spec.pulse else START_OFFSET_S
-                axes = dict(index_1=np.array(self.index_1) * NS,
-                            index_2=None if spec.pulse else np.array(self.index_2) * NS)
-                seed = seed_from_neighbours(found, point, start=start, **axes)
-                step = PAIR_STEP_S if has_pair(found, point) else WIDE_STEP_S
-                slews_s = tuple(slew * NS for slew in slews)
-                label = Label(self.cell.name, spec.timing_type, spec.edge + (f" with {spec.side}" if spec.side else ""),
-                              slews_s)
-                before = getattr(self._local, "cpu_s", 0.0)
+                seeds[spec.name] = seed_from_neighbours(found, point, start=start, **grid.axes_s())
+                steps[spec.name] = PAIR_STEP_S if has_pair(found, point) else WIDE_STEP_S
+            grid.points[slews] = self.search_point(specs, slews, seeds, steps)
 
-                def trial(x, spec=spec):
-                    return self.trial(spec, slews, x)
+    def _check(self, specs: list[TrialSpec], grid: "TableGrid", slews: tuple) -> dict:
+        """A direct search at a point between the grid's, seeded by interpolation in each side's
+        own measured table."""
+        if slews in grid.checks:
+            return grid.checks[slews]
+        seeds = {spec.name: grid.raw_lookup(spec.name, slews) for spec in specs}
+        found = self.search_between(specs, slews, seeds)
+        grid.checks[slews] = found
+        return found
 
-                if spec.pulse:
-                    result = search_pulse_width(trial, seed_s=seed, step_s=step, slew_s=slews_s[0], label=label)
-                    written = result.value_s
-                else:
-                    result = search_offset(trial, seed_s=seed, step_s=step, larger_passes=spec.larger_passes,
-                                           label=label)
-                    written = liberty_value(spec.group, result.value_s)
-                found[point] = result.value_s
-                runs[point] += result.runs
-                cpu[point] += getattr(self._local, "cpu_s", 0.0) - before
-                entry = {"side": spec.side, "written_ns": written / NS, "runs": result.runs,
-                         "resolution_ps": result.resolution_s / PS, "doublings": result.doublings,
-                         "steps": result.steps, "at_low_end": result.at_low_end}
-                entries.append(entry)
-                if best is None or written > best[0]:
-                    best = (written, result, entry)
-            values[point] = best[0] / NS
-            resolution[point] = best[1].resolution_s / NS
-            low_end[point] = best[1].at_low_end
-            points.append({"point": list(point), "slews_ns": list(slews), "written_side": best[2]["side"],
-                           "searches": entries})
-        table = ConstraintTable(first.pin, first.related, first.timing_type, first.quantity, self.index_1,
-                                None if first.pulse else self.index_2, values, runs, resolution, cpu)
-        return table, points, low_end
+    def search_table(self, specs: list[TrialSpec]) -> "TableSearch":
+        """One table: every point of the kit's grid, then rounds of direct searches where the bend
+        of the written values predicts a miss of interpolation; a miss adds its midpoint to the
+        index and the new row or column is measured. A table that still misses after the last
+        round fails."""
+        first = specs[0]
+        grid = TableGrid(list(self.index_1), None if first.pulse else list(self.index_2))
+        self._measure_grid(specs, grid)
+        log = []
+        for round_number in range(1, self.rounds + 2):
+            checks = grid.checks_due(self.share)
+            wanted = [check["slews"] for check in checks]
+            with ThreadPoolExecutor(max_workers=max(1, min(len(wanted), spice.workers()))) as pool:
+                direct = dict(zip(wanted, pool.map(lambda slews: self._check(specs, grid, slews), wanted)))
+            missed, new_1, new_2 = [], set(), set()
+            for check in checks:
+                slews = check["slews"]
+                table_s = grid.written_lookup(slews)
+                direct_s = direct[slews]["written_s"]
+                if not within_bound(table_s / NS, direct_s / NS):
+                    missed.append({"slews_ns": list(slews), "table_ns": table_s / NS, "direct_ns": direct_s / NS,
+                                   "error_ps": (table_s - direct_s) / PS,
+                                   "allowed_ps": max(ARC_PCT / 100 * abs(direct_s), ARC_PS * PS) / PS})
+                    if check["new_1"] is not None:
+                        new_1.add(check["new_1"])
+                    if check["new_2"] is not None:
+                        new_2.add(check["new_2"])
+            log.append({"round": round_number, "checked": [list(slews) for slews in wanted], "missed": missed,
+                        "runs": int(sum(direct[slews]["runs"] for slews in wanted)),
+                        "added_index_1": sorted(new_1), "added_index_2": sorted(new_2)})
+            if not missed:
+                break
+            if round_number == self.rounds + 1:
+                worst = max(missed, key=lambda miss: abs(miss["error_ps"]) / miss["allowed_ps"])
+                raise ConstraintError(
+                    f"{self.cell.name} {first.pin} {first.timing_type} {first.quantity}: "
+                    f"interpolation still misses a direct search after {self.rounds} rounds of refinement, "
+                    f"{worst['error_ps']:+.1f} ps against {worst['allowed_ps']:.1f} ps allowed at "
+                    f"{' by '.join(f'{slew:.4g} ns' for slew in worst['slews_ns'])}")
+            grid.widen(new_1, new_2)
+            self._measure_grid(specs, grid)
+        return grid.result(first, log)
 
     def measure(self) -> tuple[dict, dict]:
         """Every table of the cell: the relaxed runs first, side by side, then one search per table
@@ -638,7 +834,8 @@ class CellConstraints:
             found = list(pool.map(self.search_table, tables))
 
         written, report_tables = {}, []
-        for (table, points, low_end), specs in zip(found, tables):
+        for search, specs in zip(found, tables):
+            table = search.table
             written[table.key] = table
             report_tables.append({
                 "pin": table.pin, "related": table.related, "timing_type": table.timing_type,
@@ -646,7 +843,9 @@ class CellConstraints:
                 "index_2": None if table.index_2 is None else list(table.index_2),
                 "values_ns": table.values.tolist(), "runs": table.runs.astype(int).tolist(),
                 "resolution_ps": (table.resolution_ns * 1e3).tolist(), "cpu_s": table.cpu_s.tolist(),
-                "at_low_end": low_end.tolist(), "sides": [spec.side for spec in specs], "points": points})
+                "at_low_end": search.low_end.tolist(), "sides": [spec.side for spec in specs],
+                "points": search.points, "refinement": search.refinement, "check_runs": search.check_runs,
+                "check_cpu_s": search.check_cpu_s})
         report = {"load_pf": self.load_pf,
                   "relaxed_ps": {"/".join(str(part) for part in key): delay / PS for key, delay in self.relaxed.items()},
                   "tables": report_tables,

@@ -40,6 +40,10 @@ class ConstraintError(RuntimeError):
     pass
 
 
+class NoSignChange(ConstraintError):
+    """A search whose trials all gave one verdict from its seed to its last doubling."""
+
+
 def liberty_value(group: str, offset_s: float) -> float:
     """The offset as Liberty writes the group's value: the lead for setup and recovery, the lag
     of the constrained pin after the clock for hold and removal."""
@@ -465,7 +469,7 @@ def _search(trial: Callable[[float], Verdict], seed: float, step: float, larger_
         if low_end is not None and near == low_end and seed_passes:
             return SearchResult(low_end, 0.0, tuple(trials), doublings, 0, at_low_end=True)
         verdict = "passed" if seed_passes else "failed"
-        raise ConstraintError(f"{label}: no sign change from {_ps(seed)} to {_ps(near)} after {doublings} "
+        raise NoSignChange(f"{label}: no sign change from {_ps(seed)} to {_ps(near)} after {doublings} "
                               f"doublings; all {len(trials)} trials {verdict}, the last in {trials[-1][1].folder}")
 
     # bisection to 1 ps

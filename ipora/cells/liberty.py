@@ -137,32 +137,42 @@ def constraint_groups(result) -> dict[str, list[tuple[str, str, list]]]:
     return found
 
 
+def _common_index(template: str, name: str, indexes: list[tuple[str, tuple]]) -> tuple[float, ...]:
+    common = set(indexes[0][1])
+    for n, (where, index) in enumerate(indexes):
+        common &= set(index)
+        if len(common) >= 2:
+            continue
+        others = [item for k, item in enumerate(indexes) if k != n]
+        if not others:
+            raise LibertyError(f"{where} has {name} {list(index)}; the {template} template needs at least two values")
+        other, theirs = min(others, key=lambda item: len(set(item[1]) & set(index)))
+        raise LibertyError(f"{where} has {name} {list(index)}, but {other} has {list(theirs)}; the {template} tables "
+                           f"have fewer than two {name} values in common, and the template needs at least two")
+    return tuple(sorted(common))
+
+
 def constraint_templates(results) -> dict[str, tuple]:
-    """The constraint templates of a library with the one index_1 and index_2 that all its constraint
-    tables share; empty for a library without constraints."""
-    shared: dict[str, tuple[tuple, str]] = {}
-    kinds = set()
+    """The constraint templates of a library, each with the index_1 and index_2 values common to every
+    table on it; empty for a library without constraints. Every table writes its own index, which
+    refinement may have made a superset of the template's. An axis on which the tables share fewer
+    than two values fails, naming two of them."""
+    axes: dict[tuple[str, str], list[tuple[str, tuple]]] = {}
     for result in results:
         for pin, groups in constraint_groups(result).items():
             for related, timing_type, tables in groups:
                 for table in tables:
                     where = f"{result.cell.name} pin {pin} {timing_type} {table.quantity}"
-                    axes = {"index_1": table.index_1, "index_2": table.index_2}
-                    for name, index in axes.items():
-                        if index is None:
-                            continue
-                        index = tuple(float(x) for x in index)
-                        first = shared.setdefault(name, (index, where))
-                        if first[0] != index:
-                            raise LibertyError(f"{result.cell.name}: pin {pin} {timing_type} {table.quantity} has "
-                                               f"{name} {list(index)}, but {first[1]} has {list(first[0])}; every "
-                                               f"constraint table of a library must share one index")
-                    kinds.add(PULSE_TEMPLATE if table.index_2 is None else CONSTRAINT_TEMPLATE)
+                    template = PULSE_TEMPLATE if table.index_2 is None else CONSTRAINT_TEMPLATE
+                    for name, index in (("index_1", table.index_1), ("index_2", table.index_2)):
+                        if index is not None:
+                            axes.setdefault((template, name), []).append((where, tuple(float(x) for x in index)))
+
     templates = {}
-    if CONSTRAINT_TEMPLATE in kinds:
-        templates[CONSTRAINT_TEMPLATE] = (shared["index_1"][0], shared["index_2"][0])
-    if PULSE_TEMPLATE in kinds:
-        templates[PULSE_TEMPLATE] = (shared["index_1"][0],)
+    for template in (CONSTRAINT_TEMPLATE, PULSE_TEMPLATE):
+        names = [name for name in ("index_1", "index_2") if (template, name) in axes]
+        if names:
+            templates[template] = tuple(_common_index(template, name, axes[(template, name)]) for name in names)
     return templates
 
 

@@ -222,6 +222,29 @@ def predicted_checks(table: Table, share: float = CHECK_SHARE) -> list[Check]:
     return found
 
 
+def line_checks(index: tuple[float, ...], values, share: float = CHECK_SHARE) -> list[float]:
+    """The interval midpoints of a one-dimensional table whose predicted linear-interpolation error
+    exceeds share of the error allowed there, worst ratio first."""
+    _check_share(share)
+    values = np.asarray(values, dtype=float)
+    if len(index) < 2 or values.shape != (len(index),):
+        raise TableError(f"a line of {len(index)} index points needs as many values, has shape {values.shape}")
+    if not np.all(np.isfinite(index)) or np.any(np.diff(index) <= 0):
+        raise TableError(f"index must be finite and strictly increasing: {list(index)}")
+    if not np.all(np.isfinite(values)):
+        raise TableError("values must all be finite")
+    bends = _curvature(index, values[:, None])[:, 0]
+    found = []
+    for k in range(len(index) - 1):
+        middle = 0.5 * (index[k] + index[k + 1])
+        predicted = (index[k + 1] - index[k]) ** 2 / 8.0 * max(bends[k], bends[k + 1])
+        allowed = _allowed(float(np.interp(middle, index, values)))
+        if predicted > share * allowed:
+            found.append((predicted / allowed, middle))
+    found.sort(key=lambda entry: (-entry[0], entry[1]))
+    return [middle for _, middle in found]
+
+
 def shared_checks(tables: Mapping[Hashable, Table], share: float = CHECK_SHARE) -> list[SharedCheck]:
     """The checks of all tables of one arc, one per point, worst ratio first."""
     _check_share(share)

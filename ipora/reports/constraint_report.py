@@ -1,9 +1,10 @@
 """Our constraint tables against the kit's, and what each point cost to measure.
 
 Every constraint table of our written library of a corner is compared with the kit's table of
-the same cell, pin, timing_type and quantity at every grid point, index_1 against index_1. The
+the same cell, pin, timing_type and quantity at the kit's grid points, index_1 against index_1.
+Our index holds every value of the kit's and may hold more where refinement added points. The
 differences are summarised per table and per cell, group and corner, beside the runs and core
-seconds per point that the cells' characterisation reports book for those tables.
+seconds per written point that the cells' characterisation reports book for those tables.
 """
 
 from __future__ import annotations
@@ -124,10 +125,22 @@ def _array(path: Path, name: str, entry: Mapping, field: str, shape: tuple[int, 
     return array
 
 
+def _check_cost(path: Path, name: str, entry: Mapping, field: str, whole: bool) -> float:
+    """A table's check_runs or check_cpu_s, 0 when the entry has none."""
+    value = entry.get(field, 0)
+    number = isinstance(value, (int, float)) and not isinstance(value, bool)
+    if not number or not np.isfinite(value) or value < 0 or (whole and value != int(value)):
+        kind = "whole number" if whole else "finite number"
+        raise ConstraintReportError(f"{path}: {name} books {field} {value!r}, not a {kind} of at least zero")
+    return value
+
+
 def report_costs(path: Path, cell: str, corner: str, tables: Sequence[KitTable]) -> dict[tuple, Cost]:
-    """The runs and CPU seconds of each of our tables from the cell's characterisation report. A
-    missing report, one without a constraints part or without one of the tables fails, and so
-    does a point that books no run or no CPU time."""
+    """The runs and CPU seconds of each of our tables from the cell's characterisation report: those
+    of its written points, shaped as our table, and those of the direct searches that its refinement
+    made at checked points (check_runs, check_cpu_s, none in an older report). A missing report,
+    one without a constraints part or without one of the tables fails, and so does a point that
+    books no run or no CPU time."""
     path = Path(path)
     try:
         report = json.loads(path.read_text())
@@ -174,7 +187,10 @@ def report_costs(path: Path, cell: str, corner: str, tables: Sequence[KitTable])
         if np.any(cpu_s <= 0):
             raise ConstraintReportError(f"{path}: {table.name} books no CPU time at some point ({entry['cpu_s']}), "
                                         f"so its runs were reused and the report measures no cost")
-        costs[key] = Cost(table.points, int(runs.sum()), float(cpu_s.sum()))
+        check_runs = _check_cost(path, table.name, entry, "check_runs", whole=True)
+        check_cpu_s = _check_cost(path, table.name, entry, "check_cpu_s", whole=False)
+        costs[key] = Cost(table.points, int(runs.sum()) + int(check_runs),
+                          float(cpu_s.sum()) + float(check_cpu_s))
     return costs
 
 
@@ -182,12 +198,14 @@ def report_costs(path: Path, cell: str, corner: str, tables: Sequence[KitTable])
 
 @dataclass(frozen=True, eq=False)
 class Compared:
-    """One of our tables beside the kit's, with its cost; kit is None when the kit has no such table."""
+    """One of our tables beside the kit's, with its cost; kit and ours_at_kit, our values at the
+    kit's grid points, are None when the kit has no such table."""
 
     corner: str
     ours: KitTable
     kit: KitTable | None
     cost: Cost
+    ours_at_kit: np.ndarray | None
 
     @property
     def group(self) -> str:
@@ -195,10 +213,10 @@ class Compared:
 
     @property
     def diffs_ps(self) -> np.ndarray:
-        """Ours minus the kit's at each grid point, in ps, shaped as the table."""
+        """Ours minus the kit's at each of the kit's grid points, in ps, shaped as the kit's table."""
         if self.kit is None:
             raise ConstraintReportError(f"{self.ours.cell} {self.ours.name}: {NOT_IN_KIT}")
-        return (self.ours.values - self.kit.values) / PS
+        return (self.ours_at_kit - self.kit.values) / PS
 
 
 @dataclass(frozen=True)
@@ -221,29 +239,45 @@ class CornerResult:
         errors, left_out = [], 0
         for table in self.compared:
             kit_values = table.kit.values.ravel()
-            ours = table.ours.values.ravel()
+            ours = table.ours_at_kit.ravel()
             near = np.abs(kit_values) < NEAR_ZERO_S
             left_out += int(near.sum())
             errors += list(np.abs(ours[~near] - kit_values[~near]) / np.abs(kit_values[~near]) * 100)
         return errors, left_out
 
 
-def _same_index(ours: Sequence[float] | None, kit_index: Sequence[float] | None) -> bool:
-    if ours is None or kit_index is None:
-        return ours is None and kit_index is None
-    return len(ours) == len(kit_index) and np.allclose(ours, kit_index, rtol=1e-6, atol=0)
+def _positions(ours: Sequence[float], kit_index: Sequence[float]) -> list[int | None]:
+    """Where each value of the kit's index stands in ours, None where ours lacks it."""
+    ours = np.asarray(ours, dtype=float)
+    found = []
+    for value in kit_index:
+        matches = np.flatnonzero(np.isclose(ours, value, rtol=1e-6, atol=0))
+        found.append(int(matches[0]) if matches.size else None)
+    return found
 
 
-def _check_grid(library: Path, ours: KitTable, kit_table: KitTable) -> None:
+def _on_kit_grid(library: Path, ours: KitTable, kit_table: KitTable) -> np.ndarray:
+    """Our values at the kit's grid points, shaped as the kit's table. Our index must hold every
+    value of the kit's index; a missing one fails, naming the axis and the value."""
     where = f"{library}:{ours.line}: {ours.cell} {ours.name}"
     if ours.related != kit_table.related:
         raise ConstraintReportError(f"{where} is related to {ours.related}, the kit's table to {kit_table.related}")
+    selection = []
     for name in ("index_1", "index_2"):
         mine, theirs = getattr(ours, name), getattr(kit_table, name)
-        if not _same_index(mine, theirs):
-            shown = [None if axis is None else [round(x / 1e-9, 6) for x in axis] for axis in (mine, theirs)]
-            raise ConstraintReportError(f"{where}: {name} {shown[0]} ns is not the kit's {shown[1]} ns, so the "
-                                        f"points cannot be compared one by one")
+        if mine is None or theirs is None:
+            if mine is not theirs:
+                holder = "the kit's table but not ours" if mine is None else "our table but not the kit's"
+                raise ConstraintReportError(f"{where}: {name} is in {holder}")
+            continue
+        positions = _positions(mine, theirs)
+        if None in positions:
+            missing = theirs[positions.index(None)]
+            shown = [round(x / 1e-9, 6) for x in mine]
+            raise ConstraintReportError(f"{where}: {name} {shown} ns lacks the kit's value {round(missing / 1e-9, 6)} "
+                                        f"ns, so that kit point cannot be compared")
+        selection.append(positions)
+    return ours.values[np.ix_(*selection)]
 
 
 def compare_corner(corner: str, library: Path, reports: Path, kit_library: Path) -> CornerResult:
@@ -260,9 +294,8 @@ def compare_corner(corner: str, library: Path, reports: Path, kit_library: Path)
         for table in cell_tables:
             key = (table.pin, table.timing_type, table.quantity)
             kit_table = kit_tables.get(key)
-            if kit_table is not None:
-                _check_grid(library, table, kit_table)
-            tables.append(Compared(corner, table, kit_table, costs[key]))
+            ours_at_kit = None if kit_table is None else _on_kit_grid(library, table, kit_table)
+            tables.append(Compared(corner, table, kit_table, costs[key], ours_at_kit))
         written = {(table.pin, table.timing_type, table.quantity) for table in cell_tables}
         unwritten += [f"{cell} {table.name}" for key, table in kit_tables.items() if key not in written]
     return CornerResult(corner, Path(library), Path(kit_library), tuple(read_reports), tuple(tables),
@@ -356,9 +389,11 @@ def _table_cells(row: Mapping) -> list[str]:
 def markdown_lines(results: Sequence[CornerResult], reports: str | Path) -> list[str]:
     lines = ["# Constraint tables against the kit's", "", banner(results, reports), "",
              "Each difference is our value minus the kit's at the same grid point, in ps, with index_1 the "
-             "constrained pin's slew and index_2 the related pin's. The worst difference is the one of largest "
-             "magnitude, with its sign. Runs and core-seconds per point are those that the characterisation "
-             "reports book for the tables.",
+             "constrained pin's slew and index_2 the related pin's. Only the kit's grid points are compared, "
+             "and a point that refinement added to our table is left out. The worst difference is the one of "
+             "largest magnitude, with its sign. Runs and core-seconds per point are everything that the "
+             "characterisation reports book for a table, the direct searches of its refinement included, "
+             "divided by the points that our table holds.",
              "",
              "## By cell, group and corner",
              "",

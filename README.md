@@ -162,9 +162,13 @@ its clock's, or on a pulse's width, with one ngspice run a trial (`ipora/cells/c
 A flip-flop trial passes when the output takes its new state with clock-to-output within 10
 percent of a relaxed run's, a trial in which the output must not move passes when it stays within
 10 percent of its rail, and the latch's setup is timed from its D edge. Each point is seeded from
-its measured neighbours and resolved to 1 ps in at most 14 steps. The tables go on the kit's
-`CONSTRAINT_4x4` and `mpw_CONSTRAINT_4x4` templates, `index_1` the constrained pin's slew. Each
-cell's run report gives every point's runs, last bracket and CPU time. `make sweep` then checks
+its measured neighbours and resolved to 1 ps in at most 14 steps. The tables start on the kit's
+`CONSTRAINT_4x4` and `mpw_CONSTRAINT_4x4` index, `index_1` the constrained pin's slew, and are
+refined as the delay tables are: where interpolation between measured points misses a direct
+search by more than 5 percent or 2 ps, the midpoint joins that table's own index. Each cell's run
+report gives every point's runs, last bracket and CPU time, and each table's refinement rounds.
+`ipora bench constraints --cell CELL`, run by `signoff`, compares the written tables with direct
+searches at points that refinement never checks. `make sweep` then checks
 that OpenSTA reads the kit's whole Liberty and ours with no warning at each kit corner
 (`python -m ipora.opensta.whole_kit`) and writes the comparison with the kit's tables
 (`python -m ipora.reports.constraint_report`, committed as `reports/constraints.md`).
