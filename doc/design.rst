@@ -44,7 +44,8 @@ Decks
 -----
 
 Each run folder under ``build/runs/CORNER/CELL/ARC/`` holds the rendered deck, the cell's
-``.subckt`` block cut from the kit netlist unchanged, and the kit's ``.spiceinit`` with
+``.subckt`` block cut from the kit netlist unchanged (a schematic netlist with no layout
+parasitics, so the wiring of the drawn cell is not in our tables), and the kit's ``.spiceinit`` with
 ``set num_threads=1`` appended. The templates are ``ipora/run/decks/arc.sp`` for delay and slew and
 ``ipora/run/decks/pin_cap.sp`` for capacitance. All use ``autostop``, which ends a run once its last
 measure is taken, and the step control described under "Step control and budget".

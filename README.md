@@ -1,8 +1,9 @@
 # IPORA
 
 IPORA characterises sequential cells of the IHP SG13G2 standard-cell library as drivers of RC
-interconnect. It runs ngspice on the kit's transistor netlists and writes Liberty that OpenSTA
-and Yosys read. Every number in a written library comes from our own ngspice runs.
+interconnect. It runs ngspice on the kit's transistor netlists, which are the kit's schematic
+netlists and carry no layout parasitics, so the tables do not include the wiring of the drawn
+cells. It writes Liberty that OpenSTA and Yosys read. Every number in a written library comes from our own ngspice runs.
 
 This version characterises sg13g2_dfrbpq_1, sg13g2_dfrbp_2, sg13g2_dlhq_1 and sg13g2_slgcp_1 in
 CI, and sg13g2_sdfbbp_1 as well with `make sweep`, at the three kit corners `ff_1p32V_m40C`,
