@@ -270,21 +270,27 @@ def ratios_bench_command(args) -> int:
         return 1
 
 
-def _ratios_bench(args) -> int:
+def signoff_cell(name: str) -> tuple:
+    """The corner, work folder, kit paths and cell view of a bench that signoff runs, with its
+    supply, temperature, models and netlist checked against the corner and the kit."""
     env = signoff_environment()
     corner = parse(env["SIGNOFF_CORNER"])
-    for name, value in (("SIGNOFF_VDD", corner.vdd), ("SIGNOFF_TEMP", corner.temp)):
-        given = os.environ.get(name)
+    for variable, value in (("SIGNOFF_VDD", corner.vdd), ("SIGNOFF_TEMP", corner.temp)):
+        given = os.environ.get(variable)
         try:
             matches = given is None or abs(float(given) - value) <= 1e-9
         except ValueError:
             matches = False
         if not matches:
-            raise corner_ratios.RatioError(f"{name}={given} does not match corner {corner.name}")
-    work = Path(env["SIGNOFF_DIR"]).resolve()
-    paths, view = kit_cell(args.cell)
+            raise corner_ratios.RatioError(f"{variable}={given} does not match corner {corner.name}")
+    paths, view = kit_cell(name)
     corner_ratios.check_header(Path(env["SIGNOFF_HEADER"]), corner, paths.corner_mos_lib)
     corner_ratios.check_netlist(Path(env["SIGNOFF_NETLIST"]), view)
+    return corner, Path(env["SIGNOFF_DIR"]).resolve(), paths, view
+
+
+def _ratios_bench(args) -> int:
+    corner, work, paths, view = signoff_cell(args.cell)
     libraries = [corner_ratios.library_path(args.libs, c) for c in (corner, corner_ratios.REFERENCE)]
 
     settings = characterize.load_settings(Path(args.config))
@@ -325,20 +331,7 @@ def constraints_bench_command(args) -> int:
 
 
 def _constraints_bench(args) -> int:
-    env = signoff_environment()
-    corner = parse(env["SIGNOFF_CORNER"])
-    for name, value in (("SIGNOFF_VDD", corner.vdd), ("SIGNOFF_TEMP", corner.temp)):
-        given = os.environ.get(name)
-        try:
-            matches = given is None or abs(float(given) - value) <= 1e-9
-        except ValueError:
-            matches = False
-        if not matches:
-            raise corner_ratios.RatioError(f"{name}={given} does not match corner {corner.name}")
-    work = Path(env["SIGNOFF_DIR"]).resolve()
-    paths, view = kit_cell(args.cell)
-    corner_ratios.check_header(Path(env["SIGNOFF_HEADER"]), corner, paths.corner_mos_lib)
-    corner_ratios.check_netlist(Path(env["SIGNOFF_NETLIST"]), view)
+    corner, work, paths, view = signoff_cell(args.cell)
     library = corner_ratios.library_path(args.libs, corner)
 
     settings = characterize.load_settings(Path(args.config))

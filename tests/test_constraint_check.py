@@ -32,7 +32,7 @@ def test_pulse_width_points():
     assert [p[0] for p in points] == pytest.approx([0.26748, 1.8852, 0.0186 + 0.49776 / 3, 1.263 + 2 * 1.2444 / 3])
 
 
-# a table whose four corners all differ, looked up by hand
+# a table whose four corners all differ, and its bilinear lookup written out
 VALUES = np.array([[10.0, 20.0, 40.0, 80.0],
                    [15.0, 27.0, 51.0, 99.0],
                    [30.0, 44.0, 70.0, 121.0],
